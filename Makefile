@@ -1,0 +1,37 @@
+# obeclk top-level build
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop build measure cosim test check signoff pending clean
+
+all: loop
+
+loop: build
+	signoff sim signoff/obeclk.toml loop --corner tt
+
+build: measure cosim
+
+measure:
+	$(MAKE) -C model
+
+cosim:
+	$(MAKE) -C tb cosim
+
+test: build
+	$(MAKE) -C model test
+	$(MAKE) -C tb test
+
+check: test signoff
+
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+# closed loop at one corner: every analog block in transistors, the logic in d_cosim
+# usage (inside signoff): bash benches/loop.sh [--behavioural]
+set -euo pipefail
+
+root=$(pwd)
+measure=$root/build/bin/obeclk_measure
+cosim=$root/build/cosim/obeclk_cosim.so
+for file in "$measure" "$cosim" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+  [ -f "$file" ] || { echo "loop: $file is missing (run make build first)" >&2; exit 1; }
+done
+behavioural=0
+[ "${1:-}" = "--behavioural" ] && behavioural=1
+
+run_dir=$SIGNOFF_DIR
+cd "$run_dir"
+started=$(date +%s)
+
+# fixed settings
+fcw=6.25
+fref_mhz=100
+target_mhz=$(awk -v f=$fcw -v r=$fref_mhz 'BEGIN { print f * r }')
+stop_time=2u
+phase_offset=16          # a quarter period in 1/64 cycle
+reset_release=20n
+
+# preset band and fine code from this corner's ring
+if [ $behavioural = 1 ]; then
+  band=25; fine=66; kdco_mhz=0.1
+else
+  frequency() {
+    bash "$root/benches/dco_frequency.sh" "$1" "$2" | awk -F'= *' '/freq_mhz/ { print $2; exit }'
+  }
+  low=0; high=63
+  while [ $low -lt $high ]; do
+    middle=$(( (low + high) / 2 ))
+    f=$(frequency $middle 128)
+    [ -n "$f" ] || { echo "loop: no frequency at band $middle" >&2; exit 1; }
+    if awk -v f="$f" -v t="$target_mhz" 'BEGIN { exit !(f > t) }'; then low=$((middle + 1)); else high=$middle; fi
+  done
+  band=$low
+  f_low=$(frequency $band 64)
+  f_high=$(frequency $band 192)
+  read -r kdco_mhz fine < <(awk -v a="$f_low" -v b="$f_high" -v t="$target_mhz" 'BEGIN {
+    k = (a - b) / 128; f = 64 + (a - t) / k
+    if (f < 0) f = 0; if (f > 255) f = 255
+    printf "%.6g %d\n", k, f + 0.5 }')
+fi
+
+# registers: normaliser gain in LSB per cycle-per-reference-period, Q12.4
+gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.5 }')
+supply_code=${LOOP_SUPPLY_CODE:-128}
+vtdc_start=${LOOP_VTDC_START:-1.2}
+bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$phase_offset" > registers.hex
+
+# deck
+{
+  echo "* obeclk closed loop at $SIGNOFF_CORNER"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  if [ $behavioural = 1 ]; then
+    echo ".include $root/benches/loop_behavioural_blocks.sp"
+    sed -E 's/ (dco|clock_buffer|phase_select|tdc|counter|converter)$/ \1_behavioural/' "$root/circuits/obeclk_analog.spice"
+  else
+    echo ".include $root/circuits/obeclk_analog.spice"
+  fi
+  echo ".param ref_delay=2n reset_release=$reset_release"
+  echo ".include $root/benches/loop.sp"
+  echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
+  echo ".ic v(vtdc)=$vtdc_start"
+  echo ".options method=trap"
+  echo ".tran 20p $stop_time 0 20p"
+  echo ".control"
+  echo "run"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "wrdata loop_waves.txt v(ref_pad) v(clk0) v(vtdc) i(vana) v(lock)"
+  echo ".endc"
+  echo ".end"
+} > loop_deck.sp
+
+ngspice -b loop_deck.sp > loop_ngspice.log 2>&1 || { echo "loop: ngspice failed, see $run_dir/loop_ngspice.log" >&2; exit 1; }
+if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' loop_ngspice.log; then
+  echo "loop: ngspice reported an error, see $run_dir/loop_ngspice.log" >&2
+  exit 1
+fi
+
+# figures
+vdd=$SIGNOFF_VDD
+"$measure" wander loop_waves.txt --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
+"$measure" power loop_waves.txt --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 64
+"$measure" spread loop_waves.txt --ref 'v(ref_pad)' --signal 'v(vtdc)' --vdd "$vdd" --cycles 64
+echo "preset_band = $band"
+echo "preset_fine = $fine"
+echo "kdco_mhz = $kdco_mhz"
+echo "run_minutes = $(awk -v s=$(( $(date +%s) - started )) 'BEGIN { printf "%.1f", s / 60 }')"

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# register writes for the preset start, one {address, data} word a line for the cosimulation's loader
+# usage: bash benches/loop_registers.sh FCW BAND FINE GAIN SUPPLY_CODE START_OFFSET
+set -euo pipefail
+[ $# -eq 6 ] || { echo "loop_registers: six arguments expected" >&2; exit 1; }
+awk -v fcw="$1" -v band="$2" -v fine="$3" -v gain="$4" -v supply="$5" -v offset="$6" 'BEGIN {
+  word = int(fcw * 1048576 + 0.5)
+  printf "2%04X\n", word % 65536
+  printf "1%04X\n", int(word / 65536)
+  printf "5%04X\n", gain
+  printf "6%04X\n", band
+  printf "7%04X\n", fine
+  printf "8%04X\n", supply
+  printf "9%04X\n", (offset + 256) % 256
+  printf "0%04X\n", 3
+}'

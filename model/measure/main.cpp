@@ -1,0 +1,124 @@
+#include "measure.hpp"
+#include "table.hpp"
+
+#include <cstdio>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+static const char* usage =
+    "usage: obeclk_measure COMMAND FILE [--option value ...]\n"
+    "  wander FILE --ref COL --out COL --vdd V --fcw X --cycles N\n"
+    "  power FILE --ref COL --current COL [--current COL ...] --vdd V --cycles N\n"
+    "  spread FILE --ref COL --signal COL --vdd V --cycles N\n"
+    "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
+    "  tuning FILE\n"
+    "  tdc-step FILE --target-ps PS\n";
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& allowed)
+    {
+        for (int i = 3; i < argc; i += 2) {
+            std::string name = argv[i];
+            if (!allowed.count(name))
+                throw std::runtime_error("unknown option " + name);
+            if (i + 1 >= argc)
+                throw std::runtime_error(name + " needs a value");
+            values_[name].push_back(argv[i + 1]);
+        }
+    }
+
+    std::vector<std::string> all(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw std::runtime_error("missing " + name);
+        return found->second;
+    }
+
+    std::string text(const std::string& name) const
+    {
+        std::vector<std::string> values = all(name);
+        if (values.size() != 1)
+            throw std::runtime_error(name + " given more than once");
+        return values[0];
+    }
+
+    double number(const std::string& name) const
+    {
+        double value;
+        if (!parse_number(text(name), value))
+            throw std::runtime_error(name + ": not a number: " + text(name));
+        return value;
+    }
+
+    int count(const std::string& name) const
+    {
+        double value = number(name);
+        if (value < 1 || value > 1e6 || value != static_cast<int>(value))
+            throw std::runtime_error(name + " must be a positive integer");
+        return static_cast<int>(value);
+    }
+
+private:
+    std::map<std::string, std::vector<std::string>> values_;
+};
+
+static Results run(int argc, char** argv)
+{
+    std::string command = argv[1];
+    std::string path = argv[2];
+
+    if (command == "wander") {
+        Options options(argc, argv, {"--ref", "--out", "--vdd", "--fcw", "--cycles"});
+        return wander(read_table(path), options.text("--ref"), options.text("--out"), options.number("--vdd"),
+                      options.number("--fcw"), options.count("--cycles"));
+    }
+    if (command == "power") {
+        Options options(argc, argv, {"--ref", "--current", "--vdd", "--cycles"});
+        return power(read_table(path), options.text("--ref"), options.all("--current"), options.number("--vdd"),
+                     options.count("--cycles"));
+    }
+    if (command == "spread") {
+        Options options(argc, argv, {"--ref", "--signal", "--vdd", "--cycles"});
+        return spread(read_table(path), options.text("--ref"), options.text("--signal"), options.number("--vdd"),
+                      options.count("--cycles"));
+    }
+    if (command == "startup") {
+        Options options(argc, argv, {"--signal", "--supply", "--vdd", "--cycles"});
+        return startup(read_table(path), options.text("--signal"), options.text("--supply"),
+                       options.number("--vdd"), options.count("--cycles"));
+    }
+    if (command == "tuning") {
+        Options options(argc, argv, {});
+        return tuning(read_table(path));
+    }
+    if (command == "tdc-step") {
+        Options options(argc, argv, {"--target-ps"});
+        return tdc_step(read_table(path), options.number("--target-ps"));
+    }
+    throw std::runtime_error("unknown command " + command);
+}
+
+int main(int argc, char** argv)
+{
+    if (argc < 3) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+
+    // print nothing until every figure is known
+    Results results;
+    try {
+        results = run(argc, argv);
+    } catch (const std::exception& failure) {
+        std::fprintf(stderr, "obeclk_measure: %s\n", failure.what());
+        return 2;
+    }
+    for (const auto& [name, value] : results)
+        std::printf("%s = %.6g\n", name.c_str(), value);
+    return 0;
+}

@@ -1,0 +1,398 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+using Points = std::vector<std::pair<double, double>>;
+using Waveform = std::function<double(double)>;
+
+static const double ns = 1e-9;
+static const double ps = 1e-12;
+static const double vdd = 1.8;
+static const double pi = std::acos(-1.0);
+
+static std::string tool, cases, scratch;
+static int passed = 0, failed = 0;
+
+struct Run {
+    int status;
+    std::string out, err;
+};
+
+static std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+static Run run(const std::string& arguments)
+{
+    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
+    std::string command = "'" + tool + "' " + arguments + " >'" + out + "' 2>'" + err + "'";
+    int status = std::system(command.c_str());
+    return {status, slurp(out), slurp(err)};
+}
+
+static void report(const std::string& name, bool ok, const std::string& detail)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+static void expect(const std::string& name, const Run& result, const std::string& figure, double expected,
+                   double tolerance)
+{
+    std::istringstream lines(result.out);
+    std::string line, prefix = figure + " = ";
+    double value = NAN;
+    while (std::getline(lines, line))
+        if (line.rfind(prefix, 0) == 0)
+            value = std::atof(line.c_str() + prefix.size());
+    bool ok = result.status == 0 && std::fabs(value - expected) <= tolerance;
+    char detail[256];
+    std::snprintf(detail, sizeof detail, "%s = %.6g, expected %.6g +- %.3g (exit %d) %s", figure.c_str(), value,
+                  expected, tolerance, result.status, result.err.c_str());
+    report(name, ok, detail);
+}
+
+static void expect_failure(const std::string& name, const Run& result, const std::string& message = "")
+{
+    bool ok = result.status != 0 && result.out.empty() && result.err.rfind("obeclk_measure: ", 0) == 0 &&
+              result.err.find(message) != std::string::npos;
+    report(name, ok, "exit " + std::to_string(result.status) + ", stdout '" + result.out + "', stderr '" +
+                         result.err + "'");
+}
+
+// waveforms
+static double linear(const Points& points, double t)
+{
+    auto next = std::upper_bound(points.begin(), points.end(), t,
+                                 [](double time, const std::pair<double, double>& point) { return time < point.first; });
+    if (next == points.begin())
+        return points.front().second;
+    if (next == points.end())
+        return points.back().second;
+    auto previous = std::prev(next);
+    return previous->second +
+           (t - previous->first) * (next->second - previous->second) / (next->first - previous->first);
+}
+
+// square wave from edge times, crossing vdd/2 exactly at each edge
+static Points clock(const std::vector<double>& rises, const std::vector<double>& falls, double ramp = 100 * ps)
+{
+    std::vector<std::pair<double, bool>> edges;
+    for (double t : rises)
+        edges.push_back({t, true});
+    for (double t : falls)
+        edges.push_back({t, false});
+    std::sort(edges.begin(), edges.end());
+
+    Points points = {{0, 0}};
+    for (const auto& [t, rising] : edges) {
+        points.push_back({t - ramp / 2, rising ? 0 : vdd});
+        points.push_back({t + ramp / 2, rising ? vdd : 0});
+    }
+    return points;
+}
+
+static std::string write_table(const std::string& name, const std::vector<std::string>& columns,
+                               const std::vector<Waveform>& waveforms, double end, double step = 10 * ps)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fprintf(file, " time");
+    for (const std::string& column : columns)
+        std::fprintf(file, " %s", column.c_str());
+    std::fprintf(file, "\n");
+    long samples = std::lround(end / step);
+    for (long i = 0; i <= samples; ++i) {
+        double t = i * step;
+        std::fprintf(file, " %.12e", t);
+        for (const Waveform& waveform : waveforms)
+            std::fprintf(file, " %.12e", waveform(t));
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+    return path;
+}
+
+static std::string write_text(const std::string& name, const std::string& text)
+{
+    std::string path = scratch + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+static std::string in_cases(const std::string& name)
+{
+    return "'" + cases + "/" + name + "'";
+}
+
+static Waveform from(const Points& points)
+{
+    return [points](double t) { return linear(points, t); };
+}
+
+// 100 MHz reference, rising at 5 ns + k * 10 ns, with an uneven duty cycle so that its falling edges
+// would give a different answer
+static std::vector<double> reference_rises(int count)
+{
+    std::vector<double> rises;
+    for (int k = 0; k < count; ++k)
+        rises.push_back(5 * ns + k * 10 * ns);
+    return rises;
+}
+
+static std::vector<double> reference_falls(int count)
+{
+    std::vector<double> falls;
+    for (int k = 0; k < count; ++k)
+        falls.push_back(10 * ns + k * 10 * ns + (k % 3 == 0 ? 2 * ns : 0));
+    return falls;
+}
+
+// 625 MHz output with its rising edges moved by delay(t) and its falling edges left on the grid
+static Points output(double end, const std::function<double(double)>& delay)
+{
+    std::vector<double> rises, falls;
+    for (double t = 1 * ns; t < end; t += 1.6 * ns) {
+        rises.push_back(t + delay(t));
+        falls.push_back(t + 0.8 * ns);
+    }
+    return clock(rises, falls);
+}
+
+static void test_wander()
+{
+    // sinusoidal modulation, 20 ps peak, one period over 16 reference cycles
+    double end = 212 * ns;
+    Points ref = clock(reference_rises(21), reference_falls(21));
+    Points out = output(end, [](double t) { return 20 * ps * std::sin(2 * pi * (t - 5 * ns) / (160 * ns)); });
+    std::string path = write_table("wander_sine.txt", {"v(ref)", "v(out0)"}, {from(ref), from(out)}, end);
+    std::string command = "wander '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --cycles 16";
+    Run result = run(command);
+    expect("wander sine peak-to-peak", result, "wander_ps", 40, 0.5);
+    expect("wander sine last error is late", result, "phase_error_ps_last", -20, 0.5);
+    expect("wander names ignore case", run("wander '" + path +
+                                           "' --ref 'V(REF)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --cycles 16"),
+           "wander_ps", 40, 0.5);
+
+    // output steps 40 ps late before the last five of twenty reference edges
+    end = 252 * ns;
+    ref = clock(reference_rises(25), reference_falls(25));
+    out = output(end, [](double t) { return t > 200 * ns ? 40 * ps : 0; });
+    path = write_table("wander_step.txt", {"v(ref)", "v(out0)"}, {from(ref), from(out)}, end);
+    result = run("wander '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --cycles 20");
+    expect("wander step peak-to-peak", result, "wander_ps", 40, 0.1);
+    expect("wander step last error", result, "phase_error_ps_last", -30, 0.1);
+
+    // output leads by the same step
+    out = output(end, [](double t) { return t > 200 * ns ? -40 * ps : 0; });
+    path = write_table("wander_lead.txt", {"v(ref)", "v(out0)"}, {from(ref), from(out)}, end);
+    expect("wander step early", run("wander '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 "
+                                                        "--cycles 20"),
+           "phase_error_ps_last", 30, 0.1);
+
+    expect_failure("wander too few reference edges",
+                   run("wander '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --cycles 25"));
+    expect_failure("wander missing column",
+                   run("wander '" + path + "' --ref 'v(ref)' --out 'v(out1)' --vdd 1.8 --fcw 6.25 --cycles 20"));
+    expect_failure("wander missing file",
+                   run("wander '" + scratch + "/none.txt' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 "
+                                              "--cycles 20"));
+
+    // output stops before the last reference edge
+    out = output(240 * ns, [](double) { return 0; });
+    path = write_table("wander_short.txt", {"v(ref)", "v(out0)"}, {from(ref), from(out)}, end);
+    expect_failure("wander reference beyond output",
+                   run("wander '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --cycles 20"));
+}
+
+static void test_power()
+{
+    // 5 mA before the window, 1 mA in it, and 10 mA more for 2 ns just after the window opens at 45 ns
+    double end = 150 * ns;
+    Points ref = clock(reference_rises(15), reference_falls(14));
+    Points core = {{0, -5e-3},         {43 * ns, -5e-3},     {43.1 * ns, -1e-3},   {45.95 * ns, -1e-3},
+                   {46.05 * ns, -11e-3}, {47.95 * ns, -11e-3}, {48.05 * ns, -1e-3}};
+    Points chain = {{0, -0.5e-3}};
+    std::string path =
+        write_table("power.txt", {"v(ref)", "i(vdd)", "i(vtdc)"}, {from(ref), from(core), from(chain)}, end);
+    std::string common = "power '" + path + "' --ref 'v(ref)' --vdd 1.8 --cycles 10";
+    expect("power two supplies", run(common + " --current 'i(vdd)' --current 'i(vtdc)'"), "power_mw", 3.06, 0.001);
+    expect("power one supply", run(common + " --current 'i(vdd)'"), "power_mw", 2.16, 0.001);
+    expect_failure("power missing current", run("power '" + path + "' --ref 'v(ref)' --vdd 1.8 --cycles 10"));
+    expect_failure("power too few reference edges", run("power '" + path + "' --ref 'v(ref)' --current 'i(vdd)' "
+                                                                           "--vdd 1.8 --cycles 15"));
+
+    std::string garbled = write_text("power_garbled.txt", " time v(ref) i(vdd)\n 0 0 -1e-3\n 1e-9 1.8 -1e-3\n"
+                                                          " 2e-9 0 abc\n 3e-9 1.8 -1e-3\n");
+    expect_failure("power garbled row", run("power '" + garbled + "' --ref 'v(ref)' --current 'i(vdd)' --vdd 1.8 "
+                                                                  "--cycles 1"));
+    std::string ragged = write_text("power_ragged.txt", " time v(ref) i(vdd)\n 0 0 -1e-3\n 1e-9 1.8\n"
+                                                        " 2e-9 0 -1e-3\n 3e-9 1.8 -1e-3\n");
+    expect_failure("power short row", run("power '" + ragged + "' --ref 'v(ref)' --current 'i(vdd)' --vdd 1.8 "
+                                                               "--cycles 1"));
+}
+
+static void test_spread()
+{
+    // 2 mV a cycle at rising edges inside the window, 10 mV at falling edges, far off before the window
+    std::vector<double> rises = reference_rises(12);
+    std::vector<double> falls;
+    Points supply;
+    for (int k = 0; k < 12; ++k) {
+        falls.push_back(rises[k] + 5 * ns);
+        supply.push_back({rises[k], k < 4 ? 1.5 : 1.0 + 0.002 * (k - 4)});
+        supply.push_back({falls[k], 1.0 + 0.010 * (k % 2)});
+    }
+    std::string path =
+        write_table("spread.txt", {"v(ref)", "v(vtdc)"}, {from(clock(rises, falls)), from(supply)}, 122 * ns);
+    std::string common = "spread '" + path + "' --ref 'v(ref)' --signal 'v(vtdc)' --vdd 1.8";
+    expect("spread ramp at rising edges", run(common + " --cycles 8"), "supply_spread_mv", 14, 0.01);
+    expect("spread shorter window", run(common + " --cycles 3"), "supply_spread_mv", 4, 0.01);
+    expect_failure("spread too few reference edges", run(common + " --cycles 13"));
+    expect_failure("spread missing column", run("spread '" + path + "' --ref 'v(ref)' --signal 'v(vsup)' --vdd 1.8 "
+                                                                    "--cycles 8"));
+    expect_failure("spread bad cycle count", run(common + " --cycles 2.5"));
+
+    // a bounce to 0.4 vdd after every rising edge must not count as an edge
+    Points ref = clock(rises, falls);
+    for (double t : rises) {
+        ref.push_back({t + 1 * ns, vdd});
+        ref.push_back({t + 1.2 * ns, 0.4 * vdd});
+        ref.push_back({t + 1.4 * ns, vdd});
+    }
+    std::sort(ref.begin(), ref.end());
+    path = write_table("spread_bounce.txt", {"v(ref)", "v(vtdc)"}, {from(ref), from(supply)}, 122 * ns);
+    expect("spread reference bounce", run("spread '" + path + "' --ref 'v(ref)' --signal 'v(vtdc)' --vdd 1.8 "
+                                                              "--cycles 8"),
+           "supply_spread_mv", 14, 0.01);
+}
+
+static void test_startup()
+{
+    // supply ramps to 1.8 V at 50 ns so it settles at 49.95 ns
+    Points supply = {{0, 0}, {50 * ns, vdd}};
+
+    // two full swings before the supply settles, swings that miss the low level, then full swings every
+    // 1.6 ns from 70 ns
+    Points ring = {{10 * ns, 0},      {10.2 * ns, vdd}, {11 * ns, vdd},   {11.2 * ns, 0},
+                   {12 * ns, 0},      {12.2 * ns, vdd}, {13 * ns, vdd},   {13.2 * ns, 0},
+                   {14 * ns, vdd / 2}};
+    for (int m = 0; m <= 10; ++m)
+        ring.push_back({60 * ns + m * 0.8 * ns, m % 2 ? vdd : 0.4});
+    for (int c = 0; c < 12; ++c) {
+        double start = 70 * ns + c * 1.6 * ns;
+        ring.push_back({start, 0});
+        ring.push_back({start + 0.2 * ns, vdd});
+        ring.push_back({start + 0.8 * ns, vdd});
+        ring.push_back({start + 1.0 * ns, 0});
+    }
+    std::string path = write_table("startup.txt", {"v(p0)", "v(vdd)"}, {from(ring), from(supply)}, 90 * ns);
+    std::string common = "startup '" + path + "' --signal 'v(p0)' --supply 'v(vdd)' --vdd 1.8";
+    expect("startup eighth full swing", run(common + " --cycles 8"), "startup_ns", 81.38 - 49.95, 0.001);
+    expect("startup first full swing", run(common + " --cycles 1"), "startup_ns", 70.18 - 49.95, 0.001);
+
+    std::string cut = write_table("startup_cut.txt", {"v(p0)", "v(vdd)"}, {from(ring), from(supply)}, 77.9 * ns);
+    expect_failure("startup five of eight cycles",
+                   run("startup '" + cut + "' --signal 'v(p0)' --supply 'v(vdd)' --vdd 1.8 --cycles 8"),
+                   "5 full-swing cycles");
+
+    Points sagging = {{0, 0}, {50 * ns, 1.7}};
+    std::string low = write_table("startup_low.txt", {"v(p0)", "v(vdd)"}, {from(ring), from(sagging)}, 90 * ns);
+    expect_failure("startup supply never settles",
+                   run("startup '" + low + "' --signal 'v(p0)' --supply 'v(vdd)' --vdd 1.8 --cycles 8"));
+
+    std::string backwards = write_text("startup_backwards.txt", " time v(p0) v(vdd)\n 0 0 1.8\n 2e-9 1.8 1.8\n"
+                                                                " 1e-9 0 1.8\n 3e-9 1.8 1.8\n");
+    expect_failure("startup time goes back",
+                   run("startup '" + backwards + "' --signal 'v(p0)' --supply 'v(vdd)' --vdd 1.8 --cycles 1"));
+    std::string infinite = write_text("startup_nan.txt", " time v(p0) v(vdd)\n 0 0 1.8\n 1e-9 nan 1.8\n"
+                                                         " 2e-9 0 1.8\n 3e-9 1.8 1.8\n");
+    expect_failure("startup nan field",
+                   run("startup '" + infinite + "' --signal 'v(p0)' --supply 'v(vdd)' --vdd 1.8 --cycles 1"));
+    std::string empty = write_text("startup_empty.txt", " time v(p0) v(vdd)\n");
+    expect_failure("startup empty table",
+                   run("startup '" + empty + "' --signal 'v(p0)' --supply 'v(vdd)' --vdd 1.8 --cycles 1"));
+}
+
+static void test_tuning()
+{
+    Run first = run("tuning " + in_cases("measure_tuning_least_first.txt"));
+    expect("tuning least overlap first", first, "overlap_pct", 100.0 * 10 / 70, 0.001);
+    expect("tuning fmin", first, "fmin_mhz", 430, 1e-6);
+    expect("tuning fmax", first, "fmax_mhz", 700, 1e-6);
+
+    Run last = run("tuning " + in_cases("measure_tuning_least_last.txt"));
+    expect("tuning least overlap last", last, "overlap_pct", 100.0 * 5 / 85, 0.001);
+    expect("tuning fmin unsorted", last, "fmin_mhz", 420, 1e-6);
+
+    expect("tuning gap is negative", run("tuning " + in_cases("measure_tuning_gap.txt")), "overlap_pct",
+           -100.0 * 10 / 90, 0.001);
+    expect_failure("tuning band with one fine value", run("tuning " + in_cases("measure_tuning_one_fine.txt")),
+                   "one fine value");
+    expect_failure("tuning one band", run("tuning " + in_cases("measure_tuning_one_band.txt")), "at least two");
+    expect_failure("tuning no neighbouring bands", run("tuning " + in_cases("measure_tuning_no_neighbour.txt")));
+    expect_failure("tuning garbled row", run("tuning " + in_cases("measure_tuning_garbled.txt")));
+}
+
+static void test_tdc_step()
+{
+    Run first = run("tdc-step " + in_cases("measure_tdc_step_best_first.txt") + " --target-ps 100");
+    expect("tdc-step best first error", first, "step_error_pct", 3, 1e-9);
+    expect("tdc-step best first density", first, "best_density", 0.5, 1e-9);
+    Run last = run("tdc-step " + in_cases("measure_tdc_step_best_last.txt") + " --target-ps 100");
+    expect("tdc-step best last error", last, "step_error_pct", 3, 1e-9);
+    expect("tdc-step best last density", last, "best_density", 0.5, 1e-9);
+    expect("tdc-step tie keeps first", run("tdc-step " + in_cases("measure_tdc_step_tie.txt") + " --target-ps 100"),
+           "best_density", 0.25, 1e-9);
+    expect("tdc-step tie reversed",
+           run("tdc-step " + in_cases("measure_tdc_step_tie_reversed.txt") + " --target-ps 100"), "best_density",
+           0.5, 1e-9);
+    expect("tdc-step other target", run("tdc-step " + in_cases("measure_tdc_step_best_first.txt") +
+                                        " --target-ps 150"),
+           "best_density", 0.0625, 1e-9);
+    expect_failure("tdc-step empty table",
+                   run("tdc-step " + in_cases("measure_tdc_step_empty.txt") + " --target-ps 100"));
+    expect_failure("tdc-step missing column",
+                   run("tdc-step " + in_cases("measure_tdc_step_no_column.txt") + " --target-ps 100"));
+    expect_failure("tdc-step missing target", run("tdc-step " + in_cases("measure_tdc_step_best_first.txt")));
+    expect_failure("unknown command", run("jitter " + in_cases("measure_tdc_step_best_first.txt")));
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: %s TOOL CASES SCRATCH\n", argv[0]);
+        return 2;
+    }
+    tool = argv[1];
+    cases = argv[2];
+    scratch = argv[3];
+    std::filesystem::create_directories(scratch);
+
+    test_wander();
+    test_power();
+    test_spread();
+    test_startup();
+    test_tuning();
+    test_tdc_step();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,64 @@
+module lms_calibration (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic signed [11:0] error,
+  input  logic               error_valid,
+  input  logic [3:0]         expected_code,
+  input  logic [3:0]         shift,
+  input  logic               load,
+  input  logic [7:0]         load_code,
+  output logic [7:0]         code,
+  output logic signed [24:0] gradient,
+  output logic               fail
+);
+
+  localparam int F = 20;
+  localparam logic signed [29:0] CODE_MAX = (30'sd1 <<< (F + 8)) - 1;
+
+  logic [17:0]         mean;
+  logic signed [12:0]  regressor;
+  logic signed [29:0]  accumulator;
+  logic signed [29:0]  stepped;
+  logic signed [29:0]  accumulator_next;
+  logic                pushed;
+  logic [7:0]          rail_count;
+
+  // regressor is the integer expected code minus its running mean (Q4.8)
+  assign regressor = $signed({1'b0, expected_code, 8'd0}) - $signed({1'b0, mean[17:6]});
+  assign gradient  = error * regressor;
+  assign stepped   = 30'(gradient) >>> shift;
+  assign accumulator_next = accumulator + stepped;
+  assign pushed    = accumulator_next < 0 || accumulator_next > CODE_MAX;
+  assign code      = accumulator[F+7:F];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mean        <= 18'd0;
+      accumulator <= 30'sd128 <<< F;
+      rail_count  <= 8'd0;
+      fail        <= 1'b0;
+    end else begin
+      if (error_valid)
+        mean <= mean + 18'(($signed({1'b0, expected_code, 14'd0}) - $signed({1'b0, mean})) >>> 6);
+
+      if (load) begin
+        accumulator <= $signed({2'b00, load_code, 20'd0});
+        rail_count  <= 8'd0;
+        fail        <= 1'b0;
+      end else if (!enable) begin
+        rail_count  <= 8'd0;
+        fail        <= 1'b0;
+      end else if (error_valid) begin
+        if (accumulator_next < 0)             accumulator <= '0;
+        else if (accumulator_next > CODE_MAX) accumulator <= CODE_MAX;
+        else                                  accumulator <= accumulator_next;
+
+        if (code != 8'd0 && code != 8'd255) rail_count <= 8'd0;
+        else if (pushed && rail_count != 8'd255) rail_count <= rail_count + 8'd1;
+        if (rail_count == 8'd255) fail <= 1'b1;
+      end
+    end
+  end
+
+endmodule

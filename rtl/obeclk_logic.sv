@@ -1,0 +1,228 @@
+module obeclk_logic (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic [3:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  input  logic        reg_write,
+  output logic [15:0] reg_read_data,
+  input  logic [7:0]  tdc_q,
+  input  logic [4:0]  count_a,
+  input  logic [4:0]  count_b,
+  output logic [7:0]  select,
+  output logic [5:0]  coarse,
+  output logic [7:0]  fine,
+  output logic [3:0]  skip_en,
+  output logic        dco_start,
+  output logic        lock
+);
+
+  logic [1:0]  reset_sync;
+  logic        reset_n;
+
+  logic        enable;
+  logic        preset_start;
+  logic        calibration_enable;
+  logic        dither_enable;
+  logic [23:0] fcw;
+  logic [15:0] kp;
+  logic [15:0] ki;
+  logic [15:0] gain;
+  logic [5:0]  preset_band;
+  logic [7:0]  preset_fine;
+  logic [7:0]  preset_supply;
+  logic [7:0]  start_offset;
+  logic [15:0] gear_cycles;
+  logic [3:0]  lms_shift;
+
+  logic [2:0]  state;
+  logic        fine_load;
+  logic [7:0]  fine_load_value;
+  logic        supply_load;
+  logic [15:0] active_gain;
+  logic        track;
+  logic        align;
+
+  logic [23:0] phase;
+  logic [2:0]  index;
+  logic        predicting;
+
+  logic [3:0]         code;
+  logic signed [11:0] error_base_next;
+  logic signed [11:0] error_base;
+  logic               error_base_valid;
+  logic signed [11:0] error;
+  logic               error_valid;
+  logic [3:0]         expected_code;
+  logic               saturated;
+  logic [3:0]         distance;
+  logic               slip;
+
+  logic [23:0] proportional_gain;
+  logic [23:0] integral_gain;
+
+  logic               calibrating;
+  logic [7:0]         supply;
+  logic signed [24:0] gradient;
+  logic               lms_fail;
+
+  // asynchronous assertion, release on the second rising edge
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign reset_n = reset_sync[1];
+
+  registers u_registers (
+    .clk                (clk_ref),
+    .rst_n              (reset_n),
+    .address            (reg_address),
+    .write_data         (reg_write_data),
+    .write              (reg_write),
+    .read_data          (reg_read_data),
+    .enable             (enable),
+    .preset_start       (preset_start),
+    .calibration_enable (calibration_enable),
+    .dither_enable      (dither_enable),
+    .fcw                (fcw),
+    .kp                 (kp),
+    .ki                 (ki),
+    .gain               (gain),
+    .preset_band        (preset_band),
+    .preset_fine        (preset_fine),
+    .preset_supply      (preset_supply),
+    .start_offset       (start_offset),
+    .gear_cycles        (gear_cycles),
+    .lms_shift          (lms_shift),
+    .lock               (lock),
+    .lms_fail           (lms_fail),
+    .saturated          (saturated),
+    .state              (state),
+    .coarse             (coarse),
+    .fine               (fine),
+    .supply             (supply),
+    .active_gain        (active_gain)
+  );
+
+  sequencer u_sequencer (
+    .clk             (clk_ref),
+    .rst_n           (reset_n),
+    .enable          (enable),
+    .preset_start    (preset_start),
+    .preset_band     (preset_band),
+    .preset_fine     (preset_fine),
+    .gain            (gain),
+    .fcw             (fcw),
+    .count_a         (count_a),
+    .count_b         (count_b),
+    .state           (state),
+    .coarse          (coarse),
+    .dco_start       (dco_start),
+    .fine_load       (fine_load),
+    .fine_load_value (fine_load_value),
+    .supply_load     (supply_load),
+    .active_gain     (active_gain),
+    .track           (track),
+    .align           (align)
+  );
+
+  phase_accumulator u_phase_accumulator (
+    .clk            (clk_ref),
+    .rst_n          (reset_n),
+    .fcw            (fcw),
+    .track          (track),
+    .align          (align),
+    .align_distance (distance),
+    .start_offset   (start_offset),
+    .dither_enable  (calibrating && dither_enable),
+    .phase          (phase),
+    .index          (index),
+    .select         (select),
+    .predicting     (predicting)
+  );
+
+  phase_detector u_phase_detector (
+    .clk              (clk_ref),
+    .rst_n            (reset_n),
+    .tdc_q            (tdc_q),
+    .count_a          (count_a),
+    .count_b          (count_b),
+    .phase            (phase),
+    .index            (index),
+    .predicting       (predicting),
+    .code             (code),
+    .error_base_next  (error_base_next),
+    .error_base       (error_base),
+    .error_base_valid (error_base_valid),
+    .error            (error),
+    .error_valid      (error_valid),
+    .expected_code    (expected_code),
+    .saturated        (saturated),
+    .distance         (distance),
+    .slip             (slip)
+  );
+
+  gain_normaliser u_gain_normaliser (
+    .clk               (clk_ref),
+    .rst_n             (reset_n),
+    .gain              (active_gain),
+    .kp                (kp),
+    .ki                (ki),
+    .proportional_gain (proportional_gain),
+    .integral_gain     (integral_gain)
+  );
+
+  loop_filter u_loop_filter (
+    .clk               (clk_ref),
+    .rst_n             (reset_n),
+    .proportional_gain (proportional_gain),
+    .integral_gain     (integral_gain),
+    .gear_cycles       (gear_cycles),
+    .track             (track),
+    .error_base_next   (error_base_next),
+    .error_base        (error_base),
+    .error_base_valid  (error_base_valid),
+    .code              (code),
+    .error             (error),
+    .error_valid       (error_valid),
+    .load              (fine_load),
+    .load_fine         (fine_load_value),
+    .fine              (fine)
+  );
+
+  // calibration only at a fractional word
+  assign calibrating = calibration_enable && track && fcw[19:0] != 20'd0;
+
+  lms_calibration u_lms_calibration (
+    .clk           (clk_ref),
+    .rst_n         (reset_n),
+    .enable        (calibrating),
+    .error         (error),
+    .error_valid   (error_valid),
+    .expected_code (expected_code),
+    .shift         (lms_shift),
+    .load          (supply_load),
+    .load_code     (preset_supply),
+    .code          (supply),
+    .gradient      (gradient),
+    .fail          (lms_fail)
+  );
+
+  skip_modulator u_skip_modulator (
+    .clk     (clk_ref),
+    .rst_n   (reset_n),
+    .code    (supply),
+    .skip_en (skip_en)
+  );
+
+  lock_detector u_lock_detector (
+    .clk         (clk_ref),
+    .rst_n       (reset_n),
+    .track       (track),
+    .error       (error),
+    .error_valid (error_valid),
+    .slip        (slip),
+    .fine        (fine),
+    .lock        (lock)
+  );
+
+endmodule

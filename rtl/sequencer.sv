@@ -1,0 +1,296 @@
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        preset_start,
+  input  logic [5:0]  preset_band,
+  input  logic [7:0]  preset_fine,
+  input  logic [15:0] gain,
+  input  logic [23:0] fcw,
+  input  logic [4:0]  count_a,
+  input  logic [4:0]  count_b,
+  output logic [2:0]  state,
+  output logic [5:0]  coarse,
+  output logic        dco_start,
+  output logic        fine_load,
+  output logic [7:0]  fine_load_value,
+  output logic        supply_load,
+  output logic [15:0] active_gain,
+  output logic        track,
+  output logic        align
+);
+
+  localparam logic [2:0] RESET     = 3'd0;
+  localparam logic [2:0] START     = 3'd1;
+  localparam logic [2:0] SEARCH    = 3'd2;
+  localparam logic [2:0] NEIGHBOUR = 3'd3;
+  localparam logic [2:0] KDCO      = 3'd4;
+  localparam logic [2:0] FLL       = 3'd5;
+  localparam logic [2:0] PLL       = 3'd6;
+
+  localparam logic [9:0] SETTLE      = 10'd3;
+  localparam logic [3:0] ALIGN_STEP  = 4'd4;
+  localparam logic [7:0] FINE_LOW    = 8'd26;
+  localparam logic [7:0] FINE_HIGH   = 8'd229;
+
+  logic [4:0]  previous_a;
+  logic [4:0]  previous_b;
+  logic [4:0]  increment_a;
+  logic [4:0]  increment_b;
+  logic [9:0]  timer;
+  logic [13:0] sum;
+  logic [3:0]  window_shift;
+  logic [9:0]  window;
+  logic        measuring;
+  logic        measured;
+  logic [33:0] half_periods;
+  logic [33:0] target;
+  logic        too_fast;
+  logic [33:0] distance_now;
+
+  logic [2:0]  bit_index;
+  logic [5:0]  band;
+  logic        step;
+  logic [33:0] distance_first;
+  logic [13:0] sum_first;
+  logic        dividing;
+  logic [4:0]  divide_count;
+  logic [13:0] divisor;
+  logic [14:0] remainder;
+  logic [20:0] quotient;
+  logic [14:0] remainder_shifted;
+  logic [1:0]  iteration;
+  logic        hopped;
+  logic [7:0]  fll_fine;
+  logic signed [34:0] frequency_error;
+  logic signed [15:0] error_short;
+  logic signed [32:0] fine_product;
+  logic signed [23:0] fine_next;
+  logic [7:0]  fine_clamped;
+  logic [3:0]  entry_count;
+
+  assign increment_a = count_a - previous_a;
+  assign increment_b = count_b - previous_b;
+
+  always_comb begin
+    case (state)
+      SEARCH:    window_shift = bit_index >= 3'd2 ? 4'd4 : 4'd6;
+      NEIGHBOUR: window_shift = 4'd6;
+      KDCO:      window_shift = 4'd8;
+      default:   window_shift = 4'd5;
+    endcase
+  end
+
+  // count both retimed samples, so the sum is in half periods
+  assign window       = 10'd1 << window_shift;
+  assign measuring    = timer >= SETTLE && timer < SETTLE + window;
+  assign measured     = timer == SETTLE + window;
+  assign half_periods = {1'b0, sum, 19'd0};
+  assign target       = {10'd0, fcw} << window_shift;
+  assign too_fast     = half_periods > target;
+  assign distance_now = too_fast ? half_periods - target : target - half_periods;
+
+  assign frequency_error = $signed({1'b0, half_periods}) - $signed({1'b0, target});
+  assign error_short     = frequency_error >>> 13 > 35'sd32767 ? 16'sd32767
+                         : frequency_error >>> 13 < -35'sd32768 ? -16'sd32768
+                         : 16'(frequency_error >>> 13);
+  assign fine_product    = $signed({1'b0, active_gain}) * error_short;
+  assign fine_next       = $signed({16'd0, fll_fine}) + 24'(fine_product >>> 16);
+  assign fine_clamped    = fine_next < 0 ? 8'd0 : fine_next > 255 ? 8'd255 : fine_next[7:0];
+
+  assign remainder_shifted = {remainder[13:0], quotient[20]};
+
+  assign track = state == PLL;
+  assign align = state == PLL && entry_count == ALIGN_STEP;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= RESET;
+      coarse          <= 6'd32;
+      dco_start       <= 1'b0;
+      fine_load       <= 1'b0;
+      fine_load_value <= 8'd128;
+      supply_load     <= 1'b0;
+      active_gain     <= 16'd16000;
+      previous_a      <= 5'd0;
+      previous_b      <= 5'd0;
+      timer           <= 10'd0;
+      sum             <= 14'd0;
+      bit_index       <= 3'd5;
+      band            <= 6'd0;
+      step            <= 1'b0;
+      distance_first  <= 34'd0;
+      sum_first       <= 14'd0;
+      dividing        <= 1'b0;
+      divide_count    <= 5'd0;
+      divisor         <= 14'd0;
+      remainder       <= 15'd0;
+      quotient        <= 21'd0;
+      iteration       <= 2'd0;
+      hopped          <= 1'b0;
+      fll_fine        <= 8'd128;
+      entry_count     <= 4'd0;
+    end else begin
+      previous_a  <= count_a;
+      previous_b  <= count_b;
+      fine_load   <= 1'b0;
+      supply_load <= 1'b0;
+
+      if (measuring) sum <= sum + 14'(increment_a) + 14'(increment_b);
+      if (!dividing) timer <= timer + 10'd1;
+
+      if (!enable) begin
+        state     <= RESET;
+        dco_start <= 1'b0;
+      end else begin
+        case (state)
+          RESET: begin
+            dco_start   <= 1'b1;
+            supply_load <= 1'b1;
+            fine_load   <= 1'b1;
+            timer       <= 10'd0;
+            sum         <= 14'd0;
+            entry_count <= 4'd0;
+            if (preset_start) begin
+              state           <= PLL;
+              coarse          <= preset_band;
+              fine_load_value <= preset_fine;
+              active_gain     <= gain;
+            end else begin
+              state           <= START;
+              coarse          <= 6'd32;
+              fine_load_value <= 8'd128;
+            end
+          end
+
+          START: begin
+            if (timer == 10'd15) begin
+              state     <= SEARCH;
+              bit_index <= 3'd5;
+              band      <= 6'd0;
+              coarse    <= 6'd32;
+              timer     <= 10'd0;
+              sum       <= 14'd0;
+            end
+          end
+
+          // binary search, a higher code is a lower frequency
+          SEARCH: begin
+            if (measured) begin
+              timer <= 10'd0;
+              sum   <= 14'd0;
+              if (too_fast) band <= band | (6'd1 << bit_index);
+              if (bit_index == 3'd0) begin
+                state  <= NEIGHBOUR;
+                step   <= 1'b0;
+                coarse <= too_fast ? band | 6'd1 : band;
+              end else begin
+                bit_index <= bit_index - 3'd1;
+                coarse    <= (too_fast ? band | (6'd1 << bit_index) : band) | (6'd1 << (bit_index - 3'd1));
+              end
+            end
+          end
+
+          // keep the nearer of the band found and the next slower one
+          NEIGHBOUR: begin
+            if (measured) begin
+              timer <= 10'd0;
+              sum   <= 14'd0;
+              if (!step && coarse != 6'd63) begin
+                step           <= 1'b1;
+                distance_first <= distance_now;
+                coarse         <= coarse + 6'd1;
+              end else begin
+                if (step && distance_first <= distance_now) coarse <= coarse - 6'd1;
+                state           <= KDCO;
+                step            <= 1'b0;
+                fine_load       <= 1'b1;
+                fine_load_value <= 8'd64;
+              end
+            end
+          end
+
+          // gain from fine codes 64 and 192, 2^20 / half periods (Q12.4 steps per cycle a period)
+          KDCO: begin
+            if (dividing) begin
+              remainder <= remainder_shifted >= {1'b0, divisor} ? remainder_shifted - {1'b0, divisor}
+                                                                 : remainder_shifted;
+              quotient  <= {quotient[19:0], remainder_shifted >= {1'b0, divisor}};
+              divide_count <= divide_count + 5'd1;
+              if (divide_count == 5'd20) begin
+                dividing        <= 1'b0;
+                active_gain     <= |quotient[19:15] ? 16'hFFFF : {quotient[14:0], remainder_shifted >= {1'b0, divisor}};
+                state           <= FLL;
+                iteration       <= 2'd0;
+                hopped          <= 1'b0;
+                fll_fine        <= 8'd128;
+                fine_load       <= 1'b1;
+                fine_load_value <= 8'd128;
+                timer           <= 10'd0;
+                sum             <= 14'd0;
+              end
+            end else if (measured) begin
+              timer <= 10'd0;
+              sum   <= 14'd0;
+              if (!step) begin
+                step            <= 1'b1;
+                sum_first       <= sum;
+                fine_load       <= 1'b1;
+                fine_load_value <= 8'd192;
+              end else if (sum_first <= sum + 14'd16) begin
+                active_gain     <= 16'hFFFF;
+                state           <= FLL;
+                iteration       <= 2'd0;
+                hopped          <= 1'b0;
+                fll_fine        <= 8'd128;
+                fine_load       <= 1'b1;
+                fine_load_value <= 8'd128;
+              end else begin
+                dividing     <= 1'b1;
+                divide_count <= 5'd0;
+                divisor      <= sum_first - sum;
+                remainder    <= 15'd0;
+                quotient     <= 21'h10_0000;
+              end
+            end
+          end
+
+          // frequency steps on 32-cycle counts, one band hop at the edge of the fine range
+          FLL: begin
+            if (measured) begin
+              timer           <= 10'd0;
+              sum             <= 14'd0;
+              iteration       <= iteration + 2'd1;
+              fll_fine        <= fine_clamped;
+              fine_load       <= 1'b1;
+              fine_load_value <= fine_clamped;
+              if (iteration == 2'd3) begin
+                if (!hopped && fine_clamped < FINE_LOW && coarse != 6'd0) begin
+                  hopped          <= 1'b1;
+                  coarse          <= coarse - 6'd1;
+                  fll_fine        <= 8'd128;
+                  fine_load_value <= 8'd128;
+                end else if (!hopped && fine_clamped > FINE_HIGH && coarse != 6'd63) begin
+                  hopped          <= 1'b1;
+                  coarse          <= coarse + 6'd1;
+                  fll_fine        <= 8'd128;
+                  fine_load_value <= 8'd128;
+                end else begin
+                  state       <= PLL;
+                  entry_count <= 4'd0;
+                end
+              end
+            end
+          end
+
+          PLL: begin
+            if (entry_count != 4'd15) entry_count <= entry_count + 4'd1;
+          end
+
+          default: state <= RESET;
+        endcase
+      end
+    end
+  end
+
+endmodule
