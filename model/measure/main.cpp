@@ -11,6 +11,7 @@
 static const char* usage =
     "usage: obeclk_measure COMMAND FILE [--option value ...]\n"
     "  wander FILE --ref COL --out COL --vdd V --fcw X --cycles N\n"
+    "  phase FILE --ref COL --out COL --vdd V --fcw X   (a table: time_ns phase_ps)\n"
     "  power FILE --ref COL --current COL [--current COL ...] --vdd V --cycles N\n"
     "  spread FILE --ref COL --signal COL --vdd V --cycles N\n"
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
@@ -108,6 +109,23 @@ int main(int argc, char** argv)
     if (argc < 3) {
         std::fputs(usage, stderr);
         return 2;
+    }
+
+    // phase series as a table, against its last value
+    if (std::string(argv[1]) == "phase") {
+        std::vector<std::pair<double, double>> series;
+        try {
+            Options options(argc, argv, {"--ref", "--out", "--vdd", "--fcw"});
+            series = phase(read_table(argv[2]), options.text("--ref"), options.text("--out"), options.number("--vdd"),
+                           options.number("--fcw"));
+        } catch (const std::exception& failure) {
+            std::fprintf(stderr, "obeclk_measure: %s\n", failure.what());
+            return 2;
+        }
+        std::printf("time_ns phase_ps\n");
+        for (const auto& [time, value] : series)
+            std::printf("%.6f %.6g\n", time * 1e9, value);
+        return 0;
     }
 
     // print nothing until every figure is known

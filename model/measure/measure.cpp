@@ -73,18 +73,12 @@ static void check_positive(double value, const std::string& name)
         throw std::runtime_error(name + " must be positive");
 }
 
-Results wander(const Table& table, const std::string& ref, const std::string& out, double vdd, double fcw, int cycles)
+static std::vector<double> output_phase(const Table& table, const std::string& out, const std::vector<double>& ref_edges,
+                                        size_t first, double vdd, double fcw)
 {
-    check_positive(vdd, "--vdd");
-    check_positive(fcw, "--fcw");
-    size_t count = cycles;
-    std::vector<double> ref_edges = reference_edges(table, ref, vdd, count + 1);
     std::vector<double> out_edges = rising_edges(time_column(table), table.column(out), vdd);
-
-    // phase error per reference edge, in output cycles
-    size_t last = ref_edges.size() - 1;
     std::vector<double> theta;
-    for (size_t k = last + 1 - count; k <= last; ++k) {
+    for (size_t k = first; k < ref_edges.size(); ++k) {
         double t = ref_edges[k];
         if (out_edges.size() < 2 || t < out_edges.front() || t >= out_edges.back())
             throw std::runtime_error(table.path + ": reference edge at " + std::to_string(t * 1e9) +
@@ -93,6 +87,17 @@ Results wander(const Table& table, const std::string& ref, const std::string& ou
         double phase = j + (t - out_edges[j]) / (out_edges[j + 1] - out_edges[j]);
         theta.push_back(phase - fcw * k);
     }
+    return theta;
+}
+
+Results wander(const Table& table, const std::string& ref, const std::string& out, double vdd, double fcw, int cycles)
+{
+    check_positive(vdd, "--vdd");
+    check_positive(fcw, "--fcw");
+    size_t count = cycles;
+    std::vector<double> ref_edges = reference_edges(table, ref, vdd, count + 1);
+    size_t last = ref_edges.size() - 1;
+    std::vector<double> theta = output_phase(table, out, ref_edges, last + 1 - count, vdd, fcw);
 
     double fref = count / (ref_edges[last] - ref_edges[last - count]);
     double to_ps = 1e12 / (fcw * fref);
@@ -102,6 +107,34 @@ Results wander(const Table& table, const std::string& ref, const std::string& ou
         mean += value / theta.size();
     return {{"wander_ps", (*range.second - *range.first) * to_ps},
             {"phase_error_ps_last", (theta.back() - mean) * to_ps}};
+}
+
+std::vector<std::pair<double, double>> phase(const Table& table, const std::string& ref, const std::string& out,
+                                             double vdd, double fcw)
+{
+    check_positive(vdd, "--vdd");
+    check_positive(fcw, "--fcw");
+    std::vector<double> ref_edges = reference_edges(table, ref, vdd, 2);
+    std::vector<double> out_edges = rising_edges(time_column(table), table.column(out), vdd);
+    if (out_edges.size() < 2)
+        throw std::runtime_error(table.path + ": " + out + " has fewer than two rising edges");
+
+    // reference edges inside the output's run, phase against the last one
+    size_t first = 0, end = ref_edges.size();
+    while (first < end && ref_edges[first] < out_edges.front())
+        ++first;
+    while (end > first && ref_edges[end - 1] >= out_edges.back())
+        --end;
+    if (end - first < 2)
+        throw std::runtime_error(table.path + ": fewer than two reference edges inside the edges of " + out);
+    ref_edges.resize(end);
+    std::vector<double> theta = output_phase(table, out, ref_edges, first, vdd, fcw);
+
+    double to_ps = 1e12 * (ref_edges[end - 1] - ref_edges[first]) / (end - 1 - first) / fcw;
+    std::vector<std::pair<double, double>> series;
+    for (size_t k = first; k < end; ++k)
+        series.push_back({ref_edges[k], (theta[k - first] - theta.back()) * to_ps});
+    return series;
 }
 
 Results power(const Table& table, const std::string& ref, const std::vector<std::string>& currents, double vdd,

@@ -13,6 +13,8 @@ double value_at(const std::vector<double>& time, const std::vector<double>& sign
 double integral(const std::vector<double>& time, const std::vector<double>& signal, double from, double to);
 
 Results wander(const Table& table, const std::string& ref, const std::string& out, double vdd, double fcw, int cycles);
+std::vector<std::pair<double, double>> phase(const Table& table, const std::string& ref, const std::string& out,
+                                             double vdd, double fcw);
 Results power(const Table& table, const std::string& ref, const std::vector<std::string>& currents, double vdd,
               int cycles);
 Results spread(const Table& table, const std::string& ref, const std::string& signal, double vdd, int cycles);

@@ -222,6 +222,36 @@ static void test_wander()
                    run("wander '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --cycles 20"));
 }
 
+// phase series of the step case: 40 ps ahead of the last value before the step, zero after it
+static void test_phase()
+{
+    double end = 252 * ns;
+    Points ref = clock(reference_rises(25), reference_falls(25));
+    Points out = output(end, [](double t) { return t > 200 * ns ? 40 * ps : 0; });
+    std::string path = write_table("phase_step.txt", {"v(ref)", "v(out0)"}, {from(ref), from(out)}, end);
+    Run result = run("phase '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25");
+    std::istringstream lines(result.out);
+    std::string header;
+    std::getline(lines, header);
+    double time, value, before = NAN, after = NAN;
+    int rows = 0;
+    while (lines >> time >> value) {
+        ++rows;
+        if (time < 199)
+            before = value;
+        else
+            after = value;
+    }
+    bool ok = result.status == 0 && header == "time_ns phase_ps" && rows == 25 && std::fabs(before - 40) < 0.1 &&
+              std::fabs(after) < 0.1;
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "rows %d, before %.4g, after %.4g, exit %d", rows, before, after,
+                  result.status);
+    report("phase step series", ok, detail);
+    expect_failure("phase missing column",
+                   run("phase '" + path + "' --ref 'v(ref)' --out 'v(out9)' --vdd 1.8 --fcw 6.25"));
+}
+
 static void test_power()
 {
     // 5 mA before the window, 1 mA in it, and 10 mA more for 2 ns just after the window opens at 45 ns
@@ -387,6 +417,7 @@ int main(int argc, char** argv)
     std::filesystem::create_directories(scratch);
 
     test_wander();
+    test_phase();
     test_power();
     test_spread();
     test_startup();

@@ -1,0 +1,100 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+usage="usage: bash benches/dco_frequency.sh COARSE FINE | COARSE:FINE [COARSE:FINE ...]"
+root=$(pwd)
+cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+fail() {
+    echo "dco_frequency: $*" >&2
+    exit 1
+}
+
+# codes
+codes=()
+if [ $# -eq 2 ] && [[ $1 != *:* ]]; then
+    codes=("$1:$2")
+    single=1
+else
+    [ $# -ge 1 ] || fail "$usage"
+    codes=("$@")
+    single=0
+fi
+for code in "${codes[@]}"; do
+    [[ $code =~ ^[0-9]+:[0-9]+$ ]] || fail "bad code $code, $usage"
+    (( ${code%:*} <= 63 && ${code#*:} <= 255 )) || fail "code $code out of range"
+done
+
+cd "$SIGNOFF_DIR"
+deck="$SIGNOFF_DIR/dco_frequency_$$.sp"
+log="$SIGNOFF_DIR/dco_frequency_$$.log"
+{
+    cat <<EOF
+dco frequency at given codes
+.include $SIGNOFF_HEADER
+.include $cells
+.include $SIGNOFF_NETLIST
+.include $root/benches/dco_fixture.sp
+vsupply vdd 0 {vdd}
+vstart start 0 {vdd}
+.ic v(p0)=0 v(p4)={vdd} v(p5)={vdd} v(p1)=0 v(p2)=0 v(p6)={vdd} v(p7)={vdd} v(p3)=0
+EOF
+    for i in 0 1 2 3 4 5; do echo "vc$i coarse$i 0 0"; done
+    for i in 0 1 2 3 4 5 6 7; do echo "vf$i fine$i 0 0"; done
+    echo ".control"
+    echo "set noaskquit"
+    for code in "${codes[@]}"; do
+        band=${code%:*}
+        fine=${code#*:}
+        name="${band}_${fine}"
+        for i in 0 1 2 3 4 5; do
+            echo "alter vc$i dc=$(awk -v b=$(( band >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
+        done
+        for i in 0 1 2 3 4 5 6 7; do
+            echo "alter vf$i dc=$(awk -v b=$(( fine >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
+        done
+        # period guess from the typical tuning curve, run again three times longer when a slow corner outruns it
+        guess=$(awk -v b="$band" -v f="$fine" 'BEGIN { print 0.83e-9 + 2.0e-9 * (b + f * 1.9 / 255) / 64.9 }')
+        step=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t / 70 }')
+        stop=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t * 5.5 }')
+        long=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t * 16 }')
+        cat <<EOF
+destroy all
+tran $step $stop 0 $step
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=$half rise=2
+meas tran tb when v(p0)=$half rise=4
+if tb < 0
+  destroy all
+  tran $step $long 0 $step
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(p0)=$half rise=2
+  meas tran tb when v(p0)=$half rise=4
+end
+if ta > 0
+  if tb > ta
+    let f_$name = 2/(tb - ta)/1e6
+    echo "code $band $fine \$&f_$name"
+  end
+end
+EOF
+    done
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > "$deck"
+
+ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed, see $log"
+results=$(grep '^code ' "$log" || true)
+for code in "${codes[@]}"; do
+    grep -q "^code ${code%:*} ${code#*:} " <<< "$results" || fail "no frequency for code $code, see $log"
+done
+if [ "$single" = 1 ]; then
+    awk '{ print "freq_mhz = " $4 }' <<< "$results"
+else
+    awk '{ print "freq_mhz_" $2 "_" $3 " = " $4 }' <<< "$results"
+fi

@@ -1,0 +1,128 @@
+* dco
+
+.subckt dco_cap1 top bottom
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32   $ 4.3 fF, an eighth of one band step, since every bit is spread over the eight nodes
+.ends dco_cap1
+
+.subckt dco_cap2 top bottom
+x1 top bottom dco_cap1
+x2 top bottom dco_cap1
+.ends dco_cap2
+
+.subckt dco_cap4 top bottom
+x1 top bottom dco_cap2
+x2 top bottom dco_cap2
+.ends dco_cap4
+
+.subckt dco_cap8 top bottom
+x1 top bottom dco_cap4
+x2 top bottom dco_cap4
+.ends dco_cap8
+
+.subckt dco_cap16 top bottom
+x1 top bottom dco_cap8
+x2 top bottom dco_cap8
+.ends dco_cap16
+
+.subckt dco_cap32 top bottom
+x1 top bottom dco_cap16
+x2 top bottom dco_cap16
+.ends dco_cap32
+
+.subckt dco_stage in_a in_b out_a out_b vdd vss
+xna out_a in_a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ fastest band above 1.2 GHz at 4 mW, 0.25 um against flicker noise
+xpa out_a in_a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ 2.5 times the nmos for equal edges
+xnb out_b in_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb out_b in_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* cross-coupled latch
+xnla out_a out_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ a quarter of the main inverter, enough to hold the pair complementary
+xpla out_a out_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xnlb out_b out_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xplb out_b out_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+.ends dco_stage
+
+.subckt dco_node node tap kick c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 vdd vss
+
+* tap inverter
+xnt tap node vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the selector leg, a counter flop and 10 fF of wire
+xpt tap node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* kick pull-down, tied off on the nodes that are not kicked
+xnk node kick vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ holds p0 at 0.2 V against the 15 um pmos of its stage, 3 um let the ring crawl
+
+* coarse bits
+* an off switch leaves its plate floating, and the drain junction sets the plate's level
+xm0 node b0 dco_cap1
+xs0 b0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
+xm1 node b1 dco_cap2
+xs1 b1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
+xm2 node b2 dco_cap4
+xs2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ over its share because the bit read 2% light at 0.5 um
+xm3 node b3 dco_cap8
+xs3 b3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ about 17 ps with its plates
+xm4 node b4 dco_cap16
+xs4 b4 c4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ about 17 ps with its plates
+xm5 node b5 dco_cap32
+xs5 b5 c5 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38   $ 20 ps with 138 fF, which keeps the top bit from outweighing the rest
+
+* fine bits
+* bits 0 to 3 are pairs of nmos capacitors driven in opposite senses, so a bit adds the
+* capacitance of the width difference alone and the narrow-width error cancels
+xfa0 fn0 node fn0 vss sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.1377 as=0.1377 pd=1.53 ps=1.53   $ 0.055 um over its partner, about 0.03 fF
+xfb0 f0 node f0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width partner
+xfa1 fn1 node fn1 vss sky130_fd_pr__nfet_01v8 w=0.535 l=0.15 ad=0.1552 as=0.1552 pd=1.65 ps=1.65   $ 0.115 um over its partner
+xfb1 f1 node f1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfa2 fn2 node fn2 vss sky130_fd_pr__nfet_01v8 w=0.645 l=0.15 ad=0.187 as=0.187 pd=1.87 ps=1.87   $ 0.225 um over its partner
+xfb2 f2 node f2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfa3 fn3 node fn3 vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.15 ad=0.2523 as=0.2523 pd=2.32 ps=2.32   $ 0.45 um over its partner
+xfb3 f3 node f3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf4 fn4 node fn4 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5   $ single device, 2.13 times the difference of bit 3 because a lone device reads about 6% light
+xf5 fn5 node fn5 vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42   $ twice bit 4
+xf6 fn6 node fn6 vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26   $ twice bit 5
+xf7 fn7 node fn7 vss sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=2.2272 as=2.2272 pd=15.94 ps=15.94   $ fine span 1.9 band steps
+
+cw node vss 2f   $ 15 um of wire to the buffer
+.ends dco_node
+
+.subckt dco_inv in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ static levels only
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dco_inv
+
+.subckt dco p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss
+
+* ring p0 p5 p2 p7 p4 p1 p6 p3
+xsa p0 p4 p5 p1 vdd vss dco_stage
+xsb p5 p1 p2 p6 vdd vss dco_stage
+xsc p2 p6 p7 p3 vdd vss dco_stage
+xsd p7 p3 p4 p0 vdd vss dco_stage
+
+* start kick
+* p0 and p7 are pulled low, which holds p4 high through its own stage, so no
+* pull-up has to fight an nmos and the ring cannot rest in its common-mode state
+xik start kick vdd vss dco_inv
+
+* fine complements
+xif0 fine0 finen0 vdd vss dco_inv
+xif1 fine1 finen1 vdd vss dco_inv
+xif2 fine2 finen2 vdd vss dco_inv
+xif3 fine3 finen3 vdd vss dco_inv
+xif4 fine4 finen4 vdd vss dco_inv
+xif5 fine5 finen5 vdd vss dco_inv
+xif6 fine6 finen6 vdd vss dco_inv
+xif7 fine7 finen7 vdd vss dco_inv
+
+* node loads, tap_k taken from the complement of p_k
+xl0 p0 tap4 kick coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl1 p1 tap5 vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl2 p2 tap6 vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl3 p3 tap7 vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl4 p4 tap0 vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl5 p5 tap1 vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl6 p6 tap2 vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+xl7 p7 tap3 kick coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node
+
+.ends dco
