@@ -29,7 +29,7 @@ if [ $behavioural = 1 ]; then
   band=25; fine=66; kdco_mhz=0.1
 else
   frequency() {
-    bash "$root/benches/dco_frequency.sh" "$1" "$2" | awk -F'= *' '/freq_mhz/ { print $2; exit }'
+    (cd "$root" && bash benches/dco_frequency.sh "$1" "$2") | awk -F'= *' '/freq_mhz/ { print $2; exit }'
   }
   low=0; high=63
   while [ $low -lt $high ]; do
@@ -39,6 +39,13 @@ else
     if awk -v f="$f" -v t="$target_mhz" 'BEGIN { exit !(f > t) }'; then low=$((middle + 1)); else high=$middle; fi
   done
   band=$low
+  if [ $band -gt 0 ]; then
+    f_here=$(frequency $band 128)
+    f_above=$(frequency $((band - 1)) 128)
+    if awk -v a="$f_above" -v b="$f_here" -v t="$target_mhz" 'BEGIN { exit !(a - t < t - b) }'; then
+      band=$((band - 1))
+    fi
+  fi
   f_low=$(frequency $band 64)
   f_high=$(frequency $band 192)
   read -r kdco_mhz fine < <(awk -v a="$f_low" -v b="$f_high" -v t="$target_mhz" 'BEGIN {
@@ -49,8 +56,8 @@ fi
 
 # registers: normaliser gain in LSB per cycle-per-reference-period, Q12.4
 gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.5 }')
-supply_code=${LOOP_SUPPLY_CODE:-128}
-vtdc_start=${LOOP_VTDC_START:-1.2}
+supply_code=${LOOP_SUPPLY_CODE:-42}
+vtdc_start=${LOOP_VTDC_START:-1.15}
 bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$phase_offset" > registers.hex
 
 # deck
@@ -68,10 +75,11 @@ bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_c
   echo ".include $root/benches/loop.sp"
   echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
   echo ".ic v(vtdc)=$vtdc_start"
-  echo ".options method=trap"
-  echo ".tran 20p $stop_time 0 20p"
+  echo ".options method=trap xtrtol=7"
+  echo ".tran 30p $stop_time 0 30p"
   echo ".control"
   echo "run"
+  echo "rusage all"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
   echo "wrdata loop_waves.txt v(ref_pad) v(clk0) v(vtdc) i(vana) v(lock)"

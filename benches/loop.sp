@@ -1,31 +1,12 @@
 * closed-loop harness: supplies, reference, logic in d_cosim, interface buffers and lane loads
 
 .subckt lane_clock_load clk vdd vss
-* clock-side devices of four lane samplers: tail nmos and two reset pmos each
-xtail0 tail0 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresa0 outa0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xresb0 outb0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cnode0 tail0 vss 2f
-couta0 outa0 vss 2f
-coutb0 outb0 vss 2f
-xtail1 tail1 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresa1 outa1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xresb1 outb1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cnode1 tail1 vss 2f
-couta1 outa1 vss 2f
-coutb1 outb1 vss 2f
-xtail2 tail2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresa2 outa2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xresb2 outb2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cnode2 tail2 vss 2f
-couta2 outa2 vss 2f
-coutb2 outb2 vss 2f
-xtail3 tail3 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresa3 outa3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xresb3 outb3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cnode3 tail3 vss 2f
-couta3 outa3 vss 2f
-coutb3 outb3 vss 2f
+* clock-side devices of four lane samplers (a 1 um tail nmos and two 0.5 um reset pmos each),
+* lumped into one device of each kind with the same gate area
+xtails tails clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xresets resets clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ctails tails vss 8f
+cresets resets vss 16f
 cwire clk vss 80f
 .ends
 
@@ -58,7 +39,7 @@ ainputs [ref_pad reset_level q7 q6 q5 q4 q3 q2 q1 q0 ca4 ca3 ca2 ca1 ca0 cb4 cb3
 alogic [dref drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dca4 dca3 dca2 dca1 dca0 dcb4 dcb3 dcb2 dcb1 dcb0] [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dcoarse5 dcoarse4 dcoarse3 dcoarse2 dcoarse1 dcoarse0 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 den3 den2 den1 den0 dstart dlock] logic_model
 aoutputs [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dcoarse5 dcoarse4 dcoarse3 dcoarse2 dcoarse1 dcoarse0 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 den3 den2 den1 den0 dstart dlock] [sel7_raw sel6_raw sel5_raw sel4_raw sel3_raw sel2_raw sel1_raw sel0_raw coarse5_raw coarse4_raw coarse3_raw coarse2_raw coarse1_raw coarse0_raw fine7_raw fine6_raw fine5_raw fine4_raw fine3_raw fine2_raw fine1_raw fine0_raw en3_raw en2_raw en1_raw en0_raw start_raw lock] to_analog
 
-* kit buffers from the logic to the blocks
+* kit buffers from the logic to the blocks, the smallest where the line changes at most once a cycle
 xdrive_sel7 sel7_raw 0 0 vdd_d vdd_d sel7 sky130_fd_sc_hd__buf_2
 xdrive_sel6 sel6_raw 0 0 vdd_d vdd_d sel6 sky130_fd_sc_hd__buf_2
 xdrive_sel5 sel5_raw 0 0 vdd_d vdd_d sel5 sky130_fd_sc_hd__buf_2
@@ -67,23 +48,23 @@ xdrive_sel3 sel3_raw 0 0 vdd_d vdd_d sel3 sky130_fd_sc_hd__buf_2
 xdrive_sel2 sel2_raw 0 0 vdd_d vdd_d sel2 sky130_fd_sc_hd__buf_2
 xdrive_sel1 sel1_raw 0 0 vdd_d vdd_d sel1 sky130_fd_sc_hd__buf_2
 xdrive_sel0 sel0_raw 0 0 vdd_d vdd_d sel0 sky130_fd_sc_hd__buf_2
-xdrive_coarse5 coarse5_raw 0 0 vdd_d vdd_d coarse5 sky130_fd_sc_hd__buf_2
-xdrive_coarse4 coarse4_raw 0 0 vdd_d vdd_d coarse4 sky130_fd_sc_hd__buf_2
-xdrive_coarse3 coarse3_raw 0 0 vdd_d vdd_d coarse3 sky130_fd_sc_hd__buf_2
-xdrive_coarse2 coarse2_raw 0 0 vdd_d vdd_d coarse2 sky130_fd_sc_hd__buf_2
-xdrive_coarse1 coarse1_raw 0 0 vdd_d vdd_d coarse1 sky130_fd_sc_hd__buf_2
-xdrive_coarse0 coarse0_raw 0 0 vdd_d vdd_d coarse0 sky130_fd_sc_hd__buf_2
-xdrive_fine7 fine7_raw 0 0 vdd_d vdd_d fine7 sky130_fd_sc_hd__buf_2
-xdrive_fine6 fine6_raw 0 0 vdd_d vdd_d fine6 sky130_fd_sc_hd__buf_2
-xdrive_fine5 fine5_raw 0 0 vdd_d vdd_d fine5 sky130_fd_sc_hd__buf_2
-xdrive_fine4 fine4_raw 0 0 vdd_d vdd_d fine4 sky130_fd_sc_hd__buf_2
-xdrive_fine3 fine3_raw 0 0 vdd_d vdd_d fine3 sky130_fd_sc_hd__buf_2
-xdrive_fine2 fine2_raw 0 0 vdd_d vdd_d fine2 sky130_fd_sc_hd__buf_2
-xdrive_fine1 fine1_raw 0 0 vdd_d vdd_d fine1 sky130_fd_sc_hd__buf_2
-xdrive_fine0 fine0_raw 0 0 vdd_d vdd_d fine0 sky130_fd_sc_hd__buf_2
+xdrive_coarse5 coarse5_raw 0 0 vdd_d vdd_d coarse5 sky130_fd_sc_hd__buf_1
+xdrive_coarse4 coarse4_raw 0 0 vdd_d vdd_d coarse4 sky130_fd_sc_hd__buf_1
+xdrive_coarse3 coarse3_raw 0 0 vdd_d vdd_d coarse3 sky130_fd_sc_hd__buf_1
+xdrive_coarse2 coarse2_raw 0 0 vdd_d vdd_d coarse2 sky130_fd_sc_hd__buf_1
+xdrive_coarse1 coarse1_raw 0 0 vdd_d vdd_d coarse1 sky130_fd_sc_hd__buf_1
+xdrive_coarse0 coarse0_raw 0 0 vdd_d vdd_d coarse0 sky130_fd_sc_hd__buf_1
+xdrive_fine7 fine7_raw 0 0 vdd_d vdd_d fine7 sky130_fd_sc_hd__buf_1
+xdrive_fine6 fine6_raw 0 0 vdd_d vdd_d fine6 sky130_fd_sc_hd__buf_1
+xdrive_fine5 fine5_raw 0 0 vdd_d vdd_d fine5 sky130_fd_sc_hd__buf_1
+xdrive_fine4 fine4_raw 0 0 vdd_d vdd_d fine4 sky130_fd_sc_hd__buf_1
+xdrive_fine3 fine3_raw 0 0 vdd_d vdd_d fine3 sky130_fd_sc_hd__buf_1
+xdrive_fine2 fine2_raw 0 0 vdd_d vdd_d fine2 sky130_fd_sc_hd__buf_1
+xdrive_fine1 fine1_raw 0 0 vdd_d vdd_d fine1 sky130_fd_sc_hd__buf_1
+xdrive_fine0 fine0_raw 0 0 vdd_d vdd_d fine0 sky130_fd_sc_hd__buf_1
 xdrive_en3 en3_raw 0 0 vdd_d vdd_d en3 sky130_fd_sc_hd__buf_2
 xdrive_en2 en2_raw 0 0 vdd_d vdd_d en2 sky130_fd_sc_hd__buf_2
 xdrive_en1 en1_raw 0 0 vdd_d vdd_d en1 sky130_fd_sc_hd__buf_2
 xdrive_en0 en0_raw 0 0 vdd_d vdd_d en0 sky130_fd_sc_hd__buf_2
-xdrive_start start_raw 0 0 vdd_d vdd_d start sky130_fd_sc_hd__buf_2
+xdrive_start start_raw 0 0 vdd_d vdd_d start sky130_fd_sc_hd__buf_1
 

@@ -115,3 +115,105 @@ First review
        -16% gain, because KDCO from 64-cycle counts is known only to 12 to 17%.
      - Integral gain a sixth of the square, and KDCO measured over 256 cycles at two fine codes.
      - Rows bandwidth and peaking at every corner (pending, model).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - high
+     - At FCW 6.25 + 1/4096 (39 ppm off a sixteenth) the expected residue moves 1/256 of a TDC step a cycle. The
+       detector reports mid-cell values only, so the loop holds its mean error at zero by parking the output on a
+       cell threshold, and the output phase follows a sawtooth of about 100 ps peak-to-peak at 390 kHz, inside the
+       loop bandwidth: about 29 ps rms. The four words of the jitter row repeat within five cycles and pass.
+     - Subtractive dither at the TDC input over one whole step, in quarter steps or finer, at every word. The
+       selection dither moves the residue by whole steps and does not help.
+     - Pending item tdc_input_dither, with the model's jitter case at FCW 6.25 + 1/4096 (model not built yet).
+   * - 14
+     - high
+     - The fine range spans at most 25.5 MHz and the nearest band can leave the fine code 6 MHz from centre. Locked at
+       1.80 V, a slow fall to 1.71 V needs about 30 MHz of correction, the fine code rails and lock is declared lost
+       while the lanes receive. Temperature does the same. Every row runs at fixed supply and temperature.
+     - While tracking, hop one band before the fine code reaches a rail and shift the fine code by the measured band
+       step in the same update.
+     - Pending item tracking_band_hop, with a model case that ramps supply and temperature in lock.
+   * - 15
+     - high
+     - At FCW 6.25 every residue lies on a threshold, so the locked detector outputs only plus or minus half a step
+       and its small-signal gain with 8 ps of jitter is about 5. Crossover moves near 7 MHz against the 3 MHz limit,
+       while a quarter-period step averages the gain to about 1 and reports 2 MHz.
+     - Linearise the detector with the sub-step dither of finding 13. Measure bandwidth and peaking in lock with a
+       phase step of at most 20 ps, averaged over many runs.
+     - Pending items tdc_input_dither and model; rows bandwidth and peaking (pending).
+   * - 16
+     - high
+     - Small coarse bits placed on only some ring nodes slow those stages, so after the loop restores the period
+       the spacing is 11 ps off in bands where those bits are on, above the 10 ps limit before mismatch. The
+       phases bench runs in one band only.
+     - Every coarse and fine bit is spread equally over all eight nodes (the DCO as built), and the phases bench
+       also runs in the band with the largest systematic spacing error.
+     - DCO bench figure spacing_systematic_ps (bands 1, 2, 4, 63 and the 625 MHz band, no mismatch); pending item
+       phases_bench for the mismatch run.
+
+Changes after the review
+------------------------
+
+Six changes made during the first implementation were reviewed in the same way, by a reader who had no part in
+them and was given the specification, the plan and a description of the changes, and who ran no simulation. The
+changes are: the phase detector decodes the whole period (an inverted thermometer reads 8 plus its zeros); the PLL
+entry aligns the reference phase to the measured phase plus the register START_OFFSET; the integral path takes the
+registered error, one cycle behind the proportional path; the start-up kick pulls p0 and p7 low; every coarse and fine
+bit is spread over all eight ring nodes; and the counter's clock runs one buffer behind tap 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 17
+     - medium
+     - The whole-period decode chose between the rising and the falling pattern from the first cell alone. Where
+       tracking puts the edge (one to five steps), a wrong first cell, as a late sampler clock against the closing
+       selector gate would give, turned a code of 3 into 9: an error of six steps in place of one.
+     - The pattern is chosen from the last cell, and the distance is the number of ones, or 16 less that number
+       when the last cell is set. Every clean code decodes as before, and a wrong first cell costs one step.
+     - Logic test ``test_decode`` (all sixteen clean codes, and a wrong first cell at distances 1 to 5).
+   * - 18
+     - medium
+     - The counter has no reset, so at alignment its count is unrelated to the integer part of the reference
+       phase. A slip check on absolute counts would declare a slip on the second sample and drop lock.
+     - Already handled: the slip check learns the offset between each count sample and the reference phase on its
+       first valid sample, and compares later samples with that offset.
+     - Logic test ``test_slip``; row lock_typical.
+   * - 19
+     - low
+     - Alignment comes five cycles after the PLL entry, so a ten-cycle transistor run started in lock would show
+       only the sign of the first correction.
+     - Not adopted: in the preset start the ring starts at the PLL entry and needs its first cycles before its phase
+       can be measured. The ten-cycle run of the split closed loop is not built, and its start will be chosen with it.
+     - None yet (the split run is not needed while the whole transistor loop fits the run time).
+   * - 20
+     - low
+     - With every bit spread over the nodes, the 0.1 MHz fine step and a fine span of 1.7 band steps cannot both
+       hold at the slow corner. The DCO bench gives a fine step of 0.118 MHz at ss and a least overlap of 27.7%
+       there (schematic, DCO bench by hand at ss).
+     - Not adopted: the overlap row (20% at least) holds at ss, and the larger fine step adds about 0.2 ps to the
+       jitter budget. The DCO bench prints the fine step at every corner.
+     - Rows band_overlap and jitter (the latter pending, model).
+
+The start-up kick, the delayed integral and the counter's sampling held in the cases worked: the kick starts the
+ring with its two edges an odd number of stages apart and converges to even spacing, the delayed integral gives
+1.77 to 2.28 MHz and 0.98 to 1.16 dB over a 12% gain spread in a cycle-level loop, and count sample b changes only
+where sample a is the one read.

@@ -21,7 +21,7 @@ module phase_detector (
 
   logic [7:0]  sample;
   logic [3:0]  leading_ones;
-  logic [3:0]  leading_zeros;
+  logic [3:0]  ones;
   logic [19:0] residue;
   logic [3:0]  expected_next;
   logic [3:0]  expected_base;
@@ -34,16 +34,17 @@ module phase_detector (
 
   // thermometer decoding
   always_comb begin
-    leading_ones  = 4'd8;
-    leading_zeros = 4'd8;
-    for (int i = 7; i >= 0; i--) begin
-      if (!sample[i]) leading_ones  = 4'(i);
-      if (sample[i])  leading_zeros = 4'(i);
-    end
+    leading_ones = 4'd8;
+    for (int i = 7; i >= 0; i--)
+      if (!sample[i]) leading_ones = 4'(i);
   end
 
-  // full-period decode, a falling last transition reads half a period plus the zeros
-  assign code = sample[0] ? leading_ones : leading_zeros + 4'd8;
+  // full-period decode from the ones and the last cell, so that a wrong first bit costs one step, not seven
+  always_comb begin
+    ones = 4'd0;
+    for (int i = 0; i < 8; i++) ones = ones + 4'(sample[i]);
+  end
+  assign code = sample[7] ? 4'(5'd16 - 5'(ones)) : ones;
 
   // error for code zero, decoded at the middle of the cell
   assign error_base_next = 12'(phase[19:8] + {11'd0, phase[7]} - {index, 9'd0} - 12'd128);
