@@ -153,6 +153,89 @@ ngspice -b dco_power.sp > dco_power.log 2>&1 || fail "ngspice failed on the powe
 read -r _ freq625 power625 < <(grep '^point ' dco_power.log) || fail "the power run measured nothing, see $SIGNOFF_DIR/dco_power.log"
 awk -v p="$power625" 'BEGIN { exit !(p > 0) }' || fail "the power run gave $power625 mW"
 
+# phase spacing at bands 1, 2, 4, 63 and band_625, a fixed 10 ps step because the edge shape does not scale with the band
+# each band sets the fine code nearest 625 MHz if its range holds it, otherwise 128, and runs twelve of its slowest periods
+spacing_code() {
+    awk -v band="$1" '
+        NR > 1 && $1 == band { if ($2 == 0) high = $3; else low = $3 }
+        END {
+            if (!(low > 0) || !(high > 0)) exit 1
+            fine = 128
+            if (high >= 625 && low <= 625) fine = int(255 * (high - 625) / (high - low) + 0.5)
+            printf "%d %.4gn\n", fine, 12e3 / low
+        }' dco_tuning.txt
+}
+
+# edges of clk0 at its rises 9 to 11, and of every other output at its first rise after
+# each of the first two, so the sixteen spacings in order span two periods
+run_spacing() {
+    local band=$1 fine=$2 stop=$3 k
+    set_code "$band" "$fine"
+    cat <<EOF
+tran 10p $stop 0 10p
+let edges = vector(17)
+let first = -1
+let second = -1
+let third = -1
+meas tran first when v(clk0)=$half rise=9
+meas tran second when v(clk0)=$half rise=10
+meas tran third when v(clk0)=$half rise=11
+let edges[0] = first
+let edges[8] = second
+let edges[16] = third
+EOF
+    for k in 1 2 3 4 5 6 7; do
+        cat <<EOF
+let early$k = -1
+let late$k = -1
+meas tran early$k when v(clk$k)=$half rise=1 td=\$&first
+meas tran late$k when v(clk$k)=$half rise=1 td=\$&second
+let edges[$k] = early$k
+let edges[$(( k + 8 ))] = late$k
+EOF
+    done
+    cat <<EOF
+let spacings = edges[1,16] - edges[0,15]
+if vecmin(edges) > 0
+  if vecmin(spacings) > 0
+    let deviation = vecmax(abs(spacings - (third - first)/16))*1e12
+    echo "spacing $band \$&deviation"
+    if deviation > \$worst
+      set worst = "\$&deviation"
+    end
+  end
+end
+EOF
+}
+
+spacing_bands="1 2 4 63"
+case " $spacing_bands " in *" $band625 "*) ;; *) spacing_bands="$spacing_bands $band625" ;; esac
+{
+    preamble "dco phase spacing"
+    code_sources
+    echo "vsupply vdd 0 {vdd}"
+    echo "vstart start 0 {vdd}"
+    echo "$ring_state"
+    echo ".control"
+    echo "set noaskquit"
+    echo 'set worst = "-1"'
+    for band in $spacing_bands; do
+        read -r fine stop < <(spacing_code "$band") || fail "band $band is missing from the tuning table"
+        if [ "$band" = "$band625" ]; then fine=$fine625; fi
+        echo "destroy all"
+        run_spacing "$band" "$fine" "$stop"
+    done
+    echo 'echo "worst $worst"'
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > dco_spacing.sp
+
+ngspice -b dco_spacing.sp > dco_spacing.log 2>&1 || fail "ngspice failed on the spacing run, see $SIGNOFF_DIR/dco_spacing.log"
+spacings=$(grep -c '^spacing ' dco_spacing.log || true)
+[ "$spacings" -eq "$(wc -w <<< "$spacing_bands")" ] || fail "$spacings of $(wc -w <<< "$spacing_bands") bands measured for spacing, see $SIGNOFF_DIR/dco_spacing.log"
+read -r _ worst < <(grep '^worst ' dco_spacing.log) || fail "the spacing run gave no worst case, see $SIGNOFF_DIR/dco_spacing.log"
+
 # start-up with every node at 0 V, a 100 ns supply ramp and start released at its end
 {
     preamble "dco start-up from 0 V"
@@ -185,4 +268,6 @@ echo "power_mw = $power625"
 echo "band_625 = $band625"
 echo "fine_625 = $fine625"
 echo "freq_625_mhz = $freq625"
+echo "spacing_systematic_ps = $worst"
+grep '^spacing ' dco_spacing.log | while read -r _ band deviation; do echo "spacing_band_${band}_ps = $deviation"; done
 awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "bench_minutes = %.2f\n", s / 60 }'
