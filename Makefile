@@ -1,12 +1,15 @@
 # obeclk top-level build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop build measure cosim test check signoff pending clean
+.PHONY: all loop loop-behavioural build measure cosim test check signoff pending clean
 
 all: loop
 
 loop: build
 	signoff sim signoff/obeclk.toml loop --corner tt
+
+loop-behavioural: build
+	signoff sim signoff/obeclk.toml loop_behavioural --corner tt
 
 build: measure cosim
 

@@ -3,6 +3,41 @@ Design failures
 
 Each entry gives what failed, its cause and the fix. Entries are in the order in which they were met.
 
+DCO
+---
+
+Fastest band short of 1.2 GHz at twice minimum length
+   With 0.30 um devices in the ring the fastest band reached only 1.0 to 1.13 GHz at tt. The ring uses 0.25 um,
+   which still keeps the devices longer than minimum for flicker noise, and reaches 1.23 GHz.
+
+Held ring crept into a slow oscillation
+   A 3 um kick device let p0 swing from 0 to 1.2 V while start was low. A 5 um device holds p0 at 0.2 V.
+
+Fine bits with a partner on every bit cost the top of the range
+   Building every fine bit as a pair of opposed NMOS capacitors added fixed load and left the fastest band at
+   1209.6 MHz. Bits 4 to 7 are single devices, and the fastest band is above 1.2 GHz again.
+
+Fine and coarse bits off their binary weights
+   Single NMOS fine capacitors read 6 to 7% light against the width-difference pairs, coarse bit 2 read 2% light
+   with a 0.5 um switch and bit 5 1.6% heavy with a 4 um switch. The pairs were trimmed by 6%, bits 4 to 7 set to
+   2.13 times the difference of bit 3, and the coarse switches set to 0.6 um and 3.4 um.
+
+TDC and phase selector
+----------------------
+
+Step too long at the slow corner
+   With a standard PMOS pull-up, a cell sized for 100 ps at typical still took about 100 ps at ss, -40 C and
+   0.85 vdd, against 86.8 ps for 720 MHz. The pull-up is a low-threshold PMOS.
+
+Skew between the two chains
+   The first vtdc cell, driven at vdd swing, fell far faster than it rose and put 56 ps of skew between the chains,
+   so every other sampler saw both inputs low at the crossing and decided late. Two entry cells with keepers between
+   the chains bring the skew under 2.4 ps at 1.2 V.
+
+Keepers along the chain doubled the vtdc load
+   Keepers between the chains at every cell raised the load on vtdc to 0.1 mS. They are kept at the entry cells
+   only. The load is now 0.053 mS at tt, still above the plan's 0.05 mS.
+
 Converter
 ---------
 
