@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # closed loop at one corner: every analog block in transistors, the logic in d_cosim
-# usage (inside signoff): bash benches/loop.sh [--behavioural]
+# usage (inside signoff): bash benches/loop.sh [--behavioural [BLOCK,BLOCK...]]
+# --behavioural alone puts every block in its behavioural form, a list names the ones that stay behavioural
 set -euo pipefail
 
 root=$(pwd)
@@ -9,8 +10,16 @@ cosim=$root/build/cosim/obeclk_cosim.so
 for file in "$measure" "$cosim" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
   [ -f "$file" ] || { echo "loop: $file is missing (run make build first)" >&2; exit 1; }
 done
-behavioural=0
-[ "${1:-}" = "--behavioural" ] && behavioural=1
+behavioural=""
+if [ "${1:-}" = "--behavioural" ]; then
+  behavioural=${2:-dco,clock_buffer,phase_select,tdc,counter,converter}
+  for block in ${behavioural//,/ }; do
+    case $block in
+      dco|clock_buffer|phase_select|tdc|counter|converter) ;;
+      *) echo "loop: no block $block" >&2; exit 1 ;;
+    esac
+  done
+fi
 
 run_dir=$SIGNOFF_DIR
 cd "$run_dir"
@@ -25,7 +34,7 @@ phase_offset=16          # a quarter period in 1/64 cycle
 reset_release=20n
 
 # preset band and fine code from this corner's ring
-if [ $behavioural = 1 ]; then
+if [[ ,$behavioural, == *,dco,* ]]; then
   band=25; fine=66; kdco_mhz=0.1
 else
   frequency() {
@@ -65,9 +74,9 @@ bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_c
   echo "* obeclk closed loop at $SIGNOFF_CORNER"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  if [ $behavioural = 1 ]; then
+  if [ -n "$behavioural" ]; then
     echo ".include $root/benches/loop_behavioural_blocks.sp"
-    sed -E 's/ (dco|clock_buffer|phase_select|tdc|counter|converter)$/ \1_behavioural/' "$root/circuits/obeclk_analog.spice"
+    sed -E "s/ (${behavioural//,/|})\$/ \\1_behavioural/" "$root/circuits/obeclk_analog.spice"
   else
     echo ".include $root/circuits/obeclk_analog.spice"
   fi

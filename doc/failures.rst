@@ -71,6 +71,11 @@ Behavioural ring had no operating point
    The phase integrator of the behavioural ring carries a current at DC, so the operating point diverged. Its
    current is now switched on one picosecond into the run.
 
+Ring alone in transistors did not lock
+   With the ring in transistors and every other block behavioural, the loop slipped cycles with the fine code
+   sweeping 98 to 182. The behavioural output buffers load nothing, so the ring ran about 17 MHz above the frequency
+   at which its preset was measured, beyond the fine range. The ring and its output buffers are swapped together.
+
 Transistor loop far slower than planned
    With the XSPICE bridges and the cosimulated logic in the deck, ngspice tightens its truncation tolerance from 7
    to 1 for the whole circuit, so 300 ns of the transistor loop took over 15 minutes. The deck now sets
