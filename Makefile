@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: loop
 
 loop: build
-	signoff sim signoff/obeclk.toml loop --corner tt
+	signoff sim signoff/obeclk.toml closed_loop --corner tt
 
 loop-behavioural: build
 	signoff sim signoff/obeclk.toml loop_behavioural --corner tt

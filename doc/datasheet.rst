@@ -169,8 +169,44 @@ The converter is clocked from the reference, not from a free-running clock. Its 
 each reference edge, outside the TDC's sampling window, so the TDC supply at every sampling edge depends only on
 the recent enables and not on where the reference falls against an unrelated clock.
 
+Closed-loop runs
+----------------
+
+The closed loop was first run with behavioural blocks (``benches/loop_behavioural_blocks.sp``) and the logic in
+d_cosim, and the blocks were then put in as transistors one group at a time. Every run below is at tt, FCW 6.25, from
+the preset start with a quarter-period step, 2 us, by ``benches/loop.sh`` run by hand with the bench's own settings.
+The wander is the peak-to-peak output phase against FCW times the reference phase over the last 64 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks in transistors
+     - Wander
+     - Run time
+   * - none
+     - 17.2 ps
+     - 5.8 min
+   * - dco
+     - did not lock (the behavioural output buffers load nothing, see the failure notes)
+     - 7.9 min
+   * - dco, clock_buffer
+     - 26.2 ps
+     - 12.0 min
+   * - dco, clock_buffer, phase_select
+     - 19.3 ps
+     - 15.6 min
+   * - dco, clock_buffer, phase_select, tdc
+     - 27.1 ps
+     - 26.6 min
+   * - dco, clock_buffer, phase_select, tdc, counter
+     - stopped after 45 minutes, not finished
+     -
+
+The run with every block in transistors is the loop bench itself, whose figures are in the README. The run times
+were taken with other simulations sharing the machine.
+
 Results
 -------
 
-The results at typical, with the run that made each figure, are in the README. Power per block and the area with the
+The results, with the run that made each figure, are in the README. Power per block and the area with the
 capacitor share are not given yet, because no block has been drawn.

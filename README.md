@@ -27,7 +27,23 @@ ref -------->| counter |          |   tdc   |<----| phase_select |<----|   dco  
 Figures at typical (tt, 1.8 V, 27 C). Each names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. No block has been drawn yet, so nothing here is from an extracted layout.
 
-RESULTS_TABLE
+| Figure | Specification | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band, fine full | at most 560 MHz | 350.0 MHz | 247.1 MHz | 506.1 MHz | schematic, DCO bench |
+| highest frequency, fastest band, fine zero | at least 720 MHz | 1231.6 MHz | 998.0 MHz | 1532.0 MHz | schematic, DCO bench |
+| least overlap of adjacent bands | at least 20% | 42.4% | 27.8% | 55.9% | schematic, DCO bench |
+| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 23.7 ns | 33.4 ns | 14.5 ns | schematic, DCO bench |
+| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 0.74 ps | 0.93 ps | 0.49 ps | schematic, DCO bench |
+| fine step near 625 MHz | (plan: 0.1 MHz) | 0.094 MHz | 0.117 MHz | 0.077 MHz | schematic, DCO bench |
+| DCO power near 625 MHz | (plan: 4 mW) | 4.04 mW | 3.18 mW | 5.33 mW | schematic, DCO bench |
+| TDC step error, best skip density, -40 C | at most 8% | 1.82% | 0.57% | 1.99% | schematic, TDC and converter bench |
+| TDC step error, best skip density, 125 C | at most 8% | 0.61% | 0.25% | 1.14% | schematic, TDC and converter bench |
+LOOP_ROWS
+
+The DCO and TDC figures come from `signoff run` in `.ci/run` on a clean clone at commit 0251c71 (the TDC bench runs
+at -40 and 125 C only). The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V
+and -40 C with low ones. Random jitter, phase noise, bandwidth, peaking, lock time and calibration time need the
+loop model, which is not built yet.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which `make check` prints at its end.
