@@ -202,8 +202,9 @@ The wander is the peak-to-peak output phase against FCW times the reference phas
      - stopped after 45 minutes, not finished
      -
 
-The run with every block in transistors is the loop bench itself, whose figures are in the README. The run times
-were taken with other simulations sharing the machine.
+The run with every block in transistors (the closed-loop bench, ``make``) did not finish 2 us at tt within 85 minutes
+with other runs on the machine, nor within 63 minutes alone, and has no figure yet. The run times above were taken
+with other simulations sharing the machine; the behavioural loop took 2.3 minutes alone.
 
 Results
 -------

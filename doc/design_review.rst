@@ -29,7 +29,7 @@ First review
        thirteen times the real one and rails the supply code.
      - The measured phase is always s/8 + (t + 1/2)/16 with the index actually selected, so the dither needs no
        correction.
-     - Logic test ``lms_dither_exact_step`` (mean LMS update zero with dither on and an exact step); row
+     - Logic test ``test_dither`` (mean LMS update zero with dither on and an exact step); row
        calibration (pending, model).
    * - 2
      - high
@@ -38,7 +38,9 @@ First review
        peak-to-peak (26 to 28 ps rms).
      - Decode at the middle of the cell, so that the zero of the detector is a threshold and the loop dithers
        across it. The model uses the real quantiser and gives jitter at FCW 5.6, 6.0, 6.25 and 7.2.
-     - Row lock_typical (wander at FCW 6.25 on transistors); rows jitter and calibration (pending, model).
+     - Row lock_typical (wander at FCW 6.25 on transistors, pending until the split run); rows jitter and calibration
+       (pending, model). The behavioural loop and the loop with ring, buffers, selector and TDC in transistors dither
+       across the threshold with a wander of 17 and 27 ps.
    * - 3
      - high
      - The selector's on gate hangs 13 to 25 fF of common node on the selected ring node (100 to 250 fF). That
@@ -55,14 +57,14 @@ First review
      - The reference is retimed on tap 0 and on tap 4 and the count sampled on each. The logic reads the sample
        whose retiming edge is predicted at least a quarter period from the reference edge, and a slip needs two
        such samples in a row.
-     - Logic test ``count_either_way`` at FCW 6.0 and 6.25; row lock_typical.
+     - Logic test ``test_slip`` at FCW 6.0 and 6.25; row lock_typical (pending).
    * - 5
      - high
      - The closed-loop run's preset start skipped only the band search, so the KDCO measurement and the FLL filled
        the run and the last 64 cycles measured the FLL.
      - The preset start loads band, fine code, KDCO gain and integrator from registers and enters the PLL at
        enable.
-     - Logic test ``preset_start`` (PLL state within 2 cycles); row lock_typical, whose run uses the preset start.
+     - Logic test ``test_preset`` (PLL state within 2 cycles); the closed-loop runs, which use the preset start.
    * - 6
      - high
      - A 16-cycle count resolves 6.25 MHz, but the margin inside the band overlap is about 3 MHz. Between bands at
@@ -101,14 +103,17 @@ First review
      - The converter retimes the enables on the falling reference edge and applies them to the next four events.
        The closed-loop deck delays the logic's outputs by a clock-to-output time and drives the blocks through kit
        buffers.
-     - Row supply_spread, printed by the loop bench.
+     - Row supply_spread, printed by the closed-loop bench (a run by hand until the split run is built); the
+       converter's own bench at tt with a skip pattern (event times 0.97 to 1.95 ns after each edge).
    * - 11
      - medium
      - The closed-loop deck holds about 1,400 devices, so 2.5 us takes 15 to 38 minutes a corner, against the
        30-minute limit.
      - Load each output with the clock-side devices of four samplers and 80 fF, run 2 us, measure the time at
        typical first and use the split run where a corner takes over 30 minutes.
-     - The loop bench prints its own run time (run_minutes).
+     - The loop bench prints its own run time (run_minutes). The whole deck at tt did not finish 2 us within
+       63 minutes alone, so it is kept as a run by hand and rows lock_typical, lock_corners and power are pending
+       until the split run is built.
    * - 12
      - medium
      - With the integral gain a quarter of the square of the loop gain, peaking is 1.3 to 1.4 dB, and 1.6 dB at
@@ -196,7 +201,7 @@ bit is spread over all eight ring nodes; and the counter's clock runs one buffer
        phase. A slip check on absolute counts would declare a slip on the second sample and drop lock.
      - Already handled: the slip check learns the offset between each count sample and the reference phase on its
        first valid sample, and compares later samples with that offset.
-     - Logic test ``test_slip``; row lock_typical.
+     - Logic test ``test_slip``; the closed-loop runs.
    * - 19
      - low
      - Alignment comes five cycles after the PLL entry, so a ten-cycle transistor run started in lock would show

@@ -38,10 +38,14 @@ model or an extracted layout. No block has been drawn yet, so nothing here is fr
 | DCO power near 625 MHz | (plan: 4 mW) | 4.04 mW | 3.18 mW | 5.33 mW | schematic, DCO bench |
 | TDC step error, best skip density, -40 C | at most 8% | 1.82% | 0.57% | 1.99% | schematic, TDC and converter bench |
 | TDC step error, best skip density, 125 C | at most 8% | 0.61% | 0.25% | 1.14% | schematic, TDC and converter bench |
-LOOP_ROWS
+| closed loop with behavioural blocks and the logic, wander over the last 64 cycles | (row for transistors: at most 150 ps) | 16.9 ps | | | behavioural blocks, logic in d_cosim, `make loop-behavioural` |
+| closed loop with ring, buffers, selector and TDC in transistors, counter and converter behavioural | (row for transistors: at most 150 ps) | 27.1 ps | | | schematic and behavioural, `benches/loop.sh` by hand |
 
 The DCO and TDC figures come from `signoff run` in `.ci/run` on a clean clone at commit 0251c71 (the TDC bench runs
-at -40 and 125 C only). The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V
+at -40 and 125 C only). The closed loop with every block in transistors has no figure yet: 2 us of it at tt did not
+finish within 85 minutes with other runs on the machine, nor within 63 minutes alone, so it cannot serve as a
+sign-off bench. Its rows (lock_typical, lock_corners, power) stay open until the split run of the specification,
+a settling run with behavioural ring and counter and ten reference cycles in transistors, is built. The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V
 and -40 C with low ones. Random jitter, phase noise, bandwidth, peaking, lock time and calibration time need the
 loop model, which is not built yet.
 
@@ -54,10 +58,11 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 
 | command | what it does |
 |---|---|
-| `make` | builds the measurement tool and the cosimulated logic, then runs the typical closed loop (transistors and logic, 2 us at FCW 6.25) and prints its figures |
+| `make` | builds the measurement tool and the cosimulated logic, then runs the typical closed loop (transistors and logic, 2 us at FCW 6.25) and prints its figures; this run takes hours |
 | `make check` | builds everything from source, runs the tests of the measurement code and of the logic, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 
-`.ci/run` installs what it uses and calls `make check`.
+`make loop-behavioural` runs the same loop with behavioural blocks in about 3 minutes. `.ci/run` installs what it
+uses and calls `make check`.
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and
 `vlnggen`, Verilator 5, Icarus Verilog, g++ and GNU make, and the SKY130 PDK under `$PDK_ROOT`. The plots are made
