@@ -49,6 +49,9 @@ a settling run with behavioural ring and counter and ten reference cycles in tra
 and -40 C with low ones. Random jitter, phase noise, bandwidth, peaking, lock time and calibration time need the
 loop model, which is not built yet.
 
+`doc/dco_tuning_tt.png` holds the tuning curves at tt, and `doc/lock_transient_tt.png` the lock transient of the
+loop with ring, buffers, selector and TDC in transistors (the run in the last row of the table).
+
 Rows of the specification that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which `make check` prints at its end.
 
