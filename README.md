@@ -41,7 +41,7 @@ model or an extracted layout. No block has been drawn yet, so nothing here is fr
 | closed loop with behavioural blocks and the logic, wander over the last 64 cycles | (row for transistors: at most 150 ps) | 16.9 ps | | | behavioural blocks, logic in d_cosim, `make loop-behavioural` |
 | closed loop with ring, buffers, selector and TDC in transistors, counter and converter behavioural | (row for transistors: at most 150 ps) | 27.1 ps | | | schematic and behavioural, `benches/loop.sh` by hand |
 
-The DCO and TDC figures come from `signoff run` in `.ci/run` on a clean clone at commit 0251c71 (the TDC bench runs
+The DCO and TDC figures come from `signoff run` in `.ci/run` on a clean clone at commit 246b004 (the TDC bench runs
 at -40 and 125 C only). The closed loop with every block in transistors has no figure yet: 2 us of it at tt did not
 finish within 85 minutes with other runs on the machine, nor within 63 minutes alone, so it cannot serve as a
 sign-off bench. Its rows (lock_typical, lock_corners, power) stay open until the split run of the specification,
