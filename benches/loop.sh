@@ -65,6 +65,7 @@ fi
 
 # registers: normaliser gain in LSB per cycle-per-reference-period, Q12.4
 gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.5 }')
+# supply code and vtdc that give a 100 ps step at tt and 27 C in the TDC bench; other corners start off them
 supply_code=${LOOP_SUPPLY_CODE:-42}
 vtdc_start=${LOOP_VTDC_START:-1.15}
 bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$phase_offset" > registers.hex
