@@ -201,10 +201,13 @@ The wander is the peak-to-peak output phase against FCW times the reference phas
    * - dco, clock_buffer, phase_select, tdc, counter
      - stopped after 45 minutes, not finished
      -
+   * - every block
+     - 33.5 ps (power 7.25 mW, TDC supply spread 20.5 mV)
+     - 109 min
 
-The run with every block in transistors (the closed-loop bench, ``make``) did not finish 2 us at tt within 85 minutes
-with other runs on the machine, nor within 63 minutes alone, and has no figure yet. The run times above were taken
-with other simulations sharing the machine; the behavioural loop took 2.3 minutes alone.
+The run with every block in transistors is the closed-loop bench (``make``), run by
+``signoff sim`` at tt at commit 0251c71. The other run times were taken with other simulations sharing the machine;
+the behavioural loop took 2.3 minutes alone.
 
 Results
 -------

@@ -38,9 +38,8 @@ First review
        peak-to-peak (26 to 28 ps rms).
      - Decode at the middle of the cell, so that the zero of the detector is a threshold and the loop dithers
        across it. The model uses the real quantiser and gives jitter at FCW 5.6, 6.0, 6.25 and 7.2.
-     - Row lock_typical (wander at FCW 6.25 on transistors, pending until the split run); rows jitter and calibration
-       (pending, model). The behavioural loop and the loop with ring, buffers, selector and TDC in transistors dither
-       across the threshold with a wander of 17 and 27 ps.
+     - Row lock_typical (wander at FCW 6.25 on transistors: 33.5 ps at tt by hand, pending in sign-off until the
+       split run); rows jitter and calibration (pending, model).
    * - 3
      - high
      - The selector's on gate hangs 13 to 25 fF of common node on the selected ring node (100 to 250 fF). That
@@ -111,9 +110,9 @@ First review
        30-minute limit.
      - Load each output with the clock-side devices of four samplers and 80 fF, run 2 us, measure the time at
        typical first and use the split run where a corner takes over 30 minutes.
-     - The loop bench prints its own run time (run_minutes). The whole deck at tt did not finish 2 us within
-       63 minutes alone, so it is kept as a run by hand and rows lock_typical, lock_corners and power are pending
-       until the split run is built.
+     - The loop bench prints its own run time (run_minutes). The whole deck at tt took 109 minutes for 2 us,
+       so it is kept as a run by hand and rows lock_typical, lock_corners and power are pending in sign-off until
+       the split run is built.
    * - 12
      - medium
      - With the integral gain a quarter of the square of the loop gain, peaking is 1.3 to 1.4 dB, and 1.6 dB at

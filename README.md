@@ -40,17 +40,21 @@ model or an extracted layout. No block has been drawn yet, so nothing here is fr
 | TDC step error, best skip density, 125 C | at most 8% | 0.61% | 0.25% | 1.14% | schematic, TDC and converter bench |
 | closed loop with behavioural blocks and the logic, wander over the last 64 cycles | (row for transistors: at most 150 ps) | 16.9 ps | | | behavioural blocks, logic in d_cosim, `make loop-behavioural` |
 | closed loop with ring, buffers, selector and TDC in transistors, counter and converter behavioural | (row for transistors: at most 150 ps) | 27.1 ps | | | schematic and behavioural, `benches/loop.sh` by hand |
+| closed loop, every block in transistors, wander over the last 64 cycles | at most 150 ps | 33.5 ps | | | schematic, closed-loop bench by hand (109 minutes) |
+| power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.25 mW | | | schematic, closed-loop bench by hand |
+| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 20.5 mV | | | schematic, closed-loop bench by hand |
 
 The DCO and TDC figures come from `signoff run` in `.ci/run` on a clean clone at commit 246b004 (the TDC bench runs
-at -40 and 125 C only). The closed loop with every block in transistors has no figure yet: 2 us of it at tt did not
-finish within 85 minutes with other runs on the machine, nor within 63 minutes alone, so it cannot serve as a
-sign-off bench. Its rows (lock_typical, lock_corners, power) stay open until the split run of the specification,
-a settling run with behavioural ring and counter and ten reference cycles in transistors, is built. The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V
+at -40 and 125 C only). The closed loop with every block in transistors was run at tt by
+`signoff sim signoff/obeclk.toml loop --corner tt` at commit 0251c71, where the bench still had that name, and took
+109 minutes for 2 us, so it cannot serve in a sign-off run of three corners. Its rows (lock_typical, lock_corners,
+power) stay open in sign-off until the split run of the specification, a settling run with behavioural ring and
+counter and ten reference cycles in transistors, is built. The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V
 and -40 C with low ones. Random jitter, phase noise, bandwidth, peaking, lock time and calibration time need the
 loop model, which is not built yet.
 
 `doc/dco_tuning_tt.png` holds the tuning curves at tt, and `doc/lock_transient_tt.png` the lock transient of the
-loop with ring, buffers, selector and TDC in transistors (the run in the last row of the table).
+closed loop with every block in transistors.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which `make check` prints at its end.
