@@ -79,12 +79,11 @@ Ring alone in transistors did not lock
 Transistor loop far slower than planned
    With the XSPICE bridges and the cosimulated logic in the deck, ngspice tightens its truncation tolerance from 7
    to 1 for the whole circuit, so 300 ns of the transistor loop took over 15 minutes. The deck now sets
-   ``xtrtol=7``, which keeps the usual truncation control for the transistors. Even so, 2 us of the whole deck at tt
-   took 109 minutes. Nearly four fifths of
-   the time goes into evaluating the devices, about 1,700 MOSFETs, of which the counter's and the converter's kit
-   cells hold over 1,000, and the time step is held near its 30 ps ceiling by the ring. The loop with the ring,
-   buffers, selector and TDC in transistors took 27 minutes. The whole deck is kept as a run by hand, and the split
-   run of the specification will take its place in sign-off.
+   ``xtrtol=7``, which keeps the usual truncation control for the transistors. Even so, 2 us of the whole deck at
+   tt took 109 minutes. Nearly four fifths of the time goes into evaluating the devices, about 1,700 MOSFETs, of
+   which the counter's and the converter's kit cells hold over 1,000, and the time step is held near its 30 ps
+   ceiling by the ring. The loop with the ring, buffers, selector and TDC in transistors took 27 minutes. The whole
+   deck is kept as a run by hand, and the split run of the specification will take its place in sign-off.
 
 Simulations of another run stopped by a name match
    Stopping two hand runs by the name of their deck also stopped a sign-off run's deck of the same name. Runs are
