@@ -16,31 +16,7 @@ fail() {
 
 [ -x "$measure" ] || fail "$measure is missing, build it with make -C model"
 
-preamble() {
-    cat <<EOF
-$1
-.include $SIGNOFF_HEADER
-.include $cells
-.include $SIGNOFF_NETLIST
-.include $root/benches/dco_fixture.sp
-EOF
-}
-
-code_sources() {
-    local i
-    for i in 0 1 2 3 4 5; do echo "vc$i coarse$i 0 0"; done
-    for i in 0 1 2 3 4 5 6 7; do echo "vf$i fine$i 0 0"; done
-}
-
-set_code() {
-    local band=$1 fine=$2 i
-    for i in 0 1 2 3 4 5; do
-        echo "alter vc$i dc=$(awk -v b=$(( band >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
-    done
-    for i in 0 1 2 3 4 5 6 7; do
-        echo "alter vf$i dc=$(awk -v b=$(( fine >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
-    done
-}
+source "$root/benches/dco_deck.sh"
 
 # one code, about five periods from the ring state below, two periods of p0 timed
 # a failed meas keeps the value it had, so each name is set to -1 before it
@@ -64,18 +40,10 @@ end
 EOF
 }
 
-ring_state=".ic v(p0)=0 v(p4)={vdd} v(p5)={vdd} v(p1)=0 v(p2)=0 v(p6)={vdd} v(p7)={vdd} v(p3)=0"
-
 # tuning sweep
 # the two end codes run long, and their periods set the run length of every other code
 {
-    preamble "dco tuning sweep"
-    code_sources
-    echo "vsupply vdd 0 {vdd}"
-    echo "vstart start 0 {vdd}"
-    echo "$ring_state"
-    echo ".control"
-    echo "set noaskquit"
+    running_ring "dco tuning sweep"
     run_code 0 0 12p 15n
     echo 'let period = (tb_0_0 - ta_0_0)/2'
     echo 'set period_fast = "$&period"'
@@ -120,13 +88,7 @@ read -r band625 fine625 step625 < <(awk '
 
 # power at that code
 {
-    preamble "dco power near 625 MHz"
-    code_sources
-    echo "vsupply vdd 0 {vdd}"
-    echo "vstart start 0 {vdd}"
-    echo "$ring_state"
-    echo ".control"
-    echo "set noaskquit"
+    running_ring "dco power near 625 MHz"
     set_code "$band625" "$fine625"
     cat <<EOF
 tran 25p 15n 0 25p
@@ -211,13 +173,7 @@ EOF
 spacing_bands="1 2 4 63"
 case " $spacing_bands " in *" $band625 "*) ;; *) spacing_bands="$spacing_bands $band625" ;; esac
 {
-    preamble "dco phase spacing"
-    code_sources
-    echo "vsupply vdd 0 {vdd}"
-    echo "vstart start 0 {vdd}"
-    echo "$ring_state"
-    echo ".control"
-    echo "set noaskquit"
+    running_ring "dco phase spacing"
     echo 'set worst = "-1"'
     for band in $spacing_bands; do
         read -r fine stop < <(spacing_code "$band") || fail "band $band is missing from the tuning table"

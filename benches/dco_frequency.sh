@@ -27,34 +27,17 @@ for code in "${codes[@]}"; do
     (( ${code%:*} <= 63 && ${code#*:} <= 255 )) || fail "code $code out of range"
 done
 
+source "$root/benches/dco_deck.sh"
 cd "$SIGNOFF_DIR"
 deck="$SIGNOFF_DIR/dco_frequency_$$.sp"
 log="$SIGNOFF_DIR/dco_frequency_$$.log"
 {
-    cat <<EOF
-dco frequency at given codes
-.include $SIGNOFF_HEADER
-.include $cells
-.include $SIGNOFF_NETLIST
-.include $root/benches/dco_fixture.sp
-vsupply vdd 0 {vdd}
-vstart start 0 {vdd}
-.ic v(p0)=0 v(p4)={vdd} v(p5)={vdd} v(p1)=0 v(p2)=0 v(p6)={vdd} v(p7)={vdd} v(p3)=0
-EOF
-    for i in 0 1 2 3 4 5; do echo "vc$i coarse$i 0 0"; done
-    for i in 0 1 2 3 4 5 6 7; do echo "vf$i fine$i 0 0"; done
-    echo ".control"
-    echo "set noaskquit"
+    running_ring "dco frequency at given codes"
     for code in "${codes[@]}"; do
         band=${code%:*}
         fine=${code#*:}
         name="${band}_${fine}"
-        for i in 0 1 2 3 4 5; do
-            echo "alter vc$i dc=$(awk -v b=$(( band >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
-        done
-        for i in 0 1 2 3 4 5 6 7; do
-            echo "alter vf$i dc=$(awk -v b=$(( fine >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
-        done
+        set_code "$band" "$fine"
         # period guess from the typical tuning curve, run again three times longer when a slow corner outruns it
         guess=$(awk -v b="$band" -v f="$fine" 'BEGIN { print 0.83e-9 + 2.0e-9 * (b + f * 1.9 / 255) / 64.9 }')
         step=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t / 70 }')
