@@ -57,7 +57,7 @@ bout out vss v = 1.8 * u(0.9 - v(ref)) * (u(v(sel0)-0.9)*u(v(tap0)-0.9) + u(v(se
 .ends
 
 * ideal 100 ps delay line sampled on the rising reference edge
-.subckt tdc_behavioural start ref vtdc vdd vss q0 q1 q2 q3 q4 q5 q6 q7
+.subckt tdc_behavioural start ref vtdc dither0 dither1 vdd vss q0 q1 q2 q3 q4 q5 q6 q7
 abridge [start ref] [d0 clk] to_digital
 a1 d0 d1 cell_delay
 a2 d1 d2 cell_delay

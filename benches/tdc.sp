@@ -77,7 +77,7 @@ xconverter ref en0 en1 en2 en3 vtdc vdd 0 converter
 cw_vtdc vtdc 0 10f
 xselect tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref start vdd 0 phase_select
 cw_start start 0 2f
-xtdc start ref vtdc vdd 0 q0 q1 q2 q3 q4 q5 q6 q7 tdc
+xtdc start ref vtdc 0 0 vdd 0 q0 q1 q2 q3 q4 q5 q6 q7 tdc
 
 * q loads: logic input and wire
 .subckt q_load q vdd

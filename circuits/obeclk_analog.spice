@@ -1,5 +1,5 @@
 * obeclk analog top: the six blocks with the estimated wire loads between them
-.subckt obeclk_analog ref_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 en0 en1 en2 en3 start q0 q1 q2 q3 q4 q5 q6 q7 ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vtdc vdd vss
+.subckt obeclk_analog ref_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 en0 en1 en2 en3 start dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vtdc vdd vss
 
 * reference input buffer
 xrefn1 ref_b ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage sized to the 50 Ohm source
@@ -20,7 +20,7 @@ xbuf7 p7 clk7 vdd vss clock_buffer
 
 * phase detection
 xselect tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref sel_out vdd vss phase_select
-xtdc sel_out ref vtdc vdd vss q0 q1 q2 q3 q4 q5 q6 q7 tdc
+xtdc sel_out ref vtdc dither0 dither1 vdd vss q0 q1 q2 q3 q4 q5 q6 q7 tdc
 xcounter tap0 tap4 ref ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 vdd vss counter
 xconverter ref en0 en1 en2 en3 vtdc vdd vss converter
 
@@ -63,6 +63,8 @@ cw_en1 en1 vss 40f
 cw_en2 en2 vss 40f
 cw_en3 en3 vss 40f
 cw_start start vss 40f
+cw_dither0 dither0 vss 40f
+cw_dither1 dither1 vss 40f
 cw_q0 q0 vss 40f
 cw_q1 q1 vss 40f
 cw_q2 q2 vss 40f

@@ -46,7 +46,7 @@ xreset y latch latch_b vdd vss tdc_nand2
 xout latch_b q vdd vss tdc_inverter wn=0.65 wp=1.3    $ drives the logic input and its wire
 .ends
 
-.subckt tdc start ref vtdc vdd vss q0 q1 q2 q3 q4 q5 q6 q7
+.subckt tdc start ref vtdc dither0 dither1 vdd vss q0 q1 q2 q3 q4 q5 q6 q7
 
 * start splitter
 * A vtdc cell driven at vdd swing falls far faster than it rises, and the two chains would keep

@@ -12,6 +12,7 @@ module obeclk_logic (
   output logic [5:0]  coarse,
   output logic [7:0]  fine,
   output logic [3:0]  skip_en,
+  output logic [1:0]  dither,
   output logic        dco_start,
   output logic        lock
 );
@@ -213,6 +214,9 @@ module obeclk_logic (
     .code    (supply),
     .skip_en (skip_en)
   );
+
+  // sub-step dither off
+  assign dither = 2'd0;
 
   lock_detector u_lock_detector (
     .clk         (clk_ref),

@@ -11,6 +11,7 @@
   logic [5:0]  coarse;
   logic [7:0]  fine;
   logic [3:0]  skip_en;
+  logic [1:0]  dither;
   logic        dco_start;
   logic        lock;
   int          failures = 0;

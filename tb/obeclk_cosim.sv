@@ -1,6 +1,6 @@
 module obeclk_cosim (
   input  logic [19:0] inputs,
-  output logic [27:0] outputs
+  output logic [29:0] outputs
 );
 
   localparam int WORDS = 32;
@@ -18,6 +18,7 @@ module obeclk_cosim (
   logic [5:0]  coarse;
   logic [7:0]  fine;
   logic [3:0]  skip_en;
+  logic [1:0]  dither;
   logic        dco_start;
   logic        lock;
 
@@ -27,7 +28,7 @@ module obeclk_cosim (
   logic        loading;
 
   assign {clk_ref, rst_n, tdc_q, count_a, count_b} = inputs;
-  assign outputs = {select, coarse, fine, skip_en, dco_start, lock};
+  assign outputs = {select, coarse, fine, skip_en, dither, dco_start, lock};
 
   obeclk_logic u_logic (.*);
 

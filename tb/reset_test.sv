@@ -15,9 +15,10 @@ module reset_test;
   logic [5:0]  coarse;
   logic [7:0]  fine;
   logic [3:0]  skip_en;
+  logic [1:0]  dither;
   logic        dco_start;
   logic        lock;
-  logic [43:0] unknown = '0;
+  logic [45:0] unknown = '0;
   int          count;
 
   always #5 clk_ref = ~clk_ref;
@@ -25,9 +26,9 @@ module reset_test;
   obeclk_logic dut (.*);
 
   task automatic sample();
-    logic [43:0] outputs;
-    outputs = {reg_read_data, select, coarse, fine, skip_en, dco_start, lock};
-    for (int i = 0; i < 44; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
+    logic [45:0] outputs;
+    outputs = {reg_read_data, select, coarse, fine, skip_en, dither, dco_start, lock};
+    for (int i = 0; i < 46; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
   endtask
 
   initial begin
@@ -37,7 +38,7 @@ module reset_test;
     rst_n = 1'b1;
     repeat (20) @(negedge clk_ref) sample();
     count = 0;
-    for (int i = 0; i < 44; i++) count += unknown[i];
+    for (int i = 0; i < 46; i++) count += unknown[i];
     $display("reset_unknowns = %0d", count);
     $finish;
   end
