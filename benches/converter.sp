@@ -1,9 +1,4 @@
-converter testbench: vtdc against skip density, ripple at reference edges, event step, power
-* run from a folder whose header.spice holds the corner's models, .temp, .param vdd and the
-* sky130_fd_sc_hd spice library:  ngspice -b /path/to/benches/converter.sp
-
-.include header.spice
-.include ../circuits/converter.spice
+converter testbench: vtdc against skip density, ripple at reference edges, event times and step, power
 
 .param num=16
 * start from the ideal switched conductance, 0.8 mS at full density
@@ -64,6 +59,10 @@ set wr_vecnames
 save v(vtdc) v(ref) v(vddc) i(vconv) v(en0) v(en1) v(en2) v(en3)
 save v(xconv.a1gc) v(xconv.a1gd) v(xconv.a2gc) v(xconv.a2gd)
 save v(xconv.b1gc) v(xconv.b1gd) v(xconv.b2gc) v(xconv.b2gd)
+set num_threads=1
+let step_worst = 0
+let gate_high_worst = 10
+let shortest_on = 1
 
 * 300 pF takes microseconds to settle, so each density is run from 40 mV under and 40 mV over
 * the estimate, and the settled vtdc is taken where the drift of the two runs crosses zero
@@ -72,21 +71,21 @@ foreach n 1 4 8 16
     alterparam num = $n
     alterparam side = $side
     reset
-    tran 10p 320n 0 30p
+    tran 10p 240n 0 30p
     let vddv = v(vddc)[0]
     set vdd_value = "$&vddv"
 
-    meas tran early avg v(vtdc) from=160n to=200n
-    meas tran late avg v(vtdc) from=280n to=320n
+    meas tran early avg v(vtdc) from=120n to=160n
+    meas tran late avg v(vtdc) from=200n to=240n
     set mean_$side = "$&late"
-    let drift = (late - early)/120n
+    let drift = (late - early)/80n
     set drift_$side = "$&drift"
 
     * ripple at the rising reference edges of the last pattern
     let edges = vector(4)
     let k = 0
     while k < 4
-      let te = 282.1n + k*10n
+      let te = 202.1n + k*10n
       meas tran vedge find v(vtdc) at=$&te
       let edges[k] = vedge
       let k = k + 1
@@ -98,7 +97,7 @@ foreach n 1 4 8 16
     let step = 0
     let k = 0
     while k < 8
-      let t0 = 272.6n + k*5n
+      let t0 = 192.6n + k*5n
       let t1 = t0 + 3n
       let t2 = t1 + 2n
       meas tran va find v(vtdc) at=$&t0
@@ -112,7 +111,7 @@ foreach n 1 4 8 16
     end
     let step_mv = 1000*step
 
-    meas tran iconv avg i(vconv) from=280n to=320n
+    meas tran iconv avg i(vconv) from=200n to=240n
     let power_mw = -1000*iconv*vddv
 
     * break-before-make: the higher gate of each module never comes near an on level
@@ -123,15 +122,89 @@ foreach n 1 4 8 16
     let gate_high[3] = minimum((v(xconv.b2gc) + v(xconv.b2gd) + abs(v(xconv.b2gc) - v(xconv.b2gd)))/2)
     let gate_high_min = minimum(gate_high)
 
-    echo "run density $n/16 start $side: mean_v $&late drift_v_per_s $&drift ripple_mv $&ripple_mv step_mv $&step_mv power_mw $&power_mw gate_high_min_v $&gate_high_min"
-    wrdata converter$n v(vtdc) v(ref) v(en0) v(en1) v(en2) v(en3) v(xconv.a1gd) v(xconv.a1gc) v(xconv.a2gd) v(xconv.a2gc) v(xconv.b1gd) v(xconv.b1gc) v(xconv.b2gd) v(xconv.b2gc) i(vconv)
+    * switch on-times over the last 80 ns: a runt is any low gate pulse much shorter than a phase
+    * a failed meas keeps its old value, so each search starts from a sentinel
+    let half = vddv/2
+    let shortest = 1
+    foreach gate a1gc a1gd a2gc a2gd b1gc b1gd b2gc b2gd
+      let k = 1
+      let going = 1
+      while going > 0
+        let tdown = 0
+        meas tran tdown when v(xconv.$gate)=$&half fall=$&k from=160n to=240n
+        if tdown > 0
+          let tup = 0
+          meas tran tup when v(xconv.$gate)=$&half rise=1 from=$&tdown to=240n
+          if tup > 0
+            let width = tup - tdown
+            if width < shortest
+              let shortest = width
+            end
+            let k = k + 1
+          else
+            let going = 0
+          end
+        else
+          let going = 0
+        end
+        if k > 20
+          let going = 0
+        end
+      end
+    end
+    let shortest_ns = 1e9*shortest
+
+    if step_mv > step_worst
+      let step_worst = step_mv
+    end
+    if gate_high_min < gate_high_worst
+      let gate_high_worst = gate_high_min
+    end
+    if shortest < shortest_on
+      let shortest_on = shortest
+    end
+
+    echo "run density $n/16 start $side: mean_v $&late drift_v_per_s $&drift ripple_mv $&ripple_mv step_mv $&step_mv power_mw $&power_mw gate_high_min_v $&gate_high_min shortest_on_ns $&shortest_ns"
+
+    * event delays from the 50% points of the last reference edges, at full density
+    if $n = 16
+      if $side = 1
+        foreach pair a b
+          foreach edge 0 1
+            let tedge = 222.1n - 5n*$edge
+            let tlast = tedge + 4.5n
+            let t1 = 1
+            let t2 = 1
+            meas tran t1 when v(xconv.{$pair}1gd)=$&half fall=1 from=$&tedge to=$&tlast
+            meas tran t2 when v(xconv.{$pair}2gd)=$&half fall=1 from=$&tedge to=$&tlast
+            if t2 < t1
+              let t1 = t2
+            end
+            if t1 < 1
+              let tevent = 1e9*(t1 - tedge)
+              if $edge = 0
+                echo "event_{$pair}_after_rise_ns = $&tevent"
+              else
+                echo "event_{$pair}_after_fall_ns = $&tevent"
+              end
+            end
+          end
+        end
+      end
+    end
     destroy all
   end
 
   let vsettled = $mean_0 - $drift_0*($mean_1 - $mean_0)/($drift_1 - $drift_0)
   let ratio = vsettled/$vdd_value
-  echo "density $n/16 vtdc_v $&vsettled vtdc_over_vdd $&ratio"
+  echo "vtdc_over_vdd_{$n}of16 = $&ratio"
+  echo "vtdc_{$n}of16_v = $&vsettled"
 end
+
+let shortest_on_ns = 1e9*shortest_on
+echo "step_max_mv = $&step_worst"
+echo "gate_high_min_v = $&gate_high_worst"
+echo "shortest_switch_on_ns = $&shortest_on_ns"
 .endc
 
 .end

@@ -1,9 +1,4 @@
-counter testbench: count differences at 625 MHz and 1.2 GHz, sample margins, power
-* run from a folder whose header.spice holds the corner's models, .temp, .param vdd and the
-* sky130_fd_sc_hd spice library:  ngspice -b /path/to/benches/counter.sp
-
-.include header.spice
-.include ../circuits/counter.spice
+counter testbench: count differences from the slowest to the fastest band, sample margins, power
 
 .param freq=625e6
 .param period={1/freq}
@@ -45,26 +40,42 @@ set wr_singlescale
 set wr_vecnames
 save v(ref) v(tap0) v(tap4) v(vddc) i(vcnt)
 save v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)
-save v(xcnt.q0) v(xcnt.sclka) v(xcnt.sclkb)
+save v(xcnt.clkc) v(xcnt.cn0) v(xcnt.cn1) v(xcnt.cn2) v(xcnt.cn3) v(xcnt.cn4) v(xcnt.sclka) v(xcnt.sclkb)
+set num_threads=1
 
-foreach f 625e6 1.2e9
-  alterparam freq = $f
+* the slowest band at ss, then the fastest bands at ss, tt and ff
+foreach mhz 247 1000 1250 1600
+  alterparam freq = {$mhz*1e6}
   reset
-  tran 5p 160n 0 15p
+  tran 5p 100n 0 15p
   let vddv = v(vddc)[0]
-  let per = 1/$f
+  let per = 1/($mhz*1e6)
 
-  * counts at 6 ns and 9.8 ns after every rising reference edge from the third on
-  let diffs_a = vector(12)
-  let diffs_b = vector(12)
+  * counts read twice after every rising reference edge from the third on, first once sample b
+  * has had two and a half tap periods to follow it, then near the next edge. at the slowest
+  * band the second read moves past that edge, still ahead of the next update.
+  let first_read = 2.5*per + 0.5n
+  if first_read < 6n
+    let first_read = 6n
+  end
+  let second_read = 9.8n
+  if first_read > 8.3n
+    let second_read = first_read + 1.5n
+  end
+  let diffs_a = vector(6)
+  let diffs_b = vector(6)
   let unstable = 0
   let weak = 0
   let k = 2
-  while k < 15
+  while k < 9
     let sum_a = 0
     let sum_b = 0
-    foreach late 6n 9.8n
-      let ts = 2.1n + k*10n + $late
+    foreach late 0 1
+      if $late = 0
+        let ts = 2.1n + k*10n + first_read
+      else
+        let ts = 2.1n + k*10n + second_read
+      end
       let cnt_a = 0
       let cnt_b = 0
       let weight = 1
@@ -111,23 +122,93 @@ foreach f 625e6 1.2e9
     let k = k + 1
   end
 
-  * sample margins: sample a before the next count change, sample b after the last one
-  meas tran tsa when v(xcnt.sclka)=0.9 rise=1 from=70n
-  meas tran tca when v(xcnt.q0)=0.9 cross=1 from=$&tsa
-  let tbegin = tsa + 20n
-  meas tran tsb when v(xcnt.sclkb)=0.9 rise=1 from=$&tbegin
-  let tsearch = tsb - per
-  meas tran tcb when v(xcnt.q0)=0.9 cross=last from=$&tsearch to=$&tsb
-  let margin_a_ps = 1e12*(tca - tsa)
-  let margin_b_ps = 1e12*(tsb - tcb)
+  * sample margins. hold runs from a sample clock edge to the next change of the count, and
+  * setup from the end of the previous change, taken as the slowest ripple from bit 0 to the
+  * last bit over 40 changes, so that every carry chain is seen. a failed meas keeps its old
+  * value, so each search starts from a sentinel.
+  let half = vddv/2
+  let ripple = 0
+  let m = 1
+  while m <= 40
+    let tchange = 0
+    meas tran tchange when v(xcnt.cn0)=$&half cross=$&m from=30n to=95n
+    if tchange > 0
+      let tend = tchange + 0.9*per
+      foreach bit 1 2 3 4
+        let tlast = 0
+        meas tran tlast when v(xcnt.cn$bit)=$&half cross=last from=$&tchange to=$&tend
+        if tlast - tchange > ripple
+          let ripple = tlast - tchange
+        end
+      end
+    end
+    let m = m + 1
+  end
+  let setup_a = 1
+  let setup_b = 1
+  let hold_a = 1
+  let hold_b = 1
+  let k = 1
+  while k <= 10
+    foreach side a b
+      let tsample = 0
+      meas tran tsample when v(xcnt.sclk$side)=$&half rise=$&k from=30n to=90n
+      if tsample > 0
+        let tafter = tsample + per
+        let tnext = 1
+        meas tran tnext when v(xcnt.cn0)=$&half cross=1 from=$&tsample to=$&tafter
+        if tnext < 1
+          if tnext - tsample < hold_$side
+            let hold_$side = tnext - tsample
+          end
+          if per - (tnext - tsample) - ripple < setup_$side
+            let setup_$side = per - (tnext - tsample) - ripple
+          end
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let ripple_ps = 1e12*ripple
+  let setup_a_ps = 1e12*setup_a
+  let setup_b_ps = 1e12*setup_b
+  let hold_a_ps = 1e12*hold_a
+  let hold_b_ps = 1e12*hold_b
 
-  meas tran icnt avg i(vcnt) from=40n to=140n
+  meas tran icnt avg i(vcnt) from=30n to=90n
   let power_mw = -1000*icnt*vddv
 
-  echo "frequency_hz $f"
-  echo "count_a_differences $&diffs_a"
-  echo "count_b_differences $&diffs_b"
-  echo "unstable_samples $&unstable weak_bits $&weak margin_a_ps $&margin_a_ps margin_b_ps $&margin_b_ps power_mw $&power_mw"
+  * a difference is the tap0 edges of one reference period, the floor or the ceiling of the ratio
+  let ratio = $mhz*1e6*10n
+  let wrong = 0
+  let k = 0
+  while k < 6
+    if abs(diffs_a[k] - ratio) >= 1
+      let wrong = wrong + 1
+    end
+    if abs(diffs_b[k] - ratio) >= 1
+      let wrong = wrong + 1
+    end
+    let k = k + 1
+  end
+  if abs(6*mean(diffs_a) - 6*ratio) > 1
+    let wrong = wrong + 1
+  end
+  if abs(6*mean(diffs_b) - 6*ratio) > 1
+    let wrong = wrong + 1
+  end
+
+  echo "count_a_differences_{$mhz}mhz $&diffs_a"
+  echo "count_b_differences_{$mhz}mhz $&diffs_b"
+  echo "count_errors_{$mhz}mhz = $&wrong"
+  echo "unstable_samples_{$mhz}mhz = $&unstable"
+  echo "weak_bits_{$mhz}mhz = $&weak"
+  echo "count_ripple_{$mhz}mhz_ps = $&ripple_ps"
+  echo "setup_a_{$mhz}mhz_ps = $&setup_a_ps"
+  echo "hold_a_{$mhz}mhz_ps = $&hold_a_ps"
+  echo "setup_b_{$mhz}mhz_ps = $&setup_b_ps"
+  echo "hold_b_{$mhz}mhz_ps = $&hold_b_ps"
+  echo "power_{$mhz}mhz_mw = $&power_mw"
   destroy all
 end
 .endc

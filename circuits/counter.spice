@@ -4,61 +4,98 @@
 * edges before its retiming edge, the tap0 (count_a) or tap4 (count_b) rising edge on which the
 * first retiming flop takes the reference.
 
-* the counter clock runs one buffer behind tap0, so the count changes just after sample a is
-* taken and about half a cycle before sample b. every bit of a sample comes from the same count.
+* the count is a ripple counter, so both samples are taken just before a tap0 edge reaches the
+* count, when every bit has had most of a period to settle. sample b is therefore moved from
+* its second tap4 edge to the tap0 edge that follows, which holds the same count and costs
+* half a period of latency.
 
-* clocks
-xclka tap0 vss vss vdd vdd clka sky130_fd_sc_hd__clkbuf_1
-xclkb tap4 vss vss vdd vdd clkb sky130_fd_sc_hd__clkbuf_1
-xclkd clka vss vss vdd vdd clkd sky130_fd_sc_hd__clkbuf_1
-xclkc clkd vss vss vdd vdd clkc sky130_fd_sc_hd__clkbuf_4
-xrefi ref vss vss vdd vdd refi sky130_fd_sc_hd__buf_1
+* tap inputs
+* the first inverter of each tap is the only load on the tap, sized as the kit clock buffer it
+* replaced. counter_tap_load copies it onto the other six taps.
+xina tap0 clkai vdd vss counter_inverter wn=0.52 wp=0.79
+xinb tap4 clkbi vdd vss counter_inverter wn=0.52 wp=0.79
+* three flop clocks on clka, two on clkb
+xbufa clkai clka vdd vss counter_inverter wn=0.84 wp=1.68
+xbufb clkbi clkb vdd vss counter_inverter wn=0.64 wp=1.28
+
+* count clock
+* taken from clkai through three stages against one for clka and two more behind each sample
+* flop, so the first two stages are long to let the sample flops close before bit 0 changes
+xdel1 clkai clkd1 vdd vss counter_inverter wn=0.42 wp=0.84 l=0.25
+xdel2 clkd1 clkd2 vdd vss counter_inverter wn=0.42 wp=0.84 l=0.25
+xdel3 clkd2 clkc vdd vss counter_inverter wn=0.84 wp=1.68
 cwclkc clkc vss 15f
 
 * reference retiming
-xra1 clka refi vss vss vdd vdd ra1 sky130_fd_sc_hd__dfxtp_1
-xra2 clka ra1 vss vss vdd vdd ra2 sky130_fd_sc_hd__dfxtp_1
-xrb1 clkb refi vss vss vdd vdd rb1 sky130_fd_sc_hd__dfxtp_1
-xrb2 clkb rb1 vss vss vdd vdd rb2 sky130_fd_sc_hd__dfxtp_1
-xsclka ra2 vss vss vdd vdd sclka sky130_fd_sc_hd__clkbuf_2
-xsclkb rb2 vss vss vdd vdd sclkb sky130_fd_sc_hd__clkbuf_2
+xra1 ref clka ra1 vdd vss counter_tspc
+xra2 ra1 clka ra2 vdd vss counter_tspc
+xrb1 ref clkb rb1 vdd vss counter_tspc
+xrb2 rb1 clkb rb2 vdd vss counter_tspc
+xrb3 rb2 clka rb3 vdd vss counter_tspc
+
+* sample clocks, five flop clock inputs each
+xsca1 ra2 sclkan vdd vss counter_inverter wn=0.42 wp=0.84
+xsca2 sclkan sclka vdd vss counter_inverter wn=1.26 wp=2.52
+xscb rb3 sclkb vdd vss counter_inverter wn=1.26 wp=2.52
 cwsclka sclka vss 10f
 cwsclkb sclkb vss 10f
 
 * count
-* the carries into bits 2 to 4 are registered one cycle ahead, so no path is longer than one
-* gate between flops. they line up with the count within four cycles of power-up.
-xq0 clkc q0n vss vss vdd vdd q0 q0n sky130_fd_sc_hd__dfxbp_1
-xd1 q1 q0 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
-xq1 clkc d1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-xn2 q0 q1 vss vss vdd vdd n2 sky130_fd_sc_hd__and2b_1
-xe2 clkc n2 vss vss vdd vdd e2 sky130_fd_sc_hd__dfxtp_1
-xd2 q2 e2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
-xq2 clkc d2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-xn3 q0 q1 q2 vss vss vdd vdd n3 sky130_fd_sc_hd__and3b_1
-xe3 clkc n3 vss vss vdd vdd e3 sky130_fd_sc_hd__dfxtp_1
-xd3 q3 e3 vss vss vdd vdd d3 sky130_fd_sc_hd__xor2_1
-xq3 clkc d3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
-xn4 q0 q1 q2 q3 vss vss vdd vdd n4 sky130_fd_sc_hd__and4b_1
-xe4 clkc n4 vss vss vdd vdd e4 sky130_fd_sc_hd__dfxtp_1
-xd4 q4 e4 vss vss vdd vdd d4 sky130_fd_sc_hd__xor2_1
-xq4 clkc d4 vss vss vdd vdd q4 sky130_fd_sc_hd__dfxtp_1
-cwq0 q0 vss 5f
-cwq1 q1 vss 5f
-cwq2 q2 vss 5f
-cwq3 q3 vss 5f
-cwq4 q4 vss 5f
+* toggling flops that hold each bit inverted (cn0 to cn4). every flop clocks on the rise of
+* the bit below, which is the carry out of that bit.
+xq0 cn0 clkc cn0 vdd vss counter_tspc wm=1 wn=1 wp=2
+xq1 cn1 cn0 cn1 vdd vss counter_tspc wm=1 wn=1 wp=2
+xq2 cn2 cn1 cn2 vdd vss counter_tspc wm=1 wn=1 wp=2
+xq3 cn3 cn2 cn3 vdd vss counter_tspc wm=1 wn=1 wp=2
+xq4 cn4 cn3 cn4 vdd vss counter_tspc wm=1 wn=1 wp=2
+cwq0 cn0 vss 5f
+cwq1 cn1 vss 5f
+cwq2 cn2 vss 5f
+cwq3 cn3 vss 5f
+cwq4 cn4 vss 5f
 
-* samples
-xca0 sclka q0 vss vss vdd vdd ca0 sky130_fd_sc_hd__dfxtp_1
-xca1 sclka q1 vss vss vdd vdd ca1 sky130_fd_sc_hd__dfxtp_1
-xca2 sclka q2 vss vss vdd vdd ca2 sky130_fd_sc_hd__dfxtp_1
-xca3 sclka q3 vss vss vdd vdd ca3 sky130_fd_sc_hd__dfxtp_1
-xca4 sclka q4 vss vss vdd vdd ca4 sky130_fd_sc_hd__dfxtp_1
-xcb0 sclkb q0 vss vss vdd vdd cb0 sky130_fd_sc_hd__dfxtp_1
-xcb1 sclkb q1 vss vss vdd vdd cb1 sky130_fd_sc_hd__dfxtp_1
-xcb2 sclkb q2 vss vss vdd vdd cb2 sky130_fd_sc_hd__dfxtp_1
-xcb3 sclkb q3 vss vss vdd vdd cb3 sky130_fd_sc_hd__dfxtp_1
-xcb4 sclkb q4 vss vss vdd vdd cb4 sky130_fd_sc_hd__dfxtp_1
+* samples, inverting back to the plain count
+xca0 cn0 sclka ca0 vdd vss counter_tspc
+xca1 cn1 sclka ca1 vdd vss counter_tspc
+xca2 cn2 sclka ca2 vdd vss counter_tspc
+xca3 cn3 sclka ca3 vdd vss counter_tspc
+xca4 cn4 sclka ca4 vdd vss counter_tspc
+xcb0 cn0 sclkb cb0 vdd vss counter_tspc
+xcb1 cn1 sclkb cb1 vdd vss counter_tspc
+xcb2 cn2 sclkb cb2 vdd vss counter_tspc
+xcb3 cn3 sclkb cb3 vdd vss counter_tspc
+xcb4 cn4 sclkb cb4 vdd vss counter_tspc
 
 .ends counter
+
+.subckt counter_tap_load tap vdd vss
+xin tap dummy vdd vss counter_inverter wn=0.52 wp=0.79
+.ends counter_tap_load
+
+.subckt counter_inverter in out vdd vss wn=0.42 wp=0.84 l=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn + 0.58} ps={2*wn + 0.58}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp + 0.58} ps={2*wp + 0.58}
+.ends counter_inverter
+
+* true single-phase clock flip-flop, rising edge, output qn is the inverse of d before the edge.
+* qn is only held by its charge while clk is low, which lasts at most 32 ns (bit 4 at 247 MHz).
+.subckt counter_tspc d clk qn vdd vss wm=0.64 wn=0.42 wp=0.84
+
+* input stage, follows d while clk is low
+* the two series pfets are doubled to match the single nfet
+xp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2 x clk s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* precharged stage, evaluates while clk is high
+xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+* series pair sized to discharge y within the hold time of the input stage
+xn2 y x s2 vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 ad={0.29*wm} as={0.29*wm} pd={2*wm + 0.58} ps={2*wm + 0.58}
+xn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 ad={0.29*wm} as={0.29*wm} pd={2*wm + 0.58} ps={2*wm + 0.58}
+
+* output stage, wider in the count, where qn clocks the next bit and sets the ripple delay
+xp4 qn y vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp + 0.58} ps={2*wp + 0.58}
+xn4 qn clk s3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn + 0.58} ps={2*wn + 0.58}
+xn5 s3 y vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn + 0.58} ps={2*wn + 0.58}
+
+.ends counter_tspc
