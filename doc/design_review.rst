@@ -221,3 +221,99 @@ The start-up kick, the delayed integral and the counter's sampling held in the c
 ring with its two edges an odd number of stages apart and converges to even spacing, the delayed integral gives
 1.77 to 2.28 MHz and 0.98 to 1.16 dB over a 12% gain spread in a cycle-level loop, and count sample b changes only
 where sample a is the one read.
+
+Review of the second revision
+-----------------------------
+
+The plan was revised after the first loop ran on transistors at tt. The revision adds the sub-step dither at the
+TDC input, the band hop in tracking, compact counter and converter cells, the split closed-loop run and the loop
+model. One reader who had no part in it read the specification, the limits and the revised plan and worked cases by
+hand (findings 21 to 25). Findings 26 to 29 come from reading the first loop's netlists, deck and lock transient, and
+finding 30 from the TDC bench logs of a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - high
+     - The dither load delays the start edge, so the chain passes d/4 fewer cells and the measured phase reads low by
+       d/64 of a period. A draft that subtracted d times w doubled that error, about 15 ps of output jitter at every
+       word.
+     - d times w is added back to the measured phase, and w is learned by its own LMS on the phase error times
+       (d - 3/2), held within 48 to 80.
+     - COVER21
+   * - 22
+     - high
+     - A band step from 128-cycle counts is known to 0.78 MHz a count, so the first tracking hop after a start from
+       reset leaves up to 1.24 MHz, a 157 ps excursion. A second lock in the neighbouring band cannot serve, because
+       the band step is more than half the fine span.
+     - Neighbour check at fine code 128 over 256 cycles a band with half periods from both count samples (0.2 MHz a
+       count), and the band step refined from the integrator's settled move after each hop.
+     - COVER22
+   * - 23
+     - high
+     - A supply ramp of 0.09 V in 100 us is a frequency ramp of 3.1 kHz a cycle. A type-II loop lags it by 37 ps, and
+       the refinement after a hop reads the drift as band step, so the second hop costs over 100 ps.
+     - The drift row's ramps are 0.09 V in 1 ms and the whole temperature range in 10 ms, still four orders of
+       magnitude faster than temperature changes in use. The lag is then 4 ps. No third integrator.
+     - COVER23
+   * - 24
+     - medium
+     - Taps 0 and 4 also drive the counter's inputs, which delays them 2 to 38 ps against the selector's 2 ps budget.
+       The LMS then settles with the step short by a quarter of that skew at FCW 6.25, and a model without tap delays
+       would not show it.
+     - Dummy copies of the counter's input devices on the other six taps. The DCO bench measures every tap's delay to
+       the selector with the counter connected, and the model takes the eight offsets.
+     - COVER24
+   * - 25
+     - medium
+     - The settling run keeps about 600 devices in transistors and the behavioural taps still switch the selector and
+       buffers every 100 ps, so 1.2 us takes 32 to 45 minutes, not 20.
+     - Settling run budgeted at 35 minutes with the ten-cycle run beside it in the same bench, block measurements
+       only near the preset band, and corners run as parallel jobs.
+     - COVER25
+   * - 26
+     - medium
+     - The selection leaves the start edge 100 to 300 ps before the sampling edge. A sub-step dither of up to 75 ps
+       cuts the late margin to 25 ps, and a late edge reads 0 like an edge just in time, so the detector saturates on
+       some cycles in lock.
+     - The latest phase predicted at least 7/64 of a period before the edge is selected.
+     - COVER26
+   * - 27
+     - medium
+     - The first loop's lock transient on transistors climbs at about 21 ps a cycle for 200 ns, a slew, where the
+       behavioural loop closes geometrically. The transistor detector's usable window is shorter than eight whole
+       cells, and a model with an ideal window would miss the agreement row.
+     - The model selects by the real rule and quantises with the window measured on the transistor TDC at its
+       corner.
+     - COVER27
+   * - 28
+     - medium
+     - The first loop's TDC supply spread was 20.5 mV against about 8 mV planned, and one peak-to-peak figure cannot
+       tell drift from the start value, the skip pattern and the event timing apart.
+     - The loop bench starts vtdc at the settled value of the preset code at its corner and prints drift and ripple
+       apart beside the row's figure.
+     - COVER28
+   * - 29
+     - medium
+     - The loop bench preset supply code 42 and vtdc 1.15 V from the typical TDC bench. At ss and ff the right code
+       differs by tens of codes, so the loop would start far from its supply.
+     - The loop bench finds the preset supply code and vtdc at its own corner from short converter and chain runs.
+     - COVER29
+   * - 30
+     - medium
+     - At tt and -40 C the step moves about 2.5 ps for 10 mV of vtdc and one code of an 8-bit supply code moves vtdc
+       about 11 mV, so the LMS can hold the step only to about 1.4% plus its own dither, and the supply spread at
+       edges moves the step by about 5%.
+     - The skip modulator takes 12 bits of the LMS accumulator, and the model's converter works event by event so
+       that the ripple at each sampling edge reaches the quantiser.
+     - COVER30
+
+Not adopted: the reader's fix for finding 22, a second lock in the neighbouring band (see its row), and a third
+integrator for finding 23, which the drift row's rates do not need.
