@@ -7,14 +7,14 @@ module lms_calibration (
   input  logic [3:0]         expected_code,
   input  logic [3:0]         shift,
   input  logic               load,
-  input  logic [7:0]         load_code,
-  output logic [7:0]         code,
+  input  logic [11:0]        load_code,
+  output logic [11:0]        code,
   output logic signed [24:0] gradient,
   output logic               fail
 );
 
-  localparam int F = 20;
-  localparam logic signed [29:0] CODE_MAX = (30'sd1 <<< (F + 8)) - 1;
+  localparam int F = 16;
+  localparam logic signed [29:0] CODE_MAX = (30'sd1 <<< (F + 12)) - 1;
 
   logic [17:0]         mean;
   logic signed [12:0]  regressor;
@@ -22,6 +22,7 @@ module lms_calibration (
   logic signed [29:0]  stepped;
   logic signed [29:0]  accumulator_next;
   logic                pushed;
+  logic                railed;
   logic [7:0]          rail_count;
 
   // regressor is the integer expected code minus its running mean (Q4.8)
@@ -30,12 +31,15 @@ module lms_calibration (
   assign stepped   = 30'(gradient) >>> shift;
   assign accumulator_next = accumulator + stepped;
   assign pushed    = accumulator_next < 0 || accumulator_next > CODE_MAX;
-  assign code      = accumulator[F+7:F];
+  assign code      = accumulator[F+11:F];
+
+  // within 16 codes of a rail, so the failure flag does not wait on the noise of the last four bits
+  assign railed    = code[11:4] == 8'h00 || code[11:4] == 8'hFF;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mean        <= 18'd0;
-      accumulator <= 30'sd128 <<< F;
+      accumulator <= 30'sd2048 <<< F;
       rail_count  <= 8'd0;
       fail        <= 1'b0;
     end else begin
@@ -43,7 +47,7 @@ module lms_calibration (
         mean <= mean + 18'(($signed({1'b0, expected_code, 14'd0}) - $signed({1'b0, mean})) >>> 6);
 
       if (load) begin
-        accumulator <= $signed({2'b00, load_code, 20'd0});
+        accumulator <= $signed({2'b00, load_code, 16'd0});
         rail_count  <= 8'd0;
         fail        <= 1'b0;
       end else if (!enable) begin
@@ -54,7 +58,7 @@ module lms_calibration (
         else if (accumulator_next > CODE_MAX) accumulator <= CODE_MAX;
         else                                  accumulator <= accumulator_next;
 
-        if (code != 8'd0 && code != 8'd255) rail_count <= 8'd0;
+        if (!railed) rail_count <= 8'd0;
         else if (pushed && rail_count != 8'd255) rail_count <= rail_count + 8'd1;
         if (rail_count == 8'd255) fail <= 1'b1;
       end

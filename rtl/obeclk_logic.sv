@@ -23,23 +23,28 @@ module obeclk_logic (
   logic        enable;
   logic        preset_start;
   logic        calibration_enable;
-  logic        dither_enable;
+  logic        selection_dither;
+  logic        substep_dither;
   logic [23:0] fcw;
   logic [15:0] kp;
   logic [15:0] ki;
   logic [15:0] gain;
   logic [5:0]  preset_band;
   logic [7:0]  preset_fine;
-  logic [7:0]  preset_supply;
+  logic [11:0] preset_supply;
+  logic [15:0] preset_band_step;
   logic [7:0]  start_offset;
   logic [15:0] gear_cycles;
   logic [3:0]  lms_shift;
+  logic [3:0]  dither_shift;
 
   logic [2:0]  state;
   logic        fine_load;
   logic [7:0]  fine_load_value;
   logic        supply_load;
   logic [15:0] active_gain;
+  logic [15:0] band_step;
+  logic [7:0]  hops;
   logic        track;
   logic        align;
 
@@ -54,6 +59,7 @@ module obeclk_logic (
   logic signed [11:0] error;
   logic               error_valid;
   logic [3:0]         expected_code;
+  logic [1:0]         error_dither;
   logic               saturated;
   logic [3:0]         distance;
   logic               slip;
@@ -62,7 +68,8 @@ module obeclk_logic (
   logic [23:0] integral_gain;
 
   logic               calibrating;
-  logic [7:0]         supply;
+  logic [11:0]        supply;
+  logic [15:0]        weight;
   logic signed [24:0] gradient;
   logic               lms_fail;
 
@@ -83,7 +90,8 @@ module obeclk_logic (
     .enable             (enable),
     .preset_start       (preset_start),
     .calibration_enable (calibration_enable),
-    .dither_enable      (dither_enable),
+    .selection_dither   (selection_dither),
+    .substep_dither     (substep_dither),
     .fcw                (fcw),
     .kp                 (kp),
     .ki                 (ki),
@@ -91,9 +99,11 @@ module obeclk_logic (
     .preset_band        (preset_band),
     .preset_fine        (preset_fine),
     .preset_supply      (preset_supply),
+    .preset_band_step   (preset_band_step),
     .start_offset       (start_offset),
     .gear_cycles        (gear_cycles),
     .lms_shift          (lms_shift),
+    .dither_shift       (dither_shift),
     .lock               (lock),
     .lms_fail           (lms_fail),
     .saturated          (saturated),
@@ -101,44 +111,52 @@ module obeclk_logic (
     .coarse             (coarse),
     .fine               (fine),
     .supply             (supply),
-    .active_gain        (active_gain)
+    .active_gain        (active_gain),
+    .band_step          (band_step),
+    .dither_weight      (weight),
+    .hops               (hops)
   );
 
   sequencer u_sequencer (
-    .clk             (clk_ref),
-    .rst_n           (reset_n),
-    .enable          (enable),
-    .preset_start    (preset_start),
-    .preset_band     (preset_band),
-    .preset_fine     (preset_fine),
-    .gain            (gain),
-    .fcw             (fcw),
-    .count_a         (count_a),
-    .count_b         (count_b),
-    .state           (state),
-    .coarse          (coarse),
-    .dco_start       (dco_start),
-    .fine_load       (fine_load),
-    .fine_load_value (fine_load_value),
-    .supply_load     (supply_load),
-    .active_gain     (active_gain),
-    .track           (track),
-    .align           (align)
+    .clk              (clk_ref),
+    .rst_n            (reset_n),
+    .enable           (enable),
+    .preset_start     (preset_start),
+    .preset_band      (preset_band),
+    .preset_fine      (preset_fine),
+    .preset_band_step (preset_band_step),
+    .gain             (gain),
+    .fcw              (fcw),
+    .count_a          (count_a),
+    .count_b          (count_b),
+    .state            (state),
+    .coarse           (coarse),
+    .dco_start        (dco_start),
+    .fine_load        (fine_load),
+    .fine_load_value  (fine_load_value),
+    .supply_load      (supply_load),
+    .active_gain      (active_gain),
+    .band_step        (band_step),
+    .hops             (hops),
+    .track            (track),
+    .align            (align)
   );
 
   phase_accumulator u_phase_accumulator (
-    .clk            (clk_ref),
-    .rst_n          (reset_n),
-    .fcw            (fcw),
-    .track          (track),
-    .align          (align),
-    .align_distance (distance),
-    .start_offset   (start_offset),
-    .dither_enable  (calibrating && dither_enable),
-    .phase          (phase),
-    .index          (index),
-    .select         (select),
-    .predicting     (predicting)
+    .clk              (clk_ref),
+    .rst_n            (reset_n),
+    .fcw              (fcw),
+    .track            (track),
+    .align            (align),
+    .align_distance   (distance),
+    .start_offset     (start_offset),
+    .selection_dither (calibrating && selection_dither),
+    .substep_dither   (substep_dither),
+    .phase            (phase),
+    .index            (index),
+    .select           (select),
+    .dither           (dither),
+    .predicting       (predicting)
   );
 
   phase_detector u_phase_detector (
@@ -149,6 +167,8 @@ module obeclk_logic (
     .count_b          (count_b),
     .phase            (phase),
     .index            (index),
+    .dither           (dither),
+    .dither_weight    (weight),
     .predicting       (predicting),
     .code             (code),
     .error_base_next  (error_base_next),
@@ -157,6 +177,7 @@ module obeclk_logic (
     .error            (error),
     .error_valid      (error_valid),
     .expected_code    (expected_code),
+    .error_dither     (error_dither),
     .saturated        (saturated),
     .distance         (distance),
     .slip             (slip)
@@ -215,8 +236,16 @@ module obeclk_logic (
     .skip_en (skip_en)
   );
 
-  // sub-step dither off
-  assign dither = 2'd0;
+  dither_weight u_dither_weight (
+    .clk         (clk_ref),
+    .rst_n       (reset_n),
+    .enable      (track && substep_dither),
+    .error       (error),
+    .error_valid (error_valid),
+    .dither      (error_dither),
+    .shift       (dither_shift),
+    .weight      (weight)
+  );
 
   lock_detector u_lock_detector (
     .clk         (clk_ref),

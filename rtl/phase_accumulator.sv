@@ -6,10 +6,12 @@ module phase_accumulator (
   input  logic        align,
   input  logic [3:0]  align_distance,
   input  logic [7:0]  start_offset,
-  input  logic        dither_enable,
+  input  logic        selection_dither,
+  input  logic        substep_dither,
   output logic [23:0] phase,
   output logic [2:0]  index,
   output logic [7:0]  select,
+  output logic [1:0]  dither,
   output logic        predicting
 );
 
@@ -28,15 +30,16 @@ module phase_accumulator (
   assign phase_next   = align ? aligned : phase + fcw;
   assign predict_next = align || (predicting && track);
 
-  // latest phase at least half a spacing before the edge
-  assign early      = phase_next[19:0] - 20'h1_0000;
-  assign index_next = early[19:17] - {2'd0, dither_enable && lfsr[0]};
+  // latest phase at least 7/64 of a period before the edge, half a spacing plus the sub-step dither span
+  assign early      = phase_next[19:0] - 20'h1_C000;
+  assign index_next = early[19:17] - {2'd0, selection_dither && lfsr[0]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase      <= 24'd0;
       index      <= 3'd0;
       select     <= 8'd1;
+      dither     <= 2'd0;
       predicting <= 1'b0;
       lfsr       <= 16'hACE1;
     end else begin
@@ -46,9 +49,11 @@ module phase_accumulator (
       if (predict_next) begin
         index  <= index_next;
         select <= 8'd1 << index_next;
+        dither <= substep_dither ? {lfsr[9], lfsr[5]} : 2'd0;
       end else begin
         index  <= 3'd0;
         select <= 8'd1;
+        dither <= 2'd0;
       end
     end
   end

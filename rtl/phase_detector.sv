@@ -6,6 +6,8 @@ module phase_detector (
   input  logic [4:0]         count_b,
   input  logic [23:0]        phase,
   input  logic [2:0]         index,
+  input  logic [1:0]         dither,
+  input  logic [15:0]        dither_weight,
   input  logic               predicting,
   output logic [3:0]         code,
   output logic signed [11:0] error_base_next,
@@ -14,6 +16,7 @@ module phase_detector (
   output logic signed [11:0] error,
   output logic               error_valid,
   output logic [3:0]         expected_code,
+  output logic [1:0]         error_dither,
   output logic               saturated,
   output logic [3:0]         distance,
   output logic               slip
@@ -25,6 +28,9 @@ module phase_detector (
   logic [19:0] residue;
   logic [3:0]  expected_next;
   logic [3:0]  expected_base;
+  logic [1:0]  dither_base;
+  logic [17:0] dither_product;
+  logic [11:0] dither_offset;
 
   // tdc result is held until the next rising edge, so take it on the falling one
   always_ff @(negedge clk or negedge rst_n) begin
@@ -46,8 +52,12 @@ module phase_detector (
   end
   assign code = sample[7] ? 4'(5'd16 - 5'(ones)) : ones;
 
+  // the dither load delays the start edge, so d times the weight is added back to the measured phase
+  assign dither_product = 18'(dither) * 18'(dither_weight);
+  assign dither_offset  = 12'((dither_product + 18'd128) >> 8);
+
   // error for code zero, decoded at the middle of the cell
-  assign error_base_next = 12'(phase[19:8] + {11'd0, phase[7]} - {index, 9'd0} - 12'd128);
+  assign error_base_next = 12'(phase[19:8] + {11'd0, phase[7]} - {index, 9'd0} - 12'd128 - dither_offset);
 
   assign residue       = phase[19:0] - {index, 17'd0};
   assign expected_next = residue[19:16];
@@ -57,18 +67,22 @@ module phase_detector (
       error_base       <= 12'sd0;
       error_base_valid <= 1'b0;
       expected_base    <= 4'd0;
+      dither_base      <= 2'd0;
       error            <= 12'sd0;
       error_valid      <= 1'b0;
       expected_code    <= 4'd0;
+      error_dither     <= 2'd0;
       saturated        <= 1'b0;
       distance         <= 4'd0;
     end else begin
       error_base       <= error_base_next;
       error_base_valid <= predicting;
       expected_base    <= expected_next;
+      dither_base      <= dither;
       error            <= $signed(error_base - {code, 8'd0});
       error_valid      <= error_base_valid;
       expected_code    <= expected_base;
+      error_dither     <= dither_base;
       saturated        <= error_base_valid && (leading_ones == 4'd0 || leading_ones == 4'd8);
       distance         <= code;
     end

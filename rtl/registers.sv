@@ -8,25 +8,31 @@ module registers (
   output logic        enable,
   output logic        preset_start,
   output logic        calibration_enable,
-  output logic        dither_enable,
+  output logic        selection_dither,
+  output logic        substep_dither,
   output logic [23:0] fcw,
   output logic [15:0] kp,
   output logic [15:0] ki,
   output logic [15:0] gain,
   output logic [5:0]  preset_band,
   output logic [7:0]  preset_fine,
-  output logic [7:0]  preset_supply,
+  output logic [11:0] preset_supply,
+  output logic [15:0] preset_band_step,
   output logic [7:0]  start_offset,
   output logic [15:0] gear_cycles,
   output logic [3:0]  lms_shift,
+  output logic [3:0]  dither_shift,
   input  logic        lock,
   input  logic        lms_fail,
   input  logic        saturated,
   input  logic [2:0]  state,
   input  logic [5:0]  coarse,
   input  logic [7:0]  fine,
-  input  logic [7:0]  supply,
-  input  logic [15:0] active_gain
+  input  logic [11:0] supply,
+  input  logic [15:0] active_gain,
+  input  logic [15:0] band_step,
+  input  logic [15:0] dither_weight,
+  input  logic [7:0]  hops
 );
 
   localparam logic [3:0] CONTROL       = 4'h0;
@@ -46,6 +52,12 @@ module registers (
   localparam logic [3:0] SUPPLY        = 4'hE;
   localparam logic [3:0] ACTIVE_GAIN   = 4'hF;
 
+  // page 1 reuses the read-only addresses
+  localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
+  localparam logic [3:0] BAND_STEP        = 4'hD;
+  localparam logic [3:0] DITHER_WEIGHT    = 4'hE;
+  localparam logic [3:0] HOPS             = 4'hF;
+
   localparam logic [23:0] FCW_RESET = 24'h64_0000;
   localparam logic [23:0] FCW_MIN   = 24'd5872026;
   localparam logic [23:0] FCW_MAX   = 24'd7549747;
@@ -53,6 +65,7 @@ module registers (
   logic [15:0] fcw_low_staged;
   logic        fcw_refused;
   logic [23:0] fcw_written;
+  logic        page;
 
   assign fcw_written = {write_data[7:0], fcw_low_staged};
 
@@ -61,7 +74,9 @@ module registers (
       enable             <= 1'b0;
       preset_start       <= 1'b0;
       calibration_enable <= 1'b0;
-      dither_enable      <= 1'b0;
+      selection_dither   <= 1'b0;
+      substep_dither     <= 1'b0;
+      page               <= 1'b0;
       fcw                <= FCW_RESET;
       fcw_low_staged     <= FCW_RESET[15:0];
       fcw_refused        <= 1'b0;
@@ -70,17 +85,21 @@ module registers (
       gain               <= 16'd16000;
       preset_band        <= 6'd32;
       preset_fine        <= 8'd128;
-      preset_supply      <= 8'd128;
+      preset_supply      <= 12'd2048;
+      preset_band_step   <= 16'h9500;
       start_offset       <= 8'd0;
       gear_cycles        <= 16'd0;
       lms_shift          <= 4'd4;
+      dither_shift       <= 4'd10;
     end else if (write) begin
       case (address)
         CONTROL: begin
           enable             <= write_data[0];
           preset_start       <= write_data[1];
           calibration_enable <= write_data[2];
-          dither_enable      <= write_data[3];
+          selection_dither   <= write_data[3];
+          substep_dither     <= write_data[4];
+          page               <= write_data[7];
         end
         FCW_HIGH: begin
           if (fcw_written >= FCW_MIN && fcw_written <= FCW_MAX) begin
@@ -96,10 +115,14 @@ module registers (
         GAIN:          gain           <= write_data;
         PRESET_BAND:   preset_band    <= write_data[5:0];
         PRESET_FINE:   preset_fine    <= write_data[7:0];
-        PRESET_SUPPLY: preset_supply  <= write_data[7:0];
+        PRESET_SUPPLY: preset_supply  <= write_data[11:0];
         START_OFFSET:  start_offset   <= write_data[7:0];
         GEAR_CYCLES:   gear_cycles    <= write_data;
-        LMS_SHIFT:     lms_shift      <= write_data[3:0];
+        LMS_SHIFT: begin
+          lms_shift    <= write_data[3:0];
+          dither_shift <= write_data[7:4];
+        end
+        PRESET_BAND_STEP: if (page) preset_band_step <= write_data;
         default: ;
       endcase
     end
@@ -108,9 +131,18 @@ module registers (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       read_data <= 16'd0;
+    end else if (page && address >= PRESET_BAND_STEP) begin
+      case (address)
+        PRESET_BAND_STEP: read_data <= preset_band_step;
+        BAND_STEP:        read_data <= band_step;
+        DITHER_WEIGHT:    read_data <= dither_weight;
+        HOPS:             read_data <= {8'd0, hops};
+        default:          read_data <= 16'd0;
+      endcase
     end else begin
       case (address)
-        CONTROL:       read_data <= {12'd0, dither_enable, calibration_enable, preset_start, enable};
+        CONTROL:       read_data <= {8'd0, page, 2'd0, substep_dither, selection_dither, calibration_enable,
+                                     preset_start, enable};
         FCW_HIGH:      read_data <= {8'd0, fcw[23:16]};
         FCW_LOW:       read_data <= fcw[15:0];
         KP:            read_data <= kp;
@@ -118,13 +150,13 @@ module registers (
         GAIN:          read_data <= gain;
         PRESET_BAND:   read_data <= {10'd0, preset_band};
         PRESET_FINE:   read_data <= {8'd0, preset_fine};
-        PRESET_SUPPLY: read_data <= {8'd0, preset_supply};
+        PRESET_SUPPLY: read_data <= {4'd0, preset_supply};
         START_OFFSET:  read_data <= {8'd0, start_offset};
         GEAR_CYCLES:   read_data <= gear_cycles;
-        LMS_SHIFT:     read_data <= {12'd0, lms_shift};
+        LMS_SHIFT:     read_data <= {8'd0, dither_shift, lms_shift};
         STATUS:        read_data <= {9'd0, state, saturated, lms_fail, fcw_refused, lock};
         CODES:         read_data <= {fine, 2'd0, coarse};
-        SUPPLY:        read_data <= {8'd0, supply};
+        SUPPLY:        read_data <= {4'd0, supply};
         ACTIVE_GAIN:   read_data <= active_gain;
         default:       read_data <= 16'd0;
       endcase

@@ -5,6 +5,7 @@ module sequencer (
   input  logic        preset_start,
   input  logic [5:0]  preset_band,
   input  logic [7:0]  preset_fine,
+  input  logic [15:0] preset_band_step,
   input  logic [15:0] gain,
   input  logic [23:0] fcw,
   input  logic [4:0]  count_a,
@@ -16,6 +17,8 @@ module sequencer (
   output logic [7:0]  fine_load_value,
   output logic        supply_load,
   output logic [15:0] active_gain,
+  output logic [15:0] band_step,
+  output logic [7:0]  hops,
   output logic        track,
   output logic        align
 );
@@ -112,6 +115,8 @@ module sequencer (
       fine_load_value <= 8'd128;
       supply_load     <= 1'b0;
       active_gain     <= 16'd16000;
+      band_step       <= 16'h9500;
+      hops            <= 8'd0;
       previous_a      <= 5'd0;
       previous_b      <= 5'd0;
       timer           <= 10'd0;
@@ -151,6 +156,8 @@ module sequencer (
             timer       <= 10'd0;
             sum         <= 14'd0;
             entry_count <= 4'd0;
+            hops        <= 8'd0;
+            band_step   <= preset_band_step;
             if (preset_start) begin
               state           <= PLL;
               coarse          <= preset_band;

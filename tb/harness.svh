@@ -33,7 +33,7 @@
 
   obeclk_logic dut (.*);
 
-  ideal_dco dco (.clk_ref, .select, .coarse, .fine, .tdc_q, .count_a, .count_b);
+  ideal_dco dco (.clk_ref, .select, .dither, .coarse, .fine, .tdc_q, .count_a, .count_b);
 
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_ref);

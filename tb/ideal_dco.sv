@@ -3,6 +3,7 @@
 module ideal_dco (
   input  logic       clk_ref,
   input  logic [7:0] select,
+  input  logic [1:0] dither,
   input  logic [5:0] coarse,
   input  logic [7:0] fine,
   output logic [7:0] tdc_q,
@@ -16,6 +17,8 @@ module ideal_dco (
   real band_center  = 32.0;
   real band_step    = 0.012;
   real step_ratio   = 1.0;
+  real dither_share = 0.25;
+  real drift_ns     = 0.0;
   real blur         = 0.0;
   real phase        = 0.0;
   real period_ns;
@@ -50,16 +53,18 @@ module ideal_dco (
     int  selected;
     logic [7:0] q;
 
-    period_ns = base_period * (1.0 + band_step * (coarse - band_center)) + (fine - center_fine) * 0.000256;
-    phase     = phase + reference_ns / period_ns;
+    base_period = base_period + drift_ns;
+    period_ns   = base_period * (1.0 + band_step * (coarse - band_center)) + (fine - center_fine) * 0.000256;
+    phase       = phase + reference_ns / period_ns;
     if (follow) phase = follow_phase;
 
     selected = 0;
     for (int k = 0; k < 8; k++) if (select[k]) selected = k;
 
+    // the dither load delays the start edge by a share of the step for each unit of d
     residue    = fraction(phase - selected / 8.0);
-    since_rise = residue * period_ns;
     step_ns    = period_ns / 16.0 * step_ratio;
+    since_rise = residue * period_ns - dither * dither_share * step_ns;
     for (int i = 0; i < 8; i++) begin
       if (since_rise - period_ns / 2.0 >= (i + 1) * step_ns) q[i] = 1'b0;
       else if (since_rise >= (i + 1) * step_ns)             q[i] = 1'b1;

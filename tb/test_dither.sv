@@ -33,7 +33,7 @@ module test_dither;
         gradient_sum += $itor(dut.u_lms_calibration.gradient) / 1048576.0;
         updates++;
       end
-      if (dut.index != 3'((dut.u_phase_accumulator.phase[19:0] - 20'h1_0000) >> 17)) dithered++;
+      if (dut.index != 3'((dut.u_phase_accumulator.phase[19:0] - 20'h1_C000) >> 17)) dithered++;
     end
     mean = gradient_sum / updates;
     $display("fcw %0.3f, tdc step ratio %0.2f: %0d updates, %0d dithered selections, mean update %0.6f, supply %0d -> %0d",

@@ -3,14 +3,25 @@
 module test_preset;
   `include "harness.svh"
 
-  int cycles;
+  localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
+  localparam logic [3:0] BAND_STEP        = 4'hD;
+
+  int          cycles;
+  logic [15:0] value;
 
   initial begin
     reset_logic();
     write_register(PRESET_BAND, 16'd45);
     write_register(PRESET_FINE, 16'd77);
     write_register(GAIN, 16'd12345);
-    write_register(PRESET_SUPPLY, 16'd201);
+    write_register(PRESET_SUPPLY, 16'd3217);
+    write_register(CONTROL, 16'h0080);
+    write_register(PRESET_BAND_STEP, 16'h7A40);
+    read_register(PRESET_BAND_STEP, value);
+    check(value == 16'h7A40, "preset band step read back on page 1");
+    write_register(CONTROL, 16'h0000);
+    read_register(STATUS, value);
+    check(value[15:4] == 12'd0, "status on page 0 after a band step write");
 
     @(negedge clk_ref);
     reg_address    = CONTROL;
@@ -32,8 +43,13 @@ module test_preset;
     check(coarse == 6'd45, "preset band loaded");
     check(fine == 8'd77, "preset fine code loaded");
     check(dut.active_gain == 16'd12345, "preset gain loaded");
-    check(dut.supply == 8'd201, "preset supply code loaded");
+    check(dut.supply == 12'd3217, "preset supply code loaded");
+    check(dut.band_step == 16'h7A40, "preset band step loaded");
     check(dco_start == 1'b1, "dco start released");
+
+    write_register(CONTROL, 16'h0083);
+    read_register(BAND_STEP, value);
+    check(value == 16'h7A40, "active band step read back on page 1");
     $finish;
   end
 endmodule
