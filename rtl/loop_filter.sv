@@ -13,6 +13,10 @@ module loop_filter (
   input  logic               error_valid,
   input  logic               load,
   input  logic [7:0]         load_fine,
+  input  logic               hop,
+  input  logic               hop_faster,
+  input  logic [15:0]        band_step,
+  output logic [15:0]        integral_code,
   output logic [7:0]         fine
 );
 
@@ -27,6 +31,9 @@ module loop_filter (
   logic signed [37:0]  proportional_product;
   logic signed [37:0]  integral_product;
   logic signed [I-1:0] integral_next;
+  logic signed [I-1:0] hop_adjust;
+  logic signed [I-1:0] integral_now;
+  logic signed [I-1:0] integral_target;
 
   logic signed [P-1:0] proportional_base;
   logic signed [P-1:0] proportional_step;
@@ -65,8 +72,14 @@ module loop_filter (
     end
   end
 
+  // a band hop moves the integral by the band step on the same edge as the coarse code, so both codes change together
+  assign hop_adjust      = !hop ? '0 : hop_faster ? I'({band_step, 8'd0}) : -I'({band_step, 8'd0});
+  assign integral_now    = integral + hop_adjust;
+  assign integral_target = (track && error_valid ? integral_next : integral) + hop_adjust;
+  assign integral_code   = integral[23:8];
+
   // a wrapped code adds a whole period of error, and 8 in Q.4 rounds the fine code
-  assign fine_start             = P'(integral >>> 12) - proportional_base + P'(8);
+  assign fine_start             = P'(integral_now >>> 12) - proportional_base + P'(8);
   assign fine_start_wrapped     = fine_start - proportional_wrap;
 
   // multiples of one tdc step, shared by the candidates
@@ -108,12 +121,12 @@ module loop_filter (
       integral <= I'(load_fine) <<< 16;
       fine     <= load_fine;
     end else begin
-      if (track && error_valid)
-        integral <= integral_next < 0 ? '0 : integral_next > INTEGRAL_MAX ? INTEGRAL_MAX : integral_next;
+      if ((track && error_valid) || hop)
+        integral <= integral_target < 0 ? '0 : integral_target > INTEGRAL_MAX ? INTEGRAL_MAX : integral_target;
       if (track && error_base_valid)
         fine <= fine_candidate[code];
       else
-        fine <= integral[23:16] + 8'(integral[15] && integral[23:16] != 8'd255);
+        fine <= integral_now[23:16] + 8'(integral_now[15] && integral_now[23:16] != 8'd255);
     end
   end
 

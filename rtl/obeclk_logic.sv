@@ -45,6 +45,9 @@ module obeclk_logic (
   logic [15:0] active_gain;
   logic [15:0] band_step;
   logic [7:0]  hops;
+  logic        hop;
+  logic        hop_faster;
+  logic [15:0] integral_code;
   logic        track;
   logic        align;
 
@@ -129,6 +132,8 @@ module obeclk_logic (
     .fcw              (fcw),
     .count_a          (count_a),
     .count_b          (count_b),
+    .integral_code    (integral_code),
+    .lock             (lock),
     .state            (state),
     .coarse           (coarse),
     .dco_start        (dco_start),
@@ -138,6 +143,8 @@ module obeclk_logic (
     .active_gain      (active_gain),
     .band_step        (band_step),
     .hops             (hops),
+    .hop              (hop),
+    .hop_faster       (hop_faster),
     .track            (track),
     .align            (align)
   );
@@ -208,6 +215,10 @@ module obeclk_logic (
     .error_valid       (error_valid),
     .load              (fine_load),
     .load_fine         (fine_load_value),
+    .hop               (hop),
+    .hop_faster        (hop_faster),
+    .band_step         (band_step),
+    .integral_code     (integral_code),
     .fine              (fine)
   );
 

@@ -10,6 +10,8 @@ module sequencer (
   input  logic [23:0] fcw,
   input  logic [4:0]  count_a,
   input  logic [4:0]  count_b,
+  input  logic [15:0] integral_code,
+  input  logic        lock,
   output logic [2:0]  state,
   output logic [5:0]  coarse,
   output logic        dco_start,
@@ -19,6 +21,8 @@ module sequencer (
   output logic [15:0] active_gain,
   output logic [15:0] band_step,
   output logic [7:0]  hops,
+  output logic        hop,
+  output logic        hop_faster,
   output logic        track,
   output logic        align
 );
@@ -31,10 +35,16 @@ module sequencer (
   localparam logic [2:0] FLL       = 3'd5;
   localparam logic [2:0] PLL       = 3'd6;
 
+  localparam logic [1:0] IDLE      = 2'd0;
+  localparam logic [1:0] FOR_GAIN  = 2'd1;
+  localparam logic [1:0] FOR_STEP  = 2'd2;
+
   localparam logic [9:0] SETTLE      = 10'd3;
   localparam logic [3:0] ALIGN_STEP  = 4'd4;
   localparam logic [7:0] FINE_LOW    = 8'd26;
   localparam logic [7:0] FINE_HIGH   = 8'd229;
+  localparam logic [7:0] TRACK_LOW   = 8'd32;
+  localparam logic [7:0] TRACK_HIGH  = 8'd223;
 
   logic [4:0]  previous_a;
   logic [4:0]  previous_b;
@@ -54,14 +64,17 @@ module sequencer (
   logic [2:0]  bit_index;
   logic [5:0]  band;
   logic        step;
+  logic        neighbour_below;
   logic [33:0] distance_first;
   logic [13:0] sum_first;
-  logic        dividing;
-  logic [4:0]  divide_count;
-  logic [13:0] divisor;
-  logic [14:0] remainder;
-  logic [20:0] quotient;
-  logic [14:0] remainder_shifted;
+  logic [13:0] band_difference;
+  logic [13:0] fine_difference;
+  logic [1:0]  dividing;
+  logic        divider_start;
+  logic [23:0] dividend;
+  logic [23:0] quotient;
+  logic        divider_done;
+  logic [15:0] quotient_limited;
   logic [1:0]  iteration;
   logic        hopped;
   logic [7:0]  fll_fine;
@@ -70,7 +83,24 @@ module sequencer (
   logic signed [32:0] fine_product;
   logic signed [23:0] fine_next;
   logic [7:0]  fine_clamped;
+  logic [8:0]  step_code;
+  logic [8:0]  fine_up;
+  logic [7:0]  fine_down;
   logic [3:0]  entry_count;
+
+  logic [7:0]  integral_fine;
+  logic        low_side;
+  logic        high_side;
+  logic        low_last;
+  logic [6:0]  outer_count;
+  logic [7:0]  hop_timer;
+  logic        refining;
+  logic [15:0] hop_start;
+  logic        hop_was_faster;
+  logic [21:0] settled_sum;
+  logic [15:0] settled;
+  logic [15:0] settled_move;
+  logic [15:0] step_error;
 
   assign increment_a = count_a - previous_a;
   assign increment_b = count_b - previous_b;
@@ -78,7 +108,7 @@ module sequencer (
   always_comb begin
     case (state)
       SEARCH:    window_shift = bit_index >= 3'd2 ? 4'd4 : 4'd6;
-      NEIGHBOUR: window_shift = 4'd6;
+      NEIGHBOUR: window_shift = 4'd8;
       KDCO:      window_shift = 4'd8;
       default:   window_shift = 4'd5;
     endcase
@@ -101,7 +131,35 @@ module sequencer (
   assign fine_next       = $signed({16'd0, fll_fine}) + 24'(fine_product >>> 16);
   assign fine_clamped    = fine_next < 0 ? 8'd0 : fine_next > 255 ? 8'd255 : fine_next[7:0];
 
-  assign remainder_shifted = {remainder[13:0], quotient[20]};
+  // band step rounded to whole fine codes for the fll hop
+  assign step_code = {1'b0, band_step[15:8]} + {8'd0, band_step[7]};
+  assign fine_up   = {1'b0, fine_clamped} + step_code;
+  assign fine_down = {1'b0, fine_clamped} > step_code ? 8'({1'b0, fine_clamped} - step_code) : 8'd0;
+
+  // band step is 128 fine codes times the band's count change over the fine codes' change (Q8.8)
+  assign quotient_limited = |quotient[23:16] ? 16'hFFFF : quotient[15:0];
+
+  serial_divider u_divider (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .start    (divider_start),
+    .dividend (dividend),
+    .divisor  (fine_difference),
+    .quotient (quotient),
+    .done     (divider_done)
+  );
+
+  // tracking hop after 64 cycles of the integral in the outer eighth, at most once in 256 cycles
+  assign integral_fine = integral_code[15:8];
+  assign low_side      = integral_fine < TRACK_LOW;
+  assign high_side     = integral_fine > TRACK_HIGH;
+  assign hop           = state == PLL && hop_timer == 8'hFF && outer_count == 7'd64
+                      && (low_side ? coarse != 6'd0 : coarse != 6'd63);
+  assign hop_faster    = low_side;
+
+  assign settled      = 16'(settled_sum >> 6);
+  assign settled_move = hop_was_faster ? settled - hop_start : hop_start - settled;
+  assign step_error   = settled_move > band_step ? settled_move - band_step : band_step - settled_move;
 
   assign track = state == PLL;
   assign align = state == PLL && entry_count == ALIGN_STEP;
@@ -124,25 +182,34 @@ module sequencer (
       bit_index       <= 3'd5;
       band            <= 6'd0;
       step            <= 1'b0;
+      neighbour_below <= 1'b0;
       distance_first  <= 34'd0;
       sum_first       <= 14'd0;
-      dividing        <= 1'b0;
-      divide_count    <= 5'd0;
-      divisor         <= 14'd0;
-      remainder       <= 15'd0;
-      quotient        <= 21'd0;
+      band_difference <= 14'd0;
+      fine_difference <= 14'd0;
+      dividing        <= IDLE;
+      divider_start   <= 1'b0;
+      dividend        <= 24'd0;
       iteration       <= 2'd0;
       hopped          <= 1'b0;
       fll_fine        <= 8'd128;
       entry_count     <= 4'd0;
+      low_last        <= 1'b0;
+      outer_count     <= 7'd0;
+      hop_timer       <= 8'd0;
+      refining        <= 1'b0;
+      hop_start       <= 16'd0;
+      hop_was_faster <= 1'b0;
+      settled_sum     <= 22'd0;
     end else begin
-      previous_a  <= count_a;
-      previous_b  <= count_b;
-      fine_load   <= 1'b0;
-      supply_load <= 1'b0;
+      previous_a    <= count_a;
+      previous_b    <= count_b;
+      fine_load     <= 1'b0;
+      supply_load   <= 1'b0;
+      divider_start <= 1'b0;
 
       if (measuring) sum <= sum + 14'(increment_a) + 14'(increment_b);
-      if (!dividing) timer <= timer + 10'd1;
+      if (dividing == IDLE) timer <= timer + 10'd1;
 
       if (!enable) begin
         state     <= RESET;
@@ -158,6 +225,9 @@ module sequencer (
             entry_count <= 4'd0;
             hops        <= 8'd0;
             band_step   <= preset_band_step;
+            hop_timer   <= 8'd0;
+            outer_count <= 7'd0;
+            refining    <= 1'b0;
             if (preset_start) begin
               state           <= PLL;
               coarse          <= preset_band;
@@ -198,17 +268,20 @@ module sequencer (
             end
           end
 
-          // keep the nearer of the band found and the next slower one
+          // keep the nearer of the band found and the next slower one, and their count difference
           NEIGHBOUR: begin
             if (measured) begin
               timer <= 10'd0;
               sum   <= 14'd0;
-              if (!step && coarse != 6'd63) begin
-                step           <= 1'b1;
-                distance_first <= distance_now;
-                coarse         <= coarse + 6'd1;
+              if (!step) begin
+                step            <= 1'b1;
+                distance_first  <= distance_now;
+                sum_first       <= sum;
+                neighbour_below <= coarse == 6'd63;
+                coarse          <= coarse == 6'd63 ? 6'd62 : coarse + 6'd1;
               end else begin
-                if (step && distance_first <= distance_now) coarse <= coarse - 6'd1;
+                band_difference <= sum_first > sum ? sum_first - sum : sum - sum_first;
+                if (distance_first <= distance_now) coarse <= neighbour_below ? coarse + 6'd1 : coarse - 6'd1;
                 state           <= KDCO;
                 step            <= 1'b0;
                 fine_load       <= 1'b1;
@@ -217,26 +290,25 @@ module sequencer (
             end
           end
 
-          // gain from fine codes 64 and 192, 2^20 / half periods (Q12.4 steps per cycle a period)
+          // gain from fine codes 64 and 192, 2^20 / half periods (Q12.4 steps per cycle a period), then the band step
           KDCO: begin
-            if (dividing) begin
-              remainder <= remainder_shifted >= {1'b0, divisor} ? remainder_shifted - {1'b0, divisor}
-                                                                 : remainder_shifted;
-              quotient  <= {quotient[19:0], remainder_shifted >= {1'b0, divisor}};
-              divide_count <= divide_count + 5'd1;
-              if (divide_count == 5'd20) begin
-                dividing        <= 1'b0;
-                active_gain     <= |quotient[19:15] ? 16'hFFFF : {quotient[14:0], remainder_shifted >= {1'b0, divisor}};
-                state           <= FLL;
-                iteration       <= 2'd0;
-                hopped          <= 1'b0;
-                fll_fine        <= 8'd128;
-                fine_load       <= 1'b1;
-                fine_load_value <= 8'd128;
-                timer           <= 10'd0;
-                sum             <= 14'd0;
-              end
-            end else if (measured) begin
+            if (dividing == FOR_GAIN && divider_done) begin
+              active_gain   <= quotient_limited;
+              dividing      <= FOR_STEP;
+              divider_start <= 1'b1;
+              dividend      <= band_difference < 14'd512 ? {band_difference[8:0], 15'd0} : 24'hFF_FFFF;
+            end else if (dividing == FOR_STEP && divider_done) begin
+              band_step       <= quotient_limited;
+              dividing        <= IDLE;
+              state           <= FLL;
+              iteration       <= 2'd0;
+              hopped          <= 1'b0;
+              fll_fine        <= 8'd128;
+              fine_load       <= 1'b1;
+              fine_load_value <= 8'd128;
+              timer           <= 10'd0;
+              sum             <= 14'd0;
+            end else if (dividing == IDLE && measured) begin
               timer <= 10'd0;
               sum   <= 14'd0;
               if (!step) begin
@@ -253,11 +325,10 @@ module sequencer (
                 fine_load       <= 1'b1;
                 fine_load_value <= 8'd128;
               end else begin
-                dividing     <= 1'b1;
-                divide_count <= 5'd0;
-                divisor      <= sum_first - sum;
-                remainder    <= 15'd0;
-                quotient     <= 21'h10_0000;
+                fine_difference <= sum_first - sum;
+                dividing        <= FOR_GAIN;
+                divider_start   <= 1'b1;
+                dividend        <= 24'h10_0000;
               end
             end
           end
@@ -275,16 +346,19 @@ module sequencer (
                 if (!hopped && fine_clamped < FINE_LOW && coarse != 6'd0) begin
                   hopped          <= 1'b1;
                   coarse          <= coarse - 6'd1;
-                  fll_fine        <= 8'd128;
-                  fine_load_value <= 8'd128;
+                  fll_fine        <= fine_up[8] ? 8'd255 : fine_up[7:0];
+                  fine_load_value <= fine_up[8] ? 8'd255 : fine_up[7:0];
                 end else if (!hopped && fine_clamped > FINE_HIGH && coarse != 6'd63) begin
                   hopped          <= 1'b1;
                   coarse          <= coarse + 6'd1;
-                  fll_fine        <= 8'd128;
-                  fine_load_value <= 8'd128;
+                  fll_fine        <= fine_down;
+                  fine_load_value <= fine_down;
                 end else begin
                   state       <= PLL;
                   entry_count <= 4'd0;
+                  hop_timer   <= 8'd0;
+                  outer_count <= 7'd0;
+                  refining    <= 1'b0;
                 end
               end
             end
@@ -292,6 +366,30 @@ module sequencer (
 
           PLL: begin
             if (entry_count != 4'd15) entry_count <= entry_count + 4'd1;
+
+            low_last <= low_side;
+            if (hop || !(low_side || high_side) || low_side != low_last) outer_count <= 7'd0;
+            else if (outer_count != 7'd64)                                outer_count <= outer_count + 7'd1;
+
+            if (hop) begin
+              coarse          <= hop_faster ? coarse - 6'd1 : coarse + 6'd1;
+              hops            <= hops == 8'hFF ? hops : hops + 8'd1;
+              hop_timer       <= 8'd0;
+              refining        <= 1'b1;
+              hop_start       <= integral_code;
+              hop_was_faster <= hop_faster;
+              settled_sum     <= 22'd0;
+            end else if (hop_timer != 8'hFF) begin
+              hop_timer <= hop_timer + 8'd1;
+            end
+
+            // integral from 191 to 254 cycles after the hop, late enough for its slow settling tail
+            if (refining && hop_timer >= 8'd191 && hop_timer != 8'hFF)
+              settled_sum <= settled_sum + 22'(integral_code);
+            if (refining && hop_timer == 8'hFF) begin
+              refining <= 1'b0;
+              if (lock && step_error < band_step >> 2) band_step <= settled_move;
+            end
           end
 
           default: state <= RESET;

@@ -3,7 +3,28 @@
 module test_start;
   `include "harness.svh"
 
-  int cycles;
+  localparam logic [2:0] NEIGHBOUR = 3'd3;
+  localparam logic [2:0] KDCO      = 3'd4;
+
+  int  cycles;
+  int  kept;
+  int  nearest;
+  real expected_step;
+  real measured_step;
+  real distance_kept;
+  real distance_nearest;
+
+  function automatic real frequency(input int band, input real code);
+    return 1.0 / (dco.base_period * (1.0 + dco.band_step * (band - dco.band_center))
+                  + (code - dco.center_fine) * 0.000256);
+  endfunction
+
+  // fine codes from a band's centre to 625 MHz
+  function automatic real fine_distance(input int band);
+    real slope;
+    slope = (frequency(band, 64.0) - frequency(band, 192.0)) / 128.0;
+    return (frequency(band, 128.0) - 0.625) / slope;
+  endfunction
 
   task automatic run_case(input real band, input real centre);
     reset_logic();
@@ -12,21 +33,42 @@ module test_start;
     dco.blur        = 0.05;
     write_register(CONTROL, 16'h0001);
     cycles = 0;
+    kept   = -1;
     while (!lock && cycles < 3000) begin
       @(posedge clk_ref);
       #1 cycles++;
+      if (kept < 0 && dut.state == KDCO) kept = coarse;
     end
-    $display("dco at 625 MHz with band %0.1f fine %0.0f: band %0d, fine %0d, gain %0d, lock after %0d cycles",
-             band, centre, coarse, fine, dut.active_gain, cycles);
-    check(cycles < 1500, $sformatf("lock from reset with band search, band %0.1f fine %0.0f", band, centre));
+
+    nearest = 0;
+    for (int b = 1; b < 64; b++)
+      if ((fine_distance(b) < 0 ? -fine_distance(b) : fine_distance(b))
+          < (fine_distance(nearest) < 0 ? -fine_distance(nearest) : fine_distance(nearest)))
+        nearest = b;
+    distance_kept    = fine_distance(kept) < 0 ? -fine_distance(kept) : fine_distance(kept);
+    distance_nearest = fine_distance(nearest) < 0 ? -fine_distance(nearest) : fine_distance(nearest);
+    expected_step = 128.0 * (frequency(kept, 128.0) - frequency(kept + 1, 128.0))
+                  / (frequency(kept, 64.0) - frequency(kept, 192.0));
+    measured_step = $itor(dut.band_step) / 256.0;
+
+    $display("dco at 625 MHz with band %0.1f fine %0.0f: kept band %0d (nearest %0d, %0.1f and %0.1f codes off), band %0d, fine %0d, gain %0d, band step %0.2f (expected %0.2f), lock after %0d cycles",
+             band, centre, kept, nearest, distance_kept, distance_nearest, coarse, fine, dut.active_gain,
+             measured_step, expected_step, cycles);
+    check(cycles < 2000, $sformatf("lock from reset with band search within 20 us, band %0.1f fine %0.0f", band, centre));
     check(dut.active_gain > 14400 && dut.active_gain < 17600,
           $sformatf("measured gain within 10%%, band %0.1f fine %0.0f", band, centre));
+    check(kept == nearest || distance_kept < distance_nearest + 4.0,
+          $sformatf("neighbour check keeps the band nearest the target, band %0.1f fine %0.0f", band, centre));
+    check(measured_step > 0.95 * expected_step && measured_step < 1.05 * expected_step,
+          $sformatf("band step within 5%%, band %0.1f fine %0.0f", band, centre));
   endtask
 
   initial begin
     run_case(37.0, 90.0);
     run_case(20.5, 200.0);
     run_case(50.0, 30.0);
+    run_case(33.45, 128.0);
+    run_case(33.55, 128.0);
     $finish;
   end
 endmodule
