@@ -25,6 +25,15 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 xp y a vtdc vtdc sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+* dither load: an nmos switch onto a pair of gate capacitors, one to vss and one to vtdc
+* The pair follows the voltage dependence of a cell input, so the added delay stays a share of
+* the step as vtdc moves. An open switch leaves the plate floating, which draws no current.
+.subckt tdc_dither_load node on vtdc vss w=0.55
+xswitch node on plate vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+xcn vss plate vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+xcp vtdc plate vtdc vtdc sky130_fd_pr__pfet_01v8_lvt w={w} l=0.35 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends
+
 * strongarm sampler: x falls when inp is above inm
 .subckt tdc_sampler clk inp inm x y vdd vss
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same clock load as a lane sampler
@@ -60,6 +69,16 @@ xentry_a1 true_v entry_a vtdc vss tdc_cell
 xentry_b1 comp_v entry_b vtdc vss tdc_cell
 xkeep_a1 entry_b entry_a vtdc vss tdc_keeper        $ minimum size, about a third of the cell
 xkeep_b1 entry_a entry_b vtdc vss tdc_keeper
+
+* sub-step dither
+* The loads sit on the inputs of the chains, where the edge already swings on vtdc. On the first
+* entry pair, whose nmos is driven at vdd, the share moved by a third between -40 and 125 C.
+xdither_a0 a_in dither0 vtdc vss tdc_dither_load w=0.55    $ 23 to 28% of a step on a vtdc source at tt and ss at -40 C and ff at 125 C
+xdither_b0 b_in dither0 vtdc vss tdc_dither_load w=0.55    $ same load on both chains
+xdither_a1 a_in dither1 vtdc vss tdc_dither_load w=1.1     $ twice dither0
+xdither_b1 b_in dither1 vtdc vss tdc_dither_load w=1.1
+
+* second entry pair
 xentry_a2 entry_a a_in vtdc vss tdc_cell
 xentry_b2 entry_b b_in vtdc vss tdc_cell
 xkeep_a2 b_in a_in vtdc vss tdc_keeper
