@@ -72,7 +72,7 @@ module loop_filter (
     end
   end
 
-  // a band hop moves the integral by the band step on the same edge as the coarse code, so both codes change together
+  // a band hop moves the integral on the same edge as the coarse code, so both codes change together
   assign hop_adjust      = !hop ? '0 : hop_faster ? I'({band_step, 8'd0}) : -I'({band_step, 8'd0});
   assign integral_now    = integral + hop_adjust;
   assign integral_target = (track && error_valid ? integral_next : integral) + hop_adjust;

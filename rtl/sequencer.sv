@@ -136,7 +136,6 @@ module sequencer (
   assign fine_up   = {1'b0, fine_clamped} + step_code;
   assign fine_down = {1'b0, fine_clamped} > step_code ? 8'({1'b0, fine_clamped} - step_code) : 8'd0;
 
-  // band step is 128 fine codes times the band's count change over the fine codes' change (Q8.8)
   assign quotient_limited = |quotient[23:16] ? 16'hFFFF : quotient[15:0];
 
   serial_divider u_divider (
@@ -199,7 +198,7 @@ module sequencer (
       hop_timer       <= 8'd0;
       refining        <= 1'b0;
       hop_start       <= 16'd0;
-      hop_was_faster <= 1'b0;
+      hop_was_faster  <= 1'b0;
       settled_sum     <= 22'd0;
     end else begin
       previous_a    <= count_a;
@@ -293,6 +292,7 @@ module sequencer (
           // gain from fine codes 64 and 192, 2^20 / half periods (Q12.4 steps per cycle a period), then the band step
           KDCO: begin
             if (dividing == FOR_GAIN && divider_done) begin
+              // band step in Q8.8 fine codes, 128 times the band's count change over that of the fine codes
               active_gain   <= quotient_limited;
               dividing      <= FOR_STEP;
               divider_start <= 1'b1;
@@ -377,7 +377,7 @@ module sequencer (
               hop_timer       <= 8'd0;
               refining        <= 1'b1;
               hop_start       <= integral_code;
-              hop_was_faster <= hop_faster;
+              hop_was_faster  <= hop_faster;
               settled_sum     <= 22'd0;
             end else if (hop_timer != 8'hFF) begin
               hop_timer <= hop_timer + 8'd1;
@@ -386,6 +386,7 @@ module sequencer (
             // integral from 191 to 254 cycles after the hop, late enough for its slow settling tail
             if (refining && hop_timer >= 8'd191 && hop_timer != 8'hFF)
               settled_sum <= settled_sum + 22'(integral_code);
+            // a move more than a quarter off the step is taken for a disturbance and dropped
             if (refining && hop_timer == 8'hFF) begin
               refining <= 1'b0;
               if (lock && step_error < band_step >> 2) band_step <= settled_move;
