@@ -33,6 +33,7 @@ module obeclk_logic (
   logic [7:0]  preset_fine;
   logic [11:0] preset_supply;
   logic [15:0] preset_band_step;
+  logic [15:0] preset_weight;
   logic [7:0]  start_offset;
   logic [15:0] gear_cycles;
   logic [3:0]  lms_shift;
@@ -41,7 +42,7 @@ module obeclk_logic (
   logic [2:0]  state;
   logic        fine_load;
   logic [7:0]  fine_load_value;
-  logic        supply_load;
+  logic        preset_load;
   logic [15:0] active_gain;
   logic [15:0] band_step;
   logic [7:0]  hops;
@@ -73,6 +74,7 @@ module obeclk_logic (
   logic               calibrating;
   logic [11:0]        supply;
   logic [15:0]        weight;
+  logic               weight_learning;
   logic signed [24:0] gradient;
   logic               lms_fail;
 
@@ -103,6 +105,7 @@ module obeclk_logic (
     .preset_fine        (preset_fine),
     .preset_supply      (preset_supply),
     .preset_band_step   (preset_band_step),
+    .preset_weight      (preset_weight),
     .start_offset       (start_offset),
     .gear_cycles        (gear_cycles),
     .lms_shift          (lms_shift),
@@ -139,7 +142,7 @@ module obeclk_logic (
     .dco_start        (dco_start),
     .fine_load        (fine_load),
     .fine_load_value  (fine_load_value),
-    .supply_load      (supply_load),
+    .preset_load      (preset_load),
     .active_gain      (active_gain),
     .band_step        (band_step),
     .hops             (hops),
@@ -233,7 +236,7 @@ module obeclk_logic (
     .error_valid   (error_valid),
     .expected_code (expected_code),
     .shift         (lms_shift),
-    .load          (supply_load),
+    .load          (preset_load),
     .load_code     (preset_supply),
     .code          (supply),
     .gradient      (gradient),
@@ -247,14 +250,20 @@ module obeclk_logic (
     .skip_en (skip_en)
   );
 
+  // at a fraction that is a multiple of 1/32 the edge parks at the same place in the cell, where the residue
+  // of a quarter-step dither correlates with d and would rail the weight, so the weight is held there
+  assign weight_learning = track && substep_dither && fcw[14:0] != 15'd0;
+
   dither_weight u_dither_weight (
     .clk         (clk_ref),
     .rst_n       (reset_n),
-    .enable      (track && substep_dither),
+    .enable      (weight_learning),
     .error       (error),
     .error_valid (error_valid),
     .dither      (error_dither),
     .shift       (dither_shift),
+    .load        (preset_load),
+    .load_weight (preset_weight),
     .weight      (weight)
   );
 

@@ -18,6 +18,7 @@ module registers (
   output logic [7:0]  preset_fine,
   output logic [11:0] preset_supply,
   output logic [15:0] preset_band_step,
+  output logic [15:0] preset_weight,
   output logic [7:0]  start_offset,
   output logic [15:0] gear_cycles,
   output logic [3:0]  lms_shift,
@@ -52,7 +53,7 @@ module registers (
   localparam logic [3:0] SUPPLY        = 4'hE;
   localparam logic [3:0] ACTIVE_GAIN   = 4'hF;
 
-  // page 1 reuses the read-only addresses
+  // page 1 reuses the read-only addresses, and a weight written there is read back as the weight in use
   localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
   localparam logic [3:0] BAND_STEP        = 4'hD;
   localparam logic [3:0] DITHER_WEIGHT    = 4'hE;
@@ -87,10 +88,11 @@ module registers (
       preset_fine        <= 8'd128;
       preset_supply      <= 12'd2048;
       preset_band_step   <= 16'h9500;
+      preset_weight      <= 16'h4000;
       start_offset       <= 8'd0;
       gear_cycles        <= 16'd0;
       lms_shift          <= 4'd4;
-      dither_shift       <= 4'd10;
+      dither_shift       <= 4'd12;
     end else if (write) begin
       case (address)
         CONTROL: begin
@@ -123,6 +125,7 @@ module registers (
           dither_shift <= write_data[7:4];
         end
         PRESET_BAND_STEP: if (page) preset_band_step <= write_data;
+        DITHER_WEIGHT:    if (page) preset_weight    <= write_data;
         default: ;
       endcase
     end

@@ -17,7 +17,7 @@ module sequencer (
   output logic        dco_start,
   output logic        fine_load,
   output logic [7:0]  fine_load_value,
-  output logic        supply_load,
+  output logic        preset_load,
   output logic [15:0] active_gain,
   output logic [15:0] band_step,
   output logic [7:0]  hops,
@@ -170,7 +170,7 @@ module sequencer (
       dco_start       <= 1'b0;
       fine_load       <= 1'b0;
       fine_load_value <= 8'd128;
-      supply_load     <= 1'b0;
+      preset_load     <= 1'b0;
       active_gain     <= 16'd16000;
       band_step       <= 16'h9500;
       hops            <= 8'd0;
@@ -204,7 +204,7 @@ module sequencer (
       previous_a    <= count_a;
       previous_b    <= count_b;
       fine_load     <= 1'b0;
-      supply_load   <= 1'b0;
+      preset_load   <= 1'b0;
       divider_start <= 1'b0;
 
       if (measuring) sum <= sum + 14'(increment_a) + 14'(increment_b);
@@ -217,7 +217,7 @@ module sequencer (
         case (state)
           RESET: begin
             dco_start   <= 1'b1;
-            supply_load <= 1'b1;
+            preset_load <= 1'b1;
             fine_load   <= 1'b1;
             timer       <= 10'd0;
             sum         <= 14'd0;

@@ -5,6 +5,7 @@ module test_preset;
 
   localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
   localparam logic [3:0] BAND_STEP        = 4'hD;
+  localparam logic [3:0] WEIGHT           = 4'hE;
 
   int          cycles;
   logic [15:0] value;
@@ -17,6 +18,7 @@ module test_preset;
     write_register(PRESET_SUPPLY, 16'd3217);
     write_register(CONTROL, 16'h0080);
     write_register(PRESET_BAND_STEP, 16'h7A40);
+    write_register(WEIGHT, 16'h4B80);
     read_register(PRESET_BAND_STEP, value);
     check(value == 16'h7A40, "preset band step read back on page 1");
     write_register(CONTROL, 16'h0000);
@@ -45,11 +47,14 @@ module test_preset;
     check(dut.active_gain == 16'd12345, "preset gain loaded");
     check(dut.supply == 12'd3217, "preset supply code loaded");
     check(dut.band_step == 16'h7A40, "preset band step loaded");
+    check(dut.weight == 16'h4B80, "preset dither weight loaded");
     check(dco_start == 1'b1, "dco start released");
 
     write_register(CONTROL, 16'h0083);
     read_register(BAND_STEP, value);
     check(value == 16'h7A40, "active band step read back on page 1");
+    read_register(WEIGHT, value);
+    check(value == 16'h4B80, "dither weight in use read back on page 1");
     $finish;
   end
 endmodule

@@ -3,7 +3,7 @@
 module test_substep_dither;
   `include "harness.svh"
 
-  localparam logic [3:0] WEIGHT_READ = 4'hE;
+  localparam logic [3:0] WEIGHT = 4'hE;
 
   real         error_sum [4];
   int          error_count [4];
@@ -52,6 +52,32 @@ module test_substep_dither;
           $sformatf("dither weight converges to %0.1f", share * 256.0));
   endtask
 
+  task automatic closed_loop_case(input real word, input bit learned);
+    real mean;
+    reset_logic();
+    dco.dither_share = 0.30;
+    dco.base_period  = 10.0 / word;
+    write_fcw(word);
+    write_register(START_OFFSET, 16'd8);
+    write_register(LMS_SHIFT, 16'h0084);
+    if (!learned) begin
+      write_register(CONTROL, 16'h0080);
+      write_register(WEIGHT, 16'h4CCD);
+    end
+    write_register(CONTROL, 16'h0013);
+    repeat (3000) @(posedge clk_ref);
+    mean = 0.0;
+    repeat (2000) begin
+      @(posedge clk_ref);
+      #1 mean += weight() / 2000.0;
+    end
+    $display("closed loop at fcw %0.6f, dither delay 0.30 of a step: mean weight %0.2f, lock %0d", word, mean, lock);
+    if (learned)
+      check(lock && mean > 76.8 - 2.5 && mean < 76.8 + 2.5, $sformatf("weight learned in lock at fcw %0.6f", word));
+    else
+      check(lock && dut.weight == 16'h4CCD, $sformatf("preset weight held in lock at fcw %0.6f", word));
+  endtask
+
   initial begin
     // a known quarter-step delay with the weight held near its start value
     start(0.25, 15);
@@ -67,9 +93,13 @@ module test_substep_dither;
     weight_case(0.30);
 
     write_register(CONTROL, 16'h0083);
-    read_register(WEIGHT_READ, readback);
+    read_register(WEIGHT, readback);
     $display("weight read-back %h", readback);
     check(readback == dut.weight, "dither weight read back on page 1");
+
+    // in a closed loop the weight is learned at 6 + 17/64 and its preset held at 6.25, where the edge parks in the cell
+    closed_loop_case(6.0 + 17.0 / 64.0, 1'b1);
+    closed_loop_case(6.25, 1'b0);
 
     // dither off leaves the code at zero and the weight untouched
     reset_logic();
