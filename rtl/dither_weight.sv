@@ -25,7 +25,7 @@ module dither_weight (
   assign regressor = $signed({1'b0, dither, 1'b0}) - 4'sd3;
   assign product   = error * regressor;
 
-  // weight in 1/4096 of a period with 16 fraction bits; one update moves it by 2^-shift of the product
+  // weight in 1/4096 of a period with 16 fraction bits, moved by 2^-shift of the error times (d - 3/2)
   assign accumulator_next = accumulator + ((32'(product) <<< 15) >>> shift);
   assign accumulator_load = $signed({8'd0, load_weight, 8'd0});
   assign weight           = accumulator[23:8];
