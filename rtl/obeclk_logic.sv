@@ -54,6 +54,7 @@ module obeclk_logic (
 
   logic [23:0] phase;
   logic [2:0]  index;
+  logic [11:0] dither_offset;
   logic        predicting;
 
   logic [3:0]         code;
@@ -162,10 +163,12 @@ module obeclk_logic (
     .start_offset     (start_offset),
     .selection_dither (calibrating && selection_dither),
     .substep_dither   (substep_dither),
+    .dither_weight    (weight),
     .phase            (phase),
     .index            (index),
     .select           (select),
     .dither           (dither),
+    .dither_offset    (dither_offset),
     .predicting       (predicting)
   );
 
@@ -178,7 +181,7 @@ module obeclk_logic (
     .phase            (phase),
     .index            (index),
     .dither           (dither),
-    .dither_weight    (weight),
+    .dither_offset    (dither_offset),
     .predicting       (predicting),
     .code             (code),
     .error_base_next  (error_base_next),

@@ -7,7 +7,7 @@ module phase_detector (
   input  logic [23:0]        phase,
   input  logic [2:0]         index,
   input  logic [1:0]         dither,
-  input  logic [15:0]        dither_weight,
+  input  logic [11:0]        dither_offset,
   input  logic               predicting,
   output logic [3:0]         code,
   output logic signed [11:0] error_base_next,
@@ -29,8 +29,6 @@ module phase_detector (
   logic [3:0]  expected_next;
   logic [3:0]  expected_base;
   logic [1:0]  dither_base;
-  logic [17:0] dither_product;
-  logic [11:0] dither_offset;
 
   // tdc result is held until the next rising edge, so take it on the falling one
   always_ff @(negedge clk or negedge rst_n) begin
@@ -52,11 +50,8 @@ module phase_detector (
   end
   assign code = sample[7] ? 4'(5'd16 - 5'(ones)) : ones;
 
-  // the dither load delays the start edge, so d times the weight is added back to the measured phase
-  assign dither_product = 18'(dither) * 18'(dither_weight);
-  assign dither_offset  = 12'((dither_product + 18'd128) >> 8);
-
-  // error for code zero, decoded at the middle of the cell
+  // error for code zero, decoded at the middle of the cell, with d times the weight added back to the measured
+  // phase because the dither load delays the start edge
   assign error_base_next = 12'(phase[19:8] + {11'd0, phase[7]} - {index, 9'd0} - 12'd128 - dither_offset);
 
   assign residue       = phase[19:0] - {index, 17'd0};
