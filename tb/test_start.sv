@@ -66,16 +66,16 @@ module test_start;
                   / (frequency(kept, 64.0) - frequency(kept, 192.0));
     measured_step = $itor(dut.band_step) / 256.0;
 
-    $display("dco at 625 MHz with band %0.1f fine %0.0f: kept band %0d (nearest %0d, %0.1f and %0.1f codes off), band %0d, fine %0d, gain %0d, band step %0.2f (expected %0.2f), lock after %0d cycles",
+    $display("dco at 625 MHz with band %0.2f fine %0.0f: kept band %0d (nearest %0d, %0.1f and %0.1f codes off), band %0d, fine %0d, gain %0d, band step %0.2f (expected %0.2f), lock after %0d cycles",
              band, centre, kept, nearest, distance_kept, distance_nearest, coarse, fine, dut.active_gain,
              measured_step, expected_step, cycles);
-    check(cycles < 2000, $sformatf("lock from reset with band search within 20 us, band %0.1f fine %0.0f", band, centre));
+    check(cycles < 2000, $sformatf("lock from reset with band search within 20 us, band %0.2f fine %0.0f", band, centre));
     check(dut.active_gain > 14400 && dut.active_gain < 17600,
-          $sformatf("measured gain within 10%%, band %0.1f fine %0.0f", band, centre));
+          $sformatf("measured gain within 10%%, band %0.2f fine %0.0f", band, centre));
     check(kept == nearest || distance_kept < distance_nearest + 4.0,
-          $sformatf("neighbour check keeps the band nearest the target, band %0.1f fine %0.0f", band, centre));
+          $sformatf("neighbour check keeps the band nearest the target, band %0.2f fine %0.0f", band, centre));
     check(measured_step > 0.95 * expected_step && measured_step < 1.05 * expected_step,
-          $sformatf("band step within 5%%, band %0.1f fine %0.0f", band, centre));
+          $sformatf("band step within 5%%, band %0.2f fine %0.0f", band, centre));
     if (fll_fine_after >= 0)
       $display("fll hop from band %0d to %0d moved the fine code from %0d to %0d",
                fll_band, coarse, fll_fine_before, fll_fine_after);
