@@ -23,28 +23,38 @@ module obeclk_logic (
   logic        enable;
   logic        preset_start;
   logic        calibration_enable;
-  logic        dither_enable;
+  logic        selection_dither;
+  logic        substep_dither;
   logic [23:0] fcw;
   logic [15:0] kp;
   logic [15:0] ki;
   logic [15:0] gain;
   logic [5:0]  preset_band;
   logic [7:0]  preset_fine;
-  logic [7:0]  preset_supply;
+  logic [11:0] preset_supply;
+  logic [15:0] preset_band_step;
+  logic [15:0] preset_weight;
   logic [7:0]  start_offset;
   logic [15:0] gear_cycles;
   logic [3:0]  lms_shift;
+  logic [3:0]  dither_shift;
 
   logic [2:0]  state;
   logic        fine_load;
   logic [7:0]  fine_load_value;
-  logic        supply_load;
+  logic        preset_load;
   logic [15:0] active_gain;
+  logic [15:0] band_step;
+  logic [7:0]  hops;
+  logic        hop;
+  logic        hop_faster;
+  logic [15:0] integral_code;
   logic        track;
   logic        align;
 
   logic [23:0] phase;
   logic [2:0]  index;
+  logic [11:0] dither_offset;
   logic        predicting;
 
   logic [3:0]         code;
@@ -54,6 +64,7 @@ module obeclk_logic (
   logic signed [11:0] error;
   logic               error_valid;
   logic [3:0]         expected_code;
+  logic [1:0]         error_dither;
   logic               saturated;
   logic [3:0]         distance;
   logic               slip;
@@ -62,7 +73,9 @@ module obeclk_logic (
   logic [23:0] integral_gain;
 
   logic               calibrating;
-  logic [7:0]         supply;
+  logic [11:0]        supply;
+  logic [15:0]        weight;
+  logic               weight_learning;
   logic signed [24:0] gradient;
   logic               lms_fail;
 
@@ -83,7 +96,8 @@ module obeclk_logic (
     .enable             (enable),
     .preset_start       (preset_start),
     .calibration_enable (calibration_enable),
-    .dither_enable      (dither_enable),
+    .selection_dither   (selection_dither),
+    .substep_dither     (substep_dither),
     .fcw                (fcw),
     .kp                 (kp),
     .ki                 (ki),
@@ -91,9 +105,12 @@ module obeclk_logic (
     .preset_band        (preset_band),
     .preset_fine        (preset_fine),
     .preset_supply      (preset_supply),
+    .preset_band_step   (preset_band_step),
+    .preset_weight      (preset_weight),
     .start_offset       (start_offset),
     .gear_cycles        (gear_cycles),
     .lms_shift          (lms_shift),
+    .dither_shift       (dither_shift),
     .lock               (lock),
     .lms_fail           (lms_fail),
     .saturated          (saturated),
@@ -101,44 +118,58 @@ module obeclk_logic (
     .coarse             (coarse),
     .fine               (fine),
     .supply             (supply),
-    .active_gain        (active_gain)
+    .active_gain        (active_gain),
+    .band_step          (band_step),
+    .dither_weight      (weight),
+    .hops               (hops)
   );
 
   sequencer u_sequencer (
-    .clk             (clk_ref),
-    .rst_n           (reset_n),
-    .enable          (enable),
-    .preset_start    (preset_start),
-    .preset_band     (preset_band),
-    .preset_fine     (preset_fine),
-    .gain            (gain),
-    .fcw             (fcw),
-    .count_a         (count_a),
-    .count_b         (count_b),
-    .state           (state),
-    .coarse          (coarse),
-    .dco_start       (dco_start),
-    .fine_load       (fine_load),
-    .fine_load_value (fine_load_value),
-    .supply_load     (supply_load),
-    .active_gain     (active_gain),
-    .track           (track),
-    .align           (align)
+    .clk              (clk_ref),
+    .rst_n            (reset_n),
+    .enable           (enable),
+    .preset_start     (preset_start),
+    .preset_band      (preset_band),
+    .preset_fine      (preset_fine),
+    .preset_band_step (preset_band_step),
+    .gain             (gain),
+    .fcw              (fcw),
+    .count_a          (count_a),
+    .count_b          (count_b),
+    .integral_code    (integral_code),
+    .lock             (lock),
+    .state            (state),
+    .coarse           (coarse),
+    .dco_start        (dco_start),
+    .fine_load        (fine_load),
+    .fine_load_value  (fine_load_value),
+    .preset_load      (preset_load),
+    .active_gain      (active_gain),
+    .band_step        (band_step),
+    .hops             (hops),
+    .hop              (hop),
+    .hop_faster       (hop_faster),
+    .track            (track),
+    .align            (align)
   );
 
   phase_accumulator u_phase_accumulator (
-    .clk            (clk_ref),
-    .rst_n          (reset_n),
-    .fcw            (fcw),
-    .track          (track),
-    .align          (align),
-    .align_distance (distance),
-    .start_offset   (start_offset),
-    .dither_enable  (calibrating && dither_enable),
-    .phase          (phase),
-    .index          (index),
-    .select         (select),
-    .predicting     (predicting)
+    .clk              (clk_ref),
+    .rst_n            (reset_n),
+    .fcw              (fcw),
+    .track            (track),
+    .align            (align),
+    .align_distance   (distance),
+    .start_offset     (start_offset),
+    .selection_dither (calibrating && selection_dither),
+    .substep_dither   (substep_dither),
+    .dither_weight    (weight),
+    .phase            (phase),
+    .index            (index),
+    .select           (select),
+    .dither           (dither),
+    .dither_offset    (dither_offset),
+    .predicting       (predicting)
   );
 
   phase_detector u_phase_detector (
@@ -149,6 +180,8 @@ module obeclk_logic (
     .count_b          (count_b),
     .phase            (phase),
     .index            (index),
+    .dither           (dither),
+    .dither_offset    (dither_offset),
     .predicting       (predicting),
     .code             (code),
     .error_base_next  (error_base_next),
@@ -157,6 +190,7 @@ module obeclk_logic (
     .error            (error),
     .error_valid      (error_valid),
     .expected_code    (expected_code),
+    .error_dither     (error_dither),
     .saturated        (saturated),
     .distance         (distance),
     .slip             (slip)
@@ -187,6 +221,10 @@ module obeclk_logic (
     .error_valid       (error_valid),
     .load              (fine_load),
     .load_fine         (fine_load_value),
+    .hop               (hop),
+    .hop_faster        (hop_faster),
+    .band_step         (band_step),
+    .integral_code     (integral_code),
     .fine              (fine)
   );
 
@@ -201,7 +239,7 @@ module obeclk_logic (
     .error_valid   (error_valid),
     .expected_code (expected_code),
     .shift         (lms_shift),
-    .load          (supply_load),
+    .load          (preset_load),
     .load_code     (preset_supply),
     .code          (supply),
     .gradient      (gradient),
@@ -215,8 +253,22 @@ module obeclk_logic (
     .skip_en (skip_en)
   );
 
-  // sub-step dither off
-  assign dither = 2'd0;
+  // at a fraction that is a multiple of 1/32 the edge parks at the same place in the cell, where the residue
+  // of a quarter-step dither correlates with d and would rail the weight, so the weight is held there
+  assign weight_learning = track && substep_dither && fcw[14:0] != 15'd0;
+
+  dither_weight u_dither_weight (
+    .clk         (clk_ref),
+    .rst_n       (reset_n),
+    .enable      (weight_learning),
+    .error       (error),
+    .error_valid (error_valid),
+    .dither      (error_dither),
+    .shift       (dither_shift),
+    .load        (preset_load),
+    .load_weight (preset_weight),
+    .weight      (weight)
+  );
 
   lock_detector u_lock_detector (
     .clk         (clk_ref),
