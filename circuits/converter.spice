@@ -31,18 +31,17 @@ xbfr dbr refr reff qbr qbrn vdd vss converter_flop
 
 * pair states and event delays
 * the delay sits after the state flops, so a skipped event never reaches the switches and an
-* enable is never read while its own event is under way. each delay is a poly resistor into a
-* mim capacitor, which spreads less over the corners than a chain of inverters.
+* enable is never read while its own event is under way. pair a takes only the gate delays,
+* about 1.3 ns to the deliver switch. pair b adds a poly resistor into a mim capacitor, which
+* spreads less over the corners than more gates would.
 xas qafn qaf qar qarn sa0 vdd vss converter_mux
 xad1 sa0 sad1 vdd vss converter_inverter
-xadr sad1 sad2 vss sky130_fd_pr__res_high_po_0p35 l=15
-xadc sad2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xad2 sad2 sa vdd vss converter_inverter wn=0.64 wp=1.28
+xad2 sad1 sa vdd vss converter_inverter wn=0.64 wp=1.28
 xai sa san vdd vss converter_inverter wn=0.64 wp=1.28
 xbs qbfn qbf qbr qbrn sb0 vdd vss converter_mux
 xbd1 sb0 sbd1 vdd vss converter_inverter
-xbdr sbd1 sbd2 vss sky130_fd_pr__res_high_po_0p35 l=40
-xbdc sbd2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xbdr sbd1 sbd2 vss sky130_fd_pr__res_high_po_0p35 l=16
+xbdc sbd2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xbd2 sbd2 sb vdd vss converter_inverter wn=0.64 wp=1.28
 xbi sb sbn vdd vss converter_inverter wn=0.64 wp=1.28
 cwsa sa vss 20f
@@ -58,34 +57,34 @@ cwsbn sbn vss 20f
 * module a1, delivers while sa is high
 xa1nd san a1gcn a1xd vdd vss converter_nor
 xa1dd a1xd a1gd vdd vss converter_inverter wn=1.5 wp=3
-xa1fd a1gd a1gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xa1fd a1gd a1gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xa1nc sa a1gdn a1xc vdd vss converter_nor
 xa1dc a1xc a1gc vdd vss converter_inverter wn=1.5 wp=3
-xa1fc a1gc a1gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xa1fc a1gc a1gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * module a2, delivers while sa is low
 xa2nd sa a2gcn a2xd vdd vss converter_nor
 xa2dd a2xd a2gd vdd vss converter_inverter wn=1.5 wp=3
-xa2fd a2gd a2gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xa2fd a2gd a2gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xa2nc san a2gdn a2xc vdd vss converter_nor
 xa2dc a2xc a2gc vdd vss converter_inverter wn=1.5 wp=3
-xa2fc a2gc a2gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xa2fc a2gc a2gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * module b1, delivers while sb is high
 xb1nd sbn b1gcn b1xd vdd vss converter_nor
 xb1dd b1xd b1gd vdd vss converter_inverter wn=1.5 wp=3
-xb1fd b1gd b1gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xb1fd b1gd b1gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xb1nc sb b1gdn b1xc vdd vss converter_nor
 xb1dc b1xc b1gc vdd vss converter_inverter wn=1.5 wp=3
-xb1fc b1gc b1gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xb1fc b1gc b1gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * module b2, delivers while sb is low
 xb2nd sb b2gcn b2xd vdd vss converter_nor
 xb2dd b2xd b2gd vdd vss converter_inverter wn=1.5 wp=3
-xb2fd b2gd b2gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xb2fd b2gd b2gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xb2nc sbn b2gdn b2xc vdd vss converter_nor
 xb2dc b2xc b2gc vdd vss converter_inverter wn=1.5 wp=3
-xb2fc b2gc b2gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xb2fc b2gc b2gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * power switches
 * charge switch of about 100 ohm at full drive, so 2 pF settles well inside the shortest 3.7 ns phase.
