@@ -71,21 +71,21 @@ foreach n 1 4 8 16
     alterparam num = $n
     alterparam side = $side
     reset
-    tran 10p 240n 0 30p
+    tran 10p 200n 0 50p
     let vddv = v(vddc)[0]
     set vdd_value = "$&vddv"
 
-    meas tran early avg v(vtdc) from=120n to=160n
-    meas tran late avg v(vtdc) from=200n to=240n
+    meas tran early avg v(vtdc) from=100n to=140n
+    meas tran late avg v(vtdc) from=160n to=200n
     set mean_$side = "$&late"
-    let drift = (late - early)/80n
+    let drift = (late - early)/60n
     set drift_$side = "$&drift"
 
     * ripple at the rising reference edges of the last pattern
     let edges = vector(4)
     let k = 0
     while k < 4
-      let te = 202.1n + k*10n
+      let te = 162.1n + k*10n
       meas tran vedge find v(vtdc) at=$&te
       let edges[k] = vedge
       let k = k + 1
@@ -97,7 +97,7 @@ foreach n 1 4 8 16
     let step = 0
     let k = 0
     while k < 8
-      let t0 = 192.6n + k*5n
+      let t0 = 152.6n + k*5n
       let t1 = t0 + 3n
       let t2 = t1 + 2n
       meas tran va find v(vtdc) at=$&t0
@@ -111,7 +111,7 @@ foreach n 1 4 8 16
     end
     let step_mv = 1000*step
 
-    meas tran iconv avg i(vconv) from=200n to=240n
+    meas tran iconv avg i(vconv) from=160n to=200n
     let power_mw = -1000*iconv*vddv
 
     * break-before-make: the higher gate of each module never comes near an on level
@@ -131,10 +131,10 @@ foreach n 1 4 8 16
       let going = 1
       while going > 0
         let tdown = 0
-        meas tran tdown when v(xconv.$gate)=$&half fall=$&k from=160n to=240n
+        meas tran tdown when v(xconv.$gate)=$&half fall=$&k from=120n to=200n
         if tdown > 0
           let tup = 0
-          meas tran tup when v(xconv.$gate)=$&half rise=1 from=$&tdown to=240n
+          meas tran tup when v(xconv.$gate)=$&half rise=1 from=$&tdown to=200n
           if tup > 0
             let width = tup - tdown
             if width < shortest
@@ -171,7 +171,7 @@ foreach n 1 4 8 16
       if $side = 1
         foreach pair a b
           foreach edge 0 1
-            let tedge = 222.1n - 5n*$edge
+            let tedge = 182.1n - 5n*$edge
             let tlast = tedge + 4.5n
             let t1 = 1
             let t2 = 1

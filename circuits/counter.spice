@@ -21,8 +21,8 @@ xbufb clkbi clkb vdd vss counter_inverter wn=0.64 wp=1.28
 * count clock
 * taken from clkai through three stages against one for clka and two more behind each sample
 * flop, so the first two stages are long to let the sample flops close before bit 0 changes
-xdel1 clkai clkd1 vdd vss counter_inverter wn=0.42 wp=0.84 l=0.25
-xdel2 clkd1 clkd2 vdd vss counter_inverter wn=0.42 wp=0.84 l=0.25
+xdel1 clkai clkd1 vdd vss counter_inverter wn=0.42 wp=0.84 l=0.3
+xdel2 clkd1 clkd2 vdd vss counter_inverter wn=0.42 wp=0.84 l=0.3
 xdel3 clkd2 clkc vdd vss counter_inverter wn=0.84 wp=1.68
 cwclkc clkc vss 15f
 
