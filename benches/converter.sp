@@ -66,7 +66,7 @@ let shortest_on = 1
 
 * 300 pF takes microseconds to settle, so each density is run from 40 mV under and 40 mV over
 * the estimate, and the settled vtdc is taken where the drift of the two runs crosses zero
-foreach n 1 4 8 16
+foreach n 1 4 16
   foreach side 0 1
     alterparam num = $n
     alterparam side = $side

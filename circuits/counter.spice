@@ -7,11 +7,14 @@
 * the count is a ripple counter, so both samples are taken just before a tap0 edge reaches the
 * count, when every bit has had most of a period to settle. sample b is therefore moved from
 * its second tap4 edge to the tap0 edge that follows, which holds the same count and costs
-* half a period of latency.
+* half a tap period of latency. count_b can then settle up to two and a half tap periods after
+* the reference edge, 10.4 ns at 247 MHz, and by the same count no later than about 9.5 ns when
+* its retiming edge lies at least a quarter period from the reference edge, the case the
+* logic uses it in.
 
 * tap inputs
-* the first inverter of each tap is the only load on the tap, sized as the kit clock buffer it
-* replaced. counter_tap_load copies it onto the other six taps.
+* the first inverter is the only load on each tap and has the input size of a kit clkbuf_1.
+* counter_tap_load copies it onto the other six taps.
 xina tap0 clkai vdd vss counter_inverter wn=0.52 wp=0.79
 xinb tap4 clkbi vdd vss counter_inverter wn=0.52 wp=0.79
 * three flop clocks on clka, two on clkb
