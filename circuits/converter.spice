@@ -1,7 +1,8 @@
 .subckt converter ref en0 en1 en2 en3 vtdc vdd vss
 
 * reference clocks
-* refr and reff clock every flop and latch in both senses, so no flop has a clock inverter of its own
+* refr and reff clock every flop and latch in both senses, so no flop has a clock inverter of
+* its own. each drives ten transmission gates and the wire.
 xrefi ref refn vdd vss converter_inverter wn=0.52 wp=0.79
 xrefr refn refr vdd vss converter_inverter wn=1 wp=2
 xreff refr reff vdd vss converter_inverter wn=1 wp=2
@@ -10,8 +11,8 @@ cwref refr vss 10f
 * enable retiming
 * en0 and en1 are taken by their own toggle flops on the falling edge, so those flops are the
 * retiming stage. en2 and en3 are held by latches that close on the falling edge and stay shut
-* until the next rising edge has clocked the toggles, which is the falling-edge flop of before
-* without its slave.
+* until the next rising edge has clocked the toggles, which is all that a falling-edge flop
+* would add in front of a rising-edge toggle.
 xret2 en2 refr reff ren2 ren2n vdd vss converter_latch
 xret3 en3 refr reff ren3 ren3n vdd vss converter_latch
 xen0 en0 en0n vdd vss converter_inverter
@@ -50,9 +51,10 @@ cwsb sb vss 20f
 cwsbn sbn vss 20f
 
 * switch drive
-* each gate is fed back through an inverter with a high threshold to the nor of the other
-* gate, so a switch turns on only after the other one is fully off. the series pfets of the
-* nor make the turn-on edge slow and the turn-off edge fast.
+* each gate is fed back through an inverter with a high threshold (narrow nfet, wide pfet) to
+* the nor of the other gate, so a switch turns on only after the other one is fully off. the
+* series pfets of the nor make the turn-on edge slow and the turn-off edge fast. the drivers
+* move a switch gate of 30 to 45 fF in about 100 ps.
 
 * module a1, delivers while sa is high
 xa1nd san a1gcn a1xd vdd vss converter_nor
@@ -137,7 +139,7 @@ xlow low out selectn select vdd vss converter_gate
 .ends converter_mux
 
 .subckt converter_nor a b y vdd vss
-* series pfets at four times the nfets: the turn-on edge of a switch may be slow, not weak
+* series pfets four times the nfets, which still leaves the rising output the slower one
 xpa s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpb y b s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
