@@ -63,6 +63,7 @@ set num_threads=1
 let step_worst = 0
 let gate_high_worst = 10
 let shortest_on = 1
+let silent_runs = 0
 
 * 300 pF takes microseconds to settle, so each density is run from 40 mV under and 40 mV over
 * the estimate, and the settled vtdc is taken where the drift of the two runs crosses zero
@@ -71,12 +72,12 @@ foreach n 1 4 16
     alterparam num = $n
     alterparam side = $side
     reset
-    tran 10p 200n 0 50p
+    tran 10p 180n 0 50p
     let vddv = v(vddc)[0]
     set vdd_value = "$&vddv"
 
-    meas tran early avg v(vtdc) from=100n to=140n
-    meas tran late avg v(vtdc) from=160n to=200n
+    meas tran early avg v(vtdc) from=90n to=120n
+    meas tran late avg v(vtdc) from=150n to=180n
     set mean_$side = "$&late"
     let drift = (late - early)/60n
     set drift_$side = "$&drift"
@@ -85,7 +86,7 @@ foreach n 1 4 16
     let edges = vector(4)
     let k = 0
     while k < 4
-      let te = 162.1n + k*10n
+      let te = 142.1n + k*10n
       meas tran vedge find v(vtdc) at=$&te
       let edges[k] = vedge
       let k = k + 1
@@ -97,7 +98,7 @@ foreach n 1 4 16
     let step = 0
     let k = 0
     while k < 8
-      let t0 = 152.6n + k*5n
+      let t0 = 132.6n + k*5n
       let t1 = t0 + 3n
       let t2 = t1 + 2n
       meas tran va find v(vtdc) at=$&t0
@@ -111,7 +112,7 @@ foreach n 1 4 16
     end
     let step_mv = 1000*step
 
-    meas tran iconv avg i(vconv) from=160n to=200n
+    meas tran iconv avg i(vconv) from=140n to=180n
     let power_mw = -1000*iconv*vddv
 
     * break-before-make: the higher gate of each module never comes near an on level
@@ -131,10 +132,10 @@ foreach n 1 4 16
       let going = 1
       while going > 0
         let tdown = 0
-        meas tran tdown when v(xconv.$gate)=$&half fall=$&k from=120n to=200n
+        meas tran tdown when v(xconv.$gate)=$&half fall=$&k from=100n to=180n
         if tdown > 0
           let tup = 0
-          meas tran tup when v(xconv.$gate)=$&half rise=1 from=$&tdown to=200n
+          meas tran tup when v(xconv.$gate)=$&half rise=1 from=$&tdown to=180n
           if tup > 0
             let width = tup - tdown
             if width < shortest
@@ -163,6 +164,9 @@ foreach n 1 4 16
     if shortest < shortest_on
       let shortest_on = shortest
     end
+    if shortest = 1
+      let silent_runs = silent_runs + 1
+    end
 
     echo "run density $n/16 start $side: mean_v $&late drift_v_per_s $&drift ripple_mv $&ripple_mv step_mv $&step_mv power_mw $&power_mw gate_high_min_v $&gate_high_min shortest_on_ns $&shortest_ns"
 
@@ -171,7 +175,7 @@ foreach n 1 4 16
       if $side = 1
         foreach pair a b
           foreach edge 0 1
-            let tedge = 182.1n - 5n*$edge
+            let tedge = 162.1n - 5n*$edge
             let tlast = tedge + 4.5n
             let t1 = 1
             let t2 = 1
@@ -201,10 +205,13 @@ foreach n 1 4 16
   echo "vtdc_{$n}of16_v = $&vsettled"
 end
 
+* the on-time is left out if in any run no switch ever turned on
 let shortest_on_ns = 1e9*shortest_on
 echo "step_max_mv = $&step_worst"
 echo "gate_high_min_v = $&gate_high_worst"
-echo "shortest_switch_on_ns = $&shortest_on_ns"
+if silent_runs = 0
+  echo "shortest_switch_on_ns = $&shortest_on_ns"
+end
 .endc
 
 .end

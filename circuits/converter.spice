@@ -119,11 +119,14 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp + 0.58} ps={2*wp + 0.58}
 .ends converter_inverter
 
-* long and narrow, so any gate or flop input overrides it
-.subckt converter_keeper in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends converter_keeper
+* clocked inverter that holds a latch node while its pass gate is off. it stands in for a weak
+* keeper, which two pass gates in series could not overpower at ff.
+.subckt converter_hold in out en enb vdd vss
+xp1 pin in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 out enb pin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1 out en nin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2 nin in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends converter_hold
 
 * transmission gate, on while gn is high and gp low
 .subckt converter_gate a b gn gp vdd vss
@@ -150,17 +153,18 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 .subckt converter_latch d ck ckb q qn vdd vss
 xpass d q ck ckb vdd vss converter_gate
 xinv q qn vdd vss converter_inverter
-xkeep qn q vdd vss converter_keeper
+xhold qn q ckb ck vdd vss converter_hold
 .ends converter_latch
 
-* static master-slave flop, rising edge of ck, with both outputs driven
+* static master-slave flop, rising edge of ck. qn is the slave node, which is driven at all
+* times, by the master through the pass gate or by its own clocked inverter.
 .subckt converter_flop d ck ckb q qn vdd vss
 xmpass d m ckb ck vdd vss converter_gate
-xminv m mn vdd vss converter_inverter
-xmkeep mn m vdd vss converter_keeper
-xspass mn s ck ckb vdd vss converter_gate
+* drives the slave node and its loads while the slave is open
+xminv m mn vdd vss converter_inverter wn=0.64 wp=1.28
+xmhold mn m ck ckb vdd vss converter_hold
+xspass mn qn ck ckb vdd vss converter_gate
 * q drives two transmission gates and a select pair
-xsinv s q vdd vss converter_inverter wn=0.64 wp=1.28
-xskeep q s vdd vss converter_keeper
-xqn q qn vdd vss converter_inverter
+xsinv qn q vdd vss converter_inverter wn=0.64 wp=1.28
+xshold q qn ckb ck vdd vss converter_hold
 .ends converter_flop
