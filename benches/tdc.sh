@@ -5,10 +5,10 @@ set -euo pipefail
 root=$(pwd)
 deck_template="$root/benches/tdc.sp"
 measure="$root/build/bin/obeclk_measure"
-stdcells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 work="${SIGNOFF_DIR:?}"
 vdd="${SIGNOFF_VDD:?}"
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_TEMP:?}"
+. "$root/benches/tdc_deck.sh"
 started=$(date +%s)
 
 fail() {
@@ -22,23 +22,33 @@ calc() {
     awk "BEGIN { printf \"%.6g\", $1 }"
 }
 
-within() {
-    awk "BEGIN { exit !(($1) < ($2) && ($1) > -($2)) }"
-}
+# Chain on a vtdc source: the vtdc of a 100 ps step from two points, the supply current at
+# 0.5 vdd, the dither delays and the supply current at that vtdc, and the step of code 0 there
+# to correct that vtdc along the line.
+source_log="$work/tdc_source.log"
+source_deck 0 "" "$(calc "0.5*$vdd")" > "$work/tdc_source.sp"
+(cd "$work" && ngspice -b "$work/tdc_source.sp" > "$source_log" 2>&1) || fail "ngspice failed on $work/tdc_source.sp"
+! grep -q '^FAILED' "$source_log" || fail "$(grep '^FAILED' "$source_log" | head -n 1) in $source_log"
+read -r source_vtdc chain_ua nominal < <(awk '
+    $1 == "LINE" { slope = $2 } $1 == "NOMINAL" { v = $2 } $1 == "CURRENT" { i = $2 }
+    $1 == "DITHER" && $2 == 0 { step = $5 }
+    END { if (slope == "" || v == "" || i == "" || step == "") exit 1; print v, i, v + (1/100 - 1/step)/slope }
+    ' "$source_log") || fail "no line, nominal vtdc, current or step in $source_log"
+figures=$(awk '$1 == "DITHER" { rise[$2] = $3; fall[$2] = $4; step[$2] = $5 }
+    END {
+        for (c = 0; c < 4; c++) if (!(c in rise)) exit 1
+        for (c = 1; c < 4; c++)
+            printf "dither%d_pct = %.2f\n", c, 100*((rise[c] - rise[0]) + (fall[c] - fall[0]))/2/step[0]
+    }' "$source_log") || fail "a dither code crossed no edge of each sense, see $source_log"
 
-clamp_vtdc() {
-    calc "($1 < 0.3*$vdd) ? 0.3*$vdd : (($1 > 0.98*$vdd) ? 0.98*$vdd : $1)"
-}
-
-# one run from an .ic on vtdc, one period to start and then a window of whole periods
+# one converter run from an .ic on vtdc, one period to start and then a window of whole periods
 run_count=0
 simulate() {
-    local num=$1 den=$2 vinit=$3 periods=$4
+    local num=$1 den=$2 vinit=$3 periods=$4 optional=${5:-}
     run_count=$((run_count + 1))
     local name="$work/tdc_run$run_count"
-    sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@STDCELLS@#$stdcells#" \
-        -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@NUM@#$num#" -e "s#@DEN@#$den#" \
-        -e "s#@VINIT@#$vinit#" -e "s#@PERIODS@#$periods#" \
+    sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@NUM@#$num#" \
+        -e "s#@DEN@#$den#" -e "s#@VINIT@#$vinit#" -e "s#@PERIODS@#$periods#" \
         -e "s#@TSTOP@#$((12 + 10 * periods + 1))n#" \
         "$deck_template" > "$name.sp"
     (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || fail "ngspice failed on $name.sp"
@@ -51,194 +61,126 @@ simulate() {
     edges=$(field edges)
     result_mean=$(field vtdc_mean_v)
     result_drift=$(field drift_v_per_s)
+    result_offset=$(calc "$(field vtdc_start_v) - $vinit")
     [[ "$edges" =~ ^[0-9]+$ ]] && [ -n "$result_mean" ] && [ -n "$result_drift" ] \
         || fail "unreadable result in $name.log"
-    # at the lowest densities of a slow corner an edge may not cross all eight cells, and
-    # the run then serves for settling alone
     result_step=none
-    [ "$edges" -gt 0 ] && result_step=$(field step_ps)
+    if [ "$edges" -gt 0 ]; then
+        result_step=$(field step_ps)
+    elif [ -z "$optional" ]; then
+        fail "no edge crossed the chain in $name.log"
+    fi
     echo "run $run_count density $num/$den vinit $vinit step_ps $result_step vtdc_mean_v $result_mean drift_v_per_s $result_drift" >> "$work/tdc_progress.txt"
 }
 
-# Settled vtdc follows r = vtdc/(vdd - vtdc), the ratio of converter to load conductance,
-# which is nearly linear in density. Between densities settled so far r is interpolated, and
-# elsewhere it comes from the nominal conductances.
-decoupling=300e-12
-load_siemens=5.7e-5
-converter_siemens=8e-4
-tolerance=0.006
-declare -A ratio_of step_of vtdc_of unmeasured
+# The converter raises vtdc at g d (vdd - v) volts a second at density d, and the chain and
+# bleed lower it at (i(v)/c + b v), with c the 300 pF decoupling and i(v) the chain current on
+# the source, linear between the two points measured and rising as v^1.2 above them. Near
+# 0.5 vdd the chain passes fewer edges and its current falls faster than any power law. g and
+# b start from four events a period of the flying capacitor and a 60 kOhm bleed.
+loads=$(awk '$1 == "LOAD" { print $2, $3 }' "$source_log")
+[ "$(echo "$loads" | wc -l)" -eq 1 ] || fail "no supply current at 0.5 vdd in $source_log"
+loads=$(printf '%s\n%s %s\n' "$loads" "$source_vtdc" "$chain_ua" | sort -g)
+gain=$(calc "4e8*2e-12/302e-12")
+bleed=$(calc "1/(6e4*300e-12)")
 
-predict_ratio() {
-    local density=$1 below="" above="" d
-    for d in "${!ratio_of[@]}"; do
-        if awk "BEGIN { exit !($d <= $density) }"; then
-            if [ -z "$below" ] || awk "BEGIN { exit !($d > $below) }"; then below=$d; fi
-        fi
-        if awk "BEGIN { exit !($d >= $density) }"; then
-            if [ -z "$above" ] || awk "BEGIN { exit !($d < $above) }"; then above=$d; fi
-        fi
-    done
-    if [ -n "$below" ] && [ -n "$above" ] && [ "$below" != "$above" ]; then
-        calc "${ratio_of[$below]} + (${ratio_of[$above]} - ${ratio_of[$below]})*($density - $below)/($above - $below)"
-    else
-        calc "$converter_siemens*$density/$load_siemens"
-    fi
+model() {
+    awk -v g="$gain" -v b="$bleed" -v s="$vdd" -v table="$loads" "
+        function chain(v,   i) {
+            if (v <= volt[1]) return amps[1]*v/volt[1]
+            for (i = 1; i < n; i++)
+                if (v <= volt[i + 1]) return amps[i] + (amps[i + 1] - amps[i])*(v - volt[i])/(volt[i + 1] - volt[i])
+            return amps[n]*(v/volt[n])^1.2
+        }
+        function drift(d, v) { return g*d*(s - v) - 1e-6*chain(v)/300e-12 - b*v }
+        function settled(d,   low, high, v, i) {
+            low = 0.05*s; high = s
+            for (i = 0; i < 60; i++) { v = (low + high)/2; if (drift(d, v) > 0) low = v; else high = v }
+            return v
+        }
+        BEGIN { n = split(table, field, /[ \\n]+/)/2; for (i = 1; i <= n; i++) { volt[i] = field[2*i - 1]; amps[i] = field[2*i] } }
+        $1"
 }
 
-predict_vtdc() {
-    local ratio
-    ratio=$(predict_ratio "$1")
-    calc "$vdd*$ratio/(1 + $ratio)"
+settled() {
+    model "BEGIN { printf \"%.4f\", settled($1) }"
 }
 
-record() {
-    local density=$1
-    vtdc_of[$density]=$result_mean
-    ratio_of[$density]=$(calc "$result_mean/($vdd - $result_mean)")
-    if [ "$result_step" = none ]; then
-        echo "no edge crossed the chain at density $density, left out of the table" >&2
-        unmeasured[$density]=1
-    else
-        step_of[$density]=$result_step
-    fi
+# Full density for the short end of the reach. A run at a density with a one-period pattern
+# from the vtdc of a 100 ps step then fixes the load there, because the two drifts give g and
+# b. The near density is a quarter, a half or three quarters, whichever lies nearest the best
+# density of the starting values.
+simulate 16 16 "$(settled 1)" 1
+full_mean=$result_mean
+full_drift=$result_drift
+full_step=$result_step
+full_offset=$result_offset
+near=$(model "BEGIN { d = (1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal))
+    n = 4*int(4*d + 0.5); if (n < 4) n = 4; if (n > 12) n = 12; print n }")
+simulate "$near" 16 "$nominal" 1
+near_offset=$result_offset
+read -r gain bleed < <(model "BEGIN {
+    sa = $full_drift + 1e-6*chain($full_mean)/300e-12; sb = $result_drift + 1e-6*chain($result_mean)/300e-12
+    a11 = s - $full_mean; a12 = -$full_mean; a21 = $near/16*(s - $result_mean); a22 = -$result_mean
+    det = a11*a22 - a12*a21
+    printf \"%.6g %.6g\n\", (sa*a22 - a12*sb)/det, (a11*sb - a21*sa)/det }")
+awk -v g="$gain" 'BEGIN { exit !(g > 0) }' || fail "the converter drifts give no positive gain (g $gain, b $bleed)"
+
+# vtdc leaves its .ic by a few mV in the first period while the flying capacitors share charge,
+# so each later run starts that far short of its aim, as found at the two runs so far
+start_for() {
+    awk -v v="$1" -v va="$full_mean" -v oa="$full_offset" -v vb="$nominal" -v ob="$near_offset" 'BEGIN {
+        offset = ob + (oa - ob)*(v - vb)/(va - vb)
+        if (offset > 0.02) offset = 0.02; if (offset < -0.02) offset = -0.02
+        printf "%.4f", v - offset
+    }'
 }
 
-# A density of n/16 repeats its pattern within four periods (two for even n), so its drift
-# over the window is exact. It is settled from the prediction by a first step along the drift,
-# then by secants on the last two drifts, falling back to halving the bracket of opposite
-# drifts. Near 0.5 vdd the chain can stop passing edges, its load drops and the drift jumps,
-# so a bracket narrower than the tolerance also settles it. A reach density that does not
-# settle within its runs is left out, any other fails the bench.
-settle() {
-    local num=$1 optional=${2:-} density tau periods=4 v_last s_last v_next offset attempt=1
-    local below="" above=""
-    density=$(calc "$num/16")
-    [ -n "${step_of[$density]:-}${unmeasured[$density]:-}" ] && return 0
-    [ $((num % 2)) -eq 0 ] && periods=2
-    tau=$(calc "$decoupling/($load_siemens + $converter_siemens*$density)")
-    v_next=$(predict_vtdc "$density")
-    simulate "$num" 16 "$v_next" "$periods"
-    while ! within "($result_drift)*$tau" "$tolerance"; do
-        if awk "BEGIN { exit !($result_drift > 0) }"; then below=$result_mean; else above=$result_mean; fi
-        if [ -n "$below" ] && [ -n "$above" ] && within "$above - $below" "2*$tolerance"; then
-            break
-        fi
-        if [ "$attempt" -ge 4 ]; then
-            if [ -n "$optional" ]; then
-                echo "vtdc did not settle at density $num/16 in $attempt runs, left out of the table" >&2
-                unmeasured[$density]=1
-                return 0
-            fi
-            fail "vtdc did not settle at density $num/16 (drift $result_drift V/s)"
-        fi
-        # vtdc starts a few mV off its .ic while the flying capacitors share charge, so the
-        # next .ic carries the last offset
-        offset=$(calc "$v_next - $result_mean")
-        if [ "$attempt" -eq 1 ]; then
-            v_next=$(calc "$result_mean + ($result_drift)*$tau")
-        else
-            v_next=$(calc "$result_mean - ($result_drift)*($result_mean - $v_last)/(($result_drift) - ($s_last))")
-        fi
-        if [ -n "$below" ] && [ -n "$above" ] \
-            && ! awk "BEGIN { exit !(($v_next - $below)*($v_next - $above) < 0) }"; then
-            v_next=$(calc "($below + $above)/2")
-        fi
-        v_last=$result_mean
-        s_last=$result_drift
-        v_next=$(clamp_vtdc "$(calc "$v_next + $offset")")
-        attempt=$((attempt + 1))
-        simulate "$num" 16 "$v_next" "$periods"
-    done
-    record "$density"
-}
-
-# vtdc that gives 100 ps, from step = a/(vtdc - v0) through two settled densities
-target_vtdc() {
-    local d1=$1 d2=$2
-    awk "BEGIN { s1 = ${step_of[$d1]}; s2 = ${step_of[$d2]}; v1 = ${vtdc_of[$d1]}; v2 = ${vtdc_of[$d2]}
-                 v0 = (s1*v1 - s2*v2)/(s1 - s2); printf \"%.6g\", v0 + s1*(v1 - v0)/100 }"
-}
-
-density_for_vtdc() {
-    local v=$1 d1=$2 d2=$3
-    awk "BEGIN { r = $v/($vdd - $v); r1 = ${ratio_of[$d1]}; r2 = ${ratio_of[$d2]}
-                 printf \"%.6g\", $d1 + (r - r1)*($d2 - $d1)/(r2 - r1) }"
-}
-
-# reach
-settle 16
-settle 1 reach
-full=$(calc "16/16")
-least=$(calc "1/16")
-
-# coarse bracket on n/16, at most four further densities
-low=1
-high=16
-while [ -z "${step_of[$(calc "$low/16")]:-}" ] && [ "$low" -lt 4 ]; do
-    low=$((low + 1))
-    settle "$low"
-done
-[ -n "${step_of[$(calc "$low/16")]:-}" ] || fail "no edge crossed the chain up to density $low/16"
-[ -n "${step_of[$full]:-}" ] || fail "no edge crossed the chain at full density"
-tries=0
-while [ $((high - low)) -gt 1 ] && [ "$tries" -lt 4 ]; do
-    tries=$((tries + 1))
-    low_density=$(calc "$low/16")
-    high_density=$(calc "$high/16")
-    if awk "BEGIN { exit !(${step_of[$low_density]} < 100 || ${step_of[$high_density]} > 100) }"; then
-        break
-    fi
-    target=$(target_vtdc "$low_density" "$high_density")
-    next=$(awk "BEGIN { n = int(16*$(density_for_vtdc "$target" "$low_density" "$high_density") + 0.5)
-                        if (n <= $low) n = $low + 1; if (n >= $high) n = $high - 1; print n }")
-    settle "$next"
-    if awk "BEGIN { exit !(${step_of[$(calc "$next/16")]} > 100) }"; then low=$next; else high=$next; fi
-done
-
-# Fine densities of the 8-bit code between the bracket repeat only every 64 periods, too
-# long to settle by drift, so each run starts from the vtdc interpolated between its settled
-# neighbours and measures over four periods.
-low_density=$(calc "$low/16")
-high_density=$(calc "$high/16")
-if [ $((high - low)) -eq 1 ] && awk "BEGIN { exit !(${step_of[$low_density]} > 100 && ${step_of[$high_density]} < 100) }"; then
-    target=$(target_vtdc "$low_density" "$high_density")
-    code=$(awk "BEGIN { c = int(256*$(density_for_vtdc "$target" "$low_density" "$high_density") + 0.5)
-                        if (c <= 16*$low) c = 16*$low + 1; if (c >= 16*$high) c = 16*$high - 1; print c }")
-    fine=0
-    while [ "$fine" -lt 2 ]; do
-        fine=$((fine + 1))
-        density=$(calc "$code/256")
-        [ -n "${step_of[$density]:-}" ] && break
-        simulate "$code" 256 "$(predict_vtdc "$density")" 4
-        [ "$result_step" = none ] && break
-        step_of[$density]=$result_step
-        vtdc_of[$density]=$result_mean
-        within "$result_step - 100" 2 && break
-        if awk "BEGIN { exit !($result_step > 100) }"; then neighbour=$high; else neighbour=$low; fi
-        neighbour_step=${step_of[$(calc "$neighbour/16")]}
-        code=$(awk "BEGIN { c = int($code + ($result_step - 100)*(16*$neighbour - $code)/($result_step - $neighbour_step) + 0.5)
-                            if (c <= 16*$low) c = 16*$low + 1; if (c >= 16*$high) c = 16*$high - 1; print c }")
-    done
+# The full-density run counts for the reach only if it lies within 15 mV of its settled vtdc,
+# and is run again from there otherwise.
+full_settled=$(settled 1)
+if awk -v a="$full_settled" -v b="$full_mean" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'; then
+    simulate 16 16 "$(start_for "$full_settled")" 1
+    full_mean=$result_mean
+    full_step=$result_step
 fi
 
-table="$work/tdc_step.txt"
-echo "density step_ps" > "$table"
-for density in $(printf '%s\n' "${!step_of[@]}" | sort -g); do
-    echo "$density ${step_of[$density]}" >> "$table"
-done
+# best density as a 12-bit code, started at the vtdc of a 100 ps step
+code=$(model "BEGIN { printf \"%d\", 4096*(1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal)) + 0.5 }")
+[ "$code" -ge 1 ] && [ "$code" -le 4096 ] || fail "best density code $code is out of range"
+simulate "$code" 4096 "$(start_for "$nominal")" 1
+best_mean=$result_mean
+best_step=$result_step
 
-figures=$("$measure" tdc-step "$table" --target-ps 100) || fail "obeclk_measure tdc-step failed on $table"
+# Least density for the long end of the reach. Its one event in four periods lies after this
+# window, so the run starts at its settled vtdc and decays slightly across the window. If no
+# edge crosses all eight cells there, the step is past any target and is not printed.
+simulate 1 16 "$(start_for "$(settled 0.0625)")" 1 optional
+least_step=$result_step
+
+table="$work/tdc_step.txt"
+{
+    echo "density step_ps"
+    echo "1 $full_step"
+    echo "$(calc "$code/4096") $best_step"
+    [ "$least_step" = none ] || echo "0.0625 $least_step"
+} > "$table"
+
+results=$("$measure" tdc-step "$table" --target-ps 100) || fail "obeclk_measure tdc-step failed on $table"
+echo "$results"
 echo "$figures"
-best=$(echo "$figures" | awk '$1 == "best_density" { print $3 }')
-best_key=$(calc "$best")
-[ -n "${vtdc_of[$best_key]:-}" ] || fail "best density $best is not in the table"
-echo "vtdc_v = ${vtdc_of[$best_key]}"
-echo "step_min_ps = ${step_of[$full]}"
-if [ -n "${step_of[$least]:-}" ]; then
-    echo "step_max_ps = ${step_of[$least]}"
+best=$(echo "$results" | awk '$1 == "best_density" { print $3 }')
+awk -v b="$best" -v c="$code" 'BEGIN { exit !(b == c/4096) }' \
+    || echo "the least error is at density $best, not at the code of a 100 ps step" >&2
+echo "best_code = $code"
+echo "vtdc_v = $best_mean"
+echo "vtdc_full_v = $full_mean"
+echo "vtdc_least_v = $result_mean"
+echo "step_min_ps = $full_step"
+if [ "$least_step" = none ]; then
+    echo "step_max_ps not printed: no edge crossed all eight cells at density 1/16 (vtdc $result_mean V)" >&2
 else
-    echo "step_max_ps not printed: density 1/16 gave no settled step" >&2
+    echo "step_max_ps = $least_step"
 fi
 echo "runs = $run_count"
 echo "bench_minutes = $(calc "($(date +%s) - $started)/60")"

@@ -1,7 +1,6 @@
 tdc testbench: chain step with the converter supplying vtdc at one skip density
 
 .include @HEADER@
-.include @STDCELLS@
 .include @NETLIST@
 
 .param num=@NUM@
@@ -72,12 +71,18 @@ cw_en1 en1 0 30f
 cw_en2 en2 0 30f
 cw_en3 en3 0 30f
 
+* dither code held at zero through kit buffers
+xdither0 0 0 0 vdd vdd dither0 sky130_fd_sc_hd__buf_2
+xdither1 0 0 0 vdd vdd dither1 sky130_fd_sc_hd__buf_2
+cw_dither0 dither0 0 40f
+cw_dither1 dither1 0 40f
+
 * blocks
 xconverter ref en0 en1 en2 en3 vtdc vdd 0 converter
 cw_vtdc vtdc 0 10f
 xselect tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref start vdd 0 phase_select
 cw_start start 0 2f
-xtdc start ref vtdc 0 0 vdd 0 q0 q1 q2 q3 q4 q5 q6 q7 tdc
+xtdc start ref vtdc dither0 dither1 vdd 0 q0 q1 q2 q3 q4 q5 q6 q7 tdc
 
 * q loads: logic input and wire
 .subckt q_load q vdd
@@ -96,6 +101,7 @@ xq7 q7 vdd q_load
 .ic v(vtdc)={vinit}
 
 .control
+set num_threads=1
 tran 10p @TSTOP@ 0 30p
 
 * drift: vtdc at the rising edges that open and close one skip pattern
