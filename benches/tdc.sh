@@ -156,6 +156,16 @@ best_step=$result_step
 # window, so the run starts at its settled vtdc and decays slightly across the window. If no
 # edge crosses all eight cells there, the step is past any target and is not printed.
 simulate 1 16 "$(start_for "$(settled 0.0625)")" 1 optional
+
+# The window holds no event, so its drift is the load alone, and with the events added the run
+# shows how far its start lay from the settled vtdc. Beyond 15 mV it runs once more from the
+# vtdc that this load, taken with the slope of the model, would hold.
+least_settled=$(model "BEGIN { v = $result_mean; net = g/16*(s - v) + ($result_drift)
+    slope = g/16 + (drift(0, v - 0.01) - drift(0, v + 0.01))/0.02
+    printf \"%.4f\", v + net/slope }")
+if awk -v a="$least_settled" -v b="$result_mean" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'; then
+    simulate 1 16 "$(start_for "$least_settled")" 1 optional
+fi
 least_step=$result_step
 
 table="$work/tdc_step.txt"
