@@ -124,7 +124,8 @@ read -r gain bleed < <(model "BEGIN {
     a11 = s - $full_mean; a12 = -$full_mean; a21 = $near/16*(s - $result_mean); a22 = -$result_mean
     det = a11*a22 - a12*a21
     printf \"%.6g %.6g\n\", (sa*a22 - a12*sb)/det, (a11*sb - a21*sa)/det }")
-awk -v g="$gain" 'BEGIN { exit !(g > 0) }' || fail "the converter drifts give no positive gain (g $gain, b $bleed)"
+awk -v g="$gain" 'BEGIN { exit !(g > 0) }' \
+    || fail "the converter drifts give no positive gain (g $gain, b $bleed), so it delivered no charge"
 
 # vtdc leaves its .ic by a few mV in the first period while the flying capacitors share charge,
 # so each later run starts that far short of its aim, as found at the two runs so far
