@@ -87,9 +87,10 @@ EOF
 }
 
 # Edges of tap 0 between t_search and t_end that cross all eight cells before t_end, as sums
-# for each polarity of the delay from tap 0 to cell 0 and of the cell-to-cell step. The search
-# starts 800 ps after the reference falls and looks for cell 0 from 200 ps after the tap edge,
-# so the front that the opening gate makes is never taken for a tap edge.
+# for each polarity of the delay from tap 0 to cell 0 and of the cell-to-cell step. Where the
+# gate opens within a run, the search starts 800 ps after the reference falls, and cell 0 is
+# looked for from 200 ps after the tap edge, so the front that the opening gate makes is never
+# taken for a tap edge.
 edge_sums() {
     cat <<'EOF'
   let rise_delay = 0
@@ -297,9 +298,9 @@ end
 EOF
 }
 
-# one start edge into the chain from rest, then the next one 800 ps later as a 625 MHz tap
-# gives, and the code read 500 ps after the reference edge; offset_ps is the time of the
-# reference edge after the tap edge, less the buffer delays
+# One start edge into the chain from rest, then the next one 800 ps later as a 625 MHz tap
+# gives, and the code read 500 ps after the reference edge. offset_ps sets the reference edge
+# after the tap edge, and the time printed is measured at tap 0 and at the TDC's ref pin.
 window_sample() {
     cat <<'EOF'
 let start = 1e-12*(250 + offset_ps)
