@@ -124,7 +124,8 @@ read -r gain bleed < <(model "BEGIN {
     a11 = s - $full_mean; a12 = -$full_mean; a21 = $near/16*(s - $result_mean); a22 = -$result_mean
     det = a11*a22 - a12*a21
     printf \"%.6g %.6g\n\", (sa*a22 - a12*sb)/det, (a11*sb - a21*sa)/det }")
-awk -v g="$gain" 'BEGIN { exit !(g > 0) }' || fail "the converter drifts give no positive gain (g $gain, b $bleed)"
+awk -v g="$gain" 'BEGIN { exit !(g > 0) }' \
+    || fail "the converter drifts give no positive gain (g $gain, b $bleed), so it delivered no charge"
 
 # vtdc leaves its .ic by a few mV in the first period while the flying capacitors share charge,
 # so each later run starts that far short of its aim, as found at the two runs so far
@@ -156,6 +157,16 @@ best_step=$result_step
 # window, so the run starts at its settled vtdc and decays slightly across the window. If no
 # edge crosses all eight cells there, the step is past any target and is not printed.
 simulate 1 16 "$(start_for "$(settled 0.0625)")" 1 optional
+
+# The window holds no event, so its drift is the load alone, and with the events added the run
+# shows how far its start lay from the settled vtdc. Beyond 15 mV it runs once more from the
+# vtdc that this load, taken with the slope of the model, would hold.
+least_settled=$(model "BEGIN { v = $result_mean; net = g/16*(s - v) + ($result_drift)
+    slope = g/16 + (drift(0, v - 0.01) - drift(0, v + 0.01))/0.02
+    printf \"%.4f\", v + net/slope }")
+if awk -v a="$least_settled" -v b="$result_mean" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'; then
+    simulate 1 16 "$(start_for "$least_settled")" 1 optional
+fi
 least_step=$result_step
 
 table="$work/tdc_step.txt"
