@@ -1,0 +1,62 @@
+#include "logic.hpp"
+
+#include "Vobeclk_logic.h"
+#include "verilated.h"
+
+struct Logic::Implementation {
+    VerilatedContext context;
+    Vobeclk_logic top{&context};
+};
+
+Logic::Logic() : implementation_(new Implementation)
+{
+    Vobeclk_logic& top = implementation_->top;
+    top.clk_ref = 0;
+    top.rst_n = 0;
+    top.eval();
+}
+
+Logic::~Logic()
+{
+    implementation_->top.final();
+}
+
+static void apply(Vobeclk_logic& top, const LogicInputs& inputs)
+{
+    top.rst_n = inputs.rst_n;
+    top.tdc_q = inputs.tdc_q;
+    top.count_a = inputs.count_a;
+    top.count_b = inputs.count_b;
+    top.reg_address = inputs.reg_address;
+    top.reg_write_data = inputs.reg_write_data;
+    top.reg_write = inputs.reg_write;
+}
+
+LogicOutputs Logic::rising(const LogicInputs& inputs)
+{
+    Vobeclk_logic& top = implementation_->top;
+    apply(top, inputs);
+    top.eval();
+    top.clk_ref = 1;
+    top.eval();
+
+    LogicOutputs out;
+    out.select = top.select;
+    out.coarse = top.coarse;
+    out.fine = top.fine;
+    out.skip_en = top.skip_en;
+    out.dither = top.dither;
+    out.dco_start = top.dco_start;
+    out.lock = top.lock;
+    out.read_data = top.reg_read_data;
+    return out;
+}
+
+void Logic::falling(const LogicInputs& inputs)
+{
+    Vobeclk_logic& top = implementation_->top;
+    apply(top, inputs);
+    top.eval();
+    top.clk_ref = 0;
+    top.eval();
+}

@@ -1,0 +1,41 @@
+#pragma once
+
+#include <cstdint>
+#include <memory>
+
+struct LogicOutputs {
+    uint8_t select = 1;
+    uint8_t coarse = 32;
+    uint8_t fine = 128;
+    uint8_t skip_en = 0;
+    uint8_t dither = 0;
+    bool dco_start = false;
+    bool lock = false;
+    uint16_t read_data = 0;
+};
+
+struct LogicInputs {
+    bool rst_n = false;
+    uint8_t tdc_q = 0;
+    uint8_t count_a = 0;
+    uint8_t count_b = 0;
+    uint8_t reg_address = 0;
+    uint16_t reg_write_data = 0;
+    bool reg_write = false;
+};
+
+// the Verilated obeclk_logic, the product RTL
+class Logic {
+public:
+    Logic();
+    ~Logic();
+    Logic(const Logic&) = delete;
+    Logic& operator=(const Logic&) = delete;
+
+    LogicOutputs rising(const LogicInputs& inputs);
+    void falling(const LogicInputs& inputs);
+
+private:
+    struct Implementation;
+    std::unique_ptr<Implementation> implementation_;
+};

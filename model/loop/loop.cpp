@@ -1,0 +1,245 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+static const double pi = std::acos(-1.0);
+static const double ps = 1e-12;
+
+// every event moves the same share of (vdd - vtdc), and the load decays vtdc with tau = C / G
+static double decay_time_s(const Parameters& p)
+{
+    return p.conv_decap_pf * 1e-12 / ((p.tdc_load_ms + p.conv_bleed_ms) * 1e-3);
+}
+
+double settled_vtdc(const Parameters& p, double density, double vdd)
+{
+    double delivery = 4 * density * p.conv_event_share / reference_period_s;
+    return delivery * vdd / (delivery + 1 / decay_time_s(p));
+}
+
+double density_for_vtdc(const Parameters& p, double vtdc, double vdd)
+{
+    if (!(vtdc > 0 && vtdc < vdd))
+        throw std::runtime_error("vtdc of " + std::to_string(vtdc) + " V lies outside the converter's range");
+    return vtdc / (decay_time_s(p) * 4 * p.conv_event_share / reference_period_s * (vdd - vtdc));
+}
+
+double vtdc_for_step(const Parameters& p, double step)
+{
+    Curve inverse;
+    for (const auto& point : p.tdc_step)
+        inverse.push_back({point.second, point.first});
+    std::sort(inverse.begin(), inverse.end());
+    return interpolate(inverse, step);
+}
+
+Loop::Loop(const Parameters& parameters, const LoopOptions& options)
+    : p_(parameters), options_(options), noise_random_(options.seed), retime_random_(options.seed ^ 0x5bd1e995u)
+{
+    vtdc_ = options_.vtdc_start;
+
+    // ring noise as timing diffusion: white FM gives L(f) = L0 (f0 / f)^2 at the 625 MHz reference point,
+    // and device noise power is taken to scale with absolute temperature
+    const double f0 = 1e6, f_ring = 625e6;
+    double level = std::pow(10.0, p_.ring_white_dbc / 10);
+    double kelvin = (conditions(0).temp + 273.15) / (p_.temp + 273.15);
+    white_rate_ = level * (f0 / f_ring) * (f0 / f_ring) * kelvin;
+
+    // flicker FM from first-order processes at half-decade corners, equal variance each
+    if (p_.ring_flicker_corner_hz > 0) {
+        double ratio = std::sqrt(10.0);
+        double variance = 2 * level * f0 * f0 * p_.ring_flicker_corner_hz * std::log(ratio) / (f_ring * f_ring) *
+                          kelvin;
+        for (double corner = 1e3; corner < 4e7; corner *= ratio) {
+            flicker_pole_.push_back(std::exp(-2 * pi * corner * reference_period_s));
+            flicker_sigma_.push_back(std::sqrt(variance));
+            flicker_state_.push_back(std::sqrt(variance) * gauss_(noise_random_));
+        }
+    }
+}
+
+Conditions Loop::conditions(double t) const
+{
+    return options_.conditions ? options_.conditions(t) : Conditions{p_.vdd, p_.temp};
+}
+
+void Loop::write(int address, int data)
+{
+    writes_.push_back({address & 0xF, data & 0xFFFF});
+}
+
+double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale)
+{
+    double period = interpolate(p.dco_period.at(band), fine) * period_scale;
+    double shift = 1 + 1e-6 * (p.dco_supply_ppm_per_mv * 1e3 * (at.vdd - p.vdd) +
+                               p.dco_temp_ppm_per_c * (at.temp - p.temp));
+    return period / shift;
+}
+
+double Loop::period_ps(int band, int fine, const Conditions& at) const
+{
+    return dco_period_ps(p_, band, fine, at, options_.period_scale);
+}
+
+double Loop::step_ps(double vtdc) const
+{
+    return interpolate(p_.tdc_step, vtdc);
+}
+
+// staircase of the measured window, scaled from its 100 ps step to this one; before the first row is late
+int Loop::window_count(double time, double step) const
+{
+    double scaled = time * 100 / step;
+    int count = 0;
+    for (const auto& point : p_.tdc_window) {
+        if (point.first > scaled)
+            break;
+        count = static_cast<int>(point.second);
+    }
+    return count;
+}
+
+void Loop::advance(double to)
+{
+    Conditions at = conditions(now_);
+
+    // converter events and decay
+    double tau = decay_time_s(p_);
+    double t = now_;
+    while (!events_.empty() && events_.front().first <= to) {
+        vtdc_ *= std::exp(-(events_.front().first - t) / tau);
+        if (events_.front().second)
+            vtdc_ += p_.conv_event_share * (at.vdd - vtdc_);
+        t = events_.front().first;
+        events_.pop_front();
+    }
+    vtdc_ *= std::exp(-(to - t) / tau);
+
+    // ring, with the code change inside the interval
+    if (running_) {
+        double frequency_old = 1 / (period_ps(coarse_, fine_, at) * ps);
+        double frequency_new = 1 / (period_ps(next_coarse_, next_fine_, at) * ps);
+        double split = std::clamp(switch_time_, now_, to);
+        double noise = 0;
+        if (options_.ring_noise) {
+            double y = 0;
+            for (size_t j = 0; j < flicker_state_.size(); ++j) {
+                double a = flicker_pole_[j];
+                flicker_state_[j] = a * flicker_state_[j] + std::sqrt(1 - a * a) * flicker_sigma_[j] * gauss_(noise_random_);
+                y += flicker_state_[j];
+            }
+            double span = to - now_;
+            noise = frequency_new * (y * span + std::sqrt(white_rate_ * span) * gauss_(noise_random_));
+        }
+        ring_phase_ += frequency_old * (split - now_) + frequency_new * (to - split) + noise;
+    }
+    if (switch_time_ <= to) {
+        coarse_ = next_coarse_;
+        fine_ = next_fine_;
+    }
+    now_ = to;
+}
+
+Edge Loop::step()
+{
+    double t = cycle_ * reference_period_s;
+    if (options_.reference_delay_ps)
+        t += options_.reference_delay_ps(cycle_) * ps;
+    advance(t);
+
+    Conditions at = conditions(t);
+    double period = period_ps(coarse_, fine_, at);
+    double step = step_ps(vtdc_);
+
+    // tdc: time from the selected tap's last rising edge, its falling edge half a period later
+    int select = -1;
+    for (int k = 0; k < 8; ++k)
+        if (out_.select == (1u << k))
+            select = k;
+    uint8_t q = 0;
+    int count = 0;
+    if (running_ && select >= 0) {
+        double since = ring_phase_ - select / 8.0;
+        double start = (since - std::floor(since)) * period - p_.tap_offset_ps[select] -
+                       p_.tdc_dither[out_.dither & 3] * step;
+        int rise = window_count(start, step);
+        int fall = window_count(start - period / 2, step);
+        for (int i = 0; i < 8; ++i)
+            if (i < rise && i >= fall)
+                q |= 1u << i;
+        count = rise + fall;
+    }
+
+    // counter samples on the reference retimed by tap 0 and by tap 4
+    auto sample = [&](double phase) {
+        double whole = std::floor(phase);
+        double aperture = options_.retime_window_ps / period;
+        double part = phase - whole;
+        if (part < aperture && retime_random_() % 2)
+            whole -= 1;
+        else if (part > 1 - aperture && retime_random_() % 2)
+            whole += 1;
+        return static_cast<uint8_t>(static_cast<long long>(whole) & 31);
+    };
+    uint8_t count_a = 0, count_b = 0;
+    if (running_) {
+        count_a = sample(ring_phase_ - p_.tap_offset_ps[0] / period);
+        count_b = sample(ring_phase_ - 0.5 - p_.tap_offset_ps[4] / period);
+    }
+
+    // register port, one write a cycle once the reset synchroniser has released
+    held_.rst_n = cycle_ >= 3;
+    if (held_.rst_n && released_ < 0)
+        released_ = cycle_;
+    held_.reg_write = false;
+    held_.reg_address = read_address_;
+    if (released_ >= 0 && cycle_ - released_ >= 6 && !writes_.empty()) {
+        held_.reg_address = writes_.front().first;
+        held_.reg_write_data = writes_.front().second;
+        held_.reg_write = true;
+        writes_.pop_front();
+    }
+
+    Edge edge;
+    edge.cycle = cycle_;
+    edge.time_s = t;
+    edge.ring_phase = ring_phase_;
+    edge.period_ps = period;
+    edge.vtdc = vtdc_;
+    edge.step_ps = step;
+    edge.count = count;
+    edge.select = select;
+    edge.dither = out_.dither;
+
+    out_ = logic_.rising(held_);
+    held_.tdc_q = q;
+    held_.count_a = count_a;
+    held_.count_b = count_b;
+
+    edge.coarse = out_.coarse;
+    edge.fine = out_.fine;
+    edge.lock = out_.lock;
+    edge.read_data = out_.read_data;
+
+    // codes reach the ring after the logic's clock to output
+    next_coarse_ = out_.coarse;
+    next_fine_ = out_.fine;
+    switch_time_ = t + options_.logic_delay_ps * ps;
+    running_ = running_ || out_.dco_start;
+    if (!out_.dco_start)
+        running_ = false;
+
+    // enables retimed on the falling edge: en0, en1 after it, en2, en3 after the next rising edge
+    held_.reg_write = false;
+    logic_.falling(held_);
+    double fall = t + reference_period_s / 2;
+    events_.push_back({fall + 1e-9, (out_.skip_en & 1) != 0});
+    events_.push_back({fall + 2e-9, (out_.skip_en & 2) != 0});
+    events_.push_back({fall + reference_period_s / 2 + 1e-9, (out_.skip_en & 4) != 0});
+    events_.push_back({fall + reference_period_s / 2 + 2e-9, (out_.skip_en & 8) != 0});
+
+    ++cycle_;
+    return edge;
+}

@@ -1,0 +1,106 @@
+#pragma once
+
+#include "logic.hpp"
+#include "parameters.hpp"
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <random>
+#include <vector>
+
+namespace reg {
+constexpr int control = 0x0, fcw_high = 0x1, fcw_low = 0x2, kp = 0x3, ki = 0x4, gain = 0x5, preset_band = 0x6,
+              preset_fine = 0x7, preset_supply = 0x8, start_offset = 0x9, gear_cycles = 0xA, lms_shift = 0xB,
+              status = 0xC, codes = 0xD, supply = 0xE, active_gain = 0xF;
+constexpr int enable = 1, preset_start = 2, calibration = 4, dither = 8;
+constexpr int status_lock = 1, status_fcw_refused = 2, status_lms_fail = 4, status_saturated = 8;
+constexpr int supply_bits = 8;
+}
+
+constexpr double reference_period_s = 10e-9;
+
+struct Conditions {
+    double vdd;
+    double temp;
+};
+
+struct LoopOptions {
+    uint64_t seed = 1;
+    bool ring_noise = true;
+    // aperture around a tap 0 or tap 4 edge inside which the retiming flop may take either edge
+    double retime_window_ps = 2;
+    double logic_delay_ps = 700;
+    // every period of the DCO table is multiplied by this, to place the target elsewhere in a band
+    double period_scale = 1;
+    double vtdc_start = 0;
+    std::function<Conditions(double)> conditions;
+    std::function<double(long)> reference_delay_ps;
+};
+
+struct Edge {
+    long cycle = 0;
+    double time_s = 0;
+    double ring_phase = 0; // tap 0 cycles since the ring started
+    double period_ps = 0;
+    double vtdc = 0;
+    double step_ps = 0;
+    int count = 0;  // thermometer cells passed by the start edge
+    int select = 0;
+    int coarse = 0;
+    int fine = 0;
+    int dither = 0;
+    bool lock = false;
+    uint16_t read_data = 0;
+};
+
+class Loop {
+public:
+    Loop(const Parameters& parameters, const LoopOptions& options);
+
+    void write(int address, int data);
+    void read(int address) { read_address_ = address; }
+    bool writing() const { return !writes_.empty(); }
+    Edge step();
+
+    double period_ps(int band, int fine, const Conditions& at) const;
+    double step_ps(double vtdc) const;
+    int window_count(double time_ps, double step) const;
+
+private:
+    void advance(double to);
+    Conditions conditions(double t) const;
+
+    const Parameters& p_;
+    LoopOptions options_;
+    Logic logic_;
+    LogicInputs held_;
+    LogicOutputs out_;
+    std::deque<std::pair<int, int>> writes_;
+    int read_address_ = reg::status;
+    long cycle_ = 0;
+    long released_ = -1;
+
+    double now_ = 0;
+    double ring_phase_ = 0;
+    bool running_ = false;
+    int coarse_ = 32, fine_ = 128;
+    int next_coarse_ = 32, next_fine_ = 128;
+    double switch_time_ = 0;
+
+    double vtdc_ = 0;
+    std::deque<std::pair<double, bool>> events_;
+
+    std::mt19937_64 noise_random_, retime_random_;
+    std::normal_distribution<double> gauss_{0.0, 1.0};
+    double white_rate_ = 0;
+    std::vector<double> flicker_pole_, flicker_sigma_, flicker_state_;
+};
+
+double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale);
+
+// converter and tdc relations used for presets
+double settled_vtdc(const Parameters& p, double density, double vdd);
+double density_for_vtdc(const Parameters& p, double vtdc, double vdd);
+double vtdc_for_step(const Parameters& p, double step_ps);

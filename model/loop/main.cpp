@@ -1,0 +1,230 @@
+#include "runs.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+static const char* usage =
+    "usage: obeclk_model COMMAND --params FILE [--option value ...]\n"
+    "  figures --params FILE\n"
+    "  trajectory --params FILE --registers FILE --cycles N   (columns: cycle time_ns phase_error_ps)\n"
+    "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n";
+
+static const double pi = std::acos(-1.0);
+
+static std::map<std::string, std::string> options(int argc, char** argv, const std::vector<std::string>& names)
+{
+    std::map<std::string, std::string> values;
+    for (int i = 2; i < argc; i += 2) {
+        std::string name = argv[i];
+        bool known = false;
+        for (const std::string& allowed : names)
+            known = known || name == allowed;
+        if (!known)
+            throw std::runtime_error("unknown option " + name);
+        if (i + 1 >= argc)
+            throw std::runtime_error(name + " needs a value");
+        if (values.count(name))
+            throw std::runtime_error(name + " given twice");
+        values[name] = argv[i + 1];
+    }
+    for (const std::string& name : names)
+        if (!values.count(name))
+            throw std::runtime_error("missing " + name);
+    return values;
+}
+
+static double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+// every figure is tried, a failed one is reported and printed as nothing
+static int figures(const Parameters& p)
+{
+    int failures = 0;
+    auto figure = [&](const std::string& name, const std::function<double()>& compute) {
+        double start = cpu_seconds();
+        try {
+            double value = compute();
+            std::printf("%s = %.4g\n", name.c_str(), value);
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "obeclk_model: %s: %s\n", name.c_str(), error.what());
+            ++failures;
+        }
+        std::printf("# %s took %.1f s of CPU\n", name.c_str(), cpu_seconds() - start);
+        std::fflush(stdout);
+    };
+
+    std::printf("# model figures from %s at %.3g V and %.4g C\n", p.path.c_str(), p.vdd, p.temp);
+    TransferRun transfer;
+    figure("bandwidth_mhz", [&] {
+        transfer = measure_transfer(p, transfer_frequencies(10e6));
+        return 1e-6 * bandwidth_hz(transfer.points, transfer.low_gain);
+    });
+    figure("peaking_db", [&] { return peaking_db(transfer.points, transfer.low_gain); });
+
+    figure("jitter_ps", [&] {
+        std::vector<std::pair<std::string, double>> cases;
+        for (double fcw : {5.6, 6.0, 6.25, 6.25 + 1.0 / 4096, 7.2}) {
+            cases.push_back({std::to_string(fcw), jitter_ps(p, fcw)});
+            std::printf("# jitter at FCW %.8g: %.3g ps (estimate)\n", fcw, cases.back().second);
+        }
+        auto largest = worst(cases);
+        std::printf("# jitter worst at FCW %s, an estimate from ring noise and the quantised loop\n",
+                    largest.first.c_str());
+        return largest.second;
+    });
+
+    figure("lock_us", [&] {
+        std::vector<std::pair<std::string, double>> cases;
+        for (double fcw : {5.6, 6.25, 7.2})
+            for (int placement = 0; placement < 8; ++placement)
+                cases.push_back({"FCW " + std::to_string(fcw) + " placement " + std::to_string(placement),
+                                 lock_us(p, fcw, placement)});
+        auto largest = worst(cases);
+        std::printf("# lock slowest at %s\n", largest.first.c_str());
+        return largest.second;
+    });
+
+    figure("calibration_us", [&] { return calibration_us(p); });
+    figure("drift_excursion_ps", [&] { return drift_excursion_ps(p); });
+    figure("inband_spread_db", [&] {
+        double cold = inband_dbc(p, -40), hot = inband_dbc(p, 125);
+        std::printf("# in-band phase noise %.2f dBc/Hz at -40 C and %.2f dBc/Hz at 125 C\n", cold, hot);
+        return std::abs(cold - hot);
+    });
+
+    std::printf("# model total %.1f s of CPU\n", cpu_seconds());
+    return failures ? 1 : 0;
+}
+
+static int trajectory(const Parameters& p, const std::string& registers, long cycles)
+{
+    Writes writes = read_register_file(registers);
+    double fcw = 6.25;
+    int supply = -1;
+    long word = -1, low = -1;
+    for (const auto& write : writes) {
+        if (write.first == reg::fcw_low)
+            low = write.second;
+        if (write.first == reg::fcw_high && low >= 0)
+            word = (static_cast<long>(write.second & 0xFF) << 16) | low;
+        if (write.first == reg::preset_supply)
+            supply = write.second;
+    }
+    if (word < 0)
+        throw std::runtime_error(registers + ": no FCW written");
+    if (supply < 0)
+        throw std::runtime_error(registers + ": no supply code written");
+    fcw = word / 1048576.0;
+
+    // noiseless, as ngspice is, and vtdc settled for the written code
+    LoopOptions options;
+    options.ring_noise = false;
+    options.vtdc_start = settled_vtdc(p, supply / double(1 << reg::supply_bits), p.vdd);
+    Loop loop(p, options);
+    for (const auto& write : writes)
+        loop.write(write.first, write.second);
+    std::vector<Edge> edges;
+    for (long cycle = 0; cycle < cycles; ++cycle)
+        edges.push_back(loop.step());
+
+    // from the first edge with the ring running, against the phase at the last edge
+    std::vector<double> phase = output_phase_ps(edges, fcw);
+    size_t first = 0;
+    while (first < edges.size() && edges[first].ring_phase == 0)
+        ++first;
+    if (first + 2 > edges.size())
+        throw std::runtime_error("the ring never ran");
+    std::printf("cycle time_ns phase_error_ps\n");
+    for (size_t k = first; k < edges.size(); ++k)
+        std::printf("%ld %.3f %.3f\n", edges[k].cycle, edges[k].time_s * 1e9, phase[k] - phase.back());
+    return 0;
+}
+
+static std::complex<double> transfer_at(const std::vector<TransferPoint>& points, double frequency)
+{
+    if (frequency <= points.front().frequency_hz)
+        return points.front().gain;
+    for (size_t i = 1; i < points.size(); ++i)
+        if (frequency <= points[i].frequency_hz) {
+            double share = std::log(frequency / points[i - 1].frequency_hz) /
+                           std::log(points[i].frequency_hz / points[i - 1].frequency_hz);
+            return points[i - 1].gain + share * (points[i].gain - points[i - 1].gain);
+        }
+    return points.back().gain;
+}
+
+// phase noise at 6.25 by source, each source through its own transfer, beside the model's own spectrum
+static int noise(const Parameters& p)
+{
+    const double fcw = 6.25, period_s = reference_period_s / fcw, reference_hz = 1 / reference_period_s;
+    TransferRun transfer = measure_transfer(p, transfer_frequencies(45e6));
+    std::vector<double> phase = locked_phase_series(p, fcw, p.temp, 131072, 71);
+    for (double& value : phase)
+        value *= 2 * pi * 1e-12 / period_s;
+    auto model = spectrum(phase, reference_hz, 8192);
+
+    Presets presets = find_presets(p, fcw, {p.vdd, p.temp});
+    double fine_step_hz = 1 / (dco_period_ps(p, presets.band, presets.fine + 1, {p.vdd, p.temp}, 1) * 1e-12) -
+                          1 / (dco_period_ps(p, presets.band, presets.fine, {p.vdd, p.temp}, 1) * 1e-12);
+    double white = std::pow(10.0, p.ring_white_dbc / 10);
+    double to_radians = 2 * pi / period_s;
+
+    std::printf("frequency_hz ring tdc fine sum model transfer_db\n");
+    double next = 10e3;
+    for (const auto& bin : model) {
+        double f = bin.first;
+        if (f < next)
+            continue;
+        next = f * std::pow(10.0, 1.0 / 20);
+        std::complex<double> h = transfer_at(transfer.points, f);
+        double high_pass = std::norm(1.0 - h), low_pass = std::norm(h);
+        double ring = white * 1e12 / (f * f) * (1 + p.ring_flicker_corner_hz / f) * high_pass;
+        double tdc = 0.5 * to_radians * to_radians * std::pow(period_s / 16, 2) / 12 * 2 / reference_hz * low_pass;
+        double accumulate = std::pow(2 * std::sin(pi * f / reference_hz), 2);
+        double fine = 0.5 * to_radians * to_radians * std::pow(fine_step_hz * period_s * reference_period_s, 2) / 12 *
+                      2 / reference_hz / accumulate * high_pass;
+        auto db = [](double value) { return 10 * std::log10(value); };
+        std::printf("%.6g %.2f %.2f %.2f %.2f %.2f %.2f\n", f, db(ring), db(tdc), db(fine), db(ring + tdc + fine),
+                    db(bin.second / 2), 20 * std::log10(std::abs(h)));
+    }
+    return 0;
+}
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    try {
+        std::string command = argv[1];
+        if (command == "figures") {
+            auto values = options(argc, argv, {"--params"});
+            return figures(read_parameters(values["--params"]));
+        }
+        if (command == "trajectory") {
+            auto values = options(argc, argv, {"--params", "--registers", "--cycles"});
+            char* end = nullptr;
+            long cycles = std::strtol(values["--cycles"].c_str(), &end, 10);
+            if (*end || cycles < 2 || cycles > 10000000)
+                throw std::runtime_error("--cycles must be an integer from 2 to 10000000");
+            return trajectory(read_parameters(values["--params"]), values["--registers"], cycles);
+        }
+        if (command == "noise") {
+            auto values = options(argc, argv, {"--params"});
+            return noise(read_parameters(values["--params"]));
+        }
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "obeclk_model: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,188 @@
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+static bool parse_number(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return end == text.c_str() + text.size() && std::isfinite(value);
+}
+
+static bool parse_integer(const std::string& text, int low, int high, int& value)
+{
+    double number;
+    if (!parse_number(text, number) || number != std::floor(number) || number < low || number > high)
+        return false;
+    value = static_cast<int>(number);
+    return true;
+}
+
+double interpolate(const Curve& curve, double x)
+{
+    if (curve.size() < 2)
+        throw std::runtime_error("interpolation needs two points");
+    size_t i = 1;
+    while (i + 1 < curve.size() && curve[i].first < x)
+        ++i;
+    const auto& a = curve[i - 1];
+    const auto& b = curve[i];
+    return a.second + (x - a.first) * (b.second - a.second) / (b.first - a.first);
+}
+
+static void sort_unique(Curve& curve, const std::string& where, const std::string& table)
+{
+    std::sort(curve.begin(), curve.end());
+    for (size_t i = 1; i < curve.size(); ++i)
+        if (curve[i].first == curve[i - 1].first)
+            throw std::runtime_error(where + ": " + table + " repeats " + std::to_string(curve[i].first));
+}
+
+Parameters read_parameters(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+
+    const std::set<std::string> scalars = {"vdd", "temp", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c",
+                                           "tdc_load_ms", "conv_event_share", "conv_bleed_ms", "conv_decap_pf",
+                                           "ring_white_dbc", "ring_flicker_corner_hz"};
+    const std::map<std::string, size_t> row_widths = {{"dco_period", 3}, {"tap_offset", 2}, {"tdc_step", 2},
+                                                      {"tdc_dither", 2}, {"tdc_window", 2}, {"conv_settled", 2}};
+
+    Parameters p;
+    p.path = path;
+    std::map<std::string, double> values;
+    std::set<int> taps, dither_codes;
+    std::set<std::string> tables;
+
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::string where = path + ":" + std::to_string(number);
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;)
+            words.push_back(word);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+
+        if (words[0] == "scalar") {
+            double value;
+            if (words.size() != 3 || !scalars.count(words[1]))
+                throw std::runtime_error(where + ": unknown line: " + line);
+            if (!parse_number(words[2], value))
+                throw std::runtime_error(where + ": not a number: " + words[2]);
+            if (values.count(words[1]))
+                throw std::runtime_error(where + ": " + words[1] + " given twice");
+            values[words[1]] = value;
+            continue;
+        }
+
+        if (words[0] != "row" || words.size() < 2 || !row_widths.count(words[1]) ||
+            words.size() != 2 + row_widths.at(words[1]))
+            throw std::runtime_error(where + ": unknown line: " + line);
+        const std::string& table = words[1];
+        std::vector<double> v;
+        for (size_t i = 2; i < words.size(); ++i) {
+            double value;
+            if (!parse_number(words[i], value))
+                throw std::runtime_error(where + ": not a number: " + words[i]);
+            v.push_back(value);
+        }
+        tables.insert(table);
+
+        if (table == "dco_period") {
+            int band, fine;
+            if (!parse_integer(words[2], 0, 63, band) || !parse_integer(words[3], 0, 255, fine) || !(v[2] > 0))
+                throw std::runtime_error(where + ": dco_period needs a band 0 to 63, a fine code 0 to 255 and a "
+                                         "positive period");
+            p.dco_period[band].push_back({fine, v[2]});
+        } else if (table == "tap_offset") {
+            int index;
+            if (!parse_integer(words[2], 0, 7, index) || !taps.insert(index).second)
+                throw std::runtime_error(where + ": tap_offset needs each index 0 to 7 once");
+            p.tap_offset_ps[index] = v[1];
+        } else if (table == "tdc_step") {
+            if (!(v[0] > 0) || !(v[1] > 0))
+                throw std::runtime_error(where + ": tdc_step needs a positive supply and step");
+            p.tdc_step.push_back({v[0], v[1]});
+        } else if (table == "tdc_dither") {
+            int code;
+            if (!parse_integer(words[2], 1, 3, code) || !dither_codes.insert(code).second || v[1] < 0 || v[1] > 2)
+                throw std::runtime_error(where + ": tdc_dither needs each code 1 to 3 once and a share 0 to 2");
+            p.tdc_dither[code] = v[1];
+        } else if (table == "tdc_window") {
+            int count;
+            if (!parse_integer(words[3], 0, 8, count))
+                throw std::runtime_error(where + ": tdc_window needs a count 0 to 8");
+            p.tdc_window.push_back({v[0], count});
+        } else {
+            if (v[0] < 0 || v[0] > 1 || !(v[1] > 0))
+                throw std::runtime_error(where + ": conv_settled needs a density 0 to 1 and a positive vtdc");
+            p.conv_settled.push_back({v[0], v[1]});
+        }
+    }
+
+    for (const std::string& name : scalars)
+        if (!values.count(name))
+            throw std::runtime_error(path + ": missing scalar " + name);
+    for (const auto& entry : row_widths)
+        if (!tables.count(entry.first))
+            throw std::runtime_error(path + ": missing rows of " + entry.first);
+
+    p.vdd = values["vdd"];
+    p.temp = values["temp"];
+    p.dco_supply_ppm_per_mv = values["dco_supply_ppm_per_mv"];
+    p.dco_temp_ppm_per_c = values["dco_temp_ppm_per_c"];
+    p.tdc_load_ms = values["tdc_load_ms"];
+    p.conv_event_share = values["conv_event_share"];
+    p.conv_bleed_ms = values["conv_bleed_ms"];
+    p.conv_decap_pf = values["conv_decap_pf"];
+    p.ring_white_dbc = values["ring_white_dbc"];
+    p.ring_flicker_corner_hz = values["ring_flicker_corner_hz"];
+
+    if (!(p.vdd > 0) || !(p.conv_decap_pf > 0) || p.tdc_load_ms < 0 || p.conv_bleed_ms < 0 ||
+        p.tdc_load_ms + p.conv_bleed_ms <= 0 || !(p.conv_event_share > 0 && p.conv_event_share < 1) ||
+        p.ring_flicker_corner_hz < 0 || p.ring_white_dbc > -40)
+        throw std::runtime_error(path + ": a scalar is out of its range");
+
+    if (p.dco_period.size() != 64)
+        throw std::runtime_error(path + ": dco_period covers " + std::to_string(p.dco_period.size()) +
+                                 " bands, the band search needs all 64");
+    for (auto& band : p.dco_period) {
+        sort_unique(band.second, path, "dco_period band " + std::to_string(band.first));
+        if (band.second.size() < 2)
+            throw std::runtime_error(path + ": dco_period band " + std::to_string(band.first) +
+                                     " needs two fine codes");
+    }
+    if (taps.size() != 8)
+        throw std::runtime_error(path + ": tap_offset needs all eight taps");
+    if (dither_codes.size() != 3)
+        throw std::runtime_error(path + ": tdc_dither needs codes 1 to 3");
+
+    sort_unique(p.tdc_step, path, "tdc_step");
+    sort_unique(p.tdc_window, path, "tdc_window");
+    sort_unique(p.conv_settled, path, "conv_settled");
+    if (p.tdc_step.size() < 2)
+        throw std::runtime_error(path + ": tdc_step needs two supplies");
+    for (size_t i = 1; i < p.tdc_step.size(); ++i)
+        if (p.tdc_step[i].second >= p.tdc_step[i - 1].second)
+            throw std::runtime_error(path + ": tdc_step must fall as vtdc rises");
+    for (size_t i = 1; i < p.tdc_window.size(); ++i)
+        if (p.tdc_window[i].second < p.tdc_window[i - 1].second)
+            throw std::runtime_error(path + ": tdc_window count falls at " + std::to_string(p.tdc_window[i].first) +
+                                     " ps");
+    if (p.tdc_window.size() < 2 || p.tdc_window.front().second != 0 || p.tdc_window.back().second != 8)
+        throw std::runtime_error(path + ": tdc_window must run from count 0 to count 8");
+    return p;
+}

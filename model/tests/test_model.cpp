@@ -1,0 +1,285 @@
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "parameters.hpp"
+#include "runs.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+static const double pi = std::acos(-1.0);
+static std::string model, cases, scratch;
+static int passed = 0, failed = 0;
+
+static void check(const std::string& name, bool ok, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+static void near(const std::string& name, double value, double expected, double tolerance)
+{
+    check(name, std::abs(value - expected) <= tolerance,
+          "got " + std::to_string(value) + ", expected " + std::to_string(expected));
+}
+
+static void throws(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+        check(name, false, "no error raised");
+    } catch (const std::exception&) {
+        check(name, true);
+    }
+}
+
+struct Run {
+    int status;
+    std::string out;
+};
+
+static Run run(const std::string& arguments)
+{
+    std::string out = scratch + "/stdout.txt";
+    std::string command = "'" + model + "' " + arguments + " >'" + out + "' 2>/dev/null";
+    int status = std::system(command.c_str());
+    std::ifstream file(out);
+    std::stringstream text;
+    text << file.rdbuf();
+    return {status, text.str()};
+}
+
+static bool has_figure(const std::string& out)
+{
+    return out.find(" = ") != std::string::npos;
+}
+
+// closed-loop transfer of a type-II loop, natural frequency fn and damping zeta
+static std::complex<double> second_order(double f, double fn, double zeta)
+{
+    std::complex<double> s(0, f / fn);
+    return (2 * zeta * s + 1.0) / (s * s + 2 * zeta * s + 1.0);
+}
+
+static void test_transfer()
+{
+    const double fn = 1e6, zeta = 0.7;
+    std::vector<TransferPoint> points;
+    for (double f = 50e3; f < 20e6; f *= std::pow(10.0, 1.0 / 48))
+        points.push_back({f, second_order(f, fn, zeta)});
+    double expected = fn * std::sqrt(1 + 2 * zeta * zeta + std::sqrt(std::pow(1 + 2 * zeta * zeta, 2) + 1));
+    double low = std::abs(points.front().gain);
+    near("bandwidth of a second-order loop", bandwidth_hz(points, low), expected, 0.01 * expected);
+
+    double peak = 0;
+    for (double f = 1e5; f < 1e7; f *= 1.0001)
+        peak = std::max(peak, std::abs(second_order(f, fn, zeta)));
+    near("peaking of a second-order loop", peaking_db(points, low), 20 * std::log10(peak / low), 0.02);
+
+    std::vector<TransferPoint> reversed(points.rbegin(), points.rend());
+    near("bandwidth with points in falling order", bandwidth_hz(reversed, low), expected, 0.01 * expected);
+    near("peaking with points in falling order", peaking_db(reversed, low), 20 * std::log10(peak / low), 0.02);
+
+    std::vector<TransferPoint> flat = {{1e5, 1.0}, {1e6, 0.9}, {1e7, 0.8}};
+    near("no peak reads zero", peaking_db(flat, 1.0), 0, 1e-12);
+    throws("a transfer that never falls 3 dB", [&] { bandwidth_hz(flat, 1.0); });
+    throws("a transfer of one point", [&] { bandwidth_hz({{1e6, 1.0}}, 1.0); });
+    throws("a transfer with no low-frequency gain", [&] { bandwidth_hz(points, 0); });
+    std::vector<TransferPoint> garbled = points;
+    garbled[5].gain = std::nan("");
+    throws("a transfer with a gain that is not a number", [&] { bandwidth_hz(garbled, low); });
+}
+
+static void test_tone()
+{
+    std::vector<double> series(4000);
+    for (size_t n = 0; n < series.size(); ++n)
+        series[n] = 3 * std::sin(2 * pi * 0.01 * n + 0.5);
+    std::complex<double> value = tone(series, 0.01);
+    near("tone amplitude", std::abs(value), 3, 1e-9);
+    near("tone phase, sine at +0.5 rad", std::arg(value), 0.5 - pi / 2, 1e-9);
+    throws("tone of an empty series", [] { tone({}, 0.1); });
+}
+
+static void test_spectrum()
+{
+    const double rate = 100e6;
+    std::vector<double> series(131072);
+    for (size_t n = 0; n < series.size(); ++n)
+        series[n] = 5 * std::sin(2 * pi * 1e6 * n / rate);
+    double rms = integrated_rms(spectrum(series, rate, 32768), 10e3, 50e6);
+    near("rms of a 1 MHz sine of amplitude 5", rms, 5 / std::sqrt(2.0), 0.02 * 5 / std::sqrt(2.0));
+
+    for (size_t n = 0; n < series.size(); ++n)
+        series[n] = 5 * std::sin(2 * pi * 2e3 * n / rate);
+    check("a 2 kHz sine lies outside 10 kHz to 50 MHz",
+          integrated_rms(spectrum(series, rate, 32768), 10e3, 50e6) < 0.05 * 5);
+
+    std::mt19937_64 random(3);
+    std::normal_distribution<double> gauss(0.0, 2.0);
+    for (double& value : series)
+        value = gauss(random);
+    near("rms of white noise", integrated_rms(spectrum(series, rate, 32768), 10e3, 50e6), 2.0, 0.05 * 2.0);
+    near("density of white noise", mean_density(spectrum(series, rate, 4096), 1e6, 40e6), 2 * 4.0 / rate,
+         0.05 * 2 * 4.0 / rate);
+
+    throws("a series shorter than one segment", [&] { spectrum(std::vector<double>(100, 0.0), rate, 4096); });
+    std::vector<double> garbled(8192, 0.0);
+    garbled[10] = std::nan("");
+    throws("a series with a value that is not a number", [&] { spectrum(garbled, rate, 4096); });
+    throws("a band with no bins", [&] { integrated_rms(spectrum(series, rate, 4096), 1, 2); });
+}
+
+static void test_lock_and_settling()
+{
+    std::vector<double> time;
+    std::vector<bool> lock;
+    for (int k = 0; k < 12; ++k) {
+        time.push_back(k);
+        lock.push_back((k >= 5 && k < 7) || k >= 9);
+    }
+    near("lock time is the rise that holds to the end", lock_time(time, lock), 9, 0);
+    lock.back() = false;
+    throws("lock lost at the end of the run", [&] { lock_time(time, lock); });
+    throws("an empty lock series", [] { lock_time({}, {}); });
+    throws("lock columns of different lengths", [] { lock_time({0, 1}, {true}); });
+
+    std::vector<double> t, falling, rising, ringing;
+    for (int k = 0; k < 10000; ++k) {
+        t.push_back(0.01 * k);
+        falling.push_back(1 + std::exp(-t.back() / 10));
+        rising.push_back(1 - std::exp(-t.back() / 10));
+        ringing.push_back(1 + std::exp(-t.back() / 10) * std::cos(t.back()));
+    }
+    double expected = 10 * std::log(1 / 0.08);
+    near("settling of a decay from above", settling_time(t, falling, 1, 0.08), expected, 0.02);
+    near("settling of a rise from below", settling_time(t, rising, 1, 0.08), expected, 0.02);
+    double last_out = 0;
+    for (size_t k = 0; k < t.size(); ++k)
+        if (std::abs(ringing[k] - 1) > 0.08)
+            last_out = t[k + 1];
+    near("settling of a ringing approach", settling_time(t, ringing, 1, 0.08), last_out, 1e-9);
+    throws("a value that never settles", [&] { settling_time(t, falling, 0, 0.08); });
+    throws("an empty settling series", [] { settling_time({}, {}, 1, 0.08); });
+}
+
+static void test_worst()
+{
+    std::vector<std::pair<std::string, double>> cases = {{"a", 1}, {"b", 3}, {"c", 2}};
+    check("worst of three", worst(cases).first == "b");
+    std::vector<std::pair<std::string, double>> reversed(cases.rbegin(), cases.rend());
+    check("worst of three in reverse order", worst(reversed).first == "b" && worst(reversed).second == 3);
+    throws("worst of none", [] { worst({}); });
+    throws("worst with a case that is not a number", [] { worst({{"a", 1}, {"b", std::nan("")}}); });
+}
+
+static void test_parameters()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    check("nominal parameters cover 64 bands", p.dco_period.size() == 64);
+    for (const char* name : {"model_garbled_number.params", "model_missing_scalar.params",
+                             "model_unknown_line.params", "model_missing_band.params",
+                             "model_repeated_tap.params", "model_window_falls.params"})
+        throws(std::string("parameter file ") + name, [&] { read_parameters(cases + "/" + name); });
+    throws("a parameter file that is missing", [] { read_parameters(cases + "/no_such.params"); });
+
+    LoopOptions options;
+    Loop loop(p, options);
+    near("window count at 150 ps with a 100 ps step", loop.window_count(150, 100), 1, 0);
+    near("window count at 150 ps with a 50 ps step", loop.window_count(150, 50), 3, 0);
+    near("a late edge reads zero", loop.window_count(-10, 100), 0, 0);
+    near("tdc step at 1.15 V", loop.step_ps(1.15), 100, 0.01);
+
+    // the event model settles where its own closed form says, which the table rows were made from
+    for (const auto& row : p.conv_settled)
+        near("settled vtdc at density " + std::to_string(row.first), settled_vtdc(p, row.first, p.vdd), row.second,
+             0.002);
+    near("density for the settled vtdc", density_for_vtdc(p, settled_vtdc(p, 0.3, p.vdd), p.vdd), 0.3, 1e-9);
+}
+
+// a locked loop runs at exactly FCW times the reference, and the event converter settles at its closed form
+static void test_locked_loop()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    for (double fcw : {5.6, 7.2}) {
+        std::vector<double> phase = locked_phase_series(p, fcw, p.temp, 4000, 5, false);
+        double drift = (phase.back() - phase.front()) / (phase.size() - 1);
+        near("mean output phase drift per cycle at FCW " + std::to_string(fcw), drift, 0, 0.05);
+    }
+
+    Presets presets = find_presets(p, 6.25, {p.vdd, p.temp});
+    check("preset band for 625 MHz", std::abs(dco_period_ps(p, presets.band, presets.fine, {p.vdd, p.temp}, 1) -
+                                              1600) < 1);
+}
+
+static void test_program()
+{
+    std::string nominal = cases + "/model_nominal.params";
+    Run missing = run("figures --params " + cases + "/no_such.params");
+    check("figures without a parameter file fail", missing.status != 0 && !has_figure(missing.out));
+    Run garbled = run("figures --params " + cases + "/model_garbled_number.params");
+    check("figures with a garbled parameter file fail", garbled.status != 0 && !has_figure(garbled.out));
+    Run unknown = run("figures --params " + nominal + " --cycles 3");
+    check("an unknown option fails", unknown.status != 0);
+    Run bad_registers = run("trajectory --params " + nominal + " --registers " + cases +
+                            "/model_registers_garbled.hex --cycles 300");
+    check("a garbled register file fails", bad_registers.status != 0);
+
+    // a quarter period late at the start, settled at the end
+    Run trajectory = run("trajectory --params " + nominal + " --registers " + cases +
+                         "/model_registers_quarter.hex --cycles 600");
+    std::istringstream lines(trajectory.out);
+    std::string header, line;
+    std::getline(lines, header);
+    double lowest = 0, last = 0;
+    int rows = 0;
+    while (std::getline(lines, line)) {
+        double cycle, time, error;
+        if (std::sscanf(line.c_str(), "%lf %lf %lf", &cycle, &time, &error) == 3) {
+            lowest = std::min(lowest, error);
+            last = error;
+            ++rows;
+        }
+    }
+    check("trajectory runs", trajectory.status == 0 && header == "cycle time_ns phase_error_ps" && rows > 500);
+    check("trajectory starts a quarter period late", lowest < -300 && lowest > -700, std::to_string(lowest));
+    near("trajectory ends at its reference", last, 0, 1e-9);
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: obeclk_model_test MODEL CASES SCRATCH\n");
+        return 2;
+    }
+    model = argv[1];
+    cases = argv[2];
+    scratch = argv[3];
+    std::system(("mkdir -p '" + scratch + "'").c_str());
+
+    try {
+        test_transfer();
+        test_tone();
+        test_spectrum();
+        test_lock_and_settling();
+        test_worst();
+        test_parameters();
+        test_locked_loop();
+        test_program();
+    } catch (const std::exception& error) {
+        std::printf("FAIL unexpected error: %s\n", error.what());
+        ++failed;
+    }
+    std::printf("model: %d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
