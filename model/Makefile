@@ -21,7 +21,7 @@ LOOP_HEADERS = $(wildcard loop/*.hpp)
 
 .PHONY: all test clean
 
-all: $(TOOL) $(MODEL)
+all: $(TOOL) $(MODEL) $(LOGIC_BENCH)
 
 $(TOOL): $(OBJECTS)
 	@mkdir -p $(dir $@)

@@ -163,7 +163,7 @@ Edge Loop::step()
     if (running_ && select >= 0) {
         double since = ring_phase_ - select / 8.0;
         double start = (since - std::floor(since)) * period - p_.tap_offset_ps[select] -
-                       p_.tdc_dither[out_.dither & 3] * step;
+                       options_.dither_sign * p_.tdc_dither[out_.dither & 3] * step;
         int rise = window_count(start, step);
         int fall = window_count(start - period / 2, step);
         for (int i = 0; i < 8; ++i)
@@ -177,6 +177,8 @@ Edge Loop::step()
         double whole = std::floor(phase);
         double aperture = options_.retime_window_ps / period;
         double part = phase - whole;
+        if (part < aperture || part > 1 - aperture)
+            ++ambiguous_samples_;
         if (part < aperture && retime_random_() % 2)
             whole -= 1;
         else if (part > 1 - aperture && retime_random_() % 2)
@@ -221,6 +223,7 @@ Edge Loop::step()
     edge.coarse = out_.coarse;
     edge.fine = out_.fine;
     edge.lock = out_.lock;
+    edge.read_address = held_.reg_address;
     edge.read_data = out_.read_data;
 
     // codes reach the ring after the logic's clock to output

@@ -35,6 +35,8 @@ struct LoopOptions {
     // every period of the DCO table is multiplied by this, to place the target elsewhere in a band
     double period_scale = 1;
     double vtdc_start = 0;
+    // -1 advances the start edge by the dither delay, the sign error that the logic bench must catch
+    double dither_sign = 1;
     std::function<Conditions(double)> conditions;
     std::function<double(long)> reference_delay_ps;
 };
@@ -52,6 +54,7 @@ struct Edge {
     int fine = 0;
     int dither = 0;
     bool lock = false;
+    int read_address = 0;
     uint16_t read_data = 0;
 };
 
@@ -63,6 +66,8 @@ public:
     void read(int address) { read_address_ = address; }
     bool writing() const { return !writes_.empty(); }
     Edge step();
+    void disturb(double cycles) { ring_phase_ += cycles; }
+    long ambiguous_samples() const { return ambiguous_samples_; }
 
     double period_ps(int band, int fine, const Conditions& at) const;
     double step_ps(double vtdc) const;
@@ -81,6 +86,7 @@ private:
     int read_address_ = reg::status;
     long cycle_ = 0;
     long released_ = -1;
+    long ambiguous_samples_ = 0;
 
     double now_ = 0;
     double ring_phase_ = 0;
