@@ -103,8 +103,8 @@ struct Session {
         std::vector<double> time;
         std::vector<bool> lock;
         for (const Edge& edge : edges)
-            if (edge.cycle >= 3) {
-                time.push_back(edge.time_s - 3 * reference_period_s);
+            if (edge.cycle >= 2) {
+                time.push_back(edge.time_s - 2 * reference_period_s);
                 lock.push_back(edge.lock);
             }
         return 1e6 * lock_time(time, lock);

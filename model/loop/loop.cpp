@@ -35,29 +35,44 @@ double vtdc_for_step(const Parameters& p, double step)
     return interpolate(inverse, step);
 }
 
-Loop::Loop(const Parameters& parameters, const LoopOptions& options)
-    : p_(parameters), options_(options), noise_random_(options.seed), retime_random_(options.seed ^ 0x5bd1e995u)
+// white FM gives L(f) = L0 (f0 / f)^2 at 625 MHz, so the timing error grows by L0 (f0 / 625 MHz)^2 a second;
+// device noise power is taken to scale with absolute temperature
+RingNoise::RingNoise(const Parameters& p, double temp, uint64_t seed) : random_(seed)
 {
-    vtdc_ = options_.vtdc_start;
-
-    // ring noise as timing diffusion: white FM gives L(f) = L0 (f0 / f)^2 at the 625 MHz reference point,
-    // and device noise power is taken to scale with absolute temperature
     const double f0 = 1e6, f_ring = 625e6;
-    double level = std::pow(10.0, p_.ring_white_dbc / 10);
-    double kelvin = (conditions(0).temp + 273.15) / (p_.temp + 273.15);
+    double level = std::pow(10.0, p.ring_white_dbc / 10);
+    double kelvin = (temp + 273.15) / (p.temp + 273.15);
     white_rate_ = level * (f0 / f_ring) * (f0 / f_ring) * kelvin;
 
-    // flicker FM from first-order processes at half-decade corners, equal variance each
-    if (p_.ring_flicker_corner_hz > 0) {
+    // flicker FM from first-order processes at half-decade corners, each of the same variance
+    if (p.ring_flicker_corner_hz > 0) {
         double ratio = std::sqrt(10.0);
-        double variance = 2 * level * f0 * f0 * p_.ring_flicker_corner_hz * std::log(ratio) / (f_ring * f_ring) *
+        double variance = 2 * level * f0 * f0 * p.ring_flicker_corner_hz * std::log(ratio) / (f_ring * f_ring) *
                           kelvin;
         for (double corner = 1e3; corner < 4e7; corner *= ratio) {
-            flicker_pole_.push_back(std::exp(-2 * pi * corner * reference_period_s));
+            flicker_corner_.push_back(corner);
             flicker_sigma_.push_back(std::sqrt(variance));
-            flicker_state_.push_back(std::sqrt(variance) * gauss_(noise_random_));
+            flicker_state_.push_back(std::sqrt(variance) * gauss_(random_));
         }
     }
+}
+
+double RingNoise::timing_s(double span)
+{
+    double y = 0;
+    for (size_t j = 0; j < flicker_state_.size(); ++j) {
+        double a = std::exp(-2 * pi * flicker_corner_[j] * span);
+        flicker_state_[j] = a * flicker_state_[j] + std::sqrt(1 - a * a) * flicker_sigma_[j] * gauss_(random_);
+        y += flicker_state_[j];
+    }
+    return y * span + std::sqrt(white_rate_ * span) * gauss_(random_);
+}
+
+Loop::Loop(const Parameters& parameters, const LoopOptions& options)
+    : p_(parameters), options_(options), ring_noise_(parameters, conditions(0).temp, options.seed),
+      retime_random_(options.seed ^ 0x5bd1e995u)
+{
+    vtdc_ = options_.vtdc_start;
 }
 
 Conditions Loop::conditions(double t) const
@@ -122,17 +137,7 @@ void Loop::advance(double to)
         double frequency_old = 1 / (period_ps(coarse_, fine_, at) * ps);
         double frequency_new = 1 / (period_ps(next_coarse_, next_fine_, at) * ps);
         double split = std::clamp(switch_time_, now_, to);
-        double noise = 0;
-        if (options_.ring_noise) {
-            double y = 0;
-            for (size_t j = 0; j < flicker_state_.size(); ++j) {
-                double a = flicker_pole_[j];
-                flicker_state_[j] = a * flicker_state_[j] + std::sqrt(1 - a * a) * flicker_sigma_[j] * gauss_(noise_random_);
-                y += flicker_state_[j];
-            }
-            double span = to - now_;
-            noise = frequency_new * (y * span + std::sqrt(white_rate_ * span) * gauss_(noise_random_));
-        }
+        double noise = options_.ring_noise ? frequency_new * ring_noise_.timing_s(to - now_) : 0;
         ring_phase_ += frequency_old * (split - now_) + frequency_new * (to - split) + noise;
     }
     if (switch_time_ <= to) {
@@ -191,13 +196,13 @@ Edge Loop::step()
         count_b = sample(ring_phase_ - 0.5 - p_.tap_offset_ps[4] / period);
     }
 
-    // register port, one write a cycle once the reset synchroniser has released
-    held_.rst_n = cycle_ >= 3;
+    // reset and register port timed as the loop bench's cosimulation wrapper does them
+    held_.rst_n = cycle_ >= 2;
     if (held_.rst_n && released_ < 0)
         released_ = cycle_;
     held_.reg_write = false;
     held_.reg_address = read_address_;
-    if (released_ >= 0 && cycle_ - released_ >= 6 && !writes_.empty()) {
+    if (released_ >= 0 && cycle_ - released_ >= 5 && !writes_.empty()) {
         held_.reg_address = writes_.front().first;
         held_.reg_write_data = writes_.front().second;
         held_.reg_write = true;

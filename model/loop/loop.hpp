@@ -58,6 +58,19 @@ struct Edge {
     uint16_t read_data = 0;
 };
 
+// white and flicker frequency noise of the ring, as the timing error that builds up over an interval
+class RingNoise {
+public:
+    RingNoise(const Parameters& p, double temp, uint64_t seed);
+    double timing_s(double span_s);
+
+private:
+    std::mt19937_64 random_;
+    std::normal_distribution<double> gauss_{0.0, 1.0};
+    double white_rate_ = 0;
+    std::vector<double> flicker_corner_, flicker_sigma_, flicker_state_;
+};
+
 class Loop {
 public:
     Loop(const Parameters& parameters, const LoopOptions& options);
@@ -98,10 +111,8 @@ private:
     double vtdc_ = 0;
     std::deque<std::pair<double, bool>> events_;
 
-    std::mt19937_64 noise_random_, retime_random_;
-    std::normal_distribution<double> gauss_{0.0, 1.0};
-    double white_rate_ = 0;
-    std::vector<double> flicker_pole_, flicker_sigma_, flicker_state_;
+    RingNoise ring_noise_;
+    std::mt19937_64 retime_random_;
 };
 
 double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale);

@@ -63,7 +63,7 @@ static int figures(const Parameters& p)
     std::printf("# model figures from %s at %.3g V and %.4g C\n", p.path.c_str(), p.vdd, p.temp);
     TransferRun transfer;
     figure("bandwidth_mhz", [&] {
-        transfer = measure_transfer(p, transfer_frequencies(10e6));
+        transfer = measure_transfer(p, transfer_frequencies(50e3, 10e6));
         return 1e-6 * bandwidth_hz(transfer.points, transfer.low_gain);
     });
     figure("peaking_db", [&] { return peaking_db(transfer.points, transfer.low_gain); });
@@ -147,10 +147,12 @@ static int trajectory(const Parameters& p, const std::string& registers, long cy
     return 0;
 }
 
+// below the lowest tone the error transfer of a type-II loop falls as the square of frequency
 static std::complex<double> transfer_at(const std::vector<TransferPoint>& points, double frequency)
 {
-    if (frequency <= points.front().frequency_hz)
-        return points.front().gain;
+    double lowest = points.front().frequency_hz;
+    if (frequency <= lowest)
+        return 1.0 - (1.0 - points.front().gain) * (frequency / lowest) * (frequency / lowest);
     for (size_t i = 1; i < points.size(); ++i)
         if (frequency <= points[i].frequency_hz) {
             double share = std::log(frequency / points[i - 1].frequency_hz) /
@@ -164,7 +166,7 @@ static std::complex<double> transfer_at(const std::vector<TransferPoint>& points
 static int noise(const Parameters& p)
 {
     const double fcw = 6.25, period_s = reference_period_s / fcw, reference_hz = 1 / reference_period_s;
-    TransferRun transfer = measure_transfer(p, transfer_frequencies(45e6));
+    TransferRun transfer = measure_transfer(p, transfer_frequencies(8e3, 45e6));
     std::vector<double> phase = locked_phase_series(p, fcw, p.temp, 131072, 71);
     for (double& value : phase)
         value *= 2 * pi * 1e-12 / period_s;

@@ -104,10 +104,10 @@ static std::unique_ptr<Loop> start(const Parameters& p, LoopOptions options, con
     return loop;
 }
 
-std::vector<double> transfer_frequencies(double highest_hz)
+std::vector<double> transfer_frequencies(double lowest_hz, double highest_hz)
 {
     std::vector<double> frequencies;
-    for (double f = 50e3; f <= highest_hz * 1.0001; f *= std::pow(10.0, 1.0 / 12))
+    for (double f = lowest_hz; f <= highest_hz * 1.0001; f *= std::pow(10.0, 1.0 / 12))
         frequencies.push_back(f);
     return frequencies;
 }
@@ -204,8 +204,8 @@ double lock_us(const Parameters& p, double fcw, int placement)
     std::vector<bool> lock;
     for (long cycle = 0; cycle < 6000; ++cycle) {
         Edge edge = loop->step();
-        if (cycle >= 3) {
-            time.push_back(edge.time_s - 3 * reference_period_s);
+        if (cycle >= 2) {
+            time.push_back(edge.time_s - 2 * reference_period_s);
             lock.push_back(edge.lock);
         }
     }
@@ -224,7 +224,7 @@ double calibration_us(const Parameters& p)
 
     std::vector<double> time, ratio;
     double enabled = -1;
-    for (long cycle = 0; cycle < 30000; ++cycle) {
+    for (long cycle = 0; cycle < 100000; ++cycle) {
         Edge edge = loop->step();
         if (enabled < 0 && !loop->writing())
             enabled = edge.time_s;

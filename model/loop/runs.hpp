@@ -30,7 +30,7 @@ struct TransferRun {
 };
 
 TransferRun measure_transfer(const Parameters& p, const std::vector<double>& frequencies_hz);
-std::vector<double> transfer_frequencies(double highest_hz);
+std::vector<double> transfer_frequencies(double lowest_hz, double highest_hz);
 std::vector<double> locked_phase_series(const Parameters& p, double fcw, double temp, size_t samples, uint64_t seed,
                                         bool ring_noise = true);
 double jitter_ps(const Parameters& p, double fcw);

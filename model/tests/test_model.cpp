@@ -207,6 +207,43 @@ static void test_parameters()
     near("density for the settled vtdc", density_for_vtdc(p, settled_vtdc(p, 0.3, p.vdd), p.vdd), 0.3, 1e-9);
 }
 
+// free-running ring phase against L(f) = L0 (f0 / f)^2 (1 + fc / f)
+static void test_ring_noise()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    auto measured = [&](const Parameters& q, double low, double high) {
+        RingNoise noise(q, q.temp, 9);
+        std::vector<double> phase(1 << 20);
+        double time = 0;
+        for (double& value : phase) {
+            time += noise.timing_s(reference_period_s);
+            value = 2 * pi * 625e6 * time;
+        }
+        double sum = 0;
+        int bins = 0;
+        for (const auto& bin : spectrum(phase, 1 / reference_period_s, 32768))
+            if (bin.first >= low && bin.first <= high) {
+                double f = bin.first;
+                sum += bin.second / 2 * (f / 1e6) * (f / 1e6) / (1 + q.ring_flicker_corner_hz / f);
+                ++bins;
+            }
+        return 10 * std::log10(sum / bins);
+    };
+    Parameters white = p;
+    white.ring_flicker_corner_hz = 0;
+    near("white ring noise at 1 MHz", measured(white, 0.8e6, 1.25e6), p.ring_white_dbc, 1);
+    near("ring noise with flicker at 100 kHz", measured(p, 80e3, 125e3), p.ring_white_dbc, 1);
+    Parameters hot = white;
+    hot.temp = 27;
+    RingNoise cold(hot, -40, 9), warm(hot, 125, 9);
+    double cold_sum = 0, warm_sum = 0;
+    for (int n = 0; n < 100000; ++n) {
+        cold_sum += std::pow(cold.timing_s(reference_period_s), 2);
+        warm_sum += std::pow(warm.timing_s(reference_period_s), 2);
+    }
+    near("ring noise power follows absolute temperature", warm_sum / cold_sum, 398.15 / 233.15, 0.05);
+}
+
 // a locked loop runs at exactly FCW times the reference, and the event converter settles at its closed form
 static void test_locked_loop()
 {
@@ -274,6 +311,7 @@ int main(int argc, char** argv)
         test_lock_and_settling();
         test_worst();
         test_parameters();
+        test_ring_noise();
         test_locked_loop();
         test_program();
     } catch (const std::exception& error) {
