@@ -123,7 +123,7 @@ struct Session {
     }
 };
 
-static const int tracking = reg::enable | reg::calibration | reg::dither;
+static const int tracking = reg::enable | reg::calibration | reg::selection_dither | reg::substep_dither;
 static const int preset = tracking | reg::preset_start;
 
 static std::string lock_from_reset(double fcw, double period_scale)

@@ -14,9 +14,10 @@ namespace reg {
 constexpr int control = 0x0, fcw_high = 0x1, fcw_low = 0x2, kp = 0x3, ki = 0x4, gain = 0x5, preset_band = 0x6,
               preset_fine = 0x7, preset_supply = 0x8, start_offset = 0x9, gear_cycles = 0xA, lms_shift = 0xB,
               status = 0xC, codes = 0xD, supply = 0xE, active_gain = 0xF;
-constexpr int enable = 1, preset_start = 2, calibration = 4, dither = 8;
+constexpr int enable = 1, preset_start = 2, calibration = 4, selection_dither = 8, substep_dither = 16, page = 0x80;
+constexpr int preset_band_step = 0xC, band_step = 0xD, dither_weight = 0xE, hops = 0xF;
 constexpr int status_lock = 1, status_fcw_refused = 2, status_lms_fail = 4, status_saturated = 8;
-constexpr int supply_bits = 8;
+constexpr int supply_bits = 12;
 }
 
 constexpr double reference_period_s = 10e-9;

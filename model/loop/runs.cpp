@@ -10,7 +10,7 @@
 static const double pi = std::acos(-1.0);
 static const double reference_ps = reference_period_s * 1e12;
 static const double reference_hz = 1 / reference_period_s;
-static const int full_control = reg::enable | reg::calibration | reg::dither;
+static const int full_control = reg::enable | reg::calibration | reg::selection_dither | reg::substep_dither;
 
 double quantised_fcw(double fcw)
 {
@@ -38,6 +38,9 @@ Presets find_presets(const Parameters& p, double fcw, const Conditions& at, doub
                                  std::to_string(presets.band));
     presets.fine = static_cast<int>(std::clamp(std::round(64 + (f64 - fcw * 100) / kdco_mhz), 0.0, 255.0));
     presets.gain = static_cast<int>(std::clamp(std::round(16 * 100 / kdco_mhz), 1.0, 65535.0));
+    int next = presets.band < 63 ? presets.band + 1 : presets.band - 1;
+    double band_mhz = std::abs(f64 - 1e6 / dco_period_ps(p, next, 64, at, period_scale));
+    presets.band_step = static_cast<int>(std::clamp(std::round(256 * band_mhz / kdco_mhz), 0.0, 65535.0));
 
     double full_scale = 1 << reg::supply_bits;
     double density = density_for_vtdc(p, vtdc_for_step(p, target / 16), at.vdd);
@@ -56,6 +59,8 @@ Writes start_writes(double fcw, const Presets& presets, int control, int start_o
     if (preset_supply)
         writes.push_back({reg::preset_supply, presets.supply});
     writes.push_back({reg::start_offset, (start_offset + 256) % 256});
+    writes.push_back({reg::control, reg::page});
+    writes.push_back({reg::preset_band_step, presets.band_step});
     writes.push_back({reg::control, control});
     return writes;
 }

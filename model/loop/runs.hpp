@@ -13,7 +13,8 @@ struct Presets {
     int band = 32;
     int fine = 128;
     int gain = 16000;
-    int supply = 128;
+    int supply = 2048;
+    int band_step = 0x9500; // fine codes, Q8.8
 };
 
 double quantised_fcw(double fcw);
