@@ -38,6 +38,7 @@ $(TEST_RUNNER): tests/test_measure.cpp
 # the product RTL, Verilated once into a static library
 $(VERILATED)/stamp: $(RTL)
 	rm -rf $(VERILATED)
+	mkdir -p $(VERILATED)
 	$(VERILATOR) --cc $(RTL) --top-module obeclk_logic -Mdir $(VERILATED) --build -j 1 -Wno-fatal -O3 >/dev/null
 	touch $@
 
