@@ -51,7 +51,7 @@ static int figures(const Parameters& p)
         double start = cpu_seconds();
         try {
             double value = compute();
-            std::printf("%s = %.4g\n", name.c_str(), value);
+            std::printf("model.%s = %.4g\n", name.c_str(), value);
         } catch (const std::exception& error) {
             std::fprintf(stderr, "obeclk_model: %s: %s\n", name.c_str(), error.what());
             ++failures;
