@@ -19,7 +19,7 @@ LOOP_FLAGS = -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $
 LOOP_LIBRARY = $(patsubst %,$(BUILD)/obj/loop/%.o,parameters logic loop analysis runs)
 LOOP_HEADERS = $(wildcard loop/*.hpp)
 
-.PHONY: all test clean
+.PHONY: all test plot clean
 
 all: $(TOOL) $(MODEL) $(LOGIC_BENCH)
 
@@ -63,6 +63,10 @@ $(MODEL_TEST_RUNNER): tests/test_model.cpp $(LOOP_LIBRARY) $(VERILATED_LIBRARIES
 test: $(TOOL) $(TEST_RUNNER) $(MODEL) $(MODEL_TEST_RUNNER)
 	$(TEST_RUNNER) $(TOOL) ../tests/cases $(BUILD)/test/measure
 	$(MODEL_TEST_RUNNER) $(MODEL) ../tests/cases $(BUILD)/test/model
+
+# phase noise by source at tt from the nominal parameters, or PARAMS=FILE
+plot: $(MODEL)
+	cd .. && python3 model/loop/phase_noise_plot.py $(or $(PARAMS),tests/cases/model_nominal.params) build/plots/phase_noise_tt.png
 
 clean:
 	rm -rf $(BUILD)/obj/measure $(BUILD)/obj/loop $(BUILD)/test $(BUILD)/verilated $(TOOL) $(MODEL) $(LOGIC_BENCH)

@@ -147,12 +147,10 @@ static int trajectory(const Parameters& p, const std::string& registers, long cy
     return 0;
 }
 
-// below the lowest tone the error transfer of a type-II loop falls as the square of frequency
 static std::complex<double> transfer_at(const std::vector<TransferPoint>& points, double frequency)
 {
-    double lowest = points.front().frequency_hz;
-    if (frequency <= lowest)
-        return 1.0 - (1.0 - points.front().gain) * (frequency / lowest) * (frequency / lowest);
+    if (frequency <= points.front().frequency_hz)
+        return points.front().gain;
     for (size_t i = 1; i < points.size(); ++i)
         if (frequency <= points[i].frequency_hz) {
             double share = std::log(frequency / points[i - 1].frequency_hz) /
@@ -160,6 +158,20 @@ static std::complex<double> transfer_at(const std::vector<TransferPoint>& points
             return points[i - 1].gain + share * (points[i].gain - points[i - 1].gain);
         }
     return points.back().gain;
+}
+
+// 1 - H is lost in the tone's noise far inside the loop, so below the first tone where it reaches 0.1 it
+// follows the square of frequency, as in a type-II loop
+static std::complex<double> error_transfer_at(const std::vector<TransferPoint>& points, double frequency)
+{
+    for (const TransferPoint& point : points)
+        if (std::abs(1.0 - point.gain) >= 0.1) {
+            if (frequency >= point.frequency_hz)
+                return 1.0 - transfer_at(points, frequency);
+            double ratio = frequency / point.frequency_hz;
+            return (1.0 - point.gain) * ratio * ratio;
+        }
+    throw std::runtime_error("the error transfer never reaches 0.1 inside the measured tones");
 }
 
 // phase noise at 6.25 by source, each source through its own transfer, beside the model's own spectrum
@@ -186,7 +198,7 @@ static int noise(const Parameters& p)
             continue;
         next = f * std::pow(10.0, 1.0 / 20);
         std::complex<double> h = transfer_at(transfer.points, f);
-        double high_pass = std::norm(1.0 - h), low_pass = std::norm(h);
+        double high_pass = std::norm(error_transfer_at(transfer.points, f)), low_pass = std::norm(h);
         double ring = white * 1e12 / (f * f) * (1 + p.ring_flicker_corner_hz / f) * high_pass;
         double tdc = 0.5 * to_radians * to_radians * std::pow(period_s / 16, 2) / 12 * 2 / reference_hz * low_pass;
         double accumulate = std::pow(2 * std::sin(pi * f / reference_hz), 2);
