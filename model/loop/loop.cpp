@@ -235,9 +235,7 @@ Edge Loop::step()
     next_coarse_ = out_.coarse;
     next_fine_ = out_.fine;
     switch_time_ = t + options_.logic_delay_ps * ps;
-    running_ = running_ || out_.dco_start;
-    if (!out_.dco_start)
-        running_ = false;
+    running_ = out_.dco_start;
 
     // enables retimed on the falling edge: en0, en1 after it, en2, en3 after the next rising edge
     held_.reg_write = false;

@@ -38,6 +38,13 @@ static std::map<std::string, std::string> options(int argc, char** argv, const s
     return values;
 }
 
+static std::string word(double fcw)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.8g", fcw);
+    return text;
+}
+
 static double cpu_seconds()
 {
     return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
@@ -71,8 +78,8 @@ static int figures(const Parameters& p)
     figure("jitter_ps", [&] {
         std::vector<std::pair<std::string, double>> cases;
         for (double fcw : {5.6, 6.0, 6.25, 6.25 + 1.0 / 4096, 7.2}) {
-            cases.push_back({std::to_string(fcw), jitter_ps(p, fcw)});
-            std::printf("# jitter at FCW %.8g: %.3g ps (estimate)\n", fcw, cases.back().second);
+            cases.push_back({word(fcw), jitter_ps(p, fcw)});
+            std::printf("# jitter at FCW %s: %.3g ps (estimate)\n", word(fcw).c_str(), cases.back().second);
         }
         auto largest = worst(cases);
         std::printf("# jitter worst at FCW %s, an estimate from ring noise and the quantised loop\n",
@@ -84,7 +91,7 @@ static int figures(const Parameters& p)
         std::vector<std::pair<std::string, double>> cases;
         for (double fcw : {5.6, 6.25, 7.2})
             for (int placement = 0; placement < 8; ++placement)
-                cases.push_back({"FCW " + std::to_string(fcw) + " placement " + std::to_string(placement),
+                cases.push_back({"FCW " + word(fcw) + ", placement " + std::to_string(placement) + " of 8",
                                  lock_us(p, fcw, placement)});
         auto largest = worst(cases);
         std::printf("# lock slowest at %s\n", largest.first.c_str());
