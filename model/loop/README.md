@@ -1,0 +1,123 @@
+# Loop model
+
+The loop model is an event-driven C++ model of obeclk that steps once a reference period. It wraps the product
+logic, Verilated from `rtl/` with `obeclk_logic` as top, and closes its loops through behavioural blocks whose
+tables come from block simulations at one corner. The logic is clocked on both reference edges and chooses the
+tap, the codes, the dither and the skip pattern. The model times the chosen tap, quantises it with the measured
+TDC window and delivers the converter's charge event by event, so the supply ripple at each sampling edge reaches
+the quantiser.
+
+## Blocks
+
+| Block | Model |
+|---|---|
+| DCO | period from `dco_period`, linear in the fine code within a band, scaled by the supply and temperature sensitivities; the new codes reach the ring 0.7 ns after the rising edge |
+| ring noise | white frequency noise as a timing random walk of L0 (1 MHz / 625 MHz)^2 a second, flicker frequency noise from first-order processes at half-decade corners from 1 kHz, both scaled with absolute temperature; fixed seeds |
+| selector and TDC | start edge at the selected tap's last rising edge plus its `tap_offset`, delayed by the dither share of one step; each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge; step from `tdc_step` at vtdc on the sampling edge, window from `tdc_window` scaled from 100 ps to that step |
+| counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4; an edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random |
+| converter | the enables are retimed on the falling edge; en0 and en1 deliver 1 and 2 ns after it and en2 and en3 1 and 2 ns after the next rising edge; each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms` plus `tdc_load_ms` |
+| logic | reset is released at the third rising edge, and the register writes follow from the eighth, one a cycle, as in the loop bench's cosimulation wrapper; the TDC result is presented before the falling edge and the counts before the next rising edge |
+
+The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code and
+band step (page 1), the start offset and then the control word. For a preset start it computes the presets from
+its own table the way the loop bench does from the ring runs: the band nearest the target at fine code 128, the
+oscillator gain from fine codes 64 and 192, the band step from the next band, and the supply code whose settled
+vtdc gives a step of a sixteenth of the target period.
+
+## Parameter file
+
+One file a corner holds the model's parameters. Lines are `scalar NAME VALUE`, `row TABLE V1 V2 ...`, blank or
+`#` comments. An unknown line, a repeated or missing name, an unparsable number or an incomplete table stops the
+program with a non-zero exit.
+
+| Line | Meaning |
+|---|---|
+| `scalar vdd V`, `scalar temp C` | the corner's supply and temperature |
+| `row dco_period BAND FINE PERIOD_PS` | ring period at that code, at least two fine codes for each of the 64 bands |
+| `scalar dco_supply_ppm_per_mv P` | fractional frequency change per mV of supply |
+| `scalar dco_temp_ppm_per_c P` | fractional frequency change per degree |
+| `row tap_offset INDEX PS` | delay from ring node to selector output of each of the eight taps, relative to the mean |
+| `row tdc_step VTDC_V STEP_PS` | mean TDC step, falling as vtdc rises |
+| `row tdc_dither CODE SHARE` | delay of dither codes 1 to 3 as a share of one step |
+| `row tdc_window TIME_PS CODE` | thermometer count (0 to 8, never falling) against the start edge's time before the sampling edge at a 100 ps step; a time before the first row reads 0 |
+| `scalar tdc_load_ms G` | chain load on vtdc |
+| `scalar conv_event_share S` | share of (vdd - vtdc) that one delivering event adds |
+| `scalar conv_bleed_ms G` | bleed and leakage on vtdc |
+| `scalar conv_decap_pf C` | capacitance on vtdc |
+| `row conv_settled DENSITY VTDC_V` | settled vtdc against skip density, a check of the event model |
+| `scalar ring_white_dbc L` | ring phase noise at 1 MHz from white device noise near 625 MHz |
+| `scalar ring_flicker_corner_hz F` | offset where the flicker part equals the white part |
+
+`tests/cases/model_nominal.params` is a nominal set for tt written from the schematic DCO range and the first-cut
+TDC and converter figures. Its sensitivities, flicker corner and ideal window are assumed values, so figures from
+it are nominal, not fitted.
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
+| `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_error_ps` from the first edge with the ring running, the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it |
+| `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
+
+The register file of `trajectory` has the format of the loop bench's `registers.hex`: one five-digit hex word
+{address, data} a line, address F ending the list. The trajectory run has no ring noise and starts vtdc at the
+settled value of the written supply code. A figure that cannot be measured is not printed, and the program then
+exits non-zero after the others.
+
+`make -C model plot` writes `build/plots/phase_noise_tt.png` from the nominal parameters (`PARAMS=FILE` for
+another set).
+
+## Figures
+
+| Figure | Run |
+|---|---|
+| `bandwidth_mhz`, `peaking_db` | preset start in lock at FCW 6.25 with calibration and both dithers on, a 20 ps sinusoidal reference phase at 28 frequencies from 50 kHz to 10 MHz, 3,000 cycles to settle and 16,384 cycles whose tone gives the transfer; -3 dB point below the 50 kHz gain, and the peak above it |
+| `jitter_ps` | preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, 131,072 cycles of output phase, integrated from 10 kHz to 50 MHz (Hann windows of 32,768); the worst word |
+| `lock_us` | reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, the period table stretched so that the target moves by eighths of a band step; reset release to the rise of the lock flag that holds to the end of 6,000 cycles; the longest |
+| `calibration_us` | preset start at FCW 6.25 with the supply code at its reset value and vtdc settled there; from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms |
+| `drift_excursion_ps` | reset start at the supply of the corner and the temperature end nearer it, lock, 2,000 cycles to take the mean phase, then 0.09 V toward the other supply end in 1 ms and the whole temperature range in 10 ms; the largest departure from the mean, a whole period if lock drops |
+| `inband_spread_db` | calibrated lock at FCW 6.25 at -40 and 125 C, the mean of L(f) from 100 kHz to 1 MHz; the difference |
+
+Jitter and phase noise are estimates from ring noise (impulse sensitivity and device noise as fitted) and the
+quantised loop. The TDC step table is the corner's at every temperature, because the benches measure it at the
+corner only.
+
+## Logic bench
+
+`build/bin/obeclk_logic_bench` closes the logic's loops around the model with nominal tt tables written in the
+bench, prints a line for each case and then `failures = N` and `cases = N`. The sign-off bench `logic` runs it after
+the Icarus reset test.
+
+| Case | Passes when |
+|---|---|
+| lock from reset at FCW 5.6, 6.25 and 7.2 | lock within 20 us, held over the last 1,000 of 3,000 cycles, output phase rms under 50 ps |
+| target at a band edge | as above with 625 MHz at fine code 250 of its nearest band, and the fine code ends inside 26 to 229 |
+| preset start enters the PLL | the PLL state is read within 3 cycles of the control write |
+| retiming either way at FCW 6.0 and 6.25 | with a 300 ps retiming aperture at least 200 count samples resolve at random and lock never drops |
+| calibration that cannot succeed | with every step three times too long, the failure flag is set and lock never drops |
+| relock after a half-period step | lock holds again within 20 us of a half-period jump of the ring |
+| FCW outside 5.6 to 7.2 refused | 7.5 and 5.0 set the refusal bit and leave FCW and lock, and 6.25 clears the bit |
+| supply code held at an integer word | a code 10 above its target stays put at FCW 6.0 and moves at 6.25 |
+| sub-step dither sign | at FCW 6.25 + 1/4096 with a known dither delay the output phase rms is under 0.7 of that with the delay reversed, and the dither code moves |
+| tracking band hop under drift | 80 C at 16.5 C/ms from lock at FCW 6.25 moves the band with lock held |
+
+## Results at tt
+
+Figures from the nominal parameters (model, nominal tt tables, not fitted), from
+`build/bin/obeclk_model figures --params tests/cases/model_nominal.params` with the logic of main at ce3ba5c. The
+whole run took 6.7 s of CPU on one thread.
+
+| Figure | Specification | Model, nominal tt |
+|---|---|---|
+| bandwidth | 1.5 to 3 MHz | 1.86 MHz |
+| peaking | at most 2 dB | 0.55 dB |
+| integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.36 ps (FCW 5.6) |
+| lock from reset | at most 20 us | 15.9 us |
+| calibration | at most 200 us | 435 us |
+| drift excursion | at most 100 ps | 54.2 ps |
+| in-band spread over temperature (estimate) | at most 1 dB (stretch) | 2.55 dB |
+
+Calibration misses its row with the logic's reset LMS shift of 4. The same case run with `LMS_SHIFT` written as 3,
+2 and 1 settled within 8% in 219, 108 and 53 us, with a residual step error of 0.4% rms for shifts 2 to 4 and 0.6%
+for shift 1.
