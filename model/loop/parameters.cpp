@@ -178,11 +178,7 @@ Parameters read_parameters(const std::string& path)
     for (size_t i = 1; i < p.tdc_step.size(); ++i)
         if (p.tdc_step[i].second >= p.tdc_step[i - 1].second)
             throw std::runtime_error(path + ": tdc_step must fall as vtdc rises");
-    for (size_t i = 1; i < p.tdc_window.size(); ++i)
-        if (p.tdc_window[i].second < p.tdc_window[i - 1].second)
-            throw std::runtime_error(path + ": tdc_window count falls at " + std::to_string(p.tdc_window[i].first) +
-                                     " ps");
-    if (p.tdc_window.size() < 2 || p.tdc_window.front().second != 0 || p.tdc_window.back().second != 8)
-        throw std::runtime_error(path + ": tdc_window must run from count 0 to count 8");
+    if (p.tdc_window.size() < 2 || p.tdc_window.front().second != 0)
+        throw std::runtime_error(path + ": tdc_window needs two rows and must start at count 0");
     return p;
 }

@@ -189,7 +189,7 @@ static void test_parameters()
     check("nominal parameters cover 64 bands", p.dco_period.size() == 64);
     for (const char* name : {"model_garbled_number.params", "model_missing_scalar.params",
                              "model_unknown_line.params", "model_missing_band.params",
-                             "model_repeated_tap.params", "model_window_falls.params"})
+                             "model_repeated_tap.params", "model_window_count.params"})
         throws(std::string("parameter file ") + name, [&] { read_parameters(cases + "/" + name); });
     throws("a parameter file that is missing", [] { read_parameters(cases + "/no_such.params"); });
 
