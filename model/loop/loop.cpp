@@ -19,6 +19,30 @@ double settled_vtdc(const Parameters& p, double density, double vdd)
     return delivery * vdd / (delivery + 1 / decay_time_s(p));
 }
 
+// the same events driven by a first-order pattern, vtdc averaged at the rising edges after 25 time constants
+double event_settled_vtdc(const Parameters& p, double density, double vdd)
+{
+    double tau = decay_time_s(p), vtdc = 0, residue = 0, sum = 0;
+    long cycles = static_cast<long>(25 * tau / reference_period_s) + 1000;
+    const double offsets[4] = {1e-9, 2e-9, 6e-9, 7e-9};
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        double t = 0;
+        for (double offset : offsets) {
+            vtdc *= std::exp(-(offset - t) / tau);
+            t = offset;
+            residue += density;
+            if (residue >= 1) {
+                residue -= 1;
+                vtdc += p.conv_event_share * (vdd - vtdc);
+            }
+        }
+        vtdc *= std::exp(-(reference_period_s - t) / tau);
+        if (cycle >= cycles - 1000)
+            sum += vtdc / 1000;
+    }
+    return sum;
+}
+
 double density_for_vtdc(const Parameters& p, double vtdc, double vdd)
 {
     if (!(vtdc > 0 && vtdc < vdd))

@@ -120,5 +120,6 @@ double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& 
 
 // converter and tdc relations used for presets
 double settled_vtdc(const Parameters& p, double density, double vdd);
+double event_settled_vtdc(const Parameters& p, double density, double vdd);
 double density_for_vtdc(const Parameters& p, double vtdc, double vdd);
 double vtdc_for_step(const Parameters& p, double step_ps);

@@ -68,6 +68,9 @@ static int figures(const Parameters& p)
     };
 
     std::printf("# model figures from %s at %.3g V and %.4g C\n", p.path.c_str(), p.vdd, p.temp);
+    for (const auto& row : p.conv_settled)
+        std::printf("# settled vtdc at density %.4g: %.4f V in the table, %.4f V from the event model\n", row.first,
+                    row.second, event_settled_vtdc(p, row.first, p.vdd));
     TransferRun transfer;
     figure("bandwidth_mhz", [&] {
         transfer = measure_transfer(p, transfer_frequencies(50e3, 10e6));

@@ -204,6 +204,9 @@ static void test_parameters()
     for (const auto& row : p.conv_settled)
         near("settled vtdc at density " + std::to_string(row.first), settled_vtdc(p, row.first, p.vdd), row.second,
              0.002);
+    for (double density : {0.1, 0.5})
+        near("event model against its closed form at density " + std::to_string(density),
+             event_settled_vtdc(p, density, p.vdd), settled_vtdc(p, density, p.vdd), 0.005);
     near("density for the settled vtdc", density_for_vtdc(p, settled_vtdc(p, 0.3, p.vdd), p.vdd), 0.3, 1e-9);
 }
 

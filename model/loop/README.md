@@ -60,6 +60,9 @@ it are nominal, not fitted.
 | `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_error_ps` from the first edge with the ring running, the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
+`figures` first prints, as comments, the settled vtdc of each `conv_settled` density from the event model beside
+the table's value, the check of the converter's event model at that corner.
+
 The register file of `trajectory` has the format of the loop bench's `registers.hex`: one five-digit hex word
 {address, data} a line, address F ending the list. The trajectory run has no ring noise and starts vtdc at the
 settled value of the written supply code. A figure that cannot be measured is not printed, and the program then
