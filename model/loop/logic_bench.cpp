@@ -123,10 +123,16 @@ struct Session {
     }
 };
 
+struct Outcome {
+    bool passed;
+    std::string detail;
+};
+
 static const int tracking = reg::enable | reg::calibration | reg::selection_dither | reg::substep_dither;
 static const int preset = tracking | reg::preset_start;
 
-static std::string lock_from_reset(double fcw, double period_scale)
+// lock from reset, held over the last 1,000 of 3,000 cycles, and the fine code where it ended
+static Outcome lock_from_reset(double fcw, double period_scale, bool fine_inside)
 {
     LoopOptions options;
     options.seed = 101;
@@ -134,32 +140,26 @@ static std::string lock_from_reset(double fcw, double period_scale)
     Session session(nominal(), fcw, tracking, options);
     session.run(3000);
     double lock = session.lock_us();
-    double drift = session.rms_phase_ps(fcw, 1000);
+    double rms = session.rms_phase_ps(fcw, 1000);
+    const Edge& last = session.edges.back();
     char detail[160];
     std::snprintf(detail, sizeof detail, "lock after %.2f us in band %d fine %d, output phase rms %.1f ps", lock,
-                  session.edges.back().coarse, session.edges.back().fine, drift);
-    bool ok = lock <= 20 && session.drops_after(session.edges.size() - 1000) == 0 && drift < 50;
-    return (ok ? "" : "!") + std::string(detail);
+                  last.coarse, last.fine, rms);
+    bool ok = lock <= 20 && session.drops_after(session.edges.size() - 1000) == 0 && rms < 50;
+    if (fine_inside)
+        ok = ok && last.fine >= 26 && last.fine <= 229;
+    return {ok, detail};
 }
 
-static std::string band_edge()
+// the table stretched so that 625 MHz falls at fine code 250 of its nearest band
+static Outcome band_edge()
 {
-    // stretch the table so that 625 MHz falls at fine code 250 of its nearest band
     Parameters p = nominal();
     Presets presets = find_presets(p, 6.25, {p.vdd, p.temp});
-    double scale = 1600 / dco_period_ps(p, presets.band, 250, {p.vdd, p.temp}, 1);
-    std::string result = lock_from_reset(6.25, scale);
-    LoopOptions options;
-    options.period_scale = scale;
-    Session session(p, 6.25, tracking, options);
-    session.run(3000);
-    int fine = session.edges.back().fine;
-    if (fine < 26 || fine > 229)
-        return "!fine code " + std::to_string(fine) + " left in the outer tenth, " + result;
-    return result;
+    return lock_from_reset(6.25, 1600 / dco_period_ps(p, presets.band, 250, {p.vdd, p.temp}, 1), true);
 }
 
-static std::string retiming(double fcw)
+static Outcome retiming(double fcw)
 {
     LoopOptions options;
     options.seed = 103;
@@ -171,10 +171,10 @@ static std::string retiming(double fcw)
     long ambiguous = session.loop->ambiguous_samples();
     std::string detail = std::to_string(ambiguous) + " count samples resolved at random, " +
                          std::to_string(drops) + " unlocked cycles after lock";
-    return (locked >= 0 && drops == 0 && ambiguous >= 200 ? "" : "!") + detail;
+    return {locked >= 0 && drops == 0 && ambiguous >= 200, detail};
 }
 
-static std::string calibration_fails()
+static Outcome calibration_fails()
 {
     // every step three times too long: no supply code reaches a sixteenth of the period
     Parameters p = nominal();
@@ -190,10 +190,10 @@ static std::string calibration_fails()
     std::string detail = "failure flag " + std::string(failed ? "set" : "never set") + " after " +
                          std::to_string(session.edges.size()) + " cycles, supply code " + std::to_string(supply) +
                          ", " + std::to_string(drops) + " unlocked cycles after lock";
-    return (failed && locked >= 0 && drops == 0 ? "" : "!") + detail;
+    return {failed && locked >= 0 && drops == 0, detail};
 }
 
-static std::string relock()
+static Outcome relock()
 {
     Session session(nominal(), 6.25, preset);
     session.run(1000);
@@ -212,12 +212,12 @@ static std::string relock()
     try {
         again = 1e6 * lock_time(time, lock);
     } catch (const std::exception&) {
-        return "!no lock after the half-period step";
+        return {false, "no lock after the half-period step"};
     }
-    return (locked && again <= 20 ? "" : "!") + std::string("relock ") + std::to_string(again) + " us after the step";
+    return {locked && again <= 20, "relock " + std::to_string(again) + " us after the step"};
 }
 
-static std::string fcw_refused()
+static Outcome fcw_refused()
 {
     Session session(nominal(), 6.25, preset);
     session.run(1000);
@@ -242,10 +242,10 @@ static std::string fcw_refused()
     int status = session.read(reg::status);
     ok = ok && !(status & reg::status_fcw_refused);
     detail += "FCW 6.25 again: status " + std::to_string(status);
-    return (ok ? "" : "!") + detail;
+    return {ok, detail};
 }
 
-static std::string supply_held()
+static Outcome supply_held()
 {
     auto moved = [](double fcw) {
         int code = find_presets(nominal(), fcw, {1.8, 27}).supply + 10;
@@ -254,11 +254,11 @@ static std::string supply_held()
         return session.read(reg::supply) - code;
     };
     int integer = moved(6.0), fractional = moved(6.25);
-    return (integer == 0 && fractional != 0 ? "" : "!") + std::string("supply code moved ") +
-           std::to_string(integer) + " at FCW 6.0 and " + std::to_string(fractional) + " at FCW 6.25";
+    return {integer == 0 && fractional != 0, "supply code moved " + std::to_string(integer) + " at FCW 6.0 and " +
+                                                 std::to_string(fractional) + " at FCW 6.25"};
 }
 
-static std::string dither_sign()
+static Outcome dither_sign()
 {
     const double fcw = 6.25 + 1.0 / 4096;
     auto rms = [&](double sign, bool& used) {
@@ -277,10 +277,10 @@ static std::string dither_sign()
     char detail[160];
     std::snprintf(detail, sizeof detail, "output phase rms %.1f ps with the dither delay, %.1f ps with it reversed%s",
                   right, flipped, used_true ? "" : ", dither code never moved");
-    return (used_true && right < 0.7 * flipped ? "" : "!") + std::string(detail);
+    return {used_true && right < 0.7 * flipped, detail};
 }
 
-static std::string band_hop()
+static Outcome band_hop()
 {
     // 80 C at the drift_hold row's rate of 165 C in 10 ms, from lock
     auto start = std::make_shared<double>(1e300);
@@ -303,10 +303,10 @@ static std::string band_hop()
     }
     std::string detail = "band " + std::to_string(band) + " to " + std::to_string(edge.coarse) +
                          (lost < 0 ? ", lock held" : ", lock lost after " + std::to_string(lost) + " cycles of drift");
-    return (locked && lost < 0 && edge.coarse != band ? "" : "!") + detail;
+    return {locked && lost < 0 && edge.coarse != band, detail};
 }
 
-static std::string preset_entry()
+static Outcome preset_entry()
 {
     Session session(nominal(), 6.25, preset);
     session.run_until(100, [&](const Edge&) { return !session.loop->writing(); });
@@ -314,16 +314,16 @@ static std::string preset_entry()
     bool reached = session.run_until(3, [](const Edge& edge) {
         return edge.read_address == reg::status && ((edge.read_data >> 4) & 7) == 6;
     });
-    return (reached ? "" : "!") + std::string("PLL state ") + (reached ? "within" : "not within") +
-           " 3 cycles of the control write at cycle " + std::to_string(written);
+    return {reached, std::string("PLL state ") + (reached ? "within" : "not within") +
+                         " 3 cycles of the control write at cycle " + std::to_string(written)};
 }
 
 int main()
 {
-    std::vector<std::pair<std::string, std::function<std::string()>>> cases = {
-        {"lock from reset at FCW 5.6", [] { return lock_from_reset(5.6, 1); }},
-        {"lock from reset at FCW 6.25", [] { return lock_from_reset(6.25, 1); }},
-        {"lock from reset at FCW 7.2", [] { return lock_from_reset(7.2, 1); }},
+    std::vector<std::pair<std::string, std::function<Outcome()>>> cases = {
+        {"lock from reset at FCW 5.6", [] { return lock_from_reset(5.6, 1, false); }},
+        {"lock from reset at FCW 6.25", [] { return lock_from_reset(6.25, 1, false); }},
+        {"lock from reset at FCW 7.2", [] { return lock_from_reset(7.2, 1, false); }},
         {"target at a band edge", band_edge},
         {"preset start enters the PLL", preset_entry},
         {"retiming either way at FCW 6.0", [] { return retiming(6.0); }},
@@ -338,18 +338,15 @@ int main()
 
     int failures = 0;
     for (const auto& entry : cases) {
-        std::string result;
+        Outcome outcome;
         try {
-            result = entry.second();
+            outcome = entry.second();
         } catch (const std::exception& error) {
-            result = std::string("!") + error.what();
+            outcome = {false, error.what()};
         }
-        bool ok = result.empty() || result[0] != '!';
-        if (!ok) {
+        if (!outcome.passed)
             ++failures;
-            result.erase(0, 1);
-        }
-        std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", entry.first.c_str(), result.c_str());
+        std::printf("%s %s: %s\n", outcome.passed ? "PASS" : "FAIL", entry.first.c_str(), outcome.detail.c_str());
         std::fflush(stdout);
     }
     std::printf("failures = %d\n", failures);
