@@ -144,6 +144,7 @@ TransferRun measure_transfer(const Parameters& p, const std::vector<double>& fre
             if (cycle >= settle)
                 edges.push_back(edge);
         }
+        // the ring is read at the moved edge, so the edge's own delay is added back to give the output's delay
         std::vector<double> phase = output_phase_ps(edges, fcw);
         std::vector<double> reference(length), output(length);
         for (long n = 0; n < length; ++n) {
