@@ -274,6 +274,12 @@ static void test_program()
     Run bad_registers = run("trajectory --params " + nominal + " --registers " + cases +
                             "/model_registers_garbled.hex --cycles 300");
     check("a garbled register file fails", bad_registers.status != 0);
+    Run no_supply = run("trajectory --params " + nominal + " --registers " + cases +
+                        "/model_registers_no_supply.hex --cycles 300");
+    check("a register file without a supply code fails", no_supply.status != 0 && no_supply.out.empty());
+    Run bad_cycles = run("trajectory --params " + nominal + " --registers " + cases +
+                         "/model_registers_quarter.hex --cycles 3x");
+    check("a garbled cycle count fails", bad_cycles.status != 0 && bad_cycles.out.empty());
 
     // a quarter period late at the start, settled at the end
     Run trajectory = run("trajectory --params " + nominal + " --registers " + cases +
