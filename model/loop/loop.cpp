@@ -59,8 +59,8 @@ double vtdc_for_step(const Parameters& p, double step)
     return interpolate(inverse, step);
 }
 
-// white FM gives L(f) = L0 (f0 / f)^2 at 625 MHz, so the timing error grows by L0 (f0 / 625 MHz)^2 a second;
-// device noise power is taken to scale with absolute temperature
+// white FM gives L(f) = L0 (f0 / f)^2 at 625 MHz, so the timing error grows by L0 (f0 / 625 MHz)^2 a second.
+// Device noise power is taken to scale with absolute temperature.
 RingNoise::RingNoise(const Parameters& p, double temp, uint64_t seed) : random_(seed)
 {
     const double f0 = 1e6, f_ring = 625e6;
@@ -127,7 +127,7 @@ double Loop::step_ps(double vtdc) const
     return interpolate(p_.tdc_step, vtdc);
 }
 
-// staircase of the measured window, scaled from its 100 ps step to this one; before the first row is late
+// the measured window as a staircase, scaled from its 100 ps step to this one, and late before its first row
 int Loop::window_count(double time, double step) const
 {
     double scaled = time * 100 / step;
