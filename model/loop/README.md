@@ -11,12 +11,12 @@ the quantiser.
 
 | Block | Model |
 |---|---|
-| DCO | period from `dco_period`, linear in the fine code within a band, scaled by the supply and temperature sensitivities; the new codes reach the ring 0.7 ns after the rising edge |
-| ring noise | white frequency noise as a timing random walk of L0 (1 MHz / 625 MHz)^2 a second, flicker frequency noise from first-order processes at half-decade corners from 1 kHz, both scaled with absolute temperature; fixed seeds |
-| selector and TDC | start edge at the selected tap's last rising edge plus its `tap_offset`, delayed by the dither share of one step; each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge; step from `tdc_step` at vtdc on the sampling edge, window from `tdc_window` scaled from 100 ps to that step |
-| counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4; an edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random |
-| converter | the enables are retimed on the falling edge; en0 and en1 deliver 1 and 2 ns after it and en2 and en3 1 and 2 ns after the next rising edge; each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms` plus `tdc_load_ms` |
-| logic | reset is released at the third rising edge, and the register writes follow from the eighth, one a cycle, as in the loop bench's cosimulation wrapper; the TDC result is presented before the falling edge and the counts before the next rising edge |
+| DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. New codes reach the ring 0.7 ns after the rising edge. |
+| ring noise | White frequency noise is a timing random walk of L0 (1 MHz / 625 MHz)^2 a second. Flicker frequency noise comes from first-order processes at half-decade corners from 1 kHz. Both scale with absolute temperature and use fixed seeds. |
+| selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. |
+| counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
+| converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms` plus `tdc_load_ms`. |
+| logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle, as in the loop bench's cosimulation wrapper. The TDC result is presented before the falling edge and the counts before the next rising edge. |
 
 The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code and
 band step (page 1), the start offset and then the control word. For a preset start it computes the presets from
@@ -39,7 +39,7 @@ program with a non-zero exit.
 | `row tap_offset INDEX PS` | delay from ring node to selector output of each of the eight taps, relative to the mean |
 | `row tdc_step VTDC_V STEP_PS` | mean TDC step, falling as vtdc rises |
 | `row tdc_dither CODE SHARE` | delay of dither codes 1 to 3 as a share of one step |
-| `row tdc_window TIME_PS CODE` | thermometer count (0 to 8, the first row 0) against the start edge's time before the sampling edge at a 100 ps step, read as a staircase; a time before the first row reads 0 |
+| `row tdc_window TIME_PS CODE` | thermometer count (0 to 8, the first row 0) against the start edge's time before the sampling edge at a 100 ps step, read as a staircase that is 0 before its first row |
 | `scalar tdc_load_ms G` | chain load on vtdc |
 | `scalar conv_event_share S` | share of (vdd - vtdc) that one delivering event adds |
 | `scalar conv_bleed_ms G` | bleed and leakage on vtdc |
@@ -75,12 +75,12 @@ another set).
 
 | Figure | Run |
 |---|---|
-| `bandwidth_mhz`, `peaking_db` | preset start in lock at FCW 6.25 with calibration and both dithers on, a 20 ps sinusoidal reference phase at 28 frequencies from 50 kHz to 10 MHz, 3,000 cycles to settle and 16,384 cycles whose tone gives the transfer; -3 dB point below the 50 kHz gain, and the peak above it |
-| `jitter_ps` | preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, 131,072 cycles of output phase, integrated from 10 kHz to 50 MHz (Hann windows of 32,768); the worst word |
-| `lock_us` | reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, the period table stretched so that the target moves by eighths of a band step; reset release to the rise of the lock flag that holds to the end of 6,000 cycles; the longest |
-| `calibration_us` | preset start at FCW 6.25 with the supply code at its reset value and vtdc settled there; from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms |
-| `drift_excursion_ps` | reset start at the supply of the corner and the temperature end nearer it, lock, 2,000 cycles to take the mean phase, then 0.09 V toward the other supply end in 1 ms and the whole temperature range in 10 ms; the largest departure from the mean, a whole period if lock drops |
-| `inband_spread_db` | calibrated lock at FCW 6.25 at -40 and 125 C, the mean of L(f) from 100 kHz to 1 MHz; the difference |
+| `bandwidth_mhz`, `peaking_db` | Preset start in lock at FCW 6.25 with calibration and both dithers on. A 20 ps sinusoidal reference phase is applied at 28 frequencies from 50 kHz to 10 MHz, with 3,000 cycles to settle and 16,384 cycles whose tone gives the transfer. The figures are the -3 dB point below the 50 kHz gain and the peak above it. |
+| `jitter_ps` | Preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, then 131,072 cycles of output phase integrated from 10 kHz to 50 MHz (Hann windows of 32,768). The figure is the worst word. |
+| `lock_us` | Reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, with the period table stretched so that the target moves by eighths of a band step. The time runs from reset release to the rise of the lock flag that holds to the end of 6,000 cycles, and the figure is the longest. |
+| `calibration_us` | Preset start at FCW 6.25 with the supply code at its reset value and vtdc settled there. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
+| `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops. |
+| `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
 
 Jitter and phase noise are estimates from ring noise (impulse sensitivity and device noise as fitted) and the
 quantised loop. The TDC step table is the corner's at every temperature, because the benches measure it at the
