@@ -280,6 +280,25 @@ static Outcome dither_sign()
     return {used_true && right < 0.7 * flipped, detail};
 }
 
+// the selection keeps the start edge at least half a step before the sampling edge, dither included
+static Outcome no_late_edge()
+{
+    const double fcw = 6.25 + 1.0 / 4096;
+    Session session(nominal(), fcw, preset);
+    session.run(6000);
+    long locked = session.first_lock();
+    double earliest = 1e9, step = 0;
+    for (const Edge& edge : session.edges)
+        if (locked >= 0 && edge.cycle > locked && edge.dither == 3) {
+            earliest = std::min(earliest, edge.start_ps);
+            step = edge.step_ps;
+        }
+    char detail[120];
+    std::snprintf(detail, sizeof detail, "start edge at least %.1f ps before the sampling edge with dither code 3",
+                  earliest);
+    return {locked >= 0 && step > 0 && earliest >= step / 2, detail};
+}
+
 static Outcome band_hop()
 {
     // 80 C at the drift_hold row's rate of 165 C in 10 ms, from lock
@@ -311,11 +330,11 @@ static Outcome preset_entry()
     Session session(nominal(), 6.25, preset);
     session.run_until(100, [&](const Edge&) { return !session.loop->writing(); });
     long written = session.edges.back().cycle;
-    bool reached = session.run_until(3, [](const Edge& edge) {
+    bool reached = session.run_until(2, [](const Edge& edge) {
         return edge.read_address == reg::status && ((edge.read_data >> 4) & 7) == 6;
     });
     return {reached, std::string("PLL state ") + (reached ? "within" : "not within") +
-                         " 3 cycles of the control write at cycle " + std::to_string(written)};
+                         " 2 cycles of the control write at cycle " + std::to_string(written)};
 }
 
 int main()
@@ -333,6 +352,7 @@ int main()
         {"FCW outside 5.6 to 7.2 refused", fcw_refused},
         {"supply code held at an integer word", supply_held},
         {"sub-step dither sign", dither_sign},
+        {"no late start edge in lock with the dither", no_late_edge},
         {"tracking band hop under drift", band_hop},
     };
 

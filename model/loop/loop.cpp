@@ -189,9 +189,10 @@ Edge Loop::step()
             select = k;
     uint8_t q = 0;
     int count = 0;
+    double start = 0;
     if (running_ && select >= 0) {
         double since = ring_phase_ - select / 8.0;
-        double start = (since - std::floor(since)) * period - p_.tap_offset_ps[select] -
+        start = (since - std::floor(since)) * period - p_.tap_offset_ps[select] -
                        options_.dither_sign * p_.tdc_dither[out_.dither & 3] * step;
         int rise = window_count(start, step);
         int fall = window_count(start - period / 2, step);
@@ -240,6 +241,7 @@ Edge Loop::step()
     edge.period_ps = period;
     edge.vtdc = vtdc_;
     edge.step_ps = step;
+    edge.start_ps = start;
     edge.count = count;
     edge.select = select;
     edge.dither = out_.dither;

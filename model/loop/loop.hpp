@@ -49,7 +49,8 @@ struct Edge {
     double period_ps = 0;
     double vtdc = 0;
     double step_ps = 0;
-    int count = 0;  // thermometer cells passed by the start edge
+    double start_ps = 0; // start edge's time before the sampling edge
+    int count = 0;       // thermometer cells passed by the start edge
     int select = 0;
     int coarse = 0;
     int fine = 0;

@@ -96,13 +96,14 @@ the Icarus reset test.
 |---|---|
 | lock from reset at FCW 5.6, 6.25 and 7.2 | lock within 20 us, held over the last 1,000 of 3,000 cycles, output phase rms under 50 ps |
 | target at a band edge | as above with 625 MHz at fine code 250 of its nearest band, and the fine code ends inside 26 to 229 |
-| preset start enters the PLL | the PLL state is read within 3 cycles of the control write |
+| preset start enters the PLL | the PLL state is read back within 2 cycles of the control write |
 | retiming either way at FCW 6.0 and 6.25 | with a 300 ps retiming aperture at least 200 count samples resolve at random and lock never drops |
 | calibration that cannot succeed | with every step three times too long, the failure flag is set and lock never drops |
 | relock after a half-period step | lock holds again within 20 us of a half-period jump of the ring |
 | FCW outside 5.6 to 7.2 refused | 7.5 and 5.0 set the refusal bit and leave FCW and lock, and 6.25 clears the bit |
 | supply code held at an integer word | a code 10 above its target stays put at FCW 6.0 and moves at 6.25 |
 | sub-step dither sign | at FCW 6.25 + 1/4096 with a known dither delay the output phase rms is under 0.7 of that with the delay reversed, and the dither code moves |
+| no late start edge in lock with the dither | at FCW 6.25 + 1/4096 every start edge with dither code 3 comes at least half a step before the sampling edge |
 | tracking band hop under drift | 80 C at 16.5 C/ms from lock at FCW 6.25 moves the band with lock held |
 
 ## Results at tt
