@@ -214,7 +214,9 @@ static Outcome relock()
     } catch (const std::exception&) {
         return {false, "no lock after the half-period step"};
     }
-    return {locked && again <= 20, "relock " + std::to_string(again) + " us after the step"};
+    char detail[80];
+    std::snprintf(detail, sizeof detail, "relock %.2f us after the step", again);
+    return {locked && again <= 20, detail};
 }
 
 static Outcome fcw_refused()
@@ -232,8 +234,9 @@ static Outcome fcw_refused()
         int status = session.read(reg::status);
         int high = session.read(reg::fcw_high);
         ok = ok && (status & reg::status_fcw_refused) && high == integer_byte && (status & reg::status_lock);
-        detail += "FCW " + std::to_string(word) + ": status " + std::to_string(status) + ", FCW bits 23 to 16 " +
-                  std::to_string(high) + "; ";
+        char text[96];
+        std::snprintf(text, sizeof text, "FCW %g: status 0x%02x, FCW bits 23 to 16 0x%02x, ", word, status, high);
+        detail += text;
     }
     long value = std::lround(6.25 * 1048576);
     session.loop->write(reg::fcw_low, value & 0xFFFF);
@@ -241,7 +244,9 @@ static Outcome fcw_refused()
     session.run(4);
     int status = session.read(reg::status);
     ok = ok && !(status & reg::status_fcw_refused);
-    detail += "FCW 6.25 again: status " + std::to_string(status);
+    char text[48];
+    std::snprintf(text, sizeof text, "FCW 6.25 again: status 0x%02x", status);
+    detail += text;
     return {ok, detail};
 }
 
