@@ -1,6 +1,7 @@
 #include "logic.hpp"
 
 #include "Vobeclk_logic.h"
+#include "Vobeclk_logic___024root.h"
 #include "verilated.h"
 
 struct Logic::Implementation {
@@ -59,4 +60,9 @@ void Logic::falling(const LogicInputs& inputs)
     top.eval();
     top.clk_ref = 0;
     top.eval();
+}
+
+double Logic::reference_phase() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__phase / 1048576.0;
 }

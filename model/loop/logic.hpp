@@ -35,6 +35,10 @@ public:
     LogicOutputs rising(const LogicInputs& inputs);
     void falling(const LogicInputs& inputs);
 
+    // the phase accumulator's register in cycles, read from inside the Verilated model, so renaming it in the
+    // RTL stops the build here
+    double reference_phase() const;
+
 private:
     struct Implementation;
     std::unique_ptr<Implementation> implementation_;

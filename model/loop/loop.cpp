@@ -238,6 +238,7 @@ Edge Loop::step()
     edge.cycle = cycle_;
     edge.time_s = t;
     edge.ring_phase = ring_phase_;
+    edge.reference_phase = logic_.reference_phase();
     edge.period_ps = period;
     edge.vtdc = vtdc_;
     edge.step_ps = step;

@@ -45,7 +45,8 @@ struct LoopOptions {
 struct Edge {
     long cycle = 0;
     double time_s = 0;
-    double ring_phase = 0; // tap 0 cycles since the ring started
+    double ring_phase = 0;      // tap 0 cycles since the ring started
+    double reference_phase = 0; // the logic's prediction for this edge, cycles modulo 16
     double period_ps = 0;
     double vtdc = 0;
     double step_ps = 0;

@@ -11,7 +11,7 @@
 static const char* usage =
     "usage: obeclk_model COMMAND --params FILE [--option value ...]\n"
     "  figures --params FILE\n"
-    "  trajectory --params FILE --registers FILE --cycles N   (columns: cycle time_ns phase_error_ps)\n"
+    "  trajectory --params FILE --registers FILE --cycles N   (columns: cycle time_ns phase_error_ps reference_error_ps)\n"
     "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n";
 
 static const double pi = std::acos(-1.0);
@@ -151,9 +151,15 @@ static int trajectory(const Parameters& p, const std::string& registers, long cy
         ++first;
     if (first + 2 > edges.size())
         throw std::runtime_error("the ring never ran");
-    std::printf("cycle time_ns phase_error_ps\n");
-    for (size_t k = first; k < edges.size(); ++k)
-        std::printf("%ld %.3f %.3f\n", edges[k].cycle, edges[k].time_s * 1e9, phase[k] - phase.back());
+    // the second error is against the logic's own prediction, wrapped to half a period either way
+    std::printf("cycle time_ns phase_error_ps reference_error_ps\n");
+    double period = reference_period_s * 1e12 / fcw;
+    for (size_t k = first; k < edges.size(); ++k) {
+        double error = edges[k].ring_phase - edges[k].reference_phase;
+        error -= std::round(error);
+        std::printf("%ld %.3f %.3f %.3f\n", edges[k].cycle, edges[k].time_s * 1e9, phase[k] - phase.back(),
+                    error * period);
+    }
     return 0;
 }
 

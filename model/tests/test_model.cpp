@@ -287,19 +287,24 @@ static void test_program()
     std::istringstream lines(trajectory.out);
     std::string header, line;
     std::getline(lines, header);
-    double lowest = 0, last = 0;
+    double lowest = 0, last = 0, reference_lowest = 0, reference_last = 0;
     int rows = 0;
     while (std::getline(lines, line)) {
-        double cycle, time, error;
-        if (std::sscanf(line.c_str(), "%lf %lf %lf", &cycle, &time, &error) == 3) {
+        double cycle, time, error, reference;
+        if (std::sscanf(line.c_str(), "%lf %lf %lf %lf", &cycle, &time, &error, &reference) == 4) {
             lowest = std::min(lowest, error);
             last = error;
+            if (cycle > 20)
+                reference_lowest = std::min(reference_lowest, reference);
+            reference_last = reference;
             ++rows;
         }
     }
-    check("trajectory runs", trajectory.status == 0 && header == "cycle time_ns phase_error_ps" && rows > 500);
+    check("trajectory runs", trajectory.status == 0 && header == "cycle time_ns phase_error_ps reference_error_ps" && rows > 500);
     check("trajectory starts a quarter period late", lowest < -300 && lowest > -700, std::to_string(lowest));
     near("trajectory ends at its reference", last, 0, 1e-9);
+    near("a quarter period behind the logic's prediction after alignment", reference_lowest, -400, 60);
+    near("close to the logic's prediction at the end", reference_last, 0, 60);
 }
 
 int main(int argc, char** argv)

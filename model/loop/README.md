@@ -57,7 +57,7 @@ it are nominal, not fitted.
 | Command | Output |
 |---|---|
 | `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
-| `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_error_ps` from the first edge with the ring running, the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it |
+| `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_error_ps reference_error_ps` from the first edge with the ring running. The first error is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
 `figures` first prints, as comments, the settled vtdc of each `conv_settled` density from the event model beside
