@@ -127,7 +127,9 @@ double Loop::step_ps(double vtdc) const
     return interpolate(p_.tdc_step, vtdc);
 }
 
-// the measured window as a staircase, scaled from its 100 ps step to this one, and late before its first row
+// the measured window as a staircase, scaled from its 100 ps step to this one, and late before its first row.
+// A scan may end where the tap's falling edge enters the chain, which is modelled apart, so only the count's
+// running maximum is taken.
 int Loop::window_count(double time, double step) const
 {
     double scaled = time * 100 / step;
@@ -135,7 +137,7 @@ int Loop::window_count(double time, double step) const
     for (const auto& point : p_.tdc_window) {
         if (point.first > scaled)
             break;
-        count = static_cast<int>(point.second);
+        count = std::max(count, static_cast<int>(point.second));
     }
     return count;
 }

@@ -198,6 +198,10 @@ static void test_parameters()
     near("window count at 150 ps with a 100 ps step", loop.window_count(150, 100), 1, 0);
     near("window count at 150 ps with a 50 ps step", loop.window_count(150, 50), 3, 0);
     near("a late edge reads zero", loop.window_count(-10, 100), 0, 0);
+    Parameters dropping = p;
+    dropping.tdc_window.push_back({900, 3});
+    Loop scanned(dropping, options);
+    near("a window scan that ends on the falling edge keeps its peak", scanned.window_count(950, 100), 8, 0);
     near("tdc step at 1.15 V", loop.step_ps(1.15), 100, 0.01);
 
     // the event model settles where its own closed form says, which the table rows were made from

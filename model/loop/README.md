@@ -39,7 +39,7 @@ program with a non-zero exit.
 | `row tap_offset INDEX PS` | delay from ring node to selector output of each of the eight taps, relative to the mean |
 | `row tdc_step VTDC_V STEP_PS` | mean TDC step, falling as vtdc rises |
 | `row tdc_dither CODE SHARE` | delay of dither codes 1 to 3 as a share of one step |
-| `row tdc_window TIME_PS CODE` | thermometer count (0 to 8, the first row 0) against the start edge's time before the sampling edge at a 100 ps step, read as a staircase that is 0 before its first row |
+| `row tdc_window TIME_PS CODE` | thermometer count (0 to 8, the first row 0) against the start edge's time before the sampling edge at a 100 ps step. It is read as a staircase of the running maximum, 0 before its first row, because the tap's falling edge is modelled apart. |
 | `scalar tdc_load_ms G` | chain load on vtdc |
 | `scalar conv_event_share S` | share of (vdd - vtdc) that one delivering event adds |
 | `scalar conv_bleed_ms G` | bleed and leakage on vtdc |
