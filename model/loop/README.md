@@ -109,19 +109,21 @@ the Icarus reset test.
 ## Results at tt
 
 Figures from the nominal parameters (model, nominal tt tables, not fitted), from
-`build/bin/obeclk_model figures --params tests/cases/model_nominal.params` with the logic of main at ce3ba5c. The
-whole run took 6.7 s of CPU on one thread.
+`build/bin/obeclk_model figures --params tests/cases/model_nominal.params` with the logic of main at 8c5f4fd. The
+whole run took 7.3 s of CPU on one thread.
 
 | Figure | Specification | Model, nominal tt |
 |---|---|---|
-| bandwidth | 1.5 to 3 MHz | 1.86 MHz |
-| peaking | at most 2 dB | 0.55 dB |
-| integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.36 ps (FCW 5.6) |
+| bandwidth | 1.5 to 3 MHz | 1.76 MHz |
+| peaking | at most 2 dB | 0.54 dB |
+| integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.30 ps (FCW 5.6) |
 | lock from reset | at most 20 us | 15.9 us |
-| calibration | at most 200 us | 435 us |
-| drift excursion | at most 100 ps | 54.2 ps |
-| in-band spread over temperature (estimate) | at most 1 dB (stretch) | 2.55 dB |
+| calibration | at most 200 us | 434 us |
+| drift excursion | at most 100 ps | 57.8 ps |
+| in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB |
 
 Calibration misses its row with the logic's reset LMS shift of 4. The same case run with `LMS_SHIFT` written as 3,
-2 and 1 settled within 8% in 219, 108 and 53 us, with a residual step error of 0.4% rms for shifts 2 to 4 and 0.6%
-for shift 1.
+2 and 1 settled within 8% in 216, 106 and 52 us, with a residual step error of 0.3 to 0.6% rms.
+
+The in-band figure depends on the ring noise's assumed scaling with absolute temperature and on the quantised
+loop's pattern, which alone moves the in-band level of a noiseless run by several dB between nearby temperatures.
