@@ -241,17 +241,17 @@ double calibration_us(const Parameters& p)
 }
 
 // supply 0.09 V toward the far end in 1 ms, then the whole temperature range in 10 ms
-double drift_excursion_ps(const Parameters& p)
+static double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed)
 {
     const double fcw = 6.25, period = reference_ps / fcw;
     const long supply_cycles = 100000, temp_cycles = 1000000;
-    double vdd_start = p.vdd, vdd_end = p.vdd + (p.vdd > 1.8 - 1e-9 ? -0.09 : 0.09);
+    double vdd_start = p.vdd, vdd_end = p.vdd + vdd_step;
     double temp_start = p.temp <= 42.5 ? -40 : 125;
     double temp_end = temp_start < 0 ? 125 : -40;
 
     auto ramp_start = std::make_shared<double>(1e300);
     LoopOptions options;
-    options.seed = 51;
+    options.seed = seed;
     options.conditions = [=](double t) {
         double supply_part = std::clamp((t - *ramp_start) / (supply_cycles * reference_period_s), 0.0, 1.0);
         double temp_part = std::clamp((t - *ramp_start - supply_cycles * reference_period_s) /
@@ -292,6 +292,23 @@ double drift_excursion_ps(const Parameters& p)
             break;
     }
     return excursion;
+}
+
+// the excursion swings by tens of ps with the noise and the hop timing, so three seeds are run for the worst.
+// A supply in the middle of its range has no nearer end, so it ramps both ways.
+std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p)
+{
+    const double middle = 1.8, ramp = 0.09;
+    std::vector<double> steps = {p.vdd > middle ? -ramp : ramp};
+    if (std::abs(p.vdd - middle) < 1e-3)
+        steps = {-ramp, ramp};
+    std::vector<std::pair<std::string, double>> cases;
+    for (double step : steps)
+        for (uint64_t seed : {51, 52, 53})
+            cases.push_back({std::string(step < 0 ? "supply falling" : "supply rising") + ", seed " +
+                                 std::to_string(seed),
+                             drift_excursion_ps(p, step, seed)});
+    return cases;
 }
 
 // in-band phase noise, 100 kHz to 1 MHz, after calibration at this temperature

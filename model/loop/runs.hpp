@@ -37,5 +37,5 @@ std::vector<double> locked_phase_series(const Parameters& p, double fcw, double 
 double jitter_ps(const Parameters& p, double fcw);
 double lock_us(const Parameters& p, double fcw, int placement);
 double calibration_us(const Parameters& p);
-double drift_excursion_ps(const Parameters& p);
+std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p);
 double inband_dbc(const Parameters& p, double temp);

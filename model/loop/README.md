@@ -79,7 +79,7 @@ another set).
 | `jitter_ps` | Preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, then 131,072 cycles of output phase integrated from 10 kHz to 50 MHz (Hann windows of 32,768). The figure is the worst word. |
 | `lock_us` | Reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, with the period table stretched so that the target moves by eighths of a band step. The time runs from reset release to the rise of the lock flag that holds to the end of 6,000 cycles, and the figure is the longest. |
 | `calibration_us` | Preset start at FCW 6.25 with the supply code at its reset value and vtdc settled there. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
-| `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops. |
+| `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms (both ways at 1.8 V) and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops, over three noise seeds. |
 | `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
 
 Jitter and phase noise are estimates from ring noise (impulse sensitivity and device noise as fitted) and the
@@ -110,7 +110,7 @@ the Icarus reset test.
 
 Figures from the nominal parameters (model, nominal tt tables, not fitted), from
 `build/bin/obeclk_model figures --params tests/cases/model_nominal.params` with the logic of main at 8c5f4fd. The
-whole run took 7.3 s of CPU on one thread.
+whole run took 22 s of CPU on one thread.
 
 | Figure | Specification | Model, nominal tt |
 |---|---|---|
@@ -119,7 +119,7 @@ whole run took 7.3 s of CPU on one thread.
 | integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.30 ps (FCW 5.6) |
 | lock from reset | at most 20 us | 15.9 us |
 | calibration | at most 200 us | 434 us |
-| drift excursion | at most 100 ps | 57.8 ps |
+| drift excursion | at most 100 ps | 83.3 ps (supply rising, worst of six runs from 47.6 ps) |
 | in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB |
 
 Calibration misses its row with the logic's reset LMS shift of 4. The same case run with `LMS_SHIFT` written as 3,
