@@ -119,7 +119,7 @@ whole run took 22 s of CPU on one thread.
 | integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.30 ps (FCW 5.6) |
 | lock from reset | at most 20 us | 15.9 us |
 | calibration | at most 200 us | 434 us |
-| drift excursion | at most 100 ps | 83.3 ps (supply rising, worst of six runs from 47.6 ps) |
+| drift excursion | at most 100 ps | 83.3 ps (supply rising, the worst of six runs from 47.6 to 83.3 ps) |
 | in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB |
 
 Calibration misses its row with the logic's reset LMS shift of 4. The same case run with `LMS_SHIFT` written as 3,
