@@ -1,7 +1,7 @@
 # obeclk top-level build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-behavioural build measure cosim test check signoff pending clean
+.PHONY: all loop loop-behavioural build measure fit cosim test check signoff pending clean
 
 all: loop
 
@@ -11,16 +11,20 @@ loop: build
 loop-behavioural: build
 	signoff sim signoff/obeclk.toml loop_behavioural --corner tt
 
-build: measure cosim
+build: measure fit cosim
 
 measure:
 	$(MAKE) -C model
+
+fit:
+	$(MAKE) -C model/fit
 
 cosim:
 	$(MAKE) -C tb cosim
 
 test: build
 	$(MAKE) -C model test
+	$(MAKE) -C model/fit test
 	$(MAKE) -C tb test
 
 check: test signoff

@@ -1,0 +1,315 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+static const double pi = std::acos(-1.0);
+
+static std::string tool, cases, scratch;
+static int passed = 0, failed = 0;
+
+struct Run {
+    int status;
+    std::string out, err;
+};
+
+static std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+static Run run(const std::string& arguments)
+{
+    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
+    std::string command = "'" + tool + "' " + arguments + " >'" + out + "' 2>'" + err + "'";
+    int status = std::system(command.c_str());
+    return {status, slurp(out), slurp(err)};
+}
+
+static void report(const std::string& name, bool ok, const std::string& detail)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+static double figure(const Run& result, const std::string& name)
+{
+    std::istringstream lines(result.out);
+    std::string line, prefix = name + " = ";
+    double value = NAN;
+    while (std::getline(lines, line))
+        if (line.rfind(prefix, 0) == 0)
+            value = std::atof(line.c_str() + prefix.size());
+    return value;
+}
+
+static void expect(const std::string& name, const Run& result, const std::string& name_of_figure, double expected,
+                   double tolerance)
+{
+    double value = figure(result, name_of_figure);
+    bool ok = result.status == 0 && std::fabs(value - expected) <= tolerance;
+    char detail[256];
+    std::snprintf(detail, sizeof detail, "%s = %.6g, expected %.6g +- %.3g (exit %d) %s", name_of_figure.c_str(),
+                  value, expected, tolerance, result.status, result.err.c_str());
+    report(name, ok, detail);
+}
+
+static void expect_failure(const std::string& name, const Run& result, const std::string& message = "")
+{
+    bool ok = result.status != 0 && result.out.empty() && result.err.rfind("obeclk_fit: ", 0) == 0 &&
+              result.err.find(message) != std::string::npos;
+    report(name, ok, "exit " + std::to_string(result.status) + ", stdout '" + result.out + "', stderr '" +
+                         result.err + "'");
+}
+
+static std::string write_text(const std::string& name, const std::string& text)
+{
+    std::string path = scratch + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+static std::string in_cases(const std::string& name)
+{
+    return "'" + cases + "/" + name + "'";
+}
+
+// ring noise
+// isf(x) = a sin(2 pi x) + b in rad/C, one device with white density w and flicker k/f at every
+// phase, so the white level is 8 (a^2/2 + b^2) w / (2 omega^2) and the corner b^2 k / ((a^2/2 + b^2) w)
+static const double period = 1.6e-9, charge = 5e-15, band_low = 1e6, band_high = 2e6;
+static const double a = 3e12, b = 1e12, white = 1e-22, flicker = 2e-16;
+
+struct Ring {
+    std::string kicks, noise;
+};
+
+static Ring ring_files(const std::string& name, int count, bool swap_edges, double flicker_share = 1)
+{
+    std::ostringstream kicks, noise;
+    kicks.precision(15);
+    noise.precision(15);
+    double rise = 3e-9, start = 10e-9, shift = 0;
+    kicks << "ring " << period << " " << rise << " " << charge << "\nbaseline 0\n";
+    for (int j = 0; j < count; ++j) {
+        double time = start + j * (3 * period + period / count);
+        double phase = std::fmod((time - rise) / period, 1.0);
+        double gamma = a * std::sin(2 * pi * phase) + b;
+        shift += -gamma * charge * period / (2 * pi);
+        double reference = time + 2 * period + 0.3e-9, kicked = reference + shift;
+        if (swap_edges)
+            std::swap(reference, kicked);
+        kicks << "kick " << time << " " << reference << " " << kicked << "\n";
+        double flicker_power = flicker * flicker_share * std::log(band_high / band_low);
+        double total = std::sqrt(white * (band_high - band_low) + flicker_power);
+        noise << "point " << time << "\n";
+        noise << "onoise_total = " << total << "\n";
+        noise << "onoise_total.m.xstage.xna.msky130_fd_pr__nfet_01v8 = " << total << "\n";
+        noise << "onoise_total.m.xstage.xna.msky130_fd_pr__nfet_01v8.1overf = " << std::sqrt(flicker_power) << "\n";
+        noise << "onoise_total.m.xstage.xna.msky130_fd_pr__nfet_01v8.id = " << total * 0.9 << "\n";
+    }
+    return {write_text(name + "_kicks.txt", kicks.str()), write_text(name + "_noise.txt", noise.str())};
+}
+
+static std::string ring_arguments(const Ring& files)
+{
+    return "ring-noise --kicks '" + files.kicks + "' --noise '" + files.noise +
+           "' --band-low 1e6 --band-high 2e6 --nodes 8 --offset 1e6";
+}
+
+static void test_ring_noise()
+{
+    double omega = 2 * pi * 1e6;
+    double white_level = 10 * std::log10(8 * (a * a / 2 + b * b) * white / (2 * omega * omega));
+    double corner = b * b * flicker / ((a * a / 2 + b * b) * white);
+
+    Ring plain = ring_files("ring", 24, false);
+    Run result = run(ring_arguments(plain));
+    expect("ring white level", result, "ring_white_dbc", white_level, 0.1);
+    expect("ring flicker corner", result, "ring_flicker_corner_hz", corner, 0.02 * corner);
+    expect("ring isf rms", result, "isf_rms_rad_per_fc", std::sqrt(a * a / 2 + b * b) * 1e-15, 0.01 * a * 1e-15);
+    expect("ring isf mean", result, "isf_mean_rad_per_fc", b * 1e-15, 0.01 * b * 1e-15);
+
+    // swapped edges flip the sign of the sensitivity but not the noise
+    Run swapped = run(ring_arguments(ring_files("ring_swapped", 24, true)));
+    expect("ring swapped edges, mean", swapped, "isf_mean_rad_per_fc", -b * 1e-15, 0.01 * b * 1e-15);
+    expect("ring swapped edges, white", swapped, "ring_white_dbc", white_level, 0.1);
+
+    // four times the flicker, four times the corner
+    Run more = run(ring_arguments(ring_files("ring_flicker", 24, false, 4)));
+    expect("ring flicker scales", more, "ring_flicker_corner_hz", 4 * corner, 0.08 * corner);
+
+    expect_failure("ring too few kicks", run(ring_arguments(ring_files("ring_few", 6, false))), "fewer than 8");
+    expect_failure("ring kicks missing",
+                   run("ring-noise --kicks " + in_cases("fit_no_such_file.txt") + " --noise '" + plain.noise +
+                       "' --band-low 1e6 --band-high 2e6 --nodes 8 --offset 1e6"),
+                   "cannot open");
+    expect_failure("ring kicks garbled",
+                   run("ring-noise --kicks " + in_cases("fit_kicks_garbled.txt") + " --noise '" + plain.noise +
+                       "' --band-low 1e6 --band-high 2e6 --nodes 8 --offset 1e6"),
+                   "not a number");
+    expect_failure("ring flicker above total",
+                   run("ring-noise --kicks '" + plain.kicks + "' --noise " + in_cases("fit_noise_flicker_high.txt") +
+                       " --band-low 1e6 --band-high 2e6 --nodes 8 --offset 1e6"),
+                   "flicker above total");
+    expect_failure("ring band missing",
+                   run("ring-noise --kicks '" + plain.kicks + "' --noise '" + plain.noise +
+                       "' --band-low 1e6 --nodes 8 --offset 1e6"),
+                   "missing --band-high");
+}
+
+// event share
+// 300 pF with a 60 kohm bleed and a 20 kohm load, four events a period at 1, 2, 6 and 7 ns,
+// each moving vtdc by share (vdd - vtdc)
+static std::string converter_record(const std::string& name, double share)
+{
+    const double vdd = 1.8, capacitance = 300e-12, bleed = 1 / 60e3, load = 1 / 20e3, step = 10e-12;
+    std::ostringstream text;
+    text.precision(12);
+    text << "time v(vtdc) i(vload)\n";
+    double v = 0.9;
+    long steps = std::lround(42e-9 / step);
+    for (long k = 0; k <= steps; ++k) {
+        double t = k * step;
+        text << t << " " << v << " " << v * load << "\n";
+        long in_period = k % 1000;
+        if (in_period == 100 || in_period == 200 || in_period == 600 || in_period == 700)
+            v += share * (vdd - v);
+        v -= (bleed + load) * v / capacitance * step;
+    }
+    return write_text(name, text.str());
+}
+
+static std::string share_arguments(const std::string& record, double capacitance = 300e-12)
+{
+    char text[512];
+    std::snprintf(text, sizeof text,
+                  "event-share --record '%s' --vdd 1.8 --capacitance %g --conductance %g --from 14.5e-9 "
+                  "--to 34.5e-9 --events 8",
+                  record.c_str(), capacitance, 1 / 60e3);
+    return text;
+}
+
+static void test_event_share()
+{
+    Run result = run(share_arguments(converter_record("share.txt", 0.0066)));
+    expect("share known", result, "conv_event_share", 0.0066, 0.0066 * 0.02);
+    expect("share load", result, "load_ms", 0.05, 0.0005);
+    Run doubled = run(share_arguments(converter_record("share_doubled.txt", 0.0132)));
+    expect("share doubled", doubled, "conv_event_share", 0.0132, 0.0132 * 0.02);
+
+    expect_failure("share garbled record", run(share_arguments(scratch + "/missing.txt")), "cannot open");
+    expect_failure("share time backwards",
+                   run("event-share --record " + in_cases("fit_share_backwards.txt") +
+                       " --vdd 1.8 --capacitance 3e-10 --conductance 1e-5 --from 1e-9 --to 2e-9 --events 8"),
+                   "time does not increase");
+    expect_failure("share window outside",
+                   run("event-share --record '" + converter_record("share_short.txt", 0.0066) +
+                       "' --vdd 1.8 --capacitance 3e-10 --conductance 1e-5 --from 30e-9 --to 50e-9 --events 8"),
+                   "outside the record");
+    expect_failure("share bad events",
+                   run("event-share --record '" + scratch + "/share.txt' --vdd 1.8 --capacitance 3e-10 "
+                       "--conductance 1e-5 --from 14.5e-9 --to 34.5e-9 --events two"),
+                   "not a number");
+}
+
+// sensitivity, tap offsets, settled vtdc
+static void test_small_fits()
+{
+    // 1600 ps, 1% faster at the high step and 1% slower at the low one, a step of 20 mV
+    Run result = run("sensitivity --nominal 1600 --high " + std::to_string(1600 / 1.01) + " --low " +
+                     std::to_string(1600 / 0.99) + " --step 20");
+    expect("sensitivity known", result, "ppm_per_unit", 500, 1);
+    Run reversed = run("sensitivity --nominal 1600 --high " + std::to_string(1600 / 0.99) + " --low " +
+                       std::to_string(1600 / 1.01) + " --step 20");
+    expect("sensitivity reversed", reversed, "ppm_per_unit", -500, 1);
+    expect_failure("sensitivity bent", run("sensitivity --nominal 1600 --high 1500 --low 1590 --step 20"),
+                   "not near linear");
+    expect_failure("sensitivity garbled", run("sensitivity --nominal 1600 --high 15x0 --low 1590 --step 20"),
+                   "not a number");
+
+    std::ostringstream taps;
+    double delays[8] = {150, 152, 149, 151, 160, 150, 148, 150};
+    for (int k = 0; k < 8; ++k)
+        taps << "tap " << k << " 1 " << delays[k] - 0.5 << "\ntap " << k << " 2 " << delays[k] + 0.5 << "\n";
+    Run offsets = run("tap-offsets --delays '" + write_text("taps.txt", taps.str()) + "'");
+    expect("tap offset 4", offsets, "tap_offset_4_ps", 8.75, 0.01);
+    expect("tap offset 6", offsets, "tap_offset_6_ps", -3.25, 0.01);
+    std::string missing = taps.str();
+    missing = missing.substr(0, missing.find("tap 7"));
+    expect_failure("tap missing", run("tap-offsets --delays '" + write_text("taps_missing.txt", missing) + "'"),
+                   "no delay for tap 7");
+    expect_failure("tap garbled", run("tap-offsets --delays '" + write_text("taps_garbled.txt", "tap 9 1 150\n") + "'"),
+                   "expected tap");
+
+    // drift falls 1 V/us for every 10 mV, zero at 1.10 V, with the two sides in either order
+    Run settled = run("settled --reach 0.05 --runs '" +
+                      write_text("settle.txt", "settle 8 -1 1.09 1e6 5e-5\nsettle 8 1 1.12 -2e6 5e-5\n"
+                                               "settle 16 1 1.50 -1e6 5e-5\nsettle 16 -1 1.47 2e6 5e-5\n") + "'");
+    expect("settled 8", settled, "settled_0.5_v", 1.10, 1e-6);
+    expect("settled 16", settled, "settled_1_v", 1.49, 1e-6);
+    expect_failure("settled far",
+                   run("settled --reach 0.05 --runs '" +
+                       write_text("settle_far.txt", "settle 8 -1 1.09 1e6 5e-5\nsettle 8 1 1.10 0.9e6 5e-5\n") + "'"),
+                   "outside its runs");
+    expect_failure("settled one side",
+                   run("settled --reach 0.05 --runs '" + write_text("settle_one.txt", "settle 8 -1 1.09 1e6 5e-5\n") +
+                       "'"),
+                   "both sides");
+}
+
+// period table, bands 0, 8 and 63 measured
+static void test_period_table()
+{
+    std::string periods = "period 0 0 800\nperiod 0 255 860\nperiod 8 0 1040\nperiod 8 255 1100\n"
+                          "period 63 0 2800\nperiod 63 255 2860\nperiod 8 128 1071\n";
+    Run result = run("period-table --periods '" + write_text("periods.txt", periods) + "'");
+    auto has = [&](const std::string& row) { return result.out.find(row + "\n") != std::string::npos; };
+    report("period table measured", result.status == 0 && has("row dco_period 8 128 1071"), result.out + result.err);
+    report("period table interpolated", has("row dco_period 4 0 920") && has("row dco_period 4 255 980"),
+           result.out);
+    report("period table upper span", has("row dco_period 30 0 1744"), result.out);
+    size_t rows = 0;
+    for (size_t at = result.out.find("row dco_period"); at != std::string::npos;
+         at = result.out.find("row dco_period", at + 1))
+        ++rows;
+    report("period table every band", rows == 2 * 64 + 1, std::to_string(rows) + " rows");
+
+    expect_failure("period table no top band",
+                   run("period-table --periods '" +
+                       write_text("periods_short.txt", "period 0 0 800\nperiod 0 255 860\nperiod 8 0 1040\n") + "'"),
+                   "bands 0 and 63");
+    expect_failure("period table garbled", run("period-table --periods " + in_cases("fit_periods_garbled.txt")),
+                   "not a number");
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: %s TOOL CASES SCRATCH\n", argv[0]);
+        return 2;
+    }
+    tool = argv[1];
+    cases = argv[2];
+    scratch = argv[3];
+    std::filesystem::create_directories(scratch);
+
+    test_ring_noise();
+    test_event_share();
+    test_small_fits();
+    test_period_table();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
