@@ -45,18 +45,12 @@ deck_end() {
     printf 'quit\n.endc\n.end\n'
 }
 
-# Decks run two at a time. A deck's log must hold every line that its caller greps for,
-# and ngspice's exit status alone is not trusted.
-declare -A running
-launch() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 &
-    running[$1]=$!
-}
-
-finish() {
-    wait "${running[$1]}" || fail "ngspice failed on $1.sp, see $work/$1.log"
-    unset "running[$1]"
-    if grep -q -i -E '^error|fatal|timestep too small' "$1.log"; then
+# Two lanes run side by side, each one deck at a time: the ring and its noise in one, the
+# converter and the tdc tables in the other. ngspice's exit status alone is not trusted. A
+# failed measure is left to the lines that read it, since the ring runs expect some to fail.
+run_deck() {
+    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
+    if grep -i -E '^error|fatal|timestep too small' "$1.log" | grep -q -v -i '^error: measure'; then
         fail "ngspice reported an error in $1.sp, see $work/$1.log"
     fi
 }
@@ -66,29 +60,29 @@ guess_period() {
     awk -v b="$1" -v f="$2" 'BEGIN { printf "%.4g", 0.83e-9 + 2.0e-9 * (b + f * 1.9 / 255) / 64.9 }'
 }
 
-# one code, p0 timed over two periods, run again longer when a slow corner outruns the guess
+# one code, p0 timed over one period, run again longer when a slow corner outruns the guess
 ring_code() {
     local band=$1 fine=$2 guess
     guess=$(guess_period "$band" "$fine")
     set_code "$band" "$fine"
     cat <<EOF
 destroy all
-tran $(calc "$guess/50") $(calc "$guess*7") 0 $(calc "$guess/50")
+tran $(calc "$guess/50") $(calc "$guess*5") 0 $(calc "$guess/50")
 let ta = -1
 let tb = -1
 meas tran ta when v(p0)=$half rise=2
-meas tran tb when v(p0)=$half rise=4
+meas tran tb when v(p0)=$half rise=3
 if tb < 0
   destroy all
-  tran $(calc "$guess/50") $(calc "$guess*20") 0 $(calc "$guess/50")
+  tran $(calc "$guess/50") $(calc "$guess*15") 0 $(calc "$guess/50")
   let ta = -1
   let tb = -1
   meas tran ta when v(p0)=$half rise=2
-  meas tran tb when v(p0)=$half rise=4
+  meas tran tb when v(p0)=$half rise=3
 end
 if ta > 0
   if tb > ta
-    let period_ps = (tb - ta)/2*1e12
+    let period_ps = (tb - ta)*1e12
     echo "period $band $fine \$&period_ps"
   end
 end
@@ -114,101 +108,107 @@ check_periods() {
     grep '^period ' "$name.log" >> periods.txt
 }
 
-# Period table. The model interpolates the period linearly in fine within a band and
-# linearly in band between the bands listed. A grid every eight bands serves the first steps
-# of the band search, which only ask on which side of the target a band lies. Every band
-# within three of the 625 MHz band is measured, for the last search steps, the neighbour
-# check and the band hops, and that band also at its middle fine code.
-: > periods.txt
-grid_a=() grid_b=()
-for band in 0 8 16 24 32 40 48 56 63; do
-    if (( band / 8 % 2 == 0 )); then grid_a+=("$band:0") grid_b+=("$band:255"); else grid_a+=("$band:255") grid_b+=("$band:0"); fi
-done
-ring_deck grid_a "${grid_a[@]}"
-ring_deck grid_b "${grid_b[@]}"
-launch grid_a
-launch grid_b
-finish grid_a
-finish grid_b
-check_periods grid_a "${grid_a[@]}"
-check_periods grid_b "${grid_b[@]}"
+# settled vtdc of the event model at a density, four events a reference period, with the
+# stand-in's load
+predict_settled() {
+    awk -v d="$1" -v s="$event_share" -v c="$decap_pf" -v g="$bleed_ms" -v l="$share_load_ms" -v v="$vdd" \
+        'BEGIN { a = 4 * d * s * c * 1e-12 / ((g + l) * 1e-3 * 10e-9); printf "%.6g", v * a / (1 + a) }'
+}
 
-# band whose middle fine code lies nearest 1600 ps, the period taken linear in band between grid bands
-estimate=$(awk '
-    { period[$2, $3] = $4; if ($3 == 0) bands[$2] = 1 }
-    END {
-        n = 0
-        for (b in bands) list[n++] = b + 0
-        for (i = 0; i < n; i++) for (j = i + 1; j < n; j++) if (list[j] < list[i]) { t = list[i]; list[i] = list[j]; list[j] = t }
-        best = -1
-        for (b = 0; b <= 63; b++) {
-            for (i = 0; i + 1 < n && list[i + 1] < b; i++);
-            lo = list[i]; hi = list[i + 1]
-            mid_lo = (period[lo, 0] + period[lo, 255]) / 2
-            mid_hi = (period[hi, 0] + period[hi, 255]) / 2
-            mid = mid_lo + (mid_hi - mid_lo) * (b - lo) / (hi - lo)
-            if (best < 0 || (mid - 1600)^2 < error) { best = b; error = (mid - 1600)^2 }
-        }
-        print best
-    }' periods.txt)
-[[ $estimate =~ ^[0-9]+$ ]] || fail "no band estimate from the grid"
-
-near_a=() near_b=()
-count=0
-for (( band = estimate - 3; band <= estimate + 3; band++ )); do
-    (( band < 0 || band > 63 )) && continue
-    for fine in 0 255; do
-        grep -q "^period $band $fine " periods.txt && continue
-        if (( count % 2 == 0 )); then near_a+=("$band:$fine"); else near_b+=("$band:$fine"); fi
-        count=$((count + 1))
-    done
-done
-near_b+=("$estimate:128")
-ring_deck near_a "${near_a[@]}"
-ring_deck near_b "${near_b[@]}"
-launch near_a
-launch near_b
-finish near_a
-finish near_b
-check_periods near_a "${near_a[@]}"
-check_periods near_b "${near_b[@]}"
-
-# preset band: the measured band whose fine range holds 625 MHz nearest its middle, and the
-# fine code there, linear in period
-read -r band625 fine625 < <(awk '
-    { period[$2, $3] = $4; if ($3 == 0) bands[$2] = 1 }
-    END {
-        best = -1
-        for (b in bands) {
-            if (!((b, 255) in period)) continue
-            fast = period[b, 0]; slow = period[b, 255]
-            if (fast > 1600 || slow < 1600) continue
-            fine = 255 * (1600 - fast) / (slow - fast)
-            if (best < 0 || (fine - 127.5)^2 < (bestfine - 127.5)^2) { best = b; bestfine = fine }
-        }
-        if (best < 0) exit 1
-        printf "%d %d\n", best, int(bestfine + 0.5)
-    }' periods.txt) || fail "no measured band reaches 625 MHz"
-period625=$(awk -v b="$band625" -v f="$fine625" '$2 == b && $3 == 0 { fast = $4 } $2 == b && $3 == 255 { slow = $4 }
-    END { printf "%.6g", (fast + (slow - fast) * f / 255) * 1e-12 }' periods.txt)
-
-# supply and temperature sensitivity at the preset code: four periods of p0 after two, at
-# vdd and temperature a small step either side, every code level following the supply
 supply_step=0.02
 temp_step=10
-sense_run() {
-    local label=$1 supply=$2 temperature=$3
-    vdd=$supply
-    cat <<EOF
+kicks=20
+
+ring_lane() {
+    # Period table. A grid every eight bands serves the first steps of the band search, which only
+    # ask on which side of the target a band lies, and the bands between are filled in linearly in
+    # band, marked so in the file. Every band within two of the 625 MHz band is measured, for the
+    # last search steps, the neighbour check and the band hops, and that band also at its middle
+    # fine code. The model interpolates linearly in fine within a band.
+    : > periods.txt
+    grid_a=() grid_b=()
+    for band in 0 8 16 24 32 40 48 56 63; do
+        if (( band / 8 % 2 == 0 )); then grid_a+=("$band:0") grid_b+=("$band:255"); else grid_a+=("$band:255") grid_b+=("$band:0"); fi
+    done
+    ring_deck grid_a "${grid_a[@]}"
+    ring_deck grid_b "${grid_b[@]}"
+        run_deck grid_a
+        run_deck grid_b
+        check_periods grid_a "${grid_a[@]}"
+        check_periods grid_b "${grid_b[@]}"
+
+    # band whose middle fine code lies nearest 1600 ps, the period taken linear in band between grid bands
+    estimate=$(awk '
+        { period[$2, $3] = $4; if ($3 == 0) bands[$2] = 1 }
+        END {
+            n = 0
+            for (b in bands) list[n++] = b + 0
+            for (i = 0; i < n; i++) for (j = i + 1; j < n; j++) if (list[j] < list[i]) { t = list[i]; list[i] = list[j]; list[j] = t }
+            best = -1
+            for (b = 0; b <= 63; b++) {
+                for (i = 0; i + 1 < n && list[i + 1] < b; i++);
+                lo = list[i]; hi = list[i + 1]
+                mid_lo = (period[lo, 0] + period[lo, 255]) / 2
+                mid_hi = (period[hi, 0] + period[hi, 255]) / 2
+                mid = mid_lo + (mid_hi - mid_lo) * (b - lo) / (hi - lo)
+                if (best < 0 || (mid - 1600)^2 < error) { best = b; error = (mid - 1600)^2 }
+            }
+            print best
+        }' periods.txt)
+    [[ $estimate =~ ^[0-9]+$ ]] || fail "no band estimate from the grid"
+
+    near_a=() near_b=()
+    count=0
+    for (( band = estimate - 2; band <= estimate + 2; band++ )); do
+        (( band < 0 || band > 63 )) && continue
+        for fine in 0 255; do
+            grep -q "^period $band $fine " periods.txt && continue
+            if (( count % 2 == 0 )); then near_a+=("$band:$fine"); else near_b+=("$band:$fine"); fi
+            count=$((count + 1))
+        done
+    done
+    near_b+=("$estimate:128")
+        ring_deck near_a "${near_a[@]}"
+        ring_deck near_b "${near_b[@]}"
+        run_deck near_a
+        run_deck near_b
+        check_periods near_a "${near_a[@]}"
+        check_periods near_b "${near_b[@]}"
+
+    # preset band: the measured band whose fine range holds 625 MHz nearest its middle, and the
+    # fine code there, linear in period
+    read -r band625 fine625 < <(awk '
+        { period[$2, $3] = $4; if ($3 == 0) bands[$2] = 1 }
+        END {
+            best = -1
+            for (b in bands) {
+                if (!((b, 255) in period)) continue
+                fast = period[b, 0]; slow = period[b, 255]
+                if (fast > 1600 || slow < 1600) continue
+                fine = 255 * (1600 - fast) / (slow - fast)
+                if (best < 0 || (fine - 127.5)^2 < (bestfine - 127.5)^2) { best = b; bestfine = fine }
+            }
+            if (best < 0) exit 1
+            printf "%d %d\n", best, int(bestfine + 0.5)
+        }' periods.txt) || fail "no measured band reaches 625 MHz"
+    period625=$(awk -v b="$band625" -v f="$fine625" '$2 == b && $3 == 0 { fast = $4 } $2 == b && $3 == 255 { slow = $4 }
+        END { printf "%.6g", (fast + (slow - fast) * f / 255) * 1e-12 }' periods.txt)
+
+    # supply and temperature sensitivity at the preset code: four periods of p0 after two, at
+    # vdd and temperature a small step either side, every code level following the supply
+    sense_run() {
+        local label=$1 supply=$2 temperature=$3
+        vdd=$supply
+        cat <<EOF
 destroy all
 alter vsupply dc=$supply
 alter vstart dc=$supply
 option temp=$temperature
 EOF
-    set_code "$band625" "$fine625"
-    vdd=$corner_vdd
-    cat <<EOF
-tran $(calc "$period625/100") $(calc "$period625*9") 0 $(calc "$period625/100")
+        set_code "$band625" "$fine625"
+        vdd=$corner_vdd
+        cat <<EOF
+tran $(calc "$period625/50") $(calc "$period625*8") 0 $(calc "$period625/50")
 let ta = -1
 let tb = -1
 meas tran ta when v(p0)=$(calc "$supply/2") rise=3
@@ -220,26 +220,26 @@ if ta > 0
   end
 end
 EOF
-}
-{
-    deck_start "model bench ring sensitivity" model_ring.sp
-    sense_run nominal "$vdd" "$temp"
-    sense_run supply_high "$(calc "$vdd + $supply_step")" "$temp"
-    sense_run supply_low "$(calc "$vdd - $supply_step")" "$temp"
-    sense_run temp_high "$vdd" "$(calc "$temp + $temp_step")"
-    sense_run temp_low "$vdd" "$(calc "$temp - $temp_step")"
-    deck_end
-} > sense.sp
+    }
+    {
+        deck_start "model bench ring sensitivity" model_ring.sp
+        sense_run nominal "$vdd" "$temp"
+        sense_run supply_high "$(calc "$vdd + $supply_step")" "$temp"
+        sense_run supply_low "$(calc "$vdd - $supply_step")" "$temp"
+        sense_run temp_high "$vdd" "$(calc "$temp + $temp_step")"
+        sense_run temp_low "$vdd" "$(calc "$temp - $temp_step")"
+        deck_end
+    } > sense.sp
 
-# tap offsets: tap k is selected in reference period k, and each of its two tap-driven edges at
-# the selector output, taken once the output gate is open, is timed from the rise of p_k before it
-{
-    deck_start "model bench tap offsets" model_ring.sp
-    set_code "$band625" "$fine625"
-    echo "tran $(calc "$period625/60") 82n 0 $(calc "$period625/60")"
-    for k in 0 1 2 3 4 5 6 7; do
-        for edge in 1 2; do
-            cat <<EOF
+    # tap offsets: tap k is selected in reference period k, and each of its two tap-driven edges at
+    # the selector output, taken once the output gate is open, is timed from the rise of p_k before it
+    {
+        deck_start "model bench tap offsets" model_ring.sp
+        set_code "$band625" "$fine625"
+        echo "tran $(calc "$period625/60") 82n 0 $(calc "$period625/60")"
+        for k in 0 1 2 3 4 5 6 7; do
+            for edge in 1 2; do
+                cat <<EOF
 let tout = -1
 let tnode = -1
 meas tran tout when v(selected)=$half rise=$edge td=$(calc "$k*10 + 6.5")n
@@ -254,123 +254,110 @@ if tout > 0
   end
 end
 EOF
-        done
+            done
     done
-    deck_end
-} > taps.sp
-launch sense
-launch taps
-finish sense
-finish taps
-for label in nominal supply_high supply_low temp_high temp_low; do
-    grep -q "^sense $label " sense.log || fail "no period for the $label sensitivity run, see $work/sense.log"
-done
-sense_period() {
-    awk -v label="$1" '$1 == "sense" && $2 == label { printf "%.6g", $3 }' sense.log
-}
-period_nominal=$(calc "$(sense_period nominal)*1e-12")
-supply_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(sense_period supply_high)" \
-    --low "$(sense_period supply_low)" --step "$(calc "$supply_step*1e3")" | awk '{ print $3 }') ||
-    fail "supply sensitivity fit failed"
-temp_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(sense_period temp_high)" \
-    --low "$(sense_period temp_low)" --step "$temp_step" | awk '{ print $3 }') || fail "temperature sensitivity fit failed"
-taps=$(grep -c '^tap ' taps.log || true)
-[ "$taps" -eq 16 ] || fail "$taps of 16 tap edges timed, see $work/taps.log"
-"$fit" tap-offsets --delays taps.log | awk '{ sub("tap_offset_", "", $1); sub("_ps", "", $1); print $1, $3 }' \
-    > tap_offsets.txt || fail "tap offset fit failed"
+        deck_end
+    } > taps.sp
+    run_deck sense
+    run_deck taps
+    for label in nominal supply_high supply_low temp_high temp_low; do
+        grep -q "^sense $label " sense.log || fail "no period for the $label sensitivity run, see $work/sense.log"
+    done
+    period_nominal=$(awk '$1 == "sense" && $2 == "nominal" { printf "%.6g", $3 * 1e-12 }' sense.log)
+    echo "$band625 $fine625 $period_nominal" > preset.txt
 
-# Ring noise, an estimate. ngspice has no periodic noise analysis and its devices are silent
-# in a transient, so the two halves are simulated apart. Small charge kicks into ring node p5,
-# one every three periods and a 24th of a period later each time, move the later edges of p0
-# against an unkicked run with the same time points, which gives the phase step per coulomb
-# (the impulse sensitivity) at 24 phases of the cycle. At each kick the unkicked run's node
-# voltages bias one ring stage with every terminal held, and .noise gives the drain current
-# noise of each device on p5, white and flicker apart, from its rms over 1 to 2 MHz. The white
-# part enters through the cycle mean of the sensitivity squared times the density, the flicker
-# part through each device's cycle mean of the sensitivity times its noise amplitude, and the
-# eight nodes add in power. Noise of the tap inverter, buffer input and capacitor switches on
-# each node is left out.
-kicks=24
-charge=10e-15
-kick_width=20e-12
-isf_start=$(calc "6*$period_nominal")
-kick_spacing=$(calc "3*$period_nominal + $period_nominal/$kicks")
-isf_stop=$(calc "$isf_start + $kicks*$kick_spacing + 3*$period_nominal")
-kick_time() {
-    calc "$isf_start + $1*$kick_spacing"
-}
-isf_deck() {
-    local name=$1 amplitude=$2 j t
-    {
-        echo "model bench ring impulse sensitivity"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $root/benches/model_ring.sp"
-        echo ".option method=trap"
-        printf 'ikick 0 p5 pwl(0 0'
-        for (( j = 0; j < kicks; j++ )); do
-            t=$(kick_time "$j")
-            printf ' %s 0 %s %s %s 0' "$t" "$(calc "$t + $kick_width/2")" "$amplitude" "$(calc "$t + $kick_width")"
-        done
-        printf ')\n.control\nset num_threads=1\nset noaskquit\n'
-        set_code "$band625" "$fine625"
-        echo "tran $(calc "$period_nominal/100") $isf_stop 0 $(calc "$period_nominal/100")"
-        echo "set numdgt=12"
-        echo "let edge_base = -1"
-        echo "meas tran edge_base when v(p0)=$half rise=1 td=$(calc "$isf_start - $period_nominal")"
-        echo "print edge_base"
-        echo "let rise = -1"
-        echo "meas tran rise when v(p5)=$half rise=1 td=$(calc "$isf_start - 2*$period_nominal")"
-        echo 'echo "rise $&rise"'
-        for (( j = 0; j < kicks; j++ )); do
-            t=$(kick_time "$j")
-            cat <<EOF
+    # Ring noise, an estimate. ngspice has no periodic noise analysis and its devices are silent
+    # in a transient, so the two halves are simulated apart. Small charge kicks into ring node p5,
+    # one every three periods and a twentieth of a period later each time, move the later edges of p0
+    # against an unkicked run with the same time points, which gives the phase step per coulomb
+    # (the impulse sensitivity) at 20 phases of the cycle. At each kick the unkicked run's node
+    # voltages bias one ring stage with every terminal held, and .noise gives the drain current
+    # noise of each device on p5, white and flicker apart, from its rms over 1 to 2 MHz. The white
+    # part enters through the cycle mean of the sensitivity squared times the density, the flicker
+    # part through each device's cycle mean of the sensitivity times its noise amplitude, and the
+    # eight nodes add in power. Noise of the tap inverter, buffer input and capacitor switches on
+    # each node is left out.
+    charge=10e-15
+    kick_width=20e-12
+    isf_start=$(calc "6*$period_nominal")
+    kick_spacing=$(calc "3*$period_nominal + $period_nominal/$kicks")
+    isf_stop=$(calc "$isf_start + $kicks*$kick_spacing + 3*$period_nominal")
+    kick_time() {
+        calc "$isf_start + $1*$kick_spacing"
+    }
+    isf_deck() {
+        local name=$1 amplitude=$2 j t base
+        {
+            echo "model bench ring impulse sensitivity"
+            echo ".include $SIGNOFF_HEADER"
+            echo ".include $SIGNOFF_NETLIST"
+            echo ".include $root/benches/model_ring.sp"
+            echo ".option method=trap"
+            printf 'ikick 0 p5 pwl(0 0'
+            for (( j = 0; j < kicks; j++ )); do
+                t=$(kick_time "$j")
+                printf ' %s 0 %s %s %s 0' "$t" "$(calc "$t + $kick_width/2")" "$amplitude" "$(calc "$t + $kick_width")"
+            done
+            printf ')\n.control\nset num_threads=1\nset noaskquit\n'
+            set_code "$band625" "$fine625"
+            echo "tran $(calc "$period_nominal/80") $isf_stop 0 $(calc "$period_nominal/80")"
+            echo "set numdgt=12"
+            base=$(calc "$isf_start - $period_nominal")
+            echo "let edge_base = -1"
+            echo "meas tran edge_base trig at=$base targ v(p0) val=$half rise=1 td=$base"
+            echo "let kick_edge_base = edge_base"
+            echo "print kick_edge_base"
+            echo "let rise = -1"
+            echo "meas tran rise when v(p5)=$half rise=1 td=$(calc "$isf_start - 2*$period_nominal")"
+            echo 'echo "kicked_node_rise $&rise"'
+            for (( j = 0; j < kicks; j++ )); do
+                t=$(kick_time "$j")
+                cat <<EOF
 let edge_$j = -1
-meas tran edge_$j when v(p0)=$half rise=1 td=$(calc "$t + 2*$period_nominal")
-print edge_$j
+meas tran edge_$j trig at=$(calc "$t + 2*$period_nominal") targ v(p0) val=$half rise=1 td=$(calc "$t + 2*$period_nominal")
+let kick_edge_$j = edge_$j
+print kick_edge_$j
 meas tran s0 find v(p0) at=$t
 meas tran s4 find v(p4) at=$t
 meas tran s5 find v(p5) at=$t
 meas tran s1 find v(p1) at=$t
 echo "state $j $t \$&s0 \$&s4 \$&s5 \$&s1"
 EOF
-        done
-        deck_end
-    } > "$name.sp"
-}
-isf_deck isf_reference 0
-isf_deck isf_kicked "$(calc "2*$charge/$kick_width")"
-launch isf_reference
-launch isf_kicked
-finish isf_reference
-finish isf_kicked
-# edges as printed at full precision, "edge_J = TIME", the one before the kicks as J = -1
-isf_edges() {
-    awk '$1 ~ /^edge_(base|[0-9]+)$/ && $2 == "=" { j = substr($1, 6); if (j == "base") j = -1; print j, $3 }' "$1"
-}
-for name in isf_reference isf_kicked; do
-    edges=$(isf_edges "$name.log" | awk '$2 > 0' | wc -l)
-    [ "$edges" -eq $((kicks + 1)) ] || fail "$edges of $((kicks + 1)) edges timed in $name, see $work/$name.log"
-done
-states=$(grep -c '^state ' isf_reference.log || true)
-[ "$states" -eq "$kicks" ] || fail "$states of $kicks bias points read, see $work/isf_reference.log"
-rise=$(awk '$1 == "rise" && $2 > 0 { print $2 }' isf_reference.log)
-[ -n "$rise" ] || fail "no rise of p5 before the kicks, see $work/isf_reference.log"
-{
-    echo "ring $period_nominal $rise $charge"
-    paste <(isf_edges isf_reference.log) <(isf_edges isf_kicked.log) |
-        awk '$1 != $3 { exit 1 } $1 == -1 { print "baseline", $4 - $2; next } { print "kick", "KICK" $1, $2, $4 }'
-} > kicks.txt || fail "edges of the two impulse runs do not pair up"
-for (( j = 0; j < kicks; j++ )); do
-    sed -i "s/ KICK$j / $(kick_time "$j") /" kicks.txt
-done
+            done
+            deck_end
+        } > "$name.sp"
+    }
+    isf_deck isf_reference 0
+    isf_deck isf_kicked "$(calc "2*$charge/$kick_width")"
+    run_deck isf_reference
+    run_deck isf_kicked
+    # edge of p0 after each kick from a search start common to both runs, printed at full
+    # precision as kick_edge_J, the one before the kicks as J = -1
+    isf_edges() {
+        awk '$1 ~ /^kick_edge_(base|[0-9]+)$/ && $2 == "=" { j = substr($1, 11); if (j == "base") j = -1; print j, $3 }' "$1"
+    }
+    for name in isf_reference isf_kicked; do
+        edges=$(isf_edges "$name.log" | awk '$2 > 0' | wc -l)
+        [ "$edges" -eq $((kicks + 1)) ] || fail "$edges of $((kicks + 1)) edges timed in $name, see $work/$name.log"
+    done
+    states=$(grep -c '^state ' isf_reference.log || true)
+    [ "$states" -eq "$kicks" ] || fail "$states of $kicks bias points read, see $work/isf_reference.log"
+    rise=$(awk '$1 == "kicked_node_rise" && $2 > 0 { print $2 }' isf_reference.log)
+    [ -n "$rise" ] || fail "no rise of p5 before the kicks, see $work/isf_reference.log"
+    {
+        echo "ring $period_nominal $rise $charge"
+        paste <(isf_edges isf_reference.log) <(isf_edges isf_kicked.log) |
+            awk 'NR == FNR { if ($1 == "state") time[$2] = $3; next }
+                 $1 != $3 { exit 1 } $1 == -1 { print "baseline", $4 - $2; next } { print "kick", time[$1], $2, $4 }' \
+                isf_reference.log -
+    } > kicks.txt || fail "edges of the two impulse runs do not pair up"
 
-# one stage, p0 p4 into p5 p1 as in the ring, every terminal held at the kick's bias point
-{
-    echo "model bench ring stage noise"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    cat <<EOF
+    # one stage, p0 p4 into p5 p1 as in the ring, every terminal held at the kick's bias point
+    {
+        echo "model bench ring stage noise"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        cat <<EOF
 xstage in_a in_b out_a out_b vdd 0 dco_stage
 vsupply vdd 0 {vdd}
 vin_a in_a 0 dc 0 ac 1
@@ -382,64 +369,146 @@ hsense sense 0 vout_a 1
 set num_threads=1
 set noaskquit
 EOF
-    awk '$1 == "state" {
-        printf "alter vin_a dc=%s\nalter vin_b dc=%s\nalter vout_a dc=%s\nalter vout_b dc=%s\n", $4, $5, $6, $7
-        print "noise v(sense) vin_a lin 11 1meg 2meg"
-        printf "echo \"point %s\"\n", $3
-        print "print all"
-        print "destroy all"
-    }' isf_reference.log
-    deck_end
-} > noise.sp
+        awk '$1 == "state" {
+            printf "alter vin_a dc=%s\nalter vin_b dc=%s\nalter vout_a dc=%s\nalter vout_b dc=%s\n", $4, $5, $6, $7
+            print "noise v(sense) vin_a lin 11 1meg 2meg 1"
+            printf "echo \"point %s\"\n", $3
+            print "print all"
+            print "destroy all"
+        }' isf_reference.log
+        deck_end
+    } > noise.sp
 
-# converter: admittance of vtdc with every enable low, the event share from a run at full
-# density, then the settled vtdc at three densities as a check of the event model
-converter_deck() {
-    local name=$1 num=$2 vinit=$3
-    shift 3
-    {
-        echo "model bench converter"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $root/benches/model_converter.sp"
-        echo ".option method=trap"
-        echo ".param num=$num"
-        echo ".param vinit=$vinit"
-        printf '%s\n' "$@"
-        printf '.control\nset num_threads=1\nset noaskquit\n'
-    } > "$name.sp"
+    run_deck noise
 }
 
-# the load's current passes through vload, so the converter's own admittance is the held
-# node's current less the load's
-converter_deck admittance 0 "$(calc "0.65*$vdd")" "vhold vtdc 0 dc $(calc "0.65*$vdd") ac 1"
-cat >> admittance.sp <<'EOF'
-ac lin 2 1k 1meg
-let admittance = -i(vhold) - i(vload)
-let conductance_ms = real(admittance[0])*1e3
-let capacitance_pf = imag(admittance[1])/(2*pi*frequency[1])*1e12
-echo "admittance $&conductance_ms $&capacitance_pf"
-EOF
-deck_end >> admittance.sp
+converter_lane() {
+    # converter: admittance of vtdc with every enable low, the event share from a run at full
+    # density, then the settled vtdc at three densities as a check of the event model
+    converter_deck() {
+        local name=$1 num=$2 vinit=$3
+        shift 3
+        {
+            echo "model bench converter"
+            echo ".include $SIGNOFF_HEADER"
+            echo ".include $SIGNOFF_NETLIST"
+            echo ".include $root/benches/model_converter.sp"
+            echo ".option method=trap"
+            echo ".param num=$num"
+            echo ".param vinit=$vinit"
+            printf '%s\n' "$@"
+            printf '.control\nset num_threads=1\nset noaskquit\n'
+        } > "$name.sp"
+    }
 
-converter_deck share 16 "$(calc "0.55*$vdd")"
-cat >> share.sp <<EOF
+    # the load's current passes through vload, so the converter's own admittance is the held
+    # node's current less the load's
+    converter_deck admittance 0 "$(calc "0.65*$vdd")" "vhold vtdc 0 dc $(calc "0.65*$vdd") ac 1"
+    cat >> admittance.sp <<'EOF'
+ac lin 1 1k 1k
+let conductance_ms = real(-i(vhold) - i(vload))*1e3
+set conductance = "$&conductance_ms"
+ac lin 1 1meg 1meg
+let capacitance_pf = imag(-i(vhold) - i(vload))/(2*pi*1e6)*1e12
+echo "admittance $conductance $&capacitance_pf"
+EOF
+    deck_end >> admittance.sp
+
+    converter_deck share 16 "$(calc "0.55*$vdd")"
+    cat >> share.sp <<EOF
 set wr_singlescale
 set wr_vecnames
 tran 20p 42n 0 30p
 let rise = -1
 meas tran rise when v(ref)=$half rise=2
-echo "ref \$&rise"
+echo "share_ref_rise \$&rise"
 wrdata share.txt v(vtdc) i(vload)
 EOF
-deck_end >> share.sp
+    deck_end >> share.sp
 
-launch noise
-launch share
-finish noise
-launch admittance
-finish admittance
-finish share
+    run_deck admittance
+    run_deck share
+    read -r _ bleed_ms decap_pf < <(grep '^admittance ' admittance.log) || fail "no admittance, see $work/admittance.log"
+    awk -v g="$bleed_ms" -v c="$decap_pf" 'BEGIN { exit !(g > 0 && c > 0) }' ||
+        fail "admittance gave $bleed_ms mS and $decap_pf pF"
+    ref_rise=$(awk '$1 == "share_ref_rise" && $2 > 0 { print $2 }' share.log)
+    [ -n "$ref_rise" ] && [ -s share.txt ] || fail "the share run wrote no record, see $work/share.log"
+
+    # a window that opens and closes 4.5 ns after a rising edge, between the second and third events
+    share_from=$(calc "$ref_rise + 4.5e-9")
+    "$fit" event-share --record share.txt --vdd "$vdd" --capacitance "$(calc "$decap_pf*1e-12")" \
+        --conductance "$(calc "$bleed_ms*1e-3")" --from "$share_from" --to "$(calc "$share_from + 20e-9")" \
+        --events 8 > share_figures.txt || fail "event share fit failed"
+    event_share=$(awk '$1 == "conv_event_share" { print $3 }' share_figures.txt)
+    share_load_ms=$(awk '$1 == "load_ms" { print $3 }' share_figures.txt)
+    echo "$bleed_ms $decap_pf $event_share $share_load_ms" > converter.txt
+
+    # two runs 15 mV either side of the event model's settled vtdc
+    settle_run() {
+        local label=$1
+        cat <<EOF
+tran 20p 27n 0 30p
+let rise = -1
+meas tran rise when v(ref)=$half rise=2
+if rise > 0
+  let t_open = rise + 4.5n
+  let t_close = t_open + 10n
+  meas tran v_open find v(vtdc) at=\$&t_open
+  meas tran v_close find v(vtdc) at=\$&t_close
+  meas tran v_mean avg v(vtdc) from=\$&t_open to=\$&t_close
+  meas tran i_mean avg i(vload) from=\$&t_open to=\$&t_close
+  let drift = (v_close - v_open)/10n
+  echo "settle $label \$&v_mean \$&drift \$&i_mean"
+end
+EOF
+    }
+    for num in 4 8 16; do
+        predicted=$(predict_settled "$(calc "$num/16")")
+        for side in -1 1; do
+            start=$(calc "$predicted + $side*0.015")
+            converter_deck "settle_${num}_$side" "$num" "$start"
+            settle_run "$num $side" >> "settle_${num}_$side.sp"
+            deck_end >> "settle_${num}_$side.sp"
+        done
+    done
+    for name in settle_4_-1 settle_4_1 settle_8_-1 settle_8_1 settle_16_-1 settle_16_1; do
+        run_deck "$name"
+    done
+    cat settle_*.log | grep '^settle ' > settle_runs.txt || true
+    "$fit" settled --runs settle_runs.txt --reach 0.05 |
+        awk '{ sub("settled_", "", $1); sub("_v", "", $1); print $1, $3 }' > settled.txt ||
+        fail "vtdc did not settle near the event model, see $work/settle_*.log"
+    [ "$(wc -l < settled.txt)" -eq 3 ] || fail "settled vtdc at $(wc -l < settled.txt) of 3 densities"
+
+    # tdc tables from the tdc bench's own script, in a folder of its own
+    [ -f "$root/benches/tdc_table.sh" ] || fail "benches/tdc_table.sh is missing, so the tdc rows cannot be made"
+    mkdir -p tdc
+    (cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh) > tdc_rows.txt || fail "benches/tdc_table.sh failed"
+}
+
+ring_lane &
+ring_pid=$!
+converter_lane &
+converter_pid=$!
+wait "$ring_pid" || fail "the ring lane failed"
+wait "$converter_pid" || fail "the converter lane failed"
+
+read -r band625 fine625 period_nominal < preset.txt
+read -r bleed_ms decap_pf event_share share_load_ms < converter.txt
+
+sense_period() {
+    awk -v label="$1" '$1 == "sense" && $2 == label { printf "%.6g", $3 }' sense.log
+}
+supply_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(sense_period supply_high)" \
+    --low "$(sense_period supply_low)" --step "$(calc "$supply_step*1e3")" | awk '{ print $3 }') ||
+    fail "supply sensitivity fit failed"
+temp_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(sense_period temp_high)" \
+    --low "$(sense_period temp_low)" --step "$temp_step" | awk '{ print $3 }') || fail "temperature sensitivity fit failed"
+taps=$(grep -c '^tap ' taps.log || true)
+[ "$taps" -eq 16 ] || fail "$taps of 16 tap edges timed, see $work/taps.log"
+"$fit" tap-offsets --delays taps.log | awk '{ sub("tap_offset_", "", $1); sub("_ps", "", $1); print $1, $3 }' \
+    > tap_offsets.txt || fail "tap offset fit failed"
+
 points=$(grep -c '^point ' noise.log || true)
 [ "$points" -eq "$kicks" ] || fail "$points of $kicks noise points, see $work/noise.log"
 ring_figures=$("$fit" ring-noise --kicks kicks.txt --noise noise.log --band-low 1e6 --band-high 2e6 --nodes 8 \
@@ -447,69 +516,7 @@ ring_figures=$("$fit" ring-noise --kicks kicks.txt --noise noise.log --band-low 
 ring_white=$(awk '$1 == "ring_white_dbc" { print $3 }' <<< "$ring_figures")
 ring_corner=$(awk '$1 == "ring_flicker_corner_hz" { print $3 }' <<< "$ring_figures")
 
-read -r _ bleed_ms decap_pf < <(grep '^admittance ' admittance.log) || fail "no admittance, see $work/admittance.log"
-awk -v g="$bleed_ms" -v c="$decap_pf" 'BEGIN { exit !(g > 0 && c > 0) }' ||
-    fail "admittance gave $bleed_ms mS and $decap_pf pF"
-ref_rise=$(awk '$1 == "ref" && $2 > 0 { print $2 }' share.log)
-[ -n "$ref_rise" ] && [ -s share.txt ] || fail "the share run wrote no record, see $work/share.log"
-
-# a window that opens and closes 4.5 ns after a rising edge, between the second and third events
-share_from=$(calc "$ref_rise + 4.5e-9")
-share_figures=$("$fit" event-share --record share.txt --vdd "$vdd" --capacitance "$(calc "$decap_pf*1e-12")" \
-    --conductance "$(calc "$bleed_ms*1e-3")" --from "$share_from" --to "$(calc "$share_from + 20e-9")" \
-    --events 8) || fail "event share fit failed"
-event_share=$(awk '$1 == "conv_event_share" { print $3 }' <<< "$share_figures")
-share_load_ms=$(awk '$1 == "load_ms" { print $3 }' <<< "$share_figures")
-
-# settled vtdc from the event model with the stand-in's load, then two runs 15 mV either side
-predict_settled() {
-    awk -v d="$1" -v s="$event_share" -v c="$decap_pf" -v g="$bleed_ms" -v l="$share_load_ms" -v v="$vdd" \
-        'BEGIN { a = 4 * d * s * c * 1e-12 / ((g + l) * 1e-3 * 10e-9); printf "%.6g", v * a / (1 + a) }'
-}
-settle_run() {
-    local label=$1
-    cat <<EOF
-tran 20p 37n 0 30p
-let rise = -1
-meas tran rise when v(ref)=$half rise=2
-if rise > 0
-  let t_open = rise + 4.5n
-  let t_close = t_open + 20n
-  meas tran v_open find v(vtdc) at=\$&t_open
-  meas tran v_close find v(vtdc) at=\$&t_close
-  meas tran v_mean avg v(vtdc) from=\$&t_open to=\$&t_close
-  meas tran i_mean avg i(vload) from=\$&t_open to=\$&t_close
-  let drift = (v_close - v_open)/20n
-  echo "settle $label \$&v_mean \$&drift \$&i_mean"
-end
-EOF
-}
-settle_a=() settle_b=()
-for num in 4 8 16; do
-    predicted=$(predict_settled "$(calc "$num/16")")
-    for side in -1 1; do
-        start=$(calc "$predicted + $side*0.015")
-        converter_deck "settle_${num}_$side" "$num" "$start"
-        settle_run "$num $side" >> "settle_${num}_$side.sp"
-        deck_end >> "settle_${num}_$side.sp"
-    done
-done
-for pair in "4_-1 16_-1" "4_1 16_1" "8_-1 8_1"; do
-    read -r first second <<< "$pair"
-    launch "settle_$first"
-    launch "settle_$second"
-    finish "settle_$first"
-    finish "settle_$second"
-done
-: > settled.txt
-cat settle_*.log | grep '^settle ' > settle_runs.txt || true
-"$fit" settled --runs settle_runs.txt --reach 0.05 | awk '{ sub("settled_", "", $1); sub("_v", "", $1); print $1, $3 }' \
-    > settled.txt || fail "vtdc did not settle near the event model, see $work/settle_*.log"
-[ "$(wc -l < settled.txt)" -eq 3 ] || fail "settled vtdc at $(wc -l < settled.txt) of 3 densities"
-# tdc tables from the tdc bench's own script, in a folder of its own
-[ -f "$root/benches/tdc_table.sh" ] || fail "benches/tdc_table.sh is missing, so the tdc rows cannot be made"
-mkdir -p tdc
-tdc_rows=$(cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh) || fail "benches/tdc_table.sh failed"
+tdc_rows=$(cat tdc_rows.txt)
 for name in tdc_step tdc_dither tdc_window; do
     grep -q "^row $name " <<< "$tdc_rows" || fail "benches/tdc_table.sh gave no $name row"
 done
@@ -519,7 +526,7 @@ grep -q '^scalar tdc_load_ms ' <<< "$tdc_rows" || fail "benches/tdc_table.sh gav
     echo "# $SIGNOFF_CORNER, from this bench's block simulations"
     echo "scalar vdd $vdd"
     echo "scalar temp $temp"
-    sort -k2,2n -k3,3n periods.txt | awk '{ printf "row dco_period %d %d %.6g\n", $2, $3, $4 }'
+    "$fit" period-table --periods periods.txt || fail "the period table is incomplete"
     echo "scalar dco_supply_ppm_per_mv $supply_ppm"
     echo "scalar dco_temp_ppm_per_c $temp_ppm"
     awk '{ print "row tap_offset", $1, $2 }' tap_offsets.txt
@@ -534,9 +541,9 @@ grep -q '^scalar tdc_load_ms ' <<< "$tdc_rows" || fail "benches/tdc_table.sh gav
 
 # fitted values
 awk '$1 == "scalar" { print $2 " = " $3 }
-     $1 == "row" && $2 == "dco_period" { print "dco_period_" $3 "_" $4 "_ps = " $5 }
      $1 == "row" && $2 == "tap_offset" { print "tap_offset_" $3 "_ps = " $4 }
      $1 == "row" && $2 == "conv_settled" { print "conv_settled_" $3 "_v = " $4 }' "$params"
+sort -k2,2n -k3,3n periods.txt | awk '{ print "dco_period_" $2 "_" $3 "_ps = " $4 }'
 echo "tdc_rows = $(grep -c '^row tdc_' "$params")"
 echo "band_625 = $band625"
 echo "fine_625 = $fine625"
@@ -550,3 +557,4 @@ awk '$1 != "ring_white_dbc" && $1 != "ring_flicker_corner_hz"' <<< "$ring_figure
 model_figures=$("$model" figures --params "$params") || fail "the loop model failed on $params"
 grep '^model\.' <<< "$model_figures" | sed 's/^model\.//'
 awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "fit_minutes = %.2f\n", s / 60 }'
+

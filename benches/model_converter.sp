@@ -1,7 +1,5 @@
 * converter with its enables from kit buffers and a tdc-like load behind a sense source
-
-.param num=16
-.param vinit={0.6*vdd}
+* the deck that includes this sets num, the skip density in sixteenths, and vinit
 
 vdd vdd 0 {vdd}
 

@@ -41,7 +41,8 @@ static std::vector<double> numbers(const std::vector<std::string>& fields, size_
     return values;
 }
 
-// lines: ring PERIOD RISE CHARGE, baseline SHIFT, kick TIME EDGE_REFERENCE EDGE_KICKED
+// lines: ring PERIOD RISE CHARGE, baseline SHIFT, kick TIME EDGE_REFERENCE EDGE_KICKED, where RISE is
+// a rise of the kicked node and the two edges of a kick are timed from the same origin in both runs
 KickRun read_kicks(const std::string& path)
 {
     std::ifstream file(path);
@@ -145,16 +146,19 @@ std::vector<NoisePoint> read_noise(const std::string& path)
 std::vector<Sensitivity> impulse_sensitivity(const KickRun& run)
 {
     std::vector<Sensitivity> result;
+    // an edge that the kick moves across the search start is found a period away, so each
+    // step is taken modulo one period
     double last = run.baseline;
     for (const Kick& kick : run.kicks) {
-        double shift = kick.edge_kicked - kick.edge_reference;
-        if (std::fabs(shift - last) > 0.25 * run.period)
+        double step = kick.edge_kicked - kick.edge_reference - last;
+        step -= run.period * std::round(step / run.period);
+        if (std::fabs(step) > 0.25 * run.period)
             throw std::runtime_error("a kick moved the ring by more than a quarter period");
         double phase = std::fmod((kick.time - run.rise) / run.period, 1.0);
         if (phase < 0)
             phase += 1;
-        result.push_back({phase, -2 * pi * (shift - last) / run.period / run.charge});
-        last = shift;
+        result.push_back({phase, -2 * pi * step / run.period / run.charge});
+        last = kick.edge_kicked - kick.edge_reference;
     }
     return result;
 }

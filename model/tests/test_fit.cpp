@@ -95,7 +95,8 @@ struct Ring {
     std::string kicks, noise;
 };
 
-static Ring ring_files(const std::string& name, int count, bool swap_edges, double flicker_share = 1)
+static Ring ring_files(const std::string& name, int count, bool swap_edges, double flicker_share = 1,
+                       int wrapped = -1, double jump = 0)
 {
     std::ostringstream kicks, noise;
     kicks.precision(15);
@@ -107,7 +108,9 @@ static Ring ring_files(const std::string& name, int count, bool swap_edges, doub
         double phase = std::fmod((time - rise) / period, 1.0);
         double gamma = a * std::sin(2 * pi * phase) + b;
         shift += -gamma * charge * period / (2 * pi);
-        double reference = time + 2 * period + 0.3e-9, kicked = reference + shift;
+        if (j == wrapped)
+            shift += jump;
+        double reference = time + 2 * period + 0.3e-9, kicked = reference + shift + (j == wrapped ? period : 0);
         if (swap_edges)
             std::swap(reference, kicked);
         kicks << "kick " << time << " " << reference << " " << kicked << "\n";
@@ -149,6 +152,12 @@ static void test_ring_noise()
     // four times the flicker, four times the corner
     Run more = run(ring_arguments(ring_files("ring_flicker", 24, false, 4)));
     expect("ring flicker scales", more, "ring_flicker_corner_hz", 4 * corner, 0.08 * corner);
+
+    // an edge found a period later, and a kick that moves the ring by a third of a period
+    Run wrapped = run(ring_arguments(ring_files("ring_wrapped", 24, false, 1, 5)));
+    expect("ring wrapped edge", wrapped, "ring_white_dbc", white_level, 0.1);
+    expect_failure("ring kick too large", run(ring_arguments(ring_files("ring_jump", 24, false, 1, 7, period / 3))),
+                   "more than a quarter period");
 
     expect_failure("ring too few kicks", run(ring_arguments(ring_files("ring_few", 6, false))), "fewer than 8");
     expect_failure("ring kicks missing",
