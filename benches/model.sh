@@ -132,10 +132,10 @@ ring_lane() {
     done
     ring_deck grid_a "${grid_a[@]}"
     ring_deck grid_b "${grid_b[@]}"
-        run_deck grid_a
-        run_deck grid_b
-        check_periods grid_a "${grid_a[@]}"
-        check_periods grid_b "${grid_b[@]}"
+    run_deck grid_a
+    run_deck grid_b
+    check_periods grid_a "${grid_a[@]}"
+    check_periods grid_b "${grid_b[@]}"
 
     # band whose middle fine code lies nearest 1600 ps, the period taken linear in band between grid bands
     estimate=$(awk '
@@ -168,12 +168,12 @@ ring_lane() {
         done
     done
     near_b+=("$estimate:128")
-        ring_deck near_a "${near_a[@]}"
-        ring_deck near_b "${near_b[@]}"
-        run_deck near_a
-        run_deck near_b
-        check_periods near_a "${near_a[@]}"
-        check_periods near_b "${near_b[@]}"
+    ring_deck near_a "${near_a[@]}"
+    ring_deck near_b "${near_b[@]}"
+    run_deck near_a
+    run_deck near_b
+    check_periods near_a "${near_a[@]}"
+    check_periods near_b "${near_b[@]}"
 
     # preset band: the measured band whose fine range holds 625 MHz nearest its middle, and the
     # fine code there, linear in period
@@ -255,9 +255,10 @@ if tout > 0
 end
 EOF
             done
-    done
+        done
         deck_end
     } > taps.sp
+
     run_deck sense
     run_deck taps
     for label in nominal supply_high supply_low temp_high temp_low; do
@@ -268,9 +269,9 @@ EOF
 
     # Ring noise, an estimate. ngspice has no periodic noise analysis and its devices are silent
     # in a transient, so the two halves are simulated apart. Small charge kicks into ring node p5,
-    # one every three periods and a twentieth of a period later each time, move the later edges of p0
-    # against an unkicked run with the same time points, which gives the phase step per coulomb
-    # (the impulse sensitivity) at 20 phases of the cycle. At each kick the unkicked run's node
+    # one every three periods and a twentieth of a period later each time, move the later edges
+    # of p0 against an unkicked run with the same time points, which gives the phase step per
+    # coulomb (the impulse sensitivity) at 20 phases of the cycle. At each kick the unkicked run's node
     # voltages bias one ring stage with every terminal held, and .noise gives the drain current
     # noise of each device on p5, white and flicker apart, from its rms over 1 to 2 MHz. The white
     # part enters through the cycle mean of the sensitivity squared times the density, the flicker
@@ -331,6 +332,7 @@ EOF
     isf_deck isf_kicked "$(calc "2*$charge/$kick_width")"
     run_deck isf_reference
     run_deck isf_kicked
+
     # edge of p0 after each kick from a search start common to both runs, printed at full
     # precision as kick_edge_J, the one before the kicks as J = -1
     isf_edges() {
