@@ -45,14 +45,24 @@ deck_end() {
     printf 'quit\n.endc\n.end\n'
 }
 
-# Two lanes run side by side, each one deck at a time: the ring and its noise in one, the
-# converter and the tdc tables in the other. ngspice's exit status alone is not trusted. A
-# failed measure is left to the lines that read it, since the ring runs expect some to fail.
+# ngspice's exit status alone is not trusted. A failed measure is left to the lines that read
+# it, since the ring runs expect some to fail.
 run_deck() {
     ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
     if grep -i -E '^error|fatal|timestep too small' "$1.log" | grep -q -v -i '^error: measure'; then
         fail "ngspice reported an error in $1.sp, see $work/$1.log"
     fi
+}
+
+# two decks side by side, the most this bench runs at once
+pair() {
+    local first second
+    run_deck "$1" &
+    first=$!
+    run_deck "$2" &
+    second=$!
+    wait "$first" || fail "$1 failed"
+    wait "$second" || fail "$2 failed"
 }
 
 # period guess from the typical tuning curve, used only to size the run
@@ -119,7 +129,7 @@ supply_step=0.02
 temp_step=10
 kicks=20
 
-ring_lane() {
+ring_runs() {
     # Period table. A grid every eight bands serves the first steps of the band search, which only
     # ask on which side of the target a band lies, and the bands between are filled in linearly in
     # band, marked so in the file. Every band within two of the 625 MHz band is measured, for the
@@ -132,8 +142,7 @@ ring_lane() {
     done
     ring_deck grid_a "${grid_a[@]}"
     ring_deck grid_b "${grid_b[@]}"
-    run_deck grid_a
-    run_deck grid_b
+    pair grid_a grid_b
     check_periods grid_a "${grid_a[@]}"
     check_periods grid_b "${grid_b[@]}"
 
@@ -170,8 +179,7 @@ ring_lane() {
     near_b+=("$estimate:128")
     ring_deck near_a "${near_a[@]}"
     ring_deck near_b "${near_b[@]}"
-    run_deck near_a
-    run_deck near_b
+    pair near_a near_b
     check_periods near_a "${near_a[@]}"
     check_periods near_b "${near_b[@]}"
 
@@ -259,8 +267,7 @@ EOF
         deck_end
     } > taps.sp
 
-    run_deck sense
-    run_deck taps
+    pair sense taps
     for label in nominal supply_high supply_low temp_high temp_low; do
         grep -q "^sense $label " sense.log || fail "no period for the $label sensitivity run, see $work/sense.log"
     done
@@ -330,8 +337,7 @@ EOF
     }
     isf_deck isf_reference 0
     isf_deck isf_kicked "$(calc "2*$charge/$kick_width")"
-    run_deck isf_reference
-    run_deck isf_kicked
+    pair isf_reference isf_kicked
 
     # edge of p0 after each kick from a search start common to both runs, printed at full
     # precision as kick_edge_J, the one before the kicks as J = -1
@@ -380,11 +386,9 @@ EOF
         }' isf_reference.log
         deck_end
     } > noise.sp
-
-    run_deck noise
 }
 
-converter_lane() {
+converter_runs() {
     # converter: admittance of vtdc with every enable low, the event share from a run at full
     # density, then the settled vtdc at three densities as a check of the event model
     converter_deck() {
@@ -481,19 +485,23 @@ EOF
         awk '{ sub("settled_", "", $1); sub("_v", "", $1); print $1, $3 }' > settled.txt ||
         fail "vtdc did not settle near the event model, see $work/settle_*.log"
     [ "$(wc -l < settled.txt)" -eq 3 ] || fail "settled vtdc at $(wc -l < settled.txt) of 3 densities"
+}
 
-    # tdc tables from the tdc bench's own script, in a folder of its own
+# tdc tables from the tdc bench's own script, which runs one deck at a time, in a folder of its own
+tdc_tables() {
     [ -f "$root/benches/tdc_table.sh" ] || fail "benches/tdc_table.sh is missing, so the tdc rows cannot be made"
     mkdir -p tdc
     (cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh) > tdc_rows.txt || fail "benches/tdc_table.sh failed"
 }
 
-ring_lane &
-ring_pid=$!
-converter_lane &
+# the ring runs go two at a time, then the stage noise and the converter beside the tdc tables
+ring_runs
+{ run_deck noise && converter_runs; } &
 converter_pid=$!
-wait "$ring_pid" || fail "the ring lane failed"
-wait "$converter_pid" || fail "the converter lane failed"
+tdc_tables &
+tdc_pid=$!
+wait "$converter_pid" || fail "the converter runs failed"
+wait "$tdc_pid" || fail "the tdc tables failed"
 
 read -r band625 fine625 period_nominal < preset.txt
 read -r bleed_ms decap_pf event_share share_load_ms < converter.txt

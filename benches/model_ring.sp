@@ -64,12 +64,10 @@ cw_selected selected 0 2f
 * first tdc cell stand-in, a kit inverter as the dco bench uses
 xfirst_cell selected 0 0 vdd vdd first_cell_out sky130_fd_sc_hd__inv_1
 
-* counter inputs alone, the clock buffers that take tap0 and tap4, because the whole counter
-* would make every ring run eight times slower
-xcount_a tap0 0 0 vdd vdd count_clock_a sky130_fd_sc_hd__clkbuf_1
-xcount_b tap4 0 0 vdd vdd count_clock_b sky130_fd_sc_hd__clkbuf_1
-cw_count_a count_clock_a 0 15f
-cw_count_b count_clock_b 0 15f
+* counter inputs alone, as the counter's own copy of its tap input stage, because the whole
+* counter would make every ring run three times slower
+xcount_a tap0 vdd 0 counter_tap_load
+xcount_b tap4 vdd 0 counter_tap_load
 
 cw_tap0 tap0 0 10f
 cw_tap1 tap1 0 10f
