@@ -64,10 +64,13 @@ cw_selected selected 0 2f
 * first tdc cell stand-in, a kit inverter as the dco bench uses
 xfirst_cell selected 0 0 vdd vdd first_cell_out sky130_fd_sc_hd__inv_1
 
-* counter inputs alone, as the counter's own copy of its tap input stage, because the whole
-* counter would make every ring run three times slower
-xcount_a tap0 vdd 0 counter_tap_load
-xcount_b tap4 vdd 0 counter_tap_load
+* counter inputs alone, its first inverter on each tap at the counter's sizes, because the
+* whole counter would make every ring run three times slower. signoff drops the counter's own
+* copy of that stage, which no cell uses.
+xcount_a tap0 count_clock_a vdd 0 counter_inverter wn=0.52 wp=0.79
+xcount_b tap4 count_clock_b vdd 0 counter_inverter wn=0.52 wp=0.79
+cw_count_a count_clock_a 0 5f
+cw_count_b count_clock_b 0 5f
 
 cw_tap0 tap0 0 10f
 cw_tap1 tap1 0 10f
