@@ -563,8 +563,10 @@ done < settled.txt
 echo "conv_load_ms = $share_load_ms"
 awk '$1 != "ring_white_dbc" && $1 != "ring_flicker_corner_hz"' <<< "$ring_figures"
 
+awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "fit_minutes = %.2f\n", s / 60 }'
+
 [ -x "$model" ] || fail "$model is missing, so the loop figures cannot be made"
 model_figures=$("$model" figures --params "$params") || fail "the loop model failed on $params"
 grep '^model\.' <<< "$model_figures" | sed 's/^model\.//'
-awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "fit_minutes = %.2f\n", s / 60 }'
+awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "bench_minutes = %.2f\n", s / 60 }'
 
