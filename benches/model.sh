@@ -54,15 +54,17 @@ run_deck() {
     fi
 }
 
-# two decks side by side, the most this bench runs at once
+# two decks side by side, the most this bench runs at once. Both are waited for before a
+# failure ends the bench, so no run is left behind.
 pair() {
-    local first second
+    local first second status=0
     run_deck "$1" &
     first=$!
     run_deck "$2" &
     second=$!
-    wait "$first" || fail "$1 failed"
-    wait "$second" || fail "$2 failed"
+    wait "$first" || status=1
+    wait "$second" || status=1
+    [ "$status" -eq 0 ] || fail "$1 or $2 failed"
 }
 
 # period guess from the typical tuning curve, used only to size the run
@@ -500,8 +502,12 @@ ring_runs
 converter_pid=$!
 tdc_tables &
 tdc_pid=$!
-wait "$converter_pid" || fail "the converter runs failed"
-wait "$tdc_pid" || fail "the tdc tables failed"
+converter_status=0
+tdc_status=0
+wait "$converter_pid" || converter_status=1
+wait "$tdc_pid" || tdc_status=1
+[ "$converter_status" -eq 0 ] || fail "the converter runs failed"
+[ "$tdc_status" -eq 0 ] || fail "the tdc tables failed"
 
 read -r band625 fine625 period_nominal < preset.txt
 read -r bleed_ms decap_pf event_share share_load_ms < converter.txt
