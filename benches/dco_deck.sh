@@ -10,6 +10,10 @@ $1
 EOF2
 }
 
+level() {
+    awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'
+}
+
 code_sources() {
     local i
     for i in 0 1 2 3 4 5; do echo "vc$i coarse$i 0 0"; done
@@ -18,21 +22,160 @@ code_sources() {
 
 set_code() {
     local band=$1 fine=$2 i
-    for i in 0 1 2 3 4 5; do
-        echo "alter vc$i dc=$(awk -v b=$(( band >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
+    for i in 0 1 2 3 4 5; do echo "alter vc$i dc=$(level $(( band >> i & 1 )))"; done
+    for i in 0 1 2 3 4 5 6 7; do echo "alter vf$i dc=$(level $(( fine >> i & 1 )))"; done
+}
+
+# selection as at FCW 6.25 (7, 1, 3, 5), or every tap in turn from tap 0
+select_sources() {
+    local k order=(7 1 3 5) period=40n
+    if [ "$1" = all ]; then order=(0 1 2 3 4 5 6 7); period=80n; fi
+    for k in 0 1 2 3 4 5 6 7; do echo "rsel$k sel${k}_source sel$k 50"; done
+    for k in "${!order[@]}"; do
+        echo "vsel${order[k]} sel${order[k]}_source 0 pulse(0 {vdd} $(( 1 + 10 * k ))n 100p 100p 9.9n $period)"
     done
-    for i in 0 1 2 3 4 5 6 7; do
-        echo "alter vf$i dc=$(awk -v b=$(( fine >> i & 1 )) -v v="$vdd" 'BEGIN { print b * v }')"
+    for k in 0 1 2 3 4 5 6 7; do
+        case " ${order[*]} " in *" $k "*) ;; *) echo "vsel$k sel${k}_source 0 0" ;; esac
     done
+}
+
+# two counter flops stand in for the counter's inputs on taps 0 and 4
+tap_loads() {
+    echo "xcount_a tap0 0 0 0 vdd vdd count_a sky130_fd_sc_hd__dfxtp_1"
+    echo "xcount_b tap4 0 0 0 vdd vdd count_b sky130_fd_sc_hd__dfxtp_1"
+}
+
+# the counter itself on taps 0 and 4
+counter_loads() {
+    local k
+    echo "xcounter tap0 tap4 ref ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 vdd 0 counter"
+    for k in 0 1 2 3 4; do echo "cw_ca$k ca$k 0 40f"; echo "cw_cb$k cb$k 0 40f"; done
+}
+
+ring_start() {
+    echo "vsupply vdd 0 {vdd}"
+    echo "vstart start 0 {vdd}"
+    echo ".ic v(p0)=0 v(p4)={vdd} v(p5)={vdd} v(p1)=0 v(p2)=0 v(p6)={vdd} v(p7)={vdd} v(p3)=0"
+}
+
+control_start() {
+    echo ".control"
+    echo "set noaskquit"
+    echo "set num_threads=1"
 }
 
 # the running ring from a set state, up to the start of the control block
 running_ring() {
     preamble "$1"
     code_sources
-    echo "vsupply vdd 0 {vdd}"
-    echo "vstart start 0 {vdd}"
-    echo ".ic v(p0)=0 v(p4)={vdd} v(p5)={vdd} v(p1)=0 v(p2)=0 v(p6)={vdd} v(p7)={vdd} v(p3)=0"
-    echo ".control"
-    echo "set noaskquit"
+    select_sources "${2:-6.25}"
+    tap_loads
+    ring_start
+    control_start
+}
+
+# Periods of three codes along the tuning curve (band plus fine times 1.9/255, the fine span in band steps),
+# written as "position period" for period_estimate. Their only use is to size runs and windows.
+end_codes_deck() {
+    local band fine position
+    running_ring "dco end codes"
+    while read -r band fine position; do
+        set_code "$band" "$fine"
+        read -r step stop < <(awk -v x="$position" 'BEGIN { printf "%.3gp %.3gn\n", 16 + 0.63 * x, 5 * (0.81 + 0.0315 * x) }')
+        cat <<EOF2
+tran $step $stop 0 $step
+let ta = -1
+let tb = -1
+meas tran ta when v(p0)=$half rise=2
+meas tran tb when v(p0)=$half rise=3
+if tb < 0
+  destroy all
+  tran $step $(awk -v s="${stop%n}" 'BEGIN { print 3 * s }')n 0 $step
+  meas tran ta when v(p0)=$half rise=2
+  meas tran tb when v(p0)=$half rise=3
+end
+if ta > 0
+  if tb > ta
+    echo "end $position \$&tb \$&ta"
+  end
+end
+destroy all
+EOF2
+    done <<EOF2
+0 0 0
+32 128 32.95
+63 255 64.9
+EOF2
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+}
+
+# awk source of period(position), the parabola through the three end codes
+period_estimate() {
+    awk '
+        BEGIN { n = 0 }
+        $1 == "end" { x[n] = $2; p[n] = $3 - $4; n++ }
+        END {
+            if (n != 3) exit 1
+            printf "function period(x) { return %.6g*(x - %g)*(x - %g) + %.6g*(x - %g)*(x - %g) + %.6g*(x - %g)*(x - %g) }\n",
+                p[0] / ((x[0] - x[1]) * (x[0] - x[2])), x[1], x[2],
+                p[1] / ((x[1] - x[0]) * (x[1] - x[2])), x[0], x[2],
+                p[2] / ((x[2] - x[0]) * (x[2] - x[1])), x[0], x[1]
+        }' "$1"
+}
+
+# code whose estimated frequency is 625 MHz with the fine code nearest mid-range
+code_estimate_625() {
+    awk "$(period_estimate "$1")"'
+        BEGIN {
+            low = 0; high = 64.9
+            if (period(low) > 1.6e-9 || period(high) < 1.6e-9) exit 1
+            for (i = 0; i < 60; i++) { middle = (low + high) / 2; if (period(middle) < 1.6e-9) low = middle; else high = middle }
+            band = int(low - 0.95)
+            if (band < 0) band = 0
+            if (band > 63) band = 63
+            fine = int((low - band) * 255 / 1.9 + 0.5)
+            if (fine > 255) fine = 255
+            printf "%d %d %.6g\n", band, fine, period(low)
+        }'
+}
+
+# every tap selected for one reference cycle, the real counter on taps 0 and 4
+taps_deck() {
+    local band=$1 fine=$2 period=$3 k
+    preamble "dco tap to selector delays"
+    code_sources
+    select_sources all
+    counter_loads
+    ring_start
+    control_start
+    set_code "$band" "$fine"
+    echo "tran 20p 80n 0 20p"
+    # the gate is open while ref is low, from 5 to 10 ns of each cycle, and tap k is selected in cycle k
+    for k in 0 1 2 3 4 5 6 7; do
+        cat <<EOF2
+let node = -1
+let out = -1
+let node2 = -1
+let out2 = -1
+meas tran node when v(p$(( (k + 4) % 8 )))=$half fall=1 td=$(( 10 * k + 6 ))n
+meas tran out when v(selected)=$half rise=1 td=\$&node
+meas tran node2 when v(p$(( (k + 4) % 8 )))=$half fall=2 td=$(( 10 * k + 6 ))n
+meas tran out2 when v(selected)=$half rise=1 td=\$&node2
+if node > 0
+  if out2 > node2
+    if out2 < $(( 10 * k + 9 )).8e-9
+      let delay = (out - node + out2 - node2)/2*1e12
+      if delay < $period*0.5e12
+        echo "tap $k \$&delay"
+      end
+    end
+  end
+end
+EOF2
+    done
+    echo "quit"
+    echo ".endc"
+    echo ".end"
 }

@@ -25,24 +25,12 @@ xout5 p5 clk5 vdd 0 dco_bench_output
 xout6 p6 clk6 vdd 0 dco_bench_output
 xout7 p7 clk7 vdd 0 dco_bench_output
 
-* selector on the taps, select stepping 7, 1, 3, 5 as at FCW 6.25
+* selector on the taps, its select sources in the deck
 xselect tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref selected vdd 0 phase_select
 xfirst_cell selected 0 0 vdd vdd first_cell_out sky130_fd_sc_hd__inv_1
 vref ref_source 0 pulse(0 {vdd} 0 200p 200p 4.8n 10n)
 rref ref_source ref 50
 cw_ref ref 0 30f
-vsel7 sel7_source 0 pulse(0 {vdd} 1n 100p 100p 9.9n 40n)
-vsel1 sel1_source 0 pulse(0 {vdd} 11n 100p 100p 9.9n 40n)
-vsel3 sel3_source 0 pulse(0 {vdd} 21n 100p 100p 9.9n 40n)
-vsel5 sel5_source 0 pulse(0 {vdd} 31n 100p 100p 9.9n 40n)
-rsel7 sel7_source sel7 50
-rsel1 sel1_source sel1 50
-rsel3 sel3_source sel3 50
-rsel5 sel5_source sel5 50
-rsel0 0 sel0 50
-rsel2 0 sel2 50
-rsel4 0 sel4 50
-rsel6 0 sel6 50
 cw_sel0 sel0 0 40f
 cw_sel1 sel1 0 40f
 cw_sel2 sel2 0 40f
@@ -52,9 +40,7 @@ cw_sel5 sel5 0 40f
 cw_sel6 sel6 0 40f
 cw_sel7 sel7 0 40f
 
-* counter inputs on tap0 and tap4, tap wires to the selector
-xcount_a tap0 0 0 0 vdd vdd count_a sky130_fd_sc_hd__dfxtp_1
-xcount_b tap4 0 0 0 vdd vdd count_b sky130_fd_sc_hd__dfxtp_1
+* tap wires to the selector, the counter's inputs in the deck
 cw_tap0 tap0 0 10f
 cw_tap1 tap1 0 10f
 cw_tap2 tap2 0 10f

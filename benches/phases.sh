@@ -1,0 +1,85 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+began=$(date +%s)
+cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+fail() {
+    echo "phases bench: $*" >&2
+    exit 1
+}
+
+source "$root/benches/dco_deck.sh"
+cd "$SIGNOFF_DIR"
+
+# Codes from the DCO bench at tt, where the mismatch samples run: band 25 at fine 137 is the 625 MHz code,
+# and band 2 at fine 128 has the largest systematic spacing error of bands 1, 2, 4, 63 and 25.
+# Each run checks its frequency, so a change of the ring that moves these codes fails here.
+bands=(25 2)
+fines=(137 128)
+low_mhz=(610 1070)
+high_mhz=(640 1160)
+
+# the same window and step as the DCO bench: clk0 rises 4 to 6 from the start, 10 ps
+run_band() {
+    local band=$1 fine=$2 low=$3 high=$4 k
+    set_code "$band" "$fine"
+    cat <<EOF
+tran 10p $(awk -v f="$low" 'BEGIN { printf "%.4gn", 6.6e3 / f }') 0 10p
+let edges = vector(17)
+let first = -1
+let second = -1
+let third = -1
+meas tran first when v(clk0)=$half rise=4
+meas tran second when v(clk0)=$half rise=5
+meas tran third when v(clk0)=$half rise=6
+let edges[0] = first
+let edges[8] = second
+let edges[16] = third
+EOF
+    for k in 1 2 3 4 5 6 7; do
+        cat <<EOF
+let early$k = -1
+let late$k = -1
+meas tran early$k when v(clk$k)=$half rise=1 td=\$&first
+meas tran late$k when v(clk$k)=$half rise=1 td=\$&second
+let edges[$k] = early$k
+let edges[$(( k + 8 ))] = late$k
+EOF
+    done
+    cat <<EOF
+let spacings = edges[1,16] - edges[0,15]
+if vecmin(edges) > 0
+  if vecmin(spacings) > 0
+    let frequency = 2/(third - first)/1e6
+    if frequency > $low
+      if frequency < $high
+        let deviation = vecmax(abs(spacings - (third - first)/16))*1e12
+        echo "spacing $band \$&deviation \$&frequency"
+      end
+    end
+  end
+end
+destroy all
+EOF
+}
+
+{
+    running_ring "phase spacing under mismatch"
+    for k in "${!bands[@]}"; do run_band "${bands[k]}" "${fines[k]}" "${low_mhz[k]}" "${high_mhz[k]}"; done
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > phases.sp
+
+ngspice -b phases.sp > phases.log 2>&1 || fail "ngspice failed, see $SIGNOFF_DIR/phases.log"
+grep '^spacing ' phases.log > phases.txt || true
+[ "$(wc -l < phases.txt)" -eq "${#bands[@]}" ] \
+    || fail "$(wc -l < phases.txt) of ${#bands[@]} bands measured in their frequency ranges, see $SIGNOFF_DIR/phases.log"
+
+awk '{ print "spacing_band_" $2 "_ps = " $3; print "freq_band_" $2 "_mhz = " $4; if ($3 > worst) worst = $3 }
+     END { print "spacing_error_ps = " worst }' phases.txt
+awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "bench_minutes = %.2f\n", s / 60 }'
