@@ -39,17 +39,19 @@ select_sources() {
     done
 }
 
-# two counter flops stand in for the counter's inputs on taps 0 and 4
+# The counter's input inverter on every tap. Taps 0 and 4 take the dummy copy too, which is the
+# same device, to keep the ring runs small.
 tap_loads() {
-    echo "xcount_a tap0 0 0 0 vdd vdd count_a sky130_fd_sc_hd__dfxtp_1"
-    echo "xcount_b tap4 0 0 0 vdd vdd count_b sky130_fd_sc_hd__dfxtp_1"
+    local k
+    for k in 0 1 2 3 4 5 6 7; do echo "xtap_load$k tap$k vdd 0 counter_tap_load"; done
 }
 
-# the counter itself on taps 0 and 4
+# the counter itself on taps 0 and 4, its dummy inputs on the other six
 counter_loads() {
     local k
     echo "xcounter tap0 tap4 ref ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 vdd 0 counter"
     for k in 0 1 2 3 4; do echo "cw_ca$k ca$k 0 40f"; echo "cw_cb$k cb$k 0 40f"; done
+    for k in 1 2 3 5 6 7; do echo "xtap_load$k tap$k vdd 0 counter_tap_load"; done
 }
 
 ring_start() {
