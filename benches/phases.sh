@@ -15,13 +15,13 @@ fail() {
 source "$root/benches/dco_deck.sh"
 cd "$SIGNOFF_DIR"
 
-# Codes from the DCO bench at tt, where the mismatch samples run: band 25 at fine 137 is the 625 MHz code,
-# and band 2 at fine 128 has the largest systematic spacing error of bands 1, 2, 4, 63 and 25.
+# Codes from the DCO bench at tt, where the mismatch samples run: band 21 at fine 80 is the 625 MHz code,
+# and band 1 at fine 128 has the largest systematic spacing error of bands 1, 2, 4, 63 and 21.
 # Each run checks its frequency, so a change of the ring that moves these codes fails here.
-bands=(25 2)
-fines=(137 128)
-low_mhz=(610 1070)
-high_mhz=(640 1160)
+bands=(21 1)
+fines=(80 128)
+low_mhz=(610 960)
+high_mhz=(640 1040)
 
 # the same window and step as the DCO bench: clk0 rises 4 to 6 from the start, 10 ps
 run_band() {
