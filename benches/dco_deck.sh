@@ -76,8 +76,8 @@ running_ring() {
     control_start
 }
 
-# Periods of three codes along the tuning curve (band plus fine times 1.9/255, the fine span in band steps),
-# written as "position period" for period_estimate. Their only use is to size runs and windows.
+# Three codes along the tuning curve, placed by band plus fine times 1.9/255 (the fine span in band steps).
+# Each prints its position and two rises of p0 one period apart, which serve only to size runs and windows.
 end_codes_deck() {
     local band fine position
     running_ring "dco end codes"
@@ -154,7 +154,8 @@ taps_deck() {
     control_start
     set_code "$band" "$fine"
     echo "tran 20p 80n 0 20p"
-    # the gate is open while ref is low, from 5 to 10 ns of each cycle, and tap k is selected in cycle k
+    # Tap k is selected in cycle k, and the gate is open while ref is low, from 5 to 10 ns of the cycle.
+    # Two tap edges are timed from 6 ns on, after the gate has opened.
     for k in 0 1 2 3 4 5 6 7; do
         cat <<EOF2
 let node = -1
@@ -166,11 +167,13 @@ meas tran out when v(selected)=$half rise=1 td=\$&node
 meas tran node2 when v(p$(( (k + 4) % 8 )))=$half fall=2 td=$(( 10 * k + 6 ))n
 meas tran out2 when v(selected)=$half rise=1 td=\$&node2
 if node > 0
-  if out2 > node2
-    if out2 < $(( 10 * k + 9 )).8e-9
-      let delay = (out - node + out2 - node2)/2*1e12
-      if delay < $period*0.5e12
-        echo "tap $k \$&delay"
+  if out > node
+    if out2 > node2
+      if out2 < $(( 10 * k + 9 )).8e-9
+        let delay = (out - node + out2 - node2)/2*1e12
+        if delay < $period*0.5e12
+          echo "tap $k \$&delay"
+        end
       end
     end
   end

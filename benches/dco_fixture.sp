@@ -1,4 +1,4 @@
-* ring with its output buffers, selector and tap loads, as placed in the analog top
+* ring with its output buffers and selector, as placed in the analog top
 
 * supply of the ring alone, through a sense source
 vsense_dco vdd vdd_dco 0
