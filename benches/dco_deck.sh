@@ -153,7 +153,7 @@ taps_deck() {
     ring_start
     control_start
     set_code "$band" "$fine"
-    echo "tran 25p 80n 0 25p"
+    echo "tran 20p 80n 0 20p"
     # Tap k is selected in cycle k, and the gate is open while ref is low, from 5 to 10 ns of the cycle.
     # Two tap edges are timed from 6 ns on, after the gate has opened.
     for k in 0 1 2 3 4 5 6 7; do
