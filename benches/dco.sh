@@ -64,7 +64,7 @@ awk "$estimate"'
                     run_step[n] = p / 50
                 }
                 if (start == 0) settle = 1.25
-                else if (b % 2 == 0) settle = 0.5
+                else if (b % 2 == 0) settle = 0.625
                 else settle = 0.25
                 span = (settle + 1.125) * 1.05 * p
                 codes[n] = codes[n] sprintf("%d %d %.6g %.6g %.6g\n", b, fine, start, start + settle * p, start + span)
