@@ -160,14 +160,29 @@ simulate 1 16 "$(start_for "$(settled 0.0625)")" 1 optional
 
 # The window holds no event, so its drift is the load alone, and with the events added the run
 # shows how far its start lay from the settled vtdc. Beyond 15 mV it runs once more from the
-# vtdc that this load, taken with the slope of the model, would hold.
-least_settled=$(model "BEGIN { v = $result_mean; net = g/16*(s - v) + ($result_drift)
+# vtdc that this load, taken with the slope of the model, would hold. Of the runs that crossed
+# the chain, the one nearer its settled vtdc is kept. One that lies above it still bounds the
+# step from below, which is what the reach asks.
+net_drift() {
+    model "BEGIN { printf \"%.6g\", g/16*(s - $result_mean) + ($result_drift) }"
+}
+least_net=$(net_drift)
+least_step=$result_step
+least_mean=$result_mean
+least_settled=$(model "BEGIN { v = $result_mean; net = $least_net
     slope = g/16 + (drift(0, v - 0.01) - drift(0, v + 0.01))/0.02
     printf \"%.4f\", v + net/slope }")
 if awk -v a="$least_settled" -v b="$result_mean" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'; then
     simulate 1 16 "$(start_for "$least_settled")" 1 optional
+    if [ "$result_step" != none ]; then
+        second_net=$(net_drift)
+        if [ "$least_step" = none ] \
+            || awk -v a="$second_net" -v b="$least_net" 'BEGIN { exit !(a*a < b*b) }'; then
+            least_step=$result_step
+            least_mean=$result_mean
+        fi
+    fi
 fi
-least_step=$result_step
 
 table="$work/tdc_step.txt"
 {
@@ -186,10 +201,10 @@ awk -v b="$best" -v c="$code" 'BEGIN { exit !(b == c/4096) }' \
 echo "best_code = $code"
 echo "vtdc_v = $best_mean"
 echo "vtdc_full_v = $full_mean"
-echo "vtdc_least_v = $result_mean"
+echo "vtdc_least_v = $least_mean"
 echo "step_min_ps = $full_step"
 if [ "$least_step" = none ]; then
-    echo "step_max_ps not printed: no edge crossed all eight cells at density 1/16 (vtdc $result_mean V)" >&2
+    echo "step_max_ps not printed: no edge crossed all eight cells at density 1/16 (vtdc $least_mean V)" >&2
 else
     echo "step_max_ps = $least_step"
 fi
