@@ -241,35 +241,19 @@ EOF
         deck_end
     } > sense.sp
 
-    # tap offsets: tap k is selected in reference period k, and each of its two tap-driven edges at
-    # the selector output, taken once the output gate is open, is timed from the rise of p_k before it
-    {
-        deck_start "model bench tap offsets" model_ring.sp
-        set_code "$band625" "$fine625"
-        echo "tran $(calc "$period625/60") 82n 0 $(calc "$period625/60")"
-        for k in 0 1 2 3 4 5 6 7; do
-            for edge in 1 2; do
-                cat <<EOF
-let tout = -1
-let tnode = -1
-meas tran tout when v(selected)=$half rise=$edge td=$(calc "$k*10 + 6.5")n
-if tout > 0
-  let tstart = tout - $(calc "$period625/2")
-  meas tran tnode when v(p$k)=$half rise=1 td=\$&tstart
-  if tnode > 0
-    if tnode < tout
-      let delay_ps = (tout - tnode)*1e12
-      echo "tap $k $edge \$&delay_ps"
-    end
-  end
-end
-EOF
-            done
-        done
-        deck_end
-    } > taps.sp
 
-    pair sense taps
+    # tap offsets from the dco bench's own script at the preset code, beside the sensitivity runs
+    run_deck sense &
+    sense_pid=$!
+    mkdir -p taps
+    (cd "$root" && SIGNOFF_DIR="$work/taps" bash benches/dco_taps.sh "$band625" "$fine625") > tap_rows.txt &
+    taps_pid=$!
+    sense_status=0
+    taps_status=0
+    wait "$sense_pid" || sense_status=1
+    wait "$taps_pid" || taps_status=1
+    [ "$sense_status" -eq 0 ] || fail "the sensitivity runs failed"
+    [ "$taps_status" -eq 0 ] || fail "benches/dco_taps.sh failed"
     for label in nominal supply_high supply_low temp_high temp_low; do
         grep -q "^sense $label " sense.log || fail "no period for the $label sensitivity run, see $work/sense.log"
     done
@@ -520,10 +504,7 @@ supply_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(se
     fail "supply sensitivity fit failed"
 temp_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(sense_period temp_high)" \
     --low "$(sense_period temp_low)" --step "$temp_step" | awk '{ print $3 }') || fail "temperature sensitivity fit failed"
-taps=$(grep -c '^tap ' taps.log || true)
-[ "$taps" -eq 16 ] || fail "$taps of 16 tap edges timed, see $work/taps.log"
-"$fit" tap-offsets --delays taps.log | awk '{ sub("tap_offset_", "", $1); sub("_ps", "", $1); print $1, $3 }' \
-    > tap_offsets.txt || fail "tap offset fit failed"
+[ "$(grep -c '^row tap_offset ' tap_rows.txt)" -eq 8 ] || fail "benches/dco_taps.sh gave no eight tap offsets"
 
 points=$(grep -c '^point ' noise.log || true)
 [ "$points" -eq "$kicks" ] || fail "$points of $kicks noise points, see $work/noise.log"
@@ -545,7 +526,7 @@ grep -q '^scalar tdc_load_ms ' <<< "$tdc_rows" || fail "benches/tdc_table.sh gav
     "$fit" period-table --periods periods.txt || fail "the period table is incomplete"
     echo "scalar dco_supply_ppm_per_mv $supply_ppm"
     echo "scalar dco_temp_ppm_per_c $temp_ppm"
-    awk '{ print "row tap_offset", $1, $2 }' tap_offsets.txt
+    grep '^row tap_offset ' tap_rows.txt
     grep -E '^(row tdc_(step|dither|window)|scalar tdc_load_ms) ' <<< "$tdc_rows"
     echo "scalar conv_event_share $event_share"
     echo "scalar conv_bleed_ms $bleed_ms"

@@ -324,41 +324,6 @@ Figures sensitivity(double nominal, double high, double low, double step)
     return {{"ppm_per_unit", slope}};
 }
 
-// lines: tap INDEX EDGE DELAY_PS; each tap's mean delay against the mean of all eight
-std::vector<std::pair<int, double>> tap_offsets(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
-    double sum[8] = {}, count[8] = {};
-    std::string line;
-    int line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::vector<std::string> fields = split(line);
-        if (fields.empty() || fields[0] != "tap")
-            continue;
-        std::string where = path + ":" + std::to_string(line_number);
-        std::vector<double> values = numbers(fields, 1, where);
-        if (values.size() != 3 || values[0] < 0 || values[0] > 7 || values[0] != std::floor(values[0]))
-            throw std::runtime_error(where + ": expected tap INDEX EDGE DELAY");
-        if (!(values[2] > 0))
-            throw std::runtime_error(where + ": delay must be positive");
-        sum[static_cast<int>(values[0])] += values[2];
-        count[static_cast<int>(values[0])] += 1;
-    }
-    double mean = 0;
-    for (int k = 0; k < 8; ++k) {
-        if (count[k] == 0)
-            throw std::runtime_error(path + ": no delay for tap " + std::to_string(k));
-        mean += sum[k] / count[k] / 8;
-    }
-    std::vector<std::pair<int, double>> offsets;
-    for (int k = 0; k < 8; ++k)
-        offsets.push_back({k, sum[k] / count[k] - mean});
-    return offsets;
-}
-
 // lines: settle NUM SIDE MEAN_V DRIFT_V_PER_S [LOAD_A], two sides a density of NUM/16. The
 // settled vtdc is where the drift through the two runs crosses zero, and it may lie at most
 // reach outside them.

@@ -51,7 +51,6 @@ Figures event_share(const ConverterRecord& record, double vdd, double capacitanc
                     double to, int events);
 
 Figures sensitivity(double nominal, double high, double low, double step);
-std::vector<std::pair<int, double>> tap_offsets(const std::string& path);
 std::vector<std::pair<double, double>> settled(const std::string& path, double reach);
 
 struct PeriodRow {

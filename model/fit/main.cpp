@@ -13,7 +13,6 @@ static const char* usage =
     "  ring-noise --kicks FILE --noise FILE --band-low HZ --band-high HZ --nodes N --offset HZ\n"
     "  event-share --record FILE --vdd V --capacitance F --conductance S --from T --to T --events N\n"
     "  sensitivity --nominal P --high P --low P --step S\n"
-    "  tap-offsets --delays FILE\n"
     "  settled --runs FILE --reach V\n"
     "  period-table --periods FILE\n";
 
@@ -72,13 +71,6 @@ static Figures run(int argc, char** argv)
         auto values = options(argc, argv, {"--nominal", "--high", "--low", "--step"});
         return sensitivity(number(values, "--nominal"), number(values, "--high"), number(values, "--low"),
                            number(values, "--step"));
-    }
-    if (command == "tap-offsets") {
-        auto values = options(argc, argv, {"--delays"});
-        Figures figures;
-        for (const auto& [index, offset] : tap_offsets(values["--delays"]))
-            figures.push_back({"tap_offset_" + std::to_string(index) + "_ps", offset});
-        return figures;
     }
     if (command == "settled") {
         auto values = options(argc, argv, {"--runs", "--reach"});

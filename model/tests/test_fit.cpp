@@ -233,7 +233,7 @@ static void test_event_share()
                    "not a number");
 }
 
-// sensitivity, tap offsets, settled vtdc
+// sensitivity and settled vtdc
 static void test_small_fits()
 {
     // 1600 ps, 1% faster at the high step and 1% slower at the low one, a step of 20 mV
@@ -247,20 +247,6 @@ static void test_small_fits()
                    "not near linear");
     expect_failure("sensitivity garbled", run("sensitivity --nominal 1600 --high 15x0 --low 1590 --step 20"),
                    "not a number");
-
-    std::ostringstream taps;
-    double delays[8] = {150, 152, 149, 151, 160, 150, 148, 150};
-    for (int k = 0; k < 8; ++k)
-        taps << "tap " << k << " 1 " << delays[k] - 0.5 << "\ntap " << k << " 2 " << delays[k] + 0.5 << "\n";
-    Run offsets = run("tap-offsets --delays '" + write_text("taps.txt", taps.str()) + "'");
-    expect("tap offset 4", offsets, "tap_offset_4_ps", 8.75, 0.01);
-    expect("tap offset 6", offsets, "tap_offset_6_ps", -3.25, 0.01);
-    std::string missing = taps.str();
-    missing = missing.substr(0, missing.find("tap 7"));
-    expect_failure("tap missing", run("tap-offsets --delays '" + write_text("taps_missing.txt", missing) + "'"),
-                   "no delay for tap 7");
-    expect_failure("tap garbled", run("tap-offsets --delays '" + write_text("taps_garbled.txt", "tap 9 1 150\n") + "'"),
-                   "expected tap");
 
     // drift falls 1 V/us for every 10 mV, zero at 1.10 V, with the two sides in either order
     Run settled = run("settled --reach 0.05 --runs '" +
