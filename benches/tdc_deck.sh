@@ -299,42 +299,65 @@ EOF
 }
 
 # One start edge into the chain from rest, then the next one 800 ps later as a 625 MHz tap
-# gives, and the code read 500 ps after the reference edge. offset_ps sets the reference edge
-# after the tap edge, and the time printed is measured at tap 0 and at the TDC's ref pin.
+# gives. offset_ps sets the reference source's edge after the tap edge, and the time printed is
+# measured at tap 0 and at the TDC's ref pin. The code is read 1.2 ns after the edge at the ref
+# pin, still well before the falling edge on which the logic captures it, because at ss the
+# samplers and latches take up to 900 ps to resolve a bit near its threshold. A q still between
+# 20% and 80% of the supply there is read once more from a longer run, 600 ps later.
 window_sample() {
     cat <<'EOF'
-let start = 1e-12*(250 + offset_ps)
-let stop = 1e-12*(1000 + offset_ps)
-alter @vref[pulse] = [ 0 $&vdd_level $&start 200p 200p 5n 20n ]
-tran 10p $&stop 0 30p
-let t_tap = -1
-let t_ref = -1
-meas tran t_tap when v(tap0)=$&half rise=1
-meas tran t_ref when v(ref)=$&half rise=1
-if t_tap lt 0
-  echo "FAILED no tap edge at offset $&offset_ps"
-  quit 1
-end
-if t_ref lt 0
-  echo "FAILED no reference edge at offset $&offset_ps"
-  quit 1
-end
-let t_read = t_ref + 500p
-let code = 0
-let leading = 1
-foreach bit q0 q1 q2 q3 q4 q5 q6 q7
-  let level = -1
-  meas tran level find v($bit) at=$&t_read
-  if level lt -0.5
-    echo "FAILED no level of $bit at offset $&offset_ps"
+let ref_edge = 1e-12*(250 + offset_ps)
+let stop = ref_edge + 1.7n
+let reads = 0
+let unsettled = 1
+alter @vref[pulse] = [ 0 $&vdd_level $&ref_edge 200p 200p 5n 20n ]
+while unsettled eq 1
+  if reads eq 2
+    echo "FAILED a code bit never settled at offset $&offset_ps"
     quit 1
   end
-  if level lt half
-    let leading = 0
+  tran 10p $&stop 0 30p
+  let t_tap = -1
+  let t_ref = -1
+  meas tran t_tap when v(tap0)=$&half rise=1
+  meas tran t_ref when v(ref)=$&half rise=1
+  if t_tap lt 0
+    echo "FAILED no tap edge at offset $&offset_ps"
+    quit 1
   end
-  if leading eq 1
-    let code = code + 1
+  if t_ref lt 0
+    echo "FAILED no reference edge at offset $&offset_ps"
+    quit 1
   end
+  let t_read = t_ref + 1.2n + reads*600p
+  if t_read ge stop
+    echo "FAILED the code is read past the run at offset $&offset_ps"
+    quit 1
+  end
+  let unsettled = 0
+  let code = 0
+  let leading = 1
+  foreach bit q0 q1 q2 q3 q4 q5 q6 q7
+    let level = -1
+    meas tran level find v($bit) at=$&t_read
+    if level lt -0.5
+      echo "FAILED no level of $bit at offset $&offset_ps"
+      quit 1
+    end
+    if level gt 0.2*vdd_level
+      if level lt 0.8*vdd_level
+        let unsettled = 1
+      end
+    end
+    if level lt half
+      let leading = 0
+    end
+    if leading eq 1
+      let code = code + 1
+    end
+  end
+  let reads = reads + 1
+  let stop = ref_edge + 2.3n
 end
 let time_ps = 1e12*(t_ref - t_tap)
 echo "WINDOW $&offset_ps $&time_ps $&code"
@@ -360,9 +383,10 @@ end
 EOF
 }
 
-# The window at the vtdc in vector nominal is scanned from a late edge in 100 ps steps until
-# every cell is passed or the next edge enters, and each threshold is then halved down to
-# 6.25 ps or less.
+# The window at the vtdc in vector nominal is scanned from a late edge in 200 ps steps while the
+# count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The offset where the count falls is halved down
+# to 6.25 ps or less first, so that the samples taken on its way also bound the top thresholds,
+# and each threshold is then halved down to the same.
 window_scan() {
     cat <<EOF
 alter @vphase0[pulse] = [ $vdd 0 0.35n 60p 60p 740p 1.6n ]
@@ -390,7 +414,29 @@ EOF
   if code eq 8
     break
   end
-  let offset_ps = offset_ps + 100
+  if code eq 0
+    let offset_ps = offset_ps + 200
+  else
+    let offset_ps = offset_ps + 100
+  end
+end
+while dropped - raised gt 6.25
+  if dropped gt 1e5
+    break
+  end
+  let offset_ps = (dropped + raised)/2
+EOF
+    window_sample
+    cat <<'EOF'
+  if code lt peak
+    let dropped = offset_ps
+  else
+EOF
+    window_update
+    cat <<'EOF'
+    let peak = code
+    let raised = offset_ps
+  end
 end
 let k = 1
 while k le 8
@@ -406,20 +452,6 @@ EOF
   end
   let k = k + 1
 end
-while dropped - raised gt 6.25
-  if dropped gt 1e5
-    break
-  end
-  let offset_ps = (dropped + raised)/2
-EOF
-    window_sample
-    cat <<'EOF'
-  if code lt peak
-    let dropped = offset_ps
-  else
-    let raised = offset_ps
-  end
-end
 EOF
 }
 
@@ -432,7 +464,8 @@ persistent_vectors() {
     echo "let lo = vector(9)"
     echo "let hi = vector(9)"
     for name in value step_ps sum_v sum_g sum_vv sum_vg slope intercept volts steps point nominal \
-        peak dropped raised offset_ps code k bound leading level t_tap t_ref t_read time_ps start stop; do
+        peak dropped raised offset_ps code k bound leading level t_tap t_ref t_read time_ps ref_edge stop \
+        unsettled reads; do
         echo "let $name = 0"
     done
 }
