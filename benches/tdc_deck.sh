@@ -384,9 +384,10 @@ EOF
 }
 
 # The window at the vtdc in vector nominal is scanned from a late edge in 200 ps steps while the
-# count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The offset where the count falls is halved down
-# to 6.25 ps or less first, so that the samples taken on its way also bound the top thresholds,
-# and each threshold is then halved down to the same.
+# count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The
+# offset where the count falls is halved down to 12.5 ps or less first, so that the samples taken
+# on its way also bound the top thresholds, and each threshold is then halved down to the same,
+# about one row of the table.
 window_scan() {
     cat <<EOF
 alter @vphase0[pulse] = [ $vdd 0 0.35n 60p 60p 740p 1.6n ]
@@ -420,7 +421,7 @@ EOF
     let offset_ps = offset_ps + 100
   end
 end
-while dropped - raised gt 6.25
+while dropped - raised gt 12.5
   if dropped gt 1e5
     break
   end
@@ -440,7 +441,7 @@ EOF
 end
 let k = 1
 while k le 8
-  while hi[k] - lo[k] gt 6.25
+  while hi[k] - lo[k] gt 12.5
     if hi[k] gt 1e5
       break
     end
