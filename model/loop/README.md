@@ -108,19 +108,23 @@ the Icarus reset test.
 
 ## Results at tt
 
-Figures from the nominal parameters (model, nominal tt tables, not fitted), from
-`build/bin/obeclk_model figures --params tests/cases/model_nominal.params` with the logic of main at 8c5f4fd. The
-whole run took 22 s of CPU on one thread.
+The nominal column comes from `build/bin/obeclk_model figures --params tests/cases/model_nominal.params` (model,
+nominal tt tables, not fitted). The fitted column comes from the same program on the parameter file that the model
+bench (`benches/model.sh`) wrote at tt from schematic block runs (model, fitted from the schematic). Both use the
+logic of main at 849574d, and each run took 16 to 22 s of CPU on one thread.
 
-| Figure | Specification | Model, nominal tt |
-|---|---|---|
-| bandwidth | 1.5 to 3 MHz | 1.76 MHz |
-| peaking | at most 2 dB | 0.54 dB |
-| integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.30 ps (FCW 5.6) |
-| lock from reset | at most 20 us | 15.9 us |
-| calibration | at most 200 us | 434 us |
-| drift excursion | at most 100 ps | 83.3 ps (supply rising, the worst of six runs from 47.6 to 83.3 ps) |
-| in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB |
+| Figure | Specification | Model, nominal tt | Model, fitted tt |
+|---|---|---|---|
+| bandwidth | 1.5 to 3 MHz | 1.76 MHz | 1.67 MHz |
+| peaking | at most 2 dB | 0.54 dB | 0.74 dB |
+| integrated jitter, 10 kHz to 50 MHz (estimate) | at most 12 ps | 8.30 ps (FCW 5.6) | 8.22 ps (FCW 5.6) |
+| lock from reset | at most 20 us | 15.9 us | 16.6 us |
+| calibration | at most 200 us | 434 us | 444 us |
+| drift excursion | at most 100 ps | 83.3 ps (supply rising) | 128 ps (supply falling) |
+| in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB | 0.74 dB |
+
+The fitted ring moves 1089 ppm per mV of supply, against the 300 assumed in the nominal set, so the 0.09 V ramp
+moves it about 61 MHz in 1 ms and the drift case takes several band hops while the supply falls.
 
 Calibration misses its row with the logic's reset LMS shift of 4. The same case run with `LMS_SHIFT` written as 3,
 2 and 1 settled within 8% in 216, 106 and 52 us, with a residual step error of 0.3 to 0.6% rms.
