@@ -124,7 +124,7 @@ logic of main at 849574d, and each run took 16 to 22 s of CPU on one thread.
 | in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB | 0.74 dB |
 
 The fitted ring moves 1089 ppm per mV of supply, against the 300 assumed in the nominal set, so the 0.09 V ramp
-moves it about 61 MHz in 1 ms and the drift case takes several band hops while the supply falls.
+moves it about 61 MHz in 1 ms, some four and a half band steps.
 
 Calibration misses its row with the logic's reset LMS shift of 4. The same case run with `LMS_SHIFT` written as 3,
 2 and 1 settled within 8% in 216, 106 and 52 us, with a residual step error of 0.3 to 0.6% rms.
