@@ -91,7 +91,7 @@ module registers (
       preset_weight      <= 16'h4000;
       start_offset       <= 8'd0;
       gear_cycles        <= 16'd0;
-      lms_shift          <= 4'd4;
+      lms_shift          <= 4'd3;
       dither_shift       <= 4'd12;
     end else if (write) begin
       case (address)
