@@ -22,6 +22,17 @@ Fine and coarse bits off their binary weights
    with a 0.5 um switch and bit 5 1.6% heavy with a 4 um switch. The pairs were trimmed by 6%, bits 4 to 7 set to
    2.13 times the difference of bit 3, and the coarse switches set to 0.6 um and 3.4 um.
 
+Buffered phases spread by the clock buffer's mismatch
+   With a 1.3/3.25 um first stage switching on the slow ring edge, one mismatch sample of the phases bench moved a
+   buffered phase by 10.6 ps, over the 10 ps row. The first stage is four times wider (5.2/13 um), and the 30
+   samples at tt give 2.0 to 5.8 ps. The fastest band at tt fell from 1232 to 1060 MHz, still above 720 MHz.
+
+Band overlap at ss and -40 C
+   At the crossing of slow devices and cold the NMOS fine capacitors swing less while the MIM band step does not
+   change, so the fine span falls to about 1.1 band steps and the overlap of bands 47 and 48 to 9.1%, against 20%.
+   It is not mended yet. Widening the fine bits about 1.35 times, or trimming bits 0 to 3 against bit 4, is the
+   next step.
+
 TDC and phase selector
 ----------------------
 
@@ -37,6 +48,15 @@ Skew between the two chains
 Keepers along the chain doubled the vtdc load
    Keepers between the chains at every cell raised the load on vtdc to 0.1 mS. They are kept at the entry cells
    only. The load is now 0.053 mS at tt, still above the plan's 0.05 mS.
+
+Dither delay followed temperature
+   Loads switched onto the first entry pair gave a dither delay of 30% of a step at -40 C and 23% at 125 C,
+   because that pair's NMOS is driven at vdd swing and does not follow vtdc. The loads sit on the chain inputs,
+   where the share moves about 10% over temperature.
+
+Usable window shorter than eight cells
+   Through the selector the code tops out at 6 or 7 and returns to 0 once the next tap edge enters, about
+   1040 ps before the sampling edge at tt. The model quantises with the window measured at its corner.
 
 Converter
 ---------
@@ -57,12 +77,25 @@ Enable raced its own event
    Enabling on the delayed clock raced the retimed enable (a 0.55 ns path against a 0.5 ns clock). The delay cells
    now follow the state flip-flops, so en0 and en1 are sampled directly on the falling reference edge.
 
+Weak keepers lost at the fast corner
+   The first compact flip-flops held their nodes with long-channel keepers, which two pass gates in series could
+   not overpower at ff, so no toggle moved and vtdc fell to 0.04 V. Clocked inverters now hold the nodes.
+
+Events late with a resistor delay
+   A poly resistor and MIM delay put pair a's events at 2.4 and 3.2 ns, close to the TDC window. Pair a's delay
+   is made by gates alone and pair b's resistor is shorter.
+
 Counter
 -------
 
 Sample b with 50 ps of setup slack at 1.2 GHz
    The delay cell in front of the counter's clock was too slow. It was replaced by a clock buffer, which gives
    sample a and sample b at least 98 ps at the fast corner and 1.6 GHz.
+
+Ripple ran into sample b
+   The compact ripple counter's 520 ps ripple at 1.25 GHz was longer than the half period before sample b, which
+   made four count errors. Sample b is now taken on the tap 0 edge after its second tap 4 edge through a third
+   retiming flop, which reads the same count half a tap period later, and the output stages are wider.
 
 Closed loop
 -----------
@@ -88,3 +121,38 @@ Transistor loop far slower than planned
 Simulations of another run stopped by a name match
    Stopping two hand runs by the name of their deck also stopped a sign-off run's deck of the same name. Runs are
    stopped by process number.
+
+Logic
+-----
+
+Calibration failure flag never raised
+   With the 12-bit supply code the noise of the lowest four bits kept the code off the exact rail, so the flag
+   never set. The rail test takes the code within 16 codes of either rail.
+
+Dither weight ran to its rail at on-grid words
+   At a word whose fraction is a multiple of 1/32 (6.0, 6.25) the start edge sits at one place in a cell, where
+   the quarter-step residue correlates with the dither code, and the weight ran to 80. The weight is held at those
+   words and can be preset, and its step is 2^-12.
+
+Band step refinement read low
+   Averaging the integrator 64 to 127 cycles after a hop read 1.4 fine codes low, because the integral path
+   settles for about 6/Kp cycles. The average is taken 191 to 254 cycles after the hop.
+
+Calibration slower than 200 us
+   With the step shift of 4 the model took 434 us from the reset supply code to a step within 8% at tt. A shift of
+   3 took 223 us and a shift of 2 took 108 us but lost lock in the tracking band hop case of the logic bench under
+   a temperature ramp. The LMS now takes one shift less for its first 16384 updates after enable or a preset and a
+   shift of 3 after that, which gives 108 us and keeps the band hop case.
+
+Loop model
+----------
+
+Ring sensitivity larger than assumed
+   The nominal model assumed 300 ppm/mV and -600 ppm/C. The ring measures about 1090 ppm/mV and -270 ppm/C at
+   tt, so the drift row's supply ramp moves the ring about 61 MHz in 1 ms and takes several band hops. The drift
+   excursion at tt is 108 ps against 100 ps (model, fitted at tt). Frequency from the unwrapped phase of the
+   phase detector is the next step.
+
+Edge times coarse in the block fits
+   ngspice prints measure results with seven digits, so absolute edge times late in a run were resolved to
+   0.01 ps only. Kicked and reference edges are timed from a common start with trig at.
