@@ -11,9 +11,13 @@
 static const char* usage =
     "usage: obeclk_measure COMMAND FILE [--option value ...]\n"
     "  wander FILE --ref COL --out COL --vdd V --fcw X --cycles N\n"
-    "  phase FILE --ref COL --out COL --vdd V --fcw X   (a table: time_ns phase_ps)\n"
+    "  phase FILE --ref COL --out COL --vdd V --fcw X [--settled N]   (a table: time_ns phase_ps)\n"
     "  power FILE --ref COL --current COL [--current COL ...] --vdd V --cycles N\n"
     "  spread FILE --ref COL --signal COL --vdd V --cycles N\n"
+    "  residual FILE --reference FILE --ref COL --out COL --vdd V --fcw X --start-ps PS --cycles N [--series FILE]\n"
+    "  counts FILE --ref COL --tap0 COL --tap4 COL --a COL ... --b COL ... --vdd V --cycles N --aperture-ps PS\n"
+    "         [--read-ns NS]\n"
+    "  agreement FILE --other FILE --step-ps PS --cycles N [--from-ns NS]\n"
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
     "  tuning FILE\n"
     "  tdc-step FILE --target-ps PS\n";
@@ -31,6 +35,8 @@ public:
             values_[name].push_back(argv[i + 1]);
         }
     }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
 
     std::vector<std::string> all(const std::string& name) const
     {
@@ -68,6 +74,13 @@ private:
     std::map<std::string, std::vector<std::string>> values_;
 };
 
+static void print_series(std::FILE* file, const std::vector<std::pair<double, double>>& series)
+{
+    std::fprintf(file, "time_ns phase_ps\n");
+    for (const auto& [time, value] : series)
+        std::fprintf(file, "%.6f %.6g\n", time * 1e9, value);
+}
+
 static Results run(int argc, char** argv)
 {
     std::string command = argv[1];
@@ -87,6 +100,18 @@ static Results run(int argc, char** argv)
         Options options(argc, argv, {"--ref", "--signal", "--vdd", "--cycles"});
         return spread(read_table(path), options.text("--ref"), options.text("--signal"), options.number("--vdd"),
                       options.count("--cycles"));
+    }
+    if (command == "counts") {
+        Options options(argc, argv, {"--ref", "--tap0", "--tap4", "--a", "--b", "--vdd", "--cycles", "--aperture-ps",
+                                     "--read-ns"});
+        return counts(read_table(path), options.text("--ref"), options.text("--tap0"), options.text("--tap4"),
+                      options.all("--a"), options.all("--b"), options.number("--vdd"), options.count("--cycles"),
+                      options.number("--aperture-ps"), options.has("--read-ns") ? options.number("--read-ns") : 8);
+    }
+    if (command == "agreement") {
+        Options options(argc, argv, {"--other", "--step-ps", "--cycles", "--from-ns"});
+        return agreement(read_table(path), read_table(options.text("--other")), options.number("--step-ps"),
+                         options.count("--cycles"), options.has("--from-ns") ? options.number("--from-ns") : 0);
     }
     if (command == "startup") {
         Options options(argc, argv, {"--signal", "--supply", "--vdd", "--cycles"});
@@ -111,20 +136,50 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    // phase series as a table, against its last value
+    // phase series as a table
     if (std::string(argv[1]) == "phase") {
         std::vector<std::pair<double, double>> series;
         try {
-            Options options(argc, argv, {"--ref", "--out", "--vdd", "--fcw"});
-            series = phase(read_table(argv[2]), options.text("--ref"), options.text("--out"), options.number("--vdd"),
-                           options.number("--fcw"));
+            Options options(argc, argv, {"--ref", "--out", "--vdd", "--fcw", "--settled"});
+            Table table = read_table(argv[2]);
+            if (options.has("--settled"))
+                series = phase_settled(table, options.text("--ref"), options.text("--out"), options.number("--vdd"),
+                                       options.number("--fcw"), options.count("--settled"));
+            else
+                series = phase(table, options.text("--ref"), options.text("--out"), options.number("--vdd"),
+                               options.number("--fcw"));
         } catch (const std::exception& failure) {
             std::fprintf(stderr, "obeclk_measure: %s\n", failure.what());
             return 2;
         }
-        std::printf("time_ns phase_ps\n");
-        for (const auto& [time, value] : series)
-            std::printf("%.6f %.6g\n", time * 1e9, value);
+        print_series(stdout, series);
+        return 0;
+    }
+
+    // residual figures, and the phase error series written to a file when asked
+    if (std::string(argv[1]) == "residual") {
+        Series series;
+        try {
+            Options options(argc, argv, {"--reference", "--ref", "--out", "--vdd", "--fcw", "--start-ps", "--cycles",
+                                         "--series"});
+            series = residual(read_table(argv[2]), read_table(options.text("--reference")), options.text("--ref"),
+                              options.text("--out"), options.number("--vdd"), options.number("--fcw"),
+                              options.number("--start-ps"), options.count("--cycles"));
+            if (options.has("--series")) {
+                std::string target = options.text("--series");
+                std::FILE* file = std::fopen(target.c_str(), "w");
+                if (!file)
+                    throw std::runtime_error(target + ": cannot write");
+                print_series(file, series.points);
+                if (std::fclose(file) != 0)
+                    throw std::runtime_error(target + ": cannot write");
+            }
+        } catch (const std::exception& failure) {
+            std::fprintf(stderr, "obeclk_measure: %s\n", failure.what());
+            return 2;
+        }
+        for (const auto& [name, value] : series.results)
+            std::printf("%s = %.6g\n", name.c_str(), value);
         return 0;
     }
 

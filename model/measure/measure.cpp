@@ -109,8 +109,14 @@ Results wander(const Table& table, const std::string& ref, const std::string& ou
             {"phase_error_ps_last", (theta.back() - mean) * to_ps}};
 }
 
-std::vector<std::pair<double, double>> phase(const Table& table, const std::string& ref, const std::string& out,
-                                             double vdd, double fcw)
+struct Trajectory {
+    std::vector<double> times, theta;
+    double to_ps;
+};
+
+// output phase at every reference edge inside the output's run
+static Trajectory trajectory(const Table& table, const std::string& ref, const std::string& out, double vdd,
+                             double fcw)
 {
     check_positive(vdd, "--vdd");
     check_positive(fcw, "--fcw");
@@ -119,7 +125,6 @@ std::vector<std::pair<double, double>> phase(const Table& table, const std::stri
     if (out_edges.size() < 2)
         throw std::runtime_error(table.path + ": " + out + " has fewer than two rising edges");
 
-    // reference edges inside the output's run, phase against the last one
     size_t first = 0, end = ref_edges.size();
     while (first < end && ref_edges[first] < out_edges.front())
         ++first;
@@ -128,13 +133,41 @@ std::vector<std::pair<double, double>> phase(const Table& table, const std::stri
     if (end - first < 2)
         throw std::runtime_error(table.path + ": fewer than two reference edges inside the edges of " + out);
     ref_edges.resize(end);
-    std::vector<double> theta = output_phase(table, out, ref_edges, first, vdd, fcw);
 
-    double to_ps = 1e12 * (ref_edges[end - 1] - ref_edges[first]) / (end - 1 - first) / fcw;
+    Trajectory result;
+    result.theta = output_phase(table, out, ref_edges, first, vdd, fcw);
+    result.times.assign(ref_edges.begin() + first, ref_edges.end());
+    result.to_ps = 1e12 * (ref_edges[end - 1] - ref_edges[first]) / (end - 1 - first) / fcw;
+    return result;
+}
+
+static std::vector<std::pair<double, double>> against(const Trajectory& path, double settled)
+{
     std::vector<std::pair<double, double>> series;
-    for (size_t k = first; k < end; ++k)
-        series.push_back({ref_edges[k], (theta[k - first] - theta.back()) * to_ps});
+    for (size_t k = 0; k < path.times.size(); ++k)
+        series.push_back({path.times[k], (path.theta[k] - settled) * path.to_ps});
     return series;
+}
+
+std::vector<std::pair<double, double>> phase(const Table& table, const std::string& ref, const std::string& out,
+                                             double vdd, double fcw)
+{
+    Trajectory path = trajectory(table, ref, out, vdd, fcw);
+    return against(path, path.theta.back());
+}
+
+std::vector<std::pair<double, double>> phase_settled(const Table& table, const std::string& ref,
+                                                     const std::string& out, double vdd, double fcw, int cycles)
+{
+    Trajectory path = trajectory(table, ref, out, vdd, fcw);
+    size_t count = cycles;
+    if (path.theta.size() < count)
+        throw std::runtime_error(table.path + ": " + std::to_string(path.theta.size()) +
+                                 " reference edges inside the edges of " + out + ", need " + std::to_string(count));
+    double mean = 0;
+    for (size_t k = path.theta.size() - count; k < path.theta.size(); ++k)
+        mean += path.theta[k] / count;
+    return against(path, mean);
 }
 
 Results power(const Table& table, const std::string& ref, const std::vector<std::string>& currents, double vdd,
@@ -157,22 +190,43 @@ Results power(const Table& table, const std::string& ref, const std::vector<std:
     return {{"power_mw", integral(time, supplied, from, to) / (to - from) * 1e3}};
 }
 
+// drift is the change along the least-squares line through the edge samples, ripple what is left about it
 Results spread(const Table& table, const std::string& ref, const std::string& signal, double vdd, int cycles)
 {
     check_positive(vdd, "--vdd");
     size_t count = cycles;
+    if (count < 2)
+        throw std::runtime_error("--cycles must be at least 2");
     std::vector<double> edges = reference_edges(table, ref, vdd, count);
     const std::vector<double>& time = time_column(table);
     const std::vector<double>& values = table.column(signal);
 
-    double low = std::numeric_limits<double>::infinity();
-    double high = -low;
-    for (size_t k = edges.size() - count; k < edges.size(); ++k) {
-        double value = value_at(time, values, edges[k]);
-        low = std::min(low, value);
-        high = std::max(high, value);
+    std::vector<double> samples;
+    for (size_t k = edges.size() - count; k < edges.size(); ++k)
+        samples.push_back(value_at(time, values, edges[k]));
+
+    double middle = 0.5 * (count - 1), mean = 0;
+    for (double value : samples)
+        mean += value / count;
+    double covariance = 0, variance = 0;
+    for (size_t k = 0; k < count; ++k) {
+        covariance += (k - middle) * (samples[k] - mean);
+        variance += (k - middle) * (k - middle);
     }
-    return {{"supply_spread_mv", (high - low) * 1e3}};
+    double slope = covariance / variance;
+
+    double low = std::numeric_limits<double>::infinity(), high = -low;
+    double residual_low = low, residual_high = -low;
+    for (size_t k = 0; k < count; ++k) {
+        low = std::min(low, samples[k]);
+        high = std::max(high, samples[k]);
+        double residual = samples[k] - mean - slope * (k - middle);
+        residual_low = std::min(residual_low, residual);
+        residual_high = std::max(residual_high, residual);
+    }
+    return {{"supply_spread_mv", (high - low) * 1e3},
+            {"supply_drift_mv", slope * (count - 1) * 1e3},
+            {"supply_ripple_mv", (residual_high - residual_low) * 1e3}};
 }
 
 Results startup(const Table& table, const std::string& signal, const std::string& supply, double vdd, int cycles)
@@ -288,4 +342,155 @@ Results tdc_step(const Table& table, double target_ps)
         }
     }
     return {{"step_error_pct", best_error}, {"best_density", density[best]}};
+}
+
+// the offset run against its twin with no offset: both hold the same output until the first correction,
+// so their difference is the response to the offset alone
+Series residual(const Table& offset, const Table& reference, const std::string& ref, const std::string& out, double vdd,
+                double fcw, double start_ps, int cycles)
+{
+    check_positive(vdd, "--vdd");
+    check_positive(fcw, "--fcw");
+    check_positive(start_ps, "--start-ps");
+    size_t count = cycles;
+    std::vector<double> edges = reference_edges(offset, ref, vdd, count + 1);
+    std::vector<double> twin_edges = reference_edges(reference, ref, vdd, count + 1);
+    if (twin_edges.size() != edges.size())
+        throw std::runtime_error(offset.path + " and " + reference.path + " hold different numbers of reference edges");
+    for (size_t k = 0; k < edges.size(); ++k)
+        if (std::fabs(edges[k] - twin_edges[k]) > 1e-12)
+            throw std::runtime_error(offset.path + " and " + reference.path + " differ in reference edge " +
+                                     std::to_string(k + 1));
+
+    size_t first = edges.size() - 1 - count;
+    std::vector<double> theta = output_phase(offset, out, edges, first, vdd, fcw);
+    std::vector<double> twin = output_phase(reference, out, twin_edges, first, vdd, fcw);
+    double to_ps = 1e12 * (edges.back() - edges[first]) / count / fcw;
+
+    double start_difference = (theta[0] - twin[0]) * to_ps;
+    if (std::fabs(start_difference) > 0.02 * start_ps)
+        throw std::runtime_error("the two runs are " + std::to_string(start_difference) +
+                                 " ps apart at the first tracked edge");
+
+    Series series;
+    for (size_t k = 0; k <= count; ++k)
+        series.points.push_back({edges[first + k], (theta[k] - twin[k]) * to_ps - start_ps});
+    double last = std::max(std::fabs(series.points[count - 1].second), std::fabs(series.points[count].second));
+    series.results = {{"residual_pct", last / start_ps * 100}, {"phase_error_ps_last", series.points[count].second}};
+    return series;
+}
+
+static int sample_value(const Table& table, const std::vector<std::string>& bits, double t, double vdd)
+{
+    const std::vector<double>& time = time_column(table);
+    int value = 0;
+    for (size_t i = 0; i < bits.size(); ++i) {
+        double level = value_at(time, table.column(bits[i]), t);
+        if (level > 0.3 * vdd && level < 0.7 * vdd)
+            throw std::runtime_error(table.path + ": " + bits[i] + " is between levels at " +
+                                     std::to_string(t * 1e9) + " ns");
+        if (level >= 0.7 * vdd)
+            value |= 1 << i;
+    }
+    return value;
+}
+
+// retiming edges that the counter may take for a reference edge: the first clock edge clear of the
+// reference edge, and any edge within the aperture
+static std::vector<double> retiming_candidates(const std::vector<double>& clock, double t, double aperture)
+{
+    std::vector<double> candidates;
+    for (double edge : clock) {
+        if (edge >= t - aperture && edge <= t + aperture)
+            candidates.push_back(edge);
+        if (edge > t + aperture) {
+            candidates.push_back(edge);
+            break;
+        }
+    }
+    return candidates;
+}
+
+static int edges_between(const std::vector<double>& edges, double from, double to)
+{
+    return std::lower_bound(edges.begin(), edges.end(), to) - std::lower_bound(edges.begin(), edges.end(), from);
+}
+
+Results counts(const Table& table, const std::string& ref, const std::string& tap0, const std::string& tap4,
+               const std::vector<std::string>& a_bits, const std::vector<std::string>& b_bits, double vdd, int cycles,
+               double aperture_ps, double read_ns)
+{
+    check_positive(vdd, "--vdd");
+    check_positive(read_ns, "--read-ns");
+    if (!(aperture_ps >= 0))
+        throw std::runtime_error("--aperture-ps must not be negative");
+    if (a_bits.size() != b_bits.size() || a_bits.size() > 16)
+        throw std::runtime_error("--a and --b must name the same number of bits, at most 16");
+    const std::vector<double>& time = time_column(table);
+    std::vector<double> t0 = rising_edges(time, table.column(tap0), vdd);
+    std::vector<double> t4 = rising_edges(time, table.column(tap4), vdd);
+    double aperture = aperture_ps * 1e-12, read = read_ns * 1e-9;
+    int modulus = 1 << a_bits.size();
+
+    // reference edges whose sample is complete before the data ends
+    std::vector<double> edges = rising_edges(time, table.column(ref), vdd);
+    while (!edges.empty() && edges.back() + read > time.back())
+        edges.pop_back();
+    size_t count = cycles;
+    if (edges.size() < count + 1)
+        throw std::runtime_error(table.path + ": " + std::to_string(edges.size()) +
+                                 " reference edges with a complete sample, need " + std::to_string(count + 1));
+
+    int errors = 0;
+    for (size_t k = edges.size() - 1 - count; k + 1 < edges.size(); ++k) {
+        bool wrong = false;
+        for (int stream = 0; stream < 2; ++stream) {
+            const std::vector<double>& clock = stream == 0 ? t0 : t4;
+            const std::vector<std::string>& bits = stream == 0 ? a_bits : b_bits;
+            std::vector<double> from = retiming_candidates(clock, edges[k], aperture);
+            std::vector<double> to = retiming_candidates(clock, edges[k + 1], aperture);
+            if (from.empty() || to.empty() || to.back() > edges[k + 1] + read)
+                throw std::runtime_error(table.path + ": no retiming edge after the reference edge at " +
+                                         std::to_string(edges[k] * 1e9) + " ns");
+            int advance = ((sample_value(table, bits, edges[k + 1] + read, vdd) -
+                            sample_value(table, bits, edges[k] + read, vdd)) % modulus + modulus) % modulus;
+            bool matched = false;
+            for (double start : from)
+                for (double stop : to)
+                    matched = matched || edges_between(t0, start, stop) % modulus == advance;
+            wrong = wrong || !matched;
+        }
+        errors += wrong;
+    }
+    return {{"count_errors", static_cast<double>(errors)}};
+}
+
+Results agreement(const Table& first, const Table& second, double step_ps, int cycles, double from_ns)
+{
+    check_positive(step_ps, "--step-ps");
+    size_t count = cycles;
+    std::vector<const Table*> tables = {&first, &second};
+    std::vector<std::vector<std::pair<double, double>>> rows(2);
+    for (int i = 0; i < 2; ++i) {
+        const std::vector<double>& time = tables[i]->column("time_ns");
+        const std::vector<double>& value = tables[i]->column("phase_ps");
+        for (size_t k = 0; k < time.size() && rows[i].size() < count; ++k)
+            if (time[k] >= from_ns)
+                rows[i].push_back({time[k], value[k]});
+        if (rows[i].size() < count)
+            throw std::runtime_error(tables[i]->path + ": " + std::to_string(rows[i].size()) +
+                                     " reference edges from " + std::to_string(from_ns) + " ns, need " +
+                                     std::to_string(count));
+    }
+
+    double sum = 0;
+    for (size_t k = 0; k < count; ++k) {
+        if (std::fabs(rows[0][k].first - rows[1][k].first) > 1)
+            throw std::runtime_error("edge " + std::to_string(k + 1) + " lies at " +
+                                     std::to_string(rows[0][k].first) + " ns in " + first.path + " and at " +
+                                     std::to_string(rows[1][k].first) + " ns in " + second.path);
+        double difference = rows[0][k].second - rows[1][k].second;
+        sum += difference * difference;
+    }
+    return {{"agreement_pct", std::sqrt(sum / count) / step_ps * 100}};
 }

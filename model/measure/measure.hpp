@@ -17,7 +17,21 @@ std::vector<std::pair<double, double>> phase(const Table& table, const std::stri
                                              double vdd, double fcw);
 Results power(const Table& table, const std::string& ref, const std::vector<std::string>& currents, double vdd,
               int cycles);
+std::vector<std::pair<double, double>> phase_settled(const Table& table, const std::string& ref,
+                                                     const std::string& out, double vdd, double fcw, int cycles);
 Results spread(const Table& table, const std::string& ref, const std::string& signal, double vdd, int cycles);
+
+struct Series {
+    Results results;
+    std::vector<std::pair<double, double>> points;
+};
+
+Series residual(const Table& offset, const Table& reference, const std::string& ref, const std::string& out, double vdd,
+                double fcw, double start_ps, int cycles);
+Results counts(const Table& table, const std::string& ref, const std::string& tap0, const std::string& tap4,
+               const std::vector<std::string>& a_bits, const std::vector<std::string>& b_bits, double vdd, int cycles,
+               double aperture_ps, double read_ns);
+Results agreement(const Table& first, const Table& second, double step_ps, int cycles, double from_ns);
 Results startup(const Table& table, const std::string& signal, const std::string& supply, double vdd, int cycles);
 Results tuning(const Table& table);
 Results tdc_step(const Table& table, double target_ps);

@@ -250,6 +250,26 @@ static void test_phase()
     report("phase step series", ok, detail);
     expect_failure("phase missing column",
                    run("phase '" + path + "' --ref 'v(ref)' --out 'v(out9)' --vdd 1.8 --fcw 6.25"));
+
+    // against the mean of the last ten edges, five before the step and five after it
+    result = run("phase '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --settled 10");
+    std::istringstream settled_lines(result.out);
+    std::getline(settled_lines, header);
+    before = after = NAN;
+    rows = 0;
+    while (settled_lines >> time >> value) {
+        ++rows;
+        if (time < 199)
+            before = value;
+        else
+            after = value;
+    }
+    ok = result.status == 0 && rows == 25 && std::fabs(before - 20) < 0.1 && std::fabs(after + 20) < 0.1;
+    std::snprintf(detail, sizeof detail, "rows %d, before %.4g, after %.4g, exit %d", rows, before, after,
+                  result.status);
+    report("phase against settled mean", ok, detail);
+    expect_failure("phase settled beyond the run",
+                   run("phase '" + path + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 --settled 40"));
 }
 
 static void test_power()
@@ -295,6 +315,9 @@ static void test_spread()
     std::string common = "spread '" + path + "' --ref 'v(ref)' --signal 'v(vtdc)' --vdd 1.8";
     expect("spread ramp at rising edges", run(common + " --cycles 8"), "supply_spread_mv", 14, 0.01);
     expect("spread shorter window", run(common + " --cycles 3"), "supply_spread_mv", 4, 0.01);
+    expect("spread ramp is drift", run(common + " --cycles 8"), "supply_drift_mv", 14, 0.01);
+    expect("spread ramp has no ripple", run(common + " --cycles 8"), "supply_ripple_mv", 0, 0.01);
+    expect_failure("spread one edge", run(common + " --cycles 1"));
     expect_failure("spread too few reference edges", run(common + " --cycles 13"));
     expect_failure("spread missing column", run("spread '" + path + "' --ref 'v(ref)' --signal 'v(vsup)' --vdd 1.8 "
                                                                     "--cycles 8"));
@@ -312,6 +335,201 @@ static void test_spread()
     expect("spread reference bounce", run("spread '" + path + "' --ref 'v(ref)' --signal 'v(vtdc)' --vdd 1.8 "
                                                               "--cycles 8"),
            "supply_spread_mv", 14, 0.01);
+}
+
+// a rise of 2 mV a cycle with 5 mV up and down on alternate edges, symmetric over nine edges so that the
+// alternation adds nothing to the slope
+static void test_drift()
+{
+    std::vector<double> rises = reference_rises(12);
+    std::vector<double> falls;
+    Points supply;
+    for (int k = 0; k < 12; ++k) {
+        falls.push_back(rises[k] + 5 * ns);
+        double level = k < 3 ? 1.3 : 1.0 + 0.002 * (k - 3) + (k % 2 ? 0.005 : -0.005);
+        supply.push_back({rises[k] - 1 * ns, level});
+        supply.push_back({rises[k] + 1 * ns, level});
+    }
+    std::string path =
+        write_table("drift.txt", {"v(ref)", "v(vtdc)"}, {from(clock(rises, falls)), from(supply)}, 122 * ns);
+    Run result = run("spread '" + path + "' --ref 'v(ref)' --signal 'v(vtdc)' --vdd 1.8 --cycles 9");
+    expect("drift apart from ripple", result, "supply_drift_mv", 16, 0.01);
+    expect("ripple apart from drift", result, "supply_ripple_mv", 10, 0.01);
+    expect("spread of drift and ripple", result, "supply_spread_mv", 24, 0.01);
+
+    // falling supply gives a negative drift
+    Points falling;
+    for (int k = 0; k < 12; ++k)
+        falling.push_back({rises[k], 1.2 - 0.003 * k});
+    path = write_table("drift_falling.txt", {"v(ref)", "v(vtdc)"}, {from(clock(rises, falls)), from(falling)},
+                       122 * ns);
+    expect("drift falling", run("spread '" + path + "' --ref 'v(ref)' --signal 'v(vtdc)' --vdd 1.8 --cycles 5"),
+           "supply_drift_mv", -12, 0.01);
+}
+
+// twenty reference edges, the last ten tracked from edge 10; the offset run's output moves after edge 11
+static std::string offset_run(const std::string& name, double shift, double from_time)
+{
+    double end = 202 * ns;
+    Points ref = clock(reference_rises(20), reference_falls(20));
+    Points out = output(end, [=](double t) { return t > from_time ? shift : 0; });
+    return write_table(name, {"v(ref)", "v(out0)"}, {from(ref), from(out)}, end);
+}
+
+static void test_residual()
+{
+    std::string reference = offset_run("residual_reference.txt", 0, 0);
+    std::string common = "' --reference '" + reference + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 "
+                                                          "--start-ps 200 --cycles 10";
+    std::string series = scratch + "/residual_series.txt";
+    Run right = run("residual '" + offset_run("residual_right.txt", -150 * ps, 116 * ns) + common + " --series '" +
+                    series + "'");
+    expect("residual right sign", right, "residual_pct", 25, 0.1);
+    expect("residual last error", right, "phase_error_ps_last", -50, 0.1);
+
+    std::istringstream lines(slurp(series));
+    std::string header;
+    std::getline(lines, header);
+    double time, value, first = NAN;
+    int rows = 0;
+    while (lines >> time >> value) {
+        if (rows++ == 0)
+            first = value;
+    }
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "rows %d, first %.4g, header '%s'", rows, first, header.c_str());
+    report("residual series", rows == 11 && std::fabs(first + 200) < 0.1 && header == "time_ns phase_ps", detail);
+
+    expect("residual wrong sign", run("residual '" + offset_run("residual_wrong.txt", 100 * ps, 116 * ns) + common),
+           "residual_pct", 150, 0.1);
+    expect("residual overshoot", run("residual '" + offset_run("residual_over.txt", -280 * ps, 116 * ns) + common),
+           "residual_pct", 40, 0.1);
+    expect_failure("residual runs apart at the start",
+                   run("residual '" + offset_run("residual_apart.txt", -40 * ps, 50 * ns) + common), "apart");
+    expect_failure("residual too few edges", run("residual '" + offset_run("residual_few.txt", 0, 0) +
+                                                 "' --reference '" + reference +
+                                                 "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 "
+                                                 "--start-ps 200 --cycles 20"));
+    expect_failure("residual missing reference",
+                   run("residual '" + reference + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 "
+                                                  "--start-ps 200 --cycles 10"));
+}
+
+// counter samples built from the rule: one plus the tap 0 rising edges before the retiming edge, the first
+// tap 0 (a) or tap 4 (b) rising edge after the reference edge, appearing 4 ns after the reference edge
+struct CountCase {
+    std::vector<double> tap0, tap4, ref;
+    std::vector<int> a, b;
+};
+
+static CountCase count_case(int edges)
+{
+    CountCase c;
+    for (double t = 1 * ns; t < edges * 10 * ns + 20 * ns; t += 1.6 * ns) {
+        c.tap0.push_back(t);
+        c.tap4.push_back(t + 0.8 * ns);
+    }
+    c.ref = reference_rises(edges);
+    for (double t : c.ref) {
+        double retime_a = *std::upper_bound(c.tap0.begin(), c.tap0.end(), t);
+        double retime_b = *std::upper_bound(c.tap4.begin(), c.tap4.end(), t);
+        c.a.push_back((1 + (std::lower_bound(c.tap0.begin(), c.tap0.end(), retime_a) - c.tap0.begin())) % 32);
+        c.b.push_back((1 + (std::lower_bound(c.tap0.begin(), c.tap0.end(), retime_b) - c.tap0.begin())) % 32);
+    }
+    return c;
+}
+
+static std::string write_counts(const std::string& name, const CountCase& c, double end)
+{
+    std::vector<double> tap0_falls, tap4_falls;
+    for (double t : c.tap0)
+        tap0_falls.push_back(t + 0.5 * ns);
+    for (double t : c.tap4)
+        tap4_falls.push_back(t + 0.5 * ns);
+    std::vector<std::string> names = {"v(ref)", "v(tap0)", "v(tap4)"};
+    std::vector<Waveform> waves = {from(clock(c.ref, reference_falls(c.ref.size()))), from(clock(c.tap0, tap0_falls)),
+                                   from(clock(c.tap4, tap4_falls))};
+    for (int stream = 0; stream < 2; ++stream)
+        for (int bit = 0; bit < 5; ++bit) {
+            Points level = {{0, 0}};
+            for (size_t k = 0; k < c.ref.size(); ++k) {
+                double value = ((stream == 0 ? c.a[k] : c.b[k]) >> bit & 1) * vdd;
+                level.push_back({c.ref[k] + 4 * ns, level.back().second});
+                level.push_back({c.ref[k] + 4.1 * ns, value});
+            }
+            names.push_back(std::string(stream == 0 ? "v(ca" : "v(cb") + std::to_string(bit) + ")");
+            waves.push_back(from(level));
+        }
+    return write_table(name, names, waves, end);
+}
+
+static std::string count_options(const std::string& path)
+{
+    return "counts '" + path + "' --ref 'v(ref)' --tap0 'v(tap0)' --tap4 'v(tap4)' --a 'v(ca0)' --a 'v(ca1)' "
+                               "--a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' "
+                               "--b 'v(cb3)' --b 'v(cb4)' --vdd 1.8 --aperture-ps 50";
+}
+
+static void test_counts()
+{
+    double end = 140 * ns;
+    CountCase good = count_case(13);
+    std::string path = write_counts("counts_good.txt", good, end);
+    expect("counts follow tap 0", run(count_options(path) + " --cycles 10"), "count_errors", 0, 0);
+
+    CountCase skipped = good;
+    skipped.a[4] = (skipped.a[4] + 1) % 32;
+    path = write_counts("counts_skipped.txt", skipped, end);
+    expect("counts one sample off", run(count_options(path) + " --cycles 10"), "count_errors", 2, 0);
+
+    // b retimed on tap 0 instead of tap 4: the alignment at 6.25 puts tap 0 and tap 4 edges on either side
+    // of some reference edges, so the count advances differ
+    CountCase swapped = good;
+    swapped.b = good.a;
+    path = write_counts("counts_swapped.txt", swapped, end);
+    Run result = run(count_options(path) + " --cycles 10");
+    double errors = NAN;
+    std::sscanf(result.out.c_str(), "count_errors = %lf", &errors);
+    report("counts b on the wrong tap", result.status == 0 && errors >= 1,
+           "count_errors " + std::to_string(errors) + ", exit " + std::to_string(result.status));
+
+    expect_failure("counts too few cycles", run(count_options(path) + " --cycles 13"));
+    expect_failure("counts missing bit", run("counts '" + path + "' --ref 'v(ref)' --tap0 'v(tap0)' --tap4 'v(tap4)' "
+                                             "--a 'v(ca0)' --a 'v(ca9)' --b 'v(cb0)' --b 'v(cb1)' --vdd 1.8 "
+                                             "--cycles 5 --aperture-ps 50"));
+    expect_failure("counts unequal widths", run("counts '" + path + "' --ref 'v(ref)' --tap0 'v(tap0)' "
+                                                "--tap4 'v(tap4)' --a 'v(ca0)' --b 'v(cb0)' --b 'v(cb1)' "
+                                                "--vdd 1.8 --cycles 5 --aperture-ps 50"));
+    expect_failure("counts bit read mid-edge", run(count_options(path) + " --cycles 10 --read-ns 4.05"),
+                   "between levels");
+}
+
+static void test_agreement()
+{
+    std::string common = " --step-ps 200 --cycles 10";
+    expect("agreement known difference",
+           run("agreement " + in_cases("agreement_flat.txt") + " --other " + in_cases("agreement_alternating.txt") +
+               common),
+           "agreement_pct", 100 * std::sqrt(250.0) / 200, 1e-4);
+    expect("agreement reversed",
+           run("agreement " + in_cases("agreement_alternating.txt") + " --other " + in_cases("agreement_flat.txt") +
+               common),
+           "agreement_pct", 100 * std::sqrt(250.0) / 200, 1e-4);
+    expect("agreement from a later edge",
+           run("agreement " + in_cases("agreement_flat.txt") + " --other " + in_cases("agreement_alternating.txt") +
+               " --step-ps 200 --cycles 4 --from-ns 55"),
+           "agreement_pct", 5, 1e-6);
+    expect_failure("agreement edges apart",
+                   run("agreement " + in_cases("agreement_flat.txt") + " --other " +
+                       in_cases("agreement_shifted.txt") + common),
+                   "lies at");
+    expect_failure("agreement too few edges",
+                   run("agreement " + in_cases("agreement_flat.txt") + " --other " +
+                       in_cases("agreement_alternating.txt") + " --step-ps 200 --cycles 11"));
+    expect_failure("agreement garbled", run("agreement " + in_cases("agreement_flat.txt") + " --other " +
+                                            in_cases("agreement_garbled.txt") + common));
+    expect_failure("agreement missing step", run("agreement " + in_cases("agreement_flat.txt") + " --other " +
+                                                 in_cases("agreement_alternating.txt") + " --cycles 10"));
 }
 
 static void test_startup()
@@ -420,6 +638,10 @@ int main(int argc, char** argv)
     test_phase();
     test_power();
     test_spread();
+    test_drift();
+    test_residual();
+    test_counts();
+    test_agreement();
     test_startup();
     test_tuning();
     test_tdc_step();
