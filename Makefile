@@ -1,12 +1,15 @@
 # obeclk top-level build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-behavioural build measure cosim test check signoff pending clean
+.PHONY: all loop whole-loop loop-behavioural build measure cosim test check signoff pending clean
 
 all: loop
 
 loop: build
-	signoff sim signoff/obeclk.toml closed_loop --corner tt
+	signoff sim signoff/obeclk.toml loop --corner tt
+
+whole-loop: build
+	signoff sim signoff/obeclk.toml whole_loop --corner tt
 
 loop-behavioural: build
 	signoff sim signoff/obeclk.toml loop_behavioural --corner tt

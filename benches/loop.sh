@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# closed loop at one corner: every analog block in transistors, the logic in d_cosim
-# usage (inside signoff): bash benches/loop.sh [--behavioural [BLOCK,BLOCK...]]
-# --behavioural alone puts every block in its behavioural form, a list names the ones that stay behavioural
+# usage (inside signoff): bash benches/loop.sh [--whole | --behavioural [BLOCK,BLOCK...]]
+# no option: the split closed loop, a settling run with the ring and counter behavioural beside two
+# ten-cycle runs of the whole transistor deck. --whole runs the whole transistor deck for 2 us.
+# --behavioural alone puts every block in its behavioural form, a list names the ones that stay behavioural.
 set -euo pipefail
 
 root=$(pwd)
@@ -10,105 +11,179 @@ cosim=$root/build/cosim/obeclk_cosim.so
 for file in "$measure" "$cosim" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
   [ -f "$file" ] || { echo "loop: $file is missing (run make build first)" >&2; exit 1; }
 done
+mode=split
 behavioural=""
-if [ "${1:-}" = "--behavioural" ]; then
-  behavioural=${2:-dco,clock_buffer,phase_select,tdc,counter,converter}
-  for block in ${behavioural//,/ }; do
-    case $block in
-      dco|clock_buffer|phase_select|tdc|counter|converter) ;;
-      *) echo "loop: no block $block" >&2; exit 1 ;;
-    esac
-  done
-fi
+case "${1:-}" in
+  "") ;;
+  --whole) mode=whole ;;
+  --behavioural)
+    mode=behavioural
+    behavioural=${2:-dco,clock_buffer,phase_select,tdc,counter,converter}
+    for block in ${behavioural//,/ }; do
+      case $block in
+        dco|clock_buffer|phase_select|tdc|counter|converter) ;;
+        *) echo "loop: no block $block" >&2; exit 1 ;;
+      esac
+    done
+    ;;
+  *) echo "loop: unknown option $1" >&2; exit 1 ;;
+esac
 
 run_dir=$SIGNOFF_DIR
-cd "$run_dir"
+vdd=$SIGNOFF_VDD
 started=$(date +%s)
+
+minutes_since() {
+  awk -v s=$(( $(date +%s) - $1 )) 'BEGIN { printf "%.1f", s / 60 }'
+}
 
 # fixed settings
 fcw=6.25
 fref_mhz=100
 target_mhz=$(awk -v f=$fcw -v r=$fref_mhz 'BEGIN { print f * r }')
-stop_time=2u
-phase_offset=16          # a quarter period in 1/64 cycle
 reset_release=20n
+quarter_offset=16        # start offsets in 1/64 cycle, positive for a late output
+spacing_offset=8
 
-# preset band and fine code from this corner's ring
+# presets at this corner
 if [[ ,$behavioural, == *,dco,* ]]; then
-  band=25; fine=66; kdco_mhz=0.1
+  # the stand-ins' own values: linear ring, ideal 100 ps chain, converter held at 1.2 V
+  band=25; fine=66; kdco_mhz=0.1; supply_code=42; vtdc_start=1.2
 else
-  frequency() {
-    (cd "$root" && bash benches/dco_frequency.sh "$1" "$2") | awk -F'= *' '/freq_mhz/ { print $2; exit }'
+  presets=$(bash "$root/benches/loop_presets.sh" "$target_mhz" "$run_dir/ring_fit.sp") \
+    || { echo "loop: presets failed at $SIGNOFF_CORNER" >&2; exit 1; }
+  echo "$presets"
+  preset() {
+    awk -v name="$1" '$1 == name { print $3 }' <<< "$presets"
   }
-  low=0; high=63
-  while [ $low -lt $high ]; do
-    middle=$(( (low + high) / 2 ))
-    f=$(frequency $middle 128)
-    [ -n "$f" ] || { echo "loop: no frequency at band $middle" >&2; exit 1; }
-    if awk -v f="$f" -v t="$target_mhz" 'BEGIN { exit !(f > t) }'; then low=$((middle + 1)); else high=$middle; fi
+  band=$(preset preset_band)
+  fine=$(preset preset_fine)
+  kdco_mhz=$(preset kdco_mhz)
+  supply_code=$(preset preset_supply_code)
+  vtdc_start=$(preset preset_vtdc_settled_v)
+  for value in "$band" "$fine" "$kdco_mhz" "$supply_code" "$vtdc_start"; do
+    [ -n "$value" ] || { echo "loop: a preset is missing" >&2; exit 1; }
   done
-  band=$low
-  if [ $band -gt 0 ]; then
-    f_here=$(frequency $band 128)
-    f_above=$(frequency $((band - 1)) 128)
-    if awk -v a="$f_above" -v b="$f_here" -v t="$target_mhz" 'BEGIN { exit !(a - t < t - b) }'; then
-      band=$((band - 1))
-    fi
-  fi
-  f_low=$(frequency $band 64)
-  f_high=$(frequency $band 192)
-  read -r kdco_mhz fine < <(awk -v a="$f_low" -v b="$f_high" -v t="$target_mhz" 'BEGIN {
-    k = (a - b) / 128; f = 64 + (a - t) / k
-    if (f < 0) f = 0; if (f > 255) f = 255
-    printf "%.6g %d\n", k, f + 0.5 }')
 fi
+echo "preset_minutes = $(minutes_since "$started")"
 
-# registers: normaliser gain in LSB per cycle-per-reference-period, Q12.4
+# normaliser gain in LSB per cycle-per-reference-period, Q12.4
 gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.5 }')
-# supply code and vtdc that give a 100 ps step at tt and 27 C in the TDC bench; other corners start off them
-supply_code=${LOOP_SUPPLY_CODE:-42}
-vtdc_start=${LOOP_VTDC_START:-1.15}
-bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$phase_offset" > registers.hex
 
-# deck
-{
-  echo "* obeclk closed loop at $SIGNOFF_CORNER"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  if [ -n "$behavioural" ]; then
-    echo ".include $root/benches/loop_behavioural_blocks.sp"
-    sed -E "s/ (${behavioural//,/|})\$/ \\1_behavioural/" "$root/circuits/obeclk_analog.spice"
-  else
-    echo ".include $root/circuits/obeclk_analog.spice"
+# deck for one run in its own folder, since the cosimulation reads registers.hex from there
+write_deck() {
+  local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6
+  mkdir -p "$folder"
+  bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$offset" > "$folder/registers.hex"
+  {
+    echo "* obeclk closed loop, $kind run at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    case $kind in
+      settling)
+        echo ".include $root/benches/loop_behavioural_blocks.sp"
+        echo ".include $run_dir/ring_fit.sp"
+        sed -E -e 's/ dco$/ dco_fitted/' -e 's/ counter$/ counter_behavioural/' "$root/circuits/obeclk_analog.spice"
+        ;;
+      behavioural)
+        echo ".include $root/benches/loop_behavioural_blocks.sp"
+        sed -E "s/ (${behavioural//,/|})\$/ \\1_behavioural/" "$root/circuits/obeclk_analog.spice"
+        ;;
+      *)
+        echo ".include $root/circuits/obeclk_analog.spice"
+        ;;
+    esac
+    echo ".param ref_delay=2n reset_release=$reset_release"
+    echo ".include $root/benches/loop_loads.sp"
+    echo ".include $root/benches/loop.sp"
+    echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
+    echo ".ic v(vtdc)=$vtdc_start"
+    echo ".options method=trap xtrtol=7"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran $step $stop 0 $step"
+    echo "rusage all"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata waves.txt $saved"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$folder/deck.sp"
+}
+
+simulate() {
+  local folder=$1
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
+  if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/ngspice.log" | grep -qv '^Error: measure'; then
+    echo "loop: ngspice reported an error, see $folder/ngspice.log" >&2
+    return 1
   fi
-  echo ".param ref_delay=2n reset_release=$reset_release"
-  echo ".include $root/benches/loop.sp"
-  echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
-  echo ".ic v(vtdc)=$vtdc_start"
-  echo ".options method=trap xtrtol=7"
-  echo ".tran 30p $stop_time 0 30p"
-  echo ".control"
-  echo "run"
-  echo "rusage all"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "wrdata loop_waves.txt v(ref_pad) v(clk0) v(vtdc) i(vana) v(lock)"
-  echo ".endc"
-  echo ".end"
-} > loop_deck.sp
+  [ -s "$folder/waves.txt" ] || { echo "loop: no waves from $folder" >&2; return 1; }
+}
 
-ngspice -b loop_deck.sp > loop_ngspice.log 2>&1 || { echo "loop: ngspice failed, see $run_dir/loop_ngspice.log" >&2; exit 1; }
-if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' loop_ngspice.log; then
-  echo "loop: ngspice reported an error, see $run_dir/loop_ngspice.log" >&2
-  exit 1
-fi
+timed() {
+  local folder=$1 begun
+  begun=$(date +%s)
+  simulate "$folder" || return 1
+  echo "$(minutes_since "$begun")" > "$folder/minutes"
+}
 
-# figures
-vdd=$SIGNOFF_VDD
-"$measure" wander loop_waves.txt --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
-"$measure" power loop_waves.txt --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 64
-"$measure" spread loop_waves.txt --ref 'v(ref_pad)' --signal 'v(vtdc)' --vdd "$vdd" --cycles 64
+# ten-cycle run: reference edge 21 (counted from 0 at 2 ns) is the first that the aligned prediction is
+# compared with, after four cycles of reset synchroniser and loader, eight register writes and the
+# sequencer's entry into the PLL. the run stops 9 ns after the tenth edge beyond it, once its count sample is out.
+tracked_edge=21
+tencycle_stop=$(awk -v k=$((tracked_edge + 10)) 'BEGIN { printf "%gn", 2 + 10 * k + 9 }')
+loop_nets="v(ref_pad) v(clk0) v(vtdc) i(vana) v(start) v(lock)"
+count_nets="v(xanalog.ref) v(xanalog.tap0) v(xanalog.tap4) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"
+
+case $mode in
+  split)
+    write_deck "$run_dir/settling" settling $quarter_offset 1.2u 30p "$loop_nets"
+    write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p "$loop_nets $count_nets"
+    write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets"
+    timed "$run_dir/settling" &
+    settling_job=$!
+    ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" ) &
+    tencycle_job=$!
+    status=0
+    wait $settling_job || status=1
+    wait $tencycle_job || status=1
+    [ $status -eq 0 ] || exit 1
+
+    # settling run
+    settling=$run_dir/settling/waves.txt
+    "$measure" wander "$settling" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
+    "$measure" spread "$settling" --ref 'v(ref_pad)' --signal 'v(vtdc)' --vdd "$vdd" --cycles 64
+    "$measure" phase "$settling" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --settled 64 \
+      > "$run_dir/settling_phase_error.txt"
+    echo "settling_minutes = $(cat "$run_dir/settling/minutes")"
+
+    # ten-cycle run against its twin started with no offset
+    tencycle=$run_dir/tencycle/waves.txt
+    "$measure" residual "$tencycle" --reference "$run_dir/tencycle_reference/waves.txt" --ref 'v(ref_pad)' \
+      --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --start-ps 200 --cycles 10 --series "$run_dir/tencycle_phase_error.txt"
+    "$measure" counts "$tencycle" --ref 'v(xanalog.ref)' --tap0 'v(xanalog.tap0)' --tap4 'v(xanalog.tap4)' \
+      --a 'v(ca0)' --a 'v(ca1)' --a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' \
+      --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' --b 'v(cb3)' --b 'v(cb4)' --vdd "$vdd" --cycles 10 --aperture-ps 100
+    "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 8
+    echo "tencycle_minutes = $(awk '{ s += $1 } END { printf "%.1f", s }' "$run_dir/tencycle/minutes" \
+      "$run_dir/tencycle_reference/minutes")"
+    ;;
+
+  whole|behavioural)
+    write_deck "$run_dir/closed_loop" "$mode" $quarter_offset 2u 30p "$loop_nets"
+    timed "$run_dir/closed_loop"
+    waves=$run_dir/closed_loop/waves.txt
+    "$measure" wander "$waves" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
+    "$measure" power "$waves" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 64
+    "$measure" spread "$waves" --ref 'v(ref_pad)' --signal 'v(vtdc)' --vdd "$vdd" --cycles 64
+    "$measure" phase "$waves" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --settled 64 \
+      > "$run_dir/closed_loop_phase_error.txt"
+    ;;
+esac
+
 echo "preset_band = $band"
 echo "preset_fine = $fine"
-echo "kdco_mhz = $kdco_mhz"
-echo "run_minutes = $(awk -v s=$(( $(date +%s) - started )) 'BEGIN { printf "%.1f", s / 60 }')"
+echo "preset_supply_code = $supply_code"
+echo "run_minutes = $(minutes_since "$started")"

@@ -1,15 +1,5 @@
 * closed-loop harness: supplies, reference, logic in d_cosim, interface buffers and lane loads
 
-.subckt lane_clock_load clk vdd vss
-* clock-side devices of four lane samplers (a 1 um tail nmos and two 0.5 um reset pmos each),
-* lumped into one device of each kind with the same gate area
-xtails tails clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xresets resets clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ctails tails vss 8f
-cresets resets vss 16f
-cwire clk vss 80f
-.ends
-
 * supplies: the analog blocks alone on vana, so its current is their power
 vana vdd_a 0 {vdd}
 vdig vdd_d 0 {vdd}
@@ -33,7 +23,7 @@ xload6 clk6 vdd_d 0 lane_clock_load
 xload7 clk7 vdd_d 0 lane_clock_load
 
 * logic
-.model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 ainputs [ref_pad reset_level q7 q6 q5 q4 q3 q2 q1 q0 ca4 ca3 ca2 ca1 ca0 cb4 cb3 cb2 cb1 cb0] [dref drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dca4 dca3 dca2 dca1 dca0 dcb4 dcb3 dcb2 dcb1 dcb0] to_digital
 alogic [dref drst dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dca4 dca3 dca2 dca1 dca0 dcb4 dcb3 dcb2 dcb1 dcb0] [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dcoarse5 dcoarse4 dcoarse3 dcoarse2 dcoarse1 dcoarse0 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 den3 den2 den1 den0 ddither1 ddither0 dstart dlock] logic_model

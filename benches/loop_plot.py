@@ -1,5 +1,4 @@
-"""Lock transient of a closed-loop run: output phase against FCW times the reference phase."""
-import subprocess
+"""Phase error at each reference edge from a loop run's series file (time_ns phase_ps)."""
 import sys
 
 import matplotlib
@@ -8,13 +7,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
-def main(waves, picture, title):
-    text = subprocess.run(["build/bin/obeclk_measure", "phase", waves, "--ref", "v(ref_pad)", "--out", "v(clk0)",
-                           "--vdd", "1.8", "--fcw", "6.25"], check=True, capture_output=True, text=True).stdout
-    rows = [line.split() for line in text.splitlines()[1:]]
-    time = [float(row[0]) for row in rows]
-    phase = [float(row[1]) for row in rows]
+def read_series(path):
+    with open(path) as lines:
+        header = lines.readline().split()
+        if header != ["time_ns", "phase_ps"]:
+            raise SystemExit(f"{path}: header is not 'time_ns phase_ps'")
+        rows = [line.split() for line in lines if line.strip()]
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
 
+
+def main(series, picture, title):
+    time, phase = read_series(series)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(time, phase, marker=".", markersize=3, linewidth=0.8)
     axes.axhline(0, color="grey", linewidth=0.5)
@@ -27,4 +32,6 @@ def main(waves, picture, title):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: python3 benches/loop_plot.py SERIES PICTURE TITLE")
     main(*sys.argv[1:4])
