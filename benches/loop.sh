@@ -48,7 +48,7 @@ spacing_offset=8
 # presets at this corner
 if [[ ,$behavioural, == *,dco,* ]]; then
   # the stand-ins' own values: linear ring, ideal 100 ps chain, converter held at 1.2 V
-  band=25; fine=66; kdco_mhz=0.1; supply_code=42; vtdc_start=1.2
+  band=25; fine=66; kdco_mhz=0.1; band_step_fine=117; supply_code=672; vtdc_start=1.2
 else
   presets=$(bash "$root/benches/loop_presets.sh" "$target_mhz" "$run_dir/ring_fit.sp") \
     || { echo "loop: presets failed at $SIGNOFF_CORNER" >&2; exit 1; }
@@ -59,9 +59,10 @@ else
   band=$(preset preset_band)
   fine=$(preset preset_fine)
   kdco_mhz=$(preset kdco_mhz)
+  band_step_fine=$(preset band_step_fine)
   supply_code=$(preset preset_supply_code)
   vtdc_start=$(preset preset_vtdc_settled_v)
-  for value in "$band" "$fine" "$kdco_mhz" "$supply_code" "$vtdc_start"; do
+  for value in "$band" "$fine" "$kdco_mhz" "$band_step_fine" "$supply_code" "$vtdc_start"; do
     [ -n "$value" ] || { echo "loop: a preset is missing" >&2; exit 1; }
   done
 fi
@@ -74,7 +75,8 @@ gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.
 write_deck() {
   local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6
   mkdir -p "$folder"
-  bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$offset" > "$folder/registers.hex"
+  bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$offset" \
+    "$band_step_fine" > "$folder/registers.hex"
   {
     echo "* obeclk closed loop, $kind run at $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"
@@ -129,10 +131,10 @@ timed() {
   echo "$(minutes_since "$begun")" > "$folder/minutes"
 }
 
-# ten-cycle run: reference edge 21 (counted from 0 at 2 ns) is the first that the aligned prediction is
-# compared with, after four cycles of reset synchroniser and loader, eight register writes and the
+# ten-cycle run: reference edge 23 (counted from 0 at 2 ns) is the first that the aligned prediction is
+# compared with, after four cycles of reset synchroniser and loader, ten register writes and the
 # sequencer's entry into the PLL. the run stops 9 ns after the tenth edge beyond it, once its count sample is out.
-tracked_edge=21
+tracked_edge=23
 tencycle_stop=$(awk -v k=$((tracked_edge + 10)) 'BEGIN { printf "%gn", 2 + 10 * k + 9 }')
 loop_nets="v(ref_pad) v(clk0) v(vtdc) i(vana) v(start) v(lock)"
 count_nets="v(xanalog.ref) v(xanalog.tap0) v(xanalog.tap4) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"

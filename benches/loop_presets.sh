@@ -165,6 +165,7 @@ fine=$(awk -v t="$target_ps" -v p0="$period_0" -v p1="$period_64" -v p2="$period
     print "none" }')
 [ "$fine" != none ] || fail "$target_mhz MHz lies outside the fine range of band $band"
 kdco_mhz=$(calc "($(frequency_of $band 64 "$fit") - $(frequency_of $band 192 "$fit")) / 128")
+band_step_fine=$(calc "($(frequency_of $((band - 1)) 128 "$fit") - $(frequency_of $((band + 1)) 128 "$fit")) / 2 / $kdco_mhz")
 
 # tdc step and chain current against vtdc
 chain_deck() {
@@ -386,7 +387,7 @@ wait $low_job || status=1
 converter=$(grep -h '^converter ' "$work/loop_converter_low.log" "$work/loop_converter_high.log" || true)
 [ "$(wc -l <<< "$converter")" -eq 4 ] || fail "converter currents missing, see $work/loop_converter_*.log"
 
-# density where the converter's current meets the chain's, then the settled vtdc of the 8-bit code
+# density where the converter's current meets the chain's, then the settled vtdc of the 12-bit code
 read -r density code vtdc_settled < <(awk -v v="$vtdc" -v delta=0.04 -v lo="$low_num" -v hi="$high_num" \
     -v chain="$chain_ua" -v chain_above="$chain_ua_above" '
     { key = ($2 == lo ? "l" : "h") ($3 == v ? "0" : "1"); current[key] = $4 }
@@ -395,7 +396,7 @@ read -r density code vtdc_settled < <(awk -v v="$vtdc" -v delta=0.04 -v lo="$low
         slope0 = (current["h0"] - current["l0"]) / (dh - dl)
         slope1 = (current["h1"] - current["l1"]) / (dh - dl)
         d = dl + (chain - current["l0"]) / slope0
-        code = int(256 * d + 0.5); dc = code / 256
+        code = int(4096 * d + 0.5); dc = code / 4096
         at0 = current["l0"] + slope0 * (dc - dl) - chain
         at1 = current["l1"] + slope1 * (dc - dl) - chain_above
         printf "%.5f %d %.4f\n", d, code, v - at0 * delta / (at1 - at0)
@@ -406,6 +407,7 @@ awk -v d="$density" 'BEGIN { exit !(d > 1 / 32 && d <= 1) }' \
 echo "preset_band = $band"
 echo "preset_fine = $fine"
 echo "kdco_mhz = $kdco_mhz"
+echo "band_step_fine = $band_step_fine"
 echo "preset_period_ps = $preset_period"
 echo "preset_vtdc_v = $vtdc"
 echo "preset_step_ps = $step_at_target"

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # register writes for the preset start, one {address, data} word a line for the cosimulation's loader
-# usage: bash benches/loop_registers.sh FCW BAND FINE GAIN SUPPLY_CODE START_OFFSET
+# usage: bash benches/loop_registers.sh FCW BAND FINE GAIN SUPPLY_CODE START_OFFSET BAND_STEP
 set -euo pipefail
-[ $# -eq 6 ] || { echo "loop_registers: six arguments expected" >&2; exit 1; }
-awk -v fcw="$1" -v band="$2" -v fine="$3" -v gain="$4" -v supply="$5" -v offset="$6" 'BEGIN {
+[ $# -eq 7 ] || { echo "loop_registers: seven arguments expected" >&2; exit 1; }
+awk -v fcw="$1" -v band="$2" -v fine="$3" -v gain="$4" -v supply="$5" -v offset="$6" -v step="$7" 'BEGIN {
   word = int(fcw * 1048576 + 0.5)
   printf "2%04X\n", word % 65536
   printf "1%04X\n", int(word / 65536)
@@ -12,5 +12,9 @@ awk -v fcw="$1" -v band="$2" -v fine="$3" -v gain="$4" -v supply="$5" -v offset=
   printf "7%04X\n", fine
   printf "8%04X\n", supply
   printf "9%04X\n", (offset + 256) % 256
-  printf "0%04X\n", 3
+  # band step in fine codes, Q8.8, on the second register page
+  printf "0%04X\n", 128
+  printf "C%04X\n", int(step * 256 + 0.5)
+  # enable, preset start and the sub-step dither
+  printf "0%04X\n", 19
 }'
