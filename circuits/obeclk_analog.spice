@@ -22,6 +22,12 @@ xbuf7 p7 clk7 vdd vss clock_buffer
 xselect tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ref sel_out vdd vss phase_select
 xtdc sel_out ref vtdc dither0 dither1 vdd vss q0 q1 q2 q3 q4 q5 q6 q7 tdc
 xcounter tap0 tap4 ref ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 vdd vss counter
+xtap_load1 tap1 vdd vss counter_tap_load    $ the counter's input on the other six taps, so every tap sees the same load
+xtap_load2 tap2 vdd vss counter_tap_load
+xtap_load3 tap3 vdd vss counter_tap_load
+xtap_load5 tap5 vdd vss counter_tap_load
+xtap_load6 tap6 vdd vss counter_tap_load
+xtap_load7 tap7 vdd vss counter_tap_load
 xconverter ref en0 en1 en2 en3 vtdc vdd vss converter
 
 * wire loads
