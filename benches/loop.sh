@@ -81,6 +81,9 @@ write_deck() {
     echo "* obeclk closed loop, $kind run at $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
+    # the sign-off netlist keeps only subcircuits that a listed cell uses, so counter_tap_load comes from
+    # the counter's own file, whose other definitions are ignored as repeats
+    echo ".include $root/circuits/counter.spice"
     case $kind in
       settling)
         echo ".include $root/benches/loop_behavioural_blocks.sp"

@@ -232,6 +232,7 @@ EOF
 # tap and node edges at the preset code: rising-edge phase against p0 and 20 to 80% times
 {
     preamble "* loop presets: ring edges at the preset code" loop_ring.sp
+    echo ".include $root/circuits/counter.spice"
     echo ".include $root/benches/loop_ring_counter.sp"
     code_sources
     echo ".control"
