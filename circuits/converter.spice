@@ -1,7 +1,8 @@
 .subckt converter ref en0 en1 en2 en3 vtdc vdd vss
 
 * reference clocks
-* refr and reff clock every flop and latch in both senses, so no flop has a clock inverter of its own
+* refr and reff clock every flop and latch in both senses, so no flop has a clock inverter of
+* its own. each drives ten transmission gates and the wire.
 xrefi ref refn vdd vss converter_inverter wn=0.52 wp=0.79
 xrefr refn refr vdd vss converter_inverter wn=1 wp=2
 xreff refr reff vdd vss converter_inverter wn=1 wp=2
@@ -10,8 +11,8 @@ cwref refr vss 10f
 * enable retiming
 * en0 and en1 are taken by their own toggle flops on the falling edge, so those flops are the
 * retiming stage. en2 and en3 are held by latches that close on the falling edge and stay shut
-* until the next rising edge has clocked the toggles, which is the falling-edge flop of before
-* without its slave.
+* until the next rising edge has clocked the toggles, which is all that a falling-edge flop
+* would add in front of a rising-edge toggle.
 xret2 en2 refr reff ren2 ren2n vdd vss converter_latch
 xret3 en3 refr reff ren3 ren3n vdd vss converter_latch
 xen0 en0 en0n vdd vss converter_inverter
@@ -31,18 +32,17 @@ xbfr dbr refr reff qbr qbrn vdd vss converter_flop
 
 * pair states and event delays
 * the delay sits after the state flops, so a skipped event never reaches the switches and an
-* enable is never read while its own event is under way. each delay is a poly resistor into a
-* mim capacitor, which spreads less over the corners than a chain of inverters.
+* enable is never read while its own event is under way. pair a takes only the gate delays,
+* about 1.3 ns to the deliver switch. pair b adds a poly resistor into a mim capacitor, which
+* spreads less over the corners than more gates would.
 xas qafn qaf qar qarn sa0 vdd vss converter_mux
 xad1 sa0 sad1 vdd vss converter_inverter
-xadr sad1 sad2 vss sky130_fd_pr__res_high_po_0p35 l=15
-xadc sad2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xad2 sad2 sa vdd vss converter_inverter wn=0.64 wp=1.28
+xad2 sad1 sa vdd vss converter_inverter wn=0.64 wp=1.28
 xai sa san vdd vss converter_inverter wn=0.64 wp=1.28
 xbs qbfn qbf qbr qbrn sb0 vdd vss converter_mux
 xbd1 sb0 sbd1 vdd vss converter_inverter
-xbdr sbd1 sbd2 vss sky130_fd_pr__res_high_po_0p35 l=40
-xbdc sbd2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xbdr sbd1 sbd2 vss sky130_fd_pr__res_high_po_0p35 l=16
+xbdc sbd2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xbd2 sbd2 sb vdd vss converter_inverter wn=0.64 wp=1.28
 xbi sb sbn vdd vss converter_inverter wn=0.64 wp=1.28
 cwsa sa vss 20f
@@ -51,41 +51,42 @@ cwsb sb vss 20f
 cwsbn sbn vss 20f
 
 * switch drive
-* each gate is fed back through an inverter with a high threshold to the nor of the other
-* gate, so a switch turns on only after the other one is fully off. the series pfets of the
-* nor make the turn-on edge slow and the turn-off edge fast.
+* each gate is fed back through an inverter with a high threshold (narrow nfet, wide pfet) to
+* the nor of the other gate, so a switch turns on only after the other one is fully off. the
+* series pfets of the nor make the turn-on edge slow and the turn-off edge fast. the drivers
+* move a switch gate of 30 to 45 fF in about 100 ps.
 
 * module a1, delivers while sa is high
 xa1nd san a1gcn a1xd vdd vss converter_nor
 xa1dd a1xd a1gd vdd vss converter_inverter wn=1.5 wp=3
-xa1fd a1gd a1gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xa1fd a1gd a1gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xa1nc sa a1gdn a1xc vdd vss converter_nor
 xa1dc a1xc a1gc vdd vss converter_inverter wn=1.5 wp=3
-xa1fc a1gc a1gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xa1fc a1gc a1gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * module a2, delivers while sa is low
 xa2nd sa a2gcn a2xd vdd vss converter_nor
 xa2dd a2xd a2gd vdd vss converter_inverter wn=1.5 wp=3
-xa2fd a2gd a2gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xa2fd a2gd a2gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xa2nc san a2gdn a2xc vdd vss converter_nor
 xa2dc a2xc a2gc vdd vss converter_inverter wn=1.5 wp=3
-xa2fc a2gc a2gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xa2fc a2gc a2gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * module b1, delivers while sb is high
 xb1nd sbn b1gcn b1xd vdd vss converter_nor
 xb1dd b1xd b1gd vdd vss converter_inverter wn=1.5 wp=3
-xb1fd b1gd b1gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xb1fd b1gd b1gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xb1nc sb b1gdn b1xc vdd vss converter_nor
 xb1dc b1xc b1gc vdd vss converter_inverter wn=1.5 wp=3
-xb1fc b1gc b1gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xb1fc b1gc b1gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * module b2, delivers while sb is low
 xb2nd sb b2gcn b2xd vdd vss converter_nor
 xb2dd b2xd b2gd vdd vss converter_inverter wn=1.5 wp=3
-xb2fd b2gd b2gdn vdd vss converter_inverter wn=0.42 wp=1.68
+xb2fd b2gd b2gdn vdd vss converter_inverter wn=0.64 wp=1.68
 xb2nc sbn b2gdn b2xc vdd vss converter_nor
 xb2dc b2xc b2gc vdd vss converter_inverter wn=1.5 wp=3
-xb2fc b2gc b2gcn vdd vss converter_inverter wn=0.42 wp=1.68
+xb2fc b2gc b2gcn vdd vss converter_inverter wn=0.64 wp=1.68
 
 * power switches
 * charge switch of about 100 ohm at full drive, so 2 pF settles well inside the shortest 3.7 ns phase.
@@ -138,7 +139,7 @@ xlow low out selectn select vdd vss converter_gate
 .ends converter_mux
 
 .subckt converter_nor a b y vdd vss
-* series pfets at four times the nfets: the turn-on edge of a switch may be slow, not weak
+* series pfets four times the nfets, which still leaves the rising output the slower one
 xpa s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpb y b s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
