@@ -12,22 +12,35 @@ Operation
 After reset the ring is held by its start-up kick (p0 low, p4 high). Setting ``enable`` starts the sequencer:
 
 1. The start-up kick is released and the band is found by a binary search over the 64 bands from the counter's
-   samples, followed by a check of the neighbouring band.
-2. The DCO gain is measured at fine codes 64 and 192 over 256 cycles each, and the gain normaliser is set from it.
-3. A frequency-locked step brings the fine code near the target and hops one band if it settles in the outer tenth
-   of the fine range.
-4. The PLL state aligns the reference phase accumulator to the measured phase and then tracks.
+   samples.
+2. The chosen band and its neighbour are compared at fine code 128 over 256 cycles each, with half periods counted
+   from both count samples, and the nearer one is kept.
+3. The DCO gain is measured at fine codes 64 and 192 over 256 cycles each and sets the gain normaliser. The band
+   step in fine codes follows from the two measurements.
+4. A frequency-locked step brings the fine code near the target and hops one band, by the band step, if it settles
+   in the outer tenth of the fine range.
+5. The PLL state aligns the reference phase accumulator to the measured phase and then tracks.
 
-With ``preset_start`` set together with ``enable``, the band, fine code (integral), normaliser gain and supply code
-are loaded from their registers, the kick is released and the PLL state is entered one cycle after the write. The
-first tracked phase error is the register START_OFFSET. The closed-loop runs use this start.
+With ``preset_start`` set together with ``enable``, the band, fine code (integral), normaliser gain, band step and
+supply code are loaded from their registers, the kick is released and the PLL state is entered one cycle after the
+write. The first tracked phase error is the register START_OFFSET. The closed-loop runs use this start.
 
-In tracking, the selector takes the phase predicted at least a sixteenth of a period before the reference edge, the
-TDC measures the remainder in steps of a sixteenth of the period, and the phase error is the reference phase minus
-s/8 + (t + 1/2)/16, with s the index actually selected. Decoding at the middle of a cell makes the zero of the
-detector a threshold. When calibration is enabled at a word with a fraction, the LMS loop moves the supply code by
-the product of the phase error and the expected TDC code less its mean, and the selection dither is turned on. At
-integer words the supply code is held.
+In tracking the selector takes the latest phase predicted at least 7/64 of a period before the reference edge, and
+the TDC measures the remainder in steps of a sixteenth of the period. A two-bit sub-step dither code d from an LFSR
+switches loads of d quarter steps onto the TDC's chain inputs, and the logic adds d times the learned dither weight
+back to the measured phase, so the detector is linear below one step. The phase error is the reference phase minus
+s/8 + (t + 1/2)/16 plus the dither term, with s the index actually selected. The dither weight is learned by its
+own LMS on the phase error times (d - 3/2), within 48 to 80 units of 1/4096 of a period, and is held at words whose
+fraction is a multiple of 1/32, where the edge parks at one place in a cell.
+
+When calibration is enabled at a word with a fraction, the LMS loop moves the 12-bit supply code by the product of
+the phase error and the expected TDC code less its mean. It steps one shift faster for its first 16384 updates
+after enable or a preset. At integer words the supply code is held. The skip modulator turns the supply code into
+four converter enables a period by a first-order sigma-delta on 12 bits.
+
+When the integral path stays in the outer eighth of the fine range for 64 cycles in tracking, the sequencer hops one
+band toward the centre and moves the integrator by the band step in the same update, at most once in 256 cycles.
+The band step is refined from the integrator's settled move 191 to 254 cycles after each hop.
 
 Analog top (``obeclk_analog``)
 ------------------------------
@@ -56,6 +69,9 @@ Analog top (``obeclk_analog``)
    * - ``start``
      - in
      - releases the start-up kick
+   * - ``dither0``, ``dither1``
+     - in
+     - sub-step dither code d (dither1 the high bit), delays the TDC's start edge by d quarter steps
    * - ``q0`` to ``q7``
      - out
      - TDC thermometer, held from the rising reference edge to the next
@@ -78,76 +94,113 @@ Logic (``obeclk_logic``)
 The logic runs on the reference clock. The TDC code is captured on the falling edge and the count samples on the
 rising edge, and a new fine code leaves the logic after the next rising edge.
 
-.. list-table:: Registers (16 bits, synchronous port)
+.. list-table:: Registers (16 bits, synchronous port, 4-bit address; CONTROL bit 7 selects page 1 for addresses C to F)
    :header-rows: 1
 
    * - Address
+     - Page
      - Name
      - Contents
      - Reset
    * - 0
+     - any
      - CONTROL
-     - bit 0 enable, bit 1 preset_start, bit 2 calibration_enable, bit 3 dither_enable
+     - bit 0 enable, bit 1 preset_start, bit 2 calibration_enable, bit 3 selection dither, bit 4 sub-step dither, bit 7 page
      - 0
    * - 1
+     - any
      - FCW_HIGH
      - FCW[23:16]; writing it commits the word with the staged low half, or refuses a word outside 5.6 to 7.2
      - 0x64
    * - 2
+     - any
      - FCW_LOW
-     - FCW[15:0], staged until FCW_HIGH is written
+     - writing stages FCW[15:0], reading gives the active FCW[15:0]
      - 0
    * - 3
+     - any
      - KP
      - proportional gain, Q0.16
      - 5898 (0.09)
    * - 4
+     - any
      - KI
      - integral gain, Q0.20
      - 1416 (0.00135)
    * - 5
+     - any
      - GAIN
      - normaliser gain in fine steps per cycle per reference period, Q12.4
      - 16000 (1000)
    * - 6
+     - any
      - PRESET_BAND
      - band for the preset start
      - 32
    * - 7
+     - any
      - PRESET_FINE
      - fine code and integral for the preset start
      - 128
    * - 8
+     - any
      - PRESET_SUPPLY
-     - supply code loaded at every enable
-     - 128
+     - 12-bit supply code for the preset start (skip density code/4096)
+     - 2048
    * - 9
+     - any
      - START_OFFSET
-     - first phase error after alignment, signed, in 1/64 of a period
+     - signed first tracked phase error in 1/64 of a period
      - 0
    * - A
+     - any
      - GEAR_CYCLES
-     - cycles with doubled gains after alignment, 0 turns the gear shift off
+     - cycles of doubled loop gain after PLL entry
      - 0
    * - B
+     - any
      - LMS_SHIFT
-     - LMS step as a right shift
-     - 4
+     - bits 3 to 0 supply step shift, bits 7 to 4 dither weight step shift
+     - 0x00C3
    * - C
+     - 0
      - STATUS
-     - bit 0 lock, bit 1 FCW refused, bit 2 LMS failure, bit 3 TDC saturated, bits 6 to 4 state
+     - bit 0 lock, bit 1 FCW refused, bit 2 calibration failed, bit 3 TDC saturated, bits 6 to 4 state
      - read only
    * - D
+     - 0
      - CODES
-     - coarse in bits 5 to 0, fine in bits 15 to 8
+     - bits 5 to 0 band, bits 15 to 8 fine code
      - read only
    * - E
+     - 0
      - SUPPLY
-     - supply code
+     - supply code in use
      - read only
    * - F
+     - 0
      - ACTIVE_GAIN
-     - normaliser gain in use
+     - normaliser gain in use, Q12.4
+     - read only
+   * - C
+     - 1
+     - PRESET_BAND_STEP
+     - band step for the preset start, Q8.8 fine codes
+     - 0x9500
+   * - D
+     - 1
+     - BAND_STEP
+     - band step in use, Q8.8 fine codes
+     - read only
+   * - E
+     - 1
+     - DITHER_WEIGHT
+     - writing sets the preset weight, reading gives the weight in use, Q8.8 in 1/4096 of a period
+     - 0x4000 (64)
+   * - F
+     - 1
+     - HOPS
+     - tracking band hops since enable, held at 255
      - read only
 
 Design notes
@@ -205,9 +258,41 @@ The wander is the peak-to-peak output phase against FCW times the reference phas
      - 33.5 ps (power 7.25 mW, TDC supply spread 20.5 mV)
      - 109 min
 
-The run with every block in transistors is the closed-loop bench (``make``), run by
-``signoff sim`` at tt at commit 0251c71. The other run times were taken with other simulations sharing the machine;
-the behavioural loop took 2.3 minutes alone.
+The run with every block in transistors was made by ``signoff sim`` at tt at commit 0251c71, with the counter and
+converter still in kit cells (about 1,700 MOSFETs). The other run times were taken with other simulations sharing
+the machine; the behavioural loop took 2.3 minutes alone. The whole 2 us deck stays a run by hand
+(``make whole-loop``).
+
+Split closed loop
+-----------------
+
+Sign-off judges the loop by two runs in place of the whole deck. The loop bench measures its presets at its own
+corner (band, fine code, oscillator gain, band step, the vtdc of a 100 ps step and the supply code that holds it),
+then starts both runs side by side:
+
+- The settling run has the ring and counter behavioural, fitted to the corner's transistor ring with its buffers
+  and counter connected, and the selector, TDC, converter, output buffers and reference buffer in transistors. It
+  starts a quarter period off and runs 1.2 us. It gives the wander, the TDC supply spread (drift and ripple apart)
+  and the phase error at each edge.
+- The ten-cycle run is the whole transistor deck, started in lock from the same presets with the output one phase
+  spacing late, together with a twin started with no offset. Their difference over ten reference cycles gives the
+  correction free of the lock point. It gives the count errors, the residual error and the power.
+
+At tt (schematic, ``signoff sim signoff/obeclk.toml loop --corner tt`` before the last converter change) the
+presets took 5.1 minutes, the settling run 33.8 minutes and the ten-cycle pair 27.3 minutes, 38.9 minutes for the
+bench. The settling run tracked from -520 ps, slewed at 20 to 30 ps a cycle to about -10 ps by 540 ns and then held
+within about 10 ps (``doc/lock_transient_tt.png``). The ten-cycle run corrected the 200 ps error to 42 ps in ten
+cycles.
+
+Loop model
+----------
+
+The loop model (``model/loop``) steps once a reference period around the Verilated product logic. Its ring period
+table, sensitivities, tap offsets, TDC step table, dither shares, TDC window, converter event share and ring noise
+come from the model bench's block runs at the same corner. Random jitter and phase noise are estimates from ring
+noise (impulse sensitivity from 20 charge kicks and .noise of one stage) and the quantised loop, because ngspice has
+no periodic noise analysis and its devices are silent in transient. ``doc/phase_noise_tt.png`` gives the estimated
+phase noise at tt by source with the loop's transfer, from parameters fitted by the model bench at tt.
 
 Results
 -------
