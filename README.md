@@ -7,57 +7,39 @@ picks the phase predicted just before the reference edge, and an eight-cell inve
 TDC runs from its own supply, made by a clock-skipped switched-capacitor converter clocked from the reference, and an
 LMS loop in the logic sets the converter's skip density so that the TDC step stays at a sixteenth of the output
 period over process, voltage and temperature. The phase detector's output is then a phase in sixteenths of a period,
-and normalisation is a shift.
+and normalisation is a shift. A two-bit sub-step dither delays the TDC's start edge by quarter steps and is added
+back in the logic, so the detector stays linear below one step. In tracking the sequencer hops one band, with the
+integrator moved by the measured band step, before the fine code reaches a rail under supply or temperature drift.
 
 ```
-             +----------------------- logic (SystemVerilog, reference clock) ------------------------+
-ref_clk ---->| phase accumulator -> phase error -> PI filter -> gain normaliser -> band/fine codes     |
-reg port <-->| registers, sequencer, lock detector, LMS calibration, skip modulator                   |
-             +----^ count_a/b ---------^ tdc q[7:0] ------| select[7:0] ----| coarse, fine ---| skip_en[3:0]
-                  |                    |                  v                 v                 v
-             +---------+          +---------+     +--------------+     +---------+      +-----------+
-ref -------->| counter |          |   tdc   |<----| phase_select |<----|   dco   |      | converter |<-- ref
-             +---------+          +---------+     +--------------+     +---------+      +-----------+
-               ^ tap0, tap4         ^ vtdc <------------------------------ taps | -------------+
-                                                                                +--> 8 x clock_buffer --> clk[7:0]
+             +------------------------------- logic (SystemVerilog, reference clock) ---------------------------+
+ref_clk ---->| phase accumulator -> phase error -> PI filter -> gain normaliser -> band/fine codes             |
+reg port <-->| registers, sequencer (band search, KDCO, FLL, PLL, band hop), lock, LMS (step, dither weight)   |
+             +----^ count_a, count_b  ^ tdc[7:0]  | dither[1:0]  | select[7:0] | coarse[5:0] fine[7:0] | skip_en[3:0]
+                  |                   |           v              v             v                       v
+               +---------+      +---------+     +--------------+    +---------+            +-----------+
+ref_clk ------>| counter |      |   tdc   |<----| phase_select |<---|   dco   |            | converter |<-- ref_clk
+               +---------+      +---------+     +--------------+    +---------+            +-----------+
+                 ^ tap0, tap4     ^ ref  ^ vtdc <----- taps ---------------|------------------------+
+                                                                           +--> 8 x clock_buffer --> clk_out[7:0]
 ```
 
 ## Results
 
-Figures at typical (tt, 1.8 V, 27 C). Each names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. No block has been drawn yet, so nothing here is from an extracted layout.
+Each figure names the run that made it and whether it comes from the schematic or the model. No block has been
+drawn yet, so nothing here is from an extracted layout. The ss corner is 1.71 V and 125 C with high resistance and
+capacitance, the ff corner 1.89 V and -40 C with low ones. RESULTS_RUN
 
-| Figure | Specification | tt | ss | ff | Source and run |
-|---|---|---|---|---|---|
-| lowest frequency, slowest band, fine full | at most 560 MHz | 350.0 MHz | 247.1 MHz | 506.1 MHz | schematic, DCO bench |
-| highest frequency, fastest band, fine zero | at least 720 MHz | 1231.6 MHz | 998.0 MHz | 1532.0 MHz | schematic, DCO bench |
-| least overlap of adjacent bands | at least 20% | 42.4% | 27.8% | 55.9% | schematic, DCO bench |
-| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 23.7 ns | 33.4 ns | 14.5 ns | schematic, DCO bench |
-| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 0.74 ps | 0.93 ps | 0.49 ps | schematic, DCO bench |
-| fine step near 625 MHz | (plan: 0.1 MHz) | 0.094 MHz | 0.117 MHz | 0.077 MHz | schematic, DCO bench |
-| DCO power near 625 MHz | (plan: 4 mW) | 4.04 mW | 3.18 mW | 5.33 mW | schematic, DCO bench |
-| TDC step error, best skip density, -40 C | at most 8% | 1.82% | 0.57% | 1.99% | schematic, TDC and converter bench |
-| TDC step error, best skip density, 125 C | at most 8% | 0.61% | 0.25% | 1.14% | schematic, TDC and converter bench |
-| closed loop with behavioural blocks and the logic, wander over the last 64 cycles | (row for transistors: at most 150 ps) | 16.9 ps | | | behavioural blocks, logic in d_cosim, `make loop-behavioural` |
-| closed loop with ring, buffers, selector and TDC in transistors, counter and converter behavioural | (row for transistors: at most 150 ps) | 27.1 ps | | | schematic and behavioural, `benches/loop.sh` by hand |
-| closed loop, every block in transistors, wander over the last 64 cycles | at most 150 ps | 33.5 ps | | | schematic, closed-loop bench by hand (109 minutes) |
-| power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.25 mW | | | schematic, closed-loop bench by hand |
-| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 20.5 mV | | | schematic, closed-loop bench by hand |
+RESULTS_TABLE
 
-The DCO and TDC figures come from `signoff run` in `.ci/run` on a clean clone at commit 246b004 (the TDC bench runs
-at -40 and 125 C only). The closed loop with every block in transistors was run at tt by
-`signoff sim signoff/obeclk.toml loop --corner tt` at commit 0251c71, where the bench still had that name, and took
-109 minutes for 2 us, so it cannot serve in a sign-off run of three corners. Its rows (lock_typical, lock_corners,
-power) stay open in sign-off until the split run of the specification, a settling run with behavioural ring and
-counter and ten reference cycles in transistors, is built. The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V
-and -40 C with low ones. Random jitter, phase noise, bandwidth, peaking, lock time and calibration time need the
-loop model, which is not built yet.
+The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch
+(the fastest band at tt fell from 1232 to 1060 MHz). Random jitter and in-band phase noise are estimates from the
+loop model with ring noise from impulse sensitivity and .noise and the TDC quantisation, never the jitter of a
+noiseless run. Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which
+`make check` prints at its end.
 
-`doc/dco_tuning_tt.png` holds the tuning curves at tt, and `doc/lock_transient_tt.png` the lock transient of the
-closed loop with every block in transistors.
-
-Rows of the specification that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
-which `make check` prints at its end.
+`doc/dco_tuning_corners.png` holds the tuning curves at tt, ss and ff, `doc/lock_transient_tt.png` the settling
+run's lock transient at tt, and `doc/phase_noise_tt.png` the estimated phase noise at tt by source.
 
 ## Use
 
@@ -65,11 +47,12 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 
 | command | what it does |
 |---|---|
-| `make` | builds the measurement tool and the cosimulated logic, then runs the typical closed loop (transistors and logic, 2 us at FCW 6.25) and prints its figures; this run takes hours |
-| `make check` | builds everything from source, runs the tests of the measurement code and of the logic, then `signoff run` on each configuration in `signoff/`, and prints the open items |
+| `make` | builds the measurement tools, the loop model and the cosimulated logic, then runs the loop bench at tt (presets measured at the corner, the settling run beside the ten-cycle runs) and prints its figures; it takes about 40 minutes |
+| `make check` | builds everything from source, runs the tests of the measurement code, the model and the logic, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 
-`make loop-behavioural` runs the same loop with behavioural blocks in about 3 minutes. `.ci/run` installs what it
-uses and calls `make check`.
+`make whole-loop` runs the 2 us loop with every block in transistors, which takes hours, and
+`make loop-behavioural` the same loop with behavioural blocks in a few minutes. `.ci/run` installs what it uses and
+calls `make check`.
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and
 `vlnggen`, Verilator 5, Icarus Verilog, g++ and GNU make, and the SKY130 PDK under `$PDK_ROOT`. The plots are made
@@ -85,8 +68,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 | `circuits/` | one block a file (`dco`, `clock_buffer`, `phase_select`, `tdc`, `counter`, `converter`) and `obeclk_analog.spice`, which joins them with the estimated wire loads |
 | `rtl/` | the logic, one module a file, top `obeclk_logic` |
 | `benches/` | ngspice decks and the command scripts of the benches, named after their figures |
-| `model/` | the C++ measurement code and its tests (the loop model is not built yet) |
-| `tb/` | the logic's tests, the Icarus reset test and the d_cosim wrapper |
+| `model/` | the loop model around the Verilated logic (`loop/`), the fitting tool of the model bench (`fit/`), the measurement tool of the benches (`measure/`) and their tests |
+| `tb/` | the logic's Icarus tests, the reset test and the d_cosim wrapper (the self-checking bench around the model is `model/loop/logic_bench.cpp`) |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `doc/` | datasheet, design review, design failure notes and plots |
 | `tests/cases/` | test inputs written here |
