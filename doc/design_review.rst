@@ -247,7 +247,7 @@ finding 30 from the TDC bench logs of a sign-off run.
        word.
      - d times w is added back to the measured phase, and w is learned by its own LMS on the phase error times
        (d - 3/2), held within 48 to 80.
-     - COVER21
+     - Logic test ``test_substep_dither`` (known dither delay, fails with the sign flipped); logic bench case "sub-step dither sign"; the planted fault logic_dither_sign; row jitter (model).
    * - 22
      - high
      - A band step from 128-cycle counts is known to 0.78 MHz a count, so the first tracking hop after a start from
@@ -255,14 +255,14 @@ finding 30 from the TDC bench logs of a sign-off run.
        the band step is more than half the fine span.
      - Neighbour check at fine code 128 over 256 cycles a band with half periods from both count samples (0.2 MHz a
        count), and the band step refined from the integrator's settled move after each hop.
-     - COVER22
+     - Logic tests ``test_start`` and ``test_band_hop``; row drift_hold (model, pending at 108 ps); row lock_time (model).
    * - 23
      - high
      - A supply ramp of 0.09 V in 100 us is a frequency ramp of 3.1 kHz a cycle. A type-II loop lags it by 37 ps, and
        the refinement after a hop reads the drift as band step, so the second hop costs over 100 ps.
      - The drift row's ramps are 0.09 V in 1 ms and the whole temperature range in 10 ms, still four orders of
        magnitude faster than temperature changes in use. The lag is then 4 ps. No third integrator.
-     - COVER23
+     - Row drift_hold (model), whose ramps are those of the fix.
    * - 24
      - medium
      - Taps 0 and 4 also drive the counter's inputs, which delays them 2 to 38 ps against the selector's 2 ps budget.
@@ -270,21 +270,21 @@ finding 30 from the TDC bench logs of a sign-off run.
        would not show it.
      - Dummy copies of the counter's input devices on the other six taps. The DCO bench measures every tap's delay to
        the selector with the counter connected, and the model takes the eight offsets.
-     - COVER24
+     - DCO bench figure ``tap_spread_ps`` (0.83 ps at tt with the counter and its dummy inputs); ``benches/dco_taps.sh`` gives the model its eight offsets; row calibration (model).
    * - 25
      - medium
      - The settling run keeps about 600 devices in transistors and the behavioural taps still switch the selector and
        buffers every 100 ps, so 1.2 us takes 32 to 45 minutes, not 20.
      - Settling run budgeted at 35 minutes with the ten-cycle run beside it in the same bench, block measurements
        only near the preset band, and corners run as parallel jobs.
-     - COVER25
+     - The loop bench prints the minutes of each run: settling run 33.8 minutes and bench 38.9 minutes at tt.
    * - 26
      - medium
      - The selection leaves the start edge 100 to 300 ps before the sampling edge. A sub-step dither of up to 75 ps
        cuts the late margin to 25 ps, and a late edge reads 0 like an edge just in time, so the detector saturates on
        some cycles in lock.
      - The latest phase predicted at least 7/64 of a period before the edge is selected.
-     - COVER26
+     - Logic test ``test_selection_window``; logic bench case "no late start edge in lock with the dither"; row jitter (model).
    * - 27
      - medium
      - The first loop's lock transient on transistors climbs at about 21 ps a cycle for 200 ns, a slew, where the
@@ -292,20 +292,20 @@ finding 30 from the TDC bench logs of a sign-off run.
        cells, and a model with an ideal window would miss the agreement row.
      - The model selects by the real rule and quantises with the window measured on the transistor TDC at its
        corner.
-     - COVER27
+     - ``benches/tdc_table.sh`` measures the window through the selector at each corner (the code tops out at 6 or 7 at tt) and the model quantises with it; rows agreement and agreement_cycles (pending).
    * - 28
      - medium
      - The first loop's TDC supply spread was 20.5 mV against about 8 mV planned, and one peak-to-peak figure cannot
        tell drift from the start value, the skip pattern and the event timing apart.
      - The loop bench starts vtdc at the settled value of the preset code at its corner and prints drift and ripple
        apart beside the row's figure.
-     - COVER28
+     - Row supply_spread (stretch) with drift and ripple printed apart: 23.1 mV at tt, of which -19.8 mV drift and 4.4 mV ripple.
    * - 29
      - medium
      - The loop bench preset supply code 42 and vtdc 1.15 V from the typical TDC bench. At ss and ff the right code
        differs by tens of codes, so the loop would start far from its supply.
      - The loop bench finds the preset supply code and vtdc at its own corner from short converter and chain runs.
-     - COVER29
+     - The loop bench's presets, measured at its own corner (``benches/loop_presets.sh``); row lock_corners.
    * - 30
      - medium
      - At tt and -40 C the step moves about 2.5 ps for 10 mV of vtdc and one code of an 8-bit supply code moves vtdc
@@ -313,7 +313,7 @@ finding 30 from the TDC bench logs of a sign-off run.
        edges moves the step by about 5%.
      - The skip modulator takes 12 bits of the LMS accumulator, and the model's converter works event by event so
        that the ripple at each sampling edge reaches the quantiser.
-     - COVER30
+     - Logic test ``test_skip_density``; row calibration (model, with the converter event by event).
 
 Not adopted: the reader's fix for finding 22, a second lock in the neighbouring band (see its row), and a third
 integrator for finding 23, which the drift row's rates do not need.
