@@ -317,3 +317,62 @@ finding 30 from the TDC bench logs of a sign-off run.
 
 Not adopted: the reader's fix for finding 22, a second lock in the neighbouring band (see its row), and a third
 integrator for finding 23, which the drift row's rates do not need.
+
+Changes made while building the second revision
+-----------------------------------------------
+
+Nine changes made while the second revision was built were reviewed by a reader who had no part in them and was
+given the specification, the plan and a description of the changes, and who ran no circuit simulation but a small
+discrete-time model of the plan's loop. The changes are: the dither weight held at words whose fraction is a
+multiple of 1/32, with a preset; the calibration gear (one shift less for the first 16384 updates); count sample b
+taken through a third retiming flop on tap 0; the output buffer's first stage four times wider; the converter's
+logic in compact cells; the dither loads on the chain inputs; the FLL hop by the measured band step; the window of
+the band step refinement; and the ten-cycle run with a twin started in lock. The reader found nothing in the output
+buffer, the converter's event times, the FLL hop, the refinement window or the twin run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - low
+     - At a word just off a multiple of 1/32 (6.25 + 2^-20) the start edge takes 655 us to cross a cell, parked as
+       at 6.25 for all that time, so the weight runs to its rail. At ss, where the true delay is 56 units, the rail
+       at 80 costs about 2.6 ps rms at the output against 1 ps budgeted.
+     - Not yet changed: hold the weight also within 2^-14 of a multiple of 1/32 and at multiples of 1/64.
+     - Row jitter (model), whose worst word 6.25 + 1/4096 crawls faster; listed as open in the pending item
+       dither_weight.
+   * - 32
+     - low
+     - The weight's default of 64 is 5 to 13 units off the measured 27 to 30% of a step at tt and ff, and it is
+       never learned at 6.25, the nominal and calibration word: up to 15 ps at d = 3 and 1.4 ps rms at the output.
+     - Not yet changed: the preset start should load the weight from the TDC bench's dither share at the corner.
+     - Row jitter (model, 8.35 ps at tt); pending item dither_weight.
+   * - 33
+     - medium
+     - The calibration gear runs for 164 us after calibration enable or a preset. A band hop inside it, for
+       example after a preset start whose integrator sits in the outer eighth, runs at the faster step that lost
+       lock in the band hop case under a temperature ramp.
+     - Not adopted: ending the gear at the first hop was tried, and the model's drift case then lost lock (2212 ps
+       with the fitted tt parameters), where the gear as built gives 108 ps. Row drift_hold stays open.
+     - Logic bench case "tracking band hop under drift"; row drift_hold (model, pending).
+   * - 34
+     - high if it holds
+     - If the count_b register is clocked from the third retiming flop's output about one flop delay after tap 0,
+       the ripple counter's bit 0 toggles on that same edge, so an odd count can read one low: false slips and
+       +-2 counts in a KDCO difference.
+     - None needed on the circuit as built: the count flops are clocked one buffer chain behind tap 0, and the
+       counter bench gives sample b a hold margin of 112 ps at tt, 171 ps at ss and 112 ps at ff at the fastest
+       band of each corner.
+     - Counter bench at tt, ss and ff (schematic); row lock_count (ten-cycle run, 0 count errors at tt).
+   * - 35
+     - low
+     - The dither span is 0.81 to 0.9 step at tt and ff rather than 0.75, so with d = 3 the start edge leaves 85 ps
+       before the sampling edge rather than 100 ps, and the first hop's excursion clips on d = 3 samples.
+     - Not yet changed: a guard of 8/64.
+     - Logic bench case "no late start edge in lock with the dither"; row drift_hold (model).
