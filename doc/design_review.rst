@@ -247,7 +247,7 @@ finding 30 from the TDC bench logs of a sign-off run.
        word.
      - d times w is added back to the measured phase, and w is learned by its own LMS on the phase error times
        (d - 3/2), held within 48 to 80.
-     - COVER21
+     - Logic test ``test_substep_dither`` (known dither delay, fails with the sign flipped); logic bench case "sub-step dither sign"; the planted fault logic_dither_sign; row jitter (model).
    * - 22
      - high
      - A band step from 128-cycle counts is known to 0.78 MHz a count, so the first tracking hop after a start from
@@ -255,14 +255,14 @@ finding 30 from the TDC bench logs of a sign-off run.
        the band step is more than half the fine span.
      - Neighbour check at fine code 128 over 256 cycles a band with half periods from both count samples (0.2 MHz a
        count), and the band step refined from the integrator's settled move after each hop.
-     - COVER22
+     - Logic tests ``test_start`` and ``test_band_hop``; row drift_hold (model, pending at 108 ps); row lock_time (model).
    * - 23
      - high
      - A supply ramp of 0.09 V in 100 us is a frequency ramp of 3.1 kHz a cycle. A type-II loop lags it by 37 ps, and
        the refinement after a hop reads the drift as band step, so the second hop costs over 100 ps.
      - The drift row's ramps are 0.09 V in 1 ms and the whole temperature range in 10 ms, still four orders of
        magnitude faster than temperature changes in use. The lag is then 4 ps. No third integrator.
-     - COVER23
+     - Row drift_hold (model), whose ramps are those of the fix.
    * - 24
      - medium
      - Taps 0 and 4 also drive the counter's inputs, which delays them 2 to 38 ps against the selector's 2 ps budget.
@@ -270,21 +270,21 @@ finding 30 from the TDC bench logs of a sign-off run.
        would not show it.
      - Dummy copies of the counter's input devices on the other six taps. The DCO bench measures every tap's delay to
        the selector with the counter connected, and the model takes the eight offsets.
-     - COVER24
+     - DCO bench figure ``tap_spread_ps`` (0.83 ps at tt with the counter and its dummy inputs); ``benches/dco_taps.sh`` gives the model its eight offsets; row calibration (model).
    * - 25
      - medium
      - The settling run keeps about 600 devices in transistors and the behavioural taps still switch the selector and
        buffers every 100 ps, so 1.2 us takes 32 to 45 minutes, not 20.
      - Settling run budgeted at 35 minutes with the ten-cycle run beside it in the same bench, block measurements
        only near the preset band, and corners run as parallel jobs.
-     - COVER25
+     - The loop bench prints the minutes of each run: settling run 33.8 minutes and bench 38.9 minutes at tt.
    * - 26
      - medium
      - The selection leaves the start edge 100 to 300 ps before the sampling edge. A sub-step dither of up to 75 ps
        cuts the late margin to 25 ps, and a late edge reads 0 like an edge just in time, so the detector saturates on
        some cycles in lock.
      - The latest phase predicted at least 7/64 of a period before the edge is selected.
-     - COVER26
+     - Logic test ``test_selection_window``; logic bench case "no late start edge in lock with the dither"; row jitter (model).
    * - 27
      - medium
      - The first loop's lock transient on transistors climbs at about 21 ps a cycle for 200 ns, a slew, where the
@@ -292,20 +292,20 @@ finding 30 from the TDC bench logs of a sign-off run.
        cells, and a model with an ideal window would miss the agreement row.
      - The model selects by the real rule and quantises with the window measured on the transistor TDC at its
        corner.
-     - COVER27
+     - ``benches/tdc_table.sh`` measures the window through the selector at each corner (the code tops out at 6 or 7 at tt) and the model quantises with it; rows agreement and agreement_cycles (pending).
    * - 28
      - medium
      - The first loop's TDC supply spread was 20.5 mV against about 8 mV planned, and one peak-to-peak figure cannot
        tell drift from the start value, the skip pattern and the event timing apart.
      - The loop bench starts vtdc at the settled value of the preset code at its corner and prints drift and ripple
        apart beside the row's figure.
-     - COVER28
+     - Row supply_spread (stretch) with drift and ripple printed apart: 23.1 mV at tt, of which -19.8 mV drift and 4.4 mV ripple.
    * - 29
      - medium
      - The loop bench preset supply code 42 and vtdc 1.15 V from the typical TDC bench. At ss and ff the right code
        differs by tens of codes, so the loop would start far from its supply.
      - The loop bench finds the preset supply code and vtdc at its own corner from short converter and chain runs.
-     - COVER29
+     - The loop bench's presets, measured at its own corner (``benches/loop_presets.sh``); row lock_corners.
    * - 30
      - medium
      - At tt and -40 C the step moves about 2.5 ps for 10 mV of vtdc and one code of an 8-bit supply code moves vtdc
@@ -313,7 +313,66 @@ finding 30 from the TDC bench logs of a sign-off run.
        edges moves the step by about 5%.
      - The skip modulator takes 12 bits of the LMS accumulator, and the model's converter works event by event so
        that the ripple at each sampling edge reaches the quantiser.
-     - COVER30
+     - Logic test ``test_skip_density``; row calibration (model, with the converter event by event).
 
 Not adopted: the reader's fix for finding 22, a second lock in the neighbouring band (see its row), and a third
 integrator for finding 23, which the drift row's rates do not need.
+
+Changes made while building the second revision
+-----------------------------------------------
+
+Nine changes made while the second revision was built were reviewed by a reader who had no part in them and was
+given the specification, the plan and a description of the changes, and who ran no circuit simulation but a small
+discrete-time model of the plan's loop. The changes are: the dither weight held at words whose fraction is a
+multiple of 1/32, with a preset; the calibration gear (one shift less for the first 16384 updates); count sample b
+taken through a third retiming flop on tap 0; the output buffer's first stage four times wider; the converter's
+logic in compact cells; the dither loads on the chain inputs; the FLL hop by the measured band step; the window of
+the band step refinement; and the ten-cycle run with a twin started in lock. The reader found nothing in the output
+buffer, the converter's event times, the FLL hop, the refinement window or the twin run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - low
+     - At a word just off a multiple of 1/32 (6.25 + 2^-20) the start edge takes 655 us to cross a cell, parked as
+       at 6.25 for all that time, so the weight runs to its rail. At ss, where the true delay is 56 units, the rail
+       at 80 costs about 2.6 ps rms at the output against 1 ps budgeted.
+     - Not yet changed: hold the weight also within 2^-14 of a multiple of 1/32 and at multiples of 1/64.
+     - Row jitter (model), whose worst word 6.25 + 1/4096 crawls faster; listed as open in the pending item
+       dither_weight.
+   * - 32
+     - low
+     - The weight's default of 64 is 5 to 13 units off the measured 27 to 30% of a step at tt and ff, and it is
+       never learned at 6.25, the nominal and calibration word: up to 15 ps at d = 3 and 1.4 ps rms at the output.
+     - Not yet changed: the preset start should load the weight from the TDC bench's dither share at the corner.
+     - Row jitter (model, 8.35 ps at tt); pending item dither_weight.
+   * - 33
+     - medium
+     - The calibration gear runs for 164 us after calibration enable or a preset. A band hop inside it, for
+       example after a preset start whose integrator sits in the outer eighth, runs at the faster step that lost
+       lock in the band hop case under a temperature ramp.
+     - Not adopted: ending the gear at the first hop was tried, and the model's drift case then lost lock (2212 ps
+       with the fitted tt parameters), where the gear as built gives 108 ps. Row drift_hold stays open.
+     - Logic bench case "tracking band hop under drift"; row drift_hold (model, pending).
+   * - 34
+     - high if it holds
+     - If the count_b register is clocked from the third retiming flop's output about one flop delay after tap 0,
+       the ripple counter's bit 0 toggles on that same edge, so an odd count can read one low: false slips and
+       +-2 counts in a KDCO difference.
+     - None needed on the circuit as built: the count flops are clocked one buffer chain behind tap 0, and the
+       counter bench gives sample b a hold margin of 112 ps at tt, 171 ps at ss and 112 ps at ff at the fastest
+       band of each corner.
+     - Counter bench at tt, ss and ff (schematic); row lock_count (ten-cycle run, 0 count errors at tt).
+   * - 35
+     - low
+     - The dither span is 0.81 to 0.9 step at tt and ff rather than 0.75, so with d = 3 the start edge leaves 85 ps
+       before the sampling edge rather than 100 ps, and the first hop's excursion clips on d = 3 samples.
+     - Not yet changed: a guard of 8/64.
+     - Logic bench case "no late start edge in lock with the dither"; row drift_hold (model).
