@@ -2,7 +2,7 @@
 
 * reference clocks
 * refr and reff clock every flop and latch in both senses, so no flop has a clock inverter of
-* its own. each drives ten transmission gates and the wire.
+* its own. each drives twelve clocked inverters, six transmission gates and the wire.
 xrefi ref refn vdd vss converter_inverter wn=0.52 wp=0.79
 xrefr refn refr vdd vss converter_inverter wn=1 wp=2
 xreff refr reff vdd vss converter_inverter wn=1 wp=2
@@ -119,8 +119,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp + 0.58} ps={2*wp + 0.58}
 .ends converter_inverter
 
-* clocked inverter that holds a latch node while its pass gate is off. it stands in for a weak
-* keeper, which two pass gates in series could not overpower at ff.
+* clocked inverter, the master input of a flop and the hold of each flop node. it stands in for a
+* weak keeper, which two pass gates in series could not overpower at ff.
 .subckt converter_hold in out en enb vdd vss
 xp1 pin in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2 out enb pin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -149,22 +149,24 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends converter_nor
 
-* static latch, open while ck is high
+* dynamic latch, open while ck is high. q only drives gates and is left floating while ref is
+* low, which saves the eight devices that the flop masters need.
 .subckt converter_latch d ck ckb q qn vdd vss
 xpass d q ck ckb vdd vss converter_gate
 xinv q qn vdd vss converter_inverter
-xhold qn q ckb ck vdd vss converter_hold
 .ends converter_latch
 
-* static master-slave flop, rising edge of ck. qn is the slave node, which is driven at all
-* times, by the master through the pass gate or by its own clocked inverter.
+* static master-slave flop, rising edge of ck. the master takes d on a clocked inverter, so d sees
+* only gates. a pass gate there shared the master's old level with the held slave node through the
+* toggle mux each time the master opened (down to 1.2 V of 1.89 V at ff and -40 C), which could flip
+* the flop back. q is the slave node and qn the strong output, which an enabled toggle reads.
 .subckt converter_flop d ck ckb q qn vdd vss
-xmpass d m ckb ck vdd vss converter_gate
+xmin d m ckb ck vdd vss converter_hold
 * drives the slave node and its loads while the slave is open
 xminv m mn vdd vss converter_inverter wn=0.64 wp=1.28
 xmhold mn m ck ckb vdd vss converter_hold
-xspass mn qn ck ckb vdd vss converter_gate
-* q drives two transmission gates and a select pair
-xsinv qn q vdd vss converter_inverter wn=0.64 wp=1.28
-xshold q qn ckb ck vdd vss converter_hold
+xspass mn q ck ckb vdd vss converter_gate
+* qn drives two transmission gates and a select pair
+xsinv q qn vdd vss converter_inverter wn=0.64 wp=1.28
+xshold qn q ckb ck vdd vss converter_hold
 .ends converter_flop
