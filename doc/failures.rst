@@ -58,6 +58,12 @@ Usable window shorter than eight cells
    Through the selector the code tops out at 6 or 7 and returns to 0 once the next tap edge enters, about
    1040 ps before the sampling edge at tt. The model quantises with the window measured at its corner.
 
+Window read before the samplers resolved
+   The window table read the code 500 ps after the reference edge. At ss the samplers and latches need 450 to
+   920 ps, and an unresolved latch still holds its old rail, so reads were wrong and the late offsets fell past the
+   end of the run. The code is read 1.2 ns after the edge, and a bit still between 20% and 80% of the supply stops
+   the script.
+
 Converter
 ---------
 
@@ -84,6 +90,14 @@ Weak keepers lost at the fast corner
 Events late with a resistor delay
    A poly resistor and MIM delay put pair a's events at 2.4 and 3.2 ns, close to the TDC window. Pair a's delay
    is made by gates alone and pair b's resistor is shorter.
+
+Toggle flop disturbed by its own master
+   The TDC bench saw the compact converter deliver no charge at -40 C, its pair state toggling once and then
+   holding. Each toggle flop's master read the slave's weakly held node through the toggle mux, so opening the
+   master shared its old level with that node, which dipped from 1.89 to 1.22 V at ff and -40 C and could flip
+   back. The run that stuck was not reproduced later, so the cause is inferred from that dip. The master now takes
+   its input through a clocked inverter, the enable latches are dynamic to stay within 200 devices, and every
+   start state switches at tt, ss and ff at both temperature ends.
 
 Counter
 -------
