@@ -553,7 +553,14 @@ awk '$1 != "ring_white_dbc" && $1 != "ring_flicker_corner_hz"' <<< "$ring_figure
 awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "fit_minutes = %.2f\n", s / 60 }'
 
 [ -x "$model" ] || fail "$model is missing, so the loop figures cannot be made"
-model_figures=$("$model" figures --params "$params") || fail "the loop model failed on $params"
+# a figure the model cannot make is left unprinted, so sign-off fails its row alone and judges the others
+model_status=0
+model_figures=$("$model" figures --params "$params" 2> model_errors.txt) || model_status=$?
+grep -q '^model\.' <<< "$model_figures" || fail "the loop model made no figure on $params"
 grep '^model\.' <<< "$model_figures" | sed 's/^model\.//'
+if [ "$model_status" -ne 0 ]; then
+    [ -s model_errors.txt ] || fail "the loop model failed on $params with no message"
+    sed 's/^/# model figure not made: /' model_errors.txt
+fi
 awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "bench_minutes = %.2f\n", s / 60 }'
 
