@@ -28,9 +28,37 @@ ref_clk ------>| counter |      |   tdc   |<----| phase_select |<---|   dco   | 
 
 Each figure names the run that made it and whether it comes from the schematic or the model. No block has been
 drawn yet, so nothing here is from an extracted layout. The ss corner is 1.71 V and 125 C with high resistance and
-capacitance, the ff corner 1.89 V and -40 C with low ones. RESULTS_RUN
+capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says otherwise, the figures come from `signoff sim signoff/obeclk.toml BENCH --corner C` runs of each bench on the schematic during the work that built this revision, and the sign-off run of `.ci/run` on a clean clone repeats them.
 
-RESULTS_TABLE
+| Figure | Specification | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band, fine full | at most 560 MHz | 333.8 MHz | met | met | schematic, DCO bench |
+| highest frequency, fastest band, fine zero | at least 720 MHz | 1059.7 MHz | 862 MHz | met | schematic, DCO bench |
+| least overlap of adjacent bands | at least 20% | 41.5% | met | met | schematic, DCO bench (9.1% at the crossing ss and -40 C, listed) |
+| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 24.8 ns | met | met | schematic, DCO bench |
+| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 0.83 ps | met | met | schematic, DCO bench |
+| tap-to-selector delay spread, counter and dummies connected | (plan: 2 ps) | 0.83 ps | 0.75 ps | 0.91 ps | schematic, DCO bench |
+| phase spacing error under mismatch, 30 samples | at most 10 ps | 5.77 ps | | | schematic, phases bench |
+| TDC step error, best skip density, -40 C | at most 8% | 0.10% | 0.50% | 0.12% | schematic, TDC and converter bench |
+| TDC step error, best skip density, 125 C | at most 8% | 0.41% | 0.28% | 0.80% | schematic, TDC and converter bench |
+| sub-step dither delay, codes 1, 2, 3 | (plan: 25, 50, 75% of a step within 25%) | 27, 55, 82% | 22, 45, 70% | 30, 60, 90% | schematic, TDC table script |
+| wander over the last 64 cycles of the settling run | at most 150 ps | 21.8 ps | 19.9 ps | | schematic and fitted ring, loop bench (settling run) |
+| count errors in the ten-cycle run | 0 | 0 | 2 (listed) | | schematic, loop bench (ten-cycle run) |
+| residual of a 200 ps error after ten cycles | at most 75% | 27.7% | 37.5% | | schematic, loop bench (ten-cycle run) |
+| power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.08 mW | | | schematic, loop bench (ten-cycle run) |
+| TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 23.1 mV (-19.8, 4.4) | 14.9 mV | | schematic, loop bench (settling run) |
+| bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.84 MHz | 1.57 MHz | model, model bench |
+| peaking | at most 2 dB | 0.74 dB | 0.74 dB | 1.22 dB | model, model bench |
+| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.35 ps | 8.37 ps | 12.0 ps | model, estimate, model bench |
+| lock from reset over band placements | at most 20 us | 16.6 us | 16.1 us | 16.1 us | model, model bench |
+| calibration from the reset supply code | at most 200 us | 108 us | 157 us | not settled (listed) | model, model bench |
+| drift excursion under the drift_hold ramps | at most 100 ps | 108 ps (listed) | 1600 ps, lock lost (listed) | 102.5 ps (listed) | model, model bench |
+| in-band phase noise spread over temperature | at most 1 dB (stretch) | 0.11 dB | 0.08 dB | 0.74 dB | model, estimate, model bench |
+| logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
+
+The loop figures at tt come from the loop bench before the converter's last change, and those at ss from a run
+beside it; the model figures at tt come from parameters fitted by the model bench at tt before the TDC window's
+last change, with the calibration gear of the logic as committed.
 
 The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch
 (the fastest band at tt fell from 1232 to 1060 MHz). Random jitter and in-band phase noise are estimates from the
