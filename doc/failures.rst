@@ -136,6 +136,19 @@ Simulations of another run stopped by a name match
    Stopping two hand runs by the name of their deck also stopped a sign-off run's deck of the same name. Runs are
    stopped by process number.
 
+Split loop bench stopped at its time limit
+   With the counter and converter still in kit cells, the settling run evaluated about 800 devices at every step
+   and outran the bench's 60 minutes. The compact cells took it to 33.8 minutes at tt, and the bench's limit is
+   120 minutes.
+
+Behavioural counter on the wrong edge
+   The first behavioural counter retimed the reference on tap 0's falling edge, unlike the transistor counter. It
+   follows the transistor counter's rule, with the count settling after the sample is taken.
+
+Count errors in the ten-cycle run at ss
+   The ten-cycle run at ss counted two cycles in which a count sample did not advance by the tap 0 edges since the
+   one before, where tt counts none. The cause is not found yet, and row lock_count stays open.
+
 Logic
 -----
 
