@@ -183,3 +183,13 @@ Ring sensitivity larger than assumed
 Edge times coarse in the block fits
    ngspice prints measure results with seven digits, so absolute edge times late in a run were resolved to
    0.01 ps only. Kicked and reference edges are timed from a common start with trig at.
+
+Jitter at the limit at ff, off the 1/32 grid
+   At ff the model bench's jitter is 12.0 ps against 12 ps, all of it at the word 6.25 + 1/4096, where the
+   selected phase steps once every 512 reference cycles and a 195 kHz tone carries most of the integrated jitter.
+   The TDC window measured at ff has cells of 70 to 130 ps rather than 100 ps, so the LMS, whose regressor spans
+   the extra codes of the selection dither, settles the step 2 to 4% long and the two selectable phases measure
+   differently. Runs of the model on the ff parameters of the model bench give 8.3 ps at that word with the
+   selection dither off and 8.0 ps with the window made uniform, while at tt the selection dither lowers it from
+   9.1 to 7.9 ps. Loading the dither weight from the measured share did not help (12.0 ps). Not fixed yet: the
+   cause of the cell spread at ff in the TDC is the next step.
