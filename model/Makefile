@@ -31,7 +31,7 @@ $(BUILD)/obj/measure/%.o: measure/%.cpp $(HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-$(TEST_RUNNER): tests/test_measure.cpp
+$(TEST_RUNNER): tests/test_measure.cpp tests/harness.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 

@@ -14,7 +14,7 @@ $(TOOL): $(SOURCES) fit.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(SOURCES)
 
-$(TEST_RUNNER): ../tests/test_fit.cpp
+$(TEST_RUNNER): ../tests/test_fit.cpp ../tests/harness.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 

@@ -1,89 +1,10 @@
+#include "harness.hpp"
+
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <sstream>
 #include <string>
 #include <vector>
-
-static const double pi = std::acos(-1.0);
-
-static std::string tool, cases, scratch;
-static int passed = 0, failed = 0;
-
-struct Run {
-    int status;
-    std::string out, err;
-};
-
-static std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-static Run run(const std::string& arguments)
-{
-    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
-    std::string command = "'" + tool + "' " + arguments + " >'" + out + "' 2>'" + err + "'";
-    int status = std::system(command.c_str());
-    return {status, slurp(out), slurp(err)};
-}
-
-static void report(const std::string& name, bool ok, const std::string& detail)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
-    }
-}
-
-static double figure(const Run& result, const std::string& name)
-{
-    std::istringstream lines(result.out);
-    std::string line, prefix = name + " = ";
-    double value = NAN;
-    while (std::getline(lines, line))
-        if (line.rfind(prefix, 0) == 0)
-            value = std::atof(line.c_str() + prefix.size());
-    return value;
-}
-
-static void expect(const std::string& name, const Run& result, const std::string& name_of_figure, double expected,
-                   double tolerance)
-{
-    double value = figure(result, name_of_figure);
-    bool ok = result.status == 0 && std::fabs(value - expected) <= tolerance;
-    char detail[256];
-    std::snprintf(detail, sizeof detail, "%s = %.6g, expected %.6g +- %.3g (exit %d) %s", name_of_figure.c_str(),
-                  value, expected, tolerance, result.status, result.err.c_str());
-    report(name, ok, detail);
-}
-
-static void expect_failure(const std::string& name, const Run& result, const std::string& message = "")
-{
-    bool ok = result.status != 0 && result.out.empty() && result.err.rfind("obeclk_fit: ", 0) == 0 &&
-              result.err.find(message) != std::string::npos;
-    report(name, ok, "exit " + std::to_string(result.status) + ", stdout '" + result.out + "', stderr '" +
-                         result.err + "'");
-}
-
-static std::string write_text(const std::string& name, const std::string& text)
-{
-    std::string path = scratch + "/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
-
-static std::string in_cases(const std::string& name)
-{
-    return "'" + cases + "/" + name + "'";
-}
 
 // ring noise
 // isf(x) = a sin(2 pi x) + b in rad/C, one device with white density w and flicker k/f at every
@@ -291,20 +212,13 @@ static void test_period_table()
 
 int main(int argc, char** argv)
 {
-    if (argc != 4) {
-        std::fprintf(stderr, "usage: %s TOOL CASES SCRATCH\n", argv[0]);
+    if (!start_tests(argc, argv, "obeclk_fit"))
         return 2;
-    }
-    tool = argv[1];
-    cases = argv[2];
-    scratch = argv[3];
-    std::filesystem::create_directories(scratch);
 
     test_ring_noise();
     test_event_share();
     test_small_fits();
     test_period_table();
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return finish_tests();
 }

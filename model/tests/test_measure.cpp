@@ -1,9 +1,8 @@
+#include "harness.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <functional>
 #include <map>
 #include <sstream>
@@ -17,65 +16,6 @@ using Waveform = std::function<double(double)>;
 static const double ns = 1e-9;
 static const double ps = 1e-12;
 static const double vdd = 1.8;
-static const double pi = std::acos(-1.0);
-
-static std::string tool, cases, scratch;
-static int passed = 0, failed = 0;
-
-struct Run {
-    int status;
-    std::string out, err;
-};
-
-static std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-static Run run(const std::string& arguments)
-{
-    std::string out = scratch + "/stdout.txt", err = scratch + "/stderr.txt";
-    std::string command = "'" + tool + "' " + arguments + " >'" + out + "' 2>'" + err + "'";
-    int status = std::system(command.c_str());
-    return {status, slurp(out), slurp(err)};
-}
-
-static void report(const std::string& name, bool ok, const std::string& detail)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
-    }
-}
-
-static void expect(const std::string& name, const Run& result, const std::string& figure, double expected,
-                   double tolerance)
-{
-    std::istringstream lines(result.out);
-    std::string line, prefix = figure + " = ";
-    double value = NAN;
-    while (std::getline(lines, line))
-        if (line.rfind(prefix, 0) == 0)
-            value = std::atof(line.c_str() + prefix.size());
-    bool ok = result.status == 0 && std::fabs(value - expected) <= tolerance;
-    char detail[256];
-    std::snprintf(detail, sizeof detail, "%s = %.6g, expected %.6g +- %.3g (exit %d) %s", figure.c_str(), value,
-                  expected, tolerance, result.status, result.err.c_str());
-    report(name, ok, detail);
-}
-
-static void expect_failure(const std::string& name, const Run& result, const std::string& message = "")
-{
-    bool ok = result.status != 0 && result.out.empty() && result.err.rfind("obeclk_measure: ", 0) == 0 &&
-              result.err.find(message) != std::string::npos;
-    report(name, ok, "exit " + std::to_string(result.status) + ", stdout '" + result.out + "', stderr '" +
-                         result.err + "'");
-}
 
 // waveforms
 static double linear(const Points& points, double t)
@@ -128,18 +68,6 @@ static std::string write_table(const std::string& name, const std::vector<std::s
     }
     std::fclose(file);
     return path;
-}
-
-static std::string write_text(const std::string& name, const std::string& text)
-{
-    std::string path = scratch + "/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
-
-static std::string in_cases(const std::string& name)
-{
-    return "'" + cases + "/" + name + "'";
 }
 
 static Waveform from(const Points& points)
@@ -625,14 +553,8 @@ static void test_tdc_step()
 
 int main(int argc, char** argv)
 {
-    if (argc != 4) {
-        std::fprintf(stderr, "usage: %s TOOL CASES SCRATCH\n", argv[0]);
+    if (!start_tests(argc, argv, "obeclk_measure"))
         return 2;
-    }
-    tool = argv[1];
-    cases = argv[2];
-    scratch = argv[3];
-    std::filesystem::create_directories(scratch);
 
     test_wander();
     test_phase();
@@ -646,6 +568,5 @@ int main(int argc, char** argv)
     test_tuning();
     test_tdc_step();
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return finish_tests();
 }
