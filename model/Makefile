@@ -5,8 +5,8 @@ VERILATOR ?= verilator
 BUILD = ../build
 TOOL = $(BUILD)/bin/obeclk_measure
 TEST_RUNNER = $(BUILD)/test/obeclk_measure_test
-OBJECTS = $(patsubst measure/%.cpp,$(BUILD)/obj/measure/%.o,$(wildcard measure/*.cpp))
-HEADERS = $(wildcard measure/*.hpp)
+OBJECTS = $(patsubst measure/%.cpp,$(BUILD)/obj/measure/%.o,$(wildcard measure/*.cpp)) $(BUILD)/obj/common/lines.o
+HEADERS = $(wildcard measure/*.hpp common/*.hpp)
 
 MODEL = $(BUILD)/bin/obeclk_model
 LOGIC_BENCH = $(BUILD)/bin/obeclk_logic_bench
@@ -28,6 +28,10 @@ $(TOOL): $(OBJECTS)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 $(BUILD)/obj/measure/%.o: measure/%.cpp $(HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Icommon -c -o $@ $<
+
+$(BUILD)/obj/common/%.o: common/%.cpp $(HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
@@ -69,4 +73,4 @@ plot: $(MODEL)
 	cd .. && python3 model/loop/phase_noise_plot.py $(or $(PARAMS),tests/cases/model_nominal.params) build/plots/phase_noise_tt.png
 
 clean:
-	rm -rf $(BUILD)/obj/measure $(BUILD)/obj/loop $(BUILD)/test $(BUILD)/verilated $(TOOL) $(MODEL) $(LOGIC_BENCH)
+	rm -rf $(BUILD)/obj/measure $(BUILD)/obj/common $(BUILD)/obj/loop $(BUILD)/test $(BUILD)/verilated $(TOOL) $(MODEL) $(LOGIC_BENCH)

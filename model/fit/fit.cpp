@@ -1,40 +1,19 @@
 #include "fit.hpp"
+#include "lines.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
-#include <fstream>
 #include <map>
-#include <sstream>
 #include <stdexcept>
 
 static const double pi = std::acos(-1.0);
-
-static bool number(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return *end == '\0' && std::isfinite(value);
-}
-
-static std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
 
 static std::vector<double> numbers(const std::vector<std::string>& fields, size_t first, const std::string& where)
 {
     std::vector<double> values;
     for (size_t i = first; i < fields.size(); ++i) {
         double value;
-        if (!number(fields[i], value))
+        if (!parse_number(fields[i], value))
             throw std::runtime_error(where + ": not a number: " + fields[i]);
         values.push_back(value);
     }
@@ -45,19 +24,9 @@ static std::vector<double> numbers(const std::vector<std::string>& fields, size_
 // a rise of the kicked node and the two edges of a kick are timed from the same origin in both runs
 KickRun read_kicks(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
     KickRun run{0, 0, 0, 0, {}};
     bool have_ring = false, have_baseline = false;
-    std::string line;
-    int line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::vector<std::string> fields = split(line);
-        if (fields.empty())
-            continue;
-        std::string where = path + ":" + std::to_string(line_number);
+    read_lines(path, [&](const std::vector<std::string>& fields, const std::string& where) {
         std::vector<double> values = numbers(fields, 1, where);
         if (fields[0] == "ring" && values.size() == 3) {
             run.period = values[0];
@@ -72,7 +41,7 @@ KickRun read_kicks(const std::string& path)
         } else {
             throw std::runtime_error(where + ": unknown line");
         }
-    }
+    });
     if (!have_ring || !have_baseline)
         throw std::runtime_error(path + ": ring or baseline line missing");
     if (!(run.period > 0) || run.charge == 0)
@@ -88,32 +57,24 @@ std::vector<NoisePoint> read_noise(const std::string& path)
 {
     static const std::vector<std::string> sources = {".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb",
                                                      ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs"};
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
     std::vector<NoisePoint> points;
     std::vector<std::map<std::string, std::pair<double, double>>> found;
-    std::string line;
-    int line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::vector<std::string> fields = split(line);
-        std::string where = path + ":" + std::to_string(line_number);
+    read_lines(path, [&](const std::vector<std::string>& fields, const std::string& where) {
         if (fields.size() == 2 && fields[0] == "point") {
             double time;
-            if (!number(fields[1], time))
+            if (!parse_number(fields[1], time))
                 throw std::runtime_error(where + ": not a number: " + fields[1]);
             points.push_back({time, {}});
             found.emplace_back();
-            continue;
+            return;
         }
         const std::string prefix = "onoise_total.";
         if (fields.size() != 3 || fields[1] != "=" || fields[0].rfind(prefix, 0) != 0)
-            continue;
+            return;
         if (points.empty())
             throw std::runtime_error(where + ": noise before the first point");
         double value;
-        if (!number(fields[2], value) || value < 0)
+        if (!parse_number(fields[2], value) || value < 0)
             throw std::runtime_error(where + ": bad value " + fields[2]);
         std::string name = fields[0].substr(prefix.size());
         auto ends = [&](const std::string& suffix) {
@@ -121,12 +82,12 @@ std::vector<NoisePoint> read_noise(const std::string& path)
         };
         if (ends(".1overf")) {
             found.back()[name.substr(0, name.size() - 7)].second = value;
-            continue;
+            return;
         }
         if (std::any_of(sources.begin(), sources.end(), ends))
-            continue;
+            return;
         found.back()[name].first = value;
-    }
+    });
     if (points.size() < 8)
         throw std::runtime_error(path + ": fewer than 8 noise points");
     for (size_t i = 0; i < points.size(); ++i) {
@@ -236,24 +197,14 @@ Figures ring_noise(const KickRun& run, const std::vector<NoisePoint>& points, do
 // wrdata table with a header line: time, vtdc, load current
 ConverterRecord read_converter(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
     ConverterRecord record;
-    std::string line;
-    int line_number = 0;
     bool header = false;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::vector<std::string> fields = split(line);
-        if (fields.empty())
-            continue;
-        std::string where = path + ":" + std::to_string(line_number);
+    read_lines(path, [&](const std::vector<std::string>& fields, const std::string& where) {
         if (!header) {
             if (fields.size() != 3)
                 throw std::runtime_error(where + ": expected three columns");
             header = true;
-            continue;
+            return;
         }
         std::vector<double> values = numbers(fields, 0, where);
         if (values.size() != 3)
@@ -263,7 +214,7 @@ ConverterRecord read_converter(const std::string& path)
         record.time.push_back(values[0]);
         record.vtdc.push_back(values[1]);
         record.load.push_back(values[2]);
-    }
+    });
     if (record.time.size() < 10)
         throw std::runtime_error(path + ": too few rows");
     return record;
@@ -329,23 +280,15 @@ Figures sensitivity(double nominal, double high, double low, double step)
 // reach outside them.
 std::vector<std::pair<double, double>> settled(const std::string& path, double reach)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
     std::map<int, std::map<int, std::pair<double, double>>> runs;
-    std::string line;
-    int line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::vector<std::string> fields = split(line);
-        if (fields.empty() || fields[0] != "settle")
-            continue;
-        std::string where = path + ":" + std::to_string(line_number);
+    read_lines(path, [&](const std::vector<std::string>& fields, const std::string& where) {
+        if (fields[0] != "settle")
+            return;
         std::vector<double> values = numbers(fields, 1, where);
         if (values.size() < 4 || (values[1] != -1 && values[1] != 1) || values[0] < 1 || values[0] > 16)
             throw std::runtime_error(where + ": expected settle NUM SIDE MEAN DRIFT");
         runs[static_cast<int>(values[0])][static_cast<int>(values[1])] = {values[2], values[3]};
-    }
+    });
     if (runs.empty())
         throw std::runtime_error(path + ": no settle lines");
     std::vector<std::pair<double, double>> result;
@@ -369,18 +312,8 @@ std::vector<std::pair<double, double>> settled(const std::string& path, double r
 // band between the nearest measured bands on either side, which must both hold those codes.
 std::vector<PeriodRow> period_table(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
     std::map<int, std::map<int, double>> measured;
-    std::string line;
-    int line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::vector<std::string> fields = split(line);
-        if (fields.empty())
-            continue;
-        std::string where = path + ":" + std::to_string(line_number);
+    read_lines(path, [&](const std::vector<std::string>& fields, const std::string& where) {
         if (fields[0] != "period")
             throw std::runtime_error(where + ": unknown line");
         std::vector<double> values = numbers(fields, 1, where);
@@ -389,7 +322,7 @@ std::vector<PeriodRow> period_table(const std::string& path)
             throw std::runtime_error(where + ": expected period BAND FINE PS");
         if (!measured[static_cast<int>(values[0])].emplace(static_cast<int>(values[1]), values[2]).second)
             throw std::runtime_error(where + ": code given twice");
-    }
+    });
     auto complete = [&](int band) {
         auto found = measured.find(band);
         return found != measured.end() && found->second.count(0) && found->second.count(255);

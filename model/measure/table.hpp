@@ -1,9 +1,9 @@
 #pragma once
 
+#include "lines.hpp"
+
 #include <string>
 #include <vector>
-
-bool parse_number(const std::string& text, double& value);
 
 struct Table {
     std::string path;
