@@ -4,19 +4,11 @@ set -euo pipefail
 root=$(pwd)
 began=$(date +%s)
 measure="$root/build/bin/obeclk_measure"
-cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-vdd=$SIGNOFF_VDD
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+source "$root/benches/dco_deck.sh"
+dco_bench "dco bench"
 cd "$SIGNOFF_DIR"
 
-fail() {
-    echo "dco bench: $*" >&2
-    exit 1
-}
-
 [ -x "$measure" ] || fail "$measure is missing, build it with make -C model"
-
-source "$root/benches/dco_deck.sh"
 
 # ngspice runs in the background, two at a time at most
 declare -A running
@@ -241,36 +233,12 @@ prepare_spacing() {
             }' dco_tuning.txt
     }
 
-    # edges of clk0 at its rises 4 to 6, and of every other output at its first rise after
-    # each of the first two, so the sixteen spacings in order span two periods
     run_spacing() {
-        local band=$1 fine=$2 stop=$3 k
+        local band=$1 fine=$2 stop=$3
         set_code "$band" "$fine"
+        echo "tran 10p $stop 0 10p"
+        spacing_edges
         cat <<EOF
-tran 10p $stop 0 10p
-let edges = vector(17)
-let first = -1
-let second = -1
-let third = -1
-meas tran first when v(clk0)=$half rise=4
-meas tran second when v(clk0)=$half rise=5
-meas tran third when v(clk0)=$half rise=6
-let edges[0] = first
-let edges[8] = second
-let edges[16] = third
-EOF
-        for k in 1 2 3 4 5 6 7; do
-            cat <<EOF
-let early$k = -1
-let late$k = -1
-meas tran early$k when v(clk$k)=$half rise=1 td=\$&first
-meas tran late$k when v(clk$k)=$half rise=1 td=\$&second
-let edges[$k] = early$k
-let edges[$(( k + 8 ))] = late$k
-EOF
-        done
-        cat <<EOF
-let spacings = edges[1,16] - edges[0,15]
 if vecmin(edges) > 0
   if vecmin(spacings) > 0
     let deviation = vecmax(abs(spacings - (third - first)/16))*1e12

@@ -1,4 +1,18 @@
-# deck pieces shared by the DCO benches, sourced with root, cells and vdd set
+# deck pieces shared by the DCO benches, sourced with root set
+
+# Settings of a DCO bench and its fail, which prints the bench's name. The model bench sources this file
+# for set_code alone and keeps its own fail, so fail is defined here only when a bench calls this.
+dco_bench() {
+    bench=$1
+    cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    vdd=$SIGNOFF_VDD
+    half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+    fail() {
+        echo "$bench: $*" >&2
+        exit 1
+    }
+}
 
 preamble() {
     cat <<EOF2
@@ -141,6 +155,35 @@ code_estimate_625() {
             if (fine > 255) fine = 255
             printf "%d %d %.6g\n", band, fine, period(low)
         }'
+}
+
+# Edges of clk0 at its rises 4 to 6, and of every other output at its first rise after each of the first
+# two, so the sixteen spacings in order span two periods. The tran before it sets the window.
+spacing_edges() {
+    local k
+    cat <<EOF2
+let edges = vector(17)
+let first = -1
+let second = -1
+let third = -1
+meas tran first when v(clk0)=$half rise=4
+meas tran second when v(clk0)=$half rise=5
+meas tran third when v(clk0)=$half rise=6
+let edges[0] = first
+let edges[8] = second
+let edges[16] = third
+EOF2
+    for k in 1 2 3 4 5 6 7; do
+        cat <<EOF2
+let early$k = -1
+let late$k = -1
+meas tran early$k when v(clk$k)=$half rise=1 td=\$&first
+meas tran late$k when v(clk$k)=$half rise=1 td=\$&second
+let edges[$k] = early$k
+let edges[$(( k + 8 ))] = late$k
+EOF2
+    done
+    echo "let spacings = edges[1,16] - edges[0,15]"
 }
 
 # every tap selected for one reference cycle, the real counter on taps 0 and 4

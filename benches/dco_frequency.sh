@@ -3,14 +3,8 @@ set -euo pipefail
 
 usage="usage: bash benches/dco_frequency.sh COARSE FINE | COARSE:FINE [COARSE:FINE ...]"
 root=$(pwd)
-cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-vdd=$SIGNOFF_VDD
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-
-fail() {
-    echo "dco_frequency: $*" >&2
-    exit 1
-}
+source "$root/benches/dco_deck.sh"
+dco_bench dco_frequency
 
 # codes
 codes=()
@@ -27,7 +21,6 @@ for code in "${codes[@]}"; do
     (( ${code%:*} <= 63 && ${code#*:} <= 255 )) || fail "code $code out of range"
 done
 
-source "$root/benches/dco_deck.sh"
 cd "$SIGNOFF_DIR"
 deck="$SIGNOFF_DIR/dco_frequency_$$.sp"
 log="$SIGNOFF_DIR/dco_frequency_$$.log"

@@ -3,16 +3,8 @@ set -euo pipefail
 
 usage="usage: bash benches/dco_taps.sh [BAND FINE]"
 root=$(pwd)
-cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-vdd=$SIGNOFF_VDD
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-
-fail() {
-    echo "dco_taps: $*" >&2
-    exit 1
-}
-
 source "$root/benches/dco_deck.sh"
+dco_bench dco_taps
 cd "$SIGNOFF_DIR"
 
 # code near 625 MHz, given or estimated from the end codes

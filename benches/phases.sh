@@ -3,16 +3,8 @@ set -euo pipefail
 
 root=$(pwd)
 began=$(date +%s)
-cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-vdd=$SIGNOFF_VDD
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-
-fail() {
-    echo "phases bench: $*" >&2
-    exit 1
-}
-
 source "$root/benches/dco_deck.sh"
+dco_bench "phases bench"
 cd "$SIGNOFF_DIR"
 
 # Codes from the DCO bench at tt, where the mismatch samples run: band 21 at fine 80 is the 625 MHz code,
@@ -25,33 +17,11 @@ high_mhz=(640 1040)
 
 # the same window and step as the DCO bench: clk0 rises 4 to 6 from the start, 10 ps
 run_band() {
-    local band=$1 fine=$2 low=$3 high=$4 k
+    local band=$1 fine=$2 low=$3 high=$4
     set_code "$band" "$fine"
+    echo "tran 10p $(awk -v f="$low" 'BEGIN { printf "%.4gn", 6.6e3 / f }') 0 10p"
+    spacing_edges
     cat <<EOF
-tran 10p $(awk -v f="$low" 'BEGIN { printf "%.4gn", 6.6e3 / f }') 0 10p
-let edges = vector(17)
-let first = -1
-let second = -1
-let third = -1
-meas tran first when v(clk0)=$half rise=4
-meas tran second when v(clk0)=$half rise=5
-meas tran third when v(clk0)=$half rise=6
-let edges[0] = first
-let edges[8] = second
-let edges[16] = third
-EOF
-    for k in 1 2 3 4 5 6 7; do
-        cat <<EOF
-let early$k = -1
-let late$k = -1
-meas tran early$k when v(clk$k)=$half rise=1 td=\$&first
-meas tran late$k when v(clk$k)=$half rise=1 td=\$&second
-let edges[$k] = early$k
-let edges[$(( k + 8 ))] = late$k
-EOF
-    done
-    cat <<EOF
-let spacings = edges[1,16] - edges[0,15]
 if vecmin(edges) > 0
   if vecmin(spacings) > 0
     let frequency = 2/(third - first)/1e6
