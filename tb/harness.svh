@@ -14,7 +14,6 @@
   logic [1:0]  dither;
   logic        dco_start;
   logic        lock;
-  int          failures = 0;
 
   localparam logic [3:0] CONTROL       = 4'h0;
   localparam logic [3:0] FCW_HIGH      = 4'h1;
@@ -65,14 +64,7 @@
     repeat (3) @(negedge clk_ref);
   endtask
 
-  task automatic check(input bit ok, input string name);
-    if (ok) begin
-      $display("PASS %s", name);
-    end else begin
-      $display("FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   function automatic real error_cycles();
     return $itor(dut.error) / 4096.0;

@@ -5,7 +5,6 @@ module test_decode;
   logic        rst_n = 1'b0;
   logic [7:0]  tdc_q = 8'd0;
   logic [3:0]  code;
-  int          failures = 0;
 
   always #5 clk = ~clk;
 
@@ -34,13 +33,7 @@ module test_decode;
     #1 result = code;
   endtask
 
-  task automatic check(input bit ok, input string name);
-    if (ok) $display("PASS %s", name);
-    else begin
-      $display("FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   initial begin
     logic [3:0] result;

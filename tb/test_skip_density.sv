@@ -5,19 +5,12 @@ module test_skip_density;
   logic        rst_n = 1'b0;
   logic [11:0] code = 12'd0;
   logic [3:0]  skip_en;
-  int          failures = 0;
 
   always #5 clk = ~clk;
 
   skip_modulator dut (.clk, .rst_n, .code, .skip_en);
 
-  task automatic check(input bit ok, input string name);
-    if (ok) $display("PASS %s", name);
-    else begin
-      $display("FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // 1024 reference periods hold 4096 events, so the count equals the code
   task automatic density(input logic [11:0] value, input int expected);
