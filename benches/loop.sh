@@ -140,7 +140,9 @@ timed() {
 tracked_edge=23
 tencycle_stop=$(awk -v k=$((tracked_edge + 10)) 'BEGIN { printf "%gn", 2 + 10 * k + 9 }')
 loop_nets="v(ref_pad) v(clk0) v(vtdc) i(vana) v(start) v(lock)"
-count_nets="v(xanalog.ref) v(xanalog.tap0) v(xanalog.tap4) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"
+# the retiming flops decide on their own clocks, which trail tap 0 and tap 4 by the counter's input buffers
+# (about 130 and 85 ps at tt), so the retiming edges are read there. clka has one edge for each tap 0 edge.
+count_nets="v(xanalog.ref) v(xanalog.xcounter.clka) v(xanalog.xcounter.clkb) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"
 
 case $mode in
   split)
@@ -168,7 +170,7 @@ case $mode in
     tencycle=$run_dir/tencycle/waves.txt
     "$measure" residual "$tencycle" --reference "$run_dir/tencycle_reference/waves.txt" --ref 'v(ref_pad)' \
       --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --start-ps 200 --cycles 10 --series "$run_dir/tencycle_phase_error.txt"
-    "$measure" counts "$tencycle" --ref 'v(xanalog.ref)' --tap0 'v(xanalog.tap0)' --tap4 'v(xanalog.tap4)' \
+    "$measure" counts "$tencycle" --ref 'v(xanalog.ref)' --tap0 'v(xanalog.xcounter.clka)' --tap4 'v(xanalog.xcounter.clkb)' \
       --a 'v(ca0)' --a 'v(ca1)' --a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' \
       --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' --b 'v(cb3)' --b 'v(cb4)' --vdd "$vdd" --cycles 10 --aperture-ps 100
     "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 8

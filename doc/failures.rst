@@ -145,9 +145,13 @@ Behavioural counter on the wrong edge
    The first behavioural counter retimed the reference on tap 0's falling edge, unlike the transistor counter. It
    follows the transistor counter's rule, with the count settling after the sample is taken.
 
-Count errors in the ten-cycle run at ss
-   The ten-cycle run at ss counted two cycles in which a count sample did not advance by the tap 0 edges since the
-   one before, where tt counts none. The cause is not found yet, and row lock_count stays open.
+Count errors in the ten-cycle run
+   The ten-cycle run counted two cycles at ss, and later two at tt, in which a count sample did not advance by the
+   tap 0 edges since the one before. The check took its retiming edges at the taps, but the retiming flops are
+   clocked through the counter's input inverters, 127 ps behind tap 0 and 85 ps behind tap 4 at tt. A reference
+   edge 126 ps after a tap 0 edge at the taps was still taken by that edge, which the check's 100 ps aperture
+   around the tap edge did not allow. The count itself was right. Read on the flops' own clocks (clka and clkb,
+   one edge for each tap edge), the same tt run counts no error. The check now reads its edges there.
 
 Logic
 -----
