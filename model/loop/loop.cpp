@@ -111,7 +111,10 @@ void Loop::write(int address, int data)
 
 double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale)
 {
-    double period = interpolate(p.dco_period.at(band), fine) * period_scale;
+    auto curve = p.dco_period.find(band);
+    if (curve == p.dco_period.end())
+        throw std::runtime_error("band " + std::to_string(band) + " lies outside the period table of " + p.path);
+    double period = interpolate(curve->second, fine) * period_scale;
     double shift = 1 + 1e-6 * (p.dco_supply_ppm_per_mv * 1e3 * (at.vdd - p.vdd) +
                                p.dco_temp_ppm_per_c * (at.temp - p.temp));
     return period / shift;
@@ -158,17 +161,20 @@ void Loop::advance(double to)
     }
     vtdc_ *= std::exp(-(to - t) / tau);
 
-    // ring, with the code change inside the interval
-    if (running_) {
-        double frequency_old = 1 / (period_ps(coarse_, fine_, at) * ps);
+    // ring, with the code change and the start inside the interval
+    double split = std::clamp(switch_time_, now_, to);
+    if (running_ && split > now_)
+        ring_phase_ += (split - now_) / (period_ps(coarse_, fine_, at) * ps);
+    if (next_running_) {
         double frequency_new = 1 / (period_ps(next_coarse_, next_fine_, at) * ps);
-        double split = std::clamp(switch_time_, now_, to);
-        double noise = options_.ring_noise ? frequency_new * ring_noise_.timing_s(to - now_) : 0;
-        ring_phase_ += frequency_old * (split - now_) + frequency_new * (to - split) + noise;
+        ring_phase_ += frequency_new * (to - split);
+        if (options_.ring_noise)
+            ring_phase_ += frequency_new * ring_noise_.timing_s(to - (running_ ? now_ : split));
     }
     if (switch_time_ <= to) {
         coarse_ = next_coarse_;
         fine_ = next_fine_;
+        running_ = next_running_;
     }
     now_ = to;
 }
@@ -181,7 +187,8 @@ Edge Loop::step()
     advance(t);
 
     Conditions at = conditions(t);
-    double period = period_ps(coarse_, fine_, at);
+    // a stopped ring has no period, and its reset band need not be in a trajectory's table
+    double period = running_ ? period_ps(coarse_, fine_, at) : 0;
     double step = step_ps(vtdc_);
 
     // tdc: time from the selected tap's last rising edge, its falling edge half a period later
@@ -260,11 +267,11 @@ Edge Loop::step()
     edge.read_address = held_.reg_address;
     edge.read_data = out_.read_data;
 
-    // codes reach the ring after the logic's clock to output
+    // codes and start reach the ring after the logic's clock to output
     next_coarse_ = out_.coarse;
     next_fine_ = out_.fine;
     switch_time_ = t + options_.logic_delay_ps * ps;
-    running_ = out_.dco_start;
+    next_running_ = out_.dco_start;
 
     // enables retimed on the falling edge: en0, en1 after it, en2, en3 after the next rising edge
     held_.reg_write = false;

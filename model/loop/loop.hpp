@@ -106,7 +106,7 @@ private:
 
     double now_ = 0;
     double ring_phase_ = 0;
-    bool running_ = false;
+    bool running_ = false, next_running_ = false;
     int coarse_ = 32, fine_ = 128;
     int next_coarse_ = 32, next_fine_ = 128;
     double switch_time_ = 0;

@@ -11,18 +11,22 @@
 static const char* usage =
     "usage: obeclk_model COMMAND --params FILE [--option value ...]\n"
     "  figures --params FILE\n"
-    "  trajectory --params FILE --registers FILE --cycles N   (columns: cycle time_ns phase_error_ps reference_error_ps)\n"
+    "  trajectory --params FILE --registers FILE --cycles N [--settled N] [--vtdc V] [--twin FILE --start-ps PS]\n"
+    "             (columns: cycle time_ns phase_ps reference_error_ps)\n"
     "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n";
 
 static const double pi = std::acos(-1.0);
 
-static std::map<std::string, std::string> options(int argc, char** argv, const std::vector<std::string>& names)
+static std::map<std::string, std::string> options(int argc, char** argv, const std::vector<std::string>& names,
+                                                  const std::vector<std::string>& optional = {})
 {
     std::map<std::string, std::string> values;
     for (int i = 2; i < argc; i += 2) {
         std::string name = argv[i];
         bool known = false;
         for (const std::string& allowed : names)
+            known = known || name == allowed;
+        for (const std::string& allowed : optional)
             known = known || name == allowed;
         if (!known)
             throw std::runtime_error("unknown option " + name);
@@ -36,6 +40,25 @@ static std::map<std::string, std::string> options(int argc, char** argv, const s
         if (!values.count(name))
             throw std::runtime_error("missing " + name);
     return values;
+}
+
+static long whole_number(const std::string& name, const std::string& text, long low, long high)
+{
+    char* end = nullptr;
+    long value = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end || value < low || value > high)
+        throw std::runtime_error(name + " must be an integer from " + std::to_string(low) + " to " +
+                                 std::to_string(high));
+    return value;
+}
+
+static double real_number(const std::string& name, const std::string& text)
+{
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end || !std::isfinite(value))
+        throw std::runtime_error(name + ": not a number: " + text);
+    return value;
 }
 
 static std::string word(double fcw)
@@ -118,10 +141,25 @@ static int figures(const Parameters& p)
     return failures ? 1 : 0;
 }
 
-static int trajectory(const Parameters& p, const std::string& registers, long cycles)
+struct TrajectoryOptions {
+    std::string registers;
+    long cycles = 0;
+    long settled = 1;
+    double vtdc = -1;
+    std::string twin;
+    double start_ps = 0;
+};
+
+struct TrajectoryRun {
+    std::vector<Edge> edges;
+    std::vector<double> phase;
+    double fcw = 0;
+};
+
+// noiseless, as ngspice is, with vtdc at the given start or settled for the written code
+static TrajectoryRun run_registers(const Parameters& p, const std::string& registers, long cycles, double vtdc)
 {
     Writes writes = read_register_file(registers);
-    double fcw = 6.25;
     int supply = -1;
     long word = -1, low = -1;
     for (const auto& write : writes) {
@@ -136,33 +174,56 @@ static int trajectory(const Parameters& p, const std::string& registers, long cy
         throw std::runtime_error(registers + ": no FCW written");
     if (supply < 0)
         throw std::runtime_error(registers + ": no supply code written");
-    fcw = word / 1048576.0;
 
-    // noiseless, as ngspice is, and vtdc settled for the written code
+    TrajectoryRun run;
+    run.fcw = word / 1048576.0;
     LoopOptions options;
     options.ring_noise = false;
-    options.vtdc_start = settled_vtdc(p, supply / double(1 << reg::supply_bits), p.vdd);
+    options.vtdc_start = vtdc >= 0 ? vtdc : settled_vtdc(p, supply / double(1 << reg::supply_bits), p.vdd);
     Loop loop(p, options);
     for (const auto& write : writes)
         loop.write(write.first, write.second);
-    std::vector<Edge> edges;
     for (long cycle = 0; cycle < cycles; ++cycle)
-        edges.push_back(loop.step());
+        run.edges.push_back(loop.step());
+    run.phase = output_phase_ps(run.edges, run.fcw);
+    return run;
+}
 
-    // from the first edge with the ring running, against the phase at the last edge
-    std::vector<double> phase = output_phase_ps(edges, fcw);
+static int trajectory(const Parameters& p, const TrajectoryOptions& request)
+{
+    TrajectoryRun run = run_registers(p, request.registers, request.cycles, request.vtdc);
+    const std::vector<Edge>& edges = run.edges;
     size_t first = 0;
     while (first < edges.size() && edges[first].ring_phase == 0)
         ++first;
     if (first + 2 > edges.size())
         throw std::runtime_error("the ring never ran");
+    if (request.settled > static_cast<long>(edges.size() - first))
+        throw std::runtime_error("--settled is longer than the " + std::to_string(edges.size() - first) +
+                                 " edges with the ring running");
+
+    // against the mean of the last edges, or against the twin run at each edge less the start error
+    std::vector<double> reference(edges.size(), 0.0);
+    if (request.twin.empty()) {
+        double mean = 0;
+        for (size_t k = edges.size() - request.settled; k < edges.size(); ++k)
+            mean += run.phase[k] / request.settled;
+        reference.assign(edges.size(), mean);
+    } else {
+        TrajectoryRun twin = run_registers(p, request.twin, request.cycles, request.vtdc);
+        if (twin.fcw != run.fcw)
+            throw std::runtime_error(request.twin + " writes another FCW than " + request.registers);
+        for (size_t k = 0; k < edges.size(); ++k)
+            reference[k] = twin.phase[k] + request.start_ps;
+    }
+
     // the second error is against the logic's own prediction, wrapped to half a period either way
-    std::printf("cycle time_ns phase_error_ps reference_error_ps\n");
-    double period = reference_period_s * 1e12 / fcw;
+    std::printf("cycle time_ns phase_ps reference_error_ps\n");
+    double period = reference_period_s * 1e12 / run.fcw;
     for (size_t k = first; k < edges.size(); ++k) {
         double error = edges[k].ring_phase - edges[k].reference_phase;
         error -= std::round(error);
-        std::printf("%ld %.3f %.3f %.3f\n", edges[k].cycle, edges[k].time_s * 1e9, phase[k] - phase.back(),
+        std::printf("%ld %.3f %.3f %.3f\n", edges[k].cycle, edges[k].time_s * 1e9, run.phase[k] - reference[k],
                     error * period);
     }
     return 0;
@@ -245,12 +306,27 @@ int main(int argc, char** argv)
             return figures(read_parameters(values["--params"]));
         }
         if (command == "trajectory") {
-            auto values = options(argc, argv, {"--params", "--registers", "--cycles"});
-            char* end = nullptr;
-            long cycles = std::strtol(values["--cycles"].c_str(), &end, 10);
-            if (*end || cycles < 2 || cycles > 10000000)
-                throw std::runtime_error("--cycles must be an integer from 2 to 10000000");
-            return trajectory(read_parameters(values["--params"]), values["--registers"], cycles);
+            auto values = options(argc, argv, {"--params", "--registers", "--cycles"},
+                                  {"--settled", "--vtdc", "--twin", "--start-ps"});
+            TrajectoryOptions request;
+            request.registers = values["--registers"];
+            request.cycles = whole_number("--cycles", values["--cycles"], 2, 10000000);
+            if (values.count("--settled"))
+                request.settled = whole_number("--settled", values["--settled"], 1, request.cycles);
+            if (values.count("--vtdc")) {
+                request.vtdc = real_number("--vtdc", values["--vtdc"]);
+                if (!(request.vtdc > 0))
+                    throw std::runtime_error("--vtdc must be positive");
+            }
+            if (values.count("--twin") != values.count("--start-ps"))
+                throw std::runtime_error("--twin and --start-ps go together");
+            if (values.count("--twin")) {
+                if (values.count("--settled"))
+                    throw std::runtime_error("--settled has no meaning against a twin run");
+                request.twin = values["--twin"];
+                request.start_ps = real_number("--start-ps", values["--start-ps"]);
+            }
+            return trajectory(read_parameters(values["--params"], Use::trajectory), request);
         }
         if (command == "noise") {
             auto values = options(argc, argv, {"--params"});

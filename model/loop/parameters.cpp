@@ -46,7 +46,7 @@ static void sort_unique(Curve& curve, const std::string& where, const std::strin
             throw std::runtime_error(where + ": " + table + " repeats " + std::to_string(curve[i].first));
 }
 
-Parameters read_parameters(const std::string& path)
+Parameters read_parameters(const std::string& path, Use use)
 {
     std::ifstream file(path);
     if (!file)
@@ -133,30 +133,34 @@ Parameters read_parameters(const std::string& path)
         }
     }
 
+    // ring noise, drift and the converter check are left out of a trajectory's file
+    const std::set<std::string> figures_only = {"dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "ring_white_dbc",
+                                                "ring_flicker_corner_hz", "conv_settled"};
     for (const std::string& name : scalars)
-        if (!values.count(name))
+        if (!values.count(name) && (use == Use::figures || !figures_only.count(name)))
             throw std::runtime_error(path + ": missing scalar " + name);
     for (const auto& entry : row_widths)
-        if (!tables.count(entry.first))
+        if (!tables.count(entry.first) && (use == Use::figures || !figures_only.count(entry.first)))
             throw std::runtime_error(path + ": missing rows of " + entry.first);
 
-    p.vdd = values["vdd"];
-    p.temp = values["temp"];
-    p.dco_supply_ppm_per_mv = values["dco_supply_ppm_per_mv"];
-    p.dco_temp_ppm_per_c = values["dco_temp_ppm_per_c"];
-    p.tdc_load_ms = values["tdc_load_ms"];
-    p.conv_event_share = values["conv_event_share"];
-    p.conv_bleed_ms = values["conv_bleed_ms"];
-    p.conv_decap_pf = values["conv_decap_pf"];
-    p.ring_white_dbc = values["ring_white_dbc"];
-    p.ring_flicker_corner_hz = values["ring_flicker_corner_hz"];
+    auto value = [&](const std::string& name) { return values.count(name) ? values[name] : 0.0; };
+    p.vdd = value("vdd");
+    p.temp = value("temp");
+    p.dco_supply_ppm_per_mv = value("dco_supply_ppm_per_mv");
+    p.dco_temp_ppm_per_c = value("dco_temp_ppm_per_c");
+    p.tdc_load_ms = value("tdc_load_ms");
+    p.conv_event_share = value("conv_event_share");
+    p.conv_bleed_ms = value("conv_bleed_ms");
+    p.conv_decap_pf = value("conv_decap_pf");
+    p.ring_white_dbc = value("ring_white_dbc");
+    p.ring_flicker_corner_hz = value("ring_flicker_corner_hz");
 
     if (!(p.vdd > 0) || !(p.conv_decap_pf > 0) || p.tdc_load_ms < 0 || p.conv_bleed_ms < 0 ||
         p.tdc_load_ms + p.conv_bleed_ms <= 0 || !(p.conv_event_share > 0 && p.conv_event_share < 1) ||
-        p.ring_flicker_corner_hz < 0 || p.ring_white_dbc > -40)
+        p.ring_flicker_corner_hz < 0 || (values.count("ring_white_dbc") && p.ring_white_dbc > -40))
         throw std::runtime_error(path + ": a scalar is out of its range");
 
-    if (p.dco_period.size() != 64)
+    if (use == Use::figures && p.dco_period.size() != 64)
         throw std::runtime_error(path + ": dco_period covers " + std::to_string(p.dco_period.size()) +
                                  " bands, the band search needs all 64");
     for (auto& band : p.dco_period) {

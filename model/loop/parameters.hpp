@@ -34,6 +34,9 @@ struct Parameters {
     double ring_flicker_corner_hz = 0;
 };
 
-Parameters read_parameters(const std::string& path);
+// a trajectory needs only the blocks that a noiseless run at the corner's own supply and temperature uses
+enum class Use { figures, trajectory };
+
+Parameters read_parameters(const std::string& path, Use use = Use::figures);
 
 double interpolate(const Curve& curve, double x);

@@ -17,7 +17,7 @@ static const char* usage =
     "  residual FILE --reference FILE --ref COL --out COL --vdd V --fcw X --start-ps PS --cycles N [--series FILE]\n"
     "  counts FILE --ref COL --tap0 COL --tap4 COL --a COL ... --b COL ... --vdd V --cycles N --aperture-ps PS\n"
     "         [--read-ns NS]\n"
-    "  agreement FILE --other FILE --step-ps PS --cycles N [--from-ns NS]\n"
+    "  agreement FILE --other FILE --step-ps PS --cycles N [--from-ns NS] [--shift-ns NS]\n"
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
     "  tuning FILE\n"
     "  tdc-step FILE --target-ps PS\n";
@@ -109,9 +109,10 @@ static Results run(int argc, char** argv)
                       options.number("--aperture-ps"), options.has("--read-ns") ? options.number("--read-ns") : 8);
     }
     if (command == "agreement") {
-        Options options(argc, argv, {"--other", "--step-ps", "--cycles", "--from-ns"});
+        Options options(argc, argv, {"--other", "--step-ps", "--cycles", "--from-ns", "--shift-ns"});
         return agreement(read_table(path), read_table(options.text("--other")), options.number("--step-ps"),
-                         options.count("--cycles"), options.has("--from-ns") ? options.number("--from-ns") : 0);
+                         options.count("--cycles"), options.has("--from-ns") ? options.number("--from-ns") : 0,
+                         options.has("--shift-ns") ? options.number("--shift-ns") : 0);
     }
     if (command == "startup") {
         Options options(argc, argv, {"--signal", "--supply", "--vdd", "--cycles"});

@@ -465,7 +465,10 @@ Results counts(const Table& table, const std::string& ref, const std::string& ta
     return {{"count_errors", static_cast<double>(errors)}};
 }
 
-Results agreement(const Table& first, const Table& second, double step_ps, int cycles, double from_ns)
+// the other file's edges are moved by shift_ns before the two are paired, for a series whose time
+// axis starts at another instant
+Results agreement(const Table& first, const Table& second, double step_ps, int cycles, double from_ns,
+                  double shift_ns)
 {
     check_positive(step_ps, "--step-ps");
     size_t count = cycles;
@@ -474,9 +477,10 @@ Results agreement(const Table& first, const Table& second, double step_ps, int c
     for (int i = 0; i < 2; ++i) {
         const std::vector<double>& time = tables[i]->column("time_ns");
         const std::vector<double>& value = tables[i]->column("phase_ps");
+        double shift = i == 1 ? shift_ns : 0;
         for (size_t k = 0; k < time.size() && rows[i].size() < count; ++k)
-            if (time[k] >= from_ns)
-                rows[i].push_back({time[k], value[k]});
+            if (time[k] + shift >= from_ns)
+                rows[i].push_back({time[k] + shift, value[k]});
         if (rows[i].size() < count)
             throw std::runtime_error(tables[i]->path + ": " + std::to_string(rows[i].size()) +
                                      " reference edges from " + std::to_string(from_ns) + " ns, need " +

@@ -530,6 +530,15 @@ static void test_agreement()
                                             in_cases("agreement_garbled.txt") + common));
     expect_failure("agreement missing step", run("agreement " + in_cases("agreement_flat.txt") + " --other " +
                                                  in_cases("agreement_alternating.txt") + " --cycles 10"));
+
+    // a model trajectory timed from 0 ns against edges from 5 ns: 30 ps at the first edge, 10 ps after it
+    std::string model = "agreement " + in_cases("agreement_flat.txt") + " --other " + in_cases("agreement_model.txt");
+    expect("agreement with the other shifted", run(model + common + " --shift-ns 5"), "agreement_pct",
+           100 * std::sqrt(180.0) / 200, 1e-4);
+    expect("agreement shifted from a later edge", run(model + " --step-ps 200 --cycles 9 --shift-ns 5 --from-ns 10"),
+           "agreement_pct", 5, 1e-4);
+    expect_failure("agreement unshifted", run(model + common), "lies at");
+    expect_failure("agreement shift garbled", run(model + common + " --shift-ns 5x"));
 }
 
 static void test_startup()

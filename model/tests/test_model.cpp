@@ -304,11 +304,100 @@ static void test_program()
             ++rows;
         }
     }
-    check("trajectory runs", trajectory.status == 0 && header == "cycle time_ns phase_error_ps reference_error_ps" && rows > 500);
+    check("trajectory runs", trajectory.status == 0 && header == "cycle time_ns phase_ps reference_error_ps" && rows > 500);
     check("trajectory starts a quarter period late", lowest < -300 && lowest > -700, std::to_string(lowest));
     near("trajectory ends at its reference", last, 0, 1e-9);
-    near("a quarter period behind the logic's prediction after alignment", reference_lowest, -400, 60);
+    // the alignment reads the TDC with that 88 ps step, and the window has a gap before the tap's falling edge
+    near("a quarter period behind the logic's prediction after alignment", reference_lowest, -400, 120);
     near("close to the logic's prediction at the end", reference_last, 0, 60);
+}
+
+struct Series {
+    std::string header;
+    std::vector<double> cycle, phase;
+};
+
+static Series series(const std::string& out)
+{
+    Series result;
+    std::istringstream lines(out);
+    std::getline(lines, result.header);
+    std::string line;
+    while (std::getline(lines, line)) {
+        double cycle, time, phase, reference;
+        if (std::sscanf(line.c_str(), "%lf %lf %lf %lf", &cycle, &time, &phase, &reference) == 4) {
+            result.cycle.push_back(cycle);
+            result.phase.push_back(phase);
+        }
+    }
+    return result;
+}
+
+// the loop bench's comparisons: a trajectory-only parameter file, the settled mean, the twin run and the start vtdc
+static void test_trajectory_options()
+{
+    std::string params = cases + "/model_trajectory.params";
+    std::string quarter = " --registers " + cases + "/model_registers_quarter.hex";
+    std::string aligned = cases + "/model_registers_aligned.hex";
+    Parameters p = read_parameters(params, Use::trajectory);
+    check("a trajectory file holds one band", p.dco_period.size() == 1 && p.dco_period.count(21));
+    throws("a trajectory file is not enough for the figures", [&] { read_parameters(params); });
+    throws("a trajectory file still needs its converter",
+           [&] { read_parameters(cases + "/model_trajectory_no_bleed.params", Use::trajectory); });
+
+    Series settled = series(run("trajectory --params " + params + quarter + " --cycles 600 --settled 64").out);
+    double mean = 0, at_last = 0;
+    for (size_t k = settled.phase.size() - 64; k < settled.phase.size(); ++k)
+        mean += settled.phase[k] / 64;
+    Series last = series(run("trajectory --params " + params + quarter + " --cycles 600").out);
+    for (size_t k = 0; k < last.phase.size(); ++k)
+        at_last = std::max(at_last, std::abs(last.phase[k] - settled.phase[k]));
+    check("trajectory on a trajectory file", settled.header == "cycle time_ns phase_ps reference_error_ps" &&
+                                                 settled.phase.size() > 500);
+    near("mean of the last 64 edges against itself", mean, 0, 1e-3);
+    check("the settled mean and the last edge differ as references", at_last > 0.01, std::to_string(at_last));
+
+    // runs agree until the first tracked edge, then the quarter-period run moves early toward its twin
+    Series twin = series(run("trajectory --params " + params + quarter + " --cycles 200 --twin " + aligned +
+                             " --start-ps 400").out);
+    check("twin series made", twin.phase.size() > 150);
+    if (twin.phase.size() > 150) {
+        near("the twin series starts at the start error", twin.phase.front(), -400, 1e-6);
+        // the reset supply code leaves the step near 88 ps, so the quantiser holds the runs up to a step apart
+        near("the twin series ends near zero", twin.phase.back(), 0, 100);
+    }
+    Series same = series(run("trajectory --params " + params + quarter + " --cycles 200 --twin " + cases +
+                             "/model_registers_quarter.hex --start-ps 0").out);
+    double largest = 0;
+    for (double value : same.phase)
+        largest = std::max(largest, std::abs(value));
+    check("a run against itself is zero", !same.phase.empty() && largest < 1e-9, std::to_string(largest));
+
+    // the settled vtdc of the written code is the default start
+    char start[32];
+    std::snprintf(start, sizeof start, "%.9f", settled_vtdc(p, 0x2A0 / 4096.0, p.vdd));
+    Series given = series(run("trajectory --params " + params + quarter + " --cycles 300 --vtdc " + start).out);
+    Series own = series(run("trajectory --params " + params + quarter + " --cycles 300").out);
+    double apart = 0;
+    for (size_t k = 0; k < std::min(given.phase.size(), own.phase.size()); ++k)
+        apart = std::max(apart, std::abs(given.phase[k] - own.phase[k]));
+    check("the default start vtdc is the settled one", !own.phase.empty() && own.phase.size() == given.phase.size() &&
+                                                          apart < 0.01, std::to_string(apart));
+    Series low = series(run("trajectory --params " + params + quarter + " --cycles 300 --vtdc 0.9").out);
+    double moved = 0;
+    for (size_t k = 0; k < std::min(low.phase.size(), own.phase.size()); ++k)
+        moved = std::max(moved, std::abs(low.phase[k] - own.phase[k]));
+    check("a low start vtdc moves the trajectory", moved > 1, std::to_string(moved));
+
+    for (const std::string& wrong : {quarter + " --cycles 300 --vtdc -1", quarter + " --cycles 300 --vtdc 1.1x",
+                                     quarter + " --cycles 300 --settled 0", quarter + " --cycles 300 --settled 301",
+                                     quarter + " --cycles 300 --twin " + aligned,
+                                     quarter + " --cycles 300 --twin " + aligned + " --start-ps 400 --settled 64"}) {
+        Run failed = run("trajectory --params " + params + wrong);
+        check("trajectory refuses" + wrong, failed.status != 0 && failed.out.empty());
+    }
+    Run far = run("trajectory --params " + cases + "/model_trajectory_far_band.params" + quarter + " --cycles 300");
+    check("a band outside the table stops the trajectory", far.status != 0 && far.out.empty());
 }
 
 int main(int argc, char** argv)
@@ -332,6 +421,7 @@ int main(int argc, char** argv)
         test_ring_noise();
         test_locked_loop();
         test_program();
+        test_trajectory_options();
     } catch (const std::exception& error) {
         std::printf("FAIL unexpected error: %s\n", error.what());
         ++failed;

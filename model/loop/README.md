@@ -11,7 +11,7 @@ the quantiser.
 
 | Block | Model |
 |---|---|
-| DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. New codes reach the ring 0.7 ns after the rising edge. |
+| DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. New codes and the start signal reach the ring 0.7 ns after the rising edge. |
 | ring noise | White frequency noise is a timing random walk of L0 (1 MHz / 625 MHz)^2 a second. Flicker frequency noise comes from first-order processes at half-decade corners from 1 kHz. Both scale with absolute temperature and use fixed seeds. |
 | selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. |
 | counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
@@ -28,7 +28,9 @@ vtdc gives a step of a sixteenth of the target period.
 
 One file a corner holds the model's parameters. Lines are `scalar NAME VALUE`, `row TABLE V1 V2 ...`, blank or
 `#` comments. An unknown line, a repeated or missing name, an unparsable number or an incomplete table stops the
-program with a non-zero exit.
+program with a non-zero exit. A file for `trajectory` alone may leave out the sensitivities, the ring noise and
+`conv_settled`, and its `dco_period` may hold only the bands that the run visits. The loop bench
+(`benches/loop_model.sh`) writes such a file from its preset band.
 
 | Line | Meaning |
 |---|---|
@@ -57,15 +59,22 @@ it are nominal, not fitted.
 | Command | Output |
 |---|---|
 | `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
-| `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_error_ps reference_error_ps` from the first edge with the ring running. The first error is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
+| `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_ps reference_error_ps` from the first edge with the ring running. `phase_ps` is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
 `figures` first prints, as comments, the settled vtdc of each `conv_settled` density from the event model beside
 the table's value, the check of the converter's event model at that corner.
 
 The register file of `trajectory` has the format of the loop bench's `registers.hex`: one five-digit hex word
-{address, data} a line, address F ending the list. The trajectory run has no ring noise and starts vtdc at the
-settled value of the written supply code. A figure that cannot be measured is not printed, and the program then
+{address, data} a line, address F ending the list. Every write goes to the logic in the cosimulation wrapper's
+order and timing. The trajectory run has no ring noise and starts vtdc at the settled value of the written supply
+code. Its options match it to a transistor run:
+
+| Option | Effect |
+|---|---|
+| `--settled N` | `phase_ps` is taken against the mean of the last N edges, as `obeclk_measure phase --settled N` does |
+| `--vtdc V` | vtdc starts at V, the deck's own `.ic` |
+| `--twin FILE --start-ps PS` | `phase_ps` is the output phase less that of a second run on the registers in FILE, less PS, as `obeclk_measure residual` forms it from a run and its twin | A figure that cannot be measured is not printed, and the program then
 exits non-zero after the others.
 
 `make -C model plot` writes `build/plots/phase_noise_tt.png` from the nominal parameters (`PARAMS=FILE` for
