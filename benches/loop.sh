@@ -1,14 +1,16 @@
 #!/usr/bin/env bash
 # usage (inside signoff): bash benches/loop.sh [--whole | --behavioural [BLOCK,BLOCK...]]
 # no option: the split closed loop, a settling run with the ring and counter behavioural beside two
-# ten-cycle runs of the whole transistor deck. --whole runs the whole transistor deck for 2 us.
-# --behavioural alone puts every block in its behavioural form, a list names the ones that stay behavioural.
+# ten-cycle runs of the whole transistor deck, and the loop model on the same presets compared with both.
+# --whole runs the whole transistor deck for 2 us. --behavioural alone puts every block in its behavioural
+# form, a list names the ones that stay behavioural.
 set -euo pipefail
 
 root=$(pwd)
 measure=$root/build/bin/obeclk_measure
+model=$root/build/bin/obeclk_model
 cosim=$root/build/cosim/obeclk_cosim.so
-for file in "$measure" "$cosim" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+for file in "$measure" "$model" "$cosim" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
   [ -f "$file" ] || { echo "loop: $file is missing (run make build first)" >&2; exit 1; }
 done
 mode=split
@@ -42,8 +44,12 @@ fcw=6.25
 fref_mhz=100
 target_mhz=$(awk -v f=$fcw -v r=$fref_mhz 'BEGIN { print f * r }')
 reset_release=20n
+ref_delay_ns=2
+settling_cycles=120
 quarter_offset=16        # start offsets in 1/64 cycle, positive for a late output
 spacing_offset=8
+quarter_ps=$(awk -v f="$target_mhz" -v o=$quarter_offset 'BEGIN { print 1e6 / f * o / 64 }')
+spacing_ps=$(awk -v f="$target_mhz" -v o=$spacing_offset 'BEGIN { print 1e6 / f * o / 64 }')
 
 # presets at this corner
 if [[ ,$behavioural, == *,dco,* ]]; then
@@ -98,7 +104,7 @@ write_deck() {
         echo ".include $root/circuits/obeclk_analog.spice"
         ;;
     esac
-    echo ".param ref_delay=2n reset_release=$reset_release"
+    echo ".param ref_delay=${ref_delay_ns}n reset_release=$reset_release"
     echo ".include $root/benches/loop_loads.sp"
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
@@ -134,6 +140,37 @@ timed() {
   echo "$(minutes_since "$begun")" > "$folder/minutes"
 }
 
+# loop model parameters from block runs near the preset code, one deck at a time
+model_parameters() {
+  local folder=$run_dir/model begun
+  begun=$(date +%s)
+  mkdir -p "$folder"
+  SIGNOFF_DIR=$folder bash "$root/benches/loop_model.sh" "$band" "$fine" "$run_dir/ring_fit.sp" \
+    || { echo "loop: the model parameters failed, see $folder" >&2; return 1; }
+  echo "$(minutes_since "$begun")" > "$folder/minutes"
+}
+
+# time of a series' first edge, moved by a shift
+first_edge_ns() {
+  awk -v shift="${2:-0}" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "time_ns") column = i; next }
+                          column && NF { print $column + shift; exit }' "$1"
+}
+
+# model beside a measured series over CYCLES edges from the first that both hold, SKIPPED edges left out.
+# A figure the model cannot make is left unprinted, so sign-off fails its row alone and judges the others.
+compare_model() {
+  local name=$1 measured=$2 series=$3 step=$4 cycles=$5 skipped=$6 from
+  shift 6
+  if ! "$model" trajectory "$@" > "$series" 2> "$series.err"; then
+    echo "# $name not made: $(tr '\n' ' ' < "$series.err")"
+    return
+  fi
+  from=$(awk -v a="$(first_edge_ns "$measured")" -v b="$(first_edge_ns "$series" $ref_delay_ns)" \
+             -v n="$skipped" -v r=$fref_mhz 'BEGIN { print (a > b ? a : b) + n * 1000 / r - 1 }')
+  "$measure" agreement "$measured" --other "$series" --step-ps "$step" --cycles "$cycles" --from-ns "$from" \
+    --shift-ns $ref_delay_ns | sed "s/^agreement_pct /$name /" || echo "# $name not made"
+}
+
 # ten-cycle run: reference edge 23 (counted from 0 at 2 ns) is the first that the aligned prediction is
 # compared with, after four cycles of reset synchroniser and loader, ten register writes and the
 # sequencer's entry into the PLL. the run stops 9 ns after the tenth edge beyond it, once its count sample is out.
@@ -144,12 +181,12 @@ count_nets="v(xanalog.ref) v(xanalog.tap0) v(xanalog.tap4) v(ca0) v(ca1) v(ca2) 
 
 case $mode in
   split)
-    write_deck "$run_dir/settling" settling $quarter_offset 1.2u 30p "$loop_nets"
+    write_deck "$run_dir/settling" settling $quarter_offset "$((settling_cycles * 1000 / fref_mhz))n" 30p "$loop_nets"
     write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p "$loop_nets $count_nets"
     write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets"
     timed "$run_dir/settling" &
     settling_job=$!
-    ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" ) &
+    ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" && model_parameters ) &
     tencycle_job=$!
     status=0
     wait $settling_job || status=1
@@ -167,13 +204,25 @@ case $mode in
     # ten-cycle run against its twin started with no offset
     tencycle=$run_dir/tencycle/waves.txt
     "$measure" residual "$tencycle" --reference "$run_dir/tencycle_reference/waves.txt" --ref 'v(ref_pad)' \
-      --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --start-ps 200 --cycles 10 --series "$run_dir/tencycle_phase_error.txt"
+      --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --start-ps "$spacing_ps" --cycles 10 --series "$run_dir/tencycle_phase_error.txt"
     "$measure" counts "$tencycle" --ref 'v(xanalog.ref)' --tap0 'v(xanalog.tap0)' --tap4 'v(xanalog.tap4)' \
       --a 'v(ca0)' --a 'v(ca1)' --a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' \
       --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' --b 'v(cb3)' --b 'v(cb4)' --vdd "$vdd" --cycles 10 --aperture-ps 100
     "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 8
     echo "tencycle_minutes = $(awk '{ s += $1 } END { printf "%.1f", s }' "$run_dir/tencycle/minutes" \
       "$run_dir/tencycle_reference/minutes")"
+    echo "model_minutes = $(cat "$run_dir/model/minutes")"
+
+    # model on the runs' own registers and start vtdc: the settling run over 1 us from the ring's start, and
+    # the ten-cycle run, against the model's own twin, over the ten edges after its first tracked edge
+    params=$run_dir/model/model_params.txt
+    compare_model agreement_pct "$run_dir/settling_phase_error.txt" "$run_dir/settling_model.txt" "$quarter_ps" 100 0 \
+      --params "$params" --registers "$run_dir/settling/registers.hex" --cycles $settling_cycles --settled 64 \
+      --vtdc "$vtdc_start"
+    compare_model agreement_cycles_pct "$run_dir/tencycle_phase_error.txt" "$run_dir/tencycle_model.txt" "$spacing_ps" 10 1 \
+      --params "$params" --registers "$run_dir/tencycle/registers.hex" \
+      --twin "$run_dir/tencycle_reference/registers.hex" --start-ps "$spacing_ps" --cycles $((tracked_edge + 11)) \
+      --vtdc "$vtdc_start"
     ;;
 
   whole|behavioural)

@@ -3,7 +3,6 @@ set -euo pipefail
 
 root=$(pwd)
 began=$(date +%s)
-fit="$root/build/bin/obeclk_fit"
 model="$root/build/bin/obeclk_model"
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}"
 vdd=${SIGNOFF_VDD:?}
@@ -18,41 +17,11 @@ fail() {
     exit 1
 }
 
-[ -x "$fit" ] || fail "$fit is missing, build it with make -C model/fit"
-
-calc() {
-    awk "BEGIN { printf \"%.6g\", $1 }"
-}
-
-# set_code from the dco benches
+# set_code from the dco benches, the converter, tdc and tap runs shared with the loop bench
 source "$root/benches/dco_deck.sh"
+source "$root/benches/model_blocks.sh"
+[ -x "$fit" ] || fail "$fit is missing, build it with make -C model/fit"
 cd "$work"
-
-deck_start() {
-    cat <<EOF
-$1
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/benches/$2
-.option method=trap
-.control
-set num_threads=1
-set noaskquit
-EOF
-}
-
-deck_end() {
-    printf 'quit\n.endc\n.end\n'
-}
-
-# ngspice's exit status alone is not trusted. A failed measure is left to the lines that read
-# it, since the ring runs expect some to fail.
-run_deck() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
-    if grep -i -E '^error|fatal|timestep too small' "$1.log" | grep -q -v -i '^error: measure'; then
-        fail "ngspice reported an error in $1.sp, see $work/$1.log"
-    fi
-}
 
 # two decks side by side, the most this bench runs at once. Both are waited for before a
 # failure ends the bench, so no run is left behind.
@@ -245,15 +214,14 @@ EOF
     # tap offsets from the dco bench's own script at the preset code, beside the sensitivity runs
     run_deck sense &
     sense_pid=$!
-    mkdir -p taps
-    (cd "$root" && SIGNOFF_DIR="$work/taps" bash benches/dco_taps.sh "$band625" "$fine625") > tap_rows.txt &
+    tap_offsets "$band625" "$fine625" &
     taps_pid=$!
     sense_status=0
     taps_status=0
     wait "$sense_pid" || sense_status=1
     wait "$taps_pid" || taps_status=1
     [ "$sense_status" -eq 0 ] || fail "the sensitivity runs failed"
-    [ "$taps_status" -eq 0 ] || fail "benches/dco_taps.sh failed"
+    [ "$taps_status" -eq 0 ] || fail "the tap offsets failed"
     for label in nominal supply_high supply_low temp_high temp_low; do
         grep -q "^sense $label " sense.log || fail "no period for the $label sensitivity run, see $work/sense.log"
     done
@@ -375,65 +343,10 @@ EOF
 }
 
 converter_runs() {
-    # converter: admittance of vtdc with every enable low, the event share from a run at full
-    # density, then the settled vtdc at three densities as a check of the event model
-    converter_deck() {
-        local name=$1 num=$2 vinit=$3
-        shift 3
-        {
-            echo "model bench converter"
-            echo ".include $SIGNOFF_HEADER"
-            echo ".include $SIGNOFF_NETLIST"
-            echo ".include $root/benches/model_converter.sp"
-            echo ".option method=trap"
-            echo ".param num=$num"
-            echo ".param vinit=$vinit"
-            printf '%s\n' "$@"
-            printf '.control\nset num_threads=1\nset noaskquit\n'
-        } > "$name.sp"
-    }
-
-    # the load's current passes through vload, so the converter's own admittance is the held
-    # node's current less the load's
-    converter_deck admittance 0 "$(calc "0.65*$vdd")" "vhold vtdc 0 dc $(calc "0.65*$vdd") ac 1"
-    cat >> admittance.sp <<'EOF'
-ac lin 1 1k 1k
-let conductance_ms = real(-i(vhold) - i(vload))*1e3
-set conductance = "$&conductance_ms"
-ac lin 1 1meg 1meg
-let capacitance_pf = imag(-i(vhold) - i(vload))/(2*pi*1e6)*1e12
-echo "admittance $conductance $&capacitance_pf"
-EOF
-    deck_end >> admittance.sp
-
-    converter_deck share 16 "$(calc "0.55*$vdd")"
-    cat >> share.sp <<EOF
-set wr_singlescale
-set wr_vecnames
-tran 20p 42n 0 30p
-let rise = -1
-meas tran rise when v(ref)=$half rise=2
-echo "share_ref_rise \$&rise"
-wrdata share.txt v(vtdc) i(vload)
-EOF
-    deck_end >> share.sp
-
-    run_deck admittance
-    run_deck share
-    read -r _ bleed_ms decap_pf < <(grep '^admittance ' admittance.log) || fail "no admittance, see $work/admittance.log"
-    awk -v g="$bleed_ms" -v c="$decap_pf" 'BEGIN { exit !(g > 0 && c > 0) }' ||
-        fail "admittance gave $bleed_ms mS and $decap_pf pF"
-    ref_rise=$(awk '$1 == "share_ref_rise" && $2 > 0 { print $2 }' share.log)
-    [ -n "$ref_rise" ] && [ -s share.txt ] || fail "the share run wrote no record, see $work/share.log"
-
-    # a window that opens and closes 4.5 ns after a rising edge, between the second and third events
-    share_from=$(calc "$ref_rise + 4.5e-9")
-    "$fit" event-share --record share.txt --vdd "$vdd" --capacitance "$(calc "$decap_pf*1e-12")" \
-        --conductance "$(calc "$bleed_ms*1e-3")" --from "$share_from" --to "$(calc "$share_from + 20e-9")" \
-        --events 8 > share_figures.txt || fail "event share fit failed"
-    event_share=$(awk '$1 == "conv_event_share" { print $3 }' share_figures.txt)
-    share_load_ms=$(awk '$1 == "load_ms" { print $3 }' share_figures.txt)
-    echo "$bleed_ms $decap_pf $event_share $share_load_ms" > converter.txt
+    # converter: admittance and event share, then the settled vtdc at three densities as a check of
+    # the event model
+    converter_events
+    read -r bleed_ms decap_pf event_share share_load_ms < converter.txt
 
     # two runs 15 mV either side of the event model's settled vtdc
     settle_run() {
@@ -473,13 +386,6 @@ EOF
     [ "$(wc -l < settled.txt)" -eq 3 ] || fail "settled vtdc at $(wc -l < settled.txt) of 3 densities"
 }
 
-# tdc tables from the tdc bench's own script, which runs one deck at a time, in a folder of its own
-tdc_tables() {
-    [ -f "$root/benches/tdc_table.sh" ] || fail "benches/tdc_table.sh is missing, so the tdc rows cannot be made"
-    mkdir -p tdc
-    (cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh) > tdc_rows.txt || fail "benches/tdc_table.sh failed"
-}
-
 # the ring runs go two at a time, then the stage noise and the converter beside the tdc tables
 ring_runs
 { run_deck noise && converter_runs; } &
@@ -504,7 +410,6 @@ supply_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(se
     fail "supply sensitivity fit failed"
 temp_ppm=$("$fit" sensitivity --nominal "$(sense_period nominal)" --high "$(sense_period temp_high)" \
     --low "$(sense_period temp_low)" --step "$temp_step" | awk '{ print $3 }') || fail "temperature sensitivity fit failed"
-[ "$(grep -c '^row tap_offset ' tap_rows.txt)" -eq 8 ] || fail "benches/dco_taps.sh gave no eight tap offsets"
 
 points=$(grep -c '^point ' noise.log || true)
 [ "$points" -eq "$kicks" ] || fail "$points of $kicks noise points, see $work/noise.log"
@@ -513,12 +418,6 @@ ring_figures=$("$fit" ring-noise --kicks kicks.txt --noise noise.log --band-low 
 ring_white=$(awk '$1 == "ring_white_dbc" { print $3 }' <<< "$ring_figures")
 ring_corner=$(awk '$1 == "ring_flicker_corner_hz" { print $3 }' <<< "$ring_figures")
 
-tdc_rows=$(cat tdc_rows.txt)
-for name in tdc_step tdc_dither tdc_window; do
-    grep -q "^row $name " <<< "$tdc_rows" || fail "benches/tdc_table.sh gave no $name row"
-done
-grep -q '^scalar tdc_load_ms ' <<< "$tdc_rows" || fail "benches/tdc_table.sh gave no tdc_load_ms"
-
 {
     echo "# $SIGNOFF_CORNER, from this bench's block simulations"
     echo "scalar vdd $vdd"
@@ -526,11 +425,7 @@ grep -q '^scalar tdc_load_ms ' <<< "$tdc_rows" || fail "benches/tdc_table.sh gav
     "$fit" period-table --periods periods.txt || fail "the period table is incomplete"
     echo "scalar dco_supply_ppm_per_mv $supply_ppm"
     echo "scalar dco_temp_ppm_per_c $temp_ppm"
-    grep '^row tap_offset ' tap_rows.txt
-    grep -E '^(row tdc_(step|dither|window)|scalar tdc_load_ms) ' <<< "$tdc_rows"
-    echo "scalar conv_event_share $event_share"
-    echo "scalar conv_bleed_ms $bleed_ms"
-    echo "scalar conv_decap_pf $decap_pf"
+    block_rows
     awk '{ print "row conv_settled", $1, $2 }' settled.txt
     echo "scalar ring_white_dbc $ring_white"
     echo "scalar ring_flicker_corner_hz $ring_corner"
