@@ -149,33 +149,44 @@ void Loop::advance(double to)
 {
     Conditions at = conditions(now_);
 
-    // converter events and decay
-    double tau = decay_time_s(p_);
+    // converter events and decay. The chain draws its load only while the ring's edges pass the selector,
+    // so a stopped ring leaves the bleed alone on vtdc.
+    auto decay = [&](double from, double until) {
+        double split = std::clamp(run_switch_time_, from, until);
+        double idle = p_.conv_bleed_ms * 1e-3 / (p_.conv_decap_pf * 1e-12), running = 1 / decay_time_s(p_);
+        vtdc_ *= std::exp(-(split - from) * (running_ ? running : idle) - (until - split) * (next_running_ ? running : idle));
+    };
     double t = now_;
     while (!events_.empty() && events_.front().first <= to) {
-        vtdc_ *= std::exp(-(events_.front().first - t) / tau);
+        decay(t, events_.front().first);
         if (events_.front().second)
             vtdc_ += p_.conv_event_share * (at.vdd - vtdc_);
         t = events_.front().first;
         events_.pop_front();
     }
-    vtdc_ *= std::exp(-(to - t) / tau);
+    decay(t, to);
 
-    // ring, with the code change and the start inside the interval
-    double split = std::clamp(switch_time_, now_, to);
-    if (running_ && split > now_)
-        ring_phase_ += (split - now_) / (period_ps(coarse_, fine_, at) * ps);
-    if (next_running_) {
-        double frequency_new = 1 / (period_ps(next_coarse_, next_fine_, at) * ps);
-        ring_phase_ += frequency_new * (to - split);
-        if (options_.ring_noise)
-            ring_phase_ += frequency_new * ring_noise_.timing_s(to - (running_ ? now_ : split));
+    // ring, with the code change and the start or stop inside the interval
+    double bounds[4] = {now_, std::clamp(switch_time_, now_, to), std::clamp(run_switch_time_, now_, to), to};
+    std::sort(bounds, bounds + 4);
+    double running_span = 0;
+    for (int i = 0; i < 3; ++i) {
+        double middle = 0.5 * (bounds[i] + bounds[i + 1]);
+        if (bounds[i + 1] <= bounds[i] || !(middle < run_switch_time_ ? running_ : next_running_))
+            continue;
+        bool switched = middle >= switch_time_;
+        ring_phase_ += (bounds[i + 1] - bounds[i]) /
+                       (period_ps(switched ? next_coarse_ : coarse_, switched ? next_fine_ : fine_, at) * ps);
+        running_span += bounds[i + 1] - bounds[i];
     }
+    if (options_.ring_noise && running_span > 0)
+        ring_phase_ += ring_noise_.timing_s(running_span) / (period_ps(next_coarse_, next_fine_, at) * ps);
     if (switch_time_ <= to) {
         coarse_ = next_coarse_;
         fine_ = next_fine_;
-        running_ = next_running_;
     }
+    if (run_switch_time_ <= to)
+        running_ = next_running_;
     now_ = to;
 }
 
@@ -267,11 +278,16 @@ Edge Loop::step()
     edge.read_address = held_.reg_address;
     edge.read_data = out_.read_data;
 
-    // codes and start reach the ring after the logic's clock to output
+    // codes and start reach the ring after the logic's clock to output, and the ring's first tap 0 edge
+    // follows its start by its own start-up time
     next_coarse_ = out_.coarse;
     next_fine_ = out_.fine;
     switch_time_ = t + options_.logic_delay_ps * ps;
-    next_running_ = out_.dco_start;
+    if (out_.dco_start != next_running_) {
+        bool starting = out_.dco_start && options_.ring_start_ps >= 0;
+        run_switch_time_ = t + (starting ? options_.ring_start_ps : options_.logic_delay_ps) * ps;
+        next_running_ = out_.dco_start;
+    }
 
     // enables retimed on the falling edge: en0, en1 after it, en2, en3 after the next rising edge
     held_.reg_write = false;

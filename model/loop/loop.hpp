@@ -33,6 +33,8 @@ struct LoopOptions {
     // aperture around a tap 0 or tap 4 edge inside which the retiming flop may take either edge
     double retime_window_ps = 2;
     double logic_delay_ps = 700;
+    // from the edge on which the logic raises start to the ring's first tap 0 edge, at the logic delay if negative
+    double ring_start_ps = -1;
     // every period of the DCO table is multiplied by this, to place the target elsewhere in a band
     double period_scale = 1;
     double vtdc_start = 0;
@@ -109,7 +111,7 @@ private:
     bool running_ = false, next_running_ = false;
     int coarse_ = 32, fine_ = 128;
     int next_coarse_ = 32, next_fine_ = 128;
-    double switch_time_ = 0;
+    double switch_time_ = 0, run_switch_time_ = 0;
 
     double vtdc_ = 0;
     std::deque<std::pair<double, bool>> events_;

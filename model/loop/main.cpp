@@ -11,7 +11,8 @@
 static const char* usage =
     "usage: obeclk_model COMMAND --params FILE [--option value ...]\n"
     "  figures --params FILE\n"
-    "  trajectory --params FILE --registers FILE --cycles N [--settled N] [--vtdc V] [--twin FILE --start-ps PS]\n"
+    "  trajectory --params FILE --registers FILE --cycles N [--settled N] [--vtdc V] [--ring-start-ps PS]\n"
+    "             [--twin FILE --start-ps PS]\n"
     "             (columns: cycle time_ns phase_ps reference_error_ps)\n"
     "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n";
 
@@ -146,6 +147,7 @@ struct TrajectoryOptions {
     long cycles = 0;
     long settled = 1;
     double vtdc = -1;
+    double ring_start_ps = -1;
     std::string twin;
     double start_ps = 0;
 };
@@ -157,7 +159,7 @@ struct TrajectoryRun {
 };
 
 // noiseless, as ngspice is, with vtdc at the given start or settled for the written code
-static TrajectoryRun run_registers(const Parameters& p, const std::string& registers, long cycles, double vtdc)
+static TrajectoryRun run_registers(const Parameters& p, const std::string& registers, const TrajectoryOptions& request)
 {
     Writes writes = read_register_file(registers);
     int supply = -1;
@@ -179,11 +181,13 @@ static TrajectoryRun run_registers(const Parameters& p, const std::string& regis
     run.fcw = word / 1048576.0;
     LoopOptions options;
     options.ring_noise = false;
-    options.vtdc_start = vtdc >= 0 ? vtdc : settled_vtdc(p, supply / double(1 << reg::supply_bits), p.vdd);
+    options.vtdc_start =
+        request.vtdc >= 0 ? request.vtdc : settled_vtdc(p, supply / double(1 << reg::supply_bits), p.vdd);
+    options.ring_start_ps = request.ring_start_ps;
     Loop loop(p, options);
     for (const auto& write : writes)
         loop.write(write.first, write.second);
-    for (long cycle = 0; cycle < cycles; ++cycle)
+    for (long cycle = 0; cycle < request.cycles; ++cycle)
         run.edges.push_back(loop.step());
     run.phase = output_phase_ps(run.edges, run.fcw);
     return run;
@@ -191,7 +195,7 @@ static TrajectoryRun run_registers(const Parameters& p, const std::string& regis
 
 static int trajectory(const Parameters& p, const TrajectoryOptions& request)
 {
-    TrajectoryRun run = run_registers(p, request.registers, request.cycles, request.vtdc);
+    TrajectoryRun run = run_registers(p, request.registers, request);
     const std::vector<Edge>& edges = run.edges;
     size_t first = 0;
     while (first < edges.size() && edges[first].ring_phase == 0)
@@ -210,7 +214,7 @@ static int trajectory(const Parameters& p, const TrajectoryOptions& request)
             mean += run.phase[k] / request.settled;
         reference.assign(edges.size(), mean);
     } else {
-        TrajectoryRun twin = run_registers(p, request.twin, request.cycles, request.vtdc);
+        TrajectoryRun twin = run_registers(p, request.twin, request);
         if (twin.fcw != run.fcw)
             throw std::runtime_error(request.twin + " writes another FCW than " + request.registers);
         for (size_t k = 0; k < edges.size(); ++k)
@@ -307,7 +311,7 @@ int main(int argc, char** argv)
         }
         if (command == "trajectory") {
             auto values = options(argc, argv, {"--params", "--registers", "--cycles"},
-                                  {"--settled", "--vtdc", "--twin", "--start-ps"});
+                                  {"--settled", "--vtdc", "--ring-start-ps", "--twin", "--start-ps"});
             TrajectoryOptions request;
             request.registers = values["--registers"];
             request.cycles = whole_number("--cycles", values["--cycles"], 2, 10000000);
@@ -317,6 +321,11 @@ int main(int argc, char** argv)
                 request.vtdc = real_number("--vtdc", values["--vtdc"]);
                 if (!(request.vtdc > 0))
                     throw std::runtime_error("--vtdc must be positive");
+            }
+            if (values.count("--ring-start-ps")) {
+                request.ring_start_ps = real_number("--ring-start-ps", values["--ring-start-ps"]);
+                if (!(request.ring_start_ps >= 0 && request.ring_start_ps < reference_period_s * 1e12))
+                    throw std::runtime_error("--ring-start-ps must lie inside one reference period");
             }
             if (values.count("--twin") != values.count("--start-ps"))
                 throw std::runtime_error("--twin and --start-ps go together");

@@ -17,6 +17,7 @@ static const char* usage =
     "  residual FILE --reference FILE --ref COL --out COL --vdd V --fcw X --start-ps PS --cycles N [--series FILE]\n"
     "  counts FILE --ref COL --tap0 COL --tap4 COL --a COL ... --b COL ... --vdd V --cycles N --aperture-ps PS\n"
     "         [--read-ns NS]\n"
+    "  ring-start FILE --ref COL --tap COL --vdd V\n"
     "  agreement FILE --other FILE --step-ps PS --cycles N [--from-ns NS] [--shift-ns NS]\n"
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
     "  tuning FILE\n"
@@ -107,6 +108,10 @@ static Results run(int argc, char** argv)
         return counts(read_table(path), options.text("--ref"), options.text("--tap0"), options.text("--tap4"),
                       options.all("--a"), options.all("--b"), options.number("--vdd"), options.count("--cycles"),
                       options.number("--aperture-ps"), options.has("--read-ns") ? options.number("--read-ns") : 8);
+    }
+    if (command == "ring-start") {
+        Options options(argc, argv, {"--ref", "--tap", "--vdd"});
+        return ring_start(read_table(path), options.text("--ref"), options.text("--tap"), options.number("--vdd"));
     }
     if (command == "agreement") {
         Options options(argc, argv, {"--other", "--step-ps", "--cycles", "--from-ns", "--shift-ns"});

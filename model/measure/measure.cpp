@@ -465,6 +465,21 @@ Results counts(const Table& table, const std::string& ref, const std::string& ta
     return {{"count_errors", static_cast<double>(errors)}};
 }
 
+// the ring's first rising tap edge after its start, from the sampling reference edge before it
+Results ring_start(const Table& table, const std::string& ref, const std::string& tap, double vdd)
+{
+    check_positive(vdd, "--vdd");
+    const std::vector<double>& time = time_column(table);
+    std::vector<double> tap_edges = rising_edges(time, table.column(tap), vdd);
+    if (tap_edges.empty())
+        throw std::runtime_error(table.path + ": " + tap + " never rises");
+    std::vector<double> ref_edges = rising_edges(time, table.column(ref), vdd);
+    auto after = std::upper_bound(ref_edges.begin(), ref_edges.end(), tap_edges.front());
+    if (after == ref_edges.begin())
+        throw std::runtime_error(table.path + ": " + tap + " rises before the first edge of " + ref);
+    return {{"ring_start_ps", (tap_edges.front() - *(after - 1)) * 1e12}};
+}
+
 // the other file's edges are moved by shift_ns before the two are paired, for a series whose time
 // axis starts at another instant
 Results agreement(const Table& first, const Table& second, double step_ps, int cycles, double from_ns,

@@ -31,6 +31,7 @@ Series residual(const Table& offset, const Table& reference, const std::string& 
 Results counts(const Table& table, const std::string& ref, const std::string& tap0, const std::string& tap4,
                const std::vector<std::string>& a_bits, const std::vector<std::string>& b_bits, double vdd, int cycles,
                double aperture_ps, double read_ns);
+Results ring_start(const Table& table, const std::string& ref, const std::string& tap, double vdd);
 Results agreement(const Table& first, const Table& second, double step_ps, int cycles, double from_ns,
                   double shift_ns);
 Results startup(const Table& table, const std::string& signal, const std::string& supply, double vdd, int cycles);

@@ -504,6 +504,21 @@ static void test_counts()
                    "between levels");
 }
 
+// ring started between the third and fourth reference edges: ref crosses at 22.1 ns, tap 0 at 23.54375 ns
+static void test_ring_start()
+{
+    std::string path = in_cases("measure_ring_start.txt");
+    expect("ring start after its sampling edge", run("ring-start " + path + " --ref 'v(ref)' --tap 'v(tap0)' --vdd 1.8"),
+           "ring_start_ps", 1443.75, 0.5);
+    expect_failure("ring start with the columns swapped",
+                   run("ring-start " + path + " --ref 'v(tap0)' --tap 'v(ref)' --vdd 1.8"), "rises before");
+    expect_failure("ring start of a stopped ring", run("ring-start " + in_cases("measure_ring_start_stopped.txt") +
+                                                       " --ref 'v(ref)' --tap 'v(tap0)' --vdd 1.8"),
+                   "never rises");
+    expect_failure("ring start without its tap", run("ring-start " + path + " --ref 'v(ref)' --tap 'v(tap4)' --vdd 1.8"));
+    expect_failure("ring start without a supply", run("ring-start " + path + " --ref 'v(ref)' --tap 'v(tap0)'"));
+}
+
 static void test_agreement()
 {
     std::string common = " --step-ps 200 --cycles 10";
@@ -650,6 +665,7 @@ int main(int argc, char** argv)
     test_drift();
     test_residual();
     test_counts();
+    test_ring_start();
     test_agreement();
     test_startup();
     test_tuning();

@@ -261,6 +261,15 @@ static void test_locked_loop()
         near("mean output phase drift per cycle at FCW " + std::to_string(fcw), drift, 0, 0.05);
     }
 
+    // in reset the converter is idle and the ring stopped, so vtdc decays through the bleed alone
+    LoopOptions idle;
+    idle.vtdc_start = 1.2;
+    Loop stopped(p, idle);
+    stopped.step();
+    stopped.step();
+    double bleed_only = 1.2 * std::exp(-2 * reference_period_s * p.conv_bleed_ms * 1e-3 / (p.conv_decap_pf * 1e-12));
+    near("vtdc in reset decays through the bleed alone", stopped.step().vtdc, bleed_only, 1e-6);
+
     Presets presets = find_presets(p, 6.25, {p.vdd, p.temp});
     check("preset band for 625 MHz", std::abs(dco_period_ps(p, presets.band, presets.fine, {p.vdd, p.temp}, 1) -
                                               1600) < 1);
@@ -396,6 +405,31 @@ static void test_trajectory_options()
         Run failed = run("trajectory --params " + params + wrong);
         check("trajectory refuses" + wrong, failed.status != 0 && failed.out.empty());
     }
+    // the ring's first tap 0 edge 3 ns after the start edge, against the logic delay of 0.7 ns
+    Writes writes = read_register_file(cases + "/model_registers_quarter.hex");
+    auto first_phase = [&](double ring_start_ps) {
+        LoopOptions options;
+        options.ring_noise = false;
+        options.vtdc_start = 1.15;
+        options.ring_start_ps = ring_start_ps;
+        Loop loop(p, options);
+        for (const auto& write : writes)
+            loop.write(write.first, write.second);
+        for (int cycle = 0; cycle < 100; ++cycle) {
+            Edge edge = loop.step();
+            if (edge.ring_phase > 0)
+                return edge.ring_phase;
+        }
+        return 0.0;
+    };
+    double period_s = dco_period_ps(p, 21, 128, {p.vdd, p.temp}, 1) * 1e-12;
+    near("ring phase at the first edge after a late start", first_phase(3000), 7e-9 / period_s, 1e-9);
+    near("ring phase at the first edge after the logic delay", first_phase(-1), 9.3e-9 / period_s, 1e-9);
+    for (const char* wrong : {" --ring-start-ps -5", " --ring-start-ps 10000", " --ring-start-ps 3e"}) {
+        Run failed = run("trajectory --params " + params + quarter + " --cycles 300" + wrong);
+        check(std::string("trajectory refuses") + wrong, failed.status != 0 && failed.out.empty());
+    }
+
     Run far = run("trajectory --params " + cases + "/model_trajectory_far_band.params" + quarter + " --cycles 300");
     check("a band outside the table stops the trajectory", far.status != 0 && far.out.empty());
 }
