@@ -156,12 +156,15 @@ first_edge_ns() {
                           column && NF { print $column + shift; exit }' "$1"
 }
 
-# model beside a measured series over CYCLES edges from the first that both hold, SKIPPED edges left out.
+# model beside a measured series over CYCLES edges from the first that both hold, SKIPPED edges left out,
+# its ring started where the run's WAVES show the ring's first tap 0 edge after the TDC's sampling edge.
 # A figure the model cannot make is left unprinted, so sign-off fails its row alone and judges the others.
 compare_model() {
-  local name=$1 measured=$2 series=$3 step=$4 cycles=$5 skipped=$6 from
-  shift 6
-  if ! "$model" trajectory "$@" > "$series" 2> "$series.err"; then
+  local name=$1 measured=$2 series=$3 step=$4 cycles=$5 skipped=$6 waves=$7 ring_start from
+  shift 7
+  ring_start=$("$measure" ring-start "$waves" --ref 'v(xanalog.ref)' --tap 'v(xanalog.tap0)' --vdd "$vdd" |
+    awk '$1 == "ring_start_ps" { print $3 }') && [ -n "$ring_start" ] || { echo "# $name not made: no ring start"; return; }
+  if ! "$model" trajectory "$@" --ring-start-ps "$ring_start" > "$series" 2> "$series.err"; then
     echo "# $name not made: $(tr '\n' ' ' < "$series.err")"
     return
   fi
@@ -177,20 +180,25 @@ compare_model() {
 tracked_edge=23
 tencycle_stop=$(awk -v k=$((tracked_edge + 10)) 'BEGIN { printf "%gn", 2 + 10 * k + 9 }')
 loop_nets="v(ref_pad) v(clk0) v(vtdc) i(vana) v(start) v(lock)"
-count_nets="v(xanalog.ref) v(xanalog.tap0) v(xanalog.tap4) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"
+start_nets="v(xanalog.ref) v(xanalog.tap0)"
+count_nets="v(xanalog.tap4) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"
 
 case $mode in
   split)
-    write_deck "$run_dir/settling" settling $quarter_offset "$((settling_cycles * 1000 / fref_mhz))n" 30p "$loop_nets"
-    write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p "$loop_nets $count_nets"
+    write_deck "$run_dir/settling" settling $quarter_offset "$((settling_cycles * 1000 / fref_mhz))n" 30p \
+      "$loop_nets $start_nets"
+    write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p "$loop_nets $start_nets $count_nets"
     write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets"
     timed "$run_dir/settling" &
     settling_job=$!
-    ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" && model_parameters ) &
+    ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" ) &
     tencycle_job=$!
+
+    # the model's block runs take whichever slot frees first
     status=0
-    wait $settling_job || status=1
-    wait $tencycle_job || status=1
+    wait -n -p finished $settling_job $tencycle_job || status=1
+    [ $status -ne 0 ] || model_parameters || status=1
+    if [ "$finished" = "$settling_job" ]; then wait $tencycle_job || status=1; else wait $settling_job || status=1; fi
     [ $status -eq 0 ] || exit 1
 
     # settling run
@@ -213,14 +221,15 @@ case $mode in
       "$run_dir/tencycle_reference/minutes")"
     echo "model_minutes = $(cat "$run_dir/model/minutes")"
 
-    # model on the runs' own registers and start vtdc: the settling run over 1 us from the ring's start, and
-    # the ten-cycle run, against the model's own twin, over the ten edges after its first tracked edge
+    # model on the runs' own registers, start vtdc and ring start: the settling run over 1 us from the ring's
+    # start, and the ten-cycle run, against the model's own twin, over the ten edges after its first tracked
+    # edge. The twin starts its ring as the offset run does, since their registers differ in the offset alone.
     params=$run_dir/model/model_params.txt
     compare_model agreement_pct "$run_dir/settling_phase_error.txt" "$run_dir/settling_model.txt" "$quarter_ps" 100 0 \
-      --params "$params" --registers "$run_dir/settling/registers.hex" --cycles $settling_cycles --settled 64 \
-      --vtdc "$vtdc_start"
-    compare_model agreement_cycles_pct "$run_dir/tencycle_phase_error.txt" "$run_dir/tencycle_model.txt" "$spacing_ps" 10 1 \
-      --params "$params" --registers "$run_dir/tencycle/registers.hex" \
+      "$settling" --params "$params" --registers "$run_dir/settling/registers.hex" --cycles $settling_cycles \
+      --settled 64 --vtdc "$vtdc_start"
+    compare_model agreement_cycles_pct "$run_dir/tencycle_phase_error.txt" "$run_dir/tencycle_model.txt" "$spacing_ps" \
+      10 1 "$tencycle" --params "$params" --registers "$run_dir/tencycle/registers.hex" \
       --twin "$run_dir/tencycle_reference/registers.hex" --start-ps "$spacing_ps" --cycles $((tracked_edge + 11)) \
       --vtdc "$vtdc_start"
     ;;

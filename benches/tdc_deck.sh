@@ -304,6 +304,8 @@ EOF
 # pin, still well before the falling edge on which the logic captures it, because at ss the
 # samplers and latches take up to 900 ps to resolve a bit near its threshold. A q still between
 # 20% and 80% of the supply there is read once more from a longer run, 600 ps later.
+# The code is the highest cell set, the cells that the start edge has reached. Once the tap's
+# falling edge enters the chain it clears the cells from q0 up, so leading ones would stop short.
 window_sample() {
     cat <<'EOF'
 let ref_edge = 1e-12*(250 + offset_ps)
@@ -336,7 +338,7 @@ while unsettled eq 1
   end
   let unsettled = 0
   let code = 0
-  let leading = 1
+  let cell = 0
   foreach bit q0 q1 q2 q3 q4 q5 q6 q7
     let level = -1
     meas tran level find v($bit) at=$&t_read
@@ -349,11 +351,9 @@ while unsettled eq 1
         let unsettled = 1
       end
     end
-    if level lt half
-      let leading = 0
-    end
-    if leading eq 1
-      let code = code + 1
+    let cell = cell + 1
+    if level gt half
+      let code = cell
     end
   end
   let reads = reads + 1
