@@ -148,12 +148,14 @@ module sequencer (
     .done     (divider_done)
   );
 
-  // tracking hop after 64 cycles of the integral in the outer eighth, at most once in 256 cycles
+  // tracking hop after 64 cycles of the integral in the outer eighth, at most once in 256 cycles. The count
+  // holds at 64 until the timer runs out, so the integral must still be outside on the hop's own cycle, or
+  // the hop would go toward the slower band.
   assign integral_fine = integral_code[15:8];
   assign low_side      = integral_fine < TRACK_LOW;
   assign high_side     = integral_fine > TRACK_HIGH;
   assign hop           = state == PLL && hop_timer == 8'hFF && outer_count == 7'd64
-                      && (low_side ? coarse != 6'd0 : coarse != 6'd63);
+                      && (low_side ? coarse != 6'd0 : high_side && coarse != 6'd63);
   assign hop_faster    = low_side;
 
   assign settled      = 16'(settled_sum >> 6);
