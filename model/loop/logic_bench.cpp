@@ -285,23 +285,26 @@ static Outcome dither_sign()
     return {used_true && right < 0.7 * flipped, detail};
 }
 
-// the selection keeps the start edge at least half a step before the sampling edge, dither included
+// the selection keeps the start edge at least half a step before the sampling edge, dither included. Each edge
+// is held to its own step, since vtdc is still settling from the preset start just after lock.
 static Outcome no_late_edge()
 {
     const double fcw = 6.25 + 1.0 / 4096;
     Session session(nominal(), fcw, preset);
     session.run(6000);
     long locked = session.first_lock();
-    double earliest = 1e9, step = 0;
+    double margin = 1e9, earliest = 0, step = 0;
     for (const Edge& edge : session.edges)
-        if (locked >= 0 && edge.cycle > locked && edge.dither == 3) {
-            earliest = std::min(earliest, edge.start_ps);
+        if (locked >= 0 && edge.cycle > locked && edge.dither == 3 && edge.start_ps - edge.step_ps / 2 < margin) {
+            margin = edge.start_ps - edge.step_ps / 2;
+            earliest = edge.start_ps;
             step = edge.step_ps;
         }
-    char detail[120];
-    std::snprintf(detail, sizeof detail, "start edge at least %.1f ps before the sampling edge with dither code 3",
-                  earliest);
-    return {locked >= 0 && step > 0 && earliest >= step / 2, detail};
+    char detail[160];
+    std::snprintf(detail, sizeof detail,
+                  "start edge at least %.1f ps before the sampling edge with dither code 3, %.1f ps past half its "
+                  "%.1f ps step", earliest, margin, step);
+    return {locked >= 0 && step > 0 && margin >= 0, detail};
 }
 
 static Outcome band_hop()
