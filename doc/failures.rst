@@ -138,8 +138,15 @@ Simulations of another run stopped by a name match
 
 Split loop bench stopped at its time limit
    With the counter and converter still in kit cells, the settling run evaluated about 800 devices at every step
-   and outran the bench's 60 minutes. The compact cells took it to 33.8 minutes at tt, and the bench's limit is
-   120 minutes.
+   and outran the bench's 60 minutes. The compact cells took it to 33.8 minutes at tt.
+
+Settling run at ff past two hours
+   With the counter's tap loads and the converter's last cells in place, and eight or more runs sharing the
+   machine, the settling run took 56 minutes at tt and 46 at ss, and at ff it had not finished when the loop bench
+   was stopped at 120 minutes. Its first 150 ns take about as long at ff as at tt (146 and 127 s, with 65 and 50
+   time points rejected), so the time goes later in the run, where at tt a quarter of all time points were
+   rejected. The cause is not found yet. The bench's limit is 95 minutes, so that the sign-off run stays inside
+   CI's two hours, and the loop rows that need ff stay open.
 
 Behavioural counter on the wrong edge
    The first behavioural counter retimed the reference on tap 0's falling edge, unlike the transistor counter. It
