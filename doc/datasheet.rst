@@ -284,6 +284,11 @@ bench. The settling run tracked from -520 ps, slewed at 20 to 30 ps a cycle to a
 within about 10 ps (``doc/lock_transient_tt.png``). The ten-cycle run corrected the 200 ps error to 42 ps in ten
 cycles.
 
+With this revision's circuits and logic, and seven other runs sharing the machine, the loop bench took 62.1 minutes
+at tt (settling run 56.1, ten-cycle pair 43.7), with a wander of 45.9 ps, a residual of 30.7% and 7.24 mW. At ss the
+settling run took 46 minutes, and at ff it had not finished when the bench was stopped at 120 minutes, so the bench
+is bounded at 95 minutes and the rows that need ff stay open.
+
 Loop model
 ----------
 

@@ -277,7 +277,9 @@ finding 30 from the TDC bench logs of a sign-off run.
        buffers every 100 ps, so 1.2 us takes 32 to 45 minutes, not 20.
      - Settling run budgeted at 35 minutes with the ten-cycle run beside it in the same bench, block measurements
        only near the preset band, and corners run as parallel jobs.
-     - The loop bench prints the minutes of each run: settling run 33.8 minutes and bench 38.9 minutes at tt.
+     - The loop bench prints the minutes of each run: settling run 33.8 minutes and bench 38.9 minutes at tt, and
+       with this revision's circuits and a loaded machine 56.1 and 62.1 minutes at tt. At ff the settling run
+       passed two hours, so the budget is not met there and the loop rows that need ff stay open.
    * - 26
      - medium
      - The selection leaves the start edge 100 to 300 ps before the sampling edge. A sub-step dither of up to 75 ps
