@@ -284,6 +284,34 @@ bench. The settling run tracked from -520 ps, slewed at 20 to 30 ps a cycle to a
 within about 10 ps (``doc/lock_transient_tt.png``). The ten-cycle run corrected the 200 ps error to 42 ps in ten
 cycles.
 
+The bench then runs the loop model on the same presets. Once the first of the two runs has finished, it measures
+the model's blocks near the preset code one deck at a time: the tap offsets at the preset code, the TDC's step,
+dither and window tables on a vtdc source, and the converter's admittance and event share. The preset band's
+periods come from its own ring runs, so the model's ring is the one the settling run is fitted to. The model then
+runs on each run's own register file, from the deck's initial vtdc, with its ring started where the run's first
+tap 0 edge came after the TDC's sampling edge. The settling run is compared over the 100 reference edges from
+the ring's start, both series taken against the mean of their last 64 edges. The ten-cycle run is compared over
+the ten edges after its first tracked edge, with the model's own twin run taken off as the transistor twin is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - RMS difference
+     - Share of the start error
+   * - model against the settling run, 400 ps step
+     - 26.0 ps
+     - 6.5% (row agreement)
+   * - model against the ten-cycle run, 200 ps start error
+     - 19.8 ps
+     - 9.9% (row agreement_cycles)
+
+These figures come from ``signoff sim signoff/obeclk.toml loop --corner tt`` at commit 53bd4f5 (schematic and
+model). The model's block runs took 5.4 minutes after the ten-cycle pair, inside the settling run's 47 minutes,
+and the bench took 52.2 minutes on a loaded machine. The model's settling trajectory starts within 20 ps of the
+run's and then corrects somewhat more slowly: the difference peaks at 67 ps, 220 ns after the ring's start, and
+the model leaves 80 ps of the ten-cycle run's 200 ps error where the transistors leave 61 ps.
+
 Loop model
 ----------
 

@@ -292,7 +292,7 @@ finding 30 from the TDC bench logs of a sign-off run.
        cells, and a model with an ideal window would miss the agreement row.
      - The model selects by the real rule and quantises with the window measured on the transistor TDC at its
        corner.
-     - ``benches/tdc_table.sh`` measures the window through the selector at each corner (the code tops out at 6 or 7 at tt) and the model quantises with it; rows agreement and agreement_cycles (pending).
+     - ``benches/tdc_table.sh`` measures the window through the selector at each corner, read as the highest cell reached (all eight at tt), and the model quantises with it; rows agreement and agreement_cycles (loop bench, 6.5% and 9.9% at tt).
    * - 28
      - medium
      - The first loop's TDC supply spread was 20.5 mV against about 8 mV planned, and one peak-to-peak figure cannot

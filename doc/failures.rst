@@ -64,6 +64,14 @@ Window read before the samplers resolved
    end of the run. The code is read 1.2 ns after the edge, and a bit still between 20% and 80% of the supply stops
    the script.
 
+Window scan stopped at the seventh cell
+   The window table counted leading ones from q0. The tap's falling edge enters the chain 800 ps behind the rising
+   edge and clears the cells from q0 up, so the count fell to 0 before the rising edge reached the eighth cell,
+   and the table topped out at 7. Before the alignment in the settling run at tt the TDC read 00111111 (q0 to
+   q7), the eighth cell reached, where the model read 01111110, so the model selected another tap after the
+   alignment and corrected the wrong way. The scan now reads the highest cell set, and the table at tt reaches 8
+   at about 1080 ps at a 100 ps step.
+
 Converter
 ---------
 
@@ -171,6 +179,13 @@ Calibration slower than 200 us
    a temperature ramp. The LMS now takes one shift less for its first 16384 updates after enable or a preset and a
    shift of 3 after that, which gives 108 us and keeps the band hop case.
 
+Tracking hop toward the slower band
+   The hop counter holds at 64 once the integrator has spent 64 cycles in an outer eighth, and the hop waits for
+   its 256-cycle timer. When the integrator had just come back inside on the cycle the timer ran out, the hop was
+   still taken, and its direction came from that cycle's side, so it went toward the slower band with the fine
+   code at 0 and lock was lost. The logic bench's band hop case met it with the corrected vtdc load (model). A hop
+   now needs the integrator outside on its own cycle, and the logic test ``test_hop_direction`` forces the case.
+
 Loop model
 ----------
 
@@ -183,3 +198,26 @@ Ring sensitivity larger than assumed
 Edge times coarse in the block fits
    ngspice prints measure results with seven digits, so absolute edge times late in a run were resolved to
    0.01 ps only. Kicked and reference edges are timed from a common start with trig at.
+
+Model ring started ahead of the run's
+   The model started the ring 0.7 ns after the logic's edge and timed the TDC from that edge. In the settling run
+   at tt the start pin crosses half the supply 1.18 ns after the reference pad (the cosimulation's 0.7 ns, the
+   bridge and the kit buffer into 40 fF), the fitted ring's first tap 0 edge follows 69 ps later, and the TDC
+   samples on the buffered reference 130 ps after the pad. The model's ring was therefore 418 ps ahead at the
+   sampling edge, the alignment decoded other cells and the model's trajectory began 120 ps above the run's. The
+   loop bench now measures the first tap 0 edge after the sampling edge in each run (1118 ps in the settling run,
+   1628 ps on the transistor ring at tt) and starts the model's ring there, as it starts vtdc at the deck's
+   initial value. The model had also run the ring from the logic's edge at the reset band for those 0.7 ns, which
+   stopped a trajectory whose table holds the preset band alone.
+
+TDC chain load on vtdc while the ring was stopped
+   The model loaded vtdc with the chain's 0.057 mS from reset on, so it fell 2.8 mV a cycle before the ring
+   started, where the settling run's fell 0.65 mV, the bleed alone. The chain draws its current only while tap
+   edges pass the selector, and the model now applies it only while the ring runs. Both then show the same rise of
+   about 100 mV before the loop starts, because the skip modulator runs the reset supply code (density one half)
+   until the control write loads the preset code, so the step is about 18% short at the first tracked edge and
+   vtdc then drifts back over microseconds. This drift is most of the settling run's supply spread at tt (a drift
+   of -25.9 mV in the spread of 29.7 mV, loop bench at commit 53bd4f5). It is not mended yet; loading the preset code into the modulator when it is written, or holding the pattern until
+   enable, is the next step. With the corrected load the logic bench's no-late-edge case met its earliest dithered
+   edge just after lock, 49.1 ps before the sampling edge with an 86.8 ps step, and had held it to half of the
+   last step of the run (50.4 ps). Each edge is now held to half of its own step.

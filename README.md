@@ -47,6 +47,8 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | residual of a 200 ps error after ten cycles | at most 75% | 27.7% | 37.5% | | schematic, loop bench (ten-cycle run) |
 | power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.08 mW | | | schematic, loop bench (ten-cycle run) |
 | TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 23.1 mV (-19.8, 4.4) | 14.9 mV | | schematic, loop bench (settling run) |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 6.5% | | | model and schematic, loop bench (settling run) |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 9.9% | | | model and schematic, loop bench (ten-cycle run) |
 | bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.84 MHz | 1.57 MHz | model, model bench |
 | peaking | at most 2 dB | 0.74 dB | 0.74 dB | 1.22 dB | model, model bench |
 | integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.35 ps | 8.37 ps | 12.0 ps | model, estimate, model bench |
@@ -57,7 +59,7 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
 
 The loop figures at tt come from the loop bench before the converter's last change, and those at ss from a run
-beside it; the model figures at tt come from parameters fitted by the model bench at tt before the TDC window's
+beside it, except the two agreement rows, which come from the loop bench at commit 53bd4f5; the model figures at tt come from parameters fitted by the model bench at tt before the TDC window's
 last change, with the calibration gear of the logic as committed.
 
 The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch

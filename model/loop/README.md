@@ -15,7 +15,7 @@ the quantiser.
 | ring noise | White frequency noise is a timing random walk of L0 (1 MHz / 625 MHz)^2 a second. Flicker frequency noise comes from first-order processes at half-decade corners from 1 kHz. Both scale with absolute temperature and use fixed seeds. |
 | selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. |
 | counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
-| converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms` plus `tdc_load_ms`. |
+| converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms`, plus `tdc_load_ms` while the ring runs. |
 | logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle, as in the loop bench's cosimulation wrapper. The TDC result is presented before the falling edge and the counts before the next rising edge. |
 
 The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code and
@@ -41,7 +41,7 @@ program with a non-zero exit. A file for `trajectory` alone may leave out the se
 | `row tap_offset INDEX PS` | delay from ring node to selector output of each of the eight taps, relative to the mean |
 | `row tdc_step VTDC_V STEP_PS` | mean TDC step, falling as vtdc rises |
 | `row tdc_dither CODE SHARE` | delay of dither codes 1 to 3 as a share of one step |
-| `row tdc_window TIME_PS CODE` | thermometer count (0 to 8, the first row 0) against the start edge's time before the sampling edge at a 100 ps step. It is read as a staircase of the running maximum, 0 before its first row, because the tap's falling edge is modelled apart. |
+| `row tdc_window TIME_PS CODE` | cells reached by the start edge (0 to 8, the first row 0) against its time before the sampling edge at a 100 ps step. It is read as a staircase of the running maximum, 0 before its first row, because the tap's falling edge is modelled apart. |
 | `scalar tdc_load_ms G` | chain load on vtdc |
 | `scalar conv_event_share S` | share of (vdd - vtdc) that one delivering event adds |
 | `scalar conv_bleed_ms G` | bleed and leakage on vtdc |
@@ -74,6 +74,7 @@ code. Its options match it to a transistor run:
 |---|---|
 | `--settled N` | `phase_ps` is taken against the mean of the last N edges, as `obeclk_measure phase --settled N` does |
 | `--vtdc V` | vtdc starts at V, the deck's own `.ic` |
+| `--ring-start-ps PS` | the ring's first tap 0 edge comes PS after the TDC's sampling edge on which the logic raises start, as `obeclk_measure ring-start` reads it from the run, in place of the logic delay |
 | `--twin FILE --start-ps PS` | `phase_ps` is the output phase less that of a second run on the registers in FILE, less PS, as `obeclk_measure residual` forms it from a run and its twin | A figure that cannot be measured is not printed, and the program then
 exits non-zero after the others.
 
@@ -112,7 +113,7 @@ the Icarus reset test.
 | FCW outside 5.6 to 7.2 refused | 7.5 and 5.0 set the refusal bit and leave FCW and lock, and 6.25 clears the bit |
 | supply code held at an integer word | a code 10 above its target stays put at FCW 6.0 and moves at 6.25 |
 | sub-step dither sign | at FCW 6.25 + 1/4096 with a known dither delay the output phase rms is under 0.7 of that with the delay reversed, and the dither code moves |
-| no late start edge in lock with the dither | at FCW 6.25 + 1/4096 every start edge with dither code 3 comes at least half a step before the sampling edge |
+| no late start edge in lock with the dither | at FCW 6.25 + 1/4096 every start edge with dither code 3 comes at least half of its own step before the sampling edge |
 | tracking band hop under drift | 80 C at 16.5 C/ms from lock at FCW 6.25 moves the band with lock held |
 
 ## Results at tt
