@@ -234,6 +234,9 @@ double calibration_us(const Parameters& p)
         Edge edge = loop->step();
         if (enabled < 0 && !loop->writing())
             enabled = edge.time_s;
+        // a stopped ring has no period to hold the step to
+        if (edge.period_ps <= 0)
+            continue;
         time.push_back(edge.time_s);
         ratio.push_back(edge.step_ps / (edge.period_ps / 16));
     }

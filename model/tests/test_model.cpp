@@ -270,6 +270,11 @@ static void test_locked_loop()
     double bleed_only = 1.2 * std::exp(-2 * reference_period_s * p.conv_bleed_ms * 1e-3 / (p.conv_decap_pf * 1e-12));
     near("vtdc in reset decays through the bleed alone", stopped.step().vtdc, bleed_only, 1e-6);
 
+    // edges before the ring runs have no period and stay out of the step ratio
+    double calibration = calibration_us(p);
+    check("calibration time from the reset supply code", std::isfinite(calibration) && calibration > 0 &&
+                                                              calibration < 1000, std::to_string(calibration));
+
     Presets presets = find_presets(p, 6.25, {p.vdd, p.temp});
     check("preset band for 625 MHz", std::abs(dco_period_ps(p, presets.band, presets.fine, {p.vdd, p.temp}, 1) -
                                               1600) < 1);
