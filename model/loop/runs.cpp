@@ -234,7 +234,7 @@ double calibration_us(const Parameters& p)
         Edge edge = loop->step();
         if (enabled < 0 && !loop->writing())
             enabled = edge.time_s;
-        // no ratio while the ring is stopped
+        // a stopped ring has no period to hold the step to
         if (edge.period_ps <= 0)
             continue;
         time.push_back(edge.time_s);

@@ -47,6 +47,8 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | residual of a 200 ps error after ten cycles | at most 75% | 30.7% | 37.7% | not finished (listed) | schematic, loop bench (ten-cycle run) |
 | power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.24 mW | 6.13 mW | | schematic, loop bench (ten-cycle run) |
 | TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 29.7 mV (-25.9, 5.3) | 16.3 mV | | schematic, loop bench (settling run) |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 6.5% | | not finished (listed) | model and schematic, loop bench (settling run) |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 9.9% | | not finished (listed) | model and schematic, loop bench (ten-cycle run) |
 | bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.85 MHz | 1.54 MHz | model, model bench |
 | peaking | at most 2 dB | 0.60 dB | 0.78 dB | 1.19 dB | model, model bench |
 | integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.57 ps | 8.36 ps | 11.98 ps | model, estimate, model bench |
@@ -57,7 +59,8 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
 
 The loop figures come from loop bench runs of this revision's circuits and logic before the model's comparison
-was added to the bench. Their count check then read its retiming edges at the taps and counted two errors at tt and
+was added to the bench, and the two agreement rows from a loop bench run at tt with the comparison, whose other
+figures were the same. Their count check then read its retiming edges at the taps and counted two errors at tt and
 at ss; read again on the counter's own flop clocks, as the bench now does, the tt and ff runs count none. At ff the
 settling run had not finished after two hours, so the loop bench stops at 95 minutes there and its rows stay
 listed. The model figures come from model bench runs of this revision, with the calibration time taken again from
