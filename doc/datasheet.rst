@@ -287,7 +287,7 @@ cycles.
 With this revision's circuits and logic, and seven other runs sharing the machine, the loop bench took 62.1 minutes
 at tt (settling run 56.1, ten-cycle pair 43.7), with a wander of 45.9 ps, a residual of 30.7% and 7.24 mW. At ss the
 settling run took 46 minutes, and at ff it had not finished when the bench was stopped at 120 minutes, so the bench
-is bounded at 95 minutes and the rows that need ff stay open.
+is bounded at 85 minutes and the rows that need ff stay open.
 
 The bench then runs the loop model on the same presets. Once the first of the two runs has finished, it measures
 the model's blocks near the preset code one deck at a time: the tap offsets at the preset code, the TDC's step,

@@ -153,7 +153,7 @@ Settling run at ff past two hours
    machine, the settling run took 56 minutes at tt and 46 at ss, and at ff it had not finished when the loop bench
    was stopped at 120 minutes. Its first 150 ns take about as long at ff as at tt (146 and 127 s, with 65 and 50
    time points rejected), so the time goes later in the run, where at tt a quarter of all time points were
-   rejected. The cause is not found yet. The bench's limit is 95 minutes, so that the sign-off run stays inside
+   rejected. The cause is not found yet. The bench's limit is 85 minutes, so that the sign-off run stays inside
    CI's two hours, and the loop rows that need ff stay open.
 
 Behavioural counter on the wrong edge

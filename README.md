@@ -62,7 +62,7 @@ The loop figures come from loop bench runs of this revision's circuits and logic
 was added to the bench, and the two agreement rows from a loop bench run at tt with the comparison, whose other
 figures were the same. Their count check then read its retiming edges at the taps and counted two errors at tt and
 at ss; read again on the counter's own flop clocks, as the bench now does, the tt and ff runs count none. At ff the
-settling run had not finished after two hours, so the loop bench stops at 95 minutes there and its rows stay
+settling run had not finished after two hours, so the loop bench stops at 85 minutes there and its rows stay
 listed. The model figures come from model bench runs of this revision, with the calibration time taken again from
 the same fitted parameters after the model's stopped ring was given no period.
 
