@@ -43,12 +43,12 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | TDC step error, best skip density, 125 C | at most 8% | 0.41% | 0.28% | 0.80% | schematic, TDC and converter bench |
 | sub-step dither delay, codes 1, 2, 3 | (plan: 25, 50, 75% of a step within 25%) | 27, 55, 82% | 22, 45, 70% | 30, 60, 90% | schematic, TDC table script |
 | wander over the last 64 cycles of the settling run | at most 150 ps | 45.9 ps | 32.3 ps | not finished (listed) | schematic and fitted ring, loop bench (settling run) |
-| count errors in the ten-cycle run | 0 | 0 | | not finished (listed) | schematic, loop bench (ten-cycle run), remeasured on the counter's flop clocks |
+| count errors in the ten-cycle run | 0 | 0 | 0 | 0 (bench not finished, listed) | schematic, loop bench (ten-cycle run), remeasured on the counter's flop clocks |
 | residual of a 200 ps error after ten cycles | at most 75% | 30.7% | 37.7% | not finished (listed) | schematic, loop bench (ten-cycle run) |
 | power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.24 mW | 6.13 mW | | schematic, loop bench (ten-cycle run) |
 | TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 29.7 mV (-25.9, 5.3) | 16.3 mV | | schematic, loop bench (settling run) |
-| model against the settling run, RMS difference after the quarter-period step | at most 20% | 6.5% | | not finished (listed) | model and schematic, loop bench (settling run) |
-| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 9.9% | | not finished (listed) | model and schematic, loop bench (ten-cycle run) |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 6.5% | 11.1% | not finished (listed) | model and schematic, loop bench (settling run) |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 9.9% | 18.5% | not finished (listed) | model and schematic, loop bench (ten-cycle run) |
 | bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.85 MHz | 1.54 MHz | model, model bench |
 | peaking | at most 2 dB | 0.60 dB | 0.78 dB | 1.19 dB | model, model bench |
 | integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.57 ps | 8.36 ps | 11.98 ps | model, estimate, model bench |
@@ -58,13 +58,10 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | in-band phase noise spread over temperature | at most 1 dB (stretch) | 0.58 dB | 0.15 dB | 1.08 dB | model, estimate, model bench |
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
 
-The loop figures come from loop bench runs of this revision's circuits and logic before the model's comparison
-was added to the bench, and the two agreement rows from a loop bench run at tt with the comparison, whose other
-figures were the same. Their count check then read its retiming edges at the taps and counted two errors at tt and
-at ss; read again on the counter's own flop clocks, as the bench now does, the tt and ff runs count none. At ff the
-settling run had not finished after two hours, so the loop bench stops at 85 minutes there and its rows stay
-listed. The model figures come from model bench runs of this revision, with the calibration time taken again from
-the same fitted parameters after the model's stopped ring was given no period.
+The loop and model figures come from the sign-off run of `.ci/run` on a clean clone of this revision, in which
+the loop bench took 53.1 minutes at tt and 49.0 at ss. At ff the settling run does
+not finish within the bench's 85 minutes, so the loop rows that need ff stay listed. The count of 0 at ff comes from
+an earlier ten-cycle run at ff of the same circuits, read on the counter's flop clocks as the bench now reads them.
 
 The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch
 (the fastest band at tt fell from 1232 to 1060 MHz). Random jitter and in-band phase noise are estimates from the
