@@ -16,8 +16,8 @@ VERILATED = $(BUILD)/verilated
 VERILATED_LIBRARIES = $(VERILATED)/Vobeclk_logic__ALL.a $(VERILATED)/libverilated.a
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 LOOP_FLAGS = -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
-LOOP_LIBRARY = $(patsubst %,$(BUILD)/obj/loop/%.o,parameters logic loop analysis runs)
-LOOP_HEADERS = $(wildcard loop/*.hpp)
+LOOP_LIBRARY = $(patsubst %,$(BUILD)/obj/loop/%.o,parameters logic loop analysis runs) $(BUILD)/obj/common/lines.o
+LOOP_HEADERS = $(wildcard loop/*.hpp common/*.hpp)
 
 .PHONY: all test plot clean
 
@@ -50,7 +50,7 @@ $(VERILATED_LIBRARIES): $(VERILATED)/stamp
 
 $(BUILD)/obj/loop/%.o: loop/%.cpp $(LOOP_HEADERS) $(VERILATED)/stamp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(LOOP_FLAGS) -c -o $@ $<
+	$(CXX) $(CXXFLAGS) $(LOOP_FLAGS) -Icommon -c -o $@ $<
 
 $(MODEL): $(BUILD)/obj/loop/main.o $(LOOP_LIBRARY) $(VERILATED_LIBRARIES)
 	@mkdir -p $(dir $@)

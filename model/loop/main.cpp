@@ -1,3 +1,4 @@
+#include "lines.hpp"
 #include "runs.hpp"
 
 #include <cmath>
@@ -55,9 +56,8 @@ static long whole_number(const std::string& name, const std::string& text, long 
 
 static double real_number(const std::string& name, const std::string& text)
 {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end || !std::isfinite(value))
+    double value;
+    if (!parse_number(text, value))
         throw std::runtime_error(name + ": not a number: " + text);
     return value;
 }

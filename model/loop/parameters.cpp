@@ -1,5 +1,7 @@
 #include "parameters.hpp"
 
+#include "lines.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -7,15 +9,6 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
-
-static bool parse_number(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return end == text.c_str() + text.size() && std::isfinite(value);
-}
 
 static bool parse_integer(const std::string& text, int low, int high, int& value)
 {
