@@ -86,7 +86,8 @@ module registers (
       gain               <= 16'd16000;
       preset_band        <= 6'd32;
       preset_fine        <= 8'd128;
-      preset_supply      <= 12'd2048;
+      // middle of the codes that give a sixteenth of 625 MHz over PVT, so calibration starts near its target
+      preset_supply      <= 12'd768;
       preset_band_step   <= 16'h9500;
       preset_weight      <= 16'h4000;
       start_offset       <= 8'd0;

@@ -12,6 +12,8 @@ module test_preset;
 
   initial begin
     reset_logic();
+    read_register(PRESET_SUPPLY, value);
+    check(value == 16'd768, "preset supply code resets to 768");
     write_register(PRESET_BAND, 16'd45);
     write_register(PRESET_FINE, 16'd77);
     write_register(GAIN, 16'd12345);

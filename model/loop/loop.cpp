@@ -50,10 +50,43 @@ double density_for_vtdc(const Parameters& p, double vtdc, double vdd)
     return vtdc / (decay_time_s(p) * 4 * p.conv_event_share / reference_period_s * (vdd - vtdc));
 }
 
+// Beyond its rows the table is extended with 1/step linear in vtdc through its two end rows, the law by which the
+// TDC bench places its rows. A straight line in the step went negative above the top row at ff, where the reset
+// supply code used to settle vtdc.
+struct StepLine {
+    double vtdc, conductance, slope;
+};
+
+static StepLine end_line(const Curve& table, bool top)
+{
+    const auto& a = top ? table[table.size() - 2] : table[0];
+    const auto& b = top ? table.back() : table[1];
+    return {a.first, 1 / a.second, (1 / b.second - 1 / a.second) / (b.first - a.first)};
+}
+
+double tdc_step_ps(const Parameters& p, double vtdc)
+{
+    const Curve& table = p.tdc_step;
+    if (vtdc >= table.front().first && vtdc <= table.back().first)
+        return interpolate(table, vtdc);
+    StepLine line = end_line(table, vtdc > table.back().first);
+    double conductance = line.conductance + (vtdc - line.vtdc) * line.slope;
+    if (!(conductance > 0))
+        throw std::runtime_error("vtdc of " + std::to_string(vtdc) + " V lies below the TDC chain's threshold");
+    return 1 / conductance;
+}
+
 double vtdc_for_step(const Parameters& p, double step)
 {
+    const Curve& table = p.tdc_step;
+    if (!(step > 0))
+        throw std::runtime_error("a TDC step must be positive");
+    if (step > table.front().second || step < table.back().second) {
+        StepLine line = end_line(table, step < table.back().second);
+        return line.vtdc + (1 / step - line.conductance) / line.slope;
+    }
     Curve inverse;
-    for (const auto& point : p.tdc_step)
+    for (const auto& point : table)
         inverse.push_back({point.second, point.first});
     std::sort(inverse.begin(), inverse.end());
     return interpolate(inverse, step);
@@ -127,7 +160,7 @@ double Loop::period_ps(int band, int fine, const Conditions& at) const
 
 double Loop::step_ps(double vtdc) const
 {
-    return interpolate(p_.tdc_step, vtdc);
+    return tdc_step_ps(p_, vtdc);
 }
 
 // the measured window as a staircase, scaled from its 100 ps step to this one, and late before its first row.

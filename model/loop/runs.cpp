@@ -43,7 +43,9 @@ Presets find_presets(const Parameters& p, double fcw, const Conditions& at, doub
     presets.band_step = static_cast<int>(std::clamp(std::round(256 * band_mhz / kdco_mhz), 0.0, 65535.0));
 
     double full_scale = 1 << reg::supply_bits;
-    double density = density_for_vtdc(p, vtdc_for_step(p, target / 16), at.vdd);
+    // a step that needs vtdc at or above vdd presets the code at its rail
+    double vtdc = vtdc_for_step(p, target / 16);
+    double density = vtdc < at.vdd ? density_for_vtdc(p, vtdc, at.vdd) : 1;
     presets.supply = static_cast<int>(std::clamp(std::round(density * full_scale), 0.0, full_scale - 1));
     return presets;
 }
@@ -225,7 +227,7 @@ double calibration_us(const Parameters& p)
     Presets presets = find_presets(p, fcw, corner);
     LoopOptions options;
     options.seed = 41;
-    options.vtdc_start = settled_vtdc(p, 0.5, p.vdd);
+    options.vtdc_start = settled_vtdc(p, reg::supply_reset / double(1 << reg::supply_bits), p.vdd);
     auto loop = start(p, options, start_writes(fcw, presets, full_control | reg::preset_start, 0, false));
 
     std::vector<double> time, ratio;

@@ -13,7 +13,7 @@ struct Presets {
     int band = 32;
     int fine = 128;
     int gain = 16000;
-    int supply = 2048;
+    int supply = reg::supply_reset;
     int band_step = 0x9500; // fine codes, Q8.8
 };
 

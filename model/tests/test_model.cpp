@@ -204,6 +204,17 @@ static void test_parameters()
     near("a window scan that ends on the falling edge keeps its peak", scanned.window_count(950, 100), 8, 0);
     near("tdc step at 1.15 V", loop.step_ps(1.15), 100, 0.01);
 
+    // beyond the rows 1/step runs on linearly, where a straight line in the step would give 75 and 150 ps
+    Parameters two_rows = p;
+    two_rows.tdc_step = {{1.0, 125}, {1.1, 100}};
+    near("step above the top row", tdc_step_ps(two_rows, 1.2), 1 / 0.012, 0.01);
+    near("step below the bottom row", tdc_step_ps(two_rows, 0.9), 1 / 0.006, 0.01);
+    near("step between the rows", tdc_step_ps(two_rows, 1.05), 112.5, 1e-9);
+    near("vtdc of a step above the table", vtdc_for_step(two_rows, 1 / 0.012), 1.2, 1e-9);
+    near("vtdc of a step below the table", vtdc_for_step(two_rows, 1 / 0.006), 0.9, 1e-9);
+    throws("vtdc below the chain's threshold", [&] { tdc_step_ps(two_rows, 0.5); });
+    throws("a step of zero", [&] { vtdc_for_step(two_rows, 0); });
+
     // the event model settles where its own closed form says, which the table rows were made from
     for (const auto& row : p.conv_settled)
         near("settled vtdc at density " + std::to_string(row.first), settled_vtdc(p, row.first, p.vdd), row.second,
