@@ -146,7 +146,7 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
      - any
      - PRESET_SUPPLY
      - 12-bit supply code for the preset start (skip density code/4096)
-     - 2048
+     - 768
    * - 9
      - any
      - START_OFFSET

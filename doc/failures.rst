@@ -197,6 +197,23 @@ Tracking hop toward the slower band
    code at 0 and lock was lost. The logic bench's band hop case met it with the corrected vtdc load (model). A hop
    now needs the integrator outside on its own cycle, and the logic test ``test_hop_direction`` forces the case.
 
+Calibration slow at ss from the reset supply code
+   The sign-off run's model took 118.6 us at tt and 216.4 us at ss from the reset supply code of 2048 to a step
+   within 8%. Density one half settles vtdc at 1.47 V at ss, 0.86 of the supply, where the converter's output
+   flattens. Near code 1900 at ss one code moved the step by about 0.015% of a sixteenth, a sixth of what it moves
+   near code 800 at tt, and since the LMS moves the code in proportion to the step error, the code crept down
+   toward 997 at about 5 codes a microsecond and came within 8% only after the gear had ended. PRESET_SUPPLY now
+   resets to 768, between the codes that hold a sixteenth of 625 MHz at the fitted corners (534 at ff, 660 at tt,
+   997 at ss). The model on the parameters that the last sign-off run fitted gives 16.9 us at tt, 38.6 us at ss
+   and 48.1 us at ff, and 16.9 to 18.2, 38.4 to 41.6 and 44.7 to 50.0 us over eight noise seeds. The LMS
+   accumulator still resets to 2048, so the pattern before the first enable is unchanged, and the runs that write
+   their supply code (every loop bench run and every other model figure) run as before. The model's trajectory of
+   the settling run at tt on that run's registers is the same to the last digit. Resetting the accumulator to 768
+   as well gave 17.6 us at tt and 38.9 us at ss, but the ff code then came to rest at the upper of its two resting
+   points (see Loop model), 9 to 13% long over six seeds. It also removed most of the 100 mV rise of vtdc before
+   the settling run's loop starts, which moved the model's settling trajectory at tt by 43 ps rms, so it waits for
+   a loop bench run.
+
 Loop model
 ----------
 
@@ -242,3 +259,31 @@ TDC chain load on vtdc while the ring was stopped
    enable, is the next step. With the corrected load the logic bench's no-late-edge case met its earliest dithered
    edge just after lock, 49.1 ps before the sampling edge with an 86.8 ps step, and had held it to half of the
    last step of the run (50.4 ps). Each edge is now held to half of its own step.
+
+TDC step below zero above the table at ff
+   The model interpolated the step table linearly and carried its end segments on as straight lines. At ff the
+   table ends at 1.139 V (80.0 ps) falling 0.2 ps/mV, so the line reaches zero at 1.54 V, and the reset supply
+   code of 2048 settled vtdc at 1.57 V. The modelled chain read no cells, the code ran to 4095, lock was lost and
+   the band ran to 0, so the calibration figure was not made. Beyond its rows the table now goes on with 1/step
+   linear in vtdc through its two end rows, the law by which the TDC bench places its rows (the slopes of 1/step
+   over the six rows agree within 3% at tt and 2% at ff), which gives 40 ps at 1.57 V at ff. With that alone the
+   figure was 134.5 us at tt and 212.3 us at ss, and at ff the code came to rest at 493 to 497 with the step 9 to
+   13% long, so it was still not made. In the jitter run at FCW 6.25 + 1/4096 at ff the pattern before the first
+   enable lifts vtdc above the top row for 69 edges, and the other ff rows moved within their seed spread:
+   bandwidth 1.538 to 1.554 MHz, peaking 1.185 to 1.174 dB, jitter 11.98 to 12.00 ps (11.9996) and in-band spread
+   1.08 to 0.35 dB. Over seeds 23 to 26 the jitter at that word at ff spreads over 11.98 to 12.07 ps with the old
+   table and over 11.94 to 12.07 ps with the new one.
+
+Two resting points of the supply code at ff
+   At FCW 6.25 the start edge parks at a few places in the chain, which the selection dither moves by two steps
+   and the sub-step dither by quarter steps. In lock at ff it crosses the thresholds at 432.8, 532.8 and 612.8 ps
+   of the window at a 100 ps step, 100 and 80 ps apart. With the LMS shift of 9 the code moves toward about 515
+   from either side, a step about 5% long. With the shift of 3, and of 5, runs preset at codes 470 to 510 end at
+   551 (step 0.95 of a sixteenth) and runs from 530 to 590 end at 491 to 494 (1.11), so at the LMS's own rate that
+   balance is unstable and the code runs to one of two resting points, which one depending on how it arrives. From
+   the reset code of 768 with the pattern of 2048 before enable, the calibration run and seven other seeds end at
+   the lower one (0.94 to 0.97 over the last 0.5 ms). Window rows at the middle of each threshold's bracket, in
+   place of the 10 ps grid (419.0, 519.0 and 606.5 ps at ff), were tried with the accumulator also reset to 768.
+   The ff code then settled near 1.07 with edges up to 1.08 (959.7 us) and the ff jitter fell to 10.84 ps, but the
+   ff bandwidth fell to 1.47 MHz, so the table was left as the bench writes it. Not mended yet. What makes the
+   balance unstable at the LMS's rate, and the ff cells of 80 and 130 ps in the window, are the next steps.

@@ -50,9 +50,8 @@ double density_for_vtdc(const Parameters& p, double vtdc, double vdd)
     return vtdc / (decay_time_s(p) * 4 * p.conv_event_share / reference_period_s * (vdd - vtdc));
 }
 
-// Beyond its rows the table is extended with 1/step linear in vtdc through its two end rows, the law by which the
-// TDC bench places its rows. A straight line in the step went negative above the top row at ff, where the reset
-// supply code used to settle vtdc.
+// Beyond its rows the table goes on with 1/step linear in vtdc through its two end rows, the law by which the TDC
+// bench places its rows. A straight line in the step went below zero at ff short of the vtdc of density one half.
 struct StepLine {
     double vtdc, conductance, slope;
 };

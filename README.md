@@ -53,7 +53,7 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | peaking | at most 2 dB | 0.60 dB | 0.78 dB | 1.19 dB | model, model bench |
 | integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.57 ps | 8.36 ps | 11.98 ps | model, estimate, model bench |
 | lock from reset over band placements | at most 20 us | 16.0 us | 15.8 us | 16.0 us | model, model bench |
-| calibration from the reset supply code | at most 200 us | 118.6 us | 216.4 us (listed) | not settled (listed) | model, model bench |
+| calibration from the reset supply code | at most 200 us | 16.9 us (listed) | 38.6 us (listed) | 48.1 us (listed) | model of this revision on the parameters that the previous sign-off run fitted |
 | drift excursion under the drift_hold ramps | at most 100 ps | 116.6 ps (listed) | 1600 ps, lock lost (listed) | 139.3 ps (listed) | model, model bench |
 | in-band phase noise spread over temperature | at most 1 dB (stretch) | 0.58 dB | 0.15 dB | 1.08 dB | model, estimate, model bench |
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
