@@ -275,17 +275,18 @@ TDC step below zero above the table at ff
    table and over 11.94 to 12.07 ps with the new one.
 
 Two resting points of the supply code at ff
-   At FCW 6.25 the start edge parks at a few places in the chain, which the selection dither moves by two steps and
-   the sub-step dither by quarter steps. In lock at ff it crosses the thresholds at 432.8, 532.8 and 612.8 ps of the
-   window at a 100 ps step, 100 and 80 ps apart. With the LMS shift of 9 the code moves toward about 515 from either
-   side, a step about 5% long. With the shift of 3, and of 5, runs preset at codes 470 to 510 end at 551 (step 0.95
-   of a sixteenth) and runs from 530 to 590 end at 491 to 494 (1.11), so at the LMS's own rate the code does not come
-   to that balance but to one of two resting points, which one depending on how it arrives. A converter model that
-   delivers the mean density at every event, without the skip pattern's ripple, gives the same two points with the
-   shift of 3, so the ripple is not the cause. From the reset code of 768 with the pattern of 2048 before enable, the
-   calibration run and seven other seeds end at the lower one (0.94 to 0.97 over the last 0.5 ms). Window rows at the
-   middle of each threshold's bracket, in place of the 10 ps grid (419.0, 519.0 and 606.5 ps at ff), were tried with
-   the accumulator also reset to 768. The ff code then settled near 1.07 with edges up to 1.08 (959.7 us) and the ff
-   jitter fell to 10.84 ps, but the ff bandwidth fell to 1.47 MHz, so the table was left as the bench writes it. Not
-   mended yet. Why the LMS's rate moves its resting points, and the ff cells of 80 and 130 ps in the window, are the
-   next steps.
+   At FCW 6.25 the loop parks the start edges at a few places in the chain, two steps apart with the selection dither
+   and quarter steps apart with the sub-step dither, and the LMS sets the mean width of the cells they cross to a
+   sixteenth. Where they park is settled within 10 us of enable and then held. In the ff window the thresholds from
+   332.8 to 832.8 ps at a 100 ps step lie 100, 100, 80, 130 and 90 ps apart. Edges parked over 385 to 690 ps cross
+   the thresholds at 432.8, 532.8 and 612.8 ps, 90 ps apart on average, and the step rests at 1.11 of a sixteenth.
+   Edges parked over 480 to 820 ps cross those at 532.8, 612.8 and 742.8 ps, 105 ps apart, and it rests at 0.95. From
+   vtdc settled at density one half the edges park at the first place. From the reset code of 768, with the pattern
+   of 2048 before enable, they park at the second in the calibration run and seven other seeds (0.94 to 0.97 over the
+   last 0.5 ms), and with the accumulator also reset to 768 at the first. Runs preset at codes 470 to 590 with the
+   LMS shift of 3 end at one or the other (551, or 491 to 494), and a converter model that delivers the mean density
+   at every event, without the skip pattern's ripple, gives the same two points. Window rows at the middle of each
+   threshold's bracket, in place of the 10 ps grid (419.0, 519.0 and 606.5 ps at ff), were tried with the accumulator
+   also reset to 768. The ff code then settled near 1.07 with edges up to 1.08 (959.7 us) and the ff jitter fell to
+   10.84 ps, but the ff bandwidth fell to 1.47 MHz, so the table was left as the bench writes it. Not mended yet. The
+   ff cells of 80 and 130 ps in the window, and where the PLL entry leaves the edges, are the next steps.
