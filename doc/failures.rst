@@ -149,12 +149,17 @@ Split loop bench stopped at its time limit
    and outran the bench's 60 minutes. The compact cells took it to 33.8 minutes at tt.
 
 Settling run at ff past two hours
-   With the counter's tap loads and the converter's last cells in place, and eight or more runs sharing the
-   machine, the settling run took 56 minutes at tt and 46 at ss, and at ff it had not finished when the loop bench
-   was stopped at 120 minutes. Its first 150 ns take about as long at ff as at tt (146 and 127 s, with 65 and 50
-   time points rejected), so the time goes later in the run, where at tt a quarter of all time points were
-   rejected. The cause is not found yet. The bench's limit is 85 minutes, so that the sign-off run stays inside
-   CI's two hours, and the loop rows that need ff stay open.
+   With eight or more runs sharing the machine, the settling run took 56 minutes at tt and 46 at ss, and at ff it
+   had not finished when the loop bench was stopped at 120 minutes. Runs of the ff deck to 260 ns showed the cost
+   per time point, not the count of time points: once the ring ran, each point took 6.6 Newton iterations against
+   3.9 at tt. With the selector, the TDC or the converter made behavioural the count stayed the same, and with the
+   output buffers made behavioural it fell to 4.0. A single output buffer driving one lane load showed it alone
+   (4.9 iterations a point at ff and -40 C, 3.4 at tt, at ff and 27 C, and at tt and -40 C, and 3.3 with gear
+   integration). The cause was the lane load's tail NMOS, whose drain floated on 8 fF: with it tied to ground the
+   count fell to 3.4. The lumped load's drains now sit on the rails, where the sampler's reset phase leaves them,
+   and the ff deck runs to 260 ns in 4.0 iterations a point and 287 s against 480 s, its output edges within
+   2 ps of the old deck's. The bench's limit stays at 85 minutes so that the sign-off run stays inside CI's two
+   hours.
 
 Behavioural counter on the wrong edge
    The first behavioural counter retimed the reference on tap 0's falling edge, unlike the transistor counter. It
