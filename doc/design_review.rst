@@ -247,7 +247,7 @@ finding 30 from the TDC bench logs of a sign-off run.
        word.
      - d times w is added back to the measured phase, and w is learned by its own LMS on the phase error times
        (d - 3/2), held within 48 to 80.
-     - Logic test ``test_substep_dither`` (known dither delay, fails with the sign flipped); logic bench case "sub-step dither sign"; the planted fault logic_dither_sign; row jitter (model).
+     - Logic test ``test_substep_dither`` (known dither delay, fails with the sign flipped); logic bench case "sub-step dither sign"; the planted faults logic_dither_sign and tdc_dither_width (dither1 loads at the dither0 width, caught by row jitter on the model bench); row jitter (model).
    * - 22
      - high
      - A band step from 128-cycle counts is known to 0.78 MHz a count, so the first tracking hop after a start from
