@@ -158,8 +158,8 @@ Settling run at ff past two hours
    integration). The cause was the lane load's tail NMOS, whose drain floated on 8 fF: with it tied to ground the
    count fell to 3.4. The lumped load's drains now sit on the rails, where the sampler's reset phase leaves them,
    and the ff deck runs to 260 ns in 4.0 iterations a point and 287 s against 480 s, its output edges within
-   2 ps of the old deck's. The bench's limit stays at 85 minutes so that the sign-off run stays inside CI's two
-   hours.
+   2 ps of the old deck's. The loop bench at ff then ran in 53.3 minutes, its settling run in 48.3 (4.5 iterations
+   a point, as at tt) and each ten-cycle run in about 20.5 against 27.6.
 
 Behavioural counter on the wrong edge
    The first behavioural counter retimed the reference on tap 0's falling edge, unlike the transistor counter. It
