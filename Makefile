@@ -1,7 +1,7 @@
 # obeclk top-level build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop whole-loop loop-behavioural build measure fit cosim test check signoff pending clean
+.PHONY: all loop whole-loop loop-behavioural crossings build measure fit cosim test check signoff pending clean
 
 all: loop
 
@@ -13,6 +13,9 @@ whole-loop: build
 
 loop-behavioural: build
 	signoff sim signoff/obeclk.toml loop_behavioural --corner tt
+
+crossings: build
+	bash benches/crossings.sh $(BENCHES)
 
 build: measure fit cosim
 

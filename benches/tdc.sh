@@ -196,7 +196,7 @@ results=$("$measure" tdc-step "$table" --target-ps 100) || fail "obeclk_measure 
 echo "$results"
 echo "$figures"
 best=$(echo "$results" | awk '$1 == "best_density" { print $3 }')
-awk -v b="$best" -v c="$code" 'BEGIN { exit !(b == c/4096) }' \
+awk -v b="$best" -v c="$code" 'BEGIN { d = b - c/4096; exit !(d < 1e-5 && d > -1e-5) }' \
     || echo "the least error is at density $best, not at the code of a 100 ps step" >&2
 echo "best_code = $code"
 echo "vtdc_v = $best_mean"
