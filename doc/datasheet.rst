@@ -372,11 +372,12 @@ run at tt alone, and the loop bench because it takes about 50 minutes a corner.
 
 The counter and converter benches carry no row of the specification and are read against the block targets of the
 plan. The counter must count every rate from 247 MHz to 1.6 GHz without an error. The converter must cover 0.5 to
-0.9 of vdd over densities 1/16 to 1, with at most 6 mV an event, its events within half to 1.8 times their delays
-at tt (0.97 and 1.95 ns after each reference edge), no two switches of a module on together and at most 1 mW. The TDC reach asks for a step of 86.8 ps or less at
-full density and 111.6 ps or more at 1/16. The DCO is held to its own rows.
+0.9 of vdd over densities 1/16 to 1, with at most 6 mV an event, its events within half to 1.8 times their delays at
+tt (0.97 and 1.95 ns after each reference edge), no two switches of a module on together and at most 1 mW. The TDC
+reach asks for a step of 86.8 ps or less at full density and 111.6 ps or more at 1/16. The DCO is held to its own
+rows.
 
-.. list-table:: Crossing runs (schematic, ``signoff sim`` with the settings of ``make crossings`` at commit bee1704, 20 and 21 December 2026)
+.. list-table:: Crossing runs (schematic, ``signoff sim`` with the settings of ``make crossings`` at commit bee1704, 20 and 21 December 2026, start times in UTC)
    :header-rows: 1
 
    * - Bench
@@ -384,81 +385,106 @@ full density and 111.6 ps or more at 1/16. The DCO is held to its own rows.
      - Figures
      - Result
      - Run
+   * - dco
+     - ``ss_cold``
+     - lowest 228.4 MHz, highest 886.3 MHz, overlap 9.1% (row band_overlap), start-up 31.9 ns, spacing 1.00 ps, tap spread 1.38 ps
+     - band_overlap missed, the other rows met
+     - signoff sim, 21 Dec 00:31
+   * - dco
+     - ``ff_hot_low_supply``
+     - lowest 381.2 MHz, highest 1010.5 MHz, overlap 57.1%, start-up 21.7 ns, spacing 0.61 ps, tap spread 1.22 ps
+     - met
+     - signoff sim, 21 Dec 00:38
+   * - dco
+     - ``ss_low_rc``
+     - lowest 326.0 MHz, highest 861.3 MHz, overlap 51.7%, start-up 25.4 ns, spacing 0.87 ps, tap spread 1.00 ps
+     - met
+     - signoff sim, 21 Dec 00:43
+   * - dco
+     - ``ff_high_rc``
+     - lowest 346.3 MHz, highest 1311.3 MHz, overlap 26.9%, start-up 21.1 ns, spacing 0.49 ps, tap spread 0.44 ps
+     - met
+     - signoff sim, 21 Dec 00:47
    * - counter
      - ``ss_cold``
      - 0 count errors at 247, 1000, 1250 and 1600 MHz. Least setup 33 ps at 1250 MHz and -76 ps at 1600 MHz (sample b), least hold 92 ps, 0.45 mW at 1.6 GHz
      - met (see below for 1.6 GHz)
-     - make crossings, 21 Dec 00:06 UTC
+     - make crossings, 21 Dec 00:06
    * - counter
      - ``ff_hot_low_supply``
      - 0 count errors at every rate. Least setup 61 ps at 1.6 GHz, least hold 94 ps, 0.51 mW
      - met
-     - make crossings, 21 Dec 00:08 UTC
+     - make crossings, 21 Dec 00:08
    * - counter
      - ``ss_low_rc``
      - 0 count errors at every rate. Least setup 61 ps at 1250 MHz and -68 ps at 1600 MHz (sample b), least hold 112 ps, 0.49 mW
      - met (see below for 1.6 GHz)
-     - make crossings, 21 Dec 00:10 UTC
+     - make crossings, 21 Dec 00:10
    * - counter
      - ``ff_high_rc``
      - 0 count errors at every rate. Least setup 165 ps at 1.6 GHz, least hold 58 ps, 0.59 mW
      - met
-     - make crossings, 21 Dec 00:13 UTC
+     - make crossings, 21 Dec 00:13
    * - converter
      - ``ss_cold``
      - vtdc 0.43, 0.77 and 0.93 vdd at 1/16, 4/16 and 1. Largest event 1.9 mV, events 1.36 and 2.39 ns after the rising edge, higher module gate at least 1.68 V, 0.39 mW
      - met
-     - signoff sim, 20 Dec 23:54 UTC
+     - signoff sim, 20 Dec 23:54
    * - converter
      - ``ff_hot_low_supply``
      - vtdc 0.39, 0.71 and 0.90 vdd. Largest event 5.4 mV, events 0.98 and 1.55 ns, gate at least 1.66 V, 0.39 mW
      - met
-     - signoff sim, 20 Dec 23:56 UTC
+     - signoff sim, 20 Dec 23:56
    * - converter
      - ``ss_low_rc``
      - vtdc 0.37, 0.69 and 0.897 vdd. Largest event 3.9 mV, events 1.38 and 2.03 ns, gate at least 1.68 V, 0.38 mW
      - 0.003 vdd short of the plan at full density, while the TDC still reaches 72.9 ps
-     - signoff sim, 20 Dec 23:58 UTC
+     - signoff sim, 20 Dec 23:58
    * - converter
      - ``ff_high_rc``
      - vtdc 0.496, 0.78 and 0.93 vdd. Largest event 4.9 mV, events 0.80 and 1.56 ns, gate at least 1.83 V, 0.47 mW
      - met
-     - signoff sim, 21 Dec 00:01 UTC
+     - signoff sim, 21 Dec 00:01
    * - tdc
      - ``ss_cold``
      - step error 0.49% (row tdc_step) at density 0.208 (vtdc 1.23 V). Dither 23, 48 and 73% of a step, step 57.4 ps at full density and 147.1 ps at 1/16
      - met
-     - signoff sim, 20 Dec 23:43 UTC
+     - signoff sim, 20 Dec 23:43
    * - tdc
      - ``ff_hot_low_supply``
      - step error 0.60% at density 0.222 (vtdc 1.10 V). Dither 25, 51 and 76%, step 54.7 to 231.9 ps
      - met
-     - signoff sim, 20 Dec 23:57 UTC
+     - signoff sim, 20 Dec 23:57
    * - tdc
      - ``ss_low_rc``, -40 C
      - step error 0.51% at density 0.252 (vtdc 1.23 V). Dither 23, 48 and 73%, step 58.8 to 112.4 ps
      - met
-     - signoff sim, 21 Dec 00:03 UTC
+     - signoff sim, 21 Dec 00:03
    * - tdc
      - ``ss_low_rc``, 125 C
      - step error 0.54% at density 0.352 (vtdc 1.28 V). Dither 22, 45 and 70%, step 72.9 ps at full density, and at 1/16 no edge crosses all eight cells
      - met
-     - signoff sim, 21 Dec 00:03 UTC
+     - signoff sim, 21 Dec 00:03
    * - tdc
      - ``ff_high_rc``, -40 C
      - step error 0.005% at density 0.099 (vtdc 1.05 V). Dither 30, 60 and 90%, step 35.7 to 113.9 ps
      - met
-     - signoff sim, 21 Dec 00:16 UTC
+     - signoff sim, 21 Dec 00:16
    * - tdc
      - ``ff_high_rc``, 125 C
      - step error 0.01% at density 0.122 (vtdc 1.10 V). Dither 28, 56 and 83%, step 45.3 to 240.1 ps
      - met
-     - signoff sim, 21 Dec 00:16 UTC
+     - signoff sim, 21 Dec 00:16
+
+The only row of the specification missed is band_overlap at ``ss_cold``. The NMOS fine capacitors swing less there
+while the MIM band step does not change, so bands 47 and 48 overlap by 9.1%, 55 and 56 by 17.0% and 39 and 40 by
+18.5%. It stays listed, because the mends in view (fine bits about 1.35 times wider, or a trim of bits 0 to 3
+against bit 4) move the DCO rows at tt, ss and ff as well.
 
 At ``ss_cold`` and ``ss_low_rc`` the counter's setup figure at 1.6 GHz is negative while every count is right. The
 figure subtracts the slowest ripple into the last bit, which comes only on a carry into that bit, so it is a bound
-rather than a failure. The ss ring does not reach that rate either: its fastest band runs at 886 MHz at
-``ss_cold``, where sample b keeps 232 ps of setup at 1 GHz.
+rather than a failure. The ss ring does not reach that rate either. Its fastest band runs at 886 MHz at
+``ss_cold`` and 861 MHz at ``ss_low_rc``, and sample b keeps 232 and 257 ps of setup at 1 GHz there.
 
 Results
 -------
