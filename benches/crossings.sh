@@ -49,6 +49,7 @@ for bench in "${benches[@]}"; do
         fi
         grep -E '^[a-z][a-z0-9_]* = ' "$folder"/spec/*/*/run.log "$folder"/spec/*/*/command.log 2>/dev/null \
             | sed 's/^[^:]*://; s/^/  /'
+        grep '^row ' "$folder.log" | sed 's/^/  /'
     done
 done
 

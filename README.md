@@ -84,8 +84,8 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 `make whole-loop` runs the 2 us loop with every block in transistors, which takes hours, and
 `make loop-behavioural` the same loop with behavioural blocks in a few minutes. `make crossings` runs the DCO,
 counter, converter and TDC benches once at the four crossings of process, supply, temperature and passives that the
-sign-off corners leave out, and takes about an hour and a half. The datasheet gives their figures. `.ci/run` installs what it uses and
-calls `make check`.
+sign-off corners leave out, and takes about an hour and a half. The datasheet gives their figures. `.ci/run`
+installs what it uses and calls `make check`.
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and
 `vlnggen`, Verilator 5, Icarus Verilog, g++ and GNU make, and the SKY130 PDK under `$PDK_ROOT`. The plots are made
