@@ -44,7 +44,7 @@ for bench in "${benches[@]}"; do
         folder="$out/${bench}_$name"
         echo "crossing $name, $bench bench, in $folder"
         if ! signoff sim "$config" "$bench" "${settings[@]}" -j 1 --out "$folder" > "$folder.log" 2>&1; then
-            echo "  failed, see $folder.log"
+            echo "  missed a row or failed, see $folder.log"
             failed=$((failed + 1))
         fi
         grep -E '^[a-z][a-z0-9_]* = ' "$folder"/spec/*/*/run.log "$folder"/spec/*/*/command.log 2>/dev/null \
@@ -53,4 +53,4 @@ for bench in "${benches[@]}"; do
     done
 done
 
-[ "$failed" -eq 0 ] || { echo "$failed crossing runs failed"; exit 1; }
+[ "$failed" -eq 0 ] || { echo "$failed crossing runs missed a row or failed"; exit 1; }

@@ -364,11 +364,12 @@ ranges allow:
      - high
 
 ``make crossings`` runs the DCO, counter, converter and TDC benches at all four and leaves each run in
-``build/crossings/BENCH_CROSSING`` (``BENCHES="counter tdc"`` runs some of them). The two corners with the other
-passives are written into a configuration under ``build/crossings``, because the sign-off runs every corner that a
-configuration in ``signoff/`` holds. The TDC bench keeps its row's two temperature ends at ``ss_low_rc`` and
-``ff_high_rc``, so it runs there at both -40 and 125 C. The phases bench is left out because its mismatch samples
-run at tt alone, and the loop bench because it takes about 50 minutes a corner.
+``build/crossings/BENCH_CROSSING`` (``BENCHES="counter tdc"`` runs some of them). It ends with an error while any
+run misses a row or fails. The two corners with the other passives are written into a configuration under
+``build/crossings``, because the sign-off runs every corner that a configuration in ``signoff/`` holds. The TDC
+bench keeps its row's two temperature ends at ``ss_low_rc`` and ``ff_high_rc``, so it runs there at both -40 and
+125 C. The phases bench is left out because its mismatch samples run at tt on band codes and frequency windows
+found there, and the loop bench because it takes about 50 minutes a corner.
 
 The counter and converter benches carry no row of the specification and are read against the block targets of the
 plan. The counter must count every rate from 247 MHz to 1.6 GHz without an error. The converter must cover 0.5 to
@@ -475,6 +476,8 @@ rows.
      - step error 0.01% at density 0.122 (vtdc 1.10 V). Dither 28, 56 and 83%, step 45.3 to 240.1 ps
      - met
      - signoff sim, 21 Dec 00:16
+
+``make crossings`` repeated the DCO runs from 21 Dec 00:55 with the same figures.
 
 The only row of the specification missed is band_overlap at ``ss_cold``. The NMOS fine capacitors swing less there
 while the MIM band step does not change, so bands 47 and 48 overlap by 9.1%, 55 and 56 by 17.0% and 39 and 40 by
