@@ -386,8 +386,11 @@ EOF
 # The window at the vtdc in vector nominal is scanned from a late edge in 200 ps steps while the
 # count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The
 # offset where the count falls is halved down to 12.5 ps or less first, so that the samples taken
-# on its way also bound the top thresholds, and each threshold is then halved down to the same,
-# about one row of the table.
+# on its way also bound the top thresholds, and each threshold is then halved down to
+# window_resolution_ps. At ff the thresholds lie 93 to 119 ps apart, and a 12.5 ps bracket read
+# onto a 10 ps grid had made that 80 to 130 ps.
+window_resolution_ps=3.125
+
 window_scan() {
     cat <<EOF
 alter @vphase0[pulse] = [ $vdd 0 0.35n 60p 60p 740p 1.6n ]
@@ -434,14 +437,14 @@ EOF
   else
 EOF
     window_update
-    cat <<'EOF'
+    cat <<EOF
     let peak = code
     let raised = offset_ps
   end
 end
 let k = 1
 while k le 8
-  while hi[k] - lo[k] gt 12.5
+  while hi[k] - lo[k] gt $window_resolution_ps
     if hi[k] gt 1e5
       break
     end

@@ -35,17 +35,9 @@ dither=$(awk '$1 == "DITHER" { rise[$2] = $3; fall[$2] = $4; step[$2] = $5 }
         for (c = 1; c < 4; c++)
             printf "row tdc_dither %d %.4f\n", c, ((rise[c] - rise[0]) + (fall[c] - fall[0]))/2/step[0]
     }' "$log") || fail "a dither code crossed no edge of each sense, see $log"
-window=$(awk '$1 == "WINDOW" { print $2, $3, $4 }' "$log" | sort -g | awk '
-    { offset[NR] = $1; delta += $2 - $1; code[NR] = $3 }
-    END {
-        if (NR < 10 || code[1] != 0) exit 1
-        delta /= NR
-        j = 1
-        for (g = offset[1]; g <= offset[NR] + 0.001; g += 10) {
-            while (j < NR && offset[j + 1] <= g + 0.001) j++
-            printf "row tdc_window %.1f %d\n", g + delta, code[j]
-        }
-    }') || fail "the window scan did not start at code 0, see $log"
+awk '$1 == "WINDOW" { print "window", $2, $3, $4 }' "$log" > "$work/tdc_table_window.txt"
+window=$("$root/build/bin/obeclk_fit" window-table --samples "$work/tdc_table_window.txt" \
+    --resolution "$window_resolution_ps") || fail "no window table from the scan in $log"
 
 awk '{ printf "row tdc_step %.4f %.2f\n", $1, $2 }' "$work/tdc_table_step.txt"
 echo "$dither"

@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <iterator>
 #include <map>
 #include <stdexcept>
 
@@ -350,5 +352,58 @@ std::vector<PeriodRow> period_table(const std::string& path)
             rows.push_back({band, fine, period, false});
         }
     }
+    return rows;
+}
+
+// lines: window OFFSET_PS TIME_PS CODE, one for each sample of the window scan, OFFSET being the reference
+// source's edge after the tap's and TIME the same edges timed at the pins
+std::vector<std::pair<double, int>> window_table(const std::string& path, double resolution)
+{
+    struct Sample {
+        double offset, time;
+        int code;
+    };
+    std::vector<Sample> samples;
+    read_lines(path, [&](const std::vector<std::string>& fields, const std::string& where) {
+        if (fields[0] != "window")
+            throw std::runtime_error(where + ": unknown line");
+        std::vector<double> values = numbers(fields, 1, where);
+        if (values.size() != 3 || values[2] != std::floor(values[2]) || values[2] < 0 || values[2] > 8)
+            throw std::runtime_error(where + ": expected window OFFSET_PS TIME_PS CODE");
+        samples.push_back({values[0], values[1], static_cast<int>(values[2])});
+    });
+    if (samples.size() < 2)
+        throw std::runtime_error(path + ": fewer than two samples");
+    std::sort(samples.begin(), samples.end(), [](const Sample& x, const Sample& y) { return x.offset < y.offset; });
+    if (samples.front().code != 0)
+        throw std::runtime_error(path + ": the earliest sample reads " + std::to_string(samples.front().code) +
+                                 ", not 0");
+
+    // the pins' delay taken as one mean, so that rows keep the exact spacing of the offsets
+    double delay = 0;
+    for (const Sample& sample : samples)
+        delay += sample.time - sample.offset;
+    delay /= samples.size();
+
+    // A threshold lies between the first sample that reaches its count and the last one before it that does
+    // not. Later samples below the count are the next edge entering and are left out.
+    std::vector<std::pair<double, int>> rows = {{samples.front().offset + delay, 0}};
+    for (int count = 1; count <= 8; ++count) {
+        auto reached = std::find_if(samples.begin(), samples.end(), [&](const Sample& s) { return s.code >= count; });
+        if (reached == samples.end())
+            break;
+        auto short_of = std::find_if(std::make_reverse_iterator(reached), samples.rend(),
+                                     [&](const Sample& s) { return s.code < count; });
+        // ngspice prints six digits, so an offset near 1000 ps comes rounded to 0.01 ps
+        if (reached->offset - short_of->offset > resolution * 1.01) {
+            char message[160];
+            std::snprintf(message, sizeof message, ": count %d lies between %g and %g ps, wider than %g ps", count,
+                          short_of->offset, reached->offset, resolution);
+            throw std::runtime_error(path + message);
+        }
+        rows.push_back({(reached->offset + short_of->offset) / 2 + delay, count});
+    }
+    if (rows.size() < 2)
+        throw std::runtime_error(path + ": no sample reaches count 1");
     return rows;
 }

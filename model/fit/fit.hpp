@@ -61,3 +61,6 @@ struct PeriodRow {
 };
 
 std::vector<PeriodRow> period_table(const std::string& path);
+
+// staircase rows of time ps and count, one at each count reached, from the window scan's samples
+std::vector<std::pair<double, int>> window_table(const std::string& path, double resolution);

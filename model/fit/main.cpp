@@ -14,7 +14,8 @@ static const char* usage =
     "  event-share --record FILE --vdd V --capacitance F --conductance S --from T --to T --events N\n"
     "  sensitivity --nominal P --high P --low P --step S\n"
     "  settled --runs FILE --reach V\n"
-    "  period-table --periods FILE\n";
+    "  period-table --periods FILE\n"
+    "  window-table --samples FILE --resolution PS\n";
 
 static std::map<std::string, std::string> options(int argc, char** argv, const std::set<std::string>& allowed)
 {
@@ -107,6 +108,25 @@ static int period_rows(int argc, char** argv)
     return 0;
 }
 
+// tdc_window rows in the parameter file's form
+static int window_rows(int argc, char** argv)
+{
+    std::vector<std::pair<double, int>> rows;
+    try {
+        auto values = options(argc, argv, {"--samples", "--resolution"});
+        double resolution = number(values, "--resolution");
+        if (!(resolution > 0))
+            throw std::runtime_error("--resolution must be positive");
+        rows = window_table(values["--samples"], resolution);
+    } catch (const std::exception& failure) {
+        std::fprintf(stderr, "obeclk_fit: %s\n", failure.what());
+        return 2;
+    }
+    for (const auto& [time, count] : rows)
+        std::printf("row tdc_window %.1f %d\n", time, count);
+    return 0;
+}
+
 int main(int argc, char** argv)
 {
     if (argc < 2) {
@@ -116,6 +136,8 @@ int main(int argc, char** argv)
 
     if (std::string(argv[1]) == "period-table")
         return period_rows(argc, argv);
+    if (std::string(argv[1]) == "window-table")
+        return window_rows(argc, argv);
 
     // print nothing until every figure is known
     Figures figures;

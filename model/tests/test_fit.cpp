@@ -210,6 +210,77 @@ static void test_period_table()
                    "not a number");
 }
 
+// window table, thresholds 90 and 110 ps apart from 307 ps, each bracketed within 2 ps, and pins 37 ps
+// earlier than the sources give or take 1 ps
+static std::string window_samples(bool reversed, bool drop)
+{
+    std::vector<std::string> lines;
+    char line[96];
+    auto add = [&](double offset, int code) {
+        double jitter = (lines.size() % 2 ? 1 : -1);
+        std::snprintf(line, sizeof line, "window %g %g %d\n", offset, offset - 37 + jitter, code);
+        lines.push_back(line);
+    };
+    add(-150, 0);
+    add(50, 0);
+    double threshold = 307;
+    for (int count = 1; count <= 8; ++count) {
+        add(threshold - 1, count - 1);
+        add(threshold + 1, count);
+        threshold += count % 2 ? 90 : 110;
+    }
+    if (drop)
+        add(1200, 0);
+    if (lines.size() % 2)
+        add(-100, 0);
+    std::string text;
+    if (reversed)
+        for (auto line = lines.rbegin(); line != lines.rend(); ++line)
+            text += *line;
+    else
+        for (const std::string& line : lines)
+            text += line;
+    return text;
+}
+
+static void test_window_table()
+{
+    for (bool reversed : {false, true}) {
+        std::string order = reversed ? " reversed" : "";
+        Run result = run("window-table --resolution 3 --samples '" +
+                         write_text("window.txt", window_samples(reversed, true)) + "'");
+        auto has = [&](const std::string& row) { return result.out.find(row + "\n") != std::string::npos; };
+        report("window table first row" + order, result.status == 0 && has("row tdc_window -187.0 0"),
+               result.out + result.err);
+        report("window table thresholds" + order,
+               has("row tdc_window 270.0 1") && has("row tdc_window 360.0 2") && has("row tdc_window 470.0 3") &&
+                   has("row tdc_window 960.0 8"),
+               result.out);
+        size_t rows = 0;
+        for (size_t at = result.out.find("row tdc_window"); at != std::string::npos;
+             at = result.out.find("row tdc_window", at + 1))
+            ++rows;
+        report("window table one row a count" + order, rows == 9, std::to_string(rows) + " rows");
+    }
+
+    expect_failure("window table coarse bracket",
+                   run("window-table --resolution 1.5 --samples '" +
+                       write_text("window_coarse.txt", window_samples(false, false)) + "'"),
+                   "count 1 lies between 306 and 308 ps");
+    expect_failure("window table late start", run("window-table --resolution 3 --samples " +
+                                                  in_cases("fit_window_late_start.txt")),
+                   "not 0");
+    expect_failure("window table garbled",
+                   run("window-table --resolution 3 --samples " + in_cases("fit_window_garbled.txt")),
+                   "not a number");
+    expect_failure("window table missing",
+                   run("window-table --resolution 3 --samples " + in_cases("fit_no_such_file.txt")), "cannot open");
+    expect_failure("window table never reached",
+                   run("window-table --resolution 3 --samples '" +
+                       write_text("window_flat.txt", "window -150 -187 0\nwindow 50 13 0\n") + "'"),
+                   "no sample reaches count 1");
+}
+
 int main(int argc, char** argv)
 {
     if (!start_tests(argc, argv, "obeclk_fit"))
@@ -219,6 +290,7 @@ int main(int argc, char** argv)
     test_event_share();
     test_small_fits();
     test_period_table();
+    test_window_table();
 
     return finish_tests();
 }
