@@ -387,8 +387,7 @@ EOF
 # count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The
 # offset where the count falls is halved down to 12.5 ps or less first, so that the samples taken
 # on its way also bound the top thresholds, and each threshold is then halved down to
-# window_resolution_ps. At ff the thresholds lie 93 to 119 ps apart, and a 12.5 ps bracket read
-# onto a 10 ps grid had made that 80 to 130 ps.
+# window_resolution_ps, because the thresholds lie up to 22 ps off a whole step at ff.
 window_resolution_ps=3.125
 
 window_scan() {

@@ -72,6 +72,29 @@ Window scan stopped at the seventh cell
    alignment and corrected the wrong way. The scan now reads the highest cell set, and the table at tt reaches 8
    at about 1080 ps at a 100 ps step.
 
+Window thresholds read onto a 10 ps grid
+   The window table halved each threshold to 12.5 ps and then read the samples onto a 10 ps grid, which put each
+   threshold at the first grid row after the first sample that reached it. At ff the table gave thresholds 100,
+   100, 80, 130 and 90 ps apart from 332.8 ps. A deck of the TDC bench's fixture on a vtdc source, at the vtdc of
+   a 100 ps step found by the sign-off run's model bench (1.052 V at ff, 1.151 V at tt), halved every threshold
+   to 1.6 ps. The thresholds lie 106, 92, 93, 119, 97, 104 and 97 ps apart at ff and 110, 107, 94, 101, 99, 83
+   and 103 ps apart at tt, while in the same deck the unsampled chain crosses its cells 99.3 to 101.2 ps apart at
+   both corners. The grid therefore made about half of the ff spread, and the rest arises where the cells are
+   sampled. The scan now halves each threshold to 3.125 ps, and the table holds one row at the middle of each
+   threshold's last bracket. At ff that takes 49 samples in place of 33, and the model bench at ff
+   (``signoff sim signoff/obeclk.toml model --corner ff``) took 15.4 minutes against 15.0 in the last sign-off
+   run. Its table puts the thresholds at 320.6, 423.7, 517.4, 604.9, 726.8, 820.6, 926.8 and 1008.1 ps, within
+   5.4 ps of the deck above except the last, which that deck and the same scan run in a session of its own put
+   at 1026 ps. The sweep runs earlier in the bench's session move it, while a first run that leaves every latch
+   set or every latch clear does not. The loop model gives the same figures with either value.
+
+   The samplers decide as if the crossing lay 95 to 112 ps after the sampling clock, depending on the bit, with
+   no pattern of even and odd cells. The spread is not the simulator's step. With a 3 ps maximum step in place of
+   30 ps the ff thresholds lie 106, 88, 95, 122, 95, 105 and 97 ps apart, each within 6 ps of the same threshold
+   at 30 ps. Holding the other seven taps still moved the first three ff thresholds by less than 1.5 ps, so the
+   fixture's tap edges are not the cause either. The cause is not found yet. The samplers' decision times and the
+   kick on the chain nodes at each threshold are the next step.
+
 Converter
 ---------
 
@@ -234,8 +257,11 @@ Jitter at the limit at ff, off the 1/32 grid
    the extra codes of the selection dither, settles the step 2 to 4% long and the two selectable phases measure
    differently. Runs of the model on the ff parameters of the model bench give 8.3 ps at that word with the
    selection dither off and 8.0 ps with the window made uniform, while at tt the selection dither lowers it from
-   9.1 to 7.9 ps. Loading the dither weight from the measured share did not help (12.0 ps). Not fixed yet: the
-   cause of the cell spread at ff in the TDC is the next step.
+   9.1 to 7.9 ps. Loading the dither weight from the measured share did not help (12.0 ps). About half of the cell
+   spread was the window table's 10 ps grid (see TDC and phase selector). With the thresholds halved to 3.125 ps,
+   the model bench at ff (``signoff sim signoff/obeclk.toml model --corner ff``, model on blocks fitted to the
+   schematic) gives 10.4 ps at that word, a peaking of 0.71 dB and a bandwidth of 1.488 MHz against 1.5 MHz. The
+   rest of the spread arises in the sampling and is not mended, and the bandwidth at ff is now listed.
 
 Model ring started ahead of the run's
    The model started the ring 0.7 ns after the logic's edge and timed the TDC from that edge. In the settling run
@@ -288,5 +314,12 @@ Two resting points of the supply code at ff
    at every event, without the skip pattern's ripple, gives the same two points. Window rows at the middle of each
    threshold's bracket, in place of the 10 ps grid (419.0, 519.0 and 606.5 ps at ff), were tried with the accumulator
    also reset to 768. The ff code then settled near 1.07 with edges up to 1.08 (959.7 us) and the ff jitter fell to
-   10.84 ps, but the ff bandwidth fell to 1.47 MHz, so the table was left as the bench writes it. Not mended yet. The
-   ff cells of 80 and 130 ps in the window, and where the PLL entry leaves the edges, are the next steps.
+   10.84 ps, but the ff bandwidth fell to 1.47 MHz, so the table was left as the bench writes it.
+
+   The bench now halves each threshold to 3.125 ps (see TDC and phase selector), and in the model bench run at ff
+   quoted under the jitter entry above the thresholds lie at 423.7, 517.4, 604.9 and 726.8 ps. Edges at the first
+   place cross cells 91 ps wide on average, and the step rests at 1.10 of a sixteenth from vtdc settled at density
+   one half. Edges at the second cross cells 105 ps wide, and it rests at 0.956 from the reset code (seeds 41 to 43
+   of the calibration run, over its last 0.5 ms), which gives a calibration figure of 48.5 us. The two points
+   therefore remain, because they come from the spread that the samplers add. Not mended yet. That spread, and
+   where the PLL entry leaves the edges, are the next steps.
