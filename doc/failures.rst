@@ -86,7 +86,8 @@ Window thresholds read onto a 10 ps grid
    run. Its table puts the thresholds at 320.6, 423.7, 517.4, 604.9, 726.8, 820.6, 926.8 and 1008.1 ps, within
    5.4 ps of the deck above except the last, which that deck and the same scan run in a session of its own put
    at 1026 ps. The sweep runs earlier in the bench's session move it, while a first run that leaves every latch
-   set or every latch clear does not. The loop model gives the same figures with either value.
+   set or every latch clear does not. The loop model gives the same figures with either value. At tt the model
+   bench took 12.5 minutes against 12.6, and its thresholds lie within 1.4 ps of the deck above.
 
    The samplers decide as if the crossing lay 95 to 112 ps after the sampling clock, depending on the bit, with
    no pattern of even and odd cells. The spread is not the simulator's step. With a 3 ps maximum step in place of

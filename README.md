@@ -49,22 +49,22 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 29.7 mV (-25.9, 5.3) | 16.3 mV | | schematic, loop bench (settling run) |
 | model against the settling run, RMS difference after the quarter-period step | at most 20% | 6.5% | 11.1% | not finished (listed) | model and schematic, loop bench (settling run) |
 | model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 9.9% | 18.5% | not finished (listed) | model and schematic, loop bench (ten-cycle run) |
-| bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.85 MHz | 1.488 MHz (listed) | model, model bench |
-| peaking | at most 2 dB | 0.60 dB | 0.78 dB | 0.71 dB | model, model bench |
-| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.57 ps | 8.36 ps | 10.40 ps | model, estimate, model bench |
+| bandwidth | 1.5 to 3 MHz | 1.68 MHz | 1.85 MHz | 1.488 MHz (listed) | model, model bench |
+| peaking | at most 2 dB | 0.62 dB | 0.78 dB | 0.71 dB | model, model bench |
+| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.46 ps | 8.36 ps | 10.40 ps | model, estimate, model bench |
 | lock from reset over band placements | at most 20 us | 16.0 us | 15.8 us | 16.0 us | model, model bench |
-| calibration from the reset supply code | at most 200 us | 16.9 us (listed) | 38.6 us (listed) | 48.5 us (listed) | model of this revision on the parameters that the previous sign-off run fitted |
-| drift excursion under the drift_hold ramps | at most 100 ps | 116.6 ps (listed) | 1600 ps, lock lost (listed) | 133.7 ps (listed) | model, model bench |
-| in-band phase noise spread over temperature | at most 1 dB (stretch) | 0.58 dB | 0.15 dB | 0.22 dB | model, estimate, model bench |
+| calibration from the reset supply code | at most 200 us | 18.0 us (listed) | 38.6 us (listed) | 48.5 us (listed) | model, model bench at tt and ff, and at ss the model of this revision on the parameters that the previous sign-off run fitted |
+| drift excursion under the drift_hold ramps | at most 100 ps | 124.2 ps (listed) | 1600 ps, lock lost (listed) | 133.7 ps (listed) | model, model bench |
+| in-band phase noise spread over temperature | at most 1 dB (stretch) | 0.55 dB | 0.15 dB | 0.22 dB | model, estimate, model bench |
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
 
 The loop and model figures come from the sign-off run of `.ci/run` on a clean clone of this revision, in which
 the loop bench took 53.1 minutes at tt and 49.0 at ss. At ff the settling run does
 not finish within the bench's 85 minutes, so the loop rows that need ff stay listed. The count of 0 at ff comes from
 an earlier ten-cycle run at ff of the same circuits, read on the counter's flop clocks as the bench now reads them.
-The model rows at ff, calibration included, come from `signoff sim signoff/obeclk.toml model --corner ff` after the
-TDC window scan was made to halve each threshold to 3.125 ps, and the tt and ss model rows have not been rerun with
-that scan.
+The model rows at tt and ff, calibration included, come from `signoff sim signoff/obeclk.toml model --corner tt`
+and `--corner ff` after the TDC window scan was made to halve each threshold to 3.125 ps (12.5 and 15.4 minutes),
+and the ss model rows have not been rerun with that scan.
 
 The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch
 (the fastest band at tt fell from 1232 to 1060 MHz). Random jitter and in-band phase noise are estimates from the
