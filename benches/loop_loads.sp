@@ -1,7 +1,7 @@
 * lane clock load: the clock-side devices of four lane samplers (a 1 um tail nmos and two 0.5 um
 * reset pmos each), lumped into one device of each kind with the same gate area, and the clock wire.
-* the drains sit on the rails where the sampler's reset phase leaves them, because a drain floating on
-* a few fF doubled the Newton iterations at every clock edge at ff and -40 C.
+* the tail drain sits at ground, as in the sampler's evaluation phase, and the reset drains at vdd, because a
+* drain floating on a few fF doubled the Newton iterations at every clock edge at ff and -40 C.
 .subckt lane_clock_load clk vdd vss
 xtails vss clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xresets vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -378,3 +378,80 @@ buffer, the converter's event times, the FLL hop, the refinement window or the t
        before the sampling edge rather than 100 ps, and the first hop's excursion clips on d = 3 samples.
      - Not yet changed: a guard of 8/64.
      - Logic bench case "no late start edge in lock with the dither"; row drift_hold (model).
+
+Changes made while building the third revision
+----------------------------------------------
+
+Three changes were given to a reader who had no part in them, with the specification, the plan and the failure
+notes: PRESET_SUPPLY reset to 768, the TDC window table measured by halving each threshold to 3.125 ps with one
+row at the middle of each bracket, and the lumped lane load's drains tied to the rails. The reader read the
+sources and ran one loop model run at ff and no circuit simulation. The reader found the lane load sound apart
+from its comment, which was corrected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 36
+     - high
+     - The calibration run started vtdc settled at the preset code of 768, but the modulator runs the LMS
+       accumulator's reset code of 2048 until enable. From that start the ff step rests at 1.09 to 1.12 of a
+       sixteenth and the figure is not made.
+     - The run now starts where the accumulator's reset code settles vtdc. The ff resting point is not mended.
+     - Row calibration (model, pending at ff).
+   * - 37
+     - medium
+     - At integer words calibration is off and every enable loads PRESET_SUPPLY. Held at 768, the settled step is
+       0.85 to 0.99 of a sixteenth at tt, 1.12 to 1.31 at ss and 0.65 to 0.76 at ff for FCW 6.0 to 7.0, which at ss
+       and FCW 7.0 would scale the bandwidth to about 1.4 MHz (an estimate from the fitted tables).
+     - Not yet changed: the datasheet should ask for PRESET_SUPPLY from a calibrated SUPPLY read-back before an
+       integer-word start, or calibrate just off the integer word first.
+     - Pending item review_third_revision.
+   * - 38
+     - low
+     - The datasheet calls PRESET_SUPPLY the code of the preset start, but a cold start loads it too, and between
+       reset and enable SUPPLY reads 2048 while PRESET_SUPPLY reads 768.
+     - Not yet changed: correct the register text and extend the preset test to read SUPPLY after reset.
+     - Pending item review_third_revision.
+   * - 39
+     - low
+     - The model keeps its own copies of the reset codes, so a change in the RTL would move the calibration start
+       without a failure.
+     - Not yet changed: read the reset values from the Verilated logic before the writes.
+     - Pending item review_third_revision.
+   * - 40
+     - medium
+     - Below the chain's threshold (about 0.71 V at ff) the model's step table throws, so a preset start written
+       within about a microsecond of reset release, or a calibration that rails at code 0, stops the model where the
+       TDC would read 0.
+     - Not yet changed: model a stalled chain below the threshold.
+     - Pending item review_third_revision.
+   * - 41
+     - medium
+     - With the window resolved to 3.125 ps the ff bandwidth reads 1.488 MHz against 1.5 MHz, with peaking at 0.71 dB.
+     - Not yet changed: about 10% more loop gain (KP and KI scaled together) would give about 1.64 MHz at ff and
+       2.0 MHz at ss, an estimate that needs the model and loop benches at every corner.
+     - Row bandwidth (model, pending at ff).
+   * - 42
+     - medium
+     - The eighth ff threshold reads 18 ps early in the bench's session against a session of its own, and a 3 ps
+       maximum step moves thresholds by up to 6 ps, more than the 3.125 ps resolution.
+     - Not yet changed: start each sample from a defined latch and chain state, tighten the step near the sampling
+       edge, and repeat the scan in reverse order, failing on a threshold that moves by more than the resolution.
+     - Pending item review_third_revision.
+   * - 43
+     - low
+     - A sample that is the first to reach two counts gives two window rows at the same time, which the parameter
+       reader rejects, and a scan that reaches only one count still gives a table.
+     - Not yet changed: one row for a jump, and a failure below about seven counts.
+     - Pending item review_third_revision.
+   * - 44
+     - low
+     - The README still gave the ff loop rows as not finished after the ff settling run was made to finish.
+     - The README gives the ff loop figures.
+     - Sign-off run of ``.ci/run``.

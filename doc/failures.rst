@@ -329,3 +329,13 @@ Two resting points of the supply code at ff
    of the calibration run, over its last 0.5 ms), which gives a calibration figure of 48.5 us. The two points
    therefore remain, because they come from the spread that the samplers add. Not mended yet. That spread, and
    where the PLL entry leaves the edges, are the next steps.
+
+Calibration figure started from a vtdc the chip does not reach
+   The calibration run started vtdc settled at the preset code of 768, but the skip modulator runs the LMS
+   accumulator's reset code of 2048 from reset release until enable loads the preset, so after a few microseconds
+   vtdc sits where density one half settles it (1.57 V at ff). From there the ff edges park at the first place
+   above and the step rests at 1.09 to 1.12 of a sixteenth, so the figure is not made at ff. The run now starts
+   vtdc where the accumulator's reset code settles it. On the parameters of this revision's model bench runs it
+   gives 10.5 us at tt and 40.8 us at ss, and at ff the step does not stay within 8%, so the row stays listed.
+   Resetting the accumulator to the preset code as well ends at the same resting point at ff (see Logic), so the
+   ff cells' spread is what must be mended.

@@ -227,7 +227,9 @@ double calibration_us(const Parameters& p)
     Presets presets = find_presets(p, fcw, corner);
     LoopOptions options;
     options.seed = 41;
-    options.vtdc_start = settled_vtdc(p, reg::supply_reset / double(1 << reg::supply_bits), p.vdd);
+    // the modulator runs the LMS accumulator's reset code until enable loads the preset, so vtdc starts where
+    // that code settles it
+    options.vtdc_start = settled_vtdc(p, reg::lms_reset / double(1 << reg::supply_bits), p.vdd);
     auto loop = start(p, options, start_writes(fcw, presets, full_control | reg::preset_start, 0, false));
 
     std::vector<double> time, ratio;
