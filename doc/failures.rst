@@ -330,6 +330,14 @@ Two resting points of the supply code at ff
    therefore remain, because they come from the spread that the samplers add. Not mended yet. That spread, and
    where the PLL entry leaves the edges, are the next steps.
 
+Model twin of the ten-cycle run slow at ff with the finer window
+   With the window resolved to 3.125 ps, the sign-off run's model twin of the ten-cycle run at ff corrected the
+   200 ps start error to 152 ps in ten edges, where the transistor run reached 67 ps, so agreement_cycles read
+   28.9% against 20%. The transistor run was the same as with the 10 ps grid, where the twin reached 55 ps (5.4%).
+   The ff thresholds moved about 10 ps earlier (320.6 ps against 332.8 for the first), and the twin's first tracked
+   edge read a reference error of 209 ps against 109, one cell apart. Why one cell at the first edge slows the whole
+   correction is not found yet. The next step is to run the twin edge by edge beside the run's TDC codes (q0 to q7).
+
 Calibration figure started from a vtdc the chip does not reach
    The calibration run started vtdc settled at the preset code of 768, but the skip modulator runs the LMS
    accumulator's reset code of 2048 from reset release until enable loads the preset, so after a few microseconds
