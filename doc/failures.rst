@@ -335,8 +335,12 @@ Model twin of the ten-cycle run slow at ff with the finer window
    200 ps start error to 152 ps in ten edges, where the transistor run reached 67 ps, so agreement_cycles read
    28.9% against 20%. The transistor run was the same as with the 10 ps grid, where the twin reached 55 ps (5.4%).
    The ff thresholds moved about 10 ps earlier (320.6 ps against 332.8 for the first), and the twin's first tracked
-   edge read a reference error of 209 ps against 109, one cell apart. Why one cell at the first edge slows the whole
-   correction is not found yet. The next step is to run the twin edge by edge beside the run's TDC codes (q0 to q7).
+   edge read a reference error of 209 ps against 109, one cell apart. The twin on the sign-off run's ff parameters
+   with only the window rows moved shows how narrow this is: with the thresholds 3 ps later it still ends at 152 ps,
+   with 6 ps later at 64 ps and with 9 ps later at 55 ps, as with the grid. The first late edge therefore lies
+   within a few ps of a threshold at ff, closer than the window is known (see TDC and phase selector). Why the
+   reading one cell later at the first edge slows the output's correction for all ten edges is not found yet. The
+   next step is to run the twin edge by edge beside the run's TDC codes (q0 to q7).
 
 Calibration figure started from a vtdc the chip does not reach
    The calibration run started vtdc settled at the preset code of 768, but the skip modulator runs the LMS
