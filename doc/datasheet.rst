@@ -145,7 +145,8 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
    * - 8
      - any
      - PRESET_SUPPLY
-     - 12-bit supply code for the preset start (skip density code/4096)
+     - 12-bit supply code loaded into the LMS accumulator at every enable, cold or preset (skip density
+       code/4096); until the first enable the converter runs the accumulator's reset code of 2048
      - 768
    * - 9
      - any

@@ -416,8 +416,8 @@ from its comment, which was corrected.
      - low
      - The datasheet calls PRESET_SUPPLY the code of the preset start, but a cold start loads it too, and between
        reset and enable SUPPLY reads 2048 while PRESET_SUPPLY reads 768.
-     - Not yet changed: correct the register text and extend the preset test to read SUPPLY after reset.
-     - Pending item review_third_revision.
+     - The register text says that every enable loads it and that the converter runs 2048 until then.
+     - Logic test ``test_preset`` (PRESET_SUPPLY reads 768 and SUPPLY 2048 after reset).
    * - 39
      - low
      - The model keeps its own copies of the reset codes, so a change in the RTL would move the calibration start

@@ -6,6 +6,7 @@ module test_preset;
   localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
   localparam logic [3:0] BAND_STEP        = 4'hD;
   localparam logic [3:0] WEIGHT           = 4'hE;
+  localparam logic [3:0] SUPPLY           = 4'hE;
 
   int          cycles;
   logic [15:0] value;
@@ -14,6 +15,8 @@ module test_preset;
     reset_logic();
     read_register(PRESET_SUPPLY, value);
     check(value == 16'd768, "preset supply code resets to 768");
+    read_register(SUPPLY, value);
+    check(value == 16'd2048, "supply code in use resets to 2048 until the first enable");
     write_register(PRESET_BAND, 16'd45);
     write_register(PRESET_FINE, 16'd77);
     write_register(GAIN, 16'd12345);
