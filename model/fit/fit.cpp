@@ -401,9 +401,17 @@ std::vector<std::pair<double, int>> window_table(const std::string& path, double
                           short_of->offset, reached->offset, resolution);
             throw std::runtime_error(path + message);
         }
-        rows.push_back({(reached->offset + short_of->offset) / 2 + delay, count});
+        // a sample that passes two counts at once gives one row, at the higher count
+        double time = (reached->offset + short_of->offset) / 2 + delay;
+        if (rows.size() > 1 && rows.back().first == time)
+            rows.back().second = count;
+        else
+            rows.push_back({time, count});
     }
     if (rows.size() < 2)
         throw std::runtime_error(path + ": no sample reaches count 1");
+    if (rows.back().second < 7)
+        throw std::runtime_error(path + ": the scan reaches count " + std::to_string(rows.back().second) +
+                                 " only, short of 7");
     return rows;
 }

@@ -62,5 +62,6 @@ struct PeriodRow {
 
 std::vector<PeriodRow> period_table(const std::string& path);
 
-// staircase rows of time ps and count, one at each count reached, from the window scan's samples
+// staircase rows of time ps and count from the window scan's samples, one at each threshold, so a sample
+// that passes two counts at once gives a single row at the higher one
 std::vector<std::pair<double, int>> window_table(const std::string& path, double resolution);

@@ -275,6 +275,25 @@ static void test_window_table()
                    "not a number");
     expect_failure("window table missing",
                    run("window-table --resolution 3 --samples " + in_cases("fit_no_such_file.txt")), "cannot open");
+    // count 3 reached straight from 1 between 416 and 418 ps
+    std::string jump = "window -150 -187 0\nwindow 306 269 0\nwindow 308 271 1\nwindow 416 379 1\n"
+                       "window 418 381 3\n";
+    for (int count = 4; count <= 7; ++count)
+        jump += "window " + std::to_string(300 + 100 * count) + " " + std::to_string(263 + 100 * count) + " " +
+                std::to_string(count - 1) + "\nwindow " + std::to_string(302 + 100 * count) + " " +
+                std::to_string(265 + 100 * count) + " " + std::to_string(count) + "\n";
+    Run jumped = run("window-table --resolution 3 --samples '" + write_text("window_jump.txt", jump) + "'");
+    report("window table jump of two counts",
+           jumped.status == 0 && jumped.out.find("row tdc_window 380.0 3\n") != std::string::npos &&
+               jumped.out.find(" 2\n") == std::string::npos &&
+               jumped.out.find("row tdc_window 964.0 7\n") != std::string::npos,
+           jumped.out + jumped.err);
+
+    expect_failure("window table short of seven counts",
+                   run("window-table --resolution 3 --samples '" +
+                       write_text("window_short.txt", "window -150 -187 0\nwindow 306 269 0\nwindow 308 271 1\n"
+                                                      "window 406 369 1\nwindow 408 371 6\n") + "'"),
+                   "reaches count 6 only");
     expect_failure("window table never reached",
                    run("window-table --resolution 3 --samples '" +
                        write_text("window_flat.txt", "window -150 -187 0\nwindow 50 13 0\n") + "'"),
