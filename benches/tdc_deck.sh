@@ -79,6 +79,17 @@ xq5 q5 vdd q_load
 xq6 q6 vdd q_load
 xq7 q7 vdd q_load
 
+* The operating point of every run holds each bit's latch clear. Otherwise it starts from the state
+* the previous run left, and a window sample would depend on the runs before it in the session.
+.ic v(xtdc.xbit0.latch)=0 v(xtdc.xbit0.latch_b)=$vdd
+.ic v(xtdc.xbit1.latch)=0 v(xtdc.xbit1.latch_b)=$vdd
+.ic v(xtdc.xbit2.latch)=0 v(xtdc.xbit2.latch_b)=$vdd
+.ic v(xtdc.xbit3.latch)=0 v(xtdc.xbit3.latch_b)=$vdd
+.ic v(xtdc.xbit4.latch)=0 v(xtdc.xbit4.latch_b)=$vdd
+.ic v(xtdc.xbit5.latch)=0 v(xtdc.xbit5.latch_b)=$vdd
+.ic v(xtdc.xbit6.latch)=0 v(xtdc.xbit6.latch_b)=$vdd
+.ic v(xtdc.xbit7.latch)=0 v(xtdc.xbit7.latch_b)=$vdd
+
 vref ref_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 vphase0 phase0 0 pulse({vdd} 0 0.1n 60p 60p 740p 1.6n)
 vdither0 dither0_source 0 pulse(0 0 0 100p 100p 1n 2n)
@@ -306,6 +317,8 @@ EOF
 # 20% and 80% of the supply there is read once more from a longer run, 600 ps later.
 # The code is the highest cell set, the cells that the start edge has reached. Once the tap's
 # falling edge enters the chain it clears the cells from q0 up, so leading ones would stop short.
+# The samples run at a 5 ps maximum step. A sampler near its threshold takes over 100 ps to
+# decide, and at 30 ps the thresholds moved by up to 5 ps, more than the resolution.
 window_sample() {
     cat <<'EOF'
 let ref_edge = 1e-12*(250 + offset_ps)
@@ -318,7 +331,7 @@ while unsettled eq 1
     echo "FAILED a code bit never settled at offset $&offset_ps"
     quit 1
   end
-  tran 10p $&stop 0 30p
+  tran 10p $&stop 0 5p
   let t_tap = -1
   let t_ref = -1
   meas tran t_tap when v(tap0)=$&half rise=1
@@ -387,7 +400,8 @@ EOF
 # count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The
 # offset where the count falls is halved down to 12.5 ps or less first, so that the samples taken
 # on its way also bound the top thresholds, and each threshold is then halved down to
-# window_resolution_ps, because the thresholds lie up to 22 ps off a whole step at ff.
+# window_resolution_ps. Both ends of every bracket are then sampled again from the top count down,
+# and a threshold that has left its bracket stops the scan.
 window_resolution_ps=3.125
 
 window_scan() {
@@ -454,6 +468,28 @@ EOF
     cat <<'EOF'
   end
   let k = k + 1
+end
+let k = 8
+while k ge 1
+  if hi[k] lt 1e5
+    let offset_ps = hi[k]
+EOF
+    window_sample
+    cat <<'EOF'
+    if code lt k
+      echo "FAILED count $&k is not reached again at $&offset_ps ps in the reverse pass"
+      quit 1
+    end
+    let offset_ps = lo[k]
+EOF
+    window_sample
+    cat <<'EOF'
+    if code ge k
+      echo "FAILED count $&k is reached already at $&offset_ps ps in the reverse pass"
+      quit 1
+    end
+  end
+  let k = k - 1
 end
 EOF
 }

@@ -48,10 +48,17 @@ xry y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 .ends
 
 * sampler, latch and output bit
+* The latch is driven through an inverter pair on each side. Loaded by the nand gates directly,
+* x and y carried a load that changed with the state the latch held, so each sampler leaned
+* toward its previous bit by up to 20 ps of start-edge time at ff.
 .subckt tdc_bit clk inp inm q vdd vss
 xsample clk inp inm x y vdd vss tdc_sampler
-xset x latch_b latch vdd vss tdc_nand2
-xreset y latch latch_b vdd vss tdc_nand2
+xisolate_x x x_b vdd vss tdc_inverter     $ minimum size, the same light load on x and y
+xisolate_y y y_b vdd vss tdc_inverter
+xrestore_x x_b set_b vdd vss tdc_inverter
+xrestore_y y_b reset_b vdd vss tdc_inverter
+xset set_b latch_b latch vdd vss tdc_nand2
+xreset reset_b latch latch_b vdd vss tdc_nand2
 xout latch_b q vdd vss tdc_inverter wn=0.65 wp=1.3    $ drives the logic input and its wire
 .ends
 
