@@ -441,15 +441,18 @@ from its comment, which was corrected.
      - medium
      - The eighth ff threshold reads 18 ps early in the bench's session against a session of its own, and a 3 ps
        maximum step moves thresholds by up to 6 ps, more than the 3.125 ps resolution.
-     - Not yet changed: start each sample from a defined latch and chain state, tighten the step near the sampling
-       edge, and repeat the scan in reverse order, failing on a threshold that moves by more than the resolution.
-     - Pending item review_third_revision.
+     - The samplers drive their latches through inverter pairs, so the latch state no longer moves a threshold.
+       Every run of the TDC fixture starts with clear latches, the window samples run at a 5 ps maximum step, and
+       the scan samples both ends of every bracket again from the top count down and fails on a threshold that
+       has left its bracket.
+     - Reverse pass of the window scan in the TDC table script (model bench).
    * - 43
      - low
      - A sample that is the first to reach two counts gives two window rows at the same time, which the parameter
        reader rejects, and a scan that reaches only one count still gives a table.
-     - Not yet changed: one row for a jump, and a failure below about seven counts.
-     - Pending item review_third_revision.
+     - A sample that passes two counts gives one row at the higher count, and a scan that reaches fewer than seven
+       counts fails.
+     - Tests of the window table in ``model/tests/test_fit.cpp`` (jump of two counts, short of seven counts).
    * - 44
      - low
      - The README still gave the ff loop rows as not finished after the ff settling run was made to finish.

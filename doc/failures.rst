@@ -85,16 +85,57 @@ Window thresholds read onto a 10 ps grid
    (``signoff sim signoff/obeclk.toml model --corner ff``) took 15.4 minutes against 15.0 in the last sign-off
    run. Its table puts the thresholds at 320.6, 423.7, 517.4, 604.9, 726.8, 820.6, 926.8 and 1008.1 ps, within
    5.4 ps of the deck above except the last, which that deck and the same scan run in a session of its own put
-   at 1026 ps. The sweep runs earlier in the bench's session move it, while a first run that leaves every latch
-   set or every latch clear does not. The loop model gives the same figures with either value. At tt the model
+   at 1026 ps. The sweep runs earlier in the bench's session moved it through the latch states they left (see
+   below). The loop model gives the same figures with either value. At tt the model
    bench took 12.5 minutes against 12.6, and its thresholds lie within 1.4 ps of the deck above.
 
-   The samplers decide as if the crossing lay 95 to 112 ps after the sampling clock, depending on the bit, with
-   no pattern of even and odd cells. The spread is not the simulator's step. With a 3 ps maximum step in place of
-   30 ps the ff thresholds lie 106, 88, 95, 122, 95, 105 and 97 ps apart, each within 6 ps of the same threshold
-   at 30 ps. Holding the other seven taps still moved the first three ff thresholds by less than 1.5 ps, so the
-   fixture's tap edges are not the cause either. The cause is not found yet. The samplers' decision times and the
-   kick on the chain nodes at each threshold are the next step.
+   The samplers decided as if the crossing lay 100 to 122 ps after the sampling clock, depending on the bit, with
+   no pattern of even and odd cells. Neither the simulator's step (a 3 ps maximum step moved the ff thresholds by up to
+   6 ps) nor the other seven taps explained it. The cause was the latch behind each sampler. Its NAND gates loaded x
+   and y directly, with a load that depended on the state the latch held, so each sampler leaned toward that state.
+   In a deck of the fixture at ff, bits 2, 3 and 7 started with their latches set (30 ps step), and only those bits still read 1
+   with the crossing 112 to 122 ps after the clock. The other bits needed it within 100 to 105 ps. The operating
+   point of each run takes the latch states from the solver, so the pattern differed between tt and ff and moved
+   with the runs before it in a session. In the loop the latch holds the previous code, so a bit near its threshold
+   had a hysteresis of up to 20 ps. Other suspects were tested in the same deck and ruled out. Reversing the order
+   of the samples gave the same thresholds. Resetting p and n fully left the thresholds 96 to 113 ps apart. Clocking
+   the samplers slows the chain after the clock evenly, by about 4 ps a cell, and holding the tap's falling edge
+   2.2 ns later moved none of the first four tt thresholds by more than 1.6 ps.
+
+   Each side of the sampler now drives its latch through a pair of minimum inverters. Starting every latch set then
+   gives the same first four ff thresholds, within 1.6 ps, as the solver's own start. The window scan now starts every sample from
+   clear latches (``.ic`` in the fixture) and runs at a 5 ps maximum step, because at 30 ps the thresholds moved by
+   up to 5.4 ps. It then samples both ends of each bracket again from the top count down, and the scan fails if a
+   threshold has left its bracket. With the new samplers, the fixture deck (5 ps step, thresholds halved to 1.6 ps)
+   gives the thresholds listed below. They lie within 4.7 ps at ff and 5.6 ps at tt of a straight line, against
+   10.7 ps before at ff (30 ps step).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Thresholds (ps)
+        - Spacings (ps)
+      * - ff, 1.052 V
+        - 313.0, 419.2, 524.0, 619.2, 723.9, 820.8, 925.5, 1022.4
+        - 106.2, 104.8, 95.2, 104.7, 96.9, 104.7, 96.9
+      * - tt, 1.151 V
+        - 370.2, 474.9, 581.2, 674.9, 779.6, 874.9, 981.2, 1076.5
+        - 104.7, 106.3, 93.7, 104.7, 95.3, 106.3, 95.3
+
+   From bit 2 on the spacings alternate between about 95 and 105 ps. The two chains are skewed by about 4 ps, with
+   chain b ahead. At ff the rising node of an even cell crosses half of vtdc 7.8 ps before its falling partner,
+   while at an odd cell the two nodes cross within 0.2 ps of each other. The crossings of the two nodes are still
+   99.9 to 101.3 ps apart. The samplers respond mostly to their rising input, so the skew shows up as alternate
+   cell widths. About 6 ps of the skew comes from the dither loads with their switches open. Without those loads the
+   chains are skewed 2 ps the other way. Resizing the pass gate, the true inverter or the keeper PMOS moved the skew
+   by less than 2 ps. The skew is not mended yet, and balancing the chain inputs is the next step.
+
+   The model bench at ff (``signoff sim signoff/obeclk.toml model --corner ff`` at commit 4e4d61d) took 23.8
+   minutes against 15.4, because the scan now takes 68 samples at the finer step. Its table puts the thresholds at
+   310.0, 416.3, 519.4, 616.3, 719.4, 816.3, 919.4 and 1016.3 ps, spaced as in the deck above within 2 ps. On that
+   table the loop model gives a bandwidth of 1.634 MHz, a peaking of 0.93 dB, a jitter of 8.46 ps and a calibration
+   time of 36.2 us at ff.
 
 Converter
 ---------
@@ -268,6 +309,8 @@ Jitter at the limit at ff, off the 1/32 grid
    the model bench at ff (``signoff sim signoff/obeclk.toml model --corner ff``, model on blocks fitted to the
    schematic) gives 10.4 ps at that word, a peaking of 0.71 dB and a bandwidth of 1.488 MHz against 1.5 MHz. The
    rest of the spread arises in the sampling and is not mended, and the bandwidth at ff is now listed.
+   The rest came from the samplers' latches (see TDC and phase selector). With the latches buffered, the ff cells
+   are 96.9 to 106.3 ps wide, and the model bench at ff gives 8.46 ps and a bandwidth of 1.634 MHz.
 
 Model ring started ahead of the run's
    The model started the ring 0.7 ns after the logic's edge and timed the TDC from that edge. In the settling run
@@ -330,6 +373,10 @@ Two resting points of the supply code at ff
    therefore remain, because they come from the spread that the samplers add. Not mended yet. That spread, and
    where the PLL entry leaves the edges, are the next steps.
 
+   Most of that spread came from the samplers' latches, which are now buffered (see TDC and phase selector). The ff
+   cells are now 96.9 to 106.3 ps wide, alternating from the third cell on, and the model bench at ff gives a
+   calibration time of 36.2 us.
+
 Model twin of the ten-cycle run slow at ff with the finer window
    With the window resolved to 3.125 ps, the sign-off run's model twin of the ten-cycle run at ff corrected the
    200 ps start error to 152 ps in ten edges, where the transistor run reached 67 ps, so agreement_cycles read
@@ -341,6 +388,8 @@ Model twin of the ten-cycle run slow at ff with the finer window
    within a few ps of a threshold at ff, closer than the window is known (see TDC and phase selector). Why the
    reading one cell later at the first edge slows the output's correction for all ten edges is not found yet. The
    next step is to run the twin edge by edge beside the run's TDC codes (q0 to q7).
+   The ff thresholds have since moved by up to 11 ps with the buffered latches (see TDC and phase selector). The
+   loop bench has not been run with them, so agreement_cycles at ff is not known yet.
 
 Calibration figure started from a vtdc the chip does not reach
    The calibration run started vtdc settled at the preset code of 768, but the skip modulator runs the LMS
@@ -351,3 +400,4 @@ Calibration figure started from a vtdc the chip does not reach
    gives 10.5 us at tt and 40.8 us at ss, and at ff the step does not stay within 8%, so the row stays listed.
    Resetting the accumulator to the preset code as well ends at the same resting point at ff (see Logic), so the
    ff cells' spread is what must be mended.
+   With the samplers' latches buffered, the model bench at ff gives 36.2 us.
