@@ -328,6 +328,25 @@ noise (impulse sensitivity from 20 charge kicks and .noise of one stage) and the
 no periodic noise analysis and its devices are silent in transient. ``doc/phase_noise_tt.png`` gives the estimated
 phase noise at tt by source with the loop's transfer, from parameters fitted by the model bench at tt.
 
+The model quantises with the TDC window measured through the selector on the transistor TDC at the vtdc of a
+100 ps step. Each count's threshold is the time from the start edge to the reference edge, both at the TDC pins,
+from which that count is read. The scan halves each threshold to 3.125 ps, starting every sample with clear bit
+latches and at a 5 ps maximum step, and then samples every bracket again from the top count down. The model bench
+gave these thresholds with the bit latches buffered from their samplers (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thresholds of counts 1 to 8 (ps)
+     - Cell widths (ps)
+   * - ff, 1.052 V
+     - 310.0, 416.3, 519.4, 616.3, 719.4, 816.3, 919.4, 1016.3
+     - 96.9 to 106.3
+   * - tt, 1.151 V
+     - 367.9, 474.1, 580.4, 674.1, 780.4, 874.1, 980.4, 1077.3
+     - 93.7 to 106.3
+
 Crossings
 ---------
 

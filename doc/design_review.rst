@@ -434,9 +434,9 @@ from its comment, which was corrected.
    * - 41
      - medium
      - With the window resolved to 3.125 ps the ff bandwidth reads 1.488 MHz against 1.5 MHz, with peaking at 0.71 dB.
-     - Not yet changed: about 10% more loop gain (KP and KI scaled together) would give about 1.64 MHz at ff and
-       2.0 MHz at ss, an estimate that needs the model and loop benches at every corner.
-     - Row bandwidth (model, pending at ff).
+     - The loop gain is unchanged. The TDC's bit latches are buffered from their samplers, which evens the ff window,
+       and the model bench at ff then gives 1.634 MHz with a peaking of 0.93 dB.
+     - Row bandwidth (model).
    * - 42
      - medium
      - The eighth ff threshold reads 18 ps early in the bench's session against a session of its own, and a 3 ps

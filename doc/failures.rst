@@ -74,41 +74,41 @@ Window scan stopped at the seventh cell
 
 Window thresholds read onto a 10 ps grid
    The window table halved each threshold to 12.5 ps and then read the samples onto a 10 ps grid, which put each
-   threshold at the first grid row after the first sample that reached it. At ff the table gave thresholds 100,
-   100, 80, 130 and 90 ps apart from 332.8 ps. A deck of the TDC bench's fixture on a vtdc source, at the vtdc of
-   a 100 ps step found by the sign-off run's model bench (1.052 V at ff, 1.151 V at tt), halved every threshold
-   to 1.6 ps. The thresholds lie 106, 92, 93, 119, 97, 104 and 97 ps apart at ff and 110, 107, 94, 101, 99, 83
-   and 103 ps apart at tt, while in the same deck the unsampled chain crosses its cells 99.3 to 101.2 ps apart at
-   both corners. The grid therefore made about half of the ff spread, and the rest arises where the cells are
-   sampled. The scan now halves each threshold to 3.125 ps, and the table holds one row at the middle of each
-   threshold's last bracket. At ff that takes 49 samples in place of 33, and the model bench at ff
-   (``signoff sim signoff/obeclk.toml model --corner ff``) took 15.4 minutes against 15.0 in the last sign-off
-   run. Its table puts the thresholds at 320.6, 423.7, 517.4, 604.9, 726.8, 820.6, 926.8 and 1008.1 ps, within
-   5.4 ps of the deck above except the last, which that deck and the same scan run in a session of its own put
-   at 1026 ps. The sweep runs earlier in the bench's session moved it through the latch states they left (see
-   below). The loop model gives the same figures with either value. At tt the model
-   bench took 12.5 minutes against 12.6, and its thresholds lie within 1.4 ps of the deck above.
+   threshold at the first grid row after the first sample that reached it. At ff the table gave thresholds 100, 100,
+   80, 130 and 90 ps apart from 332.8 ps. A deck of the TDC bench's fixture on a vtdc source, at the vtdc of a 100
+   ps step found by the sign-off run's model bench (1.052 V at ff, 1.151 V at tt), halved every threshold to 1.6 ps.
+   The thresholds lie 106, 92, 93, 119, 97, 104 and 97 ps apart at ff and 110, 107, 94, 101, 99, 83 and 103 ps apart
+   at tt, while in the same deck the unsampled chain crosses its cells 99.3 to 101.2 ps apart at both corners. The
+   grid therefore made about half of the ff spread, and the rest arises where the cells are sampled. The scan now
+   halves each threshold to 3.125 ps, and the table holds one row at the middle of each threshold's last bracket. At
+   ff that takes 49 samples in place of 33, and the model bench at ff (``signoff sim signoff/obeclk.toml model
+   --corner ff``) took 15.4 minutes against 15.0 in the last sign-off run. Its table puts the thresholds at 320.6,
+   423.7, 517.4, 604.9, 726.8, 820.6, 926.8 and 1008.1 ps, within 5.4 ps of the deck above except the last, which
+   that deck and the same scan run in a session of its own put at 1026 ps. The sweep runs earlier in the bench's
+   session moved it through the latch states they left (see below). The loop model gives the same figures with
+   either value. At tt the model bench took 12.5 minutes against 12.6, and its thresholds lie within 1.4 ps of the
+   deck above.
 
-   The samplers decided as if the crossing lay 100 to 122 ps after the sampling clock, depending on the bit, with
-   no pattern of even and odd cells. Neither the simulator's step (a 3 ps maximum step moved the ff thresholds by up to
+   The samplers decided as if the crossing lay 100 to 122 ps after the sampling clock, depending on the bit, with no
+   pattern of even and odd cells. Neither the simulator's step (a 3 ps maximum step moved the ff thresholds by up to
    6 ps) nor the other seven taps explained it. The cause was the latch behind each sampler. Its NAND gates loaded x
    and y directly, with a load that depended on the state the latch held, so each sampler leaned toward that state.
-   In a deck of the fixture at ff, bits 2, 3 and 7 started with their latches set (30 ps step), and only those bits still read 1
-   with the crossing 112 to 122 ps after the clock. The other bits needed it within 100 to 105 ps. The operating
-   point of each run takes the latch states from the solver, so the pattern differed between tt and ff and moved
-   with the runs before it in a session. In the loop the latch holds the previous code, so a bit near its threshold
-   had a hysteresis of up to 20 ps. Other suspects were tested in the same deck and ruled out. Reversing the order
-   of the samples gave the same thresholds. Resetting p and n fully left the thresholds 96 to 113 ps apart. Clocking
-   the samplers slows the chain after the clock evenly, by about 4 ps a cell, and holding the tap's falling edge
-   2.2 ns later moved none of the first four tt thresholds by more than 1.6 ps.
+   In a deck of the fixture at ff, bits 2, 3 and 7 started with their latches set (30 ps step), and only those bits
+   still read 1 with the crossing 112 to 122 ps after the clock. The other bits needed it within 100 to 105 ps. The
+   operating point of each run takes the latch states from the solver, so the pattern differed between tt and ff and
+   moved with the runs before it in a session. In the loop the latch holds the previous code, so a bit near its
+   threshold had a hysteresis of up to 20 ps. Other suspects were tested in the same deck and ruled out. Reversing
+   the order of the samples across bits 2 and 3 gave the same thresholds. Resetting p and n fully left the thresholds 96 to 113 ps
+   apart. Clocking the samplers slows the chain after the clock evenly, by about 4 ps a cell, and holding the tap's
+   falling edge 2.2 ns later moved none of the first four tt thresholds by more than 1.6 ps.
 
    Each side of the sampler now drives its latch through a pair of minimum inverters. Starting every latch set then
-   gives the same first four ff thresholds, within 1.6 ps, as the solver's own start. The window scan now starts every sample from
-   clear latches (``.ic`` in the fixture) and runs at a 5 ps maximum step, because at 30 ps the thresholds moved by
-   up to 5.4 ps. It then samples both ends of each bracket again from the top count down, and the scan fails if a
-   threshold has left its bracket. With the new samplers, the fixture deck (5 ps step, thresholds halved to 1.6 ps)
-   gives the thresholds listed below. They lie within 4.7 ps at ff and 5.6 ps at tt of a straight line, against
-   10.7 ps before at ff (30 ps step).
+   gives the same first four ff thresholds, within 1.6 ps, as the solver's own start. The window scan now starts
+   every sample from clear latches (``.ic`` in the fixture) and runs at a 5 ps maximum step, because at 30 ps the
+   thresholds moved by up to 5.4 ps. It then samples both ends of each bracket again from the top count down, and
+   the scan fails if a threshold has left its bracket. With the new samplers, the fixture deck (5 ps step,
+   thresholds halved to 1.6 ps) gives the thresholds listed below. They lie within 4.7 ps at ff and 5.6 ps at tt of
+   a straight line, against 10.7 ps before at ff (30 ps step).
 
    .. list-table::
       :header-rows: 1
@@ -126,16 +126,19 @@ Window thresholds read onto a 10 ps grid
    From bit 2 on the spacings alternate between about 95 and 105 ps. The two chains are skewed by about 4 ps, with
    chain b ahead. At ff the rising node of an even cell crosses half of vtdc 7.8 ps before its falling partner,
    while at an odd cell the two nodes cross within 0.2 ps of each other. The crossings of the two nodes are still
-   99.9 to 101.3 ps apart. The samplers respond mostly to their rising input, so the skew shows up as alternate
-   cell widths. About 6 ps of the skew comes from the dither loads with their switches open. Without those loads the
+   99.9 to 101.3 ps apart. The samplers respond mostly to their rising input, so the skew shows up as alternate cell
+   widths. About 6 ps of the skew comes from the dither loads with their switches open. Without those loads the
    chains are skewed 2 ps the other way. Resizing the pass gate, the true inverter or the keeper PMOS moved the skew
    by less than 2 ps. The skew is not mended yet, and balancing the chain inputs is the next step.
 
-   The model bench at ff (``signoff sim signoff/obeclk.toml model --corner ff`` at commit 4e4d61d) took 23.8
-   minutes against 15.4, because the scan now takes 68 samples at the finer step. Its table puts the thresholds at
-   310.0, 416.3, 519.4, 616.3, 719.4, 816.3, 919.4 and 1016.3 ps, spaced as in the deck above within 2 ps. On that
-   table the loop model gives a bandwidth of 1.634 MHz, a peaking of 0.93 dB, a jitter of 8.46 ps and a calibration
-   time of 36.2 us at ff.
+   The model bench at ff (``signoff sim signoff/obeclk.toml model --corner ff`` at commit 4e4d61d) took 23.8 minutes
+   against 15.4, because the scan now takes 68 samples at the finer step. Its table puts the thresholds at 310.0,
+   416.3, 519.4, 616.3, 719.4, 816.3, 919.4 and 1016.3 ps, spaced as in the deck above within 2 ps. On that table
+   the loop model gives a bandwidth of 1.634 MHz, a peaking of 0.93 dB, a jitter of 8.46 ps and a calibration time
+   of 36.2 us at ff. At tt the model bench took 18.4 minutes against 12.5. Its thresholds lie at 367.9, 474.1,
+   580.4, 674.1, 780.4, 874.1, 980.4 and 1077.3 ps, and it gives 1.724 MHz, 0.90 dB, 8.37 ps and 13.7 us, while the
+   in-band spread at tt rose from 0.55 to 0.86 dB, still within 1 dB. In both tables the thresholds lie within 5.8
+   ps of a straight line, against 14 ps at ff before.
 
 Converter
 ---------
