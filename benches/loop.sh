@@ -72,6 +72,27 @@ else
     [ -n "$value" ] || { echo "loop: a preset is missing" >&2; exit 1; }
   done
 fi
+
+# Dither weight preset from the TDC table's dither shares at this corner, the least-squares slope against d that
+# the weight's LMS settles on. The table goes into the model's folder, whose block runs reuse it. The stand-in
+# TDC has no dither load and keeps the reset weight of 64.
+if [[ ,$behavioural, == *,tdc,* ]]; then
+  dither_weight=64
+else
+  mkdir -p "$run_dir/model"
+  ( work=$run_dir/model
+    cd "$work"
+    fail() { echo "loop: $*" >&2; exit 1; }
+    source "$root/benches/model_blocks.sh"
+    tdc_tables ) || { echo "loop: the TDC table for the dither weight failed at $SIGNOFF_CORNER" >&2; exit 1; }
+  dither_weight=$(awk '$1 == "row" && $2 == "tdc_dither" { share[$3] = $4; n++ }
+    END {
+      if (n != 3) exit 1
+      for (c = 1; c < 4; c++) slope += (c - 1.5) * share[c] / 5
+      printf "%.3f", slope * 256
+    }' "$run_dir/model/tdc_rows.txt") || { echo "loop: no three dither rows in $run_dir/model/tdc_rows.txt" >&2; exit 1; }
+fi
+echo "dither_weight = $dither_weight"
 echo "preset_minutes = $(minutes_since "$started")"
 
 # normaliser gain in LSB per cycle-per-reference-period, Q12.4
@@ -82,7 +103,7 @@ write_deck() {
   local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6
   mkdir -p "$folder"
   bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$offset" \
-    "$band_step_fine" > "$folder/registers.hex"
+    "$band_step_fine" "$dither_weight" > "$folder/registers.hex"
   {
     echo "* obeclk closed loop, $kind run at $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"

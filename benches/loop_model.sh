@@ -28,7 +28,8 @@ cd "$work"
 
 # one deck at a time, since the settling run takes the other slot
 tap_offsets "$band" "$fine"
-tdc_tables
+# the loop bench has run the tdc table already for its dither weight preset
+[ -s tdc_rows.txt ] || tdc_tables
 converter_events
 
 # the preset band's periods from the presets' own ring runs, the band that the settling run's fitted ring

@@ -75,6 +75,7 @@ module obeclk_logic (
   logic               calibrating;
   logic [11:0]        supply;
   logic [15:0]        weight;
+  logic               weight_parked;
   logic               weight_learning;
   logic signed [24:0] gradient;
   logic               lms_fail;
@@ -253,9 +254,11 @@ module obeclk_logic (
     .skip_en (skip_en)
   );
 
-  // at a fraction that is a multiple of 1/32 the edge parks at the same place in the cell, where the residue
-  // of a quarter-step dither correlates with d and would rail the weight, so the weight is held there
-  assign weight_learning = track && substep_dither && fcw[14:0] != 15'd0;
+  // At a fraction on or within 2^-14 of a multiple of 1/32, or on a multiple of 1/64, the edge parks at one or
+  // two places in a cell for hundreds of microseconds. The quarter-step residue there correlates with d and would
+  // rail the weight, so the weight is held at those words.
+  assign weight_parked   = fcw[14:0] <= 15'd64 || fcw[14:0] >= 15'h7FC0 || fcw[13:0] == 14'd0;
+  assign weight_learning = track && substep_dither && !weight_parked;
 
   dither_weight u_dither_weight (
     .clk         (clk_ref),

@@ -34,8 +34,8 @@ module phase_accumulator (
   assign phase_next   = align ? aligned : phase + fcw;
   assign predict_next = align || (predicting && track);
 
-  // latest phase at least 7/64 of a period before the edge, half a spacing plus the sub-step dither span
-  assign early      = phase_next[19:0] - 20'h1_C000;
+  // latest phase at least 8/64 of a period before the edge, half a spacing plus a dither span of up to 0.9 step
+  assign early      = phase_next[19:0] - 20'h2_0000;
   assign index_next = early[19:17] - {2'd0, selection_dither && lfsr[0]};
 
   // d times the weight is registered with d, so the detector's error path starts from a register

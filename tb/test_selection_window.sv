@@ -3,7 +3,7 @@
 module test_selection_window;
   `include "harness.svh"
 
-  localparam logic [19:0] LATE_EDGE = 20'h1_C000;
+  localparam logic [19:0] LATE_EDGE = 20'h2_0000;
   localparam logic [19:0] SPACING   = 20'h2_0000;
 
   logic [19:0] residue;
@@ -34,10 +34,10 @@ module test_selection_window;
         if (residue == LATE_EDGE + SPACING - 20'h0_4000) just_inside++;
       end
     end
-    $display("%0d tracked edges: %0d outside the window, %0d at 7/64, %0d at 14/64 on the phase before",
+    $display("%0d tracked edges: %0d outside the window, %0d at 8/64, %0d at 15/64 on the phase before",
              tracked, outside, at_late_edge, just_inside);
-    check(tracked == 640 && outside == 0, "selected phase predicted 7/64 to 15/64 of a period before the edge");
-    check(at_late_edge >= 5 && just_inside >= 5, "edge at exactly 7/64 keeps its phase, one at 6/64 takes the phase before");
+    check(tracked == 640 && outside == 0, "selected phase predicted 8/64 to 16/64 of a period before the edge");
+    check(at_late_edge >= 5 && just_inside >= 5, "edge at exactly 8/64 keeps its phase, one at 7/64 takes the phase before");
     $finish;
   end
 endmodule

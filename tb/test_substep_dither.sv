@@ -78,6 +78,20 @@ module test_substep_dither;
       check(lock && dut.weight == 16'h4CCD, $sformatf("preset weight held in lock at fcw %0.6f", word));
   endtask
 
+  // the weight learns only away from the words where the edge parks
+  task automatic learning_case(input real word, input bit learning);
+    reset_logic();
+    write_fcw(word);
+    write_register(CONTROL, 16'h0013);
+    repeat (20) @(posedge clk_ref);
+    #1;
+    $display("fcw %0.7f: track %0d, weight learning %0d", word, dut.track, dut.weight_learning);
+    if (learning)
+      check(dut.track && dut.weight_learning, $sformatf("weight learns at fcw %0.7f", word));
+    else
+      check(dut.track && !dut.weight_learning, $sformatf("weight held at fcw %0.7f", word));
+  endtask
+
   initial begin
     // a known quarter-step delay with the weight held near its start value
     start(0.25, 15);
@@ -97,9 +111,22 @@ module test_substep_dither;
     $display("weight read-back %h", readback);
     check(readback == dut.weight, "dither weight read back on page 1");
 
-    // in a closed loop the weight is learned at 6 + 17/64 and its preset held at 6.25, where the edge parks in the cell
-    closed_loop_case(6.0 + 17.0 / 64.0, 1'b1);
+    // held on a multiple of 1/32, within 2^-14 of one and on a multiple of 1/64
+    learning_case(6.25, 1'b0);
+    learning_case(6.25 + 1.0 / 1048576.0, 1'b0);
+    learning_case(6.25 + 64.0 / 1048576.0, 1'b0);
+    learning_case(6.25 - 64.0 / 1048576.0, 1'b0);
+    learning_case(6.25 + 1.0 / 64.0, 1'b0);
+    learning_case(6.0 + 3.0 / 64.0, 1'b0);
+    learning_case(6.25 + 65.0 / 1048576.0, 1'b1);
+    learning_case(6.25 - 65.0 / 1048576.0, 1'b1);
+    learning_case(6.25 + 1.0 / 64.0 + 1.0 / 1048576.0, 1'b1);
+    learning_case(6.25 + 1.0 / 4096.0, 1'b1);
+
+    // in a closed loop the weight is learned at 6.309 and its preset held at 6.25 and just off it
+    closed_loop_case(6.309, 1'b1);
     closed_loop_case(6.25, 1'b0);
+    closed_loop_case(6.25 + 1.0 / 1048576.0, 1'b0);
 
     // dither off leaves the code at zero and the weight untouched
     reset_logic();

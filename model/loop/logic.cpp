@@ -66,3 +66,44 @@ double Logic::reference_phase() const
 {
     return implementation_->top.rootp->obeclk_logic__DOT__phase / 1048576.0;
 }
+
+static uint16_t read_port(Logic& logic, LogicInputs& inputs, int address)
+{
+    inputs.reg_address = static_cast<uint8_t>(address);
+    inputs.reg_write = false;
+    logic.rising(inputs);
+    logic.falling(inputs);
+    uint16_t data = logic.rising(inputs).read_data;
+    logic.falling(inputs);
+    return data;
+}
+
+static ResetValues read_reset_values()
+{
+    Logic logic;
+    LogicInputs inputs;
+    for (int cycle = 0; cycle < 6; ++cycle) {
+        inputs.rst_n = cycle >= 2;
+        logic.rising(inputs);
+        logic.falling(inputs);
+    }
+
+    ResetValues values;
+    values.preset_supply = read_port(logic, inputs, 0x8);
+    values.supply = read_port(logic, inputs, 0xE);
+
+    // the page bit alone, so nothing starts
+    inputs.reg_address = 0x0;
+    inputs.reg_write_data = 0x80;
+    inputs.reg_write = true;
+    logic.rising(inputs);
+    logic.falling(inputs);
+    values.weight = read_port(logic, inputs, 0xE);
+    return values;
+}
+
+const ResetValues& reset_values()
+{
+    static const ResetValues values = read_reset_values();
+    return values;
+}

@@ -24,6 +24,16 @@ struct LogicInputs {
     bool reg_write = false;
 };
 
+// register values after reset, read through the register port of a fresh Verilated logic, so the model follows
+// the RTL's reset codes
+struct ResetValues {
+    int preset_supply = 0;
+    int supply = 0; // the LMS accumulator's code, which the skip modulator runs until the first enable
+    int weight = 0; // dither weight in use, Q8.8 in 1/4096 of a period
+};
+
+const ResetValues& reset_values();
+
 // the Verilated obeclk_logic, the product RTL
 class Logic {
 public:

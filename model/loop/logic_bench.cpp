@@ -285,12 +285,15 @@ static Outcome dither_sign()
     return {used_true && right < 0.7 * flipped, detail};
 }
 
-// the selection keeps the start edge at least half a step before the sampling edge, dither included. Each edge
-// is held to its own step, since vtdc is still settling from the preset start just after lock.
+// the selection keeps the start edge at least half a step before the sampling edge, dither included, with the
+// dither span of 0.9 step that the TDC bench measures at tt and ff. Each edge is held to its own step, since
+// vtdc is still settling from the preset start just after lock.
 static Outcome no_late_edge()
 {
     const double fcw = 6.25 + 1.0 / 4096;
-    Session session(nominal(), fcw, preset);
+    Parameters p = nominal();
+    p.tdc_dither = {0, 0.3, 0.6, 0.9};
+    Session session(p, fcw, preset);
     session.run(6000);
     long locked = session.first_lock();
     double margin = 1e9, earliest = 0, step = 0;

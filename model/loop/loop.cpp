@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 static const double pi = std::acos(-1.0);
@@ -70,8 +71,9 @@ double tdc_step_ps(const Parameters& p, double vtdc)
         return interpolate(table, vtdc);
     StepLine line = end_line(table, vtdc > table.back().first);
     double conductance = line.conductance + (vtdc - line.vtdc) * line.slope;
+    // below the chain's threshold no edge passes a cell, and the TDC reads 0
     if (!(conductance > 0))
-        throw std::runtime_error("vtdc of " + std::to_string(vtdc) + " V lies below the TDC chain's threshold");
+        return std::numeric_limits<double>::infinity();
     return 1 / conductance;
 }
 
@@ -167,6 +169,8 @@ double Loop::step_ps(double vtdc) const
 // running maximum is taken.
 int Loop::window_count(double time, double step) const
 {
+    if (!std::isfinite(step))
+        return 0;
     double scaled = time * 100 / step;
     int count = 0;
     for (const auto& point : p_.tdc_window) {
@@ -242,10 +246,14 @@ Edge Loop::step()
     uint8_t q = 0;
     int count = 0;
     double start = 0;
+    bool stalled = !std::isfinite(step);
     if (running_ && select >= 0) {
         double since = ring_phase_ - select / 8.0;
-        start = (since - std::floor(since)) * period - p_.tap_offset_ps[select] -
-                       options_.dither_sign * p_.tdc_dither[out_.dither & 3] * step;
+        start = (since - std::floor(since)) * period - p_.tap_offset_ps[select];
+        if (!stalled)
+            start -= options_.dither_sign * p_.tdc_dither[out_.dither & 3] * step;
+    }
+    if (running_ && select >= 0 && !stalled) {
         int rise = window_count(start, step);
         int fall = window_count(start - period / 2, step);
         for (int i = 0; i < 8; ++i)

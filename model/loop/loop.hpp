@@ -17,7 +17,8 @@ constexpr int control = 0x0, fcw_high = 0x1, fcw_low = 0x2, kp = 0x3, ki = 0x4, 
 constexpr int enable = 1, preset_start = 2, calibration = 4, selection_dither = 8, substep_dither = 16, page = 0x80;
 constexpr int preset_band_step = 0xC, band_step = 0xD, dither_weight = 0xE, hops = 0xF;
 constexpr int status_lock = 1, status_fcw_refused = 2, status_lms_fail = 4, status_saturated = 8;
-constexpr int supply_bits = 12, supply_reset = 768, lms_reset = 2048;
+constexpr int supply_bits = 12;
+constexpr int weight_min = 48 << 8, weight_max = 80 << 8;
 }
 
 constexpr double reference_period_s = 10e-9;

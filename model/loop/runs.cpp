@@ -17,6 +17,16 @@ double quantised_fcw(double fcw)
     return std::round(fcw * 1048576) / 1048576;
 }
 
+// The weight's LMS settles on the slope of the dither delay against d - 3/2, so the preset is the least-squares
+// slope of the measured shares, in 1/4096 of a period (a step is 256) with eight fraction bits.
+int preset_weight(const Parameters& p)
+{
+    double slope = 0;
+    for (int code = 0; code < 4; ++code)
+        slope += (code - 1.5) * p.tdc_dither[code] / 5;
+    return static_cast<int>(std::clamp(std::round(slope * 256 * 256), double(reg::weight_min), double(reg::weight_max)));
+}
+
 // the same choice as the loop bench makes from the ring runs: nearest band at fine 128, then fine from 64 and 192
 Presets find_presets(const Parameters& p, double fcw, const Conditions& at, double period_scale)
 {
@@ -47,6 +57,7 @@ Presets find_presets(const Parameters& p, double fcw, const Conditions& at, doub
     double vtdc = vtdc_for_step(p, target / 16);
     double density = vtdc < at.vdd ? density_for_vtdc(p, vtdc, at.vdd) : 1;
     presets.supply = static_cast<int>(std::clamp(std::round(density * full_scale), 0.0, full_scale - 1));
+    presets.weight = preset_weight(p);
     return presets;
 }
 
@@ -63,6 +74,7 @@ Writes start_writes(double fcw, const Presets& presets, int control, int start_o
     writes.push_back({reg::start_offset, (start_offset + 256) % 256});
     writes.push_back({reg::control, reg::page});
     writes.push_back({reg::preset_band_step, presets.band_step});
+    writes.push_back({reg::dither_weight, presets.weight});
     writes.push_back({reg::control, control});
     return writes;
 }
@@ -229,7 +241,7 @@ double calibration_us(const Parameters& p)
     options.seed = 41;
     // the modulator runs the LMS accumulator's reset code until enable loads the preset, so vtdc starts where
     // that code settles it
-    options.vtdc_start = settled_vtdc(p, reg::lms_reset / double(1 << reg::supply_bits), p.vdd);
+    options.vtdc_start = settled_vtdc(p, reset_values().supply / double(1 << reg::supply_bits), p.vdd);
     auto loop = start(p, options, start_writes(fcw, presets, full_control | reg::preset_start, 0, false));
 
     std::vector<double> time, ratio;

@@ -13,11 +13,13 @@ struct Presets {
     int band = 32;
     int fine = 128;
     int gain = 16000;
-    int supply = reg::supply_reset;
+    int supply = reset_values().preset_supply;
     int band_step = 0x9500; // fine codes, Q8.8
+    int weight = reset_values().weight;
 };
 
 double quantised_fcw(double fcw);
+int preset_weight(const Parameters& p);
 Presets find_presets(const Parameters& p, double fcw, const Conditions& at, double period_scale = 1);
 Writes start_writes(double fcw, const Presets& presets, int control, int start_offset, bool preset_supply);
 Writes read_register_file(const std::string& path);

@@ -3,6 +3,7 @@
 #include "parameters.hpp"
 #include "runs.hpp"
 
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -212,7 +213,8 @@ static void test_parameters()
     near("step between the rows", tdc_step_ps(two_rows, 1.05), 112.5, 1e-9);
     near("vtdc of a step above the table", vtdc_for_step(two_rows, 1 / 0.012), 1.2, 1e-9);
     near("vtdc of a step below the table", vtdc_for_step(two_rows, 1 / 0.006), 0.9, 1e-9);
-    throws("vtdc below the chain's threshold", [&] { tdc_step_ps(two_rows, 0.5); });
+    check("no step below the chain's threshold", std::isinf(tdc_step_ps(two_rows, 0.5)));
+    near("a stalled chain reads no cells", loop.window_count(500, tdc_step_ps(two_rows, 0.5)), 0, 0);
     throws("a step of zero", [&] { vtdc_for_step(two_rows, 0); });
 
     // the event model settles where its own closed form says, which the table rows were made from
@@ -289,6 +291,92 @@ static void test_locked_loop()
     Presets presets = find_presets(p, 6.25, {p.vdd, p.temp});
     check("preset band for 625 MHz", std::abs(dco_period_ps(p, presets.band, presets.fine, {p.vdd, p.temp}, 1) -
                                               1600) < 1);
+}
+
+// 1/step of these two rows reaches zero at 0.6 V, and a preset start from 0.1 V runs with the chain stalled
+static void test_stalled_chain()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    p.tdc_step = {{1.0, 125}, {1.1, 100}};
+    Presets presets = find_presets(p, 6.25, {p.vdd, p.temp});
+    LoopOptions options;
+    options.vtdc_start = 0.1;
+    Loop loop(p, options);
+    for (const auto& write : start_writes(6.25, presets, reg::enable | reg::preset_start | reg::calibration |
+                                                             reg::substep_dither, 0, true))
+        loop.write(write.first, write.second);
+    int stalled = 0, counted_below = 0, counted_above = 0;
+    try {
+        for (int cycle = 0; cycle < 3000; ++cycle) {
+            Edge edge = loop.step();
+            if (edge.period_ps <= 0)
+                continue;
+            if (edge.vtdc < 0.6) {
+                ++stalled;
+                counted_below += edge.count != 0;
+            } else {
+                counted_above += edge.count != 0;
+            }
+        }
+        check("edges with the chain stalled", stalled >= 5, std::to_string(stalled));
+        check("a stalled chain reads code 0", counted_below == 0, std::to_string(counted_below));
+        check("the chain reads again once vtdc passes its threshold", counted_above > 100,
+              std::to_string(counted_above));
+    } catch (const std::exception& error) {
+        check("a run below the chain's threshold goes on", false, error.what());
+    }
+}
+
+// the reset codes come from the RTL, known here as the register table gives them
+static void test_reset_values()
+{
+    near("PRESET_SUPPLY after reset", reset_values().preset_supply, 768, 0);
+    near("SUPPLY after reset, the LMS accumulator's code", reset_values().supply, 2048, 0);
+    near("dither weight after reset", reset_values().weight, 64 << 8, 0);
+    check("presets default to the reset codes", Presets{}.supply == 768 && Presets{}.weight == (64 << 8));
+}
+
+// the weight preset is the least-squares slope of the measured dither shares, in Q8.8 of 1/4096 of a period
+static void test_preset_weight()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    auto weight = [&](std::array<double, 4> shares) {
+        Parameters q = p;
+        q.tdc_dither = shares;
+        return preset_weight(q);
+    };
+    near("weight of quarter steps", weight({0, 0.25, 0.5, 0.75}), 64 << 8, 0);
+    near("weight of 0.3 step a code", weight({0, 0.3, 0.6, 0.9}), 19661, 0);
+    near("weight of 0.2 step a code", weight({0, 0.2, 0.4, 0.6}), 13107, 0);
+    near("weight of an uneven span", weight({0, 0.27, 0.55, 0.81}), std::round(0.271 * 65536), 0);
+    near("weight clamped at 80", weight({0, 0.4, 0.8, 1.2}), 80 << 8, 0);
+    near("weight of a reversed share clamped at 48", weight({0, -0.25, -0.5, -0.75}), 48 << 8, 0);
+
+    Parameters q = p;
+    q.tdc_dither = {0, 0.3, 0.6, 0.9};
+    Writes writes = start_writes(6.25, find_presets(q, 6.25, {q.vdd, q.temp}), reg::enable, 0, true);
+    bool paged = false, written = false;
+    for (const auto& write : writes) {
+        if (write.first == reg::control)
+            paged = (write.second & reg::page) != 0;
+        else if (paged && write.first == reg::dither_weight && write.second == 19661)
+            written = true;
+    }
+    check("the preset start writes the weight on page 1", written);
+
+    LoopOptions options;
+    options.vtdc_start = settled_vtdc(q, 0.2, q.vdd);
+    Loop loop(q, options);
+    for (const auto& write : writes)
+        loop.write(write.first, write.second);
+    for (int cycle = 0; cycle < 40; ++cycle)
+        loop.step();
+    loop.write(reg::control, reg::enable | reg::page);
+    loop.read(reg::dither_weight);
+    Edge edge;
+    for (int cycle = 0; cycle < 3; ++cycle)
+        edge = loop.step();
+    near("weight in use after the preset start, read back", edge.read_data, 19661, 0);
 }
 
 static void test_program()
@@ -470,6 +558,9 @@ int main(int argc, char** argv)
         test_parameters();
         test_ring_noise();
         test_locked_loop();
+        test_stalled_chain();
+        test_reset_values();
+        test_preset_weight();
         test_program();
         test_trajectory_options();
     } catch (const std::exception& error) {
