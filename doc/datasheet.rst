@@ -21,22 +21,37 @@ After reset the ring is held by its start-up kick (p0 low, p4 high). Setting ``e
    in the outer tenth of the fine range.
 5. The PLL state aligns the reference phase accumulator to the measured phase and then tracks.
 
-With ``preset_start`` set together with ``enable``, the band, fine code (integral), normaliser gain, band step and
-supply code are loaded from their registers, the kick is released and the PLL state is entered one cycle after the
-write. The first tracked phase error is the register START_OFFSET. The closed-loop runs use this start.
+With ``preset_start`` set together with ``enable``, the band, fine code (integral), normaliser gain, band step,
+supply code and dither weight are loaded from their registers, the kick is released and the PLL state is entered
+one cycle after the write. A cold start loads the supply code and the dither weight from their registers too.
+The first tracked phase error is the register START_OFFSET. The closed-loop runs use this start.
 
-In tracking the selector takes the latest phase predicted at least 7/64 of a period before the reference edge, and
+In tracking the selector takes the latest phase predicted at least 8/64 of a period before the reference edge, and
 the TDC measures the remainder in steps of a sixteenth of the period. A two-bit sub-step dither code d from an LFSR
 switches loads of d quarter steps onto the TDC's chain inputs, and the logic adds d times the learned dither weight
 back to the measured phase, so the detector is linear below one step. The phase error is the reference phase minus
 s/8 + (t + 1/2)/16 plus the dither term, with s the index actually selected. The dither weight is learned by its
-own LMS on the phase error times (d - 3/2), within 48 to 80 units of 1/4096 of a period, and is held at words whose
-fraction is a multiple of 1/32, where the edge parks at one place in a cell.
+own LMS on the phase error times (d - 3/2), within 48 to 80 units of 1/4096 of a period (64 is a quarter step for
+each unit of d). It is held where the edge parks at one or two places in a cell for a long time: at words whose
+fraction lies within 2^-14 of a multiple of 1/32, and at words whose fraction is a multiple of 1/64. At those
+words, which include the integer words and 6.25, the weight stays at its preset, so DITHER_WEIGHT should be written
+with the dither share that the TDC measures at the operating corner.
 
 When calibration is enabled at a word with a fraction, the LMS loop moves the 12-bit supply code by the product of
 the phase error and the expected TDC code less its mean. It steps one shift faster for its first 16384 updates
-after enable or a preset. At integer words the supply code is held. The skip modulator turns the supply code into
-four converter enables a period by a first-order sigma-delta on 12 bits.
+after enable or a preset. The skip modulator turns the supply code into four converter enables a period by a
+first-order sigma-delta on 12 bits.
+
+At integer words calibration is off and the supply code stays at PRESET_SUPPLY, which every enable loads. The reset
+value of 768 is only a starting point for calibration. Held there, the step at FCW 6.0 to 7.0 is 0.85 to 0.99 of a
+sixteenth at tt, 1.12 to 1.31 at ss and 0.65 to 0.76 at ff, estimated from the block tables that the model bench
+fits to the schematic (Design review, finding 37), and the loop gain and bandwidth scale with it. Before a start at an integer word, PRESET_SUPPLY must therefore be written with a
+calibrated code:
+
+1. Start with calibration enabled at a word with a fraction at the same supply and temperature, for example the
+   integer word plus 1/4096.
+2. Wait for calibration to settle (at most 200 us) and read SUPPLY.
+3. Clear ``enable``, write the read code to PRESET_SUPPLY and the integer word to FCW, and set ``enable`` again.
 
 When the integral path stays in the outer eighth of the fine range for 64 cycles in tracking, the sequencer hops one
 band toward the centre and moves the integrator by the band step in the same update, at most once in 256 cycles.
@@ -146,7 +161,9 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
      - any
      - PRESET_SUPPLY
      - 12-bit supply code loaded into the LMS accumulator at every enable, cold or preset (skip density
-       code/4096); until the first enable the converter runs the accumulator's reset code of 2048
+       code/4096); until the first enable the converter runs the accumulator's reset code of 2048. At integer
+       words calibration is off and this code is used unchanged, so it must be written from a calibrated SUPPLY
+       read-back before an integer-word start (see Operation)
      - 768
    * - 9
      - any
@@ -196,7 +213,9 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
    * - E
      - 1
      - DITHER_WEIGHT
-     - writing sets the preset weight, reading gives the weight in use, Q8.8 in 1/4096 of a period
+     - writing sets the dither weight that every enable loads, and reading gives the weight in use. Q8.8 in 1/4096 of
+       a period for each unit of d, held to 48 to 80. The loop and model benches write the least-squares slope of
+       the TDC bench's dither shares against d at their corner
      - 0x4000 (64)
    * - F
      - 1

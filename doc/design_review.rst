@@ -346,15 +346,20 @@ buffer, the converter's event times, the FLL hop, the refinement window or the t
      - At a word just off a multiple of 1/32 (6.25 + 2^-20) the start edge takes 655 us to cross a cell, parked as
        at 6.25 for all that time, so the weight runs to its rail. At ss, where the true delay is 56 units, the rail
        at 80 costs about 2.6 ps rms at the output against 1 ps budgeted.
-     - Not yet changed: hold the weight also within 2^-14 of a multiple of 1/32 and at multiples of 1/64.
-     - Row jitter (model), whose worst word 6.25 + 1/4096 crawls faster; listed as open in the pending item
-       dither_weight.
+     - The weight is also held at words whose fraction lies within 2^-14 of a multiple of 1/32 and at multiples
+       of 1/64.
+     - Logic test ``test_substep_dither`` (held at 6.25, 6.25 + 2^-20, 6.25 +- 2^-14, 6.25 + 1/64 and 6 + 3/64,
+       learning at 6.25 +- 65 x 2^-20, 6.25 + 1/64 + 2^-20 and 6.25 + 1/4096, and the preset held in lock at
+       6.25 + 2^-20); row jitter (model).
    * - 32
      - low
      - The weight's default of 64 is 5 to 13 units off the measured 27 to 30% of a step at tt and ff, and it is
        never learned at 6.25, the nominal and calibration word: up to 15 ps at d = 3 and 1.4 ps rms at the output.
-     - Not yet changed: the preset start should load the weight from the TDC bench's dither share at the corner.
-     - Row jitter (model, 8.35 ps at tt); pending item dither_weight.
+     - The loop and model benches write DITHER_WEIGHT, which every enable loads, with the least-squares slope of
+       the TDC table's dither shares against d at their corner.
+     - Model test ``test_preset_weight`` (known slopes, the clamp, the write on page 1 and the weight read back
+       after the start); logic test ``test_substep_dither`` (preset held in lock at 6.25); row jitter (model,
+       8.37 ps at tt, and 5.15 ps at FCW 6.25 against 6.11 ps with the weight at 64).
    * - 33
      - medium
      - The calibration gear runs for 164 us after calibration enable or a preset. A band hop inside it, for
@@ -376,8 +381,9 @@ buffer, the converter's event times, the FLL hop, the refinement window or the t
      - low
      - The dither span is 0.81 to 0.9 step at tt and ff rather than 0.75, so with d = 3 the start edge leaves 85 ps
        before the sampling edge rather than 100 ps, and the first hop's excursion clips on d = 3 samples.
-     - Not yet changed: a guard of 8/64.
-     - Logic bench case "no late start edge in lock with the dither"; row drift_hold (model).
+     - A guard of 8/64, a change of the plan worked apart below (Selection guard of 8/64).
+     - Logic test ``test_selection_window``; logic bench case "no late start edge in lock with the dither", now
+       with a dither span of 0.9 step; row drift_hold (model).
 
 Changes made while building the third revision
 ----------------------------------------------
@@ -409,9 +415,10 @@ from its comment, which was corrected.
      - At integer words calibration is off and every enable loads PRESET_SUPPLY. Held at 768, the settled step is
        0.85 to 0.99 of a sixteenth at tt, 1.12 to 1.31 at ss and 0.65 to 0.76 at ff for FCW 6.0 to 7.0, which at ss
        and FCW 7.0 would scale the bandwidth to about 1.4 MHz (an estimate from the fitted tables).
-     - Not yet changed: the datasheet should ask for PRESET_SUPPLY from a calibrated SUPPLY read-back before an
-       integer-word start, or calibrate just off the integer word first.
-     - Pending item review_third_revision.
+     - The datasheet asks for PRESET_SUPPLY from a calibrated SUPPLY read-back before an integer-word start, in
+       Operation and in the register table, and gives the steps with calibration just off the integer word.
+     - The datasheet text; logic bench case "supply code held at an integer word" (the code is not moved at
+       FCW 6.0).
    * - 38
      - low
      - The datasheet calls PRESET_SUPPLY the code of the preset start, but a cold start loads it too, and between
@@ -422,15 +429,18 @@ from its comment, which was corrected.
      - low
      - The model keeps its own copies of the reset codes, so a change in the RTL would move the calibration start
        without a failure.
-     - Not yet changed: read the reset values from the Verilated logic before the writes.
-     - Pending item review_third_revision.
+     - The model reads PRESET_SUPPLY, SUPPLY (the LMS accumulator's reset code) and the dither weight through the
+       register port of a fresh Verilated logic after reset, and keeps no copies of them.
+     - Model test ``test_reset_values`` (768, 2048 and 64 read from the logic, and the presets' defaults); row
+       calibration (model), whose vtdc start takes the SUPPLY read.
    * - 40
      - medium
      - Below the chain's threshold (about 0.71 V at ff) the model's step table throws, so a preset start written
        within about a microsecond of reset release, or a calibration that rails at code 0, stops the model where the
        TDC would read 0.
-     - Not yet changed: model a stalled chain below the threshold.
-     - Pending item review_third_revision.
+     - Below the threshold the model's step is unbounded, the start edge passes no cell and the TDC reads code 0.
+     - Model test ``test_stalled_chain`` (a preset start from vtdc 0.1 V under a 0.6 V threshold runs, reads
+       code 0 below the threshold and counts again above it).
    * - 41
      - medium
      - With the window resolved to 3.125 ps the ff bandwidth reads 1.488 MHz against 1.5 MHz, with peaking at 0.71 dB.
@@ -455,3 +465,52 @@ from its comment, which was corrected.
      - The README still gave the ff loop rows as not finished after the ff settling run was made to finish.
      - The README gives the ff loop figures.
      - Sign-off run of ``.ci/run``.
+
+Selection guard of 8/64
+-----------------------
+
+Finding 35 changes the plan: the selector now takes the latest phase predicted at least 8/64 of a period before the
+reference edge, in place of 7/64. Every start edge therefore leaves a quarter step earlier, and the expected code
+runs from 2 to 4 steps, or to 6 with the selection dither, plus the sub-step dither of up to 0.9 step. The cases
+that the change could break were worked by hand and with the model, as below. The change has not been given to a
+reader outside it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Case
+     - Analysis
+     - Covered by
+   * - The window's top
+     - The farthest start edge is 6.9 steps before the sampling edge (24/64 of a period with the selection dither,
+       plus 0.9 step), against 6.65 with 7/64. The logic's decode and the ideal window hold eight cells, and the
+       windows measured through the selector reach their eighth cell at about 10 steps (1008 ps at ff and
+       about 1080 ps at tt at a 100 ps step), so the top is not reached. A corner whose window ended below seven
+       cells would fold the farthest selection-dithered edges, which row jitter at that corner would show.
+     - Row jitter (model) at every corner; test ``test_selection_window`` (every edge 8/64 to 16/64 before its
+       phase).
+   * - A late edge where the guard eats into the window
+     - The guard adds a quarter step of margin at the late side and takes none, so a late edge, which reads 0 like
+       an edge just in time, needs a larger disturbance than before. With a dither span of 0.9 step the logic
+       bench's earliest edge with d = 3 lies 80.6 ps before the sampling edge, 35.3 ps past half its 90.6 ps step,
+       against 65.6 ps and 22.4 ps past half of 86.5 ps with 7/64 (logic bench, model on the nominal tt tables).
+       The first hop's excursion, which clipped on d = 3 samples with 7/64, gains the same quarter step.
+     - Logic bench case "no late start edge in lock with the dither"; row drift_hold (model).
+   * - The calibration regressor
+     - The LMS regressor is the expected code less its running mean, so a shift of every expected code leaves it
+       centred. At FCW 6.25 the aligned phase lies 2/64 or 6/64 of a period past a phase for any START_OFFSET that
+       is a multiple of 1/8 (0 in the model, 8 and 16 in the loop bench), outside the band from 7/64 to 8/64
+       where the two guards differ. The same phases are therefore selected at the calibration word, and the
+       calibration, bandwidth, drift and in-band runs, all at 6.25, give the same figures with either guard
+       (model on the tt parameters of the model bench run below). At words off that grid the edges in that band
+       take the phase before, so the cells they cross move two steps up the chain, which changes the mean cell
+       width that the LMS sets to a sixteenth where the cells differ, as at ff (see Design failures, Loop model).
+     - Row calibration (model): 9.97 us at tt, and still not made at ff; row jitter at the words off the grid.
+
+The model bench was run once at tt and once at ff with the guard, the weight's hold and its preset together
+(``signoff sim signoff/obeclk.toml model --corner tt`` and ``--corner ff``, model on blocks fitted to the
+schematic, 12.3 and 15.0 minutes). The guard alone acts on the jitter row, whose words lie off the grid. With
+7/64 on the same parameter files the worst word gives 8.57 ps at tt (FCW 5.6) and 10.36 ps at ff (FCW
+6.25 + 1/4096), and with 8/64 8.37 ps and 9.42 ps. The other figures moved with the weight's preset, as given in
+Design failures, Loop model.

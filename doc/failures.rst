@@ -351,3 +351,24 @@ Calibration figure started from a vtdc the chip does not reach
    gives 10.5 us at tt and 40.8 us at ss, and at ff the step does not stay within 8%, so the row stays listed.
    Resetting the accumulator to the preset code as well ends at the same resting point at ff (see Logic), so the
    ff cells' spread is what must be mended.
+
+Model figures at 6.25 moved by the dither weight preset
+   With DITHER_WEIGHT written from the TDC table's dither shares (70.2 at tt and 76.4 at ff, in place of 64) the
+   model bench gave, against the last runs, bandwidth 1.657 against 1.678 MHz at tt and 1.435 against 1.488 MHz at
+   ff, peaking 0.65 against 0.62 dB and 1.02 against 0.71 dB, drift excursion 130 against 124.2 ps and 147.9
+   against 133.7 ps, and in-band spread 0.70 against 0.55 dB and 0.80 against 0.22 dB (``signoff sim
+   signoff/obeclk.toml model --corner tt`` and ``--corner ff``, model on blocks fitted to the schematic). The
+   earlier logic and model on the same two parameter files give every earlier figure exactly, and the new guard
+   selects the same phases at 6.25, so the preset alone moved them. The preset is what the weight's LMS learns
+   at words off the grid (69.9 and 70.8 at FCW 5.6 and 6.309 at tt, 75.5 and 77.2 at ff, after 2 ms).
+
+   At tt the figures follow no trend in the weight. Forcing the preset to 64, 68, 72, 76.4 and 80 gives
+   bandwidths of 1.74, 1.66, 1.67, 1.86 and 1.88 MHz and in-band spreads of 1.03, 0.46, 1.02, 1.11 and 1.82 dB, so
+   the register write itself, which starts the loop a cycle later, moves them about as much. Over seeds 51 to 62
+   the drift excursion at tt with the falling ramp averages 120.4 ps against 113.3 ps, with the rising ramp 89.9 ps
+   against 93.1 ps, and the worst of the 24 runs is 143.6 ps against 145.8 ps. At ff the bandwidth falls with the
+   weight (1.52, 1.49, 1.44, 1.44 and 1.29 MHz). The likely cause, not shown yet, is that the weight moves where
+   the loop parks the start edges against the ff thresholds, whose cells are 91 to 122 ps wide (see the two
+   resting points above). The preset is
+   kept, since a weight held off the learned value is the error of findings 31 and 32. The bandwidth and drift
+   rows stay listed, and evening the ff samplers remains the next step.

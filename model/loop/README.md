@@ -13,16 +13,21 @@ the quantiser.
 |---|---|
 | DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. New codes and the start signal reach the ring 0.7 ns after the rising edge. |
 | ring noise | White frequency noise is a timing random walk of L0 (1 MHz / 625 MHz)^2 a second. Flicker frequency noise comes from first-order processes at half-decade corners from 1 kHz. Both scale with absolute temperature and use fixed seeds. |
-| selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. |
+| selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. Below the chain's threshold, where 1/step reaches zero, the chain stalls and the TDC reads 0. |
 | counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
 | converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms`, plus `tdc_load_ms` while the ring runs. |
 | logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle, as in the loop bench's cosimulation wrapper. The TDC result is presented before the falling edge and the counts before the next rising edge. |
 
-The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code and
-band step (page 1), the start offset and then the control word. For a preset start it computes the presets from
-its own table the way the loop bench does from the ring runs: the band nearest the target at fine code 128, the
-oscillator gain from fine codes 64 and 192, the band step from the next band, and the supply code whose settled
-vtdc gives a step of a sixteenth of the target period.
+The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code, the
+start offset, the band step and dither weight (page 1) and then the control word. For a preset start it computes
+the presets from its own table the way the loop bench does from the ring runs: the band nearest the target at fine
+code 128, the oscillator gain from fine codes 64 and 192, the band step from the next band, and the supply code
+whose settled vtdc gives a step of a sixteenth of the target period. The dither weight is the least-squares slope
+of `tdc_dither` against d, in 1/4096 of a period and held to 48 to 80, as the loop bench writes it.
+
+The reset codes (PRESET_SUPPLY, the LMS accumulator's code read as SUPPLY, and the dither weight) are read through
+the register port of a fresh Verilated logic after reset, so a change of a reset value in the RTL reaches the
+model's calibration start and default presets.
 
 ## Parameter file
 
@@ -88,7 +93,7 @@ another set).
 | `bandwidth_mhz`, `peaking_db` | Preset start in lock at FCW 6.25 with calibration and both dithers on. A 20 ps sinusoidal reference phase is applied at 28 frequencies from 50 kHz to 10 MHz, with 3,000 cycles to settle and 16,384 cycles whose tone gives the transfer. The figures are the -3 dB point below the 50 kHz gain and the peak above it. |
 | `jitter_ps` | Preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, then 131,072 cycles of output phase integrated from 10 kHz to 50 MHz (Hann windows of 32,768). The figure is the worst word. |
 | `lock_us` | Reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, with the period table stretched so that the target moves by eighths of a band step. The time runs from reset release to the rise of the lock flag that holds to the end of 6,000 cycles, and the figure is the longest. |
-| `calibration_us` | Preset start at FCW 6.25 with PRESET_SUPPLY at its reset value (768), and vtdc settled where the LMS accumulator's reset code (2048) leaves it, since the converter runs that code until enable. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
+| `calibration_us` | Preset start at FCW 6.25 with PRESET_SUPPLY at its reset value (768, read from the logic), and vtdc settled where the LMS accumulator's reset code (2048, read as SUPPLY after reset) leaves it, since the converter runs that code until enable. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
 | `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms (both ways at 1.8 V) and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops, over three noise seeds. |
 | `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
 
@@ -113,7 +118,7 @@ the Icarus reset test.
 | FCW outside 5.6 to 7.2 refused | 7.5 and 5.0 set the refusal bit and leave FCW and lock, and 6.25 clears the bit |
 | supply code held at an integer word | a code 10 above its target stays put at FCW 6.0 and moves at 6.25 |
 | sub-step dither sign | at FCW 6.25 + 1/4096 with a known dither delay the output phase rms is under 0.7 of that with the delay reversed, and the dither code moves |
-| no late start edge in lock with the dither | at FCW 6.25 + 1/4096 every start edge with dither code 3 comes at least half of its own step before the sampling edge |
+| no late start edge in lock with the dither | at FCW 6.25 + 1/4096 with a dither span of 0.9 step (the TDC bench's at tt and ff) every start edge with dither code 3 comes at least half of its own step before the sampling edge |
 | tracking band hop under drift | 80 C at 16.5 C/ms from lock at FCW 6.25 moves the band with lock held |
 
 ## Results at tt
