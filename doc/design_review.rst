@@ -470,8 +470,9 @@ Selection guard of 8/64
 -----------------------
 
 Finding 35 changes the plan: the selector now takes the latest phase predicted at least 8/64 of a period before the
-reference edge, in place of 7/64. Every start edge therefore leaves a quarter step earlier, and the expected code
-runs from 2 to 4 steps, or to 6 with the selection dither, plus the sub-step dither of up to 0.9 step. The cases
+reference edge, in place of 7/64. An edge predicted 7/64 to 8/64 of a period after a phase now starts from the phase
+before, two steps earlier, and every other edge keeps its phase. The expected code runs from 2 to 4 steps, or to 6
+with the selection dither, plus the sub-step dither of up to 0.9 step. The cases
 that the change could break were worked by hand and with the model, as below. The change has not been given to a
 reader outside it yet.
 
