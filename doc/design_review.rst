@@ -515,3 +515,9 @@ schematic, 12.3 and 15.0 minutes). The guard alone acts on the jitter row, whose
 7/64 on the same parameter files the worst word gives 8.57 ps at tt (FCW 5.6) and 10.36 ps at ff (FCW
 6.25 + 1/4096), and with 8/64 8.37 ps and 9.42 ps. The other figures moved with the weight's preset, as given in
 Design failures, Loop model.
+
+The loop bench at tt then ran with the same logic (``signoff sim signoff/obeclk.toml loop --corner tt``, 49.8
+minutes, schematic and model). It wrote a weight of 70.2 from its own TDC table and met its rows, against the last
+sign-off run at tt: wander 44.5 ps against 32.5 ps, residual 42.0% against 30.6%, no count errors, power 7.24 mW,
+agreement 9.0% against 5.5% and agreement_cycles 3.8% against 6.1%. The stretch supply spread stays missed at
+30.3 mV. The other corners of the loop bench were not run.
