@@ -161,7 +161,8 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
      - any
      - PRESET_SUPPLY
      - 12-bit supply code loaded into the LMS accumulator at every enable, cold or preset (skip density
-       code/4096); until the first enable the converter runs the accumulator's reset code of 2048. At integer
+       code/4096). Until enable the accumulator follows it, so the converter runs this code from reset or from
+       its write on. At integer
        words calibration is off and this code is used unchanged, so it must be written from a calibrated SUPPLY
        read-back before an integer-word start (see Operation)
      - 768

@@ -44,7 +44,7 @@ module lms_calibration (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mean        <= 18'd0;
-      accumulator <= 30'sd2048 <<< F;
+      accumulator <= 30'sd768 <<< F;   // PRESET_SUPPLY's reset value, followed until enable
       rail_count  <= 8'd0;
       gear_count  <= 14'd0;
       fail        <= 1'b0;

@@ -232,6 +232,8 @@ module obeclk_logic (
   // calibration only at a fractional word
   assign calibrating = calibration_enable && track && fcw[19:0] != 20'd0;
 
+  // Until enable the accumulator follows PRESET_SUPPLY, so vtdc settles at the preset code from its write on
+  // rather than drifting from another code until the start loads it.
   lms_calibration u_lms_calibration (
     .clk           (clk_ref),
     .rst_n         (reset_n),
@@ -240,7 +242,7 @@ module obeclk_logic (
     .error_valid   (error_valid),
     .expected_code (expected_code),
     .shift         (lms_shift),
-    .load          (preset_load),
+    .load          (preset_load || !enable),
     .load_code     (preset_supply),
     .code          (supply),
     .gradient      (gradient),

@@ -239,8 +239,8 @@ double calibration_us(const Parameters& p)
     Presets presets = find_presets(p, fcw, corner);
     LoopOptions options;
     options.seed = 41;
-    // the modulator runs the LMS accumulator's reset code until enable loads the preset, so vtdc starts where
-    // that code settles it
+    // the modulator runs the accumulator's reset code, which follows PRESET_SUPPLY until enable, so vtdc
+    // starts where that code settles it
     options.vtdc_start = settled_vtdc(p, reset_values().supply / double(1 << reg::supply_bits), p.vdd);
     auto loop = start(p, options, start_writes(fcw, presets, full_control | reg::preset_start, 0, false));
 

@@ -331,7 +331,7 @@ static void test_stalled_chain()
 static void test_reset_values()
 {
     near("PRESET_SUPPLY after reset", reset_values().preset_supply, 768, 0);
-    near("SUPPLY after reset, the LMS accumulator's code", reset_values().supply, 2048, 0);
+    near("SUPPLY after reset, following PRESET_SUPPLY until enable", reset_values().supply, 768, 0);
     near("dither weight after reset", reset_values().weight, 64 << 8, 0);
     check("presets default to the reset codes", Presets{}.supply == 768 && Presets{}.weight == (64 << 8));
 }

@@ -93,7 +93,7 @@ another set).
 | `bandwidth_mhz`, `peaking_db` | Preset start in lock at FCW 6.25 with calibration and both dithers on. A 20 ps sinusoidal reference phase is applied at 28 frequencies from 50 kHz to 10 MHz, with 3,000 cycles to settle and 16,384 cycles whose tone gives the transfer. The figures are the -3 dB point below the 50 kHz gain and the peak above it. |
 | `jitter_ps` | Preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, then 131,072 cycles of output phase integrated from 10 kHz to 50 MHz (Hann windows of 32,768). The figure is the worst word. |
 | `lock_us` | Reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, with the period table stretched so that the target moves by eighths of a band step. The time runs from reset release to the rise of the lock flag that holds to the end of 6,000 cycles, and the figure is the longest. |
-| `calibration_us` | Preset start at FCW 6.25 with PRESET_SUPPLY at its reset value (768, read from the logic), and vtdc settled where the LMS accumulator's reset code (2048, read as SUPPLY after reset) leaves it, since the converter runs that code until enable. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
+| `calibration_us` | Preset start at FCW 6.25 with PRESET_SUPPLY at its reset value (768, read from the logic), and vtdc settled where the LMS accumulator's reset code (read as SUPPLY after reset, 768, since the accumulator follows PRESET_SUPPLY until enable) leaves it. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
 | `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms (both ways at 1.8 V) and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops, over three noise seeds. |
 | `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
 
