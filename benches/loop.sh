@@ -157,7 +157,7 @@ first_edge_ns() {
 }
 
 # model beside a measured series over CYCLES edges from the first that both hold, SKIPPED edges left out,
-# its ring started where the run's WAVES show the ring's first tap 0 edge after the TDC's sampling edge.
+# its ring started where the run's WAVES place the ring's steady tap 0 phase after the TDC's sampling edge.
 # A figure the model cannot make is left unprinted, so sign-off fails its row alone and judges the others.
 compare_model() {
   local name=$1 measured=$2 series=$3 step=$4 cycles=$5 skipped=$6 waves=$7 ring_start from
@@ -184,13 +184,18 @@ start_nets="v(xanalog.ref) v(xanalog.tap0)"
 # the retiming flops decide on their own clocks, which trail tap 0 and tap 4 by the counter's input buffers
 # (about 130 and 85 ps at tt), so the retiming edges are read there. clka has one edge for each tap 0 edge.
 count_nets="v(xanalog.xcounter.clka) v(xanalog.xcounter.clkb) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(cb0) v(cb1) v(cb2) v(cb3) v(cb4)"
+# the logic's own lines, to set the twin beside the run edge by edge
+logic_nets="v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)"
+logic_nets+=" v(dither0) v(dither1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)"
+logic_nets+=" v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4) v(coarse5)"
 
 case $mode in
   split)
     write_deck "$run_dir/settling" settling $quarter_offset "$((settling_cycles * 1000 / fref_mhz))n" 30p \
       "$loop_nets $start_nets"
-    write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p "$loop_nets $start_nets $count_nets"
-    write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets"
+    write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p \
+      "$loop_nets $start_nets $count_nets $logic_nets"
+    write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets $start_nets $logic_nets"
     timed "$run_dir/settling" &
     settling_job=$!
     ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" ) &
