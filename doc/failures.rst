@@ -337,10 +337,102 @@ Model twin of the ten-cycle run slow at ff with the finer window
    The ff thresholds moved about 10 ps earlier (320.6 ps against 332.8 for the first), and the twin's first tracked
    edge read a reference error of 209 ps against 109, one cell apart. The twin on the sign-off run's ff parameters
    with only the window rows moved shows how narrow this is: with the thresholds 3 ps later it still ends at 152 ps,
-   with 6 ps later at 64 ps and with 9 ps later at 55 ps, as with the grid. The first late edge therefore lies
-   within a few ps of a threshold at ff, closer than the window is known (see TDC and phase selector). Why the
-   reading one cell later at the first edge slows the output's correction for all ten edges is not found yet. The
-   next step is to run the twin edge by edge beside the run's TDC codes (q0 to q7).
+   with 6 ps later at 64 ps and with 9 ps later at 55 ps, as with the grid.
+
+   The ten-cycle runs now also save q0 to q7, the selection, the dither and the DCO codes. The loop bench at ff
+   (``signoff sim signoff/obeclk.toml loop --corner ff``, schematic, 55.5 minutes) repeated the sign-off figures
+   (200 ps to 67 ps, agreement_cycles 28.9%), and its codes (q7 to q0 in hex) were set beside the twin's edge by
+   edge. The model's codes are the same with either ring start below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reference edge
+        - 18
+        - 20
+        - 22
+        - 23
+        - 24
+        - 25
+        - 26
+        - 27
+        - 28
+        - 29
+      * - offset run, transistors
+        - 07
+        - f8
+        - 07
+        - 01
+        - 00
+        - 01
+        - 00
+        - 01
+        - 01
+        - 03
+      * - offset run, model
+        - 0f
+        - f0
+        - 0f
+        - 00
+        - 00
+        - 00
+        - 00
+        - 00
+        - 00
+        - 00
+      * - twin without offset, transistors
+        - 07
+        - f8
+        - 07
+        - 07
+        - 03
+        - 07
+        - 03
+        - 07
+        - 03
+        - 07
+      * - twin without offset, model
+        - 0f
+        - f0
+        - 0f
+        - 01
+        - 00
+        - 01
+        - 00
+        - 01
+        - 00
+        - 01
+
+   Reference edge 20 is the alignment edge, whose code sets the logic's prediction for every later edge. The
+   transistors read code 11 there and the model 12, because the tap 0 edge at edges 18, 20 (its falling edge) and 22
+   lay within 2 ps of the model's fourth threshold. A prediction one cell later makes the selector take the next
+   later tap at every edge, since FCW 6.25 moves the prediction by exactly two taps an edge. The model's offset run
+   then started its edges at most 175 ps before the sampling edge, short of the chain's first threshold (235 ps at
+   that step), so it read code 0 at all ten edges and corrected about 5 ps an edge against 13 ps in the
+   transistors. The ten-cycle run at ff therefore works within a cell of the chain's late limit, and the
+   alignment edge decides on which side. One cell there costs every edge, because it moves the tap, not one
+   correction.
+
+   Two model errors put the alignment on the wrong side:
+
+   - The transistor ring's first period after start is 1595.5 ps against 1607.5 steady, so the model's ring,
+     started at the run's first tap 0 edge, was 10 to 12 ps late at every edge before the alignment. It now
+     starts one steady period before the second edge (``obeclk_measure ring-start``), which moves the ten-cycle
+     run's ring start from 1513.3 to 1501.2 ps and leaves the settling run's fitted ring at 1064.5 ps.
+   - The model's thresholds lie at least 11 ps early at the fourth cell. Before enable, vtdc rose from the deck's
+     1.051 V to 1.17 to 1.19 V, because the skip modulator runs the reset code until enable loads the preset. This
+     is above the step table's top row (1.139 V, 80.0 ps), and the model extrapolates 71.6 to 75.2 ps there. With
+     the run's own tap 0 phase and vtdc, the window scanned at 1.052 V and scaled to that step reads one cell more
+     than the transistors at edges 18, 20 and 22, at 7 of the offset run's 11 tracked edges and at all 11 of the
+     twin's. On the model's own trajectory, the window scaled to a fixed step of 75 to 80 ps gave 29 to 31 of the
+     32 codes of edges 18 to 33 in both runs, against 6 with the extrapolated step. That was a check only, since
+     the block runs give neither the step nor the window at that vtdc.
+
+   With the new ring start, the twin rerun on the kept run folder (model on the schematic runs' registers and block
+   runs) gives agreement_cycles 27.7% at ff (ends at 144 ps) and agreement 3.1% (3.4% before). The row stays
+   listed. The next step is window and step rows at the vtdc that the ten-cycle run reaches before enable (TDC
+   bench), or a ten-cycle run in which vtdc is still at the preset's 100 ps point when the loop starts (loop
+   bench). The second changes the transistor runs and was not tried.
 
 Calibration figure started from a vtdc the chip does not reach
    The calibration run started vtdc settled at the preset code of 768, but the skip modulator runs the LMS
