@@ -428,8 +428,8 @@ Model twin of the ten-cycle run slow at ff with the finer window
      32 codes of edges 18 to 33 in both runs, against 6 with the extrapolated step. That was a check only, since
      the block runs give neither the step nor the window at that vtdc.
 
-   With the new ring start, the twin rerun on the kept run folder (model on the schematic runs' registers and block
-   runs) gives agreement_cycles 27.7% at ff (ends at 144 ps) and agreement 3.1% (3.4% before). The row stays
+   With the new ring start, the model rerun on that run's registers, start vtdc and block runs gives
+   agreement_cycles 27.7% at ff (the twin ends at 144 ps) and agreement 3.1% (3.4% before). The row stays
    listed. The next step is window and step rows at the vtdc that the ten-cycle run reaches before enable (TDC
    bench), or a ten-cycle run in which vtdc is still at the preset's 100 ps point when the loop starts (loop
    bench). The second changes the transistor runs and was not tried.
