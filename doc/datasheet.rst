@@ -42,6 +42,44 @@ When the integral path stays in the outer eighth of the fine range for 64 cycles
 band toward the centre and moves the integrator by the band step in the same update, at most once in 256 cycles.
 The band step is refined from the integrator's settled move 191 to 254 cycles after each hop.
 
+The step between neighbouring bands is not the same for every pair, because the binary band bank carries
+unevenly, so the band step is also measured on the pair that the next hop will cross. While the integral path lies
+in the outer quarter of the fine range, in lock and from 256 cycles after a hop, the ring runs in the band of the
+coming hop for a probe of one cycle, with the band step added to the fine code toward the centre. The phase error
+four cycles after the probe began, less the error when it began, times the normaliser gain corrects the band step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probes of a pair
+     - Spacing (cycles)
+     - Length (cycles)
+     - Update gain
+   * - 0 to 3
+     - 64
+     - 1
+     - 1/4
+   * - 4 to 15
+     - 16
+     - 1
+     - 1/4 to 1/8
+   * - 16 to 47
+     - 8
+     - 1
+     - 1/16 to 1/32
+   * - 48 and on
+     - 8
+     - 2
+     - 1/32 falling to 1/256
+
+The update gain halves each time the number of probes of the pair doubles from 8, to 1/256. Each probe adds a
+random offset of -8 to 7 fine codes (-4 to 3 in a two-cycle probe), because at a word whose fraction is a multiple of
+1/32 the edge parks at one place in a cell and a smaller phase change would read nothing. A phase change of more
+than 320/4096 of a period is dropped. The step of each pair is kept by the lowest bank bit that its carry sets, and
+a pair of a kind probed before starts from that kind's step. No probe is made if the probed fine code would come
+within 16 codes of either end, and no hop is taken while a probe is being read. The coarse pins carry the probed
+band during the probe, and the CODES register keeps the held band.
+
 Analog top (``obeclk_analog``)
 ------------------------------
 
@@ -191,7 +229,7 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
    * - D
      - 1
      - BAND_STEP
-     - band step in use, Q8.8 fine codes
+     - band step in use, Q8.8 fine codes, refined after each hop and by the neighbour probes
      - read only
    * - E
      - 1

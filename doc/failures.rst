@@ -243,6 +243,47 @@ Calibration slow at ss from the reset supply code
    the settling run's loop starts, which moved the model's settling trajectory at tt by 43 ps rms, so it waits for
    a loop bench run.
 
+Lock lost at ss at the second tracking hop
+   The model bench's ss run (1.71 V, 125 C) lost lock in the drift case 14 cycles after the hop from band 11 to
+   12, and the figure was a whole period (1600 ps). The ss ring steps 163 fine codes from band 10 to 11 but 122
+   from 11 to 12, where the carry crosses three bits of the binary bank. The step refined after the first hop
+   (161) was used at the second, 39 codes off, and the phase error reached 569 ps. A step 10 codes off already
+   cost 167 ps at the first hop. The sequencer now probes the pair of the coming hop (see the datasheet,
+   Operation): the ring runs one cycle in the neighbouring band with the band step on the fine code, and the
+   phase gained corrects the step before the hop.
+
+Neighbour probe read before its phase arrived
+   The first probe read the error two cycles after the probe, which still holds the TDC result from before the
+   probe. The step wandered on noise to 143 codes against 163, and lock was lost at ss. The TDC result of the edge
+   after the probe reaches the error register three cycles later, so the read is taken four cycles after the
+   probe began, before the proportional path answers the probe.
+
+Neighbour probe noisy at a fixed gain
+   With a gain of 1/16 on every probe the step swung by 7 fine codes about the true one at ss and was 14 codes
+   off at the hop, which lost lock. One read has a spread of about 35 fine codes, mostly the TDC's dithered
+   quarter step. The gain now starts at a quarter and halves as the number of probes of the pair doubles, and
+   from the 48th probe a probe lasts two cycles.
+
+Neighbour probe blind inside a dithered cell
+   At FCW 6.25 the edge parks at one place in a cell, and with the step within about 8 fine codes a probe moved
+   the phase by less than the dithered quarter step and read the same code as before. At tt the step settled
+   8.5 codes off (135 against 126.6) and the hop from band 20 to 19 cost 118 ps. A random offset of -8 to 7 fine
+   codes on each probe spreads the reads over a whole cell.
+
+Neighbour probe frozen under the supply ramp
+   With the gain dropped to 1/512 after 112 probes, the step of the pair from band 22 to 23 at tt stayed 10 codes
+   off (122 against 132.8), because the integral crosses the outer quarter in about 5000 cycles of the supply
+   ramp. With the gain falling as one over the number of probes to 1/256, and the two-cycle probes, the step at
+   each hop lies 2 fine codes from the integrator's settled move on average and at most 6 (39 hops at tt, 9 at
+   ss, 42 at ff, model on the fitted parameters).
+
+First probe of a new pair
+   A probe of a new pair starts from the step of the last pair. At the ss carry from band 11 to 12 it is about
+   40 fine codes off, and the first probe moves the output phase by about 75 ps. The step is now kept for each
+   kind of pair, named by the lowest bank bit that its carry sets, so the pair from band 12 to 13 starts from the
+   step of 10 to 11, which removed an 80 ps first probe at ss. The first probe of each kind is still the largest
+   excursion in the drift case at every corner.
+
 Loop model
 ----------
 

@@ -16,6 +16,9 @@ module loop_filter (
   input  logic               hop,
   input  logic               hop_faster,
   input  logic [15:0]        band_step,
+  input  logic               probe,
+  input  logic               probe_faster,
+  input  logic [7:0]         probe_step,
   output logic [15:0]        integral_code,
   output logic [7:0]         fine
 );
@@ -44,6 +47,8 @@ module loop_filter (
   logic signed [P-1:0] fine_start_wrapped;
   logic signed [P-1:0] proportional_multiple [16];
   logic [7:0]          fine_candidate [16];
+  logic [7:0]          fine_next;
+  logic [9:0]          fine_probed;
 
   // acquisition gear doubles both gains for the first gear_cycles cycles
   assign gear = track && gear_count < gear_cycles;
@@ -123,11 +128,14 @@ module loop_filter (
     end else begin
       if ((track && error_valid) || hop)
         integral <= integral_target < 0 ? '0 : integral_target > INTEGRAL_MAX ? INTEGRAL_MAX : integral_target;
-      if (track && error_base_valid)
-        fine <= fine_candidate[code];
-      else
-        fine <= integral_now[23:16] + 8'(integral_now[15] && integral_now[23:16] != 8'd255);
+      fine <= probe ? (fine_probed[9] ? 8'd0 : fine_probed[8] ? 8'd255 : fine_probed[7:0]) : fine_next;
     end
   end
+
+  assign fine_next   = track && error_base_valid ? fine_candidate[code]
+                     : integral_now[23:16] + 8'(integral_now[15] && integral_now[23:16] != 8'd255);
+  // a probe of the next band holds the frequency with the band step on the fine code for that cycle
+  assign fine_probed = probe_faster ? {2'd0, fine_next} + {2'd0, probe_step}
+                                    : {2'd0, fine_next} - {2'd0, probe_step};
 
 endmodule

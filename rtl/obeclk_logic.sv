@@ -48,6 +48,12 @@ module obeclk_logic (
   logic [7:0]  hops;
   logic        hop;
   logic        hop_faster;
+  logic        probe;
+  logic        probe_faster;
+  logic [7:0]  probe_step;
+  logic        probing;
+  logic [5:0]  probe_band;
+  logic [5:0]  band;
   logic [15:0] integral_code;
   logic        track;
   logic        align;
@@ -115,7 +121,7 @@ module obeclk_logic (
     .lms_fail           (lms_fail),
     .saturated          (saturated),
     .state              (state),
-    .coarse             (coarse),
+    .coarse             (band),
     .fine               (fine),
     .supply             (supply),
     .active_gain        (active_gain),
@@ -138,8 +144,10 @@ module obeclk_logic (
     .count_b          (count_b),
     .integral_code    (integral_code),
     .lock             (lock),
+    .error            (error),
+    .error_valid      (error_valid),
     .state            (state),
-    .coarse           (coarse),
+    .coarse           (band),
     .dco_start        (dco_start),
     .fine_load        (fine_load),
     .fine_load_value  (fine_load_value),
@@ -149,9 +157,17 @@ module obeclk_logic (
     .hops             (hops),
     .hop              (hop),
     .hop_faster       (hop_faster),
+    .probe_fine       (probe),
+    .probe_faster     (probe_faster),
+    .probe_step       (probe_step),
+    .probing          (probing),
+    .probe_band       (probe_band),
     .track            (track),
     .align            (align)
   );
+
+  // the ring takes the neighbouring band during a probe
+  assign coarse = probing ? probe_band : band;
 
   phase_accumulator u_phase_accumulator (
     .clk              (clk_ref),
@@ -224,6 +240,9 @@ module obeclk_logic (
     .hop               (hop),
     .hop_faster        (hop_faster),
     .band_step         (band_step),
+    .probe             (probe),
+    .probe_faster      (probe_faster),
+    .probe_step        (probe_step),
     .integral_code     (integral_code),
     .fine              (fine)
   );

@@ -12,6 +12,8 @@ module sequencer (
   input  logic [4:0]  count_b,
   input  logic [15:0] integral_code,
   input  logic        lock,
+  input  logic signed [11:0] error,
+  input  logic        error_valid,
   output logic [2:0]  state,
   output logic [5:0]  coarse,
   output logic        dco_start,
@@ -23,6 +25,11 @@ module sequencer (
   output logic [7:0]  hops,
   output logic        hop,
   output logic        hop_faster,
+  output logic        probe_fine,
+  output logic        probe_faster,
+  output logic [7:0]  probe_step,
+  output logic        probing,
+  output logic [5:0]  probe_band,
   output logic        track,
   output logic        align
 );
@@ -45,6 +52,11 @@ module sequencer (
   localparam logic [7:0] FINE_HIGH   = 8'd229;
   localparam logic [7:0] TRACK_LOW   = 8'd32;
   localparam logic [7:0] TRACK_HIGH  = 8'd223;
+  localparam logic [7:0] PROBE_LOW   = 8'd64;
+  localparam logic [7:0] PROBE_HIGH  = 8'd191;
+  localparam logic [7:0] PROBE_EDGE  = 8'd16;
+  localparam logic [2:0] PROBE_DELAY = 3'd4;
+  localparam logic signed [12:0] PROBE_LIMIT = 13'sd320;
 
   logic [4:0]  previous_a;
   logic [4:0]  previous_b;
@@ -102,6 +114,37 @@ module sequencer (
   logic [15:0] settled_move;
   logic [15:0] step_error;
 
+  logic [5:0]  probe_timer;
+  logic [5:0]  probe_spacing;
+  logic [2:0]  probe_age;
+  logic        probe_pending;
+  logic [8:0]  probe_count;
+  logic        probe_low;
+  logic        probe_high;
+  logic signed [11:0] error_before;
+  logic signed [12:0] probe_difference;
+  logic signed [29:0] probe_product;
+  logic signed [17:0] probe_correction;
+  logic signed [17:0] step_probed;
+  logic [5:0]  probe_lower;
+  logic [2:0]  probe_carry;
+  logic [5:0]  pair_lower;
+  logic        pair_valid;
+  logic        probe_fresh;
+  logic [15:0] probe_base;
+  logic [8:0]  probe_code;
+  logic [15:0] pair_step [6];
+  logic [6:0]  probe_random;
+  logic        probe;
+  logic        probe_low_now;
+  logic        probe_again;
+  logic        probe_long;
+  logic [4:0]  probe_shift;
+  logic signed [9:0] probe_offset;
+  logic [5:0]  pair_known;
+  logic [2:0]  pair_carry;
+  logic [15:0] step_limited;
+
   assign increment_a = count_a - previous_a;
   assign increment_b = count_b - previous_b;
 
@@ -154,13 +197,75 @@ module sequencer (
   assign integral_fine = integral_code[15:8];
   assign low_side      = integral_fine < TRACK_LOW;
   assign high_side     = integral_fine > TRACK_HIGH;
-  assign hop           = state == PLL && hop_timer == 8'hFF && outer_count == 7'd64
+  assign hop           = state == PLL && hop_timer == 8'hFF && outer_count == 7'd64 && !probe_pending
                       && (low_side ? coarse != 6'd0 : high_side && coarse != 6'd63);
   assign hop_faster    = low_side;
 
   assign settled      = 16'(settled_sum >> 6);
   assign settled_move = hop_was_faster ? settled - hop_start : hop_start - settled;
   assign step_error   = settled_move > band_step ? settled_move - band_step : band_step - settled_move;
+
+  // Neighbour probe. While the integral waits in an outer quarter, the ring runs one or two cycles in the band
+  // of the coming hop with the band step on the fine code, and the phase gained there corrects the step. Steps
+  // differ by up to a quarter where a carry crosses the binary bank, and a step 10 fine codes off costs over
+  // 150 ps at a hop but under 20 ps in a probe.
+  assign probe_low_now = integral_fine < PROBE_LOW;
+  assign probe_low     = probe_low_now && coarse != 6'd0
+                      && {1'b0, integral_fine} + probe_code <= 9'd255 - {1'b0, PROBE_EDGE};
+  assign probe_high    = integral_fine > PROBE_HIGH && coarse != 6'd63
+                      && {1'b0, integral_fine} >= probe_code + {1'b0, PROBE_EDGE};
+  assign probe         = state == PLL && lock && !refining && hop_timer == 8'hFF && !hop && !probe_pending
+                      && probe_timer >= probe_spacing && (probe_low || probe_high);
+  assign probe_pending = probing || probe_age != 3'd0;
+
+  // once the step is close a probe holds for two cycles, which doubles the phase read against the same
+  // quantisation
+  assign probe_again  = probing && probe_long && probe_age == 3'd1;
+  assign probe_fine   = probe || probe_again;
+  assign probe_faster = probe ? probe_low_now : probe_band < coarse;
+
+  // pair kind, the lowest bank bit that the carry sets
+  assign probe_lower = probe_low_now ? coarse - 6'd1 : coarse;
+  always_comb begin
+    probe_carry = 3'd0;
+    pair_carry  = 3'd0;
+    for (int i = 5; i >= 0; i--) begin
+      if (!probe_lower[i]) probe_carry = 3'(i);
+      if (!pair_lower[i])  pair_carry  = 3'(i);
+    end
+  end
+
+  // a new pair starts from the last step of a pair of its kind, if one has been probed
+  assign probe_fresh = !pair_valid || pair_lower != probe_lower;
+  assign probe_base  = probe_fresh && pair_known[probe_carry] ? pair_step[probe_carry] : band_step;
+  assign probe_code  = {1'b0, probe_base[15:8]} + {8'd0, probe_base[7]};
+
+  // At a word whose fraction is a multiple of 1/32 the edge parks at one place in a cell, and a probe that
+  // moves the phase by less than the dithered quarter step reads nothing, which left the step up to 8 fine
+  // codes off. A random offset of -8 to 7 fine codes (-4 to 3 in a two-cycle probe) spreads the probes over
+  // a whole cell.
+  assign probe_offset = $signed({1'b0, probe_code})
+                      + (probe_long ? 10'($signed(probe_random[3:1])) : 10'($signed(probe_random[3:0])));
+  assign probe_step   = probe_offset < 0 ? 8'd0 : probe_offset > 10'sd255 ? 8'd255 : 8'(probe_offset);
+
+  // few probes far apart while the step is new, then one in 8 cycles
+  assign probe_spacing = probe_count < 9'd4 ? 6'd63 : probe_count < 9'd16 ? 6'd15 : 6'd7;
+
+  // Fine codes in Q8.8 from the phase change times the normaliser gain. The gain of the update falls from a
+  // quarter about as one over the number of probes, to 1/256, so the step follows the mean of the probes.
+  // A change over 320/4096 of a period is a slip or a wrapped error and is dropped.
+  assign probe_difference = 13'(error) - 13'(error_before);
+  assign probe_product    = $signed({1'b0, active_gain}) * probe_difference;
+  always_comb begin
+    probe_shift = 5'd10;
+    for (int i = 3; i < 9; i++)
+      if (probe_count >= 9'(1 << i)) probe_shift = 5'(8 + i);
+    if (probe_long) probe_shift = probe_shift + 5'd1;
+  end
+  assign probe_correction = 18'(probe_product >>> probe_shift);
+  assign step_probed      = probe_band > coarse ? $signed({2'd0, band_step}) + probe_correction
+                                                : $signed({2'd0, band_step}) - probe_correction;
+  assign step_limited     = step_probed < 0 ? 16'd0 : step_probed > 18'sh0FFFF ? 16'hFFFF : 16'(step_probed);
 
   assign track = state == PLL;
   assign align = state == PLL && entry_count == ALIGN_STEP;
@@ -202,6 +307,18 @@ module sequencer (
       hop_start       <= 16'd0;
       hop_was_faster  <= 1'b0;
       settled_sum     <= 22'd0;
+      probe_timer     <= 6'd0;
+      probe_age       <= 3'd0;
+      probe_count     <= 9'd0;
+      probing         <= 1'b0;
+      probe_long      <= 1'b0;
+      pair_lower      <= 6'd0;
+      pair_valid      <= 1'b0;
+      pair_known      <= 6'd0;
+      probe_random    <= 7'h5B;
+      for (int i = 0; i < 6; i++) pair_step[i] <= 16'd0;
+      probe_band      <= 6'd32;
+      error_before    <= 12'sd0;
     end else begin
       previous_a    <= count_a;
       previous_b    <= count_b;
@@ -211,6 +328,21 @@ module sequencer (
 
       if (measuring) sum <= sum + 14'(increment_a) + 14'(increment_b);
       if (dividing == IDLE) timer <= timer + 10'd1;
+
+      probing <= probe || probe_again;
+      if (probe) begin
+        probe_long   <= !probe_fresh && probe_count >= 9'd48;
+        probe_band   <= probe_low_now ? coarse - 6'd1 : coarse + 6'd1;
+        error_before <= error;
+        probe_age    <= 3'd1;
+        probe_timer  <= 6'd0;
+        pair_lower   <= probe_lower;
+        pair_valid   <= 1'b1;
+        probe_random <= {probe_random[5:0], probe_random[6] ^ probe_random[5]};
+      end else begin
+        if (probe_age != 3'd0) probe_age <= probe_age == PROBE_DELAY ? 3'd0 : probe_age + 3'd1;
+        if (state == PLL && probe_timer != 6'd63) probe_timer <= probe_timer + 6'd1;
+      end
 
       if (!enable) begin
         state     <= RESET;
@@ -229,6 +361,9 @@ module sequencer (
             hop_timer   <= 8'd0;
             outer_count <= 7'd0;
             refining    <= 1'b0;
+            probe_count <= 9'd0;
+            pair_valid  <= 1'b0;
+            pair_known  <= 6'd0;
             if (preset_start) begin
               state           <= PLL;
               coarse          <= preset_band;
@@ -392,6 +527,20 @@ module sequencer (
             if (refining && hop_timer == 8'hFF) begin
               refining <= 1'b0;
               if (lock && step_error < band_step >> 2) band_step <= settled_move;
+            end
+
+            if (probe && probe_fresh) begin
+              band_step   <= probe_base;
+              probe_count <= 9'd0;
+            end
+            if (probe_age == PROBE_DELAY && error_valid && lock && probe_difference >= -PROBE_LIMIT
+                && probe_difference <= PROBE_LIMIT) begin
+              band_step <= step_limited;
+              if (probe_count >= 9'd16) begin
+                pair_step[pair_carry] <= step_limited;
+                pair_known            <= pair_known | (6'd1 << pair_carry);
+              end
+              if (probe_count != 9'h1FF) probe_count <= probe_count + 9'd1;
             end
           end
 

@@ -19,6 +19,8 @@ module ideal_dco (
   real step_ratio   = 1.0;
   real dither_share = 0.25;
   real drift_ns     = 0.0;
+  real carry_ns     = 0.0;
+  int  carry_band   = 64;
   real blur         = 0.0;
   real phase        = 0.0;
   real period_ns;
@@ -54,7 +56,8 @@ module ideal_dco (
     logic [7:0] q;
 
     base_period = base_period + drift_ns;
-    period_ns   = base_period * (1.0 + band_step * (coarse - band_center)) + (fine - center_fine) * 0.000256;
+    period_ns   = base_period * (1.0 + band_step * (coarse - band_center)) + (fine - center_fine) * 0.000256
+                + (coarse >= carry_band ? carry_ns : 0.0);
     phase       = phase + reference_ns / period_ns;
     if (follow) phase = follow_phase;
 

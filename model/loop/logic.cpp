@@ -66,3 +66,18 @@ double Logic::reference_phase() const
 {
     return implementation_->top.rootp->obeclk_logic__DOT__phase / 1048576.0;
 }
+
+double Logic::integral_fine() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__u_loop_filter__DOT__integral / 65536.0;
+}
+
+double Logic::band_step_fine() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__band_step / 256.0;
+}
+
+int Logic::band() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__band;
+}

@@ -38,6 +38,10 @@ public:
     // the phase accumulator's register in cycles, read from inside the Verilated model, so renaming it in the
     // RTL stops the build here
     double reference_phase() const;
+    // the loop filter's integral and the band step in fine codes, read the same way for the drift trace
+    double integral_fine() const;
+    double band_step_fine() const;
+    int band() const;
 
 private:
     struct Implementation;

@@ -307,6 +307,9 @@ Edge Loop::step()
     edge.coarse = out_.coarse;
     edge.fine = out_.fine;
     edge.lock = out_.lock;
+    edge.integral = logic_.integral_fine();
+    edge.band_step = logic_.band_step_fine();
+    edge.band = logic_.band();
     edge.read_address = held_.reg_address;
     edge.read_data = out_.read_data;
 

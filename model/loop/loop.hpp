@@ -59,6 +59,9 @@ struct Edge {
     int fine = 0;
     int dither = 0;
     bool lock = false;
+    double integral = 0;  // fine codes
+    double band_step = 0; // fine codes
+    int band = 0;         // held band, without a probe's
     int read_address = 0;
     uint16_t read_data = 0;
 };

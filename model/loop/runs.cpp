@@ -248,7 +248,7 @@ double calibration_us(const Parameters& p)
 }
 
 // supply 0.09 V toward the far end in 1 ms, then the whole temperature range in 10 ms
-static double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed)
+double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed, const DriftTrace& trace)
 {
     const double fcw = 6.25, period = reference_ps / fcw;
     const long supply_cycles = 100000, temp_cycles = 1000000;
@@ -295,6 +295,8 @@ static double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t 
         Edge edge = loop.step();
         double error = (edge.ring_phase - word * edge.cycle) * period - baseline;
         excursion = std::max(excursion, edge.lock ? std::abs(error) : period);
+        if (trace)
+            trace(n, edge, options.conditions(edge.time_s), error);
         if (!edge.lock)
             break;
     }

@@ -3,6 +3,7 @@
 #include "analysis.hpp"
 #include "loop.hpp"
 
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -37,5 +38,8 @@ std::vector<double> locked_phase_series(const Parameters& p, double fcw, double 
 double jitter_ps(const Parameters& p, double fcw);
 double lock_us(const Parameters& p, double fcw, int placement);
 double calibration_us(const Parameters& p);
+// called at every edge of the ramps with the cycle since they began, the conditions and the phase error in ps
+using DriftTrace = std::function<void(long, const Edge&, const Conditions&, double)>;
+double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed, const DriftTrace& trace = {});
 std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p);
 double inband_dbc(const Parameters& p, double temp);

@@ -60,6 +60,7 @@ it are nominal, not fitted.
 |---|---|
 | `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
 | `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_ps reference_error_ps` from the first edge with the ring running. `phase_ps` is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
+| `obeclk_model drift --params FILE [--trace FILE] [--every N]` | the `drift_excursion_ps` cases alone, one comment line a case and the figure. The trace has a line every N cycles of the ramps (1000 unless given) with the conditions, held band, integral and band step in fine codes, the fine code's and the phase error's range over those cycles and the lock flag, and a line at each hop and each unlocked cycle. |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
 `figures` first prints, as comments, the settled vtdc of each `conv_settled` density from the event model beside
@@ -132,6 +133,12 @@ logic of main at 849574d, and each run took 16 to 22 s of CPU on one thread.
 | calibration | at most 200 us | 434 us | 444 us |
 | drift excursion | at most 100 ps | 83.3 ps (supply rising) | 128 ps (supply falling) |
 | in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB | 0.74 dB |
+
+With the neighbour probe of the band hop (see the datasheet, Operation) the drift excursion on the parameter files
+that the model bench fitted from the schematic in this revision's runs is 75.9 ps at tt, 69.5 ps at ss and 81.4 ps
+at ff, against 124.2, 1600 (lock lost) and 133.7 ps before, and 62.5 ps on the nominal set (105.7 before). The
+largest excursion at each corner comes from the first probe of a new pair of bands, not from a hop.
+`obeclk_model drift` gives these cases alone with a trace.
 
 The fitted ring moves 1089 ppm per mV of supply, against the 300 assumed in the nominal set, so the 0.09 V ramp
 moves it about 61 MHz in 1 ms, some four and a half band steps.
