@@ -76,7 +76,8 @@ The update gain halves each time the number of probes of the pair doubles from 8
 random offset of -8 to 7 fine codes (-4 to 3 in a two-cycle probe), because at a word whose fraction is a multiple of
 1/32 the edge parks at one place in a cell and a smaller phase change would read nothing. A phase change of more
 than 320/4096 of a period is dropped. The step of each pair is kept by the lowest bank bit that its carry sets, and
-a pair of a kind probed before starts from that kind's step. No probe is made if the probed fine code would come
+a pair of a kind probed before starts from that kind's step. Probing of a pair stops after 511 reads, so the probes
+do not go on while the integral path rests in an outer quarter. No probe is made if the probed fine code would come
 within 16 codes of either end, and no hop is taken while a probe is being read. The coarse pins carry the probed
 band during the probe, and the CODES register keeps the held band.
 

@@ -215,7 +215,8 @@ module sequencer (
   assign probe_high    = integral_fine > PROBE_HIGH && coarse != 6'd63
                       && {1'b0, integral_fine} >= probe_code + {1'b0, PROBE_EDGE};
   assign probe         = state == PLL && lock && !refining && hop_timer == 8'hFF && !hop && !probe_pending
-                      && probe_timer >= probe_spacing && (probe_low || probe_high);
+                      && probe_timer >= probe_spacing && (probe_low || probe_high)
+                      && (probe_fresh || probe_count != 9'h1FF);
   assign probe_pending = probing || probe_age != 3'd0;
 
   // once the step is close a probe holds for two cycles, which doubles the phase read against the same
@@ -248,7 +249,9 @@ module sequencer (
                       + (probe_long ? 10'($signed(probe_random[3:1])) : 10'($signed(probe_random[3:0])));
   assign probe_step   = probe_offset < 0 ? 8'd0 : probe_offset > 10'sd255 ? 8'd255 : 8'(probe_offset);
 
-  // few probes far apart while the step is new, then one in 8 cycles
+  // Few probes far apart while the step is new, then one in 8 cycles. Probing stops after 511 reads of a pair,
+  // because probes that went on while the integral rested in an outer quarter raised the in-band phase noise
+  // at 125 C by 1.4 dB at tt.
   assign probe_spacing = probe_count < 9'd4 ? 6'd63 : probe_count < 9'd16 ? 6'd15 : 6'd7;
 
   // Fine codes in Q8.8 from the phase change times the normaliser gain. The gain of the update falls from a

@@ -108,6 +108,14 @@ module test_probe_pairs;
              step_before, dut.band_step);
     check(dut.band_step == step_before + 16'((200 * 12000) >>> 10),
           "a slower probe that lags raises the step by 200 * 12000 / 1024");
+
+    // probing of a pair ends after 511 reads
+    start_band_34();
+    probe_for(200, 7000);
+    probe_for(200, 1000);
+    $display("%0d reads of pair 34 to 35, %0d probes in the next 1000 cycles", dut.u_sequencer.probe_count, probes);
+    check(dut.u_sequencer.probe_count == 9'd511 && probes == 0, "no probe after 511 reads of the pair");
+    release dut.u_sequencer.integral_code;
     $finish;
   end
 endmodule

@@ -137,7 +137,8 @@ logic of main at 849574d, and each run took 16 to 22 s of CPU on one thread.
 With the neighbour probe of the band hop (see the datasheet, Operation) the drift excursion on the parameter files
 that the model bench fitted from the schematic in this revision's runs is 75.9 ps at tt, 69.5 ps at ss and 81.4 ps
 at ff, against 124.2, 1600 (lock lost) and 133.7 ps before, and 62.5 ps on the nominal set (105.7 before). The
-largest excursion at each corner comes from the first probe of a new pair of bands, not from a hop.
+largest excursion at each corner comes from the first probe of a new pair of bands, not from a hop. Over 21 noise
+seeds the largest is 103.4 ps at ss, 91.7 ps at ff and 81.1 ps at tt (see Design failures, Logic).
 `obeclk_model drift` gives these cases alone with a trace.
 
 The fitted ring moves 1089 ppm per mV of supply, against the 300 assumed in the nominal set, so the 0.09 V ramp
