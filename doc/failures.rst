@@ -282,14 +282,20 @@ First probe of a new pair
    40 fine codes off, and the first probe moves the output phase by about 75 ps. The step is now kept for each
    kind of pair, named by the lowest bank bit that its carry sets, so the pair from band 12 to 13 starts from the
    step of 10 to 11, which removed an 80 ps first probe at ss. The first probe of each kind is still the largest
-   excursion in the drift case at every corner. Over 21 noise seeds (51 to 71) on the fitted parameters the
-   largest excursion is 103.4 ps at ss (seed 57), 91.7 ps at ff and 81.1 ps at tt, against 69.5, 81.4 and 75.9 ps
-   over the row's three seeds. At seed 57 the first probes of the carry from band 11 to 12 move the phase by
-   about 70 ps, but the error register moves by only one or two dithered quarter steps while the selection dither
-   places the start edge 800 ps or more before the sampling edge. One read against a noisy earlier sample then
-   raised the step twice, away from the true one, and the third probe reached 103 ps. Dropping saturated reads
-   or reads with an expected code of 6 or more did not change that case, and a first gain of 1/8 instead of 1/4
-   gave 120.7 ps at ff. A first probe that reads over several cycles is the next step.
+   excursion of the drift case at ss and ff with the row's three seeds.
+
+Drift excursion over more noise seeds
+   Over 21 noise seeds (51 to 71) on the fitted parameters the largest excursion is 113.8 ps at tt (seed 65,
+   supply falling), 93.9 ps at ss and 91.7 ps at ff, against 73.6, 60.4 and 80.8 ps over the row's seeds 51 to 53
+   (model, logic with probing stopped after 511 reads). At tt seed 65 the probes of the pair from band 18 to 17
+   settled at 139.7 fine codes and the integrator's settled move after the hop was 132.4, so 511 reads left a
+   bias of 7 codes, not noise. At ss seed 57 (103.4 ps before probing was stopped) the first probes of the carry
+   from band 11 to 12 moved the phase by about 70 ps, but the error register moved by only one or two dithered
+   quarter steps while the selection dither placed the start edge 800 ps or more before the sampling edge, and
+   two reads raised the step away from the true one. A TDC that reads early and late phase changes with different
+   gain there would bias the probe under its random offset, which is not yet shown. Dropping saturated reads or
+   reads with an expected code of 6 or more did not change the ss case, and a first gain of 1/8 instead of 1/4
+   gave 120.7 ps at ff. Probes read with the selection dither held off are the next step.
 
 Neighbour probes raised the in-band noise
    The model on the tt parameters gave an in-band spread of 1.99 dB against 0.55 dB before the probe, with

@@ -135,11 +135,12 @@ logic of main at 849574d, and each run took 16 to 22 s of CPU on one thread.
 | in-band spread over temperature (estimate) | at most 1 dB (stretch) | 1.23 dB | 0.74 dB |
 
 With the neighbour probe of the band hop (see the datasheet, Operation) the drift excursion on the parameter files
-that the model bench fitted from the schematic in this revision's runs is 75.9 ps at tt, 69.5 ps at ss and 81.4 ps
-at ff, against 124.2, 1600 (lock lost) and 133.7 ps before, and 62.5 ps on the nominal set (105.7 before). The
-largest excursion at each corner comes from the first probe of a new pair of bands, not from a hop. Over 21 noise
-seeds the largest is 103.4 ps at ss, 91.7 ps at ff and 81.1 ps at tt (see Design failures, Logic).
-`obeclk_model drift` gives these cases alone with a trace.
+that the model bench fitted from the schematic in this revision's runs is 73.6 ps at tt, 60.4 ps at ss and 80.8 ps
+at ff, against 124.2, 1600 (lock lost) and 133.7 ps before, and 67.1 ps on the nominal set (105.7 before). The
+largest excursion comes from the first probe of a new pair of bands at ss and ff and from a hop at tt.
+Over 21 noise seeds the largest is 113.8 ps at tt, 93.9 ps at ss and 91.7 ps at ff (see Design failures, Logic).
+`obeclk_model drift` gives the row's cases alone with a trace. The other figures on the tt and ff files are
+unchanged, except the in-band spread at tt (0.60 dB against 0.55 dB).
 
 The fitted ring moves 1089 ppm per mV of supply, against the 300 assumed in the nominal set, so the 0.09 V ramp
 moves it about 61 MHz in 1 ms, some four and a half band steps.
