@@ -107,3 +107,18 @@ const ResetValues& reset_values()
     static const ResetValues values = read_reset_values();
     return values;
 }
+
+double Logic::integral_fine() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__u_loop_filter__DOT__integral / 65536.0;
+}
+
+double Logic::band_step_fine() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__band_step / 256.0;
+}
+
+int Logic::band() const
+{
+    return implementation_->top.rootp->obeclk_logic__DOT__band;
+}
