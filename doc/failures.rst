@@ -348,6 +348,18 @@ Neighbour probes raised the in-band noise
    reads, which gives 0.60 dB (-101.17 dBc/Hz at -40 C, 125 C unchanged). The other figures on the tt and ff
    parameters are unchanged to the last digit.
 
+Supply code of the reset pattern ran until enable
+   The LMS accumulator reset to 2048 and took PRESET_SUPPLY only at enable, so from reset release until the
+   control write the converter ran density one half whatever preset had been written. In the ten-cycle run at ff
+   vtdc rose from the preset's 1.051 V to 1.17 to 1.19 V before the loop started, above the model's step table,
+   and in the settling run this rise and its return made most of the supply spread (a drift of -26.1 mV at tt
+   and -64.7 mV at ff in the last sign-off run). The accumulator now resets to PRESET_SUPPLY's reset value of 768
+   and follows PRESET_SUPPLY while the control enable is low, so the converter runs the preset code from reset or
+   from its write on. SUPPLY reads 768 after reset and follows a write before enable (Icarus test
+   ``test_preset``). Resetting the accumulator to 768 alone had parked the ff step 9 to 13% long (see Calibration
+   slow at ss from the reset supply code), with the ff window cells 81 to 122 ps wide. With the buffered TDC
+   latches they are 97 to 106 ps wide, and the sign-off run gives the calibration figure at every corner.
+
 Loop model
 ----------
 
