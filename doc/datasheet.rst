@@ -298,8 +298,8 @@ runs on each run's own register file, from the deck's initial vtdc, with its rin
 before the run's second tap 0 edge. The transistor ring's first period is short (1595.5 ps against 1607.5 in the
 schematic ten-cycle run at ff), so a start at its first edge left the model's ring 10 to 12 ps late. The settling
 run is compared over the 100 reference edges from the ring's start, both series taken against the mean of their
-last 64 edges. The ten-cycle run is compared over the ten edges after its first tracked edge, with the model's own
-twin run taken off as the transistor twin is.
+last 64 edges. The ten-cycle run is compared over
+the ten edges after its first tracked edge, with the model's own twin run taken off as the transistor twin is.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ twin run taken off as the transistor twin is.
      - 9.9% (row agreement_cycles)
 
 These figures come from ``signoff sim signoff/obeclk.toml loop --corner tt`` at commit 53bd4f5 (schematic and
-model), whose model ring still started at the run's first tap 0 edge. The model's block runs took 5.4 minutes after the ten-cycle pair, inside the settling run's 47 minutes,
+model). The model's block runs took 5.4 minutes after the ten-cycle pair, inside the settling run's 47 minutes,
 and the bench took 52.2 minutes on a loaded machine. The model's settling trajectory starts within 20 ps of the
 run's and then corrects somewhat more slowly: the difference peaks at 67 ps, 220 ns after the ring's start, and
 the model leaves 80 ps of the ten-cycle run's 200 ps error where the transistors leave 61 ps.
