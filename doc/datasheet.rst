@@ -294,11 +294,9 @@ The bench then runs the loop model on the same presets. Once the first of the tw
 the model's blocks near the preset code one deck at a time: the tap offsets at the preset code, the TDC's step,
 dither and window tables on a vtdc source, and the converter's admittance and event share. The preset band's
 periods come from its own ring runs, so the model's ring is the one the settling run is fitted to. The model then
-runs on each run's own register file, from the deck's initial vtdc, with its ring started one steady period
-before the run's second tap 0 edge. The transistor ring's first period is short (1595.5 ps against 1607.5 in the
-schematic ten-cycle run at ff), so a start at its first edge left the model's ring 10 to 12 ps late. The settling
-run is compared over the 100 reference edges from the ring's start, both series taken against the mean of their
-last 64 edges. The ten-cycle run is compared over
+runs on each run's own register file, from the deck's initial vtdc, with its ring started where the run's first
+tap 0 edge came after the TDC's sampling edge. The settling run is compared over the 100 reference edges from
+the ring's start, both series taken against the mean of their last 64 edges. The ten-cycle run is compared over
 the ten edges after its first tracked edge, with the model's own twin run taken off as the transistor twin is.
 
 .. list-table::

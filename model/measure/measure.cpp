@@ -465,9 +465,7 @@ Results counts(const Table& table, const std::string& ref, const std::string& ta
     return {{"count_errors", static_cast<double>(errors)}};
 }
 
-// the ring's start from the sampling reference edge before its first rising tap edge. A transistor ring's first
-// period after start-up is short, so the start is placed one steady period (second to third edge) before the
-// second edge, where a model ring that runs at its steady period from the start must begin.
+// the ring's first rising tap edge after its start, from the sampling reference edge before it
 Results ring_start(const Table& table, const std::string& ref, const std::string& tap, double vdd)
 {
     check_positive(vdd, "--vdd");
@@ -475,15 +473,11 @@ Results ring_start(const Table& table, const std::string& ref, const std::string
     std::vector<double> tap_edges = rising_edges(time, table.column(tap), vdd);
     if (tap_edges.empty())
         throw std::runtime_error(table.path + ": " + tap + " never rises");
-    if (tap_edges.size() < 3)
-        throw std::runtime_error(table.path + ": " + tap + " rises " + std::to_string(tap_edges.size()) +
-                                 " times, need 3 for its steady period");
     std::vector<double> ref_edges = rising_edges(time, table.column(ref), vdd);
     auto after = std::upper_bound(ref_edges.begin(), ref_edges.end(), tap_edges.front());
     if (after == ref_edges.begin())
         throw std::runtime_error(table.path + ": " + tap + " rises before the first edge of " + ref);
-    double steady = 2 * tap_edges[1] - tap_edges[2];
-    return {{"ring_start_ps", (steady - *(after - 1)) * 1e12}};
+    return {{"ring_start_ps", (tap_edges.front() - *(after - 1)) * 1e12}};
 }
 
 // the other file's edges are moved by shift_ns before the two are paired, for a series whose time

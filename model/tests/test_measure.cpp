@@ -445,24 +445,6 @@ static void test_ring_start()
                    "never rises");
     expect_failure("ring start without its tap", run("ring-start " + path + " --ref 'v(ref)' --tap 'v(tap4)' --vdd 1.8"));
     expect_failure("ring start without a supply", run("ring-start " + path + " --ref 'v(ref)' --tap 'v(tap0)'"));
-
-    // first edge 1.5 ns after the edge at 25 ns and a first period 12 ps short of the steady 1.6 ns
-    auto ring = [](double first_period, int count) {
-        std::vector<double> rises = {26.5 * ns}, falls;
-        for (int k = 1; k < count; ++k)
-            rises.push_back(26.5 * ns + first_period + (k - 1) * 1.6 * ns);
-        for (double rise : rises)
-            falls.push_back(rise + 0.8 * ns);
-        return from(clock(rises, falls, 60 * ps));
-    };
-    Waveform ref = from(clock(reference_rises(5), reference_falls(5)));
-    std::string short_first = write_table("ring_start_short.txt", {"v(ref)", "v(tap0)"},
-                                          {ref, ring(1.588 * ns, 8)}, 45 * ns);
-    expect("ring start one steady period before the second edge",
-           run("ring-start " + short_first + " --ref 'v(ref)' --tap 'v(tap0)' --vdd 1.8"), "ring_start_ps", 1488, 0.5);
-    std::string two_edges = write_table("ring_start_two.txt", {"v(ref)", "v(tap0)"}, {ref, ring(1.6 * ns, 2)}, 45 * ns);
-    expect_failure("ring start without a steady period",
-                   run("ring-start " + two_edges + " --ref 'v(ref)' --tap 'v(tap0)' --vdd 1.8"), "need 3");
 }
 
 static void test_agreement()

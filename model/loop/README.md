@@ -74,7 +74,7 @@ code. Its options match it to a transistor run:
 |---|---|
 | `--settled N` | `phase_ps` is taken against the mean of the last N edges, as `obeclk_measure phase --settled N` does |
 | `--vtdc V` | vtdc starts at V, the deck's own `.ic` |
-| `--ring-start-ps PS` | the ring's first tap 0 edge comes PS after the TDC's sampling edge on which the logic raises start, in place of the logic delay. `obeclk_measure ring-start` reads it from a run as one steady period before the run's second tap 0 edge, because a transistor ring's first period is short. |
+| `--ring-start-ps PS` | the ring's first tap 0 edge comes PS after the TDC's sampling edge on which the logic raises start, as `obeclk_measure ring-start` reads it from the run, in place of the logic delay |
 | `--twin FILE --start-ps PS` | `phase_ps` is the output phase less that of a second run on the registers in FILE, less PS, as `obeclk_measure residual` forms it from a run and its twin | A figure that cannot be measured is not printed, and the program then
 exits non-zero after the others.
 
