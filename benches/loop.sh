@@ -157,7 +157,7 @@ first_edge_ns() {
 }
 
 # model beside a measured series over CYCLES edges from the first that both hold, SKIPPED edges left out,
-# its ring started where the run's WAVES place the ring's steady tap 0 phase after the TDC's sampling edge.
+# its ring started where the run's WAVES show the ring's first tap 0 edge after the TDC's sampling edge.
 # A figure the model cannot make is left unprinted, so sign-off fails its row alone and judges the others.
 compare_model() {
   local name=$1 measured=$2 series=$3 step=$4 cycles=$5 skipped=$6 waves=$7 ring_start from
