@@ -342,7 +342,7 @@ Model twin of the ten-cycle run slow at ff with the finer window
    The ten-cycle runs now also save q0 to q7, the selection, the dither and the DCO codes. The loop bench at ff
    (``signoff sim signoff/obeclk.toml loop --corner ff``, schematic, 55.5 minutes) repeated the sign-off figures
    (200 ps to 67 ps, agreement_cycles 28.9%), and its codes (q7 to q0 in hex) were set beside the twin's edge by
-   edge. The model's codes are the same with either ring start below.
+   edge. The model's codes are the same with either ring start tried below.
 
    .. list-table::
       :header-rows: 1
@@ -413,13 +413,12 @@ Model twin of the ten-cycle run slow at ff with the finer window
    alignment edge decides on which side. One cell there costs every edge, because it moves the tap, not one
    correction.
 
-   Two model errors put the alignment on the wrong side:
+   Two model errors meet at these edges:
 
    - The transistor ring's first period after start is 1595.5 ps against 1607.5 steady, so the model's ring,
-     started at the run's first tap 0 edge, was 10 to 12 ps late at every edge before the alignment. It now
-     starts one steady period before the second edge (``obeclk_measure ring-start``), which moves the ten-cycle
-     run's ring start from 1513.3 to 1501.2 ps and leaves the settling run's fitted ring at 1064.5 ps.
-   - The model's thresholds lie at least 11 ps early at the fourth cell. Before enable, vtdc rose from the deck's
+     started at the run's first tap 0 edge, was 10 to 12 ps late at every edge before the alignment. On its own
+     this would make the model read fewer cells.
+   - The model's thresholds lie at least 11 ps early at the fourth cell, more than the ring's lag. Before enable, vtdc rose from the deck's
      1.051 V to 1.17 to 1.19 V, because the skip modulator runs the reset code until enable loads the preset. This
      is above the step table's top row (1.139 V, 80.0 ps), and the model extrapolates 71.6 to 75.2 ps there. With
      the run's own tap 0 phase and vtdc, the window scanned at 1.052 V and scaled to that step reads one cell more
@@ -428,11 +427,19 @@ Model twin of the ten-cycle run slow at ff with the finer window
      32 codes of edges 18 to 33 in both runs, against 6 with the extrapolated step. That was a check only, since
      the block runs give neither the step nor the window at that vtdc.
 
-   With the new ring start, the model rerun on that run's registers, start vtdc and block runs gives
-   agreement_cycles 27.7% at ff (the twin ends at 144 ps) and agreement 3.1% (3.4% before). The row stays
-   listed. The next step is window and step rows at the vtdc that the ten-cycle run reaches before enable (TDC
-   bench), or a ten-cycle run in which vtdc is still at the preset's 100 ps point when the loop starts (loop
-   bench). The second changes the transistor runs and was not tried.
+   Starting the model's ring one steady period before the run's second tap 0 edge (ring start 1513.3 to 1501.2 ps
+   at ff) was tried in ``obeclk_measure ring-start``. The model rerun on the ff run's registers, start vtdc and
+   block runs then gave agreement_cycles 27.7% (the twin ends at 144 ps) and agreement 3.1% (3.4% before). The loop
+   bench at tt (schematic, 41.8 minutes) with it gave agreement_cycles 15.9%, where the first-edge start on the same
+   run gives 6.1%, because at tt the first period is 34 ps long (1645.6 ps against 1611.3) and the model's period
+   at fine code 67 is 1.9 ps longer than the ring's (1600.05 ps against 1598.0 to 1598.2). That ring then drifts
+   about 11 ps an edge against the run, and the first-edge start had centred the drift on the edges before the
+   alignment. The change was taken back, and the row stays listed.
+
+   The next step is window and step rows at the vtdc that the ten-cycle run reaches before enable (TDC bench), or
+   a ten-cycle run in which vtdc is still at the preset's 100 ps point when the loop starts (loop bench). The
+   second changes the transistor runs and was not tried. The tt ring's period at the preset code is a further
+   error of the model twin.
 
 Calibration figure started from a vtdc the chip does not reach
    The calibration run started vtdc settled at the preset code of 768, but the skip modulator runs the LMS
