@@ -40,7 +40,8 @@ with the dither share that the TDC measures at the operating corner.
 When calibration is enabled at a word with a fraction, the LMS loop moves the 12-bit supply code by the product of
 the phase error and the expected TDC code less its mean. It steps one shift faster for its first 16384 updates
 after enable or a preset. The skip modulator turns the supply code into four converter enables a period by a
-first-order sigma-delta on 12 bits.
+first-order sigma-delta on 12 bits. Until enable the supply code follows PRESET_SUPPLY, so the converter runs the
+preset code from reset release or from its write on, and vtdc has settled there when the loop starts.
 
 At integer words calibration is off and the supply code stays at PRESET_SUPPLY, which every enable loads. The reset
 value of 768 is only a starting point for calibration. Held there, the step at FCW 6.0 to 7.0 is 0.85 to 0.99 of a
