@@ -85,12 +85,18 @@ else
     fail() { echo "loop: $*" >&2; exit 1; }
     source "$root/benches/model_blocks.sh"
     tdc_tables ) || { echo "loop: the TDC table for the dither weight failed at $SIGNOFF_CORNER" >&2; exit 1; }
-  dither_weight=$(awk '$1 == "row" && $2 == "tdc_dither" { share[$3] = $4; n++ }
+  dither_weight=$(awk '$1 == "row" && $2 == "tdc_dither" {
+      if ($3 !~ /^[123]$/ || $4 !~ /^[0-9]+(\.[0-9]+)?$/ || ($3 in share)) bad = 1
+      share[$3] = $4; n++
+    }
     END {
-      if (n != 3) exit 1
+      if (bad || n != 3) exit 1
       for (c = 1; c < 4; c++) slope += (c - 1.5) * share[c] / 5
       printf "%.3f", slope * 256
-    }' "$run_dir/model/tdc_rows.txt") || { echo "loop: no three dither rows in $run_dir/model/tdc_rows.txt" >&2; exit 1; }
+    }' "$run_dir/model/tdc_rows.txt") \
+    || { echo "loop: not one numeric dither row for each of codes 1 to 3 in $run_dir/model/tdc_rows.txt" >&2; exit 1; }
+  awk -v w="$dither_weight" 'BEGIN { exit !(w < 48 || w > 80) }' \
+    && echo "loop: dither weight $dither_weight from the TDC table lies outside 48 to 80, the register takes the nearer limit" >&2
 fi
 echo "dither_weight = $dither_weight"
 echo "preset_minutes = $(minutes_since "$started")"

@@ -33,7 +33,7 @@ back to the measured phase, so the detector is linear below one step. The phase 
 s/8 + (t + 1/2)/16 plus the dither term, with s the index actually selected. The dither weight is learned by its
 own LMS on the phase error times (d - 3/2), within 48 to 80 units of 1/4096 of a period (64 is a quarter step for
 each unit of d). It is held where the edge parks at one or two places in a cell for a long time: at words whose
-fraction lies within 2^-14 of a multiple of 1/32, and at words whose fraction is a multiple of 1/64. At those
+fraction lies within 2^-14 of a multiple of 1/64. At those
 words, which include the integer words and 6.25, the weight stays at its preset, so DITHER_WEIGHT should be written
 with the dither share that the TDC measures at the operating corner.
 
@@ -41,7 +41,10 @@ When calibration is enabled at a word with a fraction, the LMS loop moves the 12
 the phase error and the expected TDC code less its mean. It steps one shift faster for its first 16384 updates
 after enable or a preset. The skip modulator turns the supply code into four converter enables a period by a
 first-order sigma-delta on 12 bits. Until enable the supply code follows PRESET_SUPPLY, so the converter runs the
-preset code from reset release or from its write on, and vtdc has settled there when the loop starts.
+preset code from reset release or from its write on. vtdc then moves to the code's level with the time constant of
+the decoupling over the bleed and the chain (about 14 us at ff in the model bench's fit), so a preset written
+100 us or more before enable starts the loop at its step. Clearing enable also loads PRESET_SUPPLY, so a calibrated SUPPLY must be read while
+the loop still runs.
 
 At integer words calibration is off and the supply code stays at PRESET_SUPPLY, which every enable loads. The reset
 value of 768 is only a starting point for calibration. Held there, the step at FCW 6.0 to 7.0 is 0.85 to 0.99 of a
@@ -51,7 +54,7 @@ calibrated code:
 
 1. Start with calibration enabled at a word with a fraction at the same supply and temperature, for example the
    integer word plus 1/4096.
-2. Wait for calibration to settle (at most 200 us) and read SUPPLY.
+2. Wait for calibration to settle (at most 200 us) and read SUPPLY while ``enable`` is still set.
 3. Clear ``enable``, write the read code to PRESET_SUPPLY and the integer word to FCW, and set ``enable`` again.
 
 When the integral path stays in the outer eighth of the fine range for 64 cycles in tracking, the sequencer hops one

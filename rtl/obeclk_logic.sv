@@ -275,10 +275,10 @@ module obeclk_logic (
     .skip_en (skip_en)
   );
 
-  // At a fraction on or within 2^-14 of a multiple of 1/32, or on a multiple of 1/64, the edge parks at one or
-  // two places in a cell for hundreds of microseconds. The quarter-step residue there correlates with d and would
-  // rail the weight, so the weight is held at those words.
-  assign weight_parked   = fcw[14:0] <= 15'd64 || fcw[14:0] >= 15'h7FC0 || fcw[13:0] == 14'd0;
+  // At a fraction on or within 2^-14 of a multiple of 1/64, the edge parks at one or two places in a cell for
+  // hundreds of microseconds. The quarter-step residue there correlates with d and would rail the weight, so the
+  // weight is held at those words.
+  assign weight_parked   = fcw[13:0] <= 14'd64 || fcw[13:0] >= 14'h3FC0;
   assign weight_learning = track && substep_dither && !weight_parked;
 
   dither_weight u_dither_weight (

@@ -111,7 +111,7 @@ module test_substep_dither;
     $display("weight read-back %h", readback);
     check(readback == dut.weight, "dither weight read back on page 1");
 
-    // held on a multiple of 1/32, within 2^-14 of one and on a multiple of 1/64
+    // held on or within 2^-14 of a multiple of 1/64
     learning_case(6.25, 1'b0);
     learning_case(6.25 + 1.0 / 1048576.0, 1'b0);
     learning_case(6.25 + 64.0 / 1048576.0, 1'b0);
@@ -120,7 +120,10 @@ module test_substep_dither;
     learning_case(6.0 + 3.0 / 64.0, 1'b0);
     learning_case(6.25 + 65.0 / 1048576.0, 1'b1);
     learning_case(6.25 - 65.0 / 1048576.0, 1'b1);
-    learning_case(6.25 + 1.0 / 64.0 + 1.0 / 1048576.0, 1'b1);
+    learning_case(6.25 + 1.0 / 64.0 + 1.0 / 1048576.0, 1'b0);
+    learning_case(6.25 + 1.0 / 64.0 - 64.0 / 1048576.0, 1'b0);
+    learning_case(6.25 + 1.0 / 64.0 + 65.0 / 1048576.0, 1'b1);
+    learning_case(6.25 + 1.0 / 64.0 - 65.0 / 1048576.0, 1'b1);
     learning_case(6.25 + 1.0 / 4096.0, 1'b1);
 
     // in a closed loop the weight is learned at 6.309 and its preset held at 6.25 and just off it

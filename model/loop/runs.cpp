@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <iostream>
 #include <memory>
 #include <sstream>
 #include <stdexcept>
@@ -24,7 +25,11 @@ int preset_weight(const Parameters& p)
     double slope = 0;
     for (int code = 0; code < 4; ++code)
         slope += (code - 1.5) * p.tdc_dither[code] / 5;
-    return static_cast<int>(std::clamp(std::round(slope * 256 * 256), double(reg::weight_min), double(reg::weight_max)));
+    double weight = std::round(slope * 256 * 256);
+    if (weight < reg::weight_min || weight > reg::weight_max)
+        std::cerr << "model: dither weight " << weight / 256 << " from the TDC shares lies outside "
+                  << reg::weight_min / 256 << " to " << reg::weight_max / 256 << ", the register takes the nearer limit\n";
+    return static_cast<int>(std::clamp(weight, double(reg::weight_min), double(reg::weight_max)));
 }
 
 // the same choice as the loop bench makes from the ring runs: nearest band at fine 128, then fine from 64 and 192
