@@ -51,6 +51,26 @@ spacing_offset=8
 quarter_ps=$(awk -v f="$target_mhz" -v o=$quarter_offset 'BEGIN { print 1e6 / f * o / 64 }')
 spacing_ps=$(awk -v f="$target_mhz" -v o=$spacing_offset 'BEGIN { print 1e6 / f * o / 64 }')
 
+# TDC tables at this corner. The dither weight preset needs the dither rows before the decks, from a table
+# without the window scan. The model's table with the scan takes longer than the presets, so in the split run it
+# goes on beside the presets and the decks, and its rows wait in the model's folder for the block runs.
+tdc_job=""
+dither_job=""
+if [[ ,$behavioural, != *,tdc,* ]]; then
+  mkdir -p "$run_dir/dither"
+  SIGNOFF_DIR=$run_dir/dither bash "$root/benches/tdc_table.sh" --no-window > "$run_dir/dither/tdc_rows.txt" &
+  dither_job=$!
+  if [ $mode = split ]; then
+    mkdir -p "$run_dir/model"
+    ( work=$run_dir/model
+      cd "$work"
+      fail() { echo "loop: $*" >&2; exit 1; }
+      source "$root/benches/model_blocks.sh"
+      tdc_tables ) &
+    tdc_job=$!
+  fi
+fi
+
 # presets at this corner
 if [[ ,$behavioural, == *,dco,* ]]; then
   # the stand-ins' own values: linear ring, ideal 100 ps chain, converter held at 1.2 V
@@ -74,17 +94,11 @@ else
 fi
 
 # Dither weight preset from the TDC table's dither shares at this corner, the least-squares slope against d that
-# the weight's LMS settles on. The table goes into the model's folder, whose block runs reuse it. The stand-in
-# TDC has no dither load and keeps the reset weight of 64.
-if [[ ,$behavioural, == *,tdc,* ]]; then
+# the weight's LMS settles on. The stand-in TDC has no dither load and keeps the reset weight of 64.
+if [ -z "$dither_job" ]; then
   dither_weight=64
 else
-  mkdir -p "$run_dir/model"
-  ( work=$run_dir/model
-    cd "$work"
-    fail() { echo "loop: $*" >&2; exit 1; }
-    source "$root/benches/model_blocks.sh"
-    tdc_tables ) || { echo "loop: the TDC table for the dither weight failed at $SIGNOFF_CORNER" >&2; exit 1; }
+  wait $dither_job || { echo "loop: the TDC table for the dither weight failed at $SIGNOFF_CORNER" >&2; exit 1; }
   dither_weight=$(awk '$1 == "row" && $2 == "tdc_dither" {
       if ($3 !~ /^[123]$/ || $4 !~ /^[0-9]+(\.[0-9]+)?$/ || ($3 in share)) bad = 1
       share[$3] = $4; n++
@@ -93,8 +107,8 @@ else
       if (bad || n != 3) exit 1
       for (c = 1; c < 4; c++) slope += (c - 1.5) * share[c] / 5
       printf "%.3f", slope * 256
-    }' "$run_dir/model/tdc_rows.txt") \
-    || { echo "loop: not one numeric dither row for each of codes 1 to 3 in $run_dir/model/tdc_rows.txt" >&2; exit 1; }
+    }' "$run_dir/dither/tdc_rows.txt") \
+    || { echo "loop: not one numeric dither row for each of codes 1 to 3 in $run_dir/dither/tdc_rows.txt" >&2; exit 1; }
   awk -v w="$dither_weight" 'BEGIN { exit !(w < 48 || w > 80) }' \
     && echo "loop: dither weight $dither_weight from the TDC table lies outside 48 to 80, the register takes the nearer limit" >&2
 fi
@@ -231,6 +245,7 @@ case $mode in
     # the model's block runs take whichever slot frees first
     status=0
     wait -n -p finished $settling_job $tencycle_job || status=1
+    [ -z "$tdc_job" ] || wait $tdc_job || { echo "loop: the model's TDC table failed at $SIGNOFF_CORNER, see $run_dir/model/tdc" >&2; status=1; }
     [ $status -ne 0 ] || model_parameters || status=1
     if [ "$finished" = "$settling_job" ]; then wait $tencycle_job || status=1; else wait $settling_job || status=1; fi
     [ $status -eq 0 ] || exit 1

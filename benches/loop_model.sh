@@ -28,7 +28,7 @@ cd "$work"
 
 # one deck at a time, since the settling run takes the other slot
 tap_offsets "$band" "$fine"
-# the loop bench has run the tdc table already for its dither weight preset
+# the loop bench runs the tdc table beside its decks
 [ -s tdc_rows.txt ] || tdc_tables
 converter_events
 

@@ -1,6 +1,14 @@
 #!/usr/bin/env bash
 # tdc step, dither and code window on a vtdc source, as tables for the loop model
+# usage: bash benches/tdc_table.sh [--no-window]   (--no-window: step and dither rows alone, without the scan)
 set -euo pipefail
+
+scan=window
+case "${1:-}" in
+    "") ;;
+    --no-window) scan="" ;;
+    *) echo "tdc table failed: unknown option $1" >&2; exit 1 ;;
+esac
 
 root=$(pwd)
 work="${SIGNOFF_DIR:?}"
@@ -21,7 +29,7 @@ simulate() {
     log="$name.log"
 }
 
-simulate source < <(source_deck 6 window)
+simulate source < <(source_deck 6 $scan)
 awk '$1 == "POINT" { print $2, $3 }' "$log" > "$work/tdc_table_step.txt"
 [ "$(wc -l < "$work/tdc_table_step.txt")" -eq 6 ] || fail "the sweep did not give six points, see $log"
 nominal=$(awk '$1 == "NOMINAL" { print $2 }' "$log")
@@ -35,11 +43,14 @@ dither=$(awk '$1 == "DITHER" { rise[$2] = $3; fall[$2] = $4; step[$2] = $5 }
         for (c = 1; c < 4; c++)
             printf "row tdc_dither %d %.4f\n", c, ((rise[c] - rise[0]) + (fall[c] - fall[0]))/2/step[0]
     }' "$log") || fail "a dither code crossed no edge of each sense, see $log"
-awk '$1 == "WINDOW" { print "window", $2, $3, $4 }' "$log" > "$work/tdc_table_window.txt"
-window=$("$root/build/bin/obeclk_fit" window-table --samples "$work/tdc_table_window.txt" \
-    --resolution "$window_resolution_ps") || fail "no window table from the scan in $log"
+window=""
+if [ -n "$scan" ]; then
+    awk '$1 == "WINDOW" { print "window", $2, $3, $4 }' "$log" > "$work/tdc_table_window.txt"
+    window=$("$root/build/bin/obeclk_fit" window-table --samples "$work/tdc_table_window.txt" \
+        --resolution "$window_resolution_ps") || fail "no window table from the scan in $log"
+fi
 
 awk '{ printf "row tdc_step %.4f %.2f\n", $1, $2 }' "$work/tdc_table_step.txt"
 echo "$dither"
-echo "$window"
+[ -z "$window" ] || echo "$window"
 echo "scalar tdc_load_ms $load_ms"
