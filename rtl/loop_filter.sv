@@ -19,6 +19,7 @@ module loop_filter (
   input  logic               probe,
   input  logic               probe_faster,
   input  logic [7:0]         probe_step,
+  output logic               probe_clamps,
   output logic [15:0]        integral_code,
   output logic [7:0]         fine
 );
@@ -137,5 +138,6 @@ module loop_filter (
   // a probe of the next band holds the frequency with the band step on the fine code for that cycle
   assign fine_probed = probe_faster ? {2'd0, fine_next} + {2'd0, probe_step}
                                     : {2'd0, fine_next} - {2'd0, probe_step};
+  assign probe_clamps = probe && (fine_probed[9] || fine_probed[8]);
 
 endmodule

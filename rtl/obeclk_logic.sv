@@ -51,6 +51,7 @@ module obeclk_logic (
   logic        probe;
   logic        probe_faster;
   logic [7:0]  probe_step;
+  logic        probe_clamps;
   logic        probing;
   logic [5:0]  probe_band;
   logic [5:0]  band;
@@ -147,6 +148,7 @@ module obeclk_logic (
     .lock             (lock),
     .error            (error),
     .error_valid      (error_valid),
+    .probe_clamps     (probe_clamps),
     .state            (state),
     .coarse           (band),
     .dco_start        (dco_start),
@@ -244,6 +246,7 @@ module obeclk_logic (
     .probe             (probe),
     .probe_faster      (probe_faster),
     .probe_step        (probe_step),
+    .probe_clamps      (probe_clamps),
     .integral_code     (integral_code),
     .fine              (fine)
   );

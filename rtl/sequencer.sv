@@ -14,6 +14,7 @@ module sequencer (
   input  logic        lock,
   input  logic signed [11:0] error,
   input  logic        error_valid,
+  input  logic        probe_clamps,
   output logic [2:0]  state,
   output logic [5:0]  coarse,
   output logic        dco_start,
@@ -54,9 +55,10 @@ module sequencer (
   localparam logic [7:0] TRACK_HIGH  = 8'd223;
   localparam logic [7:0] PROBE_LOW   = 8'd64;
   localparam logic [7:0] PROBE_HIGH  = 8'd191;
-  localparam logic [7:0] PROBE_EDGE  = 8'd16;
+  localparam logic [7:0] PROBE_EDGE  = 8'd24;
   localparam logic [2:0] PROBE_DELAY = 3'd4;
   localparam logic signed [12:0] PROBE_LIMIT = 13'sd320;
+  localparam logic signed [17:0] PROBE_CLIP  = 18'sd1024;
 
   logic [4:0]  previous_a;
   logic [4:0]  previous_b;
@@ -144,6 +146,12 @@ module sequencer (
   logic [5:0]  pair_known;
   logic [2:0]  pair_carry;
   logic [15:0] step_limited;
+  logic signed [3:0]  probe_dither;
+  logic signed [17:0] probe_rounded;
+  logic        probe_spoilt;
+  logic        pair_trusted;
+  logic        step_preset;
+  logic        hop_ready;
 
   assign increment_a = count_a - previous_a;
   assign increment_b = count_b - previous_b;
@@ -197,7 +205,7 @@ module sequencer (
   assign integral_fine = integral_code[15:8];
   assign low_side      = integral_fine < TRACK_LOW;
   assign high_side     = integral_fine > TRACK_HIGH;
-  assign hop           = state == PLL && hop_timer == 8'hFF && outer_count == 7'd64 && !probe_pending
+  assign hop           = state == PLL && hop_timer == 8'hFF && outer_count == 7'd64 && !probe_pending && hop_ready
                       && (low_side ? coarse != 6'd0 : high_side && coarse != 6'd63);
   assign hop_faster    = low_side;
 
@@ -210,10 +218,15 @@ module sequencer (
   // differ by up to a quarter where a carry crosses the binary bank, and a step 10 fine codes off costs over
   // 150 ps at a hop but under 20 ps in a probe.
   assign probe_low_now = integral_fine < PROBE_LOW;
+  // the edge covers the largest offset and the proportional term, and a probe that still clamps is not read
   assign probe_low     = probe_low_now && coarse != 6'd0
                       && {1'b0, integral_fine} + probe_code <= 9'd255 - {1'b0, PROBE_EDGE};
   assign probe_high    = integral_fine > PROBE_HIGH && coarse != 6'd63
                       && {1'b0, integral_fine} >= probe_code + {1'b0, PROBE_EDGE};
+
+  // A hop waits for 16 reads of its pair while probes can run, because the first reads of a pair move the
+  // step by several codes either way.
+  assign hop_ready     = !(probe_low || probe_high) || (!probe_fresh && probe_count >= 9'd16);
   assign probe         = state == PLL && lock && !refining && hop_timer == 8'hFF && !hop && !probe_pending
                       && probe_timer >= probe_spacing && (probe_low || probe_high)
                       && (probe_fresh || probe_count != 9'h1FF);
@@ -243,29 +256,42 @@ module sequencer (
 
   // At a word whose fraction is a multiple of 1/32 the edge parks at one place in a cell, and a probe that
   // moves the phase by less than the dithered quarter step reads nothing, which left the step up to 8 fine
-  // codes off. A random offset of -8 to 7 fine codes (-4 to 3 in a two-cycle probe) spreads the probes over
-  // a whole cell.
-  assign probe_offset = $signed({1'b0, probe_code})
-                      + (probe_long ? 10'($signed(probe_random[3:1])) : 10'($signed(probe_random[3:0])));
+  // codes off. A random offset of -7 to 7 fine codes (-3 to 3 in a two-cycle probe) spreads the probes over
+  // a whole cell. The most negative LFSR value is taken as zero, so the offset has zero mean over the
+  // sequence and the step does not settle half a code long.
+  always_comb begin
+    probe_dither = probe_long ? 4'($signed(probe_random[3:1])) : $signed(probe_random[3:0]);
+    if (probe_long ? probe_random[3:1] == 3'b100 : probe_random[3:0] == 4'b1000) probe_dither = 4'sd0;
+  end
+  assign probe_offset = $signed({1'b0, probe_code}) + 10'(probe_dither);
   assign probe_step   = probe_offset < 0 ? 8'd0 : probe_offset > 10'sd255 ? 8'd255 : 8'(probe_offset);
 
-  // Few probes far apart while the step is new, then one in 8 cycles. Probing stops after 511 reads of a pair,
-  // because probes that went on while the integral rested in an outer quarter raised the in-band phase noise
-  // at 125 C by 1.4 dB at tt.
-  assign probe_spacing = probe_count < 9'd4 ? 6'd63 : probe_count < 9'd16 ? 6'd15 : 6'd7;
+  // Few probes far apart while the step is new, one in 8 cycles, then one in 16 once the step has settled.
+  // Probing stops after 511 reads of a pair, because probes that went on while the integral rested in an
+  // outer quarter raised the in-band phase noise at 125 C by 1.4 dB at tt.
+  assign probe_spacing = probe_count < 9'd4 ? 6'd63 : probe_count < 9'd16 ? 6'd15
+                       : probe_count < 9'd128 ? 6'd7 : 6'd15;
 
   // Fine codes in Q8.8 from the phase change times the normaliser gain. The gain of the update falls from a
   // quarter about as one over the number of probes, to 1/256, so the step follows the mean of the probes.
-  // A change over 320/4096 of a period is a slip or a wrapped error and is dropped.
+  // A pair that starts from a remembered or preset step starts at 1/16. A change over 320/4096 of a period
+  // is a slip or a wrapped error and is dropped.
   assign probe_difference = 13'(error) - 13'(error_before);
   assign probe_product    = $signed({1'b0, active_gain}) * probe_difference;
   always_comb begin
     probe_shift = 5'd10;
     for (int i = 3; i < 9; i++)
       if (probe_count >= 9'(1 << i)) probe_shift = 5'(8 + i);
+    if (pair_trusted && probe_shift < 5'd13) probe_shift = 5'd13;
     if (probe_long) probe_shift = probe_shift + 5'd1;
   end
-  assign probe_correction = 18'(probe_product >>> probe_shift);
+
+  // Round rather than floor, because the floor's half an LSB a read, taken with opposite signs on the two
+  // sides, set the step a code apart at the last gain. Each read moves the step by at most 4 fine codes, so
+  // single noisy reads at the first gain cannot walk a good step away.
+  assign probe_rounded    = 18'((probe_product + (30'sd1 <<< (probe_shift - 5'd1))) >>> probe_shift);
+  assign probe_correction = probe_rounded > PROBE_CLIP ? PROBE_CLIP : probe_rounded < -PROBE_CLIP ? -PROBE_CLIP
+                          : probe_rounded;
   assign step_probed      = probe_band > coarse ? $signed({2'd0, band_step}) + probe_correction
                                                 : $signed({2'd0, band_step}) - probe_correction;
   assign step_limited     = step_probed < 0 ? 16'd0 : step_probed > 18'sh0FFFF ? 16'hFFFF : 16'(step_probed);
@@ -322,6 +348,9 @@ module sequencer (
       for (int i = 0; i < 6; i++) pair_step[i] <= 16'd0;
       probe_band      <= 6'd32;
       error_before    <= 12'sd0;
+      probe_spoilt    <= 1'b0;
+      pair_trusted    <= 1'b0;
+      step_preset     <= 1'b0;
     end else begin
       previous_a    <= count_a;
       previous_b    <= count_b;
@@ -334,7 +363,7 @@ module sequencer (
 
       probing <= probe || probe_again;
       if (probe) begin
-        probe_long   <= !probe_fresh && probe_count >= 9'd48;
+        probe_long   <= probe_fresh ? pair_known[probe_carry] || step_preset : pair_trusted || probe_count >= 9'd48;
         probe_band   <= probe_low_now ? coarse - 6'd1 : coarse + 6'd1;
         error_before <= error;
         probe_age    <= 3'd1;
@@ -342,7 +371,10 @@ module sequencer (
         pair_lower   <= probe_lower;
         pair_valid   <= 1'b1;
         probe_random <= {probe_random[5:0], probe_random[6] ^ probe_random[5]};
+        probe_spoilt <= probe_clamps;
+        if (probe_fresh) pair_trusted <= pair_known[probe_carry] || step_preset;
       end else begin
+        if (probe_clamps) probe_spoilt <= 1'b1;
         if (probe_age != 3'd0) probe_age <= probe_age == PROBE_DELAY ? 3'd0 : probe_age + 3'd1;
         if (state == PLL && probe_timer != 6'd63) probe_timer <= probe_timer + 6'd1;
       end
@@ -367,6 +399,7 @@ module sequencer (
             probe_count <= 9'd0;
             pair_valid  <= 1'b0;
             pair_known  <= 6'd0;
+            step_preset <= preset_start;
             if (preset_start) begin
               state           <= PLL;
               coarse          <= preset_band;
@@ -518,6 +551,7 @@ module sequencer (
               refining        <= 1'b1;
               hop_start       <= integral_code;
               hop_was_faster  <= hop_faster;
+              step_preset     <= 1'b0;
               settled_sum     <= 22'd0;
             end else if (hop_timer != 8'hFF) begin
               hop_timer <= hop_timer + 8'd1;
@@ -536,7 +570,7 @@ module sequencer (
               band_step   <= probe_base;
               probe_count <= 9'd0;
             end
-            if (probe_age == PROBE_DELAY && error_valid && lock && probe_difference >= -PROBE_LIMIT
+            if (probe_age == PROBE_DELAY && error_valid && lock && !probe_spoilt && probe_difference >= -PROBE_LIMIT
                 && probe_difference <= PROBE_LIMIT) begin
               band_step <= step_limited;
               if (probe_count >= 9'd16) begin

@@ -82,8 +82,8 @@ module test_probe_pairs;
     check(step_codes() > 57.0 && step_codes() < 63.0, "a pair of a kind met before starts from that kind's step");
     release dut.u_sequencer.integral_code;
 
-    // known answer of the first probe of a new pair, a quarter of the phase change times the gain, and a
-    // change past 320/4096 of a period dropped
+    // known answer of the first probe from the preset step, a two-cycle read at 1/32 of the phase change
+    // times the gain, and a change past 320/4096 of a period dropped
     start_band_34();
     force dut.u_sequencer.integral_code = 16'(200 * 256);
     wait_probe();
@@ -106,12 +106,12 @@ module test_probe_pairs;
     release dut.u_sequencer.integral_code;
     $display("band step %0d to %0d after a phase change of 200/4096 toward the slower band",
              step_before, dut.band_step);
-    check(dut.band_step == step_before + 16'((200 * 12000) >>> 10),
-          "a slower probe that lags raises the step by 200 * 12000 / 1024");
+    check(dut.band_step == step_before + 16'((200 * 12000 + 8192) >>> 14),
+          "a slower two-cycle probe from the preset step that lags raises the step by 200 * 12000 / 16384");
 
     // probing of a pair ends after 511 reads
     start_band_34();
-    probe_for(200, 7000);
+    probe_for(200, 11000);
     probe_for(200, 1000);
     $display("%0d reads of pair 34 to 35, %0d probes in the next 1000 cycles", dut.u_sequencer.probe_count, probes);
     check(dut.u_sequencer.probe_count == 9'd511 && probes == 0, "no probe after 511 reads of the pair");
