@@ -83,19 +83,30 @@ four cycles after the probe began, less the error when it began, times the norma
      - 8
      - 1
      - 1/16 to 1/32
-   * - 48 and on
+   * - 48 to 127
      - 8
      - 2
-     - 1/32 falling to 1/256
+     - 1/32 to 1/64
+   * - 128 to 510
+     - 16
+     - 2
+     - 1/128 to 1/256
 
-The update gain halves each time the number of probes of the pair doubles from 8, to 1/256. Each probe adds a
-random offset of -8 to 7 fine codes (-4 to 3 in a two-cycle probe), because at a word whose fraction is a multiple of
-1/32 the edge parks at one place in a cell and a smaller phase change would read nothing. A phase change of more
-than 320/4096 of a period is dropped. The step of each pair is kept by the lowest bank bit that its carry sets, and
-a pair of a kind probed before starts from that kind's step. Probing of a pair stops after 511 reads, so the probes
-do not go on while the integral path rests in an outer quarter. No probe is made if the probed fine code would come
-within 16 codes of either end, and no hop is taken while a probe is being read. The coarse pins carry the probed
-band during the probe, and the CODES register keeps the held band.
+The update gain halves each time the number of probes of the pair doubles from 8, to 1/256. After a preset start, a pair
+that starts from PRESET_BAND_STEP before the first hop, or from a step kept for its kind, is taken as close, so its probes
+last two cycles from the first and its gain is at most 1/32. The correction of one read is rounded and limited to
+4 fine codes, because a single read is one or two dithered quarter steps (16 to 62 fine codes at FCW 6.25) and at
+the first gain would walk a good step away. Each probe adds a random offset of -7 to 7 fine codes (-3 to 3 in a
+two-cycle probe), because at a word whose fraction is a multiple of 1/32 the edge parks at one place in a cell and
+a smaller phase change would read nothing. The offset has zero mean over the sequence. A phase change of more than
+320/4096 of a period is dropped. The step of each pair is kept by the lowest bank bit that its carry sets, and a pair
+of a kind probed before starts from that kind's step. Probing of a pair stops after 511 reads, so the probes do not
+go on while the integral path rests in an outer quarter.
+
+No probe is made if the probed fine code would come within 24 codes of either end, which covers the largest offset
+and the proportional term, and a probe whose fine code still clamps at 0 or 255 is not read. No hop is taken while
+a probe is being read, and while probes of the coming pair can run a hop waits until the pair has 16 reads. The
+coarse pins carry the probed band during the probe, and the CODES register keeps the held band.
 
 Analog top (``obeclk_analog``)
 ------------------------------

@@ -348,6 +348,24 @@ Neighbour probes raised the in-band noise
    reads, which gives 0.60 dB (-101.17 dBc/Hz at -40 C, 125 C unchanged). The other figures on the tt and ff
    parameters are unchanged to the last digit.
 
+Neighbour probe walked an exact step away
+   With the preset band step exact (75 fine codes) in the Icarus testbench's ideal DCO at FCW 6.25, single reads
+   came to 16 to 62 fine codes, one or two dithered quarter steps. At the first gain of 1/4 the step walked 17 to
+   22 codes off within 16 reads and the output phase peaked at 39 to 55 ps against 23 to 28 ps without probes,
+   and this restarted at every new pair. The step also settled about half a code long, because the 4-bit LFSR
+   offset had a mean of -0.504 codes, and about 1.5 codes apart on the two sides of the fine range, because the
+   correction was floored and taken with opposite signs on the two sides. A probed fine code could also clamp
+   at 0 or 255 unnoticed, because the guard left out the offset and the proportional term. The correction of one
+   read is now rounded and limited to 4 fine codes, a pair from a preset or remembered step starts with two-cycle
+   probes at 1/32, a hop waits for 16 reads of the coming pair, probes slow to one in 16 cycles after 128 reads,
+   the offset's most negative value is read as zero, the guard is 24 codes, and a clamped probe is not read. In
+   ``test_probe_settling`` the step stays within 2.2 and 4.5 codes over the first 48 reads with the phase error
+   under 24 ps, and after 511 reads it is 75.45 on the low side and 74.06 on the high side. The remaining side
+   part of about 1.4 codes is not explained, so the check is at one code rather than half a code. On the fitted parameters
+   the model's drift excursion is 66.3 ps at tt, 66.1 ps at ss and 89.5 ps at ff (84.0, 80.1 and 92.4 ps before),
+   and the jitter from the first probe on at FCW 6.25 + 1/4096 is 8.95 ps at ff and 8.98 ps at tt (8.93 and
+   8.38 ps before), so the probing window still adds to the locked figure.
+
 Supply code of the reset pattern ran until enable
    The LMS accumulator reset to 2048 and took PRESET_SUPPLY only at enable, so from reset release until the
    control write the converter ran density one half whatever preset had been written. In the ten-cycle run at ff

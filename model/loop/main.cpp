@@ -16,7 +16,8 @@ static const char* usage =
     "             [--twin FILE --start-ps PS]\n"
     "             (columns: cycle time_ns phase_ps reference_error_ps)\n"
     "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n"
-    "  drift --params FILE [--trace FILE] [--every N]\n";
+    "  drift --params FILE [--trace FILE] [--every N]\n"
+    "  probe-jitter --params FILE\n";
 
 static const double pi = std::acos(-1.0);
 
@@ -399,6 +400,14 @@ int main(int argc, char** argv)
             auto values = options(argc, argv, {"--params"}, {"--trace", "--every"});
             long every = values.count("--every") ? whole_number("--every", values["--every"], 1, 10000000) : 1000;
             return drift(read_parameters(values["--params"]), values.count("--trace") ? values["--trace"] : "", every);
+        }
+        if (command == "probe-jitter") {
+            auto values = options(argc, argv, {"--params"});
+            Parameters p = read_parameters(values["--params"]);
+            const double fcw = 6.25 + 1.0 / 4096;
+            std::printf("# jitter from the first probe on, preset fine code 48, FCW %s\n", word(fcw).c_str());
+            std::printf("model.probe_jitter_ps = %.4g\n", probe_jitter_ps(p, fcw));
+            return 0;
         }
         std::fputs(usage, stderr);
         return 2;

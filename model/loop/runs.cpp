@@ -206,6 +206,39 @@ double jitter_ps(const Parameters& p, double fcw)
     return 1e12 * integrated_rms(spectrum(phase, reference_hz, 32768), 10e3, 50e6);
 }
 
+// The ring is scaled so that the preset fine code rests at 48, inside the outer quarter where probes run, and the
+// record starts at the first probe. The locked jitter row settles for 20000 cycles and never sees a probe.
+double probe_jitter_ps(const Parameters& p, double fcw)
+{
+    const size_t samples = 16384;
+    const int fine = 48;
+    Conditions at{p.vdd, p.temp};
+    Presets presets = find_presets(p, fcw, at);
+    LoopOptions options;
+    options.seed = 23;
+    options.period_scale = dco_period_ps(p, presets.band, presets.fine, at, 1) / dco_period_ps(p, presets.band, fine, at, 1);
+    options.vtdc_start = settled_vtdc(p, presets.supply / double(1 << reg::supply_bits), p.vdd);
+    options.conditions = [=](double) { return at; };
+    presets.fine = fine;
+    auto loop = start(p, options, start_writes(fcw, presets, full_control | reg::preset_start, 0, true));
+
+    std::vector<Edge> edges;
+    for (long cycle = 0; cycle < 20000 + static_cast<long>(samples) && edges.size() < samples; ++cycle) {
+        Edge edge = loop->step();
+        if (edges.empty() && edge.coarse == edge.band)
+            continue;
+        if (!edge.lock)
+            throw std::runtime_error("lock lost at FCW " + std::to_string(fcw) + " during the probe record");
+        edges.push_back(edge);
+    }
+    if (edges.size() < samples)
+        throw std::runtime_error("no probe in the first 20000 cycles at FCW " + std::to_string(fcw));
+    std::vector<double> phase = output_phase_ps(edges, fcw);
+    for (double& value : phase)
+        value *= 1e-12;
+    return 1e12 * integrated_rms(spectrum(phase, reference_hz, samples), 10e3, 50e6);
+}
+
 // the table is stretched so that the target moves by placement eighths of a band step
 double lock_us(const Parameters& p, double fcw, int placement)
 {

@@ -38,6 +38,7 @@ std::vector<double> transfer_frequencies(double lowest_hz, double highest_hz);
 std::vector<double> locked_phase_series(const Parameters& p, double fcw, double temp, size_t samples, uint64_t seed,
                                         bool ring_noise = true);
 double jitter_ps(const Parameters& p, double fcw);
+double probe_jitter_ps(const Parameters& p, double fcw);
 double lock_us(const Parameters& p, double fcw, int placement);
 double calibration_us(const Parameters& p);
 // called at every edge of the ramps with the cycle since they began, the conditions and the phase error in ps

@@ -66,6 +66,7 @@ it are nominal, not fitted.
 | `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
 | `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_ps reference_error_ps` from the first edge with the ring running. `phase_ps` is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
 | `obeclk_model drift --params FILE [--trace FILE] [--every N]` | the `drift_excursion_ps` cases alone, one comment line a case and the figure. The trace has a line every N cycles of the ramps (1000 unless given) with the conditions, held band, integral and band step in fine codes, the fine code's and the phase error's range over those cycles and the lock flag, and a line at each hop and each unlocked cycle. |
+| `obeclk_model probe-jitter --params FILE` | integrated jitter from 10 kHz to 50 MHz at FCW 6.25 + 1/4096 over 16384 cycles that start at the first probe. The ring is scaled so that the preset fine code is 48, inside the outer quarter, with the band and gain of the corner's presets. |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
 `figures` first prints, as comments, the settled vtdc of each `conv_settled` density from the event model beside
@@ -146,6 +147,15 @@ largest excursion comes from the first probe of a new pair of bands at ss and ff
 Over 21 noise seeds the largest is 113.8 ps at tt, 93.9 ps at ss and 91.7 ps at ff (see Design failures, Logic).
 `obeclk_model drift` gives the row's cases alone with a trace. The other figures on the tt and ff files are
 unchanged, except the in-band spread at tt (0.60 dB against 0.55 dB).
+
+With the probe's correction rounded and limited to 4 fine codes a read, and a preset or remembered step started at
+1/32, the drift excursion on the newest parameter files that the model bench fitted at each corner is 66.3 ps at tt, 66.1 ps at ss and 89.5 ps at ff, against 84.0, 80.1 and 92.4 ps on the same files before.
+Jitter, bandwidth and calibration time are unchanged on all three. The in-band spread at tt rose from 1.12 to
+1.50 dB because the -40 C end fell from -104.52 to -104.90 dBc/Hz, with the 125 C end unchanged at -103.40.
+`obeclk_model probe-jitter` gives 8.95 ps at ff and 8.98 ps at tt, against 8.93 and 8.38 ps with the probe as
+it was and 8.78 and 8.51 ps for the locked row at the same word. The two-cycle probes that a preset step now starts
+with cost about 0.6 ps at tt in this record. Single probes at 1/64 instead gave 9.07 ps at ff and 9.51 ps at tt,
+and let the step walk 5.4 codes in the Icarus testbench, so they were not kept.
 
 The fitted ring moves 1089 ppm per mV of supply, against the 300 assumed in the nominal set, so the 0.09 V ramp
 moves it about 61 MHz in 1 ms, some four and a half band steps.
