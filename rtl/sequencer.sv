@@ -274,8 +274,8 @@ module sequencer (
 
   // Fine codes in Q8.8 from the phase change times the normaliser gain. The gain of the update falls from a
   // quarter about as one over the number of probes, to 1/256, so the step follows the mean of the probes.
-  // A pair that starts from a remembered or preset step starts at 1/16. A change over 320/4096 of a period
-  // is a slip or a wrapped error and is dropped.
+  // A pair that starts from a remembered or preset step starts at 1/32 with two-cycle probes. A change over
+  // 320/4096 of a period is a slip or a wrapped error and is dropped.
   assign probe_difference = 13'(error) - 13'(error_before);
   assign probe_product    = $signed({1'b0, active_gain}) * probe_difference;
   always_comb begin
