@@ -524,3 +524,135 @@ minutes, schematic and model). It wrote a weight of 70.2 from its own TDC table 
 sign-off run at tt: wander 44.5 ps against 32.5 ps, residual 42.0% against 30.6%, no count errors, power 7.24 mW,
 agreement 9.0% against 5.5% and agreement_cycles 3.8% against 6.1%. The stretch supply spread stays missed at
 30.3 mV. The other corners of the loop bench were not run.
+
+Changes made while building the fourth revision
+-----------------------------------------------
+
+Five changes were given to a reader who had no part in them, with the specification, the plan and the failure
+notes: the TDC bit latches driven through inverter pairs with the window scanned from clear latches, the dither
+weight's hold and preset with the 8/64 guard, the band hop's neighbour probe, the supply code following
+PRESET_SUPPLY until enable, and a later start of the model's ring in the ten-cycle comparison, which was taken back
+before the reader ended. The reader read the sources and their changes, ran Icarus benches of its own on the
+project's harness and the loop model on parameter files of this revision's model bench runs, and ran no circuit
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 45
+     - high
+     - With the preset band step exact (75 fine codes) in the Icarus harness's noiseless ideal DCO at FCW 6.25,
+       single probe reads came to 64 to 256 units of 1/4096 of a period (about 16 to 62 fine codes), because each
+       read is one or two dithered quarter steps. At the first gain of 1/4 the step fell to 55.5 codes by the fifth
+       read and rose to 86.7 by the sixteenth, 17 to 22 codes off in all 12 cases tried (resting fine codes 36 to
+       220 at 6.25, and fine code 48 at 6.03 and 6.71, where the preset was 3 and 5 codes off). The output phase
+       then peaked at 39 to 55 ps, against 23 to 28 ps without probes. The walk starts again at every new pair,
+       also from a kind's remembered step, and a hop taken during it would be about 20 codes off (over 300 ps at
+       the failure notes' 167 ps for 10 codes).
+     - Each read's correction is clipped to 4 fine codes and rounded, a pair that starts from a remembered step or
+       from PRESET_BAND_STEP starts with two-cycle probes at a gain of at most 1/32, and a hop waits until its pair
+       has 16 reads while probes of that pair can run.
+     - Icarus test ``test_probe_settling``: an exact step of 75 at fine 40 and at fine 215 stays within 2.18 and
+       4.45 codes over the first 48 reads, with the phase error under 30 ps (worst 18.8 and 23.9 ps); row
+       drift_hold (model).
+   * - 46
+     - medium
+     - While a pair's 511 reads last (about 44 us), the noiseless Icarus loop with an exact step rose from 4.7 to
+       8.2 to 9.0 ps rms at FCW 6.25 and from 7.5 to 9.7 ps at 6.25 + 1/4096, and a noiseless ff model trajectory
+       on the ff model bench parameters (FCW 6.240625, band 40, fine code 205) rose from 7.15 ps with the probe
+       disabled to 8.33 ps. At 6.25 + 1/4096 the probes every 8 cycles put a 4.3 ps line at 12.5 MHz (about -41
+       dBc) where the loop alone has 0.2 ps, above the loop bandwidth and above what a lane receiver tracks. The
+       jitter row settles for 20,000 cycles, so probing of the preset's pair has ended before its record starts. In
+       use a probing window comes with every pair that the integral drifts into.
+     - After 128 reads probes come one in 16 cycles in place of one in 8. Not mended in full: a jitter run whose
+       record starts at the first probe (``obeclk_model probe-jitter`` at 6.25 + 1/4096, model on this revision's
+       fitted parameters) gives 8.95 ps at ff and 8.98 ps at tt, against 8.78 and 8.51 ps in the jitter row, and
+       8.93 and 8.38 ps before the mend. The 12.5 MHz line was not measured.
+     - Pending item review_fourth_revision.
+   * - 47
+     - low
+     - The random offset comes from a 7-bit maximal LFSR whose 127 states leave out zero, so its mean is -0.504
+       fine codes and the probed step settles half a code long. A second part depends on the side, because in the
+       noiseless Icarus loop with an exact step of 75 the 511 reads ended at 76.2 to 76.8 with the integral at 196
+       to 214 and at 74.5 to 75.1 with it at 36 to 60 (3.0 codes long at FCW 6.03). Probing then stops, so the bias
+       is frozen, and 1.5 codes costs about 25 ps at each later hop across the pair. The tests allow 3 codes and do
+       not see it.
+     - The offset is drawn from -7 to 7 (zero mean over the LFSR's sequence) and the correction is rounded. After
+       511 reads an exact step of 75 ends at 75.45 on the low side and 74.06 on the high side, so a side-dependent
+       part of about 1.4 codes remains, cause not found.
+     - Icarus test ``test_probe_settling`` at 1 code rather than 0.5; pending item review_fourth_revision.
+   * - 48
+     - medium
+     - The README's tt and ff model rows come from runs at 4e4d61d, which has the 7/64 guard, no weight hold or
+       preset, no probe and the old supply reset, so none of changes 2 to 4 is in them. The current obeclk_model on
+       the same two parameter files gives bandwidth 1.59 against 1.724 MHz and peaking 0.32 against 0.90 dB at tt,
+       calibration 19.5 against 13.7 us at tt and 41.7 against 36.2 us at ff, drift 84.0 against 115.3 ps at tt and
+       92.4 against 115.4 ps at ff, and an in-band spread of 1.12 dB at tt (past the 1 dB stretch) and 0.76 dB at
+       ff against 0.86 and 0.02 dB. The same build with change 4 undone gives 13.6 us, 121.5 ps and 0.91 dB at tt,
+       so a few cycles of converter code before enable move the drift figure by 37 ps. signoff/pending still lists
+       dither_weight and findings 42 and 43 as not done, calibration as missed at ff and drift_hold as missed at
+       every corner.
+     - The README and the pending list give the figures of this revision's sign-off run.
+     - Sign-off run of ``.ci/run``.
+   * - 49
+     - low
+     - The weight learns at 6.25 + 1/64 + 2^-20, and test_substep_dither checks that it does, although there the
+       start edge stays at the same two places in a cell as at 6.25 + 1/64 for about 655 us, as at 6.25 + 2^-20 in
+       finding 31. The hold covers 2^-14 either side of every multiple of 1/32 but only the exact multiples of
+       1/64, so a word just off an odd multiple of 1/64 runs the weight toward its rail (about 2.6 ps rms at ss by
+       finding 31). The Icarus ideal DCO cannot show this, because its dither is exactly a quarter step, and even
+       6.25 + 1/64 with the hold forced off stayed at 63 to 66 over 60,000 cycles.
+     - The weight is held within 2^-14 of every multiple of 1/64.
+     - Icarus test ``test_substep_dither``: held at 6.25 + 1/64 and within 2^-20 and 2^-14 of it, learning 65 x
+       2^-20 away on either side.
+   * - 50
+     - low
+     - The loop bench and the model clamp the weight to 48 to 80 without a message, and loop.sh only counts three
+       tdc_dither rows, so a duplicated or missing code or a share that is not a number is read as 0. A dither load
+       that failed (shares near 0.05) is written as a weight of 48 as if measured, and at 6.25, where the weight is
+       held, nothing corrects it. The shares are taken at the vtdc of a 100 ps step only, though they differ by
+       corner (0.23 a unit of d at ss, 0.30 at ff), and held words at the top of the range (7.0, 7.03125) run near
+       an 87 ps step.
+     - The loop bench fails unless its TDC table gives one numeric dither row for each of codes 1 to 3, and the
+       bench and the model say when the preset is clamped to 48 to 80. The shares are still measured at the vtdc of
+       a 100 ps step only.
+     - Loop bench at every corner; no test of the clamp message yet.
+   * - 51
+     - medium
+     - Every window sample now starts with clear bit latches, and the reverse pass repeats the same brackets from
+       the same clear state, so neither can show whether a latch that holds a 1 still moves its threshold. In the
+       loop each latch starts from the bit of the edge before, and the cells near the edge change from one edge to
+       the next. That is the state dependence of up to 20 ps at ff that the inverter pairs are meant to remove, and
+       finding 42's claim that it is gone rests on the more even window alone.
+     - Not mended. A second deck with every latch set was run alone at tt and ff (Design failures, TDC and phase
+       selector). At tt count 8 moved earlier by 0 to 3.9 ps, and at ff a session dependence of 2.5 ps at the pins
+       keeps the deck from judging the latch state, so it was not taken into the TDC table.
+     - Pending item review_fourth_revision.
+   * - 52
+     - low
+     - Clearing enable now loads PRESET_SUPPLY on the next edge, and in an Icarus run that had calibrated from 900
+       to 923, SUPPLY read 900 once enable was low. The datasheet's integer-word steps clear enable before writing
+       the read code, so the converter runs the old preset (768 from reset) between the two writes, and a host that
+       stops the loop before reading SUPPLY gets the preset back. The new datasheet sentence that vtdc has settled
+       at the preset when the loop starts holds only when the write comes some microseconds before enable, while
+       the lock and jitter rows start vtdc settled at the written preset although the chip sits at 768's level
+       until the write.
+     - The datasheet says that clearing enable loads PRESET_SUPPLY, that SUPPLY must be read while the loop still
+       runs, and that the preset should be written 100 us or more before enable.
+     - Icarus test ``test_preset`` (SUPPLY follows a PRESET_SUPPLY write before enable); the loop bench and the
+       model start vtdc settled at the written preset.
+   * - 53
+     - low
+     - probe_low and probe_high compare the integral's fine code plus the rounded step with 239 and 16, without the
+       random offset of up to 7 codes or the proportional term of about 6 fine codes for each TDC step of error.
+       The probed code can therefore come within 9 codes of an end, less the proportional term, against the
+       datasheet's 16, and fine_probed clamps at 0 or 255 without a flag, which shortens that read.
+     - The probe guard is 24 codes, the largest offset and a margin for the proportional term, and a probe whose
+       fine code still clamps at 0 or 255 is not read.
+     - Icarus test ``test_probe_settling``: a step of 170 codes with the integral at 63 never probes.

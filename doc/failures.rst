@@ -140,6 +140,21 @@ Window thresholds read onto a 10 ps grid
    in-band spread at tt rose from 0.55 to 0.86 dB, still within 1 dB. In both tables the thresholds lie within 5.8
    ps of a straight line, against 14 ps at ff before.
 
+   Starting every sample from clear latches leaves untested whether a latch that holds a 1 still moves its
+   threshold, and the pass from the top count down repeats the same state. A second deck with every latch set
+   (``.ic`` cannot change inside a control loop), sampling both ends of each bracket at the same time at the pins
+   and failing when an end reads the other side, was built and run alone, outside the benches (schematic). At tt
+   counts 1 to 7 stayed in their brackets, but count 8 moved earlier. With every latch clear the code at 1075.70 ps
+   was 7 and at 1078.82 ps 8, while with every latch set it was already 8 at 1075.70 ps and still 7 at 1074.91 ps,
+   so the move lies between 0 and 3.9 ps. At ff the set deck read every count one short for another reason. A fresh
+   ngspice session of the fixture puts the same offset 2.5 ps later at the pins than the model bench's session,
+   after its sweep and dither runs, and at the same pin time reads one count less. A fresh session with every latch
+   clear gave exactly the codes of the set deck at counts 8, 5 and 2, so the latch state moved nothing there. The
+   fixture's starting vtdc (0.6 of the supply) and a 3.6 ns sweep run ahead of the sample changed neither. The deck
+   was not taken into the TDC table, because at ff it cannot judge the latch state until that session dependence is
+   found, which also moves the ff window table by a few picoseconds. Sixteen samples took 1.6 minutes at tt and 2.2
+   at ff.
+
 Converter
 ---------
 
