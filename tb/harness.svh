@@ -57,6 +57,23 @@
     write_register(FCW_HIGH, {8'd0, word[23:16]});
   endtask
 
+  // preset start in band 32 with START_OFFSET 8 and the band step on page 1, then up to 400 cycles for lock
+  task automatic preset_start(input int start_fine, input int band_step_codes);
+    int cycles;
+    write_register(PRESET_BAND, 16'd32);
+    write_register(PRESET_FINE, 16'(start_fine));
+    write_register(START_OFFSET, 16'd8);
+    write_register(CONTROL, 16'h0080);
+    write_register(4'hC, 16'(band_step_codes * 256));
+    write_register(CONTROL, 16'h0013);
+    cycles = 0;
+    while (!lock && cycles < 400) begin
+      @(posedge clk_ref);
+      #1 cycles++;
+    end
+    check(lock, $sformatf("lock from the preset start at fine code %0d", start_fine));
+  endtask
+
   task automatic reset_logic();
     rst_n = 1'b0;
     repeat (3) @(negedge clk_ref);

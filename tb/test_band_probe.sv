@@ -5,7 +5,6 @@ module test_band_probe;
 
   localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
 
-  int  cycles;
   int  probes;
   int  drops;
   int  first_hop;
@@ -28,19 +27,7 @@ module test_band_probe;
     dco.drift_ns    = 0.0;
     dco.carry_band  = carry_band;
     dco.carry_ns    = -carry_codes * 0.000256;
-    write_register(PRESET_BAND, 16'd32);
-    write_register(PRESET_FINE, 16'(start_fine));
-    write_register(START_OFFSET, 16'd8);
-    write_register(CONTROL, 16'h0080);
-    write_register(PRESET_BAND_STEP, 16'(75 * 256));
-    write_register(CONTROL, 16'h0013);
-
-    cycles = 0;
-    while (!lock && cycles < 400) begin
-      @(posedge clk_ref);
-      #1 cycles++;
-    end
-    check(lock, $sformatf("lock from the preset start at fine code %0d", start_fine));
+    preset_start(start_fine, 75);
 
     dco.drift_ns = drift_codes * 0.000256;
     probes    = 0;

@@ -6,7 +6,6 @@ module test_probe_settling;
   localparam logic [3:0] PRESET_BAND_STEP = 4'hC;
 
   int  reads;
-  int  cycles;
   bit  read_seen;
   real step_worst;
   real worst_ps;
@@ -34,18 +33,7 @@ module test_probe_settling;
     dco.drift_ns    = 0.0;
     dco.carry_band  = 64;
     dco.carry_ns    = 0.0;
-    write_register(PRESET_BAND, 16'd32);
-    write_register(PRESET_FINE, 16'(start_fine));
-    write_register(START_OFFSET, 16'd8);
-    write_register(CONTROL, 16'h0080);
-    write_register(PRESET_BAND_STEP, 16'(step * 256));
-    write_register(CONTROL, 16'h0013);
-    cycles = 0;
-    while (!lock && cycles < 400) begin
-      @(posedge clk_ref);
-      #1 cycles++;
-    end
-    check(lock, $sformatf("lock from the preset start at fine code %0d", start_fine));
+    preset_start(start_fine, step);
   endtask
 
   // one reference cycle, counting the reads of the pair and the step's distance from the exact one
