@@ -343,9 +343,10 @@ Split closed loop
 
 Sign-off judges the loop by two runs in place of the whole deck. The loop bench measures its presets at its own
 corner (band, fine code, oscillator gain, band step, the vtdc of a 100 ps step and the supply code that holds it).
-It then runs the TDC table on a vtdc source and writes DITHER_WEIGHT with the least-squares slope of its dither
-shares against d. This takes about five minutes at tt before the runs start, because the runs at 6.25 hold the weight
-at its preset. Both runs then start side by side:
+Beside the presets it runs the TDC table on a vtdc source without the window scan (about 1.3 minutes at ff) and
+writes DITHER_WEIGHT with the least-squares slope of its dither shares against d, because the runs at 6.25 hold the
+weight at its preset. The model's TDC table with the window scan (about 12 minutes at ff) runs beside the presets
+and the two runs, so it adds nothing to the bench's time. Both runs start side by side once the presets are known:
 
 - The settling run has the ring and counter behavioural, fitted to the corner's transistor ring with its buffers
   and counter connected, and the selector, TDC, converter, output buffers and reference buffer in transistors. It
@@ -368,7 +369,7 @@ is bounded at 85 minutes and the rows that need ff stay open.
 
 The bench then runs the loop model on the same presets. Once the first of the two runs has finished, it measures
 the model's blocks near the preset code one deck at a time: the tap offsets at the preset code and the converter's
-admittance and event share. The TDC's step, dither and window tables are those run for the dither weight. The preset band's
+admittance and event share. The TDC's step, dither and window tables come from the table run beside the decks. The preset band's
 periods come from its own ring runs, so the model's ring is the one the settling run is fitted to. The model then
 runs on each run's own register file, from the deck's initial vtdc, with its ring started where the run's first
 tap 0 edge came after the TDC's sampling edge. The settling run is compared over the 100 reference edges from
