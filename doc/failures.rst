@@ -391,7 +391,10 @@ Supply code of the reset pattern ran until enable
    from its write on. SUPPLY reads 768 after reset and follows a write before enable (Icarus test
    ``test_preset``). Resetting the accumulator to 768 alone had parked the ff step 9 to 13% long (see Calibration
    slow at ss from the reset supply code), with the ff window cells 81 to 122 ps wide. With the buffered TDC
-   latches they are 97 to 106 ps wide, and the sign-off run gives the calibration figure at every corner.
+   latches they are 97 to 106 ps wide. The sign-off run of ``.ci/run`` at 60bcbb5, with both changes, gives a
+   calibration time of 19.5 us at tt, 39.7 us at ss and 41.7 us at ff (model), and a supply spread in the settling
+   run of 7.96 mV at tt (drift -4.4 mV), 5.12 mV at ss and 16.9 mV at ff (drift -13.5 mV), against 29.7, 16.4 and
+   65.4 mV before (schematic).
 
 Loop model
 ----------
@@ -594,7 +597,9 @@ Model twin of the ten-cycle run slow at ff with the finer window
 
    Those runs used the samplers before their latches were buffered (see TDC and phase selector). The LMS
    accumulator now follows PRESET_SUPPLY until enable (see Logic), so vtdc stays at the preset's 100 ps point
-   until the loop starts, in the transistor runs and in the model alike. The tt ring's period at the preset code
+   until the loop starts, in the transistor runs and in the model alike. With both changes the sign-off run of
+   ``.ci/run`` at 60bcbb5 gives agreement_cycles 10.0% at tt, 2.3% at ss and 9.6% at ff, within 20% (model and
+   schematic), with the model's ring started at the run's first tap 0 edge. The tt ring's period at the preset code
    is a further error of the model twin.
 
 Calibration figure started from a vtdc the chip does not reach

@@ -42,31 +42,30 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | TDC step error, best skip density, -40 C | at most 8% | 0.10% | 0.49% | 0.12% | schematic, TDC and converter bench |
 | TDC step error, best skip density, 125 C | at most 8% | 0.44% | 0.31% | 0.80% | schematic, TDC and converter bench |
 | sub-step dither delay, codes 1, 2, 3 | (plan: 25, 50, 75% of a step within 25%) | 27, 55, 82% | 22, 45, 70% | 30, 60, 89% | schematic, TDC table script |
-| wander over the last 64 cycles of the settling run | at most 150 ps | 32.5 ps | 23.0 ps | 61.9 ps | schematic and fitted ring, loop bench (settling run) |
+| wander over the last 64 cycles of the settling run | at most 150 ps | 25.0 ps | 42.2 ps | 25.8 ps | schematic and fitted ring, loop bench (settling run) |
 | count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench (ten-cycle run), read on the counter's flop clocks |
-| residual of a 200 ps error after ten cycles | at most 75% | 30.6% | 37.6% | 38.4% | schematic, loop bench (ten-cycle run) |
-| power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.24 mW | 6.13 mW | 8.84 mW | schematic, loop bench (ten-cycle run) |
-| TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 29.7 mV (-26.1, 5.0) | 16.4 mV (-16.8, 3.1) | 65.4 mV (-64.7, 6.9) | schematic, loop bench (settling run) |
-| model against the settling run, RMS difference after the quarter-period step | at most 20% | 5.5% | 9.6% | 3.4% | model and schematic, loop bench (settling run) |
-| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 6.1% | 15.4% | 28.9% (listed, not rerun with the buffered TDC latches) | model and schematic, loop bench (ten-cycle run) |
-| bandwidth | 1.5 to 3 MHz | 1.724 MHz | 1.83 MHz | 1.634 MHz | model, model bench |
-| peaking | at most 2 dB | 0.90 dB | 0.74 dB | 0.93 dB | model, model bench |
-| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.37 ps | 8.57 ps | 8.46 ps | model, estimate, model bench |
-| lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.1 us | model, model bench |
-| calibration from the reset supply code | at most 200 us | 13.7 us | 40.8 us | 36.2 us | model, model bench |
-| drift excursion under the drift_hold ramps | at most 100 ps | 115.3 ps (listed) | 1600 ps, lock lost (listed) | 115.4 ps (listed) | model, model bench |
-| in-band phase noise spread over temperature | at most 1 dB (stretch) | 0.86 dB | 0.07 dB | 0.02 dB | model, estimate, model bench |
+| residual of a 200 ps error after ten cycles | at most 75% | 39.7% | 48.7% | 44.3% | schematic, loop bench (ten-cycle run) |
+| power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.27 mW | 6.18 mW | 8.90 mW | schematic, loop bench (ten-cycle run) |
+| TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 7.96 mV (-4.4, 4.0) | 5.12 mV (-3.4, 2.9) | 16.9 mV (-13.5, 6.1), stretch missed | schematic, loop bench (settling run) |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 5.3% | 17.0% | 11.5% | model and schematic, loop bench (settling run) |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 10.0% | 2.3% | 9.6% | model and schematic, loop bench (ten-cycle run) |
+| bandwidth | 1.5 to 3 MHz | 1.59 MHz | 1.81 MHz | 1.73 MHz | model, model bench |
+| peaking | at most 2 dB | 0.32 dB | 0.65 dB | 0.97 dB | model, model bench |
+| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.51 ps | 7.89 ps | 8.78 ps | model, estimate, model bench |
+| lock from reset over band placements | at most 20 us | 16.0 us | 15.6 us | 16.0 us | model, model bench |
+| calibration from the reset supply code | at most 200 us | 19.5 us | 39.7 us | 41.7 us | model, model bench |
+| drift excursion under the drift_hold ramps | at most 100 ps | 66.3 ps | 66.1 ps | 89.5 ps | model, model bench |
+| in-band phase noise spread over temperature | at most 1 dB (stretch) | 1.50 dB, stretch missed | 0.33 dB | 0.76 dB | model, estimate, model bench |
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
 
-The loop and model figures come from the sign-off run of `.ci/run` on a clean clone at commit 8ac1a23, which
-ended SIGNOFF FAIL on agreement_cycles at ff alone, a row that was listed only after that run. The loop bench took
-58.6 minutes at tt, 55.8 at ss and 64.6 at ff (settling runs 52.4, 45.0 and 56.3), and the model bench 16.9,
-15.9 and 19.9 minutes. The model bench reads the TDC window to 3.125 ps, and the calibration run starts vtdc where
-the LMS accumulator's reset code settles it.
-The TDC's bit latches have since been buffered from their samplers. The TDC step error rows come from
-`signoff sim signoff/obeclk.toml tdc` runs at tt, ss and ff with the buffered latches, and the model rows at tt and
-ff from model bench runs at commit 4e4d61d (18.4 minutes at tt, 23.8 at ff). The other rows come from the sign-off
-run above, with the older latches.
+Every figure above comes from the sign-off run of `.ci/run` on a clean clone at commit 60bcbb5. That run's spec
+check failed only on three pending rows that its own figures had met (bandwidth, agreement_cycles and drift_hold,
+listed until a sign-off run printed them) and on the flow rows that are not built, so the three rows were taken
+off the list after it. Its faults check is given in the closing record of the run. The loop bench took 56.8 minutes
+at tt, 53.5 at ss and 61.3 at ff (presets 8.8, 10.9 and 10.5, settling runs 47.9, 42.5 and 50.7, ten-cycle pairs
+40.7, 37.1 and 43.0), the model bench 34.1, 35.0 and 36.6 minutes, the DCO bench 7.6, 7.3 and 8.5, and the TDC
+bench 8.5 to 12.3 minutes a corner and temperature. The TDC's bit latches are buffered from their samplers, the
+supply code follows PRESET_SUPPLY until enable, and the band hop probes the next band before it hops.
 
 The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch
 (the fastest band at tt fell from 1232 to 1060 MHz). Random jitter and in-band phase noise are estimates from the
