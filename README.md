@@ -58,10 +58,11 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says oth
 | in-band phase noise spread over temperature | at most 1 dB (stretch) | 1.50 dB, stretch missed | 0.33 dB | 0.76 dB | model, estimate, model bench |
 | logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
 
-Every figure above comes from the sign-off run of `.ci/run` on a clean clone at commit 60bcbb5. That run's spec
-check failed only on three pending rows that its own figures had met (bandwidth, agreement_cycles and drift_hold,
-listed until a sign-off run printed them) and on the flow rows that are not built, so the three rows were taken
-off the list after it. Its faults check is given in the closing record of the run. The loop bench took 56.8 minutes
+The loop and model figures above come from the sign-off run of `.ci/run` on a clean clone at commit 60bcbb5,
+which took 94 minutes and ended SIGNOFF FAIL. Its spec check failed on the listed flow rows and on three pending
+rows that its own figures had met (bandwidth, agreement_cycles and drift_hold, listed until a sign-off run printed
+them), which were taken off the list after it. Its faults check caught both faults in 19 minutes (the TDC dither
+width fault by jitter at tt, 12.6 ps, and ss, 14.3 ps, with ff at 11.8 ps). The loop bench took 56.8 minutes
 at tt, 53.5 at ss and 61.3 at ff (presets 8.8, 10.9 and 10.5, settling runs 47.9, 42.5 and 50.7, ten-cycle pairs
 40.7, 37.1 and 43.0), the model bench 34.1, 35.0 and 36.6 minutes, the DCO bench 7.6, 7.3 and 8.5, and the TDC
 bench 8.5 to 12.3 minutes a corner and temperature. The TDC's bit latches are buffered from their samplers, the
