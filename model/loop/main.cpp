@@ -310,42 +310,36 @@ static int drift(const Parameters& p, const std::string& trace_path, long every)
         std::fprintf(trace, "case kind cycle vdd temp coarse integral band_step fine_low fine_high error_low_ps "
                             "error_high_ps lock\n");
     }
-    const double middle = 1.8, ramp = 0.09;
-    std::vector<double> steps = {p.vdd > middle ? -ramp : ramp};
-    if (std::abs(p.vdd - middle) < 1e-3)
-        steps = {-ramp, ramp};
     double largest = 0;
     int number = 0;
-    for (double step : steps)
-        for (uint64_t seed : {51, 52, 53}) {
-            int fine_low = 255, fine_high = 0, coarse = -1;
-            double error_low = 1e9, error_high = -1e9;
-            auto line = [&](const char* kind, long n, const Edge& edge, const Conditions& at) {
-                std::fprintf(trace, "%d %s %ld %.5f %.3f %d %.3f %.3f %d %d %.1f %.1f %d\n", number, kind, n, at.vdd,
-                             at.temp, edge.band, edge.integral, edge.band_step, fine_low, fine_high, error_low,
-                             error_high, edge.lock ? 1 : 0);
+    for (const DriftCase& drift : drift_case_list(p)) {
+        int fine_low = 255, fine_high = 0, coarse = -1;
+        double error_low = 1e9, error_high = -1e9;
+        auto line = [&](const char* kind, long n, const Edge& edge, const Conditions& at) {
+            std::fprintf(trace, "%d %s %ld %.5f %.3f %d %.3f %.3f %d %d %.1f %.1f %d\n", number, kind, n, at.vdd,
+                         at.temp, edge.band, edge.integral, edge.band_step, fine_low, fine_high, error_low,
+                         error_high, edge.lock ? 1 : 0);
+        };
+        DriftTrace record;
+        if (trace)
+            record = [&](long n, const Edge& edge, const Conditions& at, double error) {
+                fine_low = std::min(fine_low, edge.fine);
+                fine_high = std::max(fine_high, edge.fine);
+                error_low = std::min(error_low, error);
+                error_high = std::max(error_high, error);
+                bool hop = coarse >= 0 && edge.band != coarse;
+                coarse = edge.band;
+                if (hop || !edge.lock || (n + 1) % every == 0) {
+                    line(hop ? "hop" : edge.lock ? "span" : "lost", n, edge, at);
+                    fine_low = 255, fine_high = 0, error_low = 1e9, error_high = -1e9;
+                }
             };
-            DriftTrace record;
-            if (trace)
-                record = [&](long n, const Edge& edge, const Conditions& at, double error) {
-                    fine_low = std::min(fine_low, edge.fine);
-                    fine_high = std::max(fine_high, edge.fine);
-                    error_low = std::min(error_low, error);
-                    error_high = std::max(error_high, error);
-                    bool hop = coarse >= 0 && edge.band != coarse;
-                    coarse = edge.band;
-                    if (hop || !edge.lock || (n + 1) % every == 0) {
-                        line(hop ? "hop" : edge.lock ? "span" : "lost", n, edge, at);
-                        fine_low = 255, fine_high = 0, error_low = 1e9, error_high = -1e9;
-                    }
-                };
-            double excursion = drift_excursion_ps(p, step, seed, record);
-            largest = std::max(largest, excursion);
-            std::printf("# case %d: supply %s, seed %d: %.1f ps\n", number, step < 0 ? "falling" : "rising",
-                        static_cast<int>(seed), excursion);
-            std::fflush(stdout);
-            ++number;
-        }
+        double excursion = drift_excursion_ps(p, drift.vdd_step, drift.seed, record);
+        largest = std::max(largest, excursion);
+        std::printf("# case %d: %s: %.1f ps\n", number, drift.name.c_str(), excursion);
+        std::fflush(stdout);
+        ++number;
+    }
     std::printf("model.drift_excursion_ps = %.4g\n", largest);
     if (trace)
         std::fclose(trace);

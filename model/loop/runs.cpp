@@ -355,18 +355,26 @@ double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed, c
 
 // the excursion swings by tens of ps with the noise and the hop timing, so three seeds are run for the worst.
 // A supply in the middle of its range has no nearer end, so it ramps both ways.
-std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p)
+// the supply ramps toward the far end from this corner's supply, both ways at the middle, three seeds each
+std::vector<DriftCase> drift_case_list(const Parameters& p)
 {
     const double middle = 1.8, ramp = 0.09;
     std::vector<double> steps = {p.vdd > middle ? -ramp : ramp};
     if (std::abs(p.vdd - middle) < 1e-3)
         steps = {-ramp, ramp};
-    std::vector<std::pair<std::string, double>> cases;
+    std::vector<DriftCase> cases;
     for (double step : steps)
         for (uint64_t seed : {51, 52, 53})
-            cases.push_back({std::string(step < 0 ? "supply falling" : "supply rising") + ", seed " +
-                                 std::to_string(seed),
-                             drift_excursion_ps(p, step, seed)});
+            cases.push_back({step, seed,
+                             std::string(step < 0 ? "supply falling" : "supply rising") + ", seed " + std::to_string(seed)});
+    return cases;
+}
+
+std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p)
+{
+    std::vector<std::pair<std::string, double>> cases;
+    for (const DriftCase& drift : drift_case_list(p))
+        cases.push_back({drift.name, drift_excursion_ps(p, drift.vdd_step, drift.seed)});
     return cases;
 }
 

@@ -3,6 +3,7 @@
 #include "analysis.hpp"
 #include "loop.hpp"
 
+#include <cstdint>
 #include <functional>
 #include <string>
 #include <utility>
@@ -44,5 +45,11 @@ double calibration_us(const Parameters& p);
 // called at every edge of the ramps with the cycle since they began, the conditions and the phase error in ps
 using DriftTrace = std::function<void(long, const Edge&, const Conditions&, double)>;
 double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed, const DriftTrace& trace = {});
+struct DriftCase {
+    double vdd_step;
+    uint64_t seed;
+    std::string name;
+};
+std::vector<DriftCase> drift_case_list(const Parameters& p);
 std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p);
 double inband_dbc(const Parameters& p, double temp);
