@@ -1,32 +1,32 @@
 * dco
 
-.subckt dco_cap1 top bottom
-xc top bottom sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32   $ 4.3 fF, an eighth of one band step, since every bit is spread over the eight nodes
+.subckt dco_cap1 top bottom width=1.26 length=1.26
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w={width} l={length}   $ 4.0 fF, an eighth of one band step, since every bit is spread over the eight nodes. 1.26 um holds the step at ss and -40 C to 185 fine codes
 .ends dco_cap1
 
-.subckt dco_cap2 top bottom
-x1 top bottom dco_cap1
-x2 top bottom dco_cap1
+.subckt dco_cap2 top bottom width=1.26 length=1.26
+x1 top bottom dco_cap1 width={width} length={length}
+x2 top bottom dco_cap1 width={width} length={length}
 .ends dco_cap2
 
-.subckt dco_cap4 top bottom
-x1 top bottom dco_cap2
-x2 top bottom dco_cap2
+.subckt dco_cap4 top bottom width=1.26 length=1.26
+x1 top bottom dco_cap2 width={width} length={length}
+x2 top bottom dco_cap2 width={width} length={length}
 .ends dco_cap4
 
-.subckt dco_cap8 top bottom
-x1 top bottom dco_cap4
-x2 top bottom dco_cap4
+.subckt dco_cap8 top bottom width=1.26 length=1.26
+x1 top bottom dco_cap4 width={width} length={length}
+x2 top bottom dco_cap4 width={width} length={length}
 .ends dco_cap8
 
-.subckt dco_cap16 top bottom
-x1 top bottom dco_cap8
-x2 top bottom dco_cap8
+.subckt dco_cap16 top bottom width=1.26 length=1.26
+x1 top bottom dco_cap8 width={width} length={length}
+x2 top bottom dco_cap8 width={width} length={length}
 .ends dco_cap16
 
-.subckt dco_cap32 top bottom
-x1 top bottom dco_cap16
-x2 top bottom dco_cap16
+.subckt dco_cap32 top bottom width=1.26 length=1.26
+x1 top bottom dco_cap16 width={width} length={length}
+x2 top bottom dco_cap16 width={width} length={length}
 .ends dco_cap32
 
 .subckt dco_stage in_a in_b out_a out_b vdd vss
@@ -54,17 +54,17 @@ xnk node kick vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 * coarse bits
 * an off switch leaves its plate floating, and the drain junction sets the plate's level
 xm0 node b0 dco_cap1
-xs0 b0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
+xs0 b0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width, the unit switch of one cell
 xm1 node b1 dco_cap2
-xs1 b1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width
+xs1 b1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   $ 0.42 um and one drain a cell, so every bit has the same switch resistance and junction a cell and the carries stay even at every frequency
 xm2 node b2 dco_cap4
-xs2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ over its share because the bit read 2% light at 0.5 um
-xm3 node b3 dco_cap8
-xs3 b3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ about 17 ps with its plates
-xm4 node b4 dco_cap16
-xs4 b4 c4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ about 17 ps with its plates
-xm5 node b5 dco_cap32
-xs5 b5 c5 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38   $ 20 ps with 138 fF, which keeps the top bit from outweighing the rest
+xs2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=5.68 ps=5.68   $ 0.42 um a cell
+xm3 node b3 dco_cap8 width=1.255 length=1.255   $ cells 5 nm smaller, since with equal cells the carry into bit 3 read 0.1 band step heavy at ss and -40 C
+xs3 b3 c3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36   $ 0.42 um a cell
+xm4 node b4 dco_cap16 width=1.255 length=1.255   $ cells 5 nm smaller, the carry into bit 4 read 0.12 band step heavy
+xs4 b4 c4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=22.72 ps=22.72   $ 0.42 um a cell
+xm5 node b5 dco_cap32 width=1.25 length=1.255   $ cells 10 and 5 nm smaller, the carry into bit 5 read 0.23 band step heavy
+xs5 b5 c5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=45.44 ps=45.44   $ 0.42 um a cell
 
 * fine bits
 * bits 0 to 3 are pairs of nmos capacitors driven in opposite senses, so a bit adds the
@@ -80,7 +80,7 @@ xfb3 f3 node f3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xf4 fn4 node fn4 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5   $ single device, 2.13 times the difference of bit 3 because a lone device reads about 6% light
 xf5 fn5 node fn5 vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42   $ twice bit 4
 xf6 fn6 node fn6 vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26   $ twice bit 5
-xf7 fn7 node fn7 vss sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=2.2272 as=2.2272 pd=15.94 ps=15.94   $ fine span 1.9 band steps
+xf7 fn7 node fn7 vss sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=2.2272 as=2.2272 pd=15.94 ps=15.94   $ fine span 1.9 band steps at tt and 1.4 at ss and -40 C, and a fine step under 0.1 MHz at tt
 
 cw node vss 2f   $ 15 um of wire to the buffer
 .ends dco_node

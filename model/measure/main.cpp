@@ -21,7 +21,9 @@ static const char* usage =
     "  agreement FILE --other FILE --step-ps PS --cycles N [--from-ns NS] [--shift-ns NS]\n"
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
     "  tuning FILE\n"
-    "  tdc-step FILE --target-ps PS\n";
+    "  tdc-step FILE --target-ps PS\n"
+    "  band-step FILE --low-mhz F --high-mhz F --bands N   (a table: band fine mhz hz)\n"
+    "  elapsed FILE   (an ngspice log with rusage elapsed)\n";
 
 class Options {
 public:
@@ -131,6 +133,15 @@ static Results run(int argc, char** argv)
     if (command == "tdc-step") {
         Options options(argc, argv, {"--target-ps"});
         return tdc_step(read_table(path), options.number("--target-ps"));
+    }
+    if (command == "band-step") {
+        Options options(argc, argv, {"--low-mhz", "--high-mhz", "--bands"});
+        return band_step(read_table(path), options.number("--low-mhz"), options.number("--high-mhz"),
+                         options.count("--bands"));
+    }
+    if (command == "elapsed") {
+        Options options(argc, argv, {});
+        return elapsed(path);
     }
     throw std::runtime_error("unknown command " + command);
 }

@@ -1,9 +1,12 @@
 #include "measure.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <limits>
 #include <map>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 static double crossing(double t0, double t1, double v0, double v1, double level)
@@ -324,6 +327,111 @@ Results tuning(const Table& table)
     if (std::isinf(least))
         throw std::runtime_error(table.path + ": no two bands with consecutive indices");
     return {{"fmin_mhz", fmin}, {"fmax_mhz", fmax}, {"overlap_pct", least}};
+}
+
+// The band step in fine codes between neighbouring bands, over the pairs whose range reaches into low to high.
+// The table holds every band from the last one wholly above high (or band 0) to the first one wholly below low
+// (or the last band of the bank), each at fine codes 0, 128 and 255.
+Results band_step(const Table& table, double low_mhz, double high_mhz, int bank)
+{
+    check_positive(low_mhz, "--low-mhz");
+    if (!(high_mhz > low_mhz))
+        throw std::runtime_error("--high-mhz must lie above --low-mhz");
+    const std::vector<double>& band = table.column("band");
+    const std::vector<double>& fine = table.column("fine");
+    const std::vector<double>& mhz = table.column("mhz");
+    const std::vector<double>& hz = table.column("hz");
+
+    const double codes[3] = {0, 128, 255};
+    std::map<long, std::array<double, 3>> bands;
+    for (size_t i = 0; i < table.rows(); ++i) {
+        if (band[i] != std::floor(band[i]) || band[i] < 0 || band[i] >= bank)
+            throw std::runtime_error(table.path + ": band " + std::to_string(band[i]) + " is not one of the bank's");
+        int k = 0;
+        while (k < 3 && fine[i] != codes[k])
+            ++k;
+        if (k == 3)
+            throw std::runtime_error(table.path + ": fine code " + std::to_string(fine[i]) + " is not 0, 128 or 255");
+        double frequency = mhz[i] + hz[i] * 1e-6;
+        check_positive(frequency, table.path + ": frequency");
+        auto& entry = bands.try_emplace(static_cast<long>(band[i]), std::array<double, 3>{-1, -1, -1}).first->second;
+        if (entry[k] >= 0)
+            throw std::runtime_error(table.path + ": band " + std::to_string(static_cast<long>(band[i])) +
+                                     " at fine code " + std::to_string(static_cast<int>(codes[k])) + " twice");
+        entry[k] = frequency;
+    }
+
+    for (const auto& [index, entry] : bands) {
+        for (int k = 0; k < 3; ++k)
+            if (entry[k] < 0)
+                throw std::runtime_error(table.path + ": band " + std::to_string(index) + " lacks fine code " +
+                                         std::to_string(static_cast<int>(codes[k])));
+        if (!(entry[0] > entry[1] && entry[1] > entry[2]))
+            throw std::runtime_error(table.path + ": band " + std::to_string(index) +
+                                     " does not fall in frequency with the fine code");
+    }
+    long first = bands.begin()->first, last = bands.rbegin()->first;
+    if (last - first + 1 != static_cast<long>(bands.size()))
+        throw std::runtime_error(table.path + ": bands " + std::to_string(first) + " to " + std::to_string(last) +
+                                 " are not all there");
+    if (first > 0 && !(bands[first][2] > high_mhz))
+        throw std::runtime_error(table.path + ": band " + std::to_string(first) + " reaches below " +
+                                 std::to_string(high_mhz) + " MHz, so the band above it is needed");
+    if (last < bank - 1 && !(bands[last][0] < low_mhz))
+        throw std::runtime_error(table.path + ": band " + std::to_string(last) + " reaches above " +
+                                 std::to_string(low_mhz) + " MHz, so the band below it is needed");
+
+    double worst = -1, least = std::numeric_limits<double>::infinity();
+    long worst_band = -1;
+    int pairs = 0;
+    for (long b = first; b < last; ++b) {
+        const auto& upper = bands[b];
+        const auto& lower = bands[b + 1];
+        if (upper[0] < low_mhz || lower[2] > high_mhz)
+            continue;
+        double narrower = std::min(upper[0] - upper[2], lower[0] - lower[2]);
+        double step = (upper[1] - lower[1]) / (narrower / 255);
+        if (!(step > 0))
+            throw std::runtime_error(table.path + ": band " + std::to_string(b + 1) + " is not slower than band " +
+                                     std::to_string(b) + " at fine code 128");
+        ++pairs;
+        if (step > worst) {
+            worst = step;
+            worst_band = b;
+        }
+        least = std::min(least, step);
+    }
+    if (pairs == 0)
+        throw std::runtime_error(table.path + ": no pair of bands reaches into " + std::to_string(low_mhz) + " to " +
+                                 std::to_string(high_mhz) + " MHz");
+    return {{"step_codes", worst},
+            {"step_band", static_cast<double>(worst_band)},
+            {"least_step_codes", least},
+            {"pairs", static_cast<double>(pairs)},
+            {"first_band", static_cast<double>(first)},
+            {"last_band", static_cast<double>(last)}};
+}
+
+// wall minutes of an ngspice run, from the last line that its rusage command printed
+Results elapsed(const std::string& path)
+{
+    const std::string prefix = "Total elapsed time (seconds) =";
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+    std::string line;
+    double seconds = -1;
+    while (std::getline(file, line)) {
+        if (line.rfind(prefix, 0) != 0)
+            continue;
+        std::istringstream rest(line.substr(prefix.size()));
+        std::string word, extra;
+        if (!(rest >> word) || (rest >> extra) || !parse_number(word, seconds) || seconds < 0)
+            throw std::runtime_error(path + ": garbled elapsed time: " + line);
+    }
+    if (seconds < 0)
+        throw std::runtime_error(path + ": no elapsed time");
+    return {{"bench_minutes", seconds / 60}};
 }
 
 Results tdc_step(const Table& table, double target_ps)

@@ -37,3 +37,5 @@ Results agreement(const Table& first, const Table& second, double step_ps, int c
 Results startup(const Table& table, const std::string& signal, const std::string& supply, double vdd, int cycles);
 Results tuning(const Table& table);
 Results tdc_step(const Table& table, double target_ps);
+Results band_step(const Table& table, double low_mhz, double high_mhz, int bank);
+Results elapsed(const std::string& path);

@@ -575,6 +575,36 @@ static void test_tdc_step()
     expect_failure("unknown command", run("jitter " + in_cases("measure_tdc_step_best_first.txt")));
 }
 
+static void test_band_step()
+{
+    const std::string limits = " --low-mhz 560 --high-mhz 720 --bands 64";
+    Run last = run("band-step " + in_cases("measure_band_step_worst_last.txt") + limits);
+    expect("band-step worst pair last", last, "step_codes", 21.0 * 255 / 25, 1e-6);
+    expect("band-step worst pair last band", last, "step_band", 14, 0);
+    expect("band-step least", last, "least_step_codes", 18.0 * 255 / 25, 1e-6);
+    expect("band-step pairs past 720 MHz left out", last, "pairs", 11, 0);
+    Run first = run("band-step " + in_cases("measure_band_step_worst_first.txt") + limits);
+    expect("band-step worst pair first", first, "step_codes", 21.0 * 255 / 25, 1e-6);
+    expect("band-step worst pair first band", first, "step_band", 0, 0);
+    expect("band-step first band of the bank", first, "first_band", 0, 0);
+
+    expect_failure("band-step missing code",
+                   run("band-step " + in_cases("measure_band_step_missing.txt") + limits), "lacks fine code 128");
+    expect_failure("band-step table starts too low",
+                   run("band-step " + in_cases("measure_band_step_short.txt") + limits), "band above it");
+    expect_failure("band-step faster band",
+                   run("band-step " + in_cases("measure_band_step_faster.txt") + limits), "not slower");
+    expect_failure("band-step garbled row", run("band-step " + in_cases("measure_band_step_garbled.txt") + limits));
+    expect_failure("band-step missing limits", run("band-step " + in_cases("measure_band_step_worst_last.txt")));
+}
+
+static void test_elapsed()
+{
+    expect("elapsed minutes", run("elapsed " + in_cases("measure_elapsed.txt")), "bench_minutes", 2.5, 1e-9);
+    expect_failure("elapsed garbled", run("elapsed " + in_cases("measure_elapsed_garbled.txt")), "garbled");
+    expect_failure("elapsed missing", run("elapsed " + in_cases("measure_elapsed_missing.txt")), "no elapsed");
+}
+
 int main(int argc, char** argv)
 {
     if (!start_tests(argc, argv, "obeclk_measure"))
@@ -592,6 +622,8 @@ int main(int argc, char** argv)
     test_startup();
     test_tuning();
     test_tdc_step();
+    test_band_step();
+    test_elapsed();
 
     return finish_tests();
 }
