@@ -76,10 +76,10 @@ let fines[2] = 255
 * the period of the last run, kept here because destroy all takes the run's own vectors
 let timed = vector(2)
 
-* Searches. stage 0 times both ends of the bank at fine 255. stage 1 finds top, the last band whose whole
+* Searches. Stage 0 times both ends of the bank at fine 255. Stage 1 finds top, the last band whose whole
 * range lies above 720 MHz (or band 0), and stage 2 finds bottom, the first band whose whole range lies
-* below 560 MHz (or band 63). Stage 3 times every band from top to bottom at the three fine codes, so the
-* pairs that reach into 560 to 720 MHz are all in the table with one band to spare at each end.
+* below 560 MHz (or band 63). Stage 3 times every band from top to bottom at the three fine codes, so every
+* pair that reaches into 560 to 720 MHz is in the table.
 let stage = 0
 let lower = 0
 let upper = 63
@@ -195,8 +195,8 @@ while stage < 4
     end
 
     * Period guess, linear in band plus fine code over 180 between the two ends once they are timed. A run
-    * whose period lands more than 20% from its guess is made again on the period it found, so that every
-    * timed period has at least 50 steps.
+    * whose period lands under 84% or over 120% of its guess is made again on the period it found, so that
+    * every timed period has at least 50 steps and its fourth rise falls inside the run.
     let guess = 1.2e-9
     if freq[2] > 0
       if freq[191] > 0
@@ -209,24 +209,24 @@ while stage < 4
     while tries < 4
       let tries = tries + 1
       let step = guess/60
-      let stop = 6*guess
+      let stop = 4.5*guess
       tran $&step $&stop 0 $&step
 
-      * rises 2 to 5 of p0 and of p4, after the first period from the set state
+      * rises 2 to 4 of p0 and of p4, after the first period from the set state
       let rise_p0 = -1
       let last_p0 = -1
       let rise_p4 = -1
       let last_p4 = -1
       meas tran rise_p0 when v(p0)=$&half rise=2
-      meas tran last_p0 when v(p0)=$&half rise=5
+      meas tran last_p0 when v(p0)=$&half rise=4
       meas tran rise_p4 when v(p4)=$&half rise=2
-      meas tran last_p4 when v(p4)=$&half rise=5
+      meas tran last_p4 when v(p4)=$&half rise=4
       let timed[0] = -1
       if rise_p0 > 0
         if last_p0 > rise_p0
           if rise_p4 > 0
             if last_p4 > rise_p4
-              let timed[0] = (last_p0 - rise_p0 + last_p4 - rise_p4)/6
+              let timed[0] = (last_p0 - rise_p0 + last_p4 - rise_p4)/4
             end
           end
         end
@@ -237,11 +237,15 @@ while stage < 4
       if found < 0
         let guess = 2*guess
       else
-        if abs(found - guess) > 0.2*guess
+        if found < 0.84*guess
           let guess = found
         else
-          let period = found
-          break
+          if found > 1.2*guess
+            let guess = found
+          else
+            let period = found
+            break
+          end
         end
       end
     end

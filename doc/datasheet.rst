@@ -297,6 +297,161 @@ The converter is clocked from the reference, not from a free-running clock. Its 
 each reference edge, outside the TDC's sampling window, so the TDC supply at every sampling edge depends only on
 the recent enables and not on where the reference falls against an unrelated clock.
 
+Band bank
+---------
+
+The band bank on each ring node holds six binary bits of 1 to 32 cap_mim_m3_1 cells, every bit spread equally over
+the eight nodes, and each bit is switched to ground by an NMOS of 0.42 um for each of its cells. Every bit then has
+the same switch resistance and the same drain junction for each cell, so the band step across a carry is the same
+as elsewhere, both in the fast bands, where the switch's resistance lightens a bit, and in the slow bands, where the
+junction in series with an off cell does. The cells of bits 0 to 2 are 1.26 um square, those of bits 3 and 4
+1.255 um and those of bit 5 1.25 by 1.255 um, because with equal cells the carries into bits 3, 4 and 5 read 0.10,
+0.12 and 0.23 of a band step heavy at ss and -40 C.
+
+A tracking hop from the edge of the outer eighth of the fine range (integral 31) lands at 31 plus the band step in
+fine codes, which must stay at or below the top of the tracking range (223), so the band step may not exceed 192
+codes in any band pair that the loop can use (row band_step_ends). The fine capacitors swing least at ss and -40 C,
+while the MIM cells are largest at the high capacitance of the ss corner, so that crossing sets the cell size. The
+cells stay above the kit's least MIM width of 1 um. The fine span was not widened, because the fine step in the
+625 MHz band is already 0.109 MHz at ss.
+
+The band bench (``benches/bands.sp``, one ngspice run) loads the ring as the DCO bench's tuning runs do, with the
+output buffers, the selector stepping as at FCW 6.25 and the counter's input on every tap. Each code is run from the
+set ring state, and its period is the mean of rises 2 to 4 of p0 and of p4. The deck times both ends of the bank at
+fine code 255, finds by bisection the last band whose whole range lies above 720 MHz and the first band whose whole
+range lies below 560 MHz, and times every band between them at fine codes 0, 128 and 255. ``obeclk_measure
+band-step`` fails unless every band between them is in the table with all three codes, and prints the band step of
+each pair whose range reaches into 560 to 720 MHz as the row defines it: the step between the two bands at fine
+code 128 over the mean step of one fine code in the band of the pair with the narrower fine span.
+
+.. list-table:: Band bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``step_codes``
+     - largest band step in fine codes over the pairs (row band_step_ends)
+   * - ``step_band``
+     - lower band of the pair with the largest step
+   * - ``least_step_codes``
+     - smallest band step over the pairs
+   * - ``pairs``
+     - number of pairs that reach into 560 to 720 MHz
+   * - ``first_band``, ``last_band``
+     - bands at the ends of the table
+   * - ``band_top``, ``band_bottom``, ``band_search_failed``
+     - the deck's own search result, 1 when a code gave no period
+   * - ``bench_minutes``
+     - wall time of the ngspice run
+
+.. list-table:: Band bench on the schematic (``signoff sim signoff/obeclk.toml bands --corner C --at temp=T``, two runs side by side on a loaded machine, 21 December 2026)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Largest band step (codes)
+     - Its pair
+     - Least band step (codes)
+     - Pairs (bands)
+     - Run (min)
+   * - tt
+     - -40 C
+     - 134.1
+     - 19 and 20
+     - 124.6
+     - 17 (11 to 28)
+     - 3.3
+   * - tt
+     - 125 C
+     - 118.3
+     - 11 and 12
+     - 113.0
+     - 18 (7 to 25)
+     - 2.7
+   * - ss
+     - -40 C
+     - 184.5
+     - 3 and 4
+     - 175.2
+     - 12 (0 to 12)
+     - 2.1
+   * - ss
+     - 125 C
+     - 161.4
+     - 11 and 12
+     - 152.1
+     - 12 (0 to 12)
+     - 1.9
+   * - ff
+     - -40 C
+     - 96.2
+     - 35 and 36
+     - 82.1
+     - 26 (28 to 54)
+     - 5.4
+   * - ff
+     - 125 C
+     - 87.4
+     - 42 and 43
+     - 69.1
+     - 25 (21 to 46)
+     - 4.0
+
+The band step repeats within about 1.5 codes between runs that time two periods and runs that time three (185.97
+codes at ss and -40 C with three), which is the bench's resolution.
+
+The switches add their drain junctions in series with the off cells on every node, so the fastest band runs slower
+than with the earlier bank, whose switches were 0.42 to 3.4 um for 1 to 32 cells of 1.32 um. Because the off plates
+float, the systematic spacing error in the fast bands and the tap delay spread at ss rose as well.
+
+.. list-table:: DCO bench on the schematic with this band bank (``signoff sim signoff/obeclk.toml dco --corner C``, 21 December 2026), the earlier bank's figures in parentheses (the same bench run by hand on the earlier netlist)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lowest frequency, slowest band, fine full (row range_low, at most 560 MHz)
+     - 347.8 MHz (333.8)
+     - 244.8 MHz (236.8)
+     - 500.4 MHz (478.9)
+   * - highest frequency, fastest band, fine zero (row range_high, at least 720 MHz)
+     - 946.8 MHz (1059.7)
+     - 761.4 MHz (861.4)
+     - 1186.9 MHz (1312.5)
+   * - least overlap of adjacent bands (row band_overlap, at least 20%)
+     - 47.6% (42.3)
+     - 34.6% (24.3)
+     - 60.1% (55.5)
+   * - fine step in the 625 MHz band
+     - 0.088 MHz (0.091)
+     - 0.109 MHz (0.116)
+     - 0.073 MHz (0.076)
+   * - start-up to the eighth cycle of p0 (row dco_startup, at most 200 ns)
+     - 23.8 ns (24.8)
+     - 33.7 ns (34.8)
+     - 14.7 ns (15.3)
+   * - systematic phase spacing error (row spacing_systematic, at most 10 ps)
+     - 1.89 ps (0.83)
+     - 2.73 ps (0.94)
+     - 1.29 ps (0.64)
+   * - tap-to-selector delay spread
+     - 0.75 ps (0.82)
+     - 2.05 ps (0.89)
+     - 0.46 ps (0.92)
+   * - ring power at 625 MHz
+     - 3.95 mW (4.04)
+     - 3.03 mW (3.15)
+     - 5.24 mW (5.34)
+   * - run
+     - 2.2 min
+     - 2.1 min
+     - 2.6 min
+
+The spacing error comes from the fast bands, where most bits are off (band 63 gives 0.11 ps at tt), and the tap
+spread at ss splits taps 0 to 3 from taps 4 to 7 by about 1.5 ps, as the ring's set start splits the nodes. Both
+follow the level at which each floating plate settles after the start.
+
 Closed-loop runs
 ----------------
 
@@ -475,7 +630,7 @@ tt (0.97 and 1.95 ns after each reference edge), no two switches of a module on 
 reach asks for a step of 86.8 ps or less at full density and 111.6 ps or more at 1/16. The DCO is held to its own
 rows.
 
-.. list-table:: Crossing runs (schematic, ``signoff sim`` with the settings of ``make crossings`` at commit bee1704, 20 and 21 December 2026, start times in UTC)
+.. list-table:: Crossing runs (schematic, ``signoff sim`` with the settings of ``make crossings``, the DCO runs by ``bash benches/crossings.sh dco`` (the script of ``make crossings``) with the band bank of this revision on 21 December 2026, the others at commit bee1704 on 20 and 21 December 2026, start times in UTC)
    :header-rows: 1
 
    * - Bench
@@ -485,24 +640,24 @@ rows.
      - Run
    * - dco
      - ``ss_cold``
-     - lowest 228.4 MHz, highest 886.3 MHz, overlap 9.1% (row band_overlap), start-up 31.9 ns, spacing 1.00 ps, tap spread 1.38 ps
-     - band_overlap missed, the other rows met
-     - signoff sim, 21 Dec 00:31
+     - lowest 238.9 MHz, highest 778.8 MHz, overlap 27.7% (row band_overlap), start-up 30.5 ns, spacing 3.00 ps, tap spread 1.35 ps, fine step 0.101 MHz
+     - met
+     - crossings script, 21 Dec 15:58
    * - dco
      - ``ff_hot_low_supply``
-     - lowest 381.2 MHz, highest 1010.5 MHz, overlap 57.1%, start-up 21.7 ns, spacing 0.61 ps, tap spread 1.22 ps
+     - lowest 397.6 MHz, highest 916.3 MHz, overlap 62.0%, start-up 20.8 ns, spacing 1.38 ps, tap spread 1.63 ps, fine step 0.094 MHz
      - met
-     - signoff sim, 21 Dec 00:38
+     - crossings script, 21 Dec 16:00
    * - dco
      - ``ss_low_rc``
-     - lowest 326.0 MHz, highest 861.3 MHz, overlap 51.7%, start-up 25.4 ns, spacing 0.87 ps, tap spread 1.00 ps
+     - lowest 339.0 MHz, highest 765.6 MHz, overlap 58.6%, start-up 24.4 ns, spacing 2.28 ps, tap spread 1.23 ps, fine step 0.107 MHz
      - met
-     - signoff sim, 21 Dec 00:43
+     - crossings script, 21 Dec 16:02
    * - dco
      - ``ff_high_rc``
-     - lowest 346.3 MHz, highest 1311.3 MHz, overlap 26.9%, start-up 21.1 ns, spacing 0.49 ps, tap spread 0.44 ps
+     - lowest 359.9 MHz, highest 1182.0 MHz, overlap 35.0%, start-up 20.3 ns, spacing 1.29 ps, tap spread 0.43 ps, fine step 0.076 MHz
      - met
-     - signoff sim, 21 Dec 00:47
+     - crossings script, 21 Dec 16:04
    * - counter
      - ``ss_cold``
      - 0 count errors at 247, 1000, 1250 and 1600 MHz. Least setup 33 ps at 1250 MHz and -76 ps at 1600 MHz (sample b), least hold 92 ps, 0.45 mW at 1.6 GHz
@@ -574,12 +729,9 @@ rows.
      - met
      - signoff sim, 21 Dec 00:16
 
-``make crossings`` repeated the DCO runs from 21 Dec 00:55 with the same figures.
-
-The only row of the specification missed is band_overlap at ``ss_cold``. The NMOS fine capacitors swing less there
-while the MIM band step does not change, so bands 47 and 48 overlap by 9.1%, 55 and 56 by 17.0% and 39 and 40 by
-18.5%. It stays listed, because the mends in view (fine bits about 1.35 times wider, or a trim of bits 0 to 3
-against bit 4) move the DCO rows at tt, ss and ff as well.
+Every row of the specification is met at the four crossings. With the earlier band bank the DCO missed
+band_overlap at ``ss_cold`` (bands 47 and 48 overlapped by 9.1%, 55 and 56 by 17.0% and 39 and 40 by 18.5%),
+because its carries were uneven and its cells larger, and the bank above was sized there.
 
 At ``ss_cold`` and ``ss_low_rc`` the counter's setup figure at 1.6 GHz is negative while every count is right. The
 figure subtracts the slowest ripple into the last bit, which comes only on a carry into that bit, so it is a bound
