@@ -587,6 +587,9 @@ static void test_band_step()
     expect("band-step worst pair first", first, "step_codes", 21.0 * 255 / 25, 1e-6);
     expect("band-step worst pair first band", first, "step_band", 0, 0);
     expect("band-step first band of the bank", first, "first_band", 0, 0);
+    expect("band-step narrower span",
+           run("band-step " + in_cases("measure_band_step_narrower.txt") + " --low-mhz 700 --high-mhz 720 --bands 64"),
+           "least_step_codes", 14.0 * 255 / 20, 1e-6);
 
     expect_failure("band-step missing code",
                    run("band-step " + in_cases("measure_band_step_missing.txt") + limits), "lacks fine code 128");
