@@ -30,8 +30,31 @@ Buffered phases spread by the clock buffer's mismatch
 Band overlap at ss and -40 C
    At the crossing of slow devices and cold the NMOS fine capacitors swing less while the MIM band step does not
    change, so the fine span falls to about 1.1 band steps and the overlap of bands 47 and 48 to 9.1%, against 20%.
-   It is not mended yet. Widening the fine bits about 1.35 times, or trimming bits 0 to 3 against bit 4, is the
-   next step.
+   Widening the fine bits was not taken, because the fine step at ss was already 0.116 MHz against the plan's
+   0.1 MHz. The carries were uneven because the coarse switches were not in proportion to their capacitance: in
+   fast bands the switch resistance made the small bits light, and in slow bands the drain junction in series with
+   an off cell made the large bits heavy. Every bit now has 0.42 um of switch for each MIM cell, the cells are
+   1.26 um (about 7.5% less capacitance, so the plain band step at ss and -40 C falls from about 195 to 180 fine
+   codes), and bits 3 to 5 are trimmed. The DCO bench at the crossing gives 27.7%, and the band bench gives a
+   largest band step of 184.5 fine codes at ss and -40 C against the 192 that a tracking hop allows. The larger
+   junctions cost range: the fastest band at ss fell from 861 to 761 MHz.
+
+Fingered coarse switches stopped the cold run
+   The proportional switches were first drawn with fingers. The kit then takes a 0.42 um width bin whose mobility
+   goes negative at -40 C, and the ss run at -40 C ended in a fatal error. The switches are single devices whose
+   width and drain area follow the cell count.
+
+Proportional switches alone left the carries heavy
+   With the switches in proportion, the carries into bits 3, 4 and 5 still read 0.10, 0.12 and 0.23 of a band step
+   heavy at ss and -40 C (bands 31 and 32 overlapped by 10%). A first trim worked out from those figures
+   (1.246, 1.245 and 1.243 um cells, off the 5 nm grid) overshot to about 0.15 of a step light. Bits 3 and 4 use
+   1.255 um cells and bit 5 cells of 1.25 by 1.255 um, on the grid, and their carries are within the other
+   steps' spread.
+
+Trial decks outside signoff read 1.5% off at -40 C
+   Decks run by hand lacked the start-up file that signoff gives ngspice (ngbehavior=hsa), and the ring's
+   frequency at -40 C moved by about 1.5%. A one-code deck run both ways showed it. Every figure of the DCO and
+   band benches comes from signoff sim.
 
 TDC and phase selector
 ----------------------
