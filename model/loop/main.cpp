@@ -128,17 +128,6 @@ static int figures(const Parameters& p)
     });
 
     figure("calibration_us", [&] { return calibration_us(p); });
-    figure("drift_excursion_ps", [&] {
-        auto cases = drift_cases(p);
-        for (const auto& entry : cases)
-            std::printf("# drift excursion with the %s: %.1f ps\n", entry.first.c_str(), entry.second);
-        return worst(cases).second;
-    });
-    figure("inband_spread_db", [&] {
-        double cold = inband_dbc(p, -40), hot = inband_dbc(p, 125);
-        std::printf("# in-band phase noise %.2f dBc/Hz at -40 C and %.2f dBc/Hz at 125 C\n", cold, hot);
-        return std::abs(cold - hot);
-    });
 
     std::printf("# model total %.1f s of CPU\n", cpu_seconds());
     return failures ? 1 : 0;

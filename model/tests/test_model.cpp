@@ -388,6 +388,17 @@ static void test_program()
     check("figures with a garbled parameter file fail", garbled.status != 0 && !has_figure(garbled.out));
     Run unknown = run("figures --params " + nominal + " --cycles 3");
     check("an unknown option fails", unknown.status != 0);
+
+    // the model bench's rows, in order, and none of the drift bench's
+    Run figures = run("figures --params " + nominal);
+    std::istringstream figure_lines(figures.out);
+    std::string figure_line, names;
+    while (std::getline(figure_lines, figure_line))
+        if (figure_line.rfind("model.", 0) == 0)
+            names += figure_line.substr(0, figure_line.find(" = ")) + " ";
+    check("figures gives the model bench's five rows alone",
+          figures.status == 0 &&
+              names == "model.bandwidth_mhz model.peaking_db model.jitter_ps model.lock_us model.calibration_us ");
     Run bad_registers = run("trajectory --params " + nominal + " --registers " + cases +
                             "/model_registers_garbled.hex --cycles 300");
     check("a garbled register file fails", bad_registers.status != 0);
