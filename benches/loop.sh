@@ -51,24 +51,22 @@ spacing_offset=8
 quarter_ps=$(awk -v f="$target_mhz" -v o=$quarter_offset 'BEGIN { print 1e6 / f * o / 64 }')
 spacing_ps=$(awk -v f="$target_mhz" -v o=$spacing_offset 'BEGIN { print 1e6 / f * o / 64 }')
 
-# TDC tables at this corner. The dither weight preset needs the dither rows before the decks, from a table
-# without the window scan. The model's table with the scan takes longer than the presets, so in the split run it
-# goes on beside the presets and the decks, and its rows wait in the model's folder for the block runs.
+# TDC tables at this corner, in the model's folder, one simulator at a time. The step and dither rows come first,
+# for the dither weight preset before the decks. In the split run the window scan follows at the sweep's nominal
+# vtdc beside the decks, and the whole table waits there in tdc_rows.txt for the block runs.
 tdc_job=""
-dither_job=""
+sweep_job=""
 if [[ ,$behavioural, != *,tdc,* ]]; then
-  mkdir -p "$run_dir/dither"
-  SIGNOFF_DIR=$run_dir/dither bash "$root/benches/tdc_table.sh" --no-window > "$run_dir/dither/tdc_rows.txt" &
-  dither_job=$!
-  if [ $mode = split ]; then
-    mkdir -p "$run_dir/model"
+  mkdir -p "$run_dir/model"
+  tdc_blocks() {
     ( work=$run_dir/model
       cd "$work"
       fail() { echo "loop: $*" >&2; exit 1; }
       source "$root/benches/model_blocks.sh"
-      tdc_tables ) &
-    tdc_job=$!
-  fi
+      "$@" )
+  }
+  tdc_blocks tdc_sweep &
+  sweep_job=$!
 fi
 
 # presets at this corner
@@ -95,10 +93,14 @@ fi
 
 # Dither weight preset from the TDC table's dither shares at this corner, the least-squares slope against d that
 # the weight's LMS settles on. The stand-in TDC has no dither load and keeps the reset weight of 64.
-if [ -z "$dither_job" ]; then
+if [ -z "$sweep_job" ]; then
   dither_weight=64
 else
-  wait $dither_job || { echo "loop: the TDC table for the dither weight failed at $SIGNOFF_CORNER" >&2; exit 1; }
+  wait $sweep_job || { echo "loop: the TDC table for the dither weight failed at $SIGNOFF_CORNER" >&2; exit 1; }
+  if [ $mode = split ]; then
+    tdc_blocks tdc_window 1 &
+    tdc_job=$!
+  fi
   dither_weight=$(awk '$1 == "row" && $2 == "tdc_dither" {
       if ($3 !~ /^[123]$/ || $4 !~ /^[0-9]+(\.[0-9]+)?$/ || ($3 in share)) bad = 1
       share[$3] = $4; n++
@@ -107,8 +109,8 @@ else
       if (bad || n != 3) exit 1
       for (c = 1; c < 4; c++) slope += (c - 1.5) * share[c] / 5
       printf "%.3f", slope * 256
-    }' "$run_dir/dither/tdc_rows.txt") \
-    || { echo "loop: not one numeric dither row for each of codes 1 to 3 in $run_dir/dither/tdc_rows.txt" >&2; exit 1; }
+    }' "$run_dir/model/tdc_sweep_rows.txt") \
+    || { echo "loop: not one numeric dither row for each of codes 1 to 3 in $run_dir/model/tdc_sweep_rows.txt" >&2; exit 1; }
   awk -v w="$dither_weight" 'BEGIN { exit !(w < 48 || w > 80) }' \
     && echo "loop: dither weight $dither_weight from the TDC table lies outside 48 to 80, the register takes the nearer limit" >&2
 fi

@@ -23,17 +23,23 @@ source "$root/benches/model_blocks.sh"
 [ -x "$fit" ] || fail "$fit is missing, build it with make -C model/fit"
 cd "$work"
 
-# two decks side by side, the most this bench runs at once. Both are waited for before a
-# failure ends the bench, so no run is left behind.
-pair() {
-    local first second status=0
-    run_deck "$1" &
-    first=$!
-    run_deck "$2" &
-    second=$!
-    wait "$first" || status=1
-    wait "$second" || status=1
-    [ "$status" -eq 0 ] || fail "$1 or $2 failed"
+# Decks side by side, each in a simulator slot. All are waited for before a failure ends the
+# bench, so no run is left behind.
+side_by_side() {
+    local name status=0
+    local -a jobs=()
+    for name in "$@"; do
+        run_deck "$name" &
+        jobs+=("$!")
+    done
+    for name in "${jobs[@]}"; do
+        wait "$name" || status=1
+    done
+    [ "$status" -eq 0 ] || fail "a run of $* failed"
+}
+
+minutes_since() {
+    awk -v s="$(( $(date +%s) - $1 ))" 'BEGIN { printf "%.2f", s / 60 }'
 }
 
 # period guess from the typical tuning curve, used only to size the run
@@ -111,9 +117,10 @@ ring_runs() {
     for band in 0 8 16 24 32 40 48 56 63; do
         if (( band / 8 % 2 == 0 )); then grid_a+=("$band:0") grid_b+=("$band:255"); else grid_a+=("$band:255") grid_b+=("$band:0"); fi
     done
+    # grid, two decks at once
     ring_deck grid_a "${grid_a[@]}"
     ring_deck grid_b "${grid_b[@]}"
-    pair grid_a grid_b
+    side_by_side grid_a grid_b
     check_periods grid_a "${grid_a[@]}"
     check_periods grid_b "${grid_b[@]}"
 
@@ -147,10 +154,11 @@ ring_runs() {
             count=$((count + 1))
         done
     done
+    # bands near 625 MHz, two decks at once
     near_b+=("$estimate:128")
     ring_deck near_a "${near_a[@]}"
     ring_deck near_b "${near_b[@]}"
-    pair near_a near_b
+    side_by_side near_a near_b
     check_periods near_a "${near_a[@]}"
     check_periods near_b "${near_b[@]}"
 
@@ -211,7 +219,8 @@ EOF
     } > sense.sp
 
 
-    # tap offsets from the dco bench's own script at the preset code, beside the sensitivity runs
+    # tap offsets from the dco bench's own script at the preset code, beside the sensitivity runs,
+    # two simulators at once
     run_deck sense &
     sense_pid=$!
     tap_offsets "$band625" "$fine625" &
@@ -289,9 +298,10 @@ EOF
             deck_end
         } > "$name.sp"
     }
+    # impulse runs, two decks at once
     isf_deck isf_reference 0
     isf_deck isf_kicked "$(calc "2*$charge/$kick_width")"
-    pair isf_reference isf_kicked
+    side_by_side isf_reference isf_kicked
 
     # edge of p0 after each kick from a search start common to both runs, printed at full
     # precision as kick_edge_J, the one before the kicks as J = -1
@@ -314,7 +324,8 @@ EOF
                 isf_reference.log -
     } > kicks.txt || fail "edges of the two impulse runs do not pair up"
 
-    # one stage, p0 p4 into p5 p1 as in the ring, every terminal held at the kick's bias point
+    # one stage, p0 p4 into p5 p1 as in the ring, every terminal held at the kick's bias point,
+    # run alone after the ring runs
     {
         echo "model bench ring stage noise"
         echo ".include $SIGNOFF_HEADER"
@@ -376,9 +387,8 @@ EOF
             deck_end >> "settle_${num}_$side.sp"
         done
     done
-    for name in settle_4_-1 settle_4_1 settle_8_-1 settle_8_1 settle_16_-1 settle_16_1; do
-        run_deck "$name"
-    done
+    # six settling runs, as many at once as the slots allow
+    side_by_side settle_4_-1 settle_4_1 settle_8_-1 settle_8_1 settle_16_-1 settle_16_1
     cat settle_*.log | grep '^settle ' > settle_runs.txt || true
     "$fit" settled --runs settle_runs.txt --reach 0.05 |
         awk '{ sub("settled_", "", $1); sub("_v", "", $1); print $1, $3 }' > settled.txt ||
@@ -386,18 +396,30 @@ EOF
     [ "$(wc -l < settled.txt)" -eq 3 ] || fail "settled vtdc at $(wc -l < settled.txt) of 3 densities"
 }
 
-# the ring runs go two at a time, then the stage noise and the converter beside the tdc tables
-ring_runs
-{ run_deck noise && converter_runs; } &
-converter_pid=$!
-tdc_tables &
+# Three simulators at once, the most this bench runs. The tdc table (its sweep, its coarse window
+# pass, then up to eight window decks) starts with one slot of its own, while the ring runs (two
+# decks at once, the stage noise last) and the converter (admittance and share one at a time, then
+# six settling runs) share the other two. Once both are done, their two slots go to the table's
+# window decks. Each chain leaves its minutes in a file.
+open_slots 1
+tdc_slots=$SIMULATOR_SLOTS
+open_slots 2
+{ SIMULATOR_SLOTS=$tdc_slots; began_tdc=$(date +%s); tdc_tables 8; minutes_since "$began_tdc" > tdc.minutes; } &
 tdc_pid=$!
-converter_status=0
+{ began_ring=$(date +%s); ring_runs; run_deck noise; minutes_since "$began_ring" > ring.minutes; } &
+ring_pid=$!
+{ began_converter=$(date +%s); converter_runs; minutes_since "$began_converter" > converter.minutes; } &
+converter_pid=$!
 tdc_status=0
+ring_status=0
+converter_status=0
+wait "$ring_pid" || ring_status=1
 wait "$converter_pid" || converter_status=1
+add_slots "$tdc_slots" 2
 wait "$tdc_pid" || tdc_status=1
-[ "$converter_status" -eq 0 ] || fail "the converter runs failed"
 [ "$tdc_status" -eq 0 ] || fail "the tdc tables failed"
+[ "$ring_status" -eq 0 ] || fail "the ring runs failed"
+[ "$converter_status" -eq 0 ] || fail "the converter runs failed"
 
 read -r band625 fine625 period_nominal < preset.txt
 read -r bleed_ms decap_pf event_share share_load_ms < converter.txt
@@ -445,7 +467,10 @@ done < settled.txt
 echo "conv_load_ms = $share_load_ms"
 awk '$1 != "ring_white_dbc" && $1 != "ring_flicker_corner_hz"' <<< "$ring_figures"
 
-awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "fit_minutes = %.2f\n", s / 60 }'
+for chain in tdc ring converter; do
+    echo "${chain}_minutes = $(cat "$chain.minutes")"
+done
+echo "fit_minutes = $(minutes_since "$began")"
 
 [ -x "$model" ] || fail "$model is missing, so the loop figures cannot be made"
 # a figure the model cannot make is left unprinted, so sign-off fails its row alone and judges the others
@@ -457,5 +482,5 @@ if [ "$model_status" -ne 0 ]; then
     [ -s model_errors.txt ] || fail "the loop model failed on $params with no message"
     sed 's/^/# model figure not made: /' model_errors.txt
 fi
-awk -v s="$(( $(date +%s) - began ))" 'BEGIN { printf "bench_minutes = %.2f\n", s / 60 }'
+echo "bench_minutes = $(minutes_since "$began")"
 

@@ -24,10 +24,42 @@ deck_end() {
     printf 'quit\n.endc\n.end\n'
 }
 
+# Simulator slots. open_slots N puts N tokens in a pipe on a spare descriptor, named in
+# SIMULATOR_SLOTS for the scripts called from here, and every simulator run takes a token first
+# and gives it back after, so the jobs drawing on one pipe never run more than N at once.
+# add_slots DESCRIPTOR N puts N more tokens in an open pipe.
+open_slots() {
+    local pipe="$work/slots"
+    rm -f "$pipe"
+    mkfifo "$pipe"
+    exec {SIMULATOR_SLOTS}<> "$pipe"
+    rm "$pipe"
+    export SIMULATOR_SLOTS
+    add_slots "$SIMULATOR_SLOTS" "$1"
+}
+
+add_slots() {
+    local count
+    for (( count = 0; count < $2; count++ )); do echo; done >&"$1"
+}
+
+# a command holding one slot, in a subshell so that a failure inside still gives the slot back
+with_slot() {
+    local token status=0
+    if [ -z "${SIMULATOR_SLOTS:-}" ]; then
+        ( "$@" )
+        return
+    fi
+    read -r -u "$SIMULATOR_SLOTS" token
+    ( "$@" ) || status=$?
+    echo >&"$SIMULATOR_SLOTS"
+    return "$status"
+}
+
 # ngspice's exit status alone is not trusted. A failed measure is left to the lines that read
 # it, since the ring runs expect some to fail.
 run_deck() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
+    with_slot ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
     if grep -i -E '^error|fatal|timestep too small' "$1.log" | grep -q -v -i '^error: measure'; then
         fail "ngspice reported an error in $1.sp, see $work/$1.log"
     fi
@@ -99,24 +131,48 @@ EOF
     echo "$bleed_ms $decap_pf $event_share $share_load_ms" > converter.txt
 }
 
-# tdc tables from the tdc bench's own script, which runs one deck at a time, in a folder of its own
-tdc_tables() {
+# Step, dither and load rows from the tdc bench's table script, into tdc_sweep_rows.txt, its own
+# files in the folder tdc. The script takes its slots itself.
+tdc_sweep() {
     local rows name
     [ -f "$root/benches/tdc_table.sh" ] || fail "benches/tdc_table.sh is missing, so the tdc rows cannot be made"
     mkdir -p tdc
-    rows=$(cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh) || fail "benches/tdc_table.sh failed"
-    for name in tdc_step tdc_dither tdc_window; do
+    rows=$(cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh --no-window) ||
+        fail "benches/tdc_table.sh --no-window failed"
+    for name in tdc_step tdc_dither; do
         grep -q "^row $name " <<< "$rows" || fail "benches/tdc_table.sh gave no $name row"
     done
     grep -q '^scalar tdc_load_ms ' <<< "$rows" || fail "benches/tdc_table.sh gave no tdc_load_ms"
-    echo "$rows" > tdc_rows.txt
+    echo "$rows" > tdc_sweep_rows.txt
 }
 
-# tap offsets from the dco bench's own script at one code
+# window rows at the sweep's nominal vtdc, at most JOBS decks at once, then every tdc row into
+# tdc_rows.txt in the table's own order
+tdc_window() {
+    local rows
+    [ -s tdc_sweep_rows.txt ] || fail "no tdc sweep rows in $work, so the window cannot be scanned"
+    rows=$(cd "$root" && SIGNOFF_DIR="$work/tdc" bash benches/tdc_table.sh --window-only --jobs "$1") ||
+        fail "benches/tdc_table.sh --window-only failed"
+    grep -q '^row tdc_window ' <<< "$rows" || fail "benches/tdc_table.sh gave no tdc_window row"
+    {
+        grep '^row ' tdc_sweep_rows.txt
+        echo "$rows"
+        grep '^scalar ' tdc_sweep_rows.txt
+    } > tdc_rows.txt
+}
+
+# the whole table, JOBS window decks at once (one unless given)
+tdc_tables() {
+    tdc_sweep
+    tdc_window "${1:-1}"
+}
+
+# tap offsets from the dco bench's own script at one code, which runs one deck
 tap_offsets() {
     local rows
     mkdir -p taps
-    rows=$(cd "$root" && SIGNOFF_DIR="$work/taps" bash benches/dco_taps.sh "$1" "$2") || fail "benches/dco_taps.sh failed"
+    rows=$(cd "$root" && SIGNOFF_DIR="$work/taps" with_slot bash benches/dco_taps.sh "$1" "$2") ||
+        fail "benches/dco_taps.sh failed"
     [ "$(grep -c '^row tap_offset ' <<< "$rows")" -eq 8 ] || fail "benches/dco_taps.sh gave no eight tap offsets"
     echo "$rows" > tap_rows.txt
 }

@@ -319,10 +319,13 @@ EOF
 # falling edge enters the chain it clears the cells from q0 up, so leading ones would stop short.
 # The samples run at a 5 ps maximum step. A sampler near its threshold takes over 100 ps to
 # decide, and at 30 ps the thresholds moved by up to 5 ps, more than the resolution.
+# A deck's first sample runs 1.7 ns past the source's edge. Every later one stops 50 ps after its
+# read, placed by the source-to-pin delay of the sample before (ref_lead), since the time after the
+# read moves no level and was about an eighth of each run.
 window_sample() {
     cat <<'EOF'
 let ref_edge = 1e-12*(250 + offset_ps)
-let stop = ref_edge + 1.7n
+let stop = ref_edge + ref_lead + 1.2n
 let reads = 0
 let unsettled = 1
 alter @vref[pulse] = [ 0 $&vdd_level $&ref_edge 200p 200p 5n 20n ]
@@ -370,8 +373,9 @@ while unsettled eq 1
     end
   end
   let reads = reads + 1
-  let stop = ref_edge + 2.3n
+  let stop = t_ref + 1.85n
 end
+let ref_lead = t_ref - ref_edge + 50p
 let time_ps = 1e12*(t_ref - t_tap)
 echo "WINDOW $&offset_ps $&time_ps $&code"
 EOF
@@ -396,21 +400,40 @@ end
 EOF
 }
 
-# The window at the vtdc in vector nominal is scanned from a late edge in 200 ps steps while the
-# count is 0 and in 100 ps steps after, until every cell is passed or the next edge enters. The
-# offset where the count falls is halved down to 12.5 ps or less first, so that the samples taken
-# on its way also bound the top thresholds, and each threshold is then halved down to
-# window_resolution_ps. Both ends of every bracket are then sampled again from the top count down,
-# and a threshold that has left its bracket stops the scan.
 window_resolution_ps=3.125
 
-window_scan() {
+# Opening of a window deck at vtdc nominal: tap 0's edge late enough for the reference to lead it,
+# both dither lines low, every bracket open
+window_open() {
+    local title=$1 nominal=$2
+    source_fixture "$title" "$nominal"
     cat <<EOF
-alter @vphase0[pulse] = [ $vdd 0 0.35n 60p 60p 740p 1.6n ]
-alter @vdither0[pulse] = [ 0 0 0 100p 100p 1n 2n ]
-alter @vdither1[pulse] = [ 0 0 0 100p 100p 1n 2n ]
+
+.control
+set num_threads=1
+set numdgt=12
+EOF
+    persistent_vectors
+    cat <<EOF
+let ref_lead = 0.5n
+let bracket_low = 0
+let bracket_high = 0
 let lo = vector(9)*0 - 1e6
 let hi = vector(9)*0 + 1e6
+alter @vphase0[pulse] = [ $vdd 0 0.35n 60p 60p 740p 1.6n ]
+EOF
+}
+
+window_close() {
+    printf 'echo "END"\nquit\n.endc\n.end\n'
+}
+
+# The window is scanned from a late edge in 200 ps steps while the count is 0 and in 100 ps steps
+# after, until every cell is passed or the next edge enters. The offset where the count falls is
+# halved down to 12.5 ps or less, so that the samples taken on its way also bound the top
+# thresholds. Each bracket is printed as BRACKET k with lo and hi at full precision.
+window_coarse() {
+    cat <<'EOF'
 let peak = 0
 let dropped = 1e6
 let raised = -1e6
@@ -419,6 +442,12 @@ while offset_ps lt 1600
 EOF
     window_sample
     cat <<'EOF'
+  if raised lt -1e5
+    if code gt 0
+      echo "FAILED the scan starts at count $&code, offset $&offset_ps ps"
+      quit 1
+    end
+  end
   if code lt peak
     let dropped = offset_ps
     break
@@ -450,48 +479,67 @@ EOF
   else
 EOF
     window_update
-    cat <<EOF
+    cat <<'EOF'
     let peak = code
     let raised = offset_ps
   end
 end
 let k = 1
 while k le 8
-  while hi[k] - lo[k] gt $window_resolution_ps
-    if hi[k] gt 1e5
-      break
-    end
-    let offset_ps = (hi[k] + lo[k])/2
-EOF
-    window_sample
-    window_update
-    cat <<'EOF'
-  end
+  let bracket_low = lo[k]
+  let bracket_high = hi[k]
+  echo "BRACKET $&k"
+  print bracket_low
+  print bracket_high
   let k = k + 1
 end
-let k = 8
-while k ge 1
-  if hi[k] lt 1e5
-    let offset_ps = hi[k]
 EOF
-    window_sample
-    cat <<'EOF'
-    if code lt k
-      echo "FAILED count $&k is not reached again at $&offset_ps ps in the reverse pass"
-      quit 1
-    end
-    let offset_ps = lo[k]
+}
+
+# Thresholds whose brackets overlap, given as K:LO:HI, halved down to window_resolution_ps in
+# order of count, every sample bounding every count as in one session. Both ends of each bracket
+# are then sampled again from the top count down, and a threshold that has left its bracket stops
+# the scan.
+window_refine() {
+    local entry k
+    for entry in "$@"; do
+        IFS=: read -r k low high <<< "$entry"
+        echo "let lo[$k] = $low"
+        echo "let hi[$k] = $high"
+    done
+    for entry in "$@"; do
+        k=${entry%%:*}
+        cat <<EOF
+let k = $k
+while hi[k] - lo[k] gt $window_resolution_ps
+  let offset_ps = (hi[k] + lo[k])/2
 EOF
-    window_sample
-    cat <<'EOF'
-    if code ge k
-      echo "FAILED count $&k is reached already at $&offset_ps ps in the reverse pass"
-      quit 1
-    end
-  end
-  let k = k - 1
+        window_sample
+        window_update
+        echo "end"
+    done
+    for (( entry = $#; entry >= 1; entry-- )); do
+        k=${!entry%%:*}
+        cat <<EOF
+let k = $k
+let offset_ps = hi[k]
+EOF
+        window_sample
+        cat <<'EOF'
+if code lt k
+  echo "FAILED count $&k is not reached again at $&offset_ps ps in the reverse pass"
+  quit 1
+end
+let offset_ps = lo[k]
+EOF
+        window_sample
+        cat <<'EOF'
+if code ge k
+  echo "FAILED count $&k is reached already at $&offset_ps ps in the reverse pass"
+  quit 1
 end
 EOF
+    done
 }
 
 # Vectors made before the first run stay in the const plot and outlive every later run, while
@@ -510,11 +558,13 @@ persistent_vectors() {
 }
 
 # One ngspice run: the sweep with count points, the supply current at the vtdc values given
-# after the window flag, the dither delays, and the window if asked.
+# after the second argument, and the dither delays. The second argument must be empty, since the
+# window scan has decks of its own (window_open).
 source_deck() {
-    local count=$1 window=${2:-}
+    local count=$1
+    [ -z "${2:-}" ] || { echo "source_deck: no window scan in this run, see window_open" >&2; return 1; }
     shift 2 || shift $#
-    source_fixture "tdc on a vtdc source: step, dither and code window" "$(awk -v v="$vdd" 'BEGIN { print 0.6*v }')"
+    source_fixture "tdc on a vtdc source: step and dither" "$(awk -v v="$vdd" 'BEGIN { print 0.6*v }')"
     echo ""
     echo ".control"
     echo "set num_threads=1"
@@ -522,7 +572,6 @@ source_deck() {
     sweep "$count"
     [ $# -eq 0 ] || load_points "$@"
     dither_run
-    [ -z "$window" ] || window_scan
     echo ".endc"
     echo ".end"
 }
