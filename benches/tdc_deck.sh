@@ -319,8 +319,8 @@ EOF
 # falling edge enters the chain it clears the cells from q0 up, so leading ones would stop short.
 # The samples run at a 5 ps maximum step. A sampler near its threshold takes over 100 ps to
 # decide, and at 30 ps the thresholds moved by up to 5 ps, more than the resolution.
-# A deck's first sample runs 1.7 ns past the source's edge. Every later one stops 50 ps after its
-# read, placed by the source-to-pin delay of the sample before (ref_lead), since the time after the
+# A deck's first run goes 1.7 ns past the source's edge. Every later run stops 50 ps after its
+# read, placed by the source-to-pin delay already measured (ref_lead), since the time after the
 # read moves no level and was about an eighth of each run.
 window_sample() {
     cat <<'EOF'

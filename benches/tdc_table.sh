@@ -4,7 +4,7 @@
 #   no option      step, dither, window and load rows
 #   --no-window    step, dither and load rows, the sweep's log left in the folder for --window-only
 #   --window-only  window rows alone, at the nominal vtdc of the sweep already run in this folder
-#   --jobs N       at most N window decks at once, 1 unless given
+#   --jobs N       the window thresholds spread over at most N decks run at once, 1 unless given
 set -euo pipefail
 
 parts="sweep window"
@@ -92,8 +92,9 @@ if [[ $parts == *sweep* ]]; then
 fi
 
 # Window at the sweep's nominal vtdc. The coarse deck brackets every threshold, then each group of
-# thresholds whose brackets overlap is halved and sampled again in a deck of its own. Every sample
-# starts from rest, so the decks give the samples of one session.
+# thresholds whose brackets overlap is halved and sampled again, the groups spread over decks
+# that run side by side. Every sample starts from rest, so the decks give the samples of one
+# session.
 if [[ $parts == *window* ]]; then
     [ -s "$source_log" ] || fail "no sweep in $work, run benches/tdc_table.sh --no-window there first"
     nominal=$(awk '$1 == "nominal" && $2 == "=" { print $3 }' "$source_log")
@@ -127,9 +128,16 @@ if [[ $parts == *window* ]]; then
             if (line != "") print line
         }' "$coarse_log") || fail "the coarse pass gave no eight brackets, see $coarse_log"
 
-    decks=()
+    # the groups dealt in turn to as many decks as run at once, since each deck costs a start-up
+    deals=()
+    number=0
     while read -r group; do
         [ -n "$group" ] || continue
+        deals[number % jobs]+="$group "
+        number=$((number + 1))
+    done <<< "$groups"
+    decks=()
+    for group in "${deals[@]}"; do
         name=window_${#decks[@]}
         read -r -a entries <<< "$group"
         counts=$(for entry in "${entries[@]}"; do printf ' %s' "${entry%%:*}"; done)
@@ -139,7 +147,7 @@ if [[ $parts == *window* ]]; then
             window_close
         } > "$work/tdc_table_$name.sp"
         decks+=("$name")
-    done <<< "$groups"
+    done
     [ "${#decks[@]}" -eq 0 ] || simulate_all "${decks[@]}"
     for name in "${decks[@]}"; do
         grep -q '^END$' "$work/tdc_table_$name.log" || fail "$name stopped short, see $work/tdc_table_$name.log"
