@@ -332,6 +332,10 @@ static int drift(const Parameters& p, const std::string& trace_path, long every)
     std::printf("model.drift_excursion_ps = %.4g\n", largest);
     if (trace)
         std::fclose(trace);
+
+    double cold = inband_dbc(p, -40), hot = inband_dbc(p, 125);
+    std::printf("# in-band phase noise %.2f dBc/Hz at -40 C and %.2f dBc/Hz at 125 C\n", cold, hot);
+    std::printf("model.inband_spread_db = %.4g\n", std::abs(cold - hot));
     return 0;
 }
 

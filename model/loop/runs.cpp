@@ -370,14 +370,6 @@ std::vector<DriftCase> drift_case_list(const Parameters& p)
     return cases;
 }
 
-std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p)
-{
-    std::vector<std::pair<std::string, double>> cases;
-    for (const DriftCase& drift : drift_case_list(p))
-        cases.push_back({drift.name, drift_excursion_ps(p, drift.vdd_step, drift.seed)});
-    return cases;
-}
-
 // in-band phase noise, 100 kHz to 1 MHz, after calibration at this temperature
 double inband_dbc(const Parameters& p, double temp)
 {

@@ -51,5 +51,4 @@ struct DriftCase {
     std::string name;
 };
 std::vector<DriftCase> drift_case_list(const Parameters& p);
-std::vector<std::pair<std::string, double>> drift_cases(const Parameters& p);
 double inband_dbc(const Parameters& p, double temp);

@@ -65,7 +65,7 @@ it are nominal, not fitted.
 |---|---|
 | `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
 | `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_ps reference_error_ps` from the first edge with the ring running. `phase_ps` is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
-| `obeclk_model drift --params FILE [--trace FILE] [--every N]` | the `drift_excursion_ps` cases alone, one comment line a case and the figure. The trace has a line every N cycles of the ramps (1000 unless given) with the conditions, held band, integral and band step in fine codes, the fine code's and the phase error's range over those cycles and the lock flag, and a line at each hop and each unlocked cycle. |
+| `obeclk_model drift --params FILE [--trace FILE] [--every N]` | the `drift_excursion_ps` cases, one comment line a case and the figure, then `inband_spread_db`. The trace has a line every N cycles of the ramps (1000 unless given) with the conditions, held band, integral and band step in fine codes, the fine code's and the phase error's range over those cycles and the lock flag, and a line at each hop and each unlocked cycle. |
 | `obeclk_model probe-jitter --params FILE` | integrated jitter from 10 kHz to 50 MHz at FCW 6.25 + 1/4096 over 16384 cycles that start at the first probe. The ring is scaled so that the preset fine code is 48, inside the outer quarter, with the band and gain of the corner's presets. |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
@@ -96,6 +96,12 @@ another set).
 | `jitter_ps` | Preset start with calibration at FCW 5.6, 6.0, 6.25, 6.25 + 1/4096 and 7.2, 20,000 cycles to settle, then 131,072 cycles of output phase integrated from 10 kHz to 50 MHz (Hann windows of 32,768). The figure is the worst word. |
 | `lock_us` | Reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, with the period table stretched so that the target moves by eighths of a band step. The time runs from reset release to the rise of the lock flag that holds to the end of 6,000 cycles, and the figure is the longest. |
 | `calibration_us` | Preset start at FCW 6.25 with PRESET_SUPPLY at its reset value (768, read from the logic), and vtdc settled where the LMS accumulator's reset code (read as SUPPLY after reset, 768, since the accumulator follows PRESET_SUPPLY until enable) leaves it. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
+
+The `figures` command prints the five figures above. The `drift` command prints the next two, which the model
+bench does not print, because their rows belong to the drift bench, which is not built yet.
+
+| Figure | Run |
+|---|---|
 | `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms (both ways at 1.8 V) and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops, over three noise seeds. |
 | `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
 
