@@ -116,56 +116,7 @@ frequency_of() {
     awk -v b="$1" -v f="$2" '$2 == b && $3 == f { print $4; exit }' <<< "$3"
 }
 
-# band: three bands over the range, period quadratic in band through them, then the bands around the nearest
-ring_guess_mhz=$target_mhz
-search=$(ring_frequencies loop_ring_search 0:128 32:128 63:128)
-guess=$(awk -v t="$target_mhz" '
-    $2 == 0 { a = 1 / $4 } $2 == 32 { b = 1 / $4 } $2 == 63 { c = 1 / $4 }
-    END {
-        if (1 / t < a || 1 / t > c) { print "none"; exit }
-        for (x = 0; x <= 63; x++) {
-            q = a * (x - 32) * (x - 63) / (32 * 63) - b * x * (x - 63) / (32 * 31) + c * x * (x - 32) / (63 * 31)
-            d = 1 / q - t; if (d < 0) d = -d
-            if (best == "" || d < best) { best = d; band = x }
-        }
-        print band
-    }' <<< "$search")
-[ "$guess" != none ] || fail "$target_mhz MHz lies outside the ring's range at $SIGNOFF_CORNER"
-
-fit_around() {
-    local centre=$1
-    ring_frequencies loop_ring_fit_$centre $((centre - 1)):128 $centre:128 $((centre + 1)):128 \
-        $centre:0 $centre:64 $centre:192 $centre:255
-}
-
-centre=$(( guess < 1 ? 1 : (guess > 62 ? 62 : guess) ))
-fit=$(fit_around $centre)
-nearest=$(awk -v t="$target_mhz" '$3 == 128 { d = $4 - t; if (d < 0) d = -d; if (best == "" || d < best) { best = d; band = $2 } }
-                                  END { print band }' <<< "$fit")
-if [ "$nearest" != "$centre" ] && [ "$nearest" -ge 1 ] && [ "$nearest" -le 62 ]; then
-    centre=$nearest
-    fit=$(fit_around $centre)
-fi
-band=$centre
-
-# fine code and gain at the band, periods in ps against fine code, linear between the five points
-for fine in 0 64 128 192 255; do
-    f=$(frequency_of $band $fine "$fit")
-    [ -n "$f" ] || fail "no frequency at band $band fine $fine"
-    eval "period_$fine=$(calc "1e6 / $f")"
-done
-period_below=$(calc "1e6 / $(frequency_of $((band - 1)) 128 "$fit")")
-period_above=$(calc "1e6 / $(frequency_of $((band + 1)) 128 "$fit")")
 target_ps=$(calc "1e6 / $target_mhz")
-fine=$(awk -v t="$target_ps" -v p0="$period_0" -v p1="$period_64" -v p2="$period_128" -v p3="$period_192" \
-           -v p4="$period_255" 'BEGIN {
-    split("0 64 128 192 255", code, " "); p[1] = p0; p[2] = p1; p[3] = p2; p[4] = p3; p[5] = p4
-    for (i = 1; i < 5; i++)
-        if (t >= p[i] && t <= p[i + 1]) { printf "%d\n", code[i] + (code[i + 1] - code[i]) * (t - p[i]) / (p[i + 1] - p[i]) + 0.5; exit }
-    print "none" }')
-[ "$fine" != none ] || fail "$target_mhz MHz lies outside the fine range of band $band"
-kdco_mhz=$(calc "($(frequency_of $band 64 "$fit") - $(frequency_of $band 192 "$fit")) / 128")
-band_step_fine=$(calc "($(frequency_of $((band - 1)) 128 "$fit") - $(frequency_of $((band + 1)) 128 "$fit")) / 2 / $kdco_mhz")
 
 # tdc step and chain current against vtdc
 chain_deck() {
@@ -229,6 +180,164 @@ EOF
     } > "$work/$name.sp"
 }
 
+# converter current on a held vtdc
+converter_deck() {
+    local name=$1 num=$2 level
+    {
+        preamble "* loop presets: converter current on a held vtdc" loop_converter.sp
+        echo ".param vtdc_level=$vtdc num=$num"
+        echo ".control"
+        echo "set num_threads=1"
+        for level in $vtdc $(calc "$vtdc + 0.04"); do
+            cat <<EOF
+destroy all
+alterparam vtdc_level=$level
+reset
+let current = 1e30
+tran 20p 53n 0 20p
+meas tran current avg i(vconverter) from=12.1n to=52.1n
+if current lt 1e29
+  let current_ua = 1e6*current
+  echo "converter $num $level \$&current_ua"
+end
+EOF
+        done
+        echo "quit"
+        echo ".endc"
+        echo ".end"
+    } > "$work/$name.sp"
+}
+
+# tdc step, chain current and converter at this corner, which need nothing of the ring, so they run
+# beside the ring's decks
+tdc_presets() {
+    target_step=$(calc "$target_ps / 16")
+    levels=$(calc "0.55 * $vdd")" "$(calc "0.7 * $vdd")" "$(calc "0.85 * $vdd")
+    chain_deck loop_chain_sweep $levels
+    simulate loop_chain_sweep
+    chain=$(grep '^chain ' "$work/loop_chain_sweep.log" || true)
+    [ "$(grep -c '^chain ' <<< "$chain")" -ge 2 ] || fail "fewer than two chain steps, see $work/loop_chain_sweep.log"
+
+    # step = a/(vtdc - v0) through the two levels nearest the target step
+    vtdc=$(awk -v t="$target_step" -v lo=$(calc "0.3 * $vdd") -v hi=$(calc "0.98 * $vdd") '
+        { v[NR] = $2; s[NR] = $3 }
+        END {
+            for (i = 1; i <= NR; i++) for (j = i + 1; j <= NR; j++)
+                if ((s[i] - t) * (s[j] - t) <= 0) { a = i; b = j }
+            if (!a) { a = 1; b = 2; for (i = 3; i <= NR; i++) if ((s[i] - t)^2 < (s[a] - t)^2) a = i }
+            v0 = (s[a] * v[a] - s[b] * v[b]) / (s[a] - s[b])
+            x = v0 + s[a] * (v[a] - v0) / t
+            if (x < lo || x > hi) { print "none"; exit }
+            printf "%.4f\n", x
+        }' <<< "$chain")
+    [ "$vtdc" != none ] || fail "no vtdc gives a $target_step ps step at $SIGNOFF_CORNER: $(tr '\n' ';' <<< "$chain")"
+    chain_deck loop_chain_target "$vtdc" "$(calc "$vtdc + 0.04")"
+    simulate loop_chain_target
+    check=$(grep '^chain ' "$work/loop_chain_target.log" || true)
+    [ "$(grep -c '^chain ' <<< "$check")" -eq 2 ] || fail "no chain step at $vtdc V, see $work/loop_chain_target.log"
+    # secant through the two runs, the chain current taken along it
+    read -r vtdc step_at_target chain_ua chain_ua_above < <(awk -v v="$vtdc" -v t="$target_step" '
+        { s[NR] = $3; i[NR] = $4 }
+        END {
+            x = v + 0.04 * (t - s[1]) / (s[2] - s[1])
+            f = (x - v) / 0.04
+            printf "%.4f %.4g %.6g %.6g\n", x, s[1] + f * (s[2] - s[1]), i[1] + f * (i[2] - i[1]), i[2] + f * (i[2] - i[1])
+        }' <<< "$check")
+
+    # converter current on the held vtdc, at two densities and two levels
+    estimate=$(calc "($chain_ua * 1e-6 + $vtdc / 60e3) / (8e-4 * ($vdd - $vtdc))")
+    low_num=$(awk -v d="$estimate" 'BEGIN { n = int(16 * d); if (n < 1) n = 1; if (n > 14) n = 14; print n }')
+    high_num=$((low_num + 2))
+
+    converter_deck loop_converter_low $low_num
+    converter_deck loop_converter_high $high_num
+    simulate loop_converter_low &
+    low_job=$!
+    status=0
+    simulate loop_converter_high || status=1
+    wait $low_job || status=1
+    [ $status -eq 0 ] || fail "converter runs failed at $SIGNOFF_CORNER"
+    converter=$(grep -h '^converter ' "$work/loop_converter_low.log" "$work/loop_converter_high.log" || true)
+    [ "$(wc -l <<< "$converter")" -eq 4 ] || fail "converter currents missing, see $work/loop_converter_*.log"
+
+    # density where the converter's current meets the chain's, then the settled vtdc of the 12-bit code
+    read -r density code vtdc_settled < <(awk -v v="$vtdc" -v delta=0.04 -v lo="$low_num" -v hi="$high_num" \
+        -v chain="$chain_ua" -v chain_above="$chain_ua_above" '
+        { key = ($2 == lo ? "l" : "h") ($3 == v ? "0" : "1"); current[key] = $4 }
+        END {
+            dl = lo / 16; dh = hi / 16
+            slope0 = (current["h0"] - current["l0"]) / (dh - dl)
+            slope1 = (current["h1"] - current["l1"]) / (dh - dl)
+            d = dl + (chain - current["l0"]) / slope0
+            code = int(4096 * d + 0.5); dc = code / 4096
+            at0 = current["l0"] + slope0 * (dc - dl) - chain
+            at1 = current["l1"] + slope1 * (dc - dl) - chain_above
+            printf "%.5f %d %.4f\n", d, code, v - at0 * delta / (at1 - at0)
+        }' <<< "$converter")
+    awk -v d="$density" 'BEGIN { exit !(d > 1 / 32 && d <= 1) }' \
+        || fail "density $density for $vtdc V lies outside the converter's range: $(tr '\n' ';' <<< "$converter")"
+
+    echo "$vtdc $step_at_target $density $code $vtdc_settled"
+}
+
+tdc_presets > "$work/loop_tdc_presets.txt" &
+tdc_job=$!
+
+# band: three bands over the range, period quadratic in band through them, then the bands around the nearest
+ring_guess_mhz=$target_mhz
+search=$(ring_frequencies loop_ring_search 0:128 32:128 63:128)
+guess=$(awk -v t="$target_mhz" '
+    $2 == 0 { a = 1 / $4 } $2 == 32 { b = 1 / $4 } $2 == 63 { c = 1 / $4 }
+    END {
+        if (1 / t < a || 1 / t > c) { print "none"; exit }
+        for (x = 0; x <= 63; x++) {
+            q = a * (x - 32) * (x - 63) / (32 * 63) - b * x * (x - 63) / (32 * 31) + c * x * (x - 32) / (63 * 31)
+            d = 1 / q - t; if (d < 0) d = -d
+            if (best == "" || d < best) { best = d; band = x }
+        }
+        print band
+    }' <<< "$search")
+[ "$guess" != none ] || fail "$target_mhz MHz lies outside the ring's range at $SIGNOFF_CORNER"
+
+# a second fit keeps the codes that the first one ran
+fit_around() {
+    local centre=$1 code codes=()
+    for code in $((centre - 1)):128 $centre:128 $((centre + 1)):128 $centre:0 $centre:64 $centre:192 $centre:255; do
+        [ -n "$(frequency_of "${code%:*}" "${code#*:}" "$fit")" ] || codes+=("$code")
+    done
+    [ -z "$fit" ] || echo "$fit"
+    ring_frequencies loop_ring_fit_$centre "${codes[@]}"
+}
+
+centre=$(( guess < 1 ? 1 : (guess > 62 ? 62 : guess) ))
+fit=""
+fit=$(fit_around $centre)
+nearest=$(awk -v t="$target_mhz" '$3 == 128 { d = $4 - t; if (d < 0) d = -d; if (best == "" || d < best) { best = d; band = $2 } }
+                                  END { print band }' <<< "$fit")
+if [ "$nearest" != "$centre" ] && [ "$nearest" -ge 1 ] && [ "$nearest" -le 62 ]; then
+    centre=$nearest
+    fit=$(fit_around $centre)
+fi
+band=$centre
+
+# fine code and gain at the band, periods in ps against fine code, linear between the five points
+for fine in 0 64 128 192 255; do
+    f=$(frequency_of $band $fine "$fit")
+    [ -n "$f" ] || fail "no frequency at band $band fine $fine"
+    eval "period_$fine=$(calc "1e6 / $f")"
+done
+period_below=$(calc "1e6 / $(frequency_of $((band - 1)) 128 "$fit")")
+period_above=$(calc "1e6 / $(frequency_of $((band + 1)) 128 "$fit")")
+fine=$(awk -v t="$target_ps" -v p0="$period_0" -v p1="$period_64" -v p2="$period_128" -v p3="$period_192" \
+           -v p4="$period_255" 'BEGIN {
+    split("0 64 128 192 255", code, " "); p[1] = p0; p[2] = p1; p[3] = p2; p[4] = p3; p[5] = p4
+    for (i = 1; i < 5; i++)
+        if (t >= p[i] && t <= p[i + 1]) { printf "%d\n", code[i] + (code[i + 1] - code[i]) * (t - p[i]) / (p[i + 1] - p[i]) + 0.5; exit }
+    print "none" }')
+[ "$fine" != none ] || fail "$target_mhz MHz lies outside the fine range of band $band"
+kdco_mhz=$(calc "($(frequency_of $band 64 "$fit") - $(frequency_of $band 192 "$fit")) / 128")
+band_step_fine=$(calc "($(frequency_of $((band - 1)) 128 "$fit") - $(frequency_of $((band + 1)) 128 "$fit")) / 2 / $kdco_mhz")
+
 # tap and node edges at the preset code: rising-edge phase against p0 and 20 to 80% times
 {
     preamble "* loop presets: ring edges at the preset code" loop_ring.sp
@@ -286,16 +395,7 @@ quit
 .end
 EOF
 } > "$work/loop_ring_edges.sp"
-# the edges run beside the chain's sweep over vtdc
-target_step=$(calc "$target_ps / 16")
-levels=$(calc "0.55 * $vdd")" "$(calc "0.7 * $vdd")" "$(calc "0.85 * $vdd")
-chain_deck loop_chain_sweep $levels
-simulate loop_ring_edges &
-edges_job=$!
-status=0
-simulate loop_chain_sweep || status=1
-wait $edges_job || status=1
-[ $status -eq 0 ] || fail "edge or chain runs failed at $SIGNOFF_CORNER"
+simulate loop_ring_edges
 edges=$(grep '^edge ' "$work/loop_ring_edges.log" || true)
 [ "$(wc -l <<< "$edges")" -eq 16 ] || fail "edges missing, see $work/loop_ring_edges.log"
 preset_period=$(awk '/^preset_period / { print $2 }' "$work/loop_ring_edges.log")
@@ -317,93 +417,9 @@ awk -v band="$band" -v p0="$period_0" -v p1="$period_64" -v p2="$period_128" -v 
         printf ".param tap_rise=%.6gp tap_fall=%.6gp node_rise=%.6gp node_fall=%.6gp\n", tap_rise, tap_fall, node_rise, node_fall
     }' <<< "$edges" > "$fit_file"
 
-chain=$(grep '^chain ' "$work/loop_chain_sweep.log" || true)
-[ "$(grep -c '^chain ' <<< "$chain")" -ge 2 ] || fail "fewer than two chain steps, see $work/loop_chain_sweep.log"
-
-# step = a/(vtdc - v0) through the two levels nearest the target step
-vtdc=$(awk -v t="$target_step" -v lo=$(calc "0.3 * $vdd") -v hi=$(calc "0.98 * $vdd") '
-    { v[NR] = $2; s[NR] = $3 }
-    END {
-        for (i = 1; i <= NR; i++) for (j = i + 1; j <= NR; j++)
-            if ((s[i] - t) * (s[j] - t) <= 0) { a = i; b = j }
-        if (!a) { a = 1; b = 2; for (i = 3; i <= NR; i++) if ((s[i] - t)^2 < (s[a] - t)^2) a = i }
-        v0 = (s[a] * v[a] - s[b] * v[b]) / (s[a] - s[b])
-        x = v0 + s[a] * (v[a] - v0) / t
-        if (x < lo || x > hi) { print "none"; exit }
-        printf "%.4f\n", x
-    }' <<< "$chain")
-[ "$vtdc" != none ] || fail "no vtdc gives a $target_step ps step at $SIGNOFF_CORNER: $(tr '\n' ';' <<< "$chain")"
-chain_deck loop_chain_target "$vtdc" "$(calc "$vtdc + 0.04")"
-simulate loop_chain_target
-check=$(grep '^chain ' "$work/loop_chain_target.log" || true)
-[ "$(grep -c '^chain ' <<< "$check")" -eq 2 ] || fail "no chain step at $vtdc V, see $work/loop_chain_target.log"
-# secant through the two runs, the chain current taken along it
-read -r vtdc step_at_target chain_ua chain_ua_above < <(awk -v v="$vtdc" -v t="$target_step" '
-    { s[NR] = $3; i[NR] = $4 }
-    END {
-        x = v + 0.04 * (t - s[1]) / (s[2] - s[1])
-        f = (x - v) / 0.04
-        printf "%.4f %.4g %.6g %.6g\n", x, s[1] + f * (s[2] - s[1]), i[1] + f * (i[2] - i[1]), i[2] + f * (i[2] - i[1])
-    }' <<< "$check")
-
-# converter current on the held vtdc, at two densities and two levels
-estimate=$(calc "($chain_ua * 1e-6 + $vtdc / 60e3) / (8e-4 * ($vdd - $vtdc))")
-low_num=$(awk -v d="$estimate" 'BEGIN { n = int(16 * d); if (n < 1) n = 1; if (n > 14) n = 14; print n }')
-high_num=$((low_num + 2))
-converter_deck() {
-    local name=$1 num=$2 level
-    {
-        preamble "* loop presets: converter current on a held vtdc" loop_converter.sp
-        echo ".param vtdc_level=$vtdc num=$num"
-        echo ".control"
-        echo "set num_threads=1"
-        for level in $vtdc $(calc "$vtdc + 0.04"); do
-            cat <<EOF
-destroy all
-alterparam vtdc_level=$level
-reset
-let current = 1e30
-tran 20p 53n 0 20p
-meas tran current avg i(vconverter) from=12.1n to=52.1n
-if current lt 1e29
-  let current_ua = 1e6*current
-  echo "converter $num $level \$&current_ua"
-end
-EOF
-        done
-        echo "quit"
-        echo ".endc"
-        echo ".end"
-    } > "$work/$name.sp"
-}
-
-converter_deck loop_converter_low $low_num
-converter_deck loop_converter_high $high_num
-simulate loop_converter_low &
-low_job=$!
-status=0
-simulate loop_converter_high || status=1
-wait $low_job || status=1
-[ $status -eq 0 ] || fail "converter runs failed at $SIGNOFF_CORNER"
-converter=$(grep -h '^converter ' "$work/loop_converter_low.log" "$work/loop_converter_high.log" || true)
-[ "$(wc -l <<< "$converter")" -eq 4 ] || fail "converter currents missing, see $work/loop_converter_*.log"
-
-# density where the converter's current meets the chain's, then the settled vtdc of the 12-bit code
-read -r density code vtdc_settled < <(awk -v v="$vtdc" -v delta=0.04 -v lo="$low_num" -v hi="$high_num" \
-    -v chain="$chain_ua" -v chain_above="$chain_ua_above" '
-    { key = ($2 == lo ? "l" : "h") ($3 == v ? "0" : "1"); current[key] = $4 }
-    END {
-        dl = lo / 16; dh = hi / 16
-        slope0 = (current["h0"] - current["l0"]) / (dh - dl)
-        slope1 = (current["h1"] - current["l1"]) / (dh - dl)
-        d = dl + (chain - current["l0"]) / slope0
-        code = int(4096 * d + 0.5); dc = code / 4096
-        at0 = current["l0"] + slope0 * (dc - dl) - chain
-        at1 = current["l1"] + slope1 * (dc - dl) - chain_above
-        printf "%.5f %d %.4f\n", d, code, v - at0 * delta / (at1 - at0)
-    }' <<< "$converter")
-awk -v d="$density" 'BEGIN { exit !(d > 1 / 32 && d <= 1) }' \
-    || fail "density $density for $vtdc V lies outside the converter's range: $(tr '\n' ';' <<< "$converter")"
+wait $tdc_job || fail "tdc or converter runs failed at $SIGNOFF_CORNER"
+read -r vtdc step_at_target density code vtdc_settled < "$work/loop_tdc_presets.txt"
+[ -n "$vtdc_settled" ] || fail "no tdc presets in $work/loop_tdc_presets.txt"
 
 echo "preset_band = $band"
 echo "preset_fine = $fine"
