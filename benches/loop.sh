@@ -32,6 +32,7 @@ case "${1:-}" in
 esac
 
 run_dir=$SIGNOFF_DIR
+start_failed=""
 vdd=$SIGNOFF_VDD
 started=$(date +%s)
 
@@ -43,9 +44,10 @@ minutes_since() {
 fcw=6.25
 fref_mhz=100
 target_mhz=$(awk -v f=$fcw -v r=$fref_mhz 'BEGIN { print f * r }')
-reset_release=20n
+reset_release=0.1n
 ref_delay_ns=2
-settling_cycles=120
+# the ring runs for the last 101 of them, which hold the agreement's 100 edges and the wander's 64 cycles
+settling_cycles=103
 quarter_offset=16        # start offsets in 1/64 cycle, positive for a late output
 spacing_offset=8
 quarter_ps=$(awk -v f="$target_mhz" -v o=$quarter_offset 'BEGIN { print 1e6 / f * o / 64 }')
@@ -71,7 +73,8 @@ if [[ ,$behavioural, != *,tdc,* ]]; then
   fi
 fi
 
-# presets at this corner
+# Presets at this corner, up to three decks at once (the two halves of a ring run beside a chain or converter
+# run), beside the two TDC tables above, so five simulators at most in this phase.
 if [[ ,$behavioural, == *,dco,* ]]; then
   # the stand-ins' own values: linear ring, ideal 100 ps chain, converter held at 1.2 V
   band=25; fine=66; kdco_mhz=0.1; band_step_fine=117; supply_code=672; vtdc_start=1.2
@@ -118,6 +121,13 @@ echo "preset_minutes = $(minutes_since "$started")"
 # normaliser gain in LSB per cycle-per-reference-period, Q12.4
 gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.5 }')
 
+# The cosimulation's loader takes four clocks after reset release and one a write, so a load clock of four
+# edges more than the writes, inside the 2 ns before the first reference edge, leaves the last write (enable
+# and preset start) to the reference edge at 2 ns. The model's trajectory takes the same edges.
+load_edges() {
+  echo $(( $(grep -c . "$1") + 4 ))
+}
+
 # deck for one run in its own folder, since the cosimulation reads registers.hex from there
 write_deck() {
   local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6
@@ -146,11 +156,13 @@ write_deck() {
         ;;
     esac
     echo ".param ref_delay=${ref_delay_ns}n reset_release=$reset_release"
+    echo ".param load_start=0.4n load_period=100p load_edges=$(load_edges "$folder/registers.hex")"
     echo ".include $root/benches/loop_loads.sp"
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
-    echo ".options method=trap xtrtol=7"
+    # KLU takes less matrix time than the default solver, and no deck here runs .noise, which KLU breaks
+    echo ".options method=trap xtrtol=7 klu"
     echo ".control"
     echo "set num_threads=1"
     echo "tran $step $stop 0 $step"
@@ -215,10 +227,10 @@ compare_model() {
     --shift-ns $ref_delay_ns | sed "s/^agreement_pct /$name /" || echo "# $name not made"
 }
 
-# ten-cycle run: reference edge 23 (counted from 0 at 2 ns) is the first that the aligned prediction is
-# compared with, after four cycles of reset synchroniser and loader, ten register writes and the
-# sequencer's entry into the PLL. the run stops 9 ns after the tenth edge beyond it, once its count sample is out.
-tracked_edge=23
+# ten-cycle run: reference edge 6 (counted from 0 at 2 ns) is the first that the aligned prediction is
+# compared with, after the enable write on edge 0 and the sequencer's entry into the PLL. the run stops
+# 9 ns after the tenth edge beyond it, once its count sample is out.
+tracked_edge=6
 tencycle_stop=$(awk -v k=$((tracked_edge + 10)) 'BEGIN { printf "%gn", 2 + 10 * k + 9 }')
 loop_nets="v(ref_pad) v(clk0) v(vtdc) i(vana) v(start) v(lock)"
 start_nets="v(xanalog.ref) v(xanalog.tap0)"
@@ -237,17 +249,21 @@ case $mode in
     write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p \
       "$loop_nets $start_nets $count_nets $logic_nets"
     write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets $start_nets $logic_nets"
+    # Three simulators at once beside the TDC table that may still run: the settling run and both ten-cycle
+    # runs. The model's block runs, one deck at a time, follow the ten-cycle runs.
     timed "$run_dir/settling" &
     settling_job=$!
-    ( timed "$run_dir/tencycle" && timed "$run_dir/tencycle_reference" ) &
+    timed "$run_dir/tencycle" &
     tencycle_job=$!
+    timed "$run_dir/tencycle_reference" &
+    twin_job=$!
 
-    # the model's block runs take whichever slot frees first
     status=0
-    wait -n -p finished $settling_job $tencycle_job || status=1
+    wait $tencycle_job || status=1
+    wait $twin_job || status=1
     [ -z "$tdc_job" ] || wait $tdc_job || { echo "loop: the model's TDC table failed at $SIGNOFF_CORNER, see $run_dir/model/tdc" >&2; status=1; }
     [ $status -ne 0 ] || model_parameters || status=1
-    if [ "$finished" = "$settling_job" ]; then wait $tencycle_job || status=1; else wait $settling_job || status=1; fi
+    wait $settling_job || status=1
     [ $status -eq 0 ] || exit 1
 
     # settling run
@@ -262,12 +278,21 @@ case $mode in
     tencycle=$run_dir/tencycle/waves.txt
     "$measure" residual "$tencycle" --reference "$run_dir/tencycle_reference/waves.txt" --ref 'v(ref_pad)' \
       --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --start-ps "$spacing_ps" --cycles 10 --series "$run_dir/tencycle_phase_error.txt"
+    # the start error that the offset register leaves on the loop, so that a loop of the wrong sign started from a
+    # small error cannot pass lock_correction
+    first_error=$("$measure" first-error "$tencycle" --reference "$run_dir/tencycle_reference/waves.txt" \
+      --prediction "$run_dir/tencycle/prediction.txt" --reference-prediction "$run_dir/tencycle_reference/prediction.txt" \
+      --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 10) \
+      || { echo "loop: no start error from the ten-cycle runs" >&2; start_failed=1; }
+    echo "$first_error"
+    awk -v e="$(awk '$1 == "first_error_ps" { print $3 }' <<< "$first_error")" -v s="$spacing_ps" \
+      'BEGIN { exit !(e != "" && e - s <= 25 && s - e <= 25) }' \
+      || { echo "loop: the ten-cycle run starts from '$first_error', not within 25 ps of $spacing_ps ps" >&2; start_failed=1; }
     "$measure" counts "$tencycle" --ref 'v(xanalog.ref)' --tap0 'v(xanalog.xcounter.clka)' --tap4 'v(xanalog.xcounter.clkb)' \
       --a 'v(ca0)' --a 'v(ca1)' --a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' \
       --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' --b 'v(cb3)' --b 'v(cb4)' --vdd "$vdd" --cycles 10 --aperture-ps 100
     "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 8
-    echo "tencycle_minutes = $(awk '{ s += $1 } END { printf "%.1f", s }' "$run_dir/tencycle/minutes" \
-      "$run_dir/tencycle_reference/minutes")"
+    echo "tencycle_minutes = $(sort -n "$run_dir/tencycle/minutes" "$run_dir/tencycle_reference/minutes" | tail -1)"
     echo "model_minutes = $(cat "$run_dir/model/minutes")"
 
     # model on the runs' own registers, start vtdc and ring start: the settling run over 1 us from the ring's
@@ -276,11 +301,11 @@ case $mode in
     params=$run_dir/model/model_params.txt
     compare_model agreement_pct "$run_dir/settling_phase_error.txt" "$run_dir/settling_model.txt" "$quarter_ps" 100 0 \
       "$settling" --params "$params" --registers "$run_dir/settling/registers.hex" --cycles $settling_cycles \
-      --settled 64 --vtdc "$vtdc_start"
+      --settled 64 --vtdc "$vtdc_start" --preload-edges "$(load_edges "$run_dir/settling/registers.hex")"
     compare_model agreement_cycles_pct "$run_dir/tencycle_phase_error.txt" "$run_dir/tencycle_model.txt" "$spacing_ps" \
       10 1 "$tencycle" --params "$params" --registers "$run_dir/tencycle/registers.hex" \
       --twin "$run_dir/tencycle_reference/registers.hex" --start-ps "$spacing_ps" --cycles $((tracked_edge + 11)) \
-      --vtdc "$vtdc_start"
+      --vtdc "$vtdc_start" --preload-edges "$(load_edges "$run_dir/tencycle/registers.hex")"
     ;;
 
   whole|behavioural)
@@ -299,3 +324,4 @@ echo "preset_band = $band"
 echo "preset_fine = $fine"
 echo "preset_supply_code = $supply_code"
 echo "run_minutes = $(minutes_since "$started")"
+[ -z "$start_failed" ] || exit 1

@@ -1,11 +1,13 @@
 module obeclk_cosim (
-  input  logic [19:0] inputs,
+  input  logic [20:0] inputs,
   output logic [29:0] outputs
 );
 
   localparam int WORDS = 32;
 
   logic        clk_ref;
+  logic        reference;
+  logic        load_clock;
   logic        rst_n;
   logic [7:0]  tdc_q;
   logic [4:0]  count_a;
@@ -26,8 +28,14 @@ module obeclk_cosim (
   logic [5:0]  position;
   logic [2:0]  hold;
   logic        loading;
+  int          prediction_log;
+  int          reference_edges;
 
-  assign {clk_ref, rst_n, tdc_q, count_a, count_b} = inputs;
+  assign {load_clock, reference, rst_n, tdc_q, count_a, count_b} = inputs;
+
+  // The bench's load clock runs the loader through the register port between reset release and the first
+  // reference edge, so the loop starts a few reference cycles into the run. It is low once the reference runs.
+  assign clk_ref = reference | load_clock;
   assign outputs = {select, coarse, fine, skip_en, dither, dco_start, lock};
 
   obeclk_logic u_logic (.*);
@@ -38,9 +46,20 @@ module obeclk_cosim (
     $readmemh("registers.hex", words);
   end
 
+  // The logic's prediction for each reference edge, logged on the falling edge before it, where the phase
+  // word is steady. The ten-cycle bench checks the start error that the offset register leaves on the loop.
+  initial prediction_log = $fopen("prediction.txt", "w");
+
+  always @(posedge reference) reference_edges <= reference_edges + 1;
+
+  always @(negedge reference) begin
+    $fdisplay(prediction_log, "%0d %0d %0d", reference_edges, u_logic.phase, u_logic.predicting);
+    $fflush(prediction_log);
+  end
+
   assign loading = position < 6'(WORDS) && words[position[4:0]][19:16] != 4'hF;
 
-  // one write a reference cycle once the logic's reset synchroniser has released
+  // one write a clock once the logic's reset synchroniser has released
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       hold           <= 3'd0;

@@ -226,6 +226,21 @@ void Loop::advance(double to)
     now_ = to;
 }
 
+// the loader's first write reaches the port on the fifth edge after reset release
+void Loop::present_write()
+{
+    if (held_.rst_n)
+        ++released_edges_;
+    held_.reg_write = false;
+    held_.reg_address = read_address_;
+    if (released_edges_ >= 5 && !writes_.empty()) {
+        held_.reg_address = writes_.front().first;
+        held_.reg_write_data = writes_.front().second;
+        held_.reg_write = true;
+        writes_.pop_front();
+    }
+}
+
 Edge Loop::step()
 {
     double t = cycle_ * reference_period_s;
@@ -282,17 +297,16 @@ Edge Loop::step()
     }
 
     // reset and register port timed as the loop bench's cosimulation wrapper does them
-    held_.rst_n = cycle_ >= 2;
-    if (held_.rst_n && released_ < 0)
-        released_ = cycle_;
-    held_.reg_write = false;
-    held_.reg_address = read_address_;
-    if (released_ >= 0 && cycle_ - released_ >= 5 && !writes_.empty()) {
-        held_.reg_address = writes_.front().first;
-        held_.reg_write_data = writes_.front().second;
-        held_.reg_write = true;
-        writes_.pop_front();
-    }
+    if (cycle_ == 0)
+        for (int k = 0; k < options_.preload_edges; ++k) {
+            held_.rst_n = true;
+            present_write();
+            out_ = logic_.rising(held_);
+            held_.reg_write = false;
+            logic_.falling(held_);
+        }
+    held_.rst_n = options_.preload_edges > 0 || cycle_ >= 2;
+    present_write();
 
     Edge edge;
     edge.cycle = cycle_;

@@ -41,6 +41,9 @@ struct LoopOptions {
     double vtdc_start = 0;
     // -1 advances the start edge by the dither delay, the sign error that the logic bench must catch
     double dither_sign = 1;
+    // edges of the loop bench's load clock between reset release and the first reference edge, each taking
+    // one step of the register loader; 0 releases reset at cycle 2 and loads on the reference
+    int preload_edges = 0;
     std::function<Conditions(double)> conditions;
     std::function<double(long)> reference_delay_ps;
 };
@@ -98,6 +101,7 @@ public:
 private:
     void advance(double to);
     Conditions conditions(double t) const;
+    void present_write();
 
     const Parameters& p_;
     LoopOptions options_;
@@ -107,7 +111,7 @@ private:
     std::deque<std::pair<int, int>> writes_;
     int read_address_ = reg::status;
     long cycle_ = 0;
-    long released_ = -1;
+    long released_edges_ = -1;
     long ambiguous_samples_ = 0;
 
     double now_ = 0;

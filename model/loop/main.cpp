@@ -13,7 +13,7 @@ static const char* usage =
     "usage: obeclk_model COMMAND --params FILE [--option value ...]\n"
     "  figures --params FILE\n"
     "  trajectory --params FILE --registers FILE --cycles N [--settled N] [--vtdc V] [--ring-start-ps PS]\n"
-    "             [--twin FILE --start-ps PS]\n"
+    "             [--twin FILE --start-ps PS] [--preload-edges N]\n"
     "             (columns: cycle time_ns phase_ps reference_error_ps)\n"
     "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n"
     "  drift --params FILE [--trace FILE] [--every N]\n"
@@ -152,6 +152,7 @@ struct TrajectoryOptions {
     double ring_start_ps = -1;
     std::string twin;
     double start_ps = 0;
+    int preload_edges = 0;
 };
 
 struct TrajectoryRun {
@@ -186,6 +187,7 @@ static TrajectoryRun run_registers(const Parameters& p, const std::string& regis
     options.vtdc_start =
         request.vtdc >= 0 ? request.vtdc : settled_vtdc(p, supply / double(1 << reg::supply_bits), p.vdd);
     options.ring_start_ps = request.ring_start_ps;
+    options.preload_edges = request.preload_edges;
     Loop loop(p, options);
     for (const auto& write : writes)
         loop.write(write.first, write.second);
@@ -360,7 +362,7 @@ int main(int argc, char** argv)
         }
         if (command == "trajectory") {
             auto values = options(argc, argv, {"--params", "--registers", "--cycles"},
-                                  {"--settled", "--vtdc", "--ring-start-ps", "--twin", "--start-ps"});
+                                  {"--settled", "--vtdc", "--ring-start-ps", "--twin", "--start-ps", "--preload-edges"});
             TrajectoryOptions request;
             request.registers = values["--registers"];
             request.cycles = whole_number("--cycles", values["--cycles"], 2, 10000000);
@@ -384,6 +386,9 @@ int main(int argc, char** argv)
                 request.twin = values["--twin"];
                 request.start_ps = real_number("--start-ps", values["--start-ps"]);
             }
+            if (values.count("--preload-edges"))
+                request.preload_edges =
+                    static_cast<int>(whole_number("--preload-edges", values["--preload-edges"], 0, 1000));
             return trajectory(read_parameters(values["--params"], Use::trajectory), request);
         }
         if (command == "noise") {

@@ -15,6 +15,8 @@ static const char* usage =
     "  power FILE --ref COL --current COL [--current COL ...] --vdd V --cycles N\n"
     "  spread FILE --ref COL --signal COL --vdd V --cycles N\n"
     "  residual FILE --reference FILE --ref COL --out COL --vdd V --fcw X --start-ps PS --cycles N [--series FILE]\n"
+    "  first-error FILE --reference FILE --prediction FILE --reference-prediction FILE --ref COL --out COL\n"
+    "         --vdd V --fcw X --cycles N\n"
     "  counts FILE --ref COL --tap0 COL --tap4 COL --a COL ... --b COL ... --vdd V --cycles N --aperture-ps PS\n"
     "         [--read-ns NS]\n"
     "  ring-start FILE --ref COL --tap COL --vdd V\n"
@@ -108,6 +110,13 @@ static Results run(int argc, char** argv)
         return counts(read_table(path), options.text("--ref"), options.text("--tap0"), options.text("--tap4"),
                       options.all("--a"), options.all("--b"), options.number("--vdd"), options.count("--cycles"),
                       options.number("--aperture-ps"), options.has("--read-ns") ? options.number("--read-ns") : 8);
+    }
+    if (command == "first-error") {
+        Options options(argc, argv, {"--reference", "--prediction", "--reference-prediction", "--ref", "--out",
+                                     "--vdd", "--fcw", "--cycles"});
+        return first_error(read_table(path), read_table(options.text("--reference")), options.text("--prediction"),
+                           options.text("--reference-prediction"), options.text("--ref"), options.text("--out"),
+                           options.number("--vdd"), options.number("--fcw"), options.count("--cycles"));
     }
     if (command == "ring-start") {
         Options options(argc, argv, {"--ref", "--tap", "--vdd"});

@@ -2,8 +2,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <limits>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 
 static double crossing(double t0, double t1, double v0, double v1, double level)
@@ -378,6 +380,75 @@ Series residual(const Table& offset, const Table& reference, const std::string& 
     double last = std::max(std::fabs(series.points[count - 1].second), std::fabs(series.points[count].second));
     series.results = {{"residual_pct", last / start_ps * 100}, {"phase_error_ps_last", series.points[count].second}};
     return series;
+}
+
+struct Prediction {
+    long word = 0;
+    bool predicting = false;
+};
+
+// the cosimulation's log: reference edge, the logic's phase word for it (cycles modulo 16, 20 fraction bits),
+// and whether the logic predicts that edge
+static std::map<long, Prediction> read_predictions(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read");
+    std::map<long, Prediction> predictions;
+    std::string line;
+    long number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream fields(line);
+        long edge, word, predicting;
+        std::string rest;
+        if (!(fields >> edge >> word >> predicting) || (fields >> rest) || edge < 0 || word < 0 ||
+            word >= (1L << 24) || (predicting != 0 && predicting != 1) || predictions.count(edge))
+            throw std::runtime_error(path + ": line " + std::to_string(number) + " is not an edge, a 24-bit word and 0 or 1");
+        predictions[edge] = {word, predicting == 1};
+    }
+    if (predictions.empty())
+        throw std::runtime_error(path + ": no predictions");
+    return predictions;
+}
+
+// The offset run's start error as the logic sees it: the two runs' predictions apart less their outputs apart,
+// at the first tracked edge on which the predictions differ, positive for a late output.
+Results first_error(const Table& offset, const Table& reference, const std::string& offset_predictions,
+                    const std::string& reference_predictions, const std::string& ref, const std::string& out,
+                    double vdd, double fcw, int cycles)
+{
+    check_positive(vdd, "--vdd");
+    check_positive(fcw, "--fcw");
+    size_t count = cycles;
+    std::vector<double> edges = reference_edges(offset, ref, vdd, count + 1);
+    std::vector<double> twin_edges = reference_edges(reference, ref, vdd, count + 1);
+    if (twin_edges.size() != edges.size())
+        throw std::runtime_error(offset.path + " and " + reference.path + " hold different numbers of reference edges");
+    size_t first = edges.size() - 1 - count;
+    std::vector<double> theta = output_phase(offset, out, edges, first, vdd, fcw);
+    std::vector<double> twin = output_phase(reference, out, twin_edges, first, vdd, fcw);
+    double to_ps = 1e12 * (edges.back() - edges[first]) / count / fcw;
+
+    std::map<long, Prediction> own = read_predictions(offset_predictions);
+    std::map<long, Prediction> other = read_predictions(reference_predictions);
+    for (size_t k = 0; k <= count; ++k)
+        if (!own.count(first + k) || !other.count(first + k))
+            throw std::runtime_error("no prediction for reference edge " + std::to_string(first + k));
+    for (size_t k = 0; k <= count; ++k) {
+        auto a = own.find(first + k), b = other.find(first + k);
+        long edge = static_cast<long>(first + k);
+        if (a->second.word == b->second.word)
+            continue;
+        if (!a->second.predicting || !b->second.predicting)
+            throw std::runtime_error("the logic does not predict reference edge " + std::to_string(edge));
+        double apart = (a->second.word - b->second.word) / 1048576.0;
+        double error = apart - (theta[k] - twin[k]);
+        error -= std::round(error);
+        return {{"first_error_ps", error * to_ps}};
+    }
+    throw std::runtime_error("the two runs' predictions agree over the " + std::to_string(count + 1) +
+                             " tracked edges");
 }
 
 static int sample_value(const Table& table, const std::vector<std::string>& bits, double t, double vdd)

@@ -28,6 +28,9 @@ struct Series {
 
 Series residual(const Table& offset, const Table& reference, const std::string& ref, const std::string& out, double vdd,
                 double fcw, double start_ps, int cycles);
+Results first_error(const Table& offset, const Table& reference, const std::string& offset_predictions,
+                    const std::string& reference_predictions, const std::string& ref, const std::string& out,
+                    double vdd, double fcw, int cycles);
 Results counts(const Table& table, const std::string& ref, const std::string& tap0, const std::string& tap4,
                const std::vector<std::string>& a_bits, const std::vector<std::string>& b_bits, double vdd, int cycles,
                double aperture_ps, double read_ns);

@@ -343,6 +343,51 @@ static void test_residual()
                                                   "--start-ps 200 --cycles 10"));
 }
 
+// predictions for edges 0 to 19 at FCW 6.25, the offset run's moved by WORDS from edge 11, predicting from edge 2
+static std::string predictions(const std::string& name, long words, long last = 19, long predicting_from = 2)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    for (long edge = 0; edge <= last; ++edge) {
+        long word = (edge * 6553600L + (edge >= 11 ? words : 0)) & 0xFFFFFF;
+        std::fprintf(file, "%ld %ld %d\n", edge, word < 0 ? word + (1L << 24) : word, edge >= predicting_from ? 1 : 0);
+    }
+    std::fclose(file);
+    return path;
+}
+
+static void test_first_error()
+{
+    std::string reference = offset_run("first_error_reference.txt", 0, 0);
+    std::string twin = predictions("first_error_twin.txt", 0);
+    auto command = [&](const std::string& waves, const std::string& own, const std::string& other) {
+        return run("first-error '" + waves + "' --reference '" + reference + "' --prediction '" + own +
+                   "' --reference-prediction '" + other + "' --ref 'v(ref)' --out 'v(out0)' --vdd 1.8 --fcw 6.25 "
+                   "--cycles 10");
+    };
+
+    // an eighth of a cycle is 200 ps at 625 MHz; 30 ps is 19661 words
+    expect("first error of an eighth", command(reference, predictions("first_error_eighth.txt", 131072), twin),
+           "first_error_ps", 200, 0.1);
+    expect("first error with the output 50 ps late",
+           command(offset_run("first_error_late.txt", 50 * ps, 50 * ns), predictions("first_error_eighth.txt", 131072),
+                   twin),
+           "first_error_ps", 250, 0.2);
+    expect("first error of 30 ps", command(reference, predictions("first_error_small.txt", 19661), twin),
+           "first_error_ps", 30, 0.1);
+    expect("first error of the wrong sign", command(reference, predictions("first_error_early.txt", -131072), twin),
+           "first_error_ps", -200, 0.1);
+    expect("first error with the runs swapped", command(reference, twin, predictions("first_error_eighth.txt", 131072)),
+           "first_error_ps", -200, 0.1);
+    expect_failure("first error with equal predictions", command(reference, twin, twin), "agree");
+    expect_failure("first error not predicting",
+                   command(reference, predictions("first_error_late_start.txt", 131072, 19, 12), twin), "predict");
+    expect_failure("first error missing edge", command(reference, predictions("first_error_short.txt", 131072, 15), twin),
+                   "no prediction");
+    expect_failure("first error garbled log", command(reference, in_cases("measure_prediction_garbled.txt"), twin));
+    expect_failure("first error missing log", command(reference, scratch + "/no_such_prediction.txt", twin));
+}
+
 // counter samples built from the rule: one plus the tap 0 rising edges before the retiming edge, the first
 // tap 0 (a) or tap 4 (b) rising edge after the reference edge, appearing 4 ns after the reference edge
 struct CountCase {
@@ -586,6 +631,7 @@ int main(int argc, char** argv)
     test_spread();
     test_drift();
     test_residual();
+    test_first_error();
     test_counts();
     test_ring_start();
     test_agreement();
