@@ -427,7 +427,7 @@ static void test_program()
 
 struct Series {
     std::string header;
-    std::vector<double> cycle, phase;
+    std::vector<double> cycle, phase, error;
 };
 
 static Series series(const std::string& out)
@@ -441,6 +441,7 @@ static Series series(const std::string& out)
         if (std::sscanf(line.c_str(), "%lf %lf %lf %lf", &cycle, &time, &phase, &reference) == 4) {
             result.cycle.push_back(cycle);
             result.phase.push_back(phase);
+            result.error.push_back(reference);
         }
     }
     return result;
@@ -530,6 +531,24 @@ static void test_trajectory_options()
     near("ring phase at the first edge after a late start", first_phase(3000), 7e-9 / period_s, 1e-9);
     near("ring phase at the first edge after the logic delay", first_phase(-1), 9.3e-9 / period_s, 1e-9);
     for (const char* wrong : {" --ring-start-ps -5", " --ring-start-ps 10000", " --ring-start-ps 3e"}) {
+        Run failed = run("trajectory --params " + params + quarter + " --cycles 300" + wrong);
+        check(std::string("trajectory refuses") + wrong, failed.status != 0 && failed.out.empty());
+    }
+
+    // Eight writes on twelve load edges put the control write on the first reference edge, 14 cycles before the
+    // reference-clocked loader's. The logic's errors agree edge by edge until vtdc, which drifts while the
+    // reference-clocked loader writes, moves a TDC code.
+    Series loaded = series(run("trajectory --params " + params + quarter + " --cycles 286 --settled 64 --preload-edges 12").out);
+    Series clocked = series(run("trajectory --params " + params + quarter + " --cycles 300 --settled 64").out);
+    double shifted = loaded.error.size() > 5 && clocked.error.size() > 5 ? 0 : 1e9;
+    for (size_t k = 0; shifted < 1e9 && k < 5; ++k)
+        shifted = std::max({shifted, std::abs(loaded.error[k] - clocked.error[k]),
+                            std::abs(loaded.cycle[k] + 14 - clocked.cycle[k])});
+    check("preloaded registers start the same run 14 cycles early", shifted < 1e-9, std::to_string(shifted));
+    Series early = series(run("trajectory --params " + params + quarter + " --cycles 286 --settled 64 --preload-edges 11").out);
+    check("a control write on the load clock moves the run", !early.phase.empty() && early.cycle.front() != loaded.cycle.front(),
+          early.phase.empty() ? "no series" : std::to_string(early.cycle.front()));
+    for (const char* wrong : {" --preload-edges -1", " --preload-edges 2x", " --preload-edges 5000"}) {
         Run failed = run("trajectory --params " + params + quarter + " --cycles 300" + wrong);
         check(std::string("trajectory refuses") + wrong, failed.status != 0 && failed.out.empty());
     }

@@ -16,7 +16,7 @@ the quantiser.
 | selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. Below the chain's threshold, where 1/step reaches zero, the chain stalls and the TDC reads 0. |
 | counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
 | converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms`, plus `tdc_load_ms` while the ring runs. |
-| logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle, as in the loop bench's cosimulation wrapper. The TDC result is presented before the falling edge and the counts before the next rising edge. |
+| logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle. A trajectory given `--preload-edges N` instead releases reset before N edges of a load clock that take no time, as the loop bench's cosimulation wrapper does, so the writes after the first N - 5 fall on the reference edges from 0. The TDC result is presented before the falling edge and the counts before the next rising edge. |
 
 The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code, the
 start offset, the band step and dither weight (page 1) and then the control word. For a preset start it computes
