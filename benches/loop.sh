@@ -161,8 +161,10 @@ write_deck() {
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
-    # KLU takes less matrix time than the default solver, and no deck here runs .noise, which KLU breaks
-    echo ".options method=trap xtrtol=7 klu"
+    # KLU takes less matrix time than the default solver, and no deck here runs .noise, which KLU breaks. This
+    # ngspice leaves device bypass off, and with it on a device whose terminals moved by less than the tolerances
+    # keeps its last evaluation, which cuts the device time by about a third.
+    echo ".options method=trap xtrtol=7 klu bypass=1"
     echo ".control"
     echo "set num_threads=1"
     echo "tran $step $stop 0 $step"
