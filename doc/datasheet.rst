@@ -346,15 +346,25 @@ corner (band, fine code, oscillator gain, band step, the vtdc of a 100 ps step a
 Beside the presets it runs the TDC table on a vtdc source without the window scan (about 1.3 minutes at ff) and
 writes DITHER_WEIGHT with the least-squares slope of its dither shares against d, because the runs at 6.25 hold the
 weight at its preset. The model's TDC table with the window scan (about 12 minutes at ff) runs beside the presets
-and the two runs, so it adds nothing to the bench's time. Both runs start side by side once the presets are known:
+and the runs, so it adds nothing to the bench's time. The settling run and the two ten-cycle runs start side by
+side once the presets are known:
 
 - The settling run has the ring and counter behavioural, fitted to the corner's transistor ring with its buffers
   and counter connected, and the selector, TDC, converter, output buffers and reference buffer in transistors. It
-  starts a quarter period off and runs 1.2 us. It gives the wander, the TDC supply spread (drift and ripple apart)
-  and the phase error at each edge.
+  starts a quarter period off and runs 1.03 us, 101 cycles of them with the ring running. It gives the wander, the
+  TDC supply spread (drift and ripple apart) and the phase error at each edge.
 - The ten-cycle run is the whole transistor deck, started in lock from the same presets with the output one phase
   spacing late, together with a twin started with no offset. Their difference over ten reference cycles gives the
-  correction free of the lock point. It gives the count errors, the residual error and the power.
+  correction free of the lock point. It gives the count errors, the residual error and the power, and the start
+  error that the offset register leaves on the loop (``first_error_ps``), taken from the logic's own prediction
+  for each reference edge against the two runs' outputs. The bench fails unless it lies within 25 ps of 200 ps, so
+  that a loop of the wrong sign started from a small error cannot pass lock_correction.
+
+In every closed-loop run the cosimulation wrapper writes the registers through the logic's register port on a
+load clock of 100 ps period, between reset release at 0.1 ns and the first reference edge at 2 ns, so that the
+enable and preset start write falls on reference edge 0 and the loop tracks from edge 6. This load clock belongs to
+the bench, and the product writes its registers on the reference clock after reset, which the logic bench checks.
+The model's trajectory takes the same load edges, so the twin runs stay aligned edge by edge.
 
 At tt (schematic, ``signoff sim signoff/obeclk.toml loop --corner tt`` before the last converter change) the
 presets took 5.1 minutes, the settling run 33.8 minutes and the ten-cycle pair 27.3 minutes, 38.9 minutes for the
@@ -367,7 +377,17 @@ at tt (settling run 56.1, ten-cycle pair 43.7), with a wander of 45.9 ps, a resi
 settling run took 46 minutes, and at ff it had not finished when the bench was stopped at 120 minutes, so the bench
 is bounded at 85 minutes and the rows that need ff stay open.
 
-The bench then runs the loop model on the same presets. Once the first of the two runs has finished, it measures
+With the registers loaded before the first reference edge, KLU and device bypass, the loop bench at tt
+(``signoff sim signoff/obeclk.toml loop --corner tt`` at commit 4ec02ee, schematic, on a machine running eight to
+ten simulators) took 14.6 minutes and 28.1 CPU-minutes: presets 1.9 minutes, the settling run 12.6 (49,589
+accepted and 19,867 rejected time points, 757 CPU-seconds) and the ten-cycle pair side by side 4.6. The same bench
+on the reference-clocked loader took 17.2 minutes and 36.4 CPU-minutes on a lighter machine, its settling run 926
+CPU-seconds for 55,460 accepted time points. The settling run now starts at the preset vtdc, where the loader had
+let vtdc rise about 35 mV on the reset supply code, so its figures moved: wander 33.6 against 25.0 ps, TDC supply
+drift 2.4 against -4.4 mV, and the ten-cycle residual 29.9 against 39.7% (see Design failures). KLU and bypass
+alone move the wander by about 3 ps and the residual by about 2 points.
+
+The bench then runs the loop model on the same presets. Once the two ten-cycle runs have finished, it measures
 the model's blocks near the preset code one deck at a time: the tap offsets at the preset code and the converter's
 admittance and event share. The TDC's step, dither and window tables come from the table run beside the decks. The preset band's
 periods come from its own ring runs, so the model's ring is the one the settling run is fitted to. The model then

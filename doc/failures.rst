@@ -256,6 +256,17 @@ Count errors in the ten-cycle run
    around the tap edge did not allow. The count itself was right. Read on the flops' own clocks (clka and clkb,
    one edge for each tap edge), the same tt run counts no error. The check now reads its edges there.
 
+Ten-cycle run started on a drifted vtdc
+   While the cosimulation wrapper wrote the registers on the reference clock, the first tracked edge came 23
+   cycles into the run, and the converter ran the reset supply code of 768 until PRESET_SUPPLY was written, so
+   vtdc rose from its preset of 1.149 V to about 1.184 V at tt before the loop tracked. The ten-cycle run then
+   corrected its 200 ps error with a TDC step several picoseconds short of the preset's 100 ps and gave a residual
+   of 39.7% (``signoff sim signoff/obeclk.toml loop --corner tt``, schematic). The wrapper now writes the registers
+   on a load clock before the first reference edge, vtdc is 1.155 V at the first tracked edge, and trial runs of
+   the same ten-cycle decks at tt give a residual of 27.4%, the loop bench 29.7% with KLU and 29.9% with KLU and
+   device bypass. The model, started the same way, corrects more slowly than the transistors (104 ps left of 200
+   against 49 ps), so agreement_cycles rose from 10.0 to 17.4% at tt against its 20% limit.
+
 Logic
 -----
 
