@@ -385,7 +385,9 @@ on the reference-clocked loader took 17.2 minutes and 36.4 CPU-minutes on a ligh
 CPU-seconds for 55,460 accepted time points. The settling run now starts at the preset vtdc, where the loader had
 let vtdc rise about 35 mV on the reset supply code, so its figures moved: wander 33.6 against 25.0 ps, TDC supply
 drift 2.4 against -4.4 mV, and the ten-cycle residual 29.9 against 39.7% (see Design failures). KLU and bypass
-alone move the wander by about 3 ps and the residual by about 2 points.
+alone move the wander by about 3 ps and the residual by about 2 points. At ff the bench took 12.8 minutes and
+29.1 CPU-minutes (settling run 10.9, ten-cycle pair 3.7) against 21.1 and 46.4 for the unchanged code on the same
+machine, and the settling run's agreement with the model reads 26.0% against 11.5% (see Design failures).
 
 The bench then runs the loop model on the same presets. Once the two ten-cycle runs have finished, it measures
 the model's blocks near the preset code one deck at a time: the tap offsets at the preset code and the converter's

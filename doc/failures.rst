@@ -267,6 +267,16 @@ Ten-cycle run started on a drifted vtdc
    device bypass. The model, started the same way, corrects more slowly than the transistors (104 ps left of 200
    against 49 ps), so agreement_cycles rose from 10.0 to 17.4% at tt against its 20% limit.
 
+Settling run against the model at ff
+   With the registers loaded before the first reference edge, the settling run at ff starts at vtdc 1.066 V and
+   falls to 1.027 V over its 1.03 us, toward a level below the presets' 1.051 V for supply code 530, while the
+   model holds 1.050 V. The model's series starts 630 ps from its settled mean and the transistors' 385 ps, and
+   agreement reads 26.0%, over its 20% limit (``signoff sim signoff/obeclk.toml loop --corner ff`` at commit
+   4ec02ee). On the reference-clocked loader the reset supply code first lifted vtdc to 1.105 V in both, and the
+   same bench on the unchanged code gives 11.5% (592 against 489 ps). The model's lock point at ff lies about
+   200 ps from the transistors' in both runs, and the old start hid part of it. It is not mended yet; the
+   model's tap offsets and TDC window at ff, and the presets' settled vtdc there, are where to look.
+
 Logic
 -----
 
