@@ -311,8 +311,10 @@ case $mode in
     ;;
 
   whole|behavioural)
+    # one simulator
     write_deck "$run_dir/closed_loop" "$mode" $quarter_offset 2u 30p "$loop_nets"
     timed "$run_dir/closed_loop"
+    echo "closed_loop_minutes = $(cat "$run_dir/closed_loop/minutes")"
     waves=$run_dir/closed_loop/waves.txt
     "$measure" wander "$waves" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
     "$measure" power "$waves" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 64
