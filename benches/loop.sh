@@ -73,8 +73,9 @@ if [[ ,$behavioural, != *,tdc,* ]]; then
   fi
 fi
 
-# Presets at this corner, up to three decks at once (the two halves of a ring run beside a chain or converter
-# run), beside the two TDC tables above, so five simulators at most in this phase.
+# Presets at this corner, up to four decks at once (the two halves of a ring run beside the chain deck or the
+# two converter decks), beside the two TDC tables above, so at most six simulators in this phase for a minute or
+# two, and four or five for most of it.
 if [[ ,$behavioural, == *,dco,* ]]; then
   # the stand-ins' own values: linear ring, ideal 100 ps chain, converter held at 1.2 V
   band=25; fine=66; kdco_mhz=0.1; band_step_fine=117; supply_code=672; vtdc_start=1.2
