@@ -35,10 +35,14 @@ test: build
 
 check: test signoff
 
+# signoff counts a bench as one core. The loop benches run about two simulators each and the model bench three,
+# so five benches at a time keep about eight simulators running.
+SIGNOFF_JOBS ?= 5
+
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@$(MAKE) --no-print-directory pending
 

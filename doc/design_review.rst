@@ -656,3 +656,93 @@ simulation.
      - The probe guard is 24 codes, the largest offset and a margin for the proportional term, and a probe whose
        fine code still clamps at 0 or 255 is not read.
      - Icarus test ``test_probe_settling``: a step of 170 codes with the integral at 63 never probes.
+
+Review of the signed loop
+-------------------------
+
+The loop signed at tt, ss and ff was read again, with the clean-clone run of its CI, by a reader who had no part in
+the design (findings 54 to 60), and the revised plan by a second reader (findings 61 to 63). Findings 55, 56, 57, 59
+and 63 belong to the supply and temperature work that follows this revision and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 54
+     - high
+     - The clean-clone CI took 129 minutes and failed, past CI's stop at 120. The model bench at ff passed its
+       45-minute limit and the loop bench at ff its 85-minute limit, with 12 to 14 simulators on 8 cores for the
+       first hour, and the planted TDC fault reran the model bench at three corners after the check.
+     - The loop rows come first in the limits. Registers are loaded before the first reference edge, the two
+       ten-cycle runs go beside the settling run, the closed-loop decks use KLU and device bypass, the TDC table's
+       sweep is made once in each bench and its window scan runs in decks side by side, the model bench runs its
+       ring, converter and TDC chains at once in three simulator slots, and ``signoff run -j`` is set from the
+       simulators that the benches run.
+     - The minutes that every bench prints, and the clean-clone CI's wall time and CPU-minutes in the README.
+   * - 55
+     - high
+     - The ring and the converter share one ideal vdd, so a converter event that dips a real supply by several
+       millivolts for a nanosecond, at about 1089 ppm/mV, moves the output phase by picoseconds unseen.
+     - Ring supply pins of its own, a package and bond network in every closed-loop deck, and a kick bench.
+     - Pending row supply_kick.
+   * - 56
+     - high
+     - drift_hold used tables of one temperature stretched over 165 C and three seeds. On the signed run's tt and
+       ss tables 24 seeds gave 86.3 and 89.9 ps against 66.3 and 66.1.
+     - A drift bench with ring, TDC and converter tables at both temperature ends, and at least 20 seeds.
+     - Pending row drift_hold and item drift. The model bench no longer prints the drift figures.
+   * - 57
+     - medium
+     - inband_spread compared the two temperature ends on the same TDC and converter tables, so the TDC's part
+       matched by construction.
+     - Each temperature on its own tables, in the drift bench.
+     - Pending item drift (the row is a stretch row).
+   * - 58
+     - high
+     - A tracking hop from integral 31 lands at 31 + S, which must stay at or below 223, so S may not exceed 192
+       fine codes. At ss and -40 C the fine span fell to about 1.1 band steps (9.1% overlap of bands 47 and 48), so a
+       hop there landed past code 255.
+     - Coarse switches in proportion to each bit's capacitance, 1.26 um cells and bits 3 to 5 trimmed, which evens
+       the carries. The fine span was not widened, because the fine step at ss was already above 0.1 MHz.
+     - Row band_step_ends (band bench, -40 and 125 C at every corner, at most 184.5 codes at ss and -40 C), and the
+       DCO bench at the four crossings (least overlap 27.7%).
+   * - 59
+     - medium
+     - The band probe switches coarse bits for one or two cycles in lock, and an off MIM plate floats, so each
+       switch dumps charge onto the ring that no bench simulates.
+     - Off plates held at a defined level, and a transistor bench that switches a carry pair as the probe does.
+     - Pending item probe_transient.
+   * - 60
+     - medium
+     - The TDC bench's best-density run started at the vtdc where the chain alone gave 100 ps and ran one period,
+       so its step was about 100 ps by construction.
+     - The step is printed from a run of the chosen code at its own settled vtdc, and the bench fails when the
+       measured drift shows that the converter does not hold that level.
+     - Row tdc_step.
+   * - 61
+     - high
+     - Register loading and KLU alone leave the settling run near 51 CPU-minutes at the slowest corner, over the
+       loop bench's 40, and the TDC fault would rerun any temperature-end tables placed in the model bench.
+     - The settling run's own cost falls by device bypass (about 20% of its CPU on a 300 ns trial) and by 103
+       cycles in place of 120. The drift rows move to a drift bench of their own.
+     - The bench minutes and the clean-clone CI's time.
+   * - 62
+     - medium
+     - With the registers loaded before the first edge, a start that loses its 200 ps error and a loop of the
+       wrong sign started from 30 ps would reach 47% and pass lock_correction.
+     - The ten-cycle run prints its error at the first tracked edge, and the loop bench fails unless it lies within
+       25 ps of 200 ps. The logic bench keeps the product's own path.
+     - ``first_error_ps`` in the loop bench, with the tests of ``obeclk_measure first-error``, and the logic bench's
+       case "preset start enters the PLL".
+   * - 63
+     - medium
+     - Separate pin inductances with nothing shared couple nothing, and a kick read at one instant can fall near a
+       zero crossing.
+     - Mutual inductance of neighbouring bond wires and the shared package ground, and the largest phase difference
+       within 50 ns for the event that moves the most charge.
+     - Pending row supply_kick.
