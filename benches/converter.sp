@@ -212,6 +212,9 @@ echo "gate_high_min_v = $&gate_high_worst"
 if silent_runs = 0
   echo "shortest_switch_on_ns = $&shortest_on_ns"
 end
+
+* wall time of this run
+shell bash $ROOT/benches/deck_minutes.sh
 .endc
 
 .end

@@ -211,6 +211,9 @@ foreach mhz 247 1000 1250 1600
   echo "power_{$mhz}mhz_mw = $&power_mw"
   destroy all
 end
+
+* wall time of this run
+shell bash $ROOT/benches/deck_minutes.sh
 .endc
 
 .end
