@@ -29,10 +29,10 @@ source_log="$work/tdc_source.log"
 source_deck 0 "" "$(calc "0.5*$vdd")" > "$work/tdc_source.sp"
 (cd "$work" && ngspice -b "$work/tdc_source.sp" > "$source_log" 2>&1) || fail "ngspice failed on $work/tdc_source.sp"
 ! grep -q '^FAILED' "$source_log" || fail "$(grep '^FAILED' "$source_log" | head -n 1) in $source_log"
-read -r source_vtdc chain_ua nominal < <(awk '
+read -r source_vtdc chain_ua nominal line_slope < <(awk '
     $1 == "LINE" { slope = $2 } $1 == "NOMINAL" { v = $2 } $1 == "CURRENT" { i = $2 }
     $1 == "DITHER" && $2 == 0 { step = $5 }
-    END { if (slope == "" || v == "" || i == "" || step == "") exit 1; print v, i, v + (1/100 - 1/step)/slope }
+    END { if (slope == "" || v == "" || i == "" || step == "") exit 1; print v, i, v + (1/100 - 1/step)/slope, slope }
     ' "$source_log") || fail "no line, nominal vtdc, current or step in $source_log"
 figures=$(awk '$1 == "DITHER" { rise[$2] = $3; fall[$2] = $4; step[$2] = $5 }
     END {
@@ -41,36 +41,58 @@ figures=$(awk '$1 == "DITHER" { rise[$2] = $3; fall[$2] = $4; step[$2] = $5 }
             printf "dither%d_pct = %.2f\n", c, 100*((rise[c] - rise[0]) + (fall[c] - fall[0]))/2/step[0]
     }' "$source_log") || fail "a dither code crossed no edge of each sense, see $source_log"
 
-# one converter run from an .ic on vtdc, one period to start and then a window of whole periods
+# Converter runs from an .ic on vtdc, one period to start and then a window of whole periods,
+# each recorded for obeclk_measure. The runs of one batch go side by side, at most two.
 run_count=0
-simulate() {
-    local num=$1 den=$2 vinit=$3 periods=$4 optional=${5:-}
+declare -A run_start run_density run_periods
+prepare() {
+    local name=$1 num=$2 den=$3 vinit=$4 periods=$5
     run_count=$((run_count + 1))
-    local name="$work/tdc_run$run_count"
+    run_start[$name]=$vinit
+    run_density[$name]=$(calc "$num/$den")
+    run_periods[$name]=$periods
     sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" -e "s#@NUM@#$num#" \
-        -e "s#@DEN@#$den#" -e "s#@VINIT@#$vinit#" -e "s#@PERIODS@#$periods#" \
-        -e "s#@TSTOP@#$((12 + 10 * periods + 1))n#" \
-        "$deck_template" > "$name.sp"
-    (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || fail "ngspice failed on $name.sp"
-    local result
-    result=$(grep '^RESULT' "$name.log" | tail -n 1) || fail "no result in $name.log"
-    field() {
-        echo "$result" | awk -v key="$1" '{ for (i = 2; i < NF; i++) if ($i == key) print $(i + 1) }'
-    }
-    local edges
-    edges=$(field edges)
-    result_mean=$(field vtdc_mean_v)
-    result_drift=$(field drift_v_per_s)
-    result_offset=$(calc "$(field vtdc_start_v) - $vinit")
-    [[ "$edges" =~ ^[0-9]+$ ]] && [ -n "$result_mean" ] && [ -n "$result_drift" ] \
-        || fail "unreadable result in $name.log"
-    result_step=none
-    if [ "$edges" -gt 0 ]; then
-        result_step=$(field step_ps)
-    elif [ -z "$optional" ]; then
-        fail "no edge crossed the chain in $name.log"
+        -e "s#@DEN@#$den#" -e "s#@VINIT@#$vinit#" -e "s#@TSTOP@#$((12 + 10 * periods + 1))n#" \
+        -e "s#@RECORD@#$name.txt#" "$deck_template" > "$work/$name.sp"
+}
+
+launch() {
+    local name pid jobs=() status=0
+    [ $# -le 2 ] || fail "more than two simulators asked for at once: $*"
+    for name in "$@"; do
+        (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) &
+        jobs+=($!)
+    done
+    for pid in "${jobs[@]}"; do
+        wait "$pid" || status=1
+    done
+    [ $status -eq 0 ] || fail "ngspice failed on one of $*, see their logs in $work"
+    for name in "$@"; do
+        ! grep -q -i -E '^error|fatal|timestep too small' "$work/$name.log" \
+            || fail "ngspice reported an error in $work/$name.log"
+        [ -s "$work/$name.txt" ] || fail "$name wrote no record, see $work/$name.log"
+    done
+}
+
+field() {
+    awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' <<< "$2"
+}
+
+# result_* from one run's record
+read_run() {
+    local name=$1 optional=${2:-} result
+    result=$("$measure" tdc-run "$work/$name.txt" --vdd "$vdd" --density "${run_density[$name]}" \
+        --periods "${run_periods[$name]}") || fail "obeclk_measure tdc-run failed on $work/$name.txt"
+    result_mean=$(field vtdc_mean_v "$result")
+    result_drift=$(field drift_v_per_s "$result")
+    result_offset=$(calc "$(field vtdc_start_v "$result") - ${run_start[$name]}")
+    result_step=$(field step_ps "$result")
+    if [ -z "$result_step" ]; then
+        [ -n "$optional" ] || fail "no edge crossed the chain in $name"
+        result_step=none
     fi
-    echo "run $run_count density $num/$den vinit $vinit step_ps $result_step vtdc_mean_v $result_mean drift_v_per_s $result_drift" >> "$work/tdc_progress.txt"
+    echo "$name density ${run_density[$name]} vinit ${run_start[$name]} $(tr '\n' ' ' <<< "$result")" \
+        >> "$work/tdc_progress.txt"
 }
 
 # The converter raises vtdc at g d (vdd - v) volts a second at density d, and the chain and
@@ -106,18 +128,21 @@ settled() {
     model "BEGIN { printf \"%.4f\", settled($1) }"
 }
 
-# Full density for the short end of the reach. A run at a density with a one-period pattern
-# from the vtdc of a 100 ps step then fixes the load there, because the two drifts give g and
-# b. The near density is a quarter, a half or three quarters, whichever lies nearest the best
-# density of the starting values.
-simulate 16 16 "$(settled 1)" 1
+# Full density for the short end of the reach, beside a run at a density with a one-period
+# pattern from the vtdc of a 100 ps step. The two drifts give g and b. The near density is a
+# quarter, a half or three quarters, whichever lies nearest the best density of the starting
+# values.
+near=$(model "BEGIN { d = (1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal))
+    n = 4*int(4*d + 0.5); if (n < 4) n = 4; if (n > 12) n = 12; print n }")
+prepare full 16 16 "$(settled 1)" 1
+prepare near "$near" 16 "$nominal" 1
+launch full near
+read_run full
 full_mean=$result_mean
 full_drift=$result_drift
 full_step=$result_step
 full_offset=$result_offset
-near=$(model "BEGIN { d = (1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal))
-    n = 4*int(4*d + 0.5); if (n < 4) n = 4; if (n > 12) n = 12; print n }")
-simulate "$near" 16 "$nominal" 1
+read_run near
 near_offset=$result_offset
 read -r gain bleed < <(model "BEGIN {
     sa = $full_drift + 1e-6*chain($full_mean)/300e-12; sb = $result_drift + 1e-6*chain($result_mean)/300e-12
@@ -137,34 +162,55 @@ start_for() {
     }'
 }
 
-# The full-density run counts for the reach only if it lies within 15 mV of its settled vtdc,
-# and is run again from there otherwise.
-full_settled=$(settled 1)
-if awk -v a="$full_settled" -v b="$full_mean" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'; then
-    simulate 16 16 "$(start_for "$full_settled")" 1
-    full_mean=$result_mean
-    full_step=$result_step
-fi
-
-# best density as a 12-bit code, started at the vtdc of a 100 ps step
+# Best density as a 12-bit code. Its pattern repeats only after hundreds of periods, so its
+# level comes from two runs of eight periods 10 mV either side of the vtdc of a 100 ps step,
+# each run's drift taken at the code's mean rate of events. Eight periods hold a whole number
+# of tap cycles, so every run sees the same chain load.
 code=$(model "BEGIN { printf \"%d\", 4096*(1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal)) + 0.5 }")
 [ "$code" -ge 1 ] && [ "$code" -le 4096 ] || fail "best density code $code is out of range"
-simulate "$code" 4096 "$(start_for "$nominal")" 1
-best_mean=$result_mean
-best_step=$result_step
+density=$(calc "$code/4096")
+window=8
+prepare below "$code" 4096 "$(start_for "$(calc "$nominal - 0.01")")" $window
+prepare above "$code" 4096 "$(start_for "$(calc "$nominal + 0.01")")" $window
+launch below above
+read_run below
+below_offset=$(calc "$result_mean - ${run_start[below]}")
+read_run above
+above_offset=$(calc "$result_mean - ${run_start[above]}")
+level=$("$measure" tdc-settled "$work/below.txt" --other "$work/above.txt" --vdd "$vdd" --density "$density" \
+    --periods $window --reach-mv 30) || fail "the converter holds no level near $nominal V at code $code"
+echo "$level" > "$work/tdc_level.txt"
+vtdc_settled=$(field settled_v "$level")
+drift_slope=$(field drift_slope_per_s "$level")
 
-# Least density for the long end of the reach. Its one event in four periods lies after this
-# window, so the run starts at its settled vtdc and decays slightly across the window. If no
-# edge crosses all eight cells there, the step is past any target and is not printed.
-simulate 1 16 "$(start_for "$(settled 0.0625)")" 1 optional
+# The step is printed from a run of the code started at its settled level, which must hold that
+# level: the level its own drift leads to may move the step by at most 1%, an eighth of the
+# row. Beside it runs the least density for the long end of the reach. Its one event in four
+# periods lies after its window, so that run starts at its settled vtdc and decays slightly
+# across the window. If no edge crosses all eight cells there, the step is past any target and
+# is not printed.
+prepare held "$code" 4096 "$(calc "$vtdc_settled - ($below_offset + $above_offset)/2")" $window
+prepare least 1 16 "$(start_for "$(settled 0.0625)")" 1
+launch held least
+held=$("$measure" tdc-hold "$work/held.txt" --vdd "$vdd" --density "$density" --periods $window \
+    --slope "$drift_slope" --line-slope "$line_slope" --tolerance-pct 1) \
+    || fail "the converter does not hold the level of code $code, see $work/held.txt"
+echo "held density $density $(tr '\n' ' ' <<< "$held")" >> "$work/tdc_progress.txt"
+best_step=$(field step_ps "$held")
+best_mean=$(field vtdc_mean_v "$held")
+read_run least optional
 
-# The window holds no event, so its drift is the load alone, and with the events added the run
-# shows how far its start lay from the settled vtdc. Beyond 15 mV it runs once more from the
-# vtdc that this load, taken with the slope of the model, would hold. Of the runs that crossed
-# the chain, the one nearer its settled vtdc is kept. One that lies above it still bounds the
-# step from below, which is what the reach asks.
+# The least-density window holds no event, so its drift is the load alone, and with the events
+# added the run shows how far its start lay from the settled vtdc. Beyond 15 mV it runs once
+# more from the vtdc that this load, taken with the slope of the model, would hold. Of the runs
+# that crossed the chain, the one nearer its settled vtdc is kept. One that lies above it still
+# bounds the step from below, which is what the reach asks. The full-density run counts for the
+# reach only if it lies within 15 mV of its settled vtdc, and is run again from there otherwise.
 net_drift() {
     model "BEGIN { printf \"%.6g\", g/16*(s - $result_mean) + ($result_drift) }"
+}
+off_by_15mv() {
+    awk -v a="$1" -v b="$2" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'
 }
 least_net=$(net_drift)
 least_step=$result_step
@@ -172,8 +218,19 @@ least_mean=$result_mean
 least_settled=$(model "BEGIN { v = $result_mean; net = $least_net
     slope = g/16 + (drift(0, v - 0.01) - drift(0, v + 0.01))/0.02
     printf \"%.4f\", v + net/slope }")
-if awk -v a="$least_settled" -v b="$result_mean" 'BEGIN { exit !(a - b > 0.015 || b - a > 0.015) }'; then
-    simulate 1 16 "$(start_for "$least_settled")" 1 optional
+full_settled=$(settled 1)
+again=()
+if off_by_15mv "$least_settled" "$least_mean"; then
+    prepare least_again 1 16 "$(start_for "$least_settled")" 1
+    again+=(least_again)
+fi
+if off_by_15mv "$full_settled" "$full_mean"; then
+    prepare full_again 16 16 "$(start_for "$full_settled")" 1
+    again+=(full_again)
+fi
+[ ${#again[@]} -eq 0 ] || launch "${again[@]}"
+if [[ " ${again[*]} " == *" least_again "* ]]; then
+    read_run least_again optional
     if [ "$result_step" != none ]; then
         second_net=$(net_drift)
         if [ "$least_step" = none ] \
@@ -183,23 +240,34 @@ if awk -v a="$least_settled" -v b="$result_mean" 'BEGIN { exit !(a - b > 0.015 |
         fi
     fi
 fi
+if [[ " ${again[*]} " == *" full_again "* ]]; then
+    read_run full_again
+    full_mean=$result_mean
+    full_step=$result_step
+fi
 
 table="$work/tdc_step.txt"
 {
     echo "density step_ps"
     echo "1 $full_step"
-    echo "$(calc "$code/4096") $best_step"
+    echo "$density $best_step"
     [ "$least_step" = none ] || echo "0.0625 $least_step"
 } > "$table"
 
 results=$("$measure" tdc-step "$table" --target-ps 100) || fail "obeclk_measure tdc-step failed on $table"
 echo "$results"
 echo "$figures"
-best=$(echo "$results" | awk '$1 == "best_density" { print $3 }')
-awk -v b="$best" -v c="$code" 'BEGIN { d = b - c/4096; exit !(d < 1e-5 && d > -1e-5) }' \
+best=$(field best_density "$results")
+awk -v b="$best" -v c="$density" 'BEGIN { d = b - c; exit !(d < 1e-5 && d > -1e-5) }' \
     || echo "the least error is at density $best, not at the code of a 100 ps step" >&2
 echo "best_code = $code"
 echo "vtdc_v = $best_mean"
+echo "vtdc_settled_v = $vtdc_settled"
+echo "vtdc_offset_mv = $(field offset_mv "$held")"
+echo "vtdc_net_drift_v_per_s = $(field net_drift_v_per_s "$held")"
+echo "step_shift_pct = $(field step_shift_pct "$held")"
+echo "settled_step_ps = $(field settled_step_ps "$level")"
+echo "settle_time_us = $(field settle_time_us "$level")"
 echo "vtdc_full_v = $full_mean"
 echo "vtdc_least_v = $least_mean"
 echo "step_min_ps = $full_step"

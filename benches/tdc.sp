@@ -102,66 +102,15 @@ xq7 q7 vdd q_load
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(vtdc) v(xconverter.sa) v(xconverter.sb)
++ v(xtdc.a0) v(xtdc.a1) v(xtdc.a2) v(xtdc.a3) v(xtdc.a4) v(xtdc.a5) v(xtdc.a6) v(xtdc.a7)
++ v(xtdc.b0) v(xtdc.b1) v(xtdc.b2) v(xtdc.b3) v(xtdc.b4) v(xtdc.b5) v(xtdc.b6) v(xtdc.b7)
 tran 10p @TSTOP@ 0 30p
-
-* drift: vtdc at the rising edges that open and close one skip pattern
-let half = v(vdd)[0]/2
-meas tran edge_first when v(ref)=$&half rise=1
-let t_open = edge_first + 10n
-let t_close = t_open + @PERIODS@*10n
-meas tran vtdc_open find v(vtdc) at=$&t_open
-meas tran vtdc_close find v(vtdc) at=$&t_close
-meas tran vtdc_mean avg v(vtdc) from=$&t_open to=$&t_close
-let drift = (vtdc_close - vtdc_open)/(t_close - t_open)
-
-* step: every edge that crosses all eight cells while ref is low, cell by cell
-let total = 0
-let edges = 0
-let period = 0
-while period lt @PERIODS@
-  let t_low = t_open + period*10n + 5.5n
-  let t_high = t_open + (period + 1)*10n
-  let t_search = t_low
-  let attempt = 0
-  while attempt lt 8
-    let attempt = attempt + 1
-    let cross0 = -1
-    meas tran cross0 when v(xtdc.a0)=v(xtdc.b0) cross=1 td=$&t_search
-    if cross0 lt t_search
-      break
-    end
-    if cross0 gt t_high
-      break
-    end
-    let t_cell = cross0
-    let reached = 1
-    foreach cell 1 2 3 4 5 6 7
-      let cross_next = -1
-      meas tran cross_next when v(xtdc.a$cell)=v(xtdc.b$cell) cross=1 td=$&t_cell
-      if cross_next lt t_cell
-        let reached = 0
-        break
-      end
-      let t_cell = cross_next
-    end
-    if reached eq 0
-      break
-    end
-    if t_cell gt t_high
-      break
-    end
-    let total = total + (t_cell - cross0)/7
-    let edges = edges + 1
-    let t_search = cross0 + 20p
-  end
-  let period = period + 1
-end
-let step_ps = 0
-if edges gt 0
-  let step_ps = 1e12*total/edges
-end
-
-echo "RESULT edges $&edges step_ps $&step_ps vtdc_start_v $&vtdc_open vtdc_mean_v $&vtdc_mean drift_v_per_s $&drift"
+wrdata @RECORD@ v(ref) v(vtdc) v(xconverter.sa) v(xconverter.sb)
++ v(xtdc.a0) v(xtdc.a1) v(xtdc.a2) v(xtdc.a3) v(xtdc.a4) v(xtdc.a5) v(xtdc.a6) v(xtdc.a7)
++ v(xtdc.b0) v(xtdc.b1) v(xtdc.b2) v(xtdc.b3) v(xtdc.b4) v(xtdc.b5) v(xtdc.b6) v(xtdc.b7)
 .endc
 
 .end

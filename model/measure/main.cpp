@@ -1,5 +1,6 @@
 #include "measure.hpp"
 #include "table.hpp"
+#include "tdc.hpp"
 
 #include <cstdio>
 #include <map>
@@ -21,7 +22,10 @@ static const char* usage =
     "  agreement FILE --other FILE --step-ps PS --cycles N [--from-ns NS] [--shift-ns NS]\n"
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
     "  tuning FILE\n"
-    "  tdc-step FILE --target-ps PS\n";
+    "  tdc-step FILE --target-ps PS\n"
+    "  tdc-run FILE --vdd V --density D --periods N\n"
+    "  tdc-settled FILE --other FILE --vdd V --density D --periods N --reach-mv MV\n"
+    "  tdc-hold FILE --vdd V --density D --periods N --slope PER_S --line-slope PER_PS_V --tolerance-pct PCT\n";
 
 class Options {
 public:
@@ -74,6 +78,11 @@ public:
 private:
     std::map<std::string, std::vector<std::string>> values_;
 };
+
+static TdcWindow tdc_window(const Options& options)
+{
+    return {options.number("--vdd"), options.number("--density"), options.count("--periods")};
+}
 
 static void print_series(std::FILE* file, const std::vector<std::pair<double, double>>& series)
 {
@@ -131,6 +140,20 @@ static Results run(int argc, char** argv)
     if (command == "tdc-step") {
         Options options(argc, argv, {"--target-ps"});
         return tdc_step(read_table(path), options.number("--target-ps"));
+    }
+    if (command == "tdc-run") {
+        Options options(argc, argv, {"--vdd", "--density", "--periods"});
+        return tdc_run(read_table(path), tdc_window(options));
+    }
+    if (command == "tdc-settled") {
+        Options options(argc, argv, {"--other", "--vdd", "--density", "--periods", "--reach-mv"});
+        return tdc_settled(read_table(path), read_table(options.text("--other")), tdc_window(options),
+                           options.number("--reach-mv") * 1e-3);
+    }
+    if (command == "tdc-hold") {
+        Options options(argc, argv, {"--vdd", "--density", "--periods", "--slope", "--line-slope", "--tolerance-pct"});
+        return tdc_hold(read_table(path), tdc_window(options), options.number("--slope"),
+                        options.number("--line-slope"), options.number("--tolerance-pct"));
     }
     throw std::runtime_error("unknown command " + command);
 }

@@ -575,6 +575,218 @@ static void test_tdc_step()
     expect_failure("unknown command", run("jitter " + in_cases("measure_tdc_step_best_first.txt")));
 }
 
+// a tdc bench record: rising reference edges at 2 ns + k 10 ns, vtdc on a ramp with a step of event_v for
+// each event, events at 1 ns (pair a) and 6 ns (pair b) after a rising edge, and edges entering the chain
+// at the given times after each rising edge, crossing one cell a step
+struct TdcCase {
+    int periods = 10;
+    double start = 1.2;
+    double rate = -2e5;
+    double event_v = 4e-3;
+    std::vector<int> counts = {1, 0, 1, 1, 0, 1, 0, 1, 1, 0};
+    double step = 100 * ps;
+    std::vector<double> entries = {6.0 * ns, 6.8 * ns, 7.6 * ns, 8.4 * ns};
+    bool with_pair_b = true;
+};
+
+static std::string write_tdc(const std::string& name, const TdcCase& c)
+{
+    double end = 2 * ns + c.periods * 10 * ns + 1 * ns;
+    std::vector<double> rises, falls, pair_a, pair_b;
+    for (int k = 0; k <= c.periods; ++k) {
+        rises.push_back(2 * ns + k * 10 * ns);
+        falls.push_back(7 * ns + k * 10 * ns);
+    }
+    for (size_t k = 0; k < c.counts.size(); ++k) {
+        if (c.counts[k] > 0)
+            pair_a.push_back(rises[k] + 1 * ns);
+        if (c.counts[k] > 1)
+            pair_b.push_back(rises[k] + 6 * ns);
+    }
+    std::vector<double> events = pair_a;
+    events.insert(events.end(), pair_b.begin(), pair_b.end());
+    TdcCase copy = c;
+    Waveform supply = [copy, events](double t) {
+        double v = copy.start + copy.rate * t;
+        for (double e : events)
+            v += copy.event_v * std::clamp((t - e) / (100 * ps) + 0.5, 0.0, 1.0);
+        return v;
+    };
+    auto toggling = [](const std::vector<double>& times) {
+        std::vector<double> up, down;
+        for (size_t i = 0; i < times.size(); ++i)
+            (i % 2 ? down : up).push_back(times[i]);
+        return clock(up, down, 20 * ps);
+    };
+
+    std::vector<std::string> names = {"v(ref)", "v(vtdc)", "v(xconverter.sa)"};
+    std::vector<Waveform> waves = {from(clock(rises, falls)), supply, from(toggling(pair_a))};
+    if (c.with_pair_b) {
+        names.push_back("v(xconverter.sb)");
+        waves.push_back(from(toggling(pair_b)));
+    }
+    std::vector<Points> cells(8);
+    for (int cell = 0; cell < 8; ++cell) {
+        std::vector<double> passes;
+        for (double rise : rises)
+            for (double entry : c.entries)
+                passes.push_back(rise + entry + cell * c.step);
+        cells[cell] = toggling(passes);
+    }
+    for (int cell = 0; cell < 8; ++cell) {
+        names.push_back("v(xtdc.a" + std::to_string(cell) + ")");
+        waves.push_back(from(cells[cell]));
+    }
+    for (int cell = 0; cell < 8; ++cell) {
+        names.push_back("v(xtdc.b" + std::to_string(cell) + ")");
+        Points chain = cells[cell];
+        waves.push_back([chain](double t) { return vdd - linear(chain, t); });
+    }
+    return write_table(name, names, waves, end);
+}
+
+static void test_tdc_run()
+{
+    // five events in the eight periods of the window, 0.2 over the mean of 0.6 a period
+    TdcCase base;
+    std::string path = write_tdc("tdc_run.txt", base);
+    Run result = run("tdc-run '" + path + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run edges", result, "edges", 32, 0);
+    expect("tdc-run step", result, "step_ps", 100, 0.01);
+    expect("tdc-run events", result, "events", 5, 0);
+    expect("tdc-run event charge", result, "event_mv", 4, 0.001);
+    expect("tdc-run raw drift", result, "drift_v_per_s", 5e4, 10);
+    expect("tdc-run drift at the mean rate", result, "net_drift_v_per_s", 4e4, 10);
+    expect("tdc-run start", result, "vtdc_start_v", 1.2 - 2e5 * 12 * ns + 4e-3, 1e-6);
+
+    // a slower chain, and edges that start before the window or end after the next rising edge
+    TdcCase slow = base;
+    slow.step = 200 * ps;
+    expect("tdc-run step doubled", run("tdc-run '" + write_tdc("tdc_run_slow.txt", slow) +
+                                       "' --vdd 1.8 --density 0.15 --periods 8"),
+           "step_ps", 200, 0.01);
+    TdcCase stray = base;
+    stray.entries = {5.2 * ns, 6.0 * ns, 6.8 * ns, 7.6 * ns, 8.4 * ns, 9.6 * ns};
+    Run strays = run("tdc-run '" + write_tdc("tdc_run_stray.txt", stray) + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run stray edges left out", strays, "edges", 32, 0);
+    expect("tdc-run stray edges step", strays, "step_ps", 100, 0.01);
+
+    // a window without events, whose charge is unknown, prints no drift at the mean rate
+    TdcCase quiet = base;
+    quiet.counts = std::vector<int>(10, 0);
+    Run silent = run("tdc-run '" + write_tdc("tdc_run_quiet.txt", quiet) + "' --vdd 1.8 --density 0.0625 --periods 1");
+    expect("tdc-run quiet drift", silent, "drift_v_per_s", -2e5, 10);
+    report("tdc-run quiet has no net drift", silent.out.find("net_drift") == std::string::npos, silent.out);
+
+    TdcCase idle = base;
+    idle.entries = {};
+    Run none = run("tdc-run '" + write_tdc("tdc_run_idle.txt", idle) + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run no edges", none, "edges", 0, 0);
+    report("tdc-run no edges has no step", none.out.find("step_ps") == std::string::npos, none.out);
+
+    expect_failure("tdc-run too few periods", run("tdc-run '" + path + "' --vdd 1.8 --density 0.15 --periods 10"),
+                   "rising edges");
+    TdcCase half = base;
+    half.with_pair_b = false;
+    expect_failure("tdc-run missing column", run("tdc-run '" + write_tdc("tdc_run_half.txt", half) +
+                                                 "' --vdd 1.8 --density 0.15 --periods 8"),
+                   "v(xconverter.sb)");
+    expect_failure("tdc-run density out of range", run("tdc-run '" + path + "' --vdd 1.8 --density 0 --periods 8"));
+    expect_failure("tdc-run no periods", run("tdc-run '" + path + "' --vdd 1.8 --density 0.15"));
+}
+
+// One event a period at density 1/4, so the window holds the mean exactly. The runs' means are the start,
+// the ramp's mean over 12 to 92 ns, and 5.4 events: one before the window and 4.4 from the eight in it.
+static double tdc_mean(const TdcCase& c)
+{
+    return c.start + c.rate * 52 * ns + 5.4 * c.event_v;
+}
+
+static void test_tdc_settled()
+{
+    TdcCase low;
+    low.counts = std::vector<int>(10, 1);
+    low.start = 1.19;
+    low.rate = -3.8e5;
+    low.step = 110 * ps;
+    TdcCase high = low;
+    high.start = 1.21;
+    high.rate = -4.2e5;
+    high.step = 100 * ps;
+    std::string below = write_tdc("tdc_below.txt", low), above = write_tdc("tdc_above.txt", high);
+    double mean_low = tdc_mean(low), mean_high = tdc_mean(high);
+    double slope = -4e4 / (mean_high - mean_low);
+    std::string options = " --vdd 1.8 --density 0.25 --periods 8 --reach-mv 30";
+
+    Run result = run("tdc-settled '" + below + "' --other '" + above + "'" + options);
+    expect("tdc-settled level", result, "settled_v", (mean_low + mean_high) / 2, 1e-6);
+    expect("tdc-settled slope", result, "drift_slope_per_s", slope, 10);
+    expect("tdc-settled time", result, "settle_time_us", -1e6 / slope, 1e-3);
+    expect("tdc-settled step", result, "settled_step_ps", 1 / (0.5 / 110 + 0.5 / 100), 0.001);
+    expect("tdc-settled low run", result, "low_net_drift_v_per_s", 2e4, 10);
+    Run swapped = run("tdc-settled '" + above + "' --other '" + below + "'" + options);
+    expect("tdc-settled either order", swapped, "settled_v", (mean_low + mean_high) / 2, 1e-6);
+    expect("tdc-settled either order step", swapped, "settled_step_ps", 1 / (0.5 / 110 + 0.5 / 100), 0.001);
+
+    // both runs falling: the level lies below the low run by half their distance
+    TdcCase fall_low = low, fall_high = high;
+    fall_low.rate = -4.1e5;
+    fall_high.rate = -4.3e5;
+    std::string falling_low = write_tdc("tdc_falling_low.txt", fall_low);
+    std::string falling_high = write_tdc("tdc_falling_high.txt", fall_high);
+    double a = tdc_mean(fall_low), b = tdc_mean(fall_high);
+    expect("tdc-settled below both runs",
+           run("tdc-settled '" + falling_low + "' --other '" + falling_high + "'" + options), "settled_v",
+           a - (-1e4) * (b - a) / (-3e4 - (-1e4)), 1e-6);
+    expect_failure("tdc-settled beyond reach", run("tdc-settled '" + falling_low + "' --other '" + falling_high +
+                                                   "' --vdd 1.8 --density 0.25 --periods 8 --reach-mv 5"),
+                   "beyond the reach");
+
+    // a drift that rises with vtdc holds nothing
+    TdcCase rise_low = low, rise_high = high;
+    rise_low.rate = -4.2e5;
+    rise_high.rate = -3.8e5;
+    expect_failure("tdc-settled rising drift", run("tdc-settled '" + write_tdc("tdc_rising_low.txt", rise_low) +
+                                                   "' --other '" + write_tdc("tdc_rising_high.txt", rise_high) +
+                                                   "'" + options),
+                   "holds no level");
+
+    TdcCase idle = low;
+    idle.entries = {};
+    expect_failure("tdc-settled run without edges",
+                   run("tdc-settled '" + below + "' --other '" + write_tdc("tdc_idle.txt", idle) + "'" + options),
+                   "no edge");
+    expect_failure("tdc-settled one run", run("tdc-settled '" + below + "'" + options), "--other");
+    expect_failure("tdc-settled garbled",
+                   run("tdc-settled " + in_cases("measure_tdc_step_no_column.txt") + " --other '" + above + "'" +
+                       options));
+}
+
+static void test_tdc_hold()
+{
+    // net drift 2e4 V/s against a fall of 2e6 /s leads 10 mV up, where the step is 1.18% shorter
+    TdcCase held;
+    held.counts = std::vector<int>(10, 1);
+    held.rate = -3.8e5;
+    std::string path = write_tdc("tdc_held.txt", held);
+    std::string options = " --vdd 1.8 --density 0.25 --periods 8 --line-slope 0.0119";
+    double shift = 100 * (1 - 1 / (1 + 100 * 0.0119 * 0.01));
+    Run result = run("tdc-hold '" + path + "'" + options + " --slope -2e6 --tolerance-pct 2");
+    expect("tdc-hold offset", result, "offset_mv", 10, 1e-3);
+    expect("tdc-hold step shift", result, "step_shift_pct", shift, 1e-4);
+    expect("tdc-hold level", result, "settled_v", tdc_mean(held) + 0.01, 1e-6);
+    expect("tdc-hold step", result, "step_ps", 100, 0.01);
+    expect("tdc-hold steeper slope", run("tdc-hold '" + path + "'" + options + " --slope -4e6 --tolerance-pct 2"),
+           "offset_mv", 5, 1e-3);
+    expect_failure("tdc-hold beyond tolerance", run("tdc-hold '" + path + "'" + options +
+                                                    " --slope -2e6 --tolerance-pct 1"),
+                   "does not hold");
+    expect_failure("tdc-hold rising slope", run("tdc-hold '" + path + "'" + options + " --slope 2e6 --tolerance-pct 2"));
+    expect_failure("tdc-hold falling line", run("tdc-hold '" + path + "' --vdd 1.8 --density 0.25 --periods 8 "
+                                                "--line-slope -0.0119 --slope -2e6 --tolerance-pct 2"));
+    expect_failure("tdc-hold no tolerance", run("tdc-hold '" + path + "'" + options + " --slope -2e6"));
+}
+
 int main(int argc, char** argv)
 {
     if (!start_tests(argc, argv, "obeclk_measure"))
@@ -592,6 +804,9 @@ int main(int argc, char** argv)
     test_startup();
     test_tuning();
     test_tdc_step();
+    test_tdc_run();
+    test_tdc_settled();
+    test_tdc_hold();
 
     return finish_tests();
 }

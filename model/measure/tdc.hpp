@@ -1,0 +1,25 @@
+#pragma once
+
+#include "measure.hpp"
+#include "table.hpp"
+
+// one converter run of the tdc bench over a window of whole reference periods from its second rising edge
+struct TdcWindow {
+    double vdd, density;
+    int periods;
+};
+
+struct TdcRun {
+    int edges = 0;
+    double step_ps = 0;
+    double vtdc_start = 0, vtdc_mean = 0, drift = 0;
+    int events = 0;
+    double surplus = 0;
+    bool has_net = false;
+    double net_drift = 0, event_v = 0;
+};
+
+TdcRun tdc_analyse(const Table& table, const TdcWindow& window);
+Results tdc_run(const Table& table, const TdcWindow& window);
+Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window, double reach_v);
+Results tdc_hold(const Table& table, const TdcWindow& window, double slope, double line_slope, double tolerance_pct);
