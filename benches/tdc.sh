@@ -79,10 +79,11 @@ field() {
 }
 
 # result_* from one run's record
+event=()
 read_run() {
     local name=$1 optional=${2:-} result
     result=$("$measure" tdc-run "$work/$name.txt" --vdd "$vdd" --density "${run_density[$name]}" \
-        --periods "${run_periods[$name]}") || fail "obeclk_measure tdc-run failed on $work/$name.txt"
+        --periods "${run_periods[$name]}" "${event[@]}") || fail "obeclk_measure tdc-run failed on $work/$name.txt"
     result_mean=$(field vtdc_mean_v "$result")
     result_drift=$(field drift_v_per_s "$result")
     result_offset=$(calc "$(field vtdc_start_v "$result") - ${run_start[$name]}")
@@ -151,6 +152,7 @@ read -r gain bleed < <(model "BEGIN {
     printf \"%.6g %.6g\n\", (sa*a22 - a12*sb)/det, (a11*sb - a21*sa)/det }")
 awk -v g="$gain" 'BEGIN { exit !(g > 0) }' \
     || fail "the converter drifts give no positive gain (g $gain, b $bleed), so it delivered no charge"
+echo "fit gain_per_s $gain bleed_per_s $bleed" >> "$work/tdc_progress.txt"
 
 # vtdc leaves its .ic by a few mV in the first period while the flying capacitors share charge,
 # so each later run starts that far short of its aim, as found at the two runs so far
@@ -165,11 +167,15 @@ start_for() {
 # Best density as a 12-bit code. Its pattern repeats only after hundreds of periods, so its
 # level comes from two runs of eight periods 10 mV either side of the vtdc of a 100 ps step,
 # each run's drift taken at the code's mean rate of events. Eight periods hold a whole number
-# of tap cycles, so every run sees the same chain load.
+# of tap cycles, so every run sees the same chain load. The charge of the events that the
+# window holds over the mean comes from the run's own periods. Where every period holds the
+# same count, it comes from the gain g of the drift model instead, g (vdd - v) over four
+# events a period.
 code=$(model "BEGIN { printf \"%d\", 4096*(1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal)) + 0.5 }")
 [ "$code" -ge 1 ] && [ "$code" -le 4096 ] || fail "best density code $code is out of range"
 density=$(calc "$code/4096")
 window=8
+event=(--event-gain "$(calc "$gain*10e-9/4")")
 prepare below "$code" 4096 "$(start_for "$(calc "$nominal - 0.01")")" $window
 prepare above "$code" 4096 "$(start_for "$(calc "$nominal + 0.01")")" $window
 launch below above
@@ -178,7 +184,7 @@ below_offset=$(calc "$result_mean - ${run_start[below]}")
 read_run above
 above_offset=$(calc "$result_mean - ${run_start[above]}")
 level=$("$measure" tdc-settled "$work/below.txt" --other "$work/above.txt" --vdd "$vdd" --density "$density" \
-    --periods $window --reach-mv 30) || fail "the converter holds no level near $nominal V at code $code"
+    --periods $window "${event[@]}" --reach-mv 30) || fail "the converter holds no level near $nominal V at code $code"
 echo "$level" > "$work/tdc_level.txt"
 vtdc_settled=$(field settled_v "$level")
 drift_slope=$(field drift_slope_per_s "$level")
@@ -192,7 +198,7 @@ drift_slope=$(field drift_slope_per_s "$level")
 prepare held "$code" 4096 "$(calc "$vtdc_settled - ($below_offset + $above_offset)/2")" $window
 prepare least 1 16 "$(start_for "$(settled 0.0625)")" 1
 launch held least
-held=$("$measure" tdc-hold "$work/held.txt" --vdd "$vdd" --density "$density" --periods $window \
+held=$("$measure" tdc-hold "$work/held.txt" --vdd "$vdd" --density "$density" --periods $window "${event[@]}" \
     --slope "$drift_slope" --line-slope "$line_slope" --tolerance-pct 1) \
     || fail "the converter does not hold the level of code $code, see $work/held.txt"
 echo "held density $density $(tr '\n' ' ' <<< "$held")" >> "$work/tdc_progress.txt"

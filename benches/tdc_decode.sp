@@ -103,6 +103,7 @@ xq7 q7 vdd q_load
 .ic v(vtdc)={vinit}
 
 .control
+set num_threads=1
 tran 10p 655n 0 30p
 
 let half = v(vdd)[0]/2

@@ -23,9 +23,10 @@ static const char* usage =
     "  startup FILE --signal COL --supply COL --vdd V --cycles N\n"
     "  tuning FILE\n"
     "  tdc-step FILE --target-ps PS\n"
-    "  tdc-run FILE --vdd V --density D --periods N\n"
-    "  tdc-settled FILE --other FILE --vdd V --density D --periods N --reach-mv MV\n"
-    "  tdc-hold FILE --vdd V --density D --periods N --slope PER_S --line-slope PER_PS_V --tolerance-pct PCT\n";
+    "  tdc-run FILE --vdd V --density D --periods N [--event-gain K]\n"
+    "  tdc-settled FILE --other FILE --vdd V --density D --periods N [--event-gain K] --reach-mv MV\n"
+    "  tdc-hold FILE --vdd V --density D --periods N [--event-gain K] --slope PER_S --line-slope PER_PS_V\n"
+    "           --tolerance-pct PCT\n";
 
 class Options {
 public:
@@ -81,7 +82,13 @@ private:
 
 static TdcWindow tdc_window(const Options& options)
 {
-    return {options.number("--vdd"), options.number("--density"), options.count("--periods")};
+    TdcWindow window = {options.number("--vdd"), options.number("--density"), options.count("--periods")};
+    if (options.has("--event-gain")) {
+        window.event_gain = options.number("--event-gain");
+        if (!(window.event_gain > 0 && window.event_gain < 1))
+            throw std::runtime_error("--event-gain must lie in (0, 1)");
+    }
+    return window;
 }
 
 static void print_series(std::FILE* file, const std::vector<std::pair<double, double>>& series)
@@ -142,16 +149,17 @@ static Results run(int argc, char** argv)
         return tdc_step(read_table(path), options.number("--target-ps"));
     }
     if (command == "tdc-run") {
-        Options options(argc, argv, {"--vdd", "--density", "--periods"});
+        Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain"});
         return tdc_run(read_table(path), tdc_window(options));
     }
     if (command == "tdc-settled") {
-        Options options(argc, argv, {"--other", "--vdd", "--density", "--periods", "--reach-mv"});
+        Options options(argc, argv, {"--other", "--vdd", "--density", "--periods", "--event-gain", "--reach-mv"});
         return tdc_settled(read_table(path), read_table(options.text("--other")), tdc_window(options),
                            options.number("--reach-mv") * 1e-3);
     }
     if (command == "tdc-hold") {
-        Options options(argc, argv, {"--vdd", "--density", "--periods", "--slope", "--line-slope", "--tolerance-pct"});
+        Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain", "--slope", "--line-slope",
+                                     "--tolerance-pct"});
         return tdc_hold(read_table(path), tdc_window(options), options.number("--slope"),
                         options.number("--line-slope"), options.number("--tolerance-pct"));
     }

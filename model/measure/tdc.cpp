@@ -112,12 +112,15 @@ TdcRun tdc_analyse(const Table& table, const TdcWindow& window)
     }
     if (variance > 0) {
         run.event_v = covariance / variance;
+        run.event_measured = true;
         if (!(run.event_v > 0))
             throw std::runtime_error(table.path + ": vtdc does not rise with the events of a period");
+    } else if (window.event_gain > 0) {
+        run.event_v = window.event_gain * (window.vdd - run.vtdc_mean);
     }
 
     // the drift at the density's own mean rate of events, which the window holds only to within one event
-    if (std::fabs(run.surplus) < 0.01 || variance > 0) {
+    if (std::fabs(run.surplus) < 0.01 || run.event_v > 0) {
         run.has_net = true;
         run.net_drift = (change - run.surplus * run.event_v) / (close - open);
     }
@@ -166,7 +169,7 @@ static Results common(const TdcRun& run)
     results.push_back({"events", static_cast<double>(run.events)});
     results.push_back({"event_surplus", run.surplus});
     if (run.event_v > 0)
-        results.push_back({"event_mv", run.event_v * 1e3});
+        results.push_back({run.event_measured ? "event_mv" : "event_given_mv", run.event_v * 1e3});
     if (run.has_net)
         results.push_back({"net_drift_v_per_s", run.net_drift});
     return results;
@@ -183,8 +186,8 @@ static TdcRun settling_run(const Table& table, const TdcWindow& window)
     if (run.edges == 0)
         throw std::runtime_error(table.path + ": no edge crossed the chain");
     if (!run.has_net)
-        throw std::runtime_error(table.path + ": the events of every period are equal and short of the density's "
-                                              "mean, so their charge cannot be told from the load");
+        throw std::runtime_error(table.path + ": the events of every period are equal and off the density's "
+                                              "mean, so their charge cannot be told from the load (give --event-gain)");
     return run;
 }
 

@@ -4,9 +4,11 @@
 #include "table.hpp"
 
 // one converter run of the tdc bench over a window of whole reference periods from its second rising edge
+// event_gain, the charge of one event as a share of vdd less vtdc, stands in where the run cannot tell it
 struct TdcWindow {
     double vdd, density;
     int periods;
+    double event_gain = 0;
 };
 
 struct TdcRun {
@@ -15,7 +17,7 @@ struct TdcRun {
     double vtdc_start = 0, vtdc_mean = 0, drift = 0;
     int events = 0;
     double surplus = 0;
-    bool has_net = false;
+    bool has_net = false, event_measured = false;
     double net_drift = 0, event_v = 0;
 };
 

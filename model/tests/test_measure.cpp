@@ -678,6 +678,24 @@ static void test_tdc_run()
     expect("tdc-run quiet drift", silent, "drift_v_per_s", -2e5, 10);
     report("tdc-run quiet has no net drift", silent.out.find("net_drift") == std::string::npos, silent.out);
 
+    // one event in every period against a mean of 0.96: the charge comes from the given gain
+    TdcCase even = base;
+    even.counts = std::vector<int>(10, 1);
+    std::string regular = write_tdc("tdc_run_even.txt", even);
+    double gain = 4e-3 / (vdd - (1.2 - 2e5 * 52 * ns + 5.4 * 4e-3));
+    char gain_text[32];
+    std::snprintf(gain_text, sizeof gain_text, "%.12g", gain);
+    Run given = run("tdc-run '" + regular + "' --vdd 1.8 --density 0.24 --periods 8 --event-gain " + gain_text);
+    expect("tdc-run given event charge", given, "event_given_mv", 4, 1e-4);
+    expect("tdc-run drift with given charge", given, "net_drift_v_per_s", (0.016 - 0.32 * 4e-3) / (80 * ns), 10);
+    Run unknown = run("tdc-run '" + regular + "' --vdd 1.8 --density 0.24 --periods 8");
+    report("tdc-run even without gain has no net drift", unknown.status == 0 &&
+           unknown.out.find("net_drift") == std::string::npos, unknown.out);
+    expect("tdc-run even at the exact mean", run("tdc-run '" + regular + "' --vdd 1.8 --density 0.25 --periods 8"),
+           "net_drift_v_per_s", 2e5, 10);
+    expect_failure("tdc-run event gain out of range",
+                   run("tdc-run '" + regular + "' --vdd 1.8 --density 0.24 --periods 8 --event-gain 2"));
+
     TdcCase idle = base;
     idle.entries = {};
     Run none = run("tdc-run '" + write_tdc("tdc_run_idle.txt", idle) + "' --vdd 1.8 --density 0.15 --periods 8");
@@ -756,6 +774,19 @@ static void test_tdc_settled()
     expect_failure("tdc-settled run without edges",
                    run("tdc-settled '" + below + "' --other '" + write_tdc("tdc_idle.txt", idle) + "'" + options),
                    "no edge");
+    TdcCase off_low = low, off_high = high;
+    off_low.step = off_high.step = 100 * ps;
+    std::string uneven_low = write_tdc("tdc_uneven_low.txt", off_low), uneven_high = write_tdc("tdc_uneven_high.txt",
+                                                                                              off_high);
+    expect_failure("tdc-settled even periods off the mean",
+                   run("tdc-settled '" + uneven_low + "' --other '" + uneven_high +
+                       "' --vdd 1.8 --density 0.24 --periods 8 --reach-mv 30"),
+                   "--event-gain");
+    expect("tdc-settled even periods with a gain",
+           run("tdc-settled '" + uneven_low + "' --other '" + uneven_high +
+               "' --vdd 1.8 --density 0.24 --periods 8 --reach-mv 30 --event-gain 0.0068"),
+           "drift_slope_per_s", (-4e4 - 0.32 * 0.0068 * (mean_low - mean_high) / (80 * ns)) / (mean_high - mean_low),
+           10);
     expect_failure("tdc-settled one run", run("tdc-settled '" + below + "'" + options), "--other");
     expect_failure("tdc-settled garbled",
                    run("tdc-settled " + in_cases("measure_tdc_step_no_column.txt") + " --other '" + above + "'" +
