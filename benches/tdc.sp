@@ -104,11 +104,11 @@ xq7 q7 vdd q_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(vtdc) v(xconverter.sa) v(xconverter.sb)
+save v(ref) v(tap0) v(vtdc) v(xconverter.sa) v(xconverter.sb)
 + v(xtdc.a0) v(xtdc.a1) v(xtdc.a2) v(xtdc.a3) v(xtdc.a4) v(xtdc.a5) v(xtdc.a6) v(xtdc.a7)
 + v(xtdc.b0) v(xtdc.b1) v(xtdc.b2) v(xtdc.b3) v(xtdc.b4) v(xtdc.b5) v(xtdc.b6) v(xtdc.b7)
 tran 10p @TSTOP@ 0 30p
-wrdata @RECORD@ v(ref) v(vtdc) v(xconverter.sa) v(xconverter.sb)
+wrdata @RECORD@ v(ref) v(tap0) v(vtdc) v(xconverter.sa) v(xconverter.sb)
 + v(xtdc.a0) v(xtdc.a1) v(xtdc.a2) v(xtdc.a3) v(xtdc.a4) v(xtdc.a5) v(xtdc.a6) v(xtdc.a7)
 + v(xtdc.b0) v(xtdc.b1) v(xtdc.b2) v(xtdc.b3) v(xtdc.b4) v(xtdc.b5) v(xtdc.b6) v(xtdc.b7)
 .endc

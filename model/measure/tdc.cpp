@@ -56,6 +56,14 @@ static std::vector<double> cell_crossings(const Table& table, int cell)
     return found;
 }
 
+static std::vector<double> falling_edges(const std::vector<double>& time, const std::vector<double>& signal, double vdd)
+{
+    std::vector<double> inverted;
+    for (double value : signal)
+        inverted.push_back(vdd - value);
+    return rising_edges(time, inverted, vdd);
+}
+
 static const double* first_after(const std::vector<double>& list, double t)
 {
     auto next = std::upper_bound(list.begin(), list.end(), t);
@@ -125,17 +133,28 @@ TdcRun tdc_analyse(const Table& table, const TdcWindow& window)
         run.net_drift = (change - run.surplus * run.event_v) / (close - open);
     }
 
-    // Mean step of every edge that crosses all eight cells while ref is low, starting 0.5 ns after the
-    // falling edge and done before the next rising edge, at most eight a period.
+    // Mean step of every tap 0 edge from 800 ps after the falling reference edge on that crosses all eight
+    // cells before the next rising edge. Cell 0 is looked for from 200 ps after the tap edge, so that the
+    // front that the opening gate makes, or a tap edge that meets it in the entry cell, is never taken for an
+    // edge, as in the edge sums of the source deck.
+    std::vector<double> taps = toggles(time, table.column("v(tap0)"), window.vdd);
     std::vector<std::vector<double>> cells;
     for (int cell = 0; cell < 8; ++cell)
         cells.push_back(cell_crossings(table, cell));
+    std::vector<double> falls = falling_edges(time, table.column("v(ref)"), window.vdd);
     double total = 0;
     for (size_t m = 0; m < periods; ++m) {
-        double low = rises[1 + m] + 5.5e-9, high = rises[2 + m], search = low;
-        for (int attempt = 0; attempt < 8; ++attempt) {
-            const double* entry = first_after(cells[0], search);
-            if (!entry || *entry > high)
+        const double* fall = first_after(falls, rises[1 + m]);
+        if (!fall || *fall > rises[2 + m])
+            throw std::runtime_error(table.path + ": no falling edge of v(ref) after the rising edge at " +
+                                     std::to_string(rises[1 + m] * 1e9) + " ns");
+        double search = *fall + 0.8e-9, high = rises[2 + m];
+        for (int attempt = 0; attempt < 12; ++attempt) {
+            const double* tap = first_after(taps, search);
+            if (!tap)
+                break;
+            const double* entry = first_after(cells[0], *tap + 200e-12);
+            if (!entry)
                 break;
             double t = *entry;
             bool reached = true;
@@ -150,7 +169,7 @@ TdcRun tdc_analyse(const Table& table, const TdcWindow& window)
                 break;
             total += (t - *entry) / 7;
             ++run.edges;
-            search = *entry + 20e-12;
+            search = *tap + 50e-12;
         }
     }
     if (run.edges > 0)

@@ -575,9 +575,10 @@ static void test_tdc_step()
     expect_failure("unknown command", run("jitter " + in_cases("measure_tdc_step_best_first.txt")));
 }
 
-// a tdc bench record: rising reference edges at 2 ns + k 10 ns, vtdc on a ramp with a step of event_v for
-// each event, events at 1 ns (pair a) and 6 ns (pair b) after a rising edge, and edges entering the chain
-// at the given times after each rising edge, crossing one cell a step
+// A tdc bench record: rising reference edges at 2 ns + k 10 ns, vtdc on a ramp with a step of event_v for
+// each event, and events at 1 ns (pair a) and 6 ns (pair b) after a rising edge. Tap 0 edges enter the chain
+// 600 ps after they come, at the given times after each rising edge, and cross one cell a step. A glitch
+// crosses cell 0 twice without a tap edge.
 struct TdcCase {
     int periods = 10;
     double start = 1.2;
@@ -585,7 +586,8 @@ struct TdcCase {
     double event_v = 4e-3;
     std::vector<int> counts = {1, 0, 1, 1, 0, 1, 0, 1, 1, 0};
     double step = 100 * ps;
-    std::vector<double> entries = {6.0 * ns, 6.8 * ns, 7.6 * ns, 8.4 * ns};
+    std::vector<double> entries = {6.6 * ns, 7.4 * ns, 8.2 * ns, 9.0 * ns};
+    std::vector<double> glitches = {};
     bool with_pair_b = true;
 };
 
@@ -619,8 +621,14 @@ static std::string write_tdc(const std::string& name, const TdcCase& c)
         return clock(up, down, 20 * ps);
     };
 
-    std::vector<std::string> names = {"v(ref)", "v(vtdc)", "v(xconverter.sa)"};
-    std::vector<Waveform> waves = {from(clock(rises, falls)), supply, from(toggling(pair_a))};
+    std::vector<double> tap_edges;
+    for (double rise : rises)
+        for (double entry : c.entries)
+            tap_edges.push_back(rise + entry - 600 * ps);
+
+    std::vector<std::string> names = {"v(ref)", "v(tap0)", "v(vtdc)", "v(xconverter.sa)"};
+    std::vector<Waveform> waves = {from(clock(rises, falls)), from(toggling(tap_edges)), supply,
+                                   from(toggling(pair_a))};
     if (c.with_pair_b) {
         names.push_back("v(xconverter.sb)");
         waves.push_back(from(toggling(pair_b)));
@@ -628,9 +636,14 @@ static std::string write_tdc(const std::string& name, const TdcCase& c)
     std::vector<Points> cells(8);
     for (int cell = 0; cell < 8; ++cell) {
         std::vector<double> passes;
-        for (double rise : rises)
+        for (double rise : rises) {
             for (double entry : c.entries)
                 passes.push_back(rise + entry + cell * c.step);
+            if (cell == 0)
+                for (double glitch : c.glitches)
+                    passes.push_back(rise + glitch);
+        }
+        std::sort(passes.begin(), passes.end());
         cells[cell] = toggling(passes);
     }
     for (int cell = 0; cell < 8; ++cell) {
@@ -666,10 +679,17 @@ static void test_tdc_run()
                                        "' --vdd 1.8 --density 0.15 --periods 8"),
            "step_ps", 200, 0.01);
     TdcCase stray = base;
-    stray.entries = {5.2 * ns, 6.0 * ns, 6.8 * ns, 7.6 * ns, 8.4 * ns, 9.6 * ns};
+    stray.entries = {5.2 * ns, 6.6 * ns, 7.4 * ns, 8.2 * ns, 9.0 * ns, 9.6 * ns};
     Run strays = run("tdc-run '" + write_tdc("tdc_run_stray.txt", stray) + "' --vdd 1.8 --density 0.15 --periods 8");
     expect("tdc-run stray edges left out", strays, "edges", 32, 0);
     expect("tdc-run stray edges step", strays, "step_ps", 100, 0.01);
+
+    // the opening gate's front crosses cell 0 and back, and the next cell only with the next tap edge
+    TdcCase front = base;
+    front.glitches = {5.93 * ns, 6.01 * ns};
+    Run fronts = run("tdc-run '" + write_tdc("tdc_run_front.txt", front) + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run gate front left out", fronts, "edges", 32, 0);
+    expect("tdc-run gate front step", fronts, "step_ps", 100, 0.01);
 
     // a window without events, whose charge is unknown, prints no drift at the mean rate
     TdcCase quiet = base;
@@ -709,6 +729,8 @@ static void test_tdc_run()
     expect_failure("tdc-run missing column", run("tdc-run '" + write_tdc("tdc_run_half.txt", half) +
                                                  "' --vdd 1.8 --density 0.15 --periods 8"),
                    "v(xconverter.sb)");
+    expect_failure("tdc-run other table", run("tdc-run " + in_cases("measure_tdc_step_best_first.txt") +
+                                              " --vdd 1.8 --density 0.15 --periods 8"));
     expect_failure("tdc-run density out of range", run("tdc-run '" + path + "' --vdd 1.8 --density 0 --periods 8"));
     expect_failure("tdc-run no periods", run("tdc-run '" + path + "' --vdd 1.8 --density 0.15"));
 }
