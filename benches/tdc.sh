@@ -87,6 +87,7 @@ read_run() {
     result_mean=$(field vtdc_mean_v "$result")
     result_drift=$(field drift_v_per_s "$result")
     result_offset=$(calc "$(field vtdc_start_v "$result") - ${run_start[$name]}")
+    result_net=$(field net_drift_v_per_s "$result")
     result_step=$(field step_ps "$result")
     if [ -z "$result_step" ]; then
         [ -n "$optional" ] || fail "no edge crossed the chain in $name"
@@ -164,46 +165,62 @@ start_for() {
     }'
 }
 
-# Best density as a 12-bit code. Its pattern repeats only after hundreds of periods, so its
-# level comes from two runs of eight periods 10 mV either side of the vtdc of a 100 ps step,
-# each run's drift taken at the code's mean rate of events. Eight periods hold a whole number
-# of tap cycles, so every run sees the same chain load. The charge of the events that the
-# window holds over the mean comes from the run's own periods. Where every period holds the
-# same count, it comes from the gain g of the drift model instead, g (vdd - v) over four
-# events a period.
-code=$(model "BEGIN { printf \"%d\", 4096*(1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal)) + 0.5 }")
-[ "$code" -ge 1 ] && [ "$code" -le 4096 ] || fail "best density code $code is out of range"
-density=$(calc "$code/4096")
+# The drift model's code for a 100 ps step. Its pattern repeats only after hundreds of periods,
+# so its level comes from two runs of eight periods 10 mV either side of the vtdc of a 100 ps
+# step, each run's drift taken at the code's mean rate of events. Eight periods hold a whole
+# number of tap cycles, so every run sees the same chain load. The charge of the events that
+# the window holds over the mean comes from the run's own periods. Where every period holds the
+# same count, it comes from the gain g of the drift model instead, g (vdd - v) over four events
+# a period. The two runs also place the vtdc of a 100 ps step with the converter supplying the
+# chain, and the code that would hold that level follows from their net drifts there.
+model_code=$(model "BEGIN { printf \"%d\", 4096*(1e-6*chain($nominal)/300e-12 + b*$nominal)/(g*(s - $nominal)) + 0.5 }")
+[ "$model_code" -ge 1 ] && [ "$model_code" -le 4096 ] || fail "density code $model_code of the drift model is out of range"
 window=8
 event=(--event-gain "$(calc "$gain*10e-9/4")")
-prepare below "$code" 4096 "$(start_for "$(calc "$nominal - 0.01")")" $window
-prepare above "$code" 4096 "$(start_for "$(calc "$nominal + 0.01")")" $window
+prepare below "$model_code" 4096 "$(start_for "$(calc "$nominal - 0.01")")" $window
+prepare above "$model_code" 4096 "$(start_for "$(calc "$nominal + 0.01")")" $window
 launch below above
 read_run below
 below_offset=$(calc "$result_mean - ${run_start[below]}")
 read_run above
 above_offset=$(calc "$result_mean - ${run_start[above]}")
-level=$("$measure" tdc-settled "$work/below.txt" --other "$work/above.txt" --vdd "$vdd" --density "$density" \
-    --periods $window "${event[@]}" --reach-mv 30) || fail "the converter holds no level near $nominal V at code $code"
+level=$("$measure" tdc-settled "$work/below.txt" --other "$work/above.txt" --vdd "$vdd" \
+    --density "$(calc "$model_code/4096")" --periods $window "${event[@]}" --reach-mv 30 --target-ps 100) \
+    || fail "the converter holds no level near $nominal V at code $model_code"
 echo "$level" > "$work/tdc_level.txt"
-vtdc_settled=$(field settled_v "$level")
 drift_slope=$(field drift_slope_per_s "$level")
+target=$(field target_v "$level")
+code=$(awk -v d="$(field target_density "$level")" 'BEGIN { c = int(4096*d + 0.5); if (c < 1) c = 1; print c }')
+[ "$code" -le 4096 ] || fail "best density code $code is out of range"
+density=$(calc "$code/4096")
 
-# The step is printed from a run of the code started at its settled level, which must hold that
-# level: the level its own drift leads to may move the step by at most 1%, an eighth of the
-# row. Beside it runs the least density for the long end of the reach. Its one event in four
-# periods lies after its window, so that run starts at its settled vtdc and decays slightly
-# across the window. If no edge crosses all eight cells there, the step is past any target and
-# is not printed.
-prepare held "$code" 4096 "$(calc "$vtdc_settled - ($below_offset + $above_offset)/2")" $window
+# The step is printed from a run of that code started at its level, which must hold it: the
+# level its own drift leads to may move the step by at most 1%, an eighth of the row. A run
+# that misses is run once more from that level before it is judged. Beside it runs the least
+# density for the long end of the reach. Its one event in four periods lies after its window,
+# so that run starts at its settled vtdc and decays slightly across the window. If no edge
+# crosses all eight cells there, the step is past any target and is not printed.
+launch_all() {
+    while [ $# -gt 0 ]; do
+        launch "${@:1:2}"
+        shift $(($# < 2 ? $# : 2))
+    done
+}
+hold() {
+    "$measure" tdc-hold "$work/$1.txt" --vdd "$vdd" --density "$density" --periods $window "${event[@]}" \
+        --slope "$drift_slope" --line-slope "$line_slope" --tolerance-pct 1
+}
+offset=$(calc "($below_offset + $above_offset)/2")
+prepare held "$code" 4096 "$(calc "$target - $offset")" $window
 prepare least 1 16 "$(start_for "$(settled 0.0625)")" 1
 launch held least
-held=$("$measure" tdc-hold "$work/held.txt" --vdd "$vdd" --density "$density" --periods $window "${event[@]}" \
-    --slope "$drift_slope" --line-slope "$line_slope" --tolerance-pct 1) \
-    || fail "the converter does not hold the level of code $code, see $work/held.txt"
-echo "held density $density $(tr '\n' ' ' <<< "$held")" >> "$work/tdc_progress.txt"
-best_step=$(field step_ps "$held")
-best_mean=$(field vtdc_mean_v "$held")
+again=()
+if ! held=$(hold held); then
+    read_run held
+    prepare held_again "$code" 4096 \
+        "$(calc "$result_mean - ($result_net)/($drift_slope) - $offset")" $window
+    again+=(held_again)
+fi
 read_run least optional
 
 # The least-density window holds no event, so its drift is the load alone, and with the events
@@ -225,7 +242,6 @@ least_settled=$(model "BEGIN { v = $result_mean; net = $least_net
     slope = g/16 + (drift(0, v - 0.01) - drift(0, v + 0.01))/0.02
     printf \"%.4f\", v + net/slope }")
 full_settled=$(settled 1)
-again=()
 if off_by_15mv "$least_settled" "$least_mean"; then
     prepare least_again 1 16 "$(start_for "$least_settled")" 1
     again+=(least_again)
@@ -234,7 +250,12 @@ if off_by_15mv "$full_settled" "$full_mean"; then
     prepare full_again 16 16 "$(start_for "$full_settled")" 1
     again+=(full_again)
 fi
-[ ${#again[@]} -eq 0 ] || launch "${again[@]}"
+launch_all "${again[@]}"
+if [[ " ${again[*]} " == *" held_again "* ]]; then
+    held=$(hold held_again) || fail "the converter does not hold the level of code $code, see $work/held_again.txt"
+fi
+echo "held density $density $(tr '\n' ' ' <<< "$held")" >> "$work/tdc_progress.txt"
+best_step=$(field step_ps "$held")
 if [[ " ${again[*]} " == *" least_again "* ]]; then
     read_run least_again optional
     if [ "$result_step" != none ]; then
@@ -267,13 +288,16 @@ best=$(field best_density "$results")
 awk -v b="$best" -v c="$density" 'BEGIN { d = b - c; exit !(d < 1e-5 && d > -1e-5) }' \
     || echo "the least error is at density $best, not at the code of a 100 ps step" >&2
 echo "best_code = $code"
-echo "vtdc_v = $best_mean"
-echo "vtdc_settled_v = $vtdc_settled"
+echo "vtdc_v = $(field vtdc_mean_v "$held")"
+echo "vtdc_settled_v = $(field settled_v "$held")"
 echo "vtdc_offset_mv = $(field offset_mv "$held")"
 echo "vtdc_net_drift_v_per_s = $(field net_drift_v_per_s "$held")"
 echo "step_shift_pct = $(field step_shift_pct "$held")"
-echo "settled_step_ps = $(field settled_step_ps "$level")"
 echo "settle_time_us = $(field settle_time_us "$level")"
+echo "target_vtdc_v = $target"
+echo "model_code = $model_code"
+echo "model_code_vtdc_v = $(field settled_v "$level")"
+echo "model_code_step_ps = $(field settled_step_ps "$level")"
 echo "vtdc_full_v = $full_mean"
 echo "vtdc_least_v = $least_mean"
 echo "step_min_ps = $full_step"

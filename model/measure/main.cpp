@@ -25,6 +25,7 @@ static const char* usage =
     "  tdc-step FILE --target-ps PS\n"
     "  tdc-run FILE --vdd V --density D --periods N [--event-gain K]\n"
     "  tdc-settled FILE --other FILE --vdd V --density D --periods N [--event-gain K] --reach-mv MV\n"
+    "           [--target-ps PS]\n"
     "  tdc-hold FILE --vdd V --density D --periods N [--event-gain K] --slope PER_S --line-slope PER_PS_V\n"
     "           --tolerance-pct PCT\n";
 
@@ -153,9 +154,16 @@ static Results run(int argc, char** argv)
         return tdc_run(read_table(path), tdc_window(options));
     }
     if (command == "tdc-settled") {
-        Options options(argc, argv, {"--other", "--vdd", "--density", "--periods", "--event-gain", "--reach-mv"});
+        Options options(argc, argv, {"--other", "--vdd", "--density", "--periods", "--event-gain", "--reach-mv",
+                                     "--target-ps"});
+        double target = 0;
+        if (options.has("--target-ps")) {
+            target = options.number("--target-ps");
+            if (!(target > 0))
+                throw std::runtime_error("--target-ps must be positive");
+        }
         return tdc_settled(read_table(path), read_table(options.text("--other")), tdc_window(options),
-                           options.number("--reach-mv") * 1e-3);
+                           options.number("--reach-mv") * 1e-3, target);
     }
     if (command == "tdc-hold") {
         Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain", "--slope", "--line-slope",

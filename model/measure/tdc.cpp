@@ -95,6 +95,7 @@ TdcRun tdc_analyse(const Table& table, const TdcWindow& window)
     run.vtdc_mean = integral(time, vtdc, open, close) / (close - open);
     double change = value_at(time, vtdc, close) - run.vtdc_start;
     run.drift = change / (close - open);
+    run.period = (close - open) / periods;
 
     // events, one a pair state toggle, and the charge of one from how the period steps follow the events
     std::vector<double> events = toggles(time, table.column("v(xconverter.sa)"), window.vdd);
@@ -211,8 +212,9 @@ static TdcRun settling_run(const Table& table, const TdcWindow& window)
 }
 
 // The level that the converter holds is where the net drift of two runs at one code crosses zero, and the
-// step there is interpolated in 1/step, which is near linear in vtdc.
-Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window, double reach_v)
+// step there is interpolated in 1/step, which is near linear in vtdc. With a target step, the density that
+// would hold the level of that step follows from the net drift there and the charge of one event.
+Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window, double reach_v, double target_ps)
 {
     if (!(reach_v >= 0))
         throw std::runtime_error("--reach-mv must not be negative");
@@ -229,18 +231,40 @@ Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window
     if (settled < a.vtdc_mean - reach_v || settled > b.vtdc_mean + reach_v)
         throw std::runtime_error("vtdc settles at " + std::to_string(settled) + " V, beyond the reach of the runs at " +
                                  std::to_string(a.vtdc_mean) + " and " + std::to_string(b.vtdc_mean) + " V");
+    auto along = [&](double fraction, double x, double y) { return x + fraction * (y - x); };
     double fraction = (settled - a.vtdc_mean) / (b.vtdc_mean - a.vtdc_mean);
-    double inverse = 1 / a.step_ps + fraction * (1 / b.step_ps - 1 / a.step_ps);
-    return {{"settled_v", settled},
-            {"settled_step_ps", 1 / inverse},
-            {"drift_slope_per_s", slope},
-            {"settle_time_us", -1e6 / slope},
-            {"low_vtdc_v", a.vtdc_mean},
-            {"low_net_drift_v_per_s", a.net_drift},
-            {"low_step_ps", a.step_ps},
-            {"high_vtdc_v", b.vtdc_mean},
-            {"high_net_drift_v_per_s", b.net_drift},
-            {"high_step_ps", b.step_ps}};
+    Results results = {{"settled_v", settled},
+                       {"settled_step_ps", 1 / along(fraction, 1 / a.step_ps, 1 / b.step_ps)},
+                       {"drift_slope_per_s", slope},
+                       {"settle_time_us", -1e6 / slope},
+                       {"low_vtdc_v", a.vtdc_mean},
+                       {"low_net_drift_v_per_s", a.net_drift},
+                       {"low_step_ps", a.step_ps},
+                       {"high_vtdc_v", b.vtdc_mean},
+                       {"high_net_drift_v_per_s", b.net_drift},
+                       {"high_step_ps", b.step_ps}};
+    if (target_ps > 0) {
+        if (a.step_ps == b.step_ps)
+            throw std::runtime_error("the two runs give one step, so no vtdc of a " + std::to_string(target_ps) +
+                                     " ps step follows");
+        double at = (1 / target_ps - 1 / a.step_ps) / (1 / b.step_ps - 1 / a.step_ps);
+        double level = along(at, a.vtdc_mean, b.vtdc_mean);
+        if (level < a.vtdc_mean - reach_v || level > b.vtdc_mean + reach_v)
+            throw std::runtime_error("a step of " + std::to_string(target_ps) + " ps lies at " + std::to_string(level) +
+                                     " V, beyond the reach of the runs");
+        double event_v = along(at, a.event_v, b.event_v);
+        if (!(event_v > 0))
+            throw std::runtime_error("no charge of an event is known, so no density follows (give --event-gain)");
+        double density = window.density - along(at, a.net_drift, b.net_drift) * along(at, a.period, b.period) /
+                                              (4 * event_v);
+        if (!(density > 0 && density <= 1))
+            throw std::runtime_error("a step of " + std::to_string(target_ps) + " ps asks for density " +
+                                     std::to_string(density) + ", outside the skip range");
+        results.push_back({"target_v", level});
+        results.push_back({"target_density", density});
+        results.push_back({"target_event_mv", event_v * 1e3});
+    }
+    return results;
 }
 
 // A run started at the settled level holds it if the level that its own net drift points to gives the

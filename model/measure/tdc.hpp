@@ -14,7 +14,7 @@ struct TdcWindow {
 struct TdcRun {
     int edges = 0;
     double step_ps = 0;
-    double vtdc_start = 0, vtdc_mean = 0, drift = 0;
+    double vtdc_start = 0, vtdc_mean = 0, drift = 0, period = 0;
     int events = 0;
     double surplus = 0;
     bool has_net = false, event_measured = false;
@@ -23,5 +23,6 @@ struct TdcRun {
 
 TdcRun tdc_analyse(const Table& table, const TdcWindow& window);
 Results tdc_run(const Table& table, const TdcWindow& window);
-Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window, double reach_v);
+Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window, double reach_v,
+                    double target_ps = 0);
 Results tdc_hold(const Table& table, const TdcWindow& window, double slope, double line_slope, double tolerance_pct);

@@ -735,11 +735,17 @@ static void test_tdc_run()
     expect_failure("tdc-run no periods", run("tdc-run '" + path + "' --vdd 1.8 --density 0.15"));
 }
 
-// One event a period at density 1/4, so the window holds the mean exactly. The runs' means are the start,
-// the ramp's mean over 12 to 92 ns, and 5.4 events: one before the window and 4.4 from the eight in it.
+// mean vtdc over the window of eight periods from 12 to 92 ns: the start, the ramp's mean, every event
+// before the window and each event in it for the share of the window after it
 static double tdc_mean(const TdcCase& c)
 {
-    return c.start + c.rate * 52 * ns + 5.4 * c.event_v;
+    double events = 0;
+    for (size_t k = 0; k < c.counts.size(); ++k)
+        for (int n = 0; n < c.counts[k]; ++n) {
+            double t = 2 * ns + k * 10 * ns + (n == 0 ? 1 : 6) * ns;
+            events += t < 12 * ns ? 1 : t < 92 * ns ? (92 * ns - t) / (80 * ns) : 0;
+        }
+    return c.start + c.rate * 52 * ns + events * c.event_v;
 }
 
 static void test_tdc_settled()
@@ -809,6 +815,33 @@ static void test_tdc_settled()
                "' --vdd 1.8 --density 0.24 --periods 8 --reach-mv 30 --event-gain 0.0068"),
            "drift_slope_per_s", (-4e4 - 0.32 * 0.0068 * (mean_low - mean_high) / (80 * ns)) / (mean_high - mean_low),
            10);
+    // with the events of the base case, 0.2 over the mean in both runs, a step of 105 ps lies at 10/21 of the
+    // way from the low run, where the net drift is 2e4 - 4e4 10/21 V/s
+    TdcCase target_low = TdcCase(), target_high = TdcCase();
+    target_low.start = 1.19;
+    target_low.rate = -2.2e5;
+    target_low.step = 110 * ps;
+    target_high.start = 1.21;
+    target_high.rate = -2.6e5;
+    std::string aim_low = write_tdc("tdc_aim_low.txt", target_low), aim_high = write_tdc("tdc_aim_high.txt",
+                                                                                          target_high);
+    std::string aim = "tdc-settled '" + aim_low + "' --other '" + aim_high +
+                      "' --vdd 1.8 --density 0.15 --periods 8 --reach-mv 30";
+    double share = 10.0 / 21;
+    Run aimed = run(aim + " --target-ps 105");
+    expect("tdc-settled target level", aimed, "target_v",
+           tdc_mean(target_low) + share * (tdc_mean(target_high) - tdc_mean(target_low)), 1e-5);
+    expect("tdc-settled target density", aimed, "target_density",
+           0.15 - (2e4 - 4e4 * share) * 10 * ns / (4 * 4e-3), 1e-6);
+    expect("tdc-settled target event", aimed, "target_event_mv", 4, 1e-3);
+    expect("tdc-settled level beside the target", aimed, "settled_v",
+           (tdc_mean(target_low) + tdc_mean(target_high)) / 2, 1e-5);
+    expect("tdc-settled shorter target", run(aim + " --target-ps 100"), "target_density",
+           0.15 - (-2e4) * 10 * ns / (4 * 4e-3), 1e-6);
+    expect_failure("tdc-settled target out of reach", run(aim + " --target-ps 200"), "beyond the reach");
+    expect_failure("tdc-settled target without event charge",
+                   run("tdc-settled '" + below + "' --other '" + above + "'" + options + " --target-ps 105"),
+                   "no charge");
     expect_failure("tdc-settled one run", run("tdc-settled '" + below + "'" + options), "--other");
     expect_failure("tdc-settled garbled",
                    run("tdc-settled " + in_cases("measure_tdc_step_no_column.txt") + " --other '" + above + "'" +
