@@ -424,6 +424,170 @@ gave these thresholds with the bit latches buffered from their samplers (schemat
      - 367.9, 474.1, 580.4, 674.1, 780.4, 874.1, 980.4, 1077.3
      - 93.7 to 106.3
 
+TDC and converter bench
+-----------------------
+
+The TDC bench (``benches/tdc.sh``) gives row tdc_step at both temperature ends of each corner. It measures the
+step with the converter supplying the TDC, at the skip code that the converter's drifts place nearest a 100 ps step
+and at the two ends of the skip range. One deck of the selector and TDC on a vtdc source gives the line of 1/step
+against vtdc, the vtdc of a 100 ps step, the chain's supply current and the dither shares. Every other run is the
+converter with the selector and TDC as its load, started from an initial condition on vtdc, and writes a record for
+``obeclk_measure``. The step of a run is the mean over every tap 0 edge from 800 ps after the falling reference edge
+on that crosses all eight cells before the next rising edge. Cell 0 is taken from 200 ps after the tap edge, as in
+the source deck, so the front that the opening selector gate makes is never counted as an edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Skip density
+     - Start
+     - Window
+     - Use
+   * - full
+     - 1
+     - settled vtdc of the drift model
+     - one period
+     - shortest step of the reach, and with the near run the converter's gain and bleed in the drift model
+   * - near
+     - 1/4, 1/2 or 3/4
+     - vtdc of a 100 ps step
+     - one period
+     - see the full run
+   * - below, above
+     - code m/4096 that the drift model gives for a 100 ps step
+     - 10 mV under and over the vtdc of a 100 ps step
+     - eight periods
+     - settled vtdc of code m, the vtdc of a 100 ps step with the converter supplying the chain, and the code c
+       that holds it
+   * - held
+     - c/4096
+     - vtdc of a 100 ps step from the below and above runs
+     - eight periods
+     - step of the row, and the check that the converter holds the level
+   * - least
+     - 1/16
+     - settled vtdc of the drift model
+     - one period
+     - longest step of the reach
+
+The pattern of a 12-bit code repeats only after hundreds of periods, so eight periods hold the code's mean count of
+events only to within one event. The drift of a run is therefore taken at the code's mean rate of events. The
+events are counted on the converter's pair states, and the charge of the surplus comes from how each period's step
+of vtdc follows its count of events, or from the gain of the drift model where every period holds the same count.
+Eight periods are two whole cycles of the 625 MHz taps against the reference, so every window carries the same
+chain load.
+
+The settled vtdc of code m is where the net drifts of the below and above runs cross zero. The same two runs place
+the vtdc of a 100 ps step, interpolated in 1/step, and code c is the density at which the net drift there would be
+zero, from the net drift of code m there and the charge of an event. The held run starts at that vtdc. The level
+that its own net drift leads to, along the slope of the two runs, may move the step by at most 1% along the line of
+the source deck. A held run that misses is made once more from that level, and the bench fails if it misses again,
+if the net drift does not fall as vtdc rises, or if the settled vtdc or the vtdc of a 100 ps step lies more than
+30 mV outside the two runs.
+
+The row's figure is the error of the held run's step against 100 ps, or of the full or least run's where that is
+smaller. The runs of a batch go side by side, at most two ngspice at once: the full and near runs, the below and
+above runs, the held and least runs, and last any second held run and any rerun of the full or least run that lies
+more than 15 mV from its settled vtdc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``step_error_pct``
+     - row tdc_step
+   * - ``best_code``, ``best_density``
+     - code c, and the density of the least error
+   * - ``vtdc_v``, ``vtdc_settled_v``
+     - mean vtdc of the held run, and the level that its net drift leads to
+   * - ``vtdc_net_drift_v_per_s``, ``vtdc_offset_mv``, ``step_shift_pct``
+     - net drift of the held run, the distance to that level, and the change of step over that distance
+   * - ``settle_time_us``
+     - time constant of vtdc about the level, from the slope of the net drift
+   * - ``target_vtdc_v``
+     - vtdc of a 100 ps step from the below and above runs
+   * - ``model_code``, ``model_code_vtdc_v``, ``model_code_step_ps``
+     - code m, its settled vtdc and the step there, interpolated in 1/step
+   * - ``step_min_ps``, ``step_max_ps``
+     - steps at densities 1 and 1/16 (reach)
+   * - ``dither1_pct`` to ``dither3_pct``
+     - delay of dither codes 1 to 3 as a share of a step, on the source
+   * - ``bench_minutes``
+     - wall time of the bench
+
+.. list-table:: TDC bench at the sign-off corners (schematic, ``signoff sim signoff/obeclk.toml tdc --corner C --at temp=T`` at commit e5b7b73, one bench at a time on a shared machine)
+   :header-rows: 1
+
+   * - Corner
+     - Code m, its vtdc and step
+     - Code c
+     - 100 ps vtdc
+     - Held run: mean vtdc, net drift, level it leads to
+     - Step, error (row tdc_step)
+     - Reach
+     - Minutes
+   * - tt, -40 C
+     - 622, 1.1344 V, 99.39 ps
+     - 616
+     - 1.1320 V
+     - 1.1321 V, 1549 V/s, 1.1335 V (0.37% of step)
+     - 99.89 ps, 0.11%
+     - 44.95 to 326.1 ps
+     - 4.08
+   * - tt, 125 C
+     - 763, 1.1733 V, 100.93 ps
+     - 774
+     - 1.1785 V
+     - 1.1790 V, -221 V/s, 1.1787 V (0.05%)
+     - 99.95 ps, 0.05%
+     - 56.79 to 173.5 ps
+     - 3.42
+   * - ss, -40 C
+     - 854, 1.2626 V, 93.43 ps
+     - 755
+     - 1.2267 V
+     - 1.2254 V, -918 V/s, 1.2243 V (0.27%)
+     - 100.35 ps, 0.35%
+     - 57.36 to 146.9 ps
+     - 3.30
+   * - ss, 125 C
+     - 995, 1.2808 V, 99.81 ps
+     - 990
+     - 1.2795 V
+     - 1.2796 V, -305 V/s, 1.2793 V (0.05%)
+     - 100.01 ps, 0.01%
+     - 69.42 to 218.5 ps
+     - 3.70
+   * - ff, -40 C
+     - 555, 1.0593 V, 97.61 ps
+     - 543
+     - 1.0511 V
+     - 1.0508 V, 561 V/s, 1.0515 V (0.20%)
+     - 100.09 ps, 0.09%
+     - 37.23 to 97.06 ps
+     - 4.55
+   * - ff, 125 C
+     - 695, 1.0720 V, 105.77 ps
+     - 740
+     - 1.0976 V
+     - 1.0982 V, 2844 V/s, 1.1016 V (0.66%)
+     - 99.85 ps, 0.15%
+     - 46.70 to 195.0 ps
+     - 4.33
+
+vtdc settles about its level with a time constant of 0.94 to 1.25 us. The drift model's own code would have held a
+step 2.4 to 6.6% off at three of the six points (ss at -40 C worst, 93.4 ps), which is why the step is taken at
+code c. At ff and -40 C the run at density 1/16 from the drift model's level passed no edge through all eight
+cells, and the second run lay above its settled vtdc, so its 97.1 ps only bounds the step at 1/16 from below. A
+bench run took about 6.5 CPU-minutes of ngspice (6.55 at ff and 125 C), against about 2.7 before the held and
+settling runs were added.
+
+Before these runs the bench printed the step of a one-period run at code m started at the vtdc where the chain
+alone gave 100 ps, whatever level the converter held there, and counted edges from 5.5 ns after the rising edge
+without keying them to tap 0. Its errors were 0.10 to 0.80%.
+
 Crossings
 ---------
 
@@ -469,7 +633,9 @@ bench keeps its row's two temperature ends at ``ss_low_rc`` and ``ff_high_rc``, 
 found there, and the loop bench because it takes about 50 minutes a corner.
 
 The counter and converter benches carry no row of the specification and are read against the block targets of the
-plan. The counter must count every rate from 247 MHz to 1.6 GHz without an error. The converter must cover 0.5 to
+plan. Each is one ngspice deck, which prints its wall minutes (``bench_minutes``) at its end through ngspice's
+``shell`` command and ``benches/deck_minutes.sh``, because ngspice has no clock that a deck can print. The script
+reads the age of the calling ngspice process. The counter must count every rate from 247 MHz to 1.6 GHz without an error. The converter must cover 0.5 to
 0.9 of vdd over densities 1/16 to 1, with at most 6 mV an event, its events within half to 1.8 times their delays at
 tt (0.97 and 1.95 ns after each reference edge), no two switches of a module on together and at most 1 mW. The TDC
 reach asks for a step of 86.8 ps or less at full density and 111.6 ps or more at 1/16. The DCO is held to its own
