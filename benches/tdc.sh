@@ -186,7 +186,7 @@ read_run above
 above_offset=$(calc "$result_mean - ${run_start[above]}")
 level=$("$measure" tdc-settled "$work/below.txt" --other "$work/above.txt" --vdd "$vdd" \
     --density "$(calc "$model_code/4096")" --periods $window "${event[@]}" --reach-mv 30 --target-ps 100) \
-    || fail "the converter holds no level near $nominal V at code $model_code"
+    || fail "the two runs at code $model_code near $nominal V give no code for a 100 ps step"
 echo "$level" > "$work/tdc_level.txt"
 drift_slope=$(field drift_slope_per_s "$level")
 target=$(field target_v "$level")
@@ -296,8 +296,12 @@ echo "step_shift_pct = $(field step_shift_pct "$held")"
 echo "settle_time_us = $(field settle_time_us "$level")"
 echo "target_vtdc_v = $target"
 echo "model_code = $model_code"
-echo "model_code_vtdc_v = $(field settled_v "$level")"
-echo "model_code_step_ps = $(field settled_step_ps "$level")"
+if grep -q '^settled_v ' <<< "$level"; then
+    echo "model_code_vtdc_v = $(field settled_v "$level")"
+    echo "model_code_step_ps = $(field settled_step_ps "$level")"
+else
+    echo "model_code_vtdc_v not printed: code $model_code settles more than 30 mV from its two runs" >&2
+fi
 echo "vtdc_full_v = $full_mean"
 echo "vtdc_least_v = $least_mean"
 echo "step_min_ps = $full_step"

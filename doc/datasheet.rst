@@ -483,8 +483,8 @@ the vtdc of a 100 ps step, interpolated in 1/step, and code c is the density at 
 zero, from the net drift of code m there and the charge of an event. The held run starts at that vtdc. The level
 that its own net drift leads to, along the slope of the two runs, may move the step by at most 1% along the line of
 the source deck. A held run that misses is made once more from that level, and the bench fails if it misses again,
-if the net drift does not fall as vtdc rises, or if the settled vtdc or the vtdc of a 100 ps step lies more than
-30 mV outside the two runs.
+if the net drift does not fall as vtdc rises, or if the vtdc of a 100 ps step lies more than 30 mV outside the two
+runs. The settled vtdc of code m is printed only where it lies within 30 mV of them.
 
 The row's figure is the error of the held run's step against 100 ps, or of the full or least run's where that is
 smaller. The runs of a batch go side by side, at most two ngspice at once: the full and near runs, the below and

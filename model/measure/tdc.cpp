@@ -227,22 +227,27 @@ Results tdc_settled(const Table& low, const Table& high, const TdcWindow& window
     if (!(slope < 0))
         throw std::runtime_error("the net drift rises with vtdc (" + std::to_string(slope) +
                                  " /s), so the converter holds no level there");
+    // with a target, the runs' own level is only reported, and left out where it lies beyond their reach
     double settled = a.vtdc_mean - a.net_drift / slope;
-    if (settled < a.vtdc_mean - reach_v || settled > b.vtdc_mean + reach_v)
+    bool beyond = settled < a.vtdc_mean - reach_v || settled > b.vtdc_mean + reach_v;
+    if (beyond && !(target_ps > 0))
         throw std::runtime_error("vtdc settles at " + std::to_string(settled) + " V, beyond the reach of the runs at " +
                                  std::to_string(a.vtdc_mean) + " and " + std::to_string(b.vtdc_mean) + " V");
     auto along = [&](double fraction, double x, double y) { return x + fraction * (y - x); };
     double fraction = (settled - a.vtdc_mean) / (b.vtdc_mean - a.vtdc_mean);
-    Results results = {{"settled_v", settled},
-                       {"settled_step_ps", 1 / along(fraction, 1 / a.step_ps, 1 / b.step_ps)},
-                       {"drift_slope_per_s", slope},
+    Results results;
+    if (!beyond) {
+        results.push_back({"settled_v", settled});
+        results.push_back({"settled_step_ps", 1 / along(fraction, 1 / a.step_ps, 1 / b.step_ps)});
+    }
+    results.insert(results.end(), {{"drift_slope_per_s", slope},
                        {"settle_time_us", -1e6 / slope},
                        {"low_vtdc_v", a.vtdc_mean},
                        {"low_net_drift_v_per_s", a.net_drift},
                        {"low_step_ps", a.step_ps},
                        {"high_vtdc_v", b.vtdc_mean},
                        {"high_net_drift_v_per_s", b.net_drift},
-                       {"high_step_ps", b.step_ps}};
+                       {"high_step_ps", b.step_ps}});
     if (target_ps > 0) {
         if (a.step_ps == b.step_ps)
             throw std::runtime_error("the two runs give one step, so no vtdc of a " + std::to_string(target_ps) +

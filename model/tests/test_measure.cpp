@@ -787,6 +787,10 @@ static void test_tdc_settled()
     expect_failure("tdc-settled beyond reach", run("tdc-settled '" + falling_low + "' --other '" + falling_high +
                                                    "' --vdd 1.8 --density 0.25 --periods 8 --reach-mv 5"),
                    "beyond the reach");
+    Run aside = run("tdc-settled '" + falling_low + "' --other '" + falling_high +
+                    "' --vdd 1.8 --density 0.25 --periods 8 --reach-mv 5 --event-gain 0.0068 --target-ps 105");
+    expect("tdc-settled target beside a level beyond reach", aside, "target_v", a + 10.0 / 21 * (b - a), 1e-5);
+    report("tdc-settled level beyond reach left out", aside.out.find("settled_v") == std::string::npos, aside.out);
 
     // a drift that rises with vtdc holds nothing
     TdcCase rise_low = low, rise_high = high;
