@@ -641,7 +641,7 @@ tt (0.97 and 1.95 ns after each reference edge), no two switches of a module on 
 reach asks for a step of 86.8 ps or less at full density and 111.6 ps or more at 1/16. The DCO is held to its own
 rows.
 
-.. list-table:: Crossing runs (schematic, ``signoff sim`` with the settings of ``make crossings`` at commit bee1704, 20 and 21 December 2026, start times in UTC)
+.. list-table:: Crossing runs (schematic, ``signoff sim`` with the settings of ``make crossings`` at commit bee1704, 20 and 21 December 2026, the TDC rows at commit e5b7b73 and its last one at aaffd1d, start times in UTC)
    :header-rows: 1
 
    * - Bench
@@ -711,34 +711,34 @@ rows.
      - signoff sim, 21 Dec 00:01
    * - tdc
      - ``ss_cold``
-     - step error 0.49% (row tdc_step) at density 0.208 (vtdc 1.23 V). Dither 23, 48 and 73% of a step, step 57.4 ps at full density and 147.1 ps at 1/16
+     - step error 0.35% (row tdc_step) at code 755, held vtdc 1.225 V within 1.1 mV of its level. Dither 23, 48 and 73% of a step, step 57.4 ps at full density and 146.9 ps at 1/16
      - met
-     - signoff sim, 20 Dec 23:43
+     - make crossings, 21 Dec 16:49
    * - tdc
      - ``ff_hot_low_supply``
-     - step error 0.60% at density 0.222 (vtdc 1.10 V). Dither 25, 51 and 76%, step 54.7 to 231.9 ps
+     - step error 0.21% at code 938, vtdc 1.097 V within 0.5 mV. Dither 25, 51 and 76%, step 54.6 to 232.9 ps
      - met
-     - signoff sim, 20 Dec 23:57
+     - make crossings, 21 Dec 16:53
    * - tdc
      - ``ss_low_rc``, -40 C
-     - step error 0.51% at density 0.252 (vtdc 1.23 V). Dither 23, 48 and 73%, step 58.8 to 112.4 ps
+     - step error 0.05% at code 1032, vtdc 1.227 V within 0.5 mV. Dither 23, 48 and 73%, step 58.8 to 112.5 ps
      - met
-     - signoff sim, 21 Dec 00:03
+     - make crossings, 21 Dec 16:57
    * - tdc
      - ``ss_low_rc``, 125 C
-     - step error 0.54% at density 0.352 (vtdc 1.28 V). Dither 22, 45 and 70%, step 72.9 ps at full density, and at 1/16 no edge crosses all eight cells
+     - step error 0.19% at code 1342, vtdc 1.279 V within 1.0 mV. Dither 22, 45 and 70%, step 72.9 ps at full density, and at 1/16 no edge crosses all eight cells
      - met
-     - signoff sim, 21 Dec 00:03
+     - make crossings, 21 Dec 17:00
    * - tdc
      - ``ff_high_rc``, -40 C
-     - step error 0.005% at density 0.099 (vtdc 1.05 V). Dither 30, 60 and 90%, step 35.7 to 113.9 ps
+     - step error 0.09% at code 401, vtdc 1.051 V within 0.8 mV. Dither 30, 60 and 90%, step 35.7 to 114.0 ps
      - met
-     - signoff sim, 21 Dec 00:16
+     - make crossings, 21 Dec 17:05
    * - tdc
      - ``ff_high_rc``, 125 C
-     - step error 0.01% at density 0.122 (vtdc 1.10 V). Dither 28, 56 and 83%, step 45.3 to 240.1 ps
+     - step error 0.13% at code 550 (the drift model gave 500), vtdc 1.099 V within 2.7 mV. Dither 28, 56 and 83%, step 45.3 to 240.9 ps
      - met
-     - signoff sim, 21 Dec 00:16
+     - signoff sim, 21 Dec 17:14
 
 ``make crossings`` repeated the DCO runs from 21 Dec 00:55 with the same figures.
 
