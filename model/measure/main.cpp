@@ -1,5 +1,6 @@
 #include "measure.hpp"
 #include "table.hpp"
+#include "tdc.hpp"
 
 #include <cstdio>
 #include <map>
@@ -25,7 +26,12 @@ static const char* usage =
     "  tuning FILE\n"
     "  tdc-step FILE --target-ps PS\n"
     "  band-step FILE --low-mhz F --high-mhz F --bands N   (a table: band fine mhz hz)\n"
-    "  elapsed FILE   (an ngspice log with rusage elapsed)\n";
+    "  elapsed FILE   (an ngspice log with rusage elapsed)\n"
+    "  tdc-run FILE --vdd V --density D --periods N [--event-gain K]\n"
+    "  tdc-settled FILE --other FILE --vdd V --density D --periods N [--event-gain K] --reach-mv MV\n"
+    "           [--target-ps PS]\n"
+    "  tdc-hold FILE --vdd V --density D --periods N [--event-gain K] --slope PER_S --line-slope PER_PS_V\n"
+    "           --tolerance-pct PCT\n";
 
 class Options {
 public:
@@ -78,6 +84,17 @@ public:
 private:
     std::map<std::string, std::vector<std::string>> values_;
 };
+
+static TdcWindow tdc_window(const Options& options)
+{
+    TdcWindow window = {options.number("--vdd"), options.number("--density"), options.count("--periods")};
+    if (options.has("--event-gain")) {
+        window.event_gain = options.number("--event-gain");
+        if (!(window.event_gain > 0 && window.event_gain < 1))
+            throw std::runtime_error("--event-gain must lie in (0, 1)");
+    }
+    return window;
+}
 
 static void print_series(std::FILE* file, const std::vector<std::pair<double, double>>& series)
 {
@@ -151,6 +168,28 @@ static Results run(int argc, char** argv)
     if (command == "elapsed") {
         Options options(argc, argv, {});
         return elapsed(path);
+    }
+    if (command == "tdc-run") {
+        Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain"});
+        return tdc_run(read_table(path), tdc_window(options));
+    }
+    if (command == "tdc-settled") {
+        Options options(argc, argv, {"--other", "--vdd", "--density", "--periods", "--event-gain", "--reach-mv",
+                                     "--target-ps"});
+        double target = 0;
+        if (options.has("--target-ps")) {
+            target = options.number("--target-ps");
+            if (!(target > 0))
+                throw std::runtime_error("--target-ps must be positive");
+        }
+        return tdc_settled(read_table(path), read_table(options.text("--other")), tdc_window(options),
+                           options.number("--reach-mv") * 1e-3, target);
+    }
+    if (command == "tdc-hold") {
+        Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain", "--slope", "--line-slope",
+                                     "--tolerance-pct"});
+        return tdc_hold(read_table(path), tdc_window(options), options.number("--slope"),
+                        options.number("--line-slope"), options.number("--tolerance-pct"));
     }
     throw std::runtime_error("unknown command " + command);
 }

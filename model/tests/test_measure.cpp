@@ -653,6 +653,308 @@ static void test_elapsed()
     expect_failure("elapsed missing", run("elapsed " + in_cases("measure_elapsed_missing.txt")), "no elapsed");
 }
 
+// A tdc bench record: rising reference edges at 2 ns + k 10 ns, vtdc on a ramp with a step of event_v for
+// each event, and events at 1 ns (pair a) and 6 ns (pair b) after a rising edge. Tap 0 edges enter the chain
+// 600 ps after they come, at the given times after each rising edge, and cross one cell a step. A glitch
+// crosses cell 0 twice without a tap edge.
+struct TdcCase {
+    int periods = 10;
+    double start = 1.2;
+    double rate = -2e5;
+    double event_v = 4e-3;
+    std::vector<int> counts = {1, 0, 1, 1, 0, 1, 0, 1, 1, 0};
+    double step = 100 * ps;
+    std::vector<double> entries = {6.6 * ns, 7.4 * ns, 8.2 * ns, 9.0 * ns};
+    std::vector<double> glitches = {};
+    bool with_pair_b = true;
+};
+
+static std::string write_tdc(const std::string& name, const TdcCase& c)
+{
+    double end = 2 * ns + c.periods * 10 * ns + 1 * ns;
+    std::vector<double> rises, falls, pair_a, pair_b;
+    for (int k = 0; k <= c.periods; ++k) {
+        rises.push_back(2 * ns + k * 10 * ns);
+        falls.push_back(7 * ns + k * 10 * ns);
+    }
+    for (size_t k = 0; k < c.counts.size(); ++k) {
+        if (c.counts[k] > 0)
+            pair_a.push_back(rises[k] + 1 * ns);
+        if (c.counts[k] > 1)
+            pair_b.push_back(rises[k] + 6 * ns);
+    }
+    std::vector<double> events = pair_a;
+    events.insert(events.end(), pair_b.begin(), pair_b.end());
+    TdcCase copy = c;
+    Waveform supply = [copy, events](double t) {
+        double v = copy.start + copy.rate * t;
+        for (double e : events)
+            v += copy.event_v * std::clamp((t - e) / (100 * ps) + 0.5, 0.0, 1.0);
+        return v;
+    };
+    auto toggling = [](const std::vector<double>& times) {
+        std::vector<double> up, down;
+        for (size_t i = 0; i < times.size(); ++i)
+            (i % 2 ? down : up).push_back(times[i]);
+        return clock(up, down, 20 * ps);
+    };
+
+    std::vector<double> tap_edges;
+    for (double rise : rises)
+        for (double entry : c.entries)
+            tap_edges.push_back(rise + entry - 600 * ps);
+
+    std::vector<std::string> names = {"v(ref)", "v(tap0)", "v(vtdc)", "v(xconverter.sa)"};
+    std::vector<Waveform> waves = {from(clock(rises, falls)), from(toggling(tap_edges)), supply,
+                                   from(toggling(pair_a))};
+    if (c.with_pair_b) {
+        names.push_back("v(xconverter.sb)");
+        waves.push_back(from(toggling(pair_b)));
+    }
+    std::vector<Points> cells(8);
+    for (int cell = 0; cell < 8; ++cell) {
+        std::vector<double> passes;
+        for (double rise : rises) {
+            for (double entry : c.entries)
+                passes.push_back(rise + entry + cell * c.step);
+            if (cell == 0)
+                for (double glitch : c.glitches)
+                    passes.push_back(rise + glitch);
+        }
+        std::sort(passes.begin(), passes.end());
+        cells[cell] = toggling(passes);
+    }
+    for (int cell = 0; cell < 8; ++cell) {
+        names.push_back("v(xtdc.a" + std::to_string(cell) + ")");
+        waves.push_back(from(cells[cell]));
+    }
+    for (int cell = 0; cell < 8; ++cell) {
+        names.push_back("v(xtdc.b" + std::to_string(cell) + ")");
+        Points chain = cells[cell];
+        waves.push_back([chain](double t) { return vdd - linear(chain, t); });
+    }
+    return write_table(name, names, waves, end);
+}
+
+static void test_tdc_run()
+{
+    // five events in the eight periods of the window, 0.2 over the mean of 0.6 a period
+    TdcCase base;
+    std::string path = write_tdc("tdc_run.txt", base);
+    Run result = run("tdc-run '" + path + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run edges", result, "edges", 32, 0);
+    expect("tdc-run step", result, "step_ps", 100, 0.01);
+    expect("tdc-run events", result, "events", 5, 0);
+    expect("tdc-run event charge", result, "event_mv", 4, 0.001);
+    expect("tdc-run raw drift", result, "drift_v_per_s", 5e4, 10);
+    expect("tdc-run drift at the mean rate", result, "net_drift_v_per_s", 4e4, 10);
+    expect("tdc-run start", result, "vtdc_start_v", 1.2 - 2e5 * 12 * ns + 4e-3, 1e-6);
+
+    // a slower chain, and edges that start before the window or end after the next rising edge
+    TdcCase slow = base;
+    slow.step = 200 * ps;
+    expect("tdc-run step doubled", run("tdc-run '" + write_tdc("tdc_run_slow.txt", slow) +
+                                       "' --vdd 1.8 --density 0.15 --periods 8"),
+           "step_ps", 200, 0.01);
+    TdcCase stray = base;
+    stray.entries = {5.2 * ns, 6.6 * ns, 7.4 * ns, 8.2 * ns, 9.0 * ns, 9.6 * ns};
+    Run strays = run("tdc-run '" + write_tdc("tdc_run_stray.txt", stray) + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run stray edges left out", strays, "edges", 32, 0);
+    expect("tdc-run stray edges step", strays, "step_ps", 100, 0.01);
+
+    // the opening gate's front crosses cell 0 and back, and the next cell only with the next tap edge
+    TdcCase front = base;
+    front.glitches = {5.93 * ns, 6.01 * ns};
+    Run fronts = run("tdc-run '" + write_tdc("tdc_run_front.txt", front) + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run gate front left out", fronts, "edges", 32, 0);
+    expect("tdc-run gate front step", fronts, "step_ps", 100, 0.01);
+
+    // a window without events, whose charge is unknown, prints no drift at the mean rate
+    TdcCase quiet = base;
+    quiet.counts = std::vector<int>(10, 0);
+    Run silent = run("tdc-run '" + write_tdc("tdc_run_quiet.txt", quiet) + "' --vdd 1.8 --density 0.0625 --periods 1");
+    expect("tdc-run quiet drift", silent, "drift_v_per_s", -2e5, 10);
+    report("tdc-run quiet has no net drift", silent.out.find("net_drift") == std::string::npos, silent.out);
+
+    // one event in every period against a mean of 0.96: the charge comes from the given gain
+    TdcCase even = base;
+    even.counts = std::vector<int>(10, 1);
+    std::string regular = write_tdc("tdc_run_even.txt", even);
+    double gain = 4e-3 / (vdd - (1.2 - 2e5 * 52 * ns + 5.4 * 4e-3));
+    char gain_text[32];
+    std::snprintf(gain_text, sizeof gain_text, "%.12g", gain);
+    Run given = run("tdc-run '" + regular + "' --vdd 1.8 --density 0.24 --periods 8 --event-gain " + gain_text);
+    expect("tdc-run given event charge", given, "event_given_mv", 4, 1e-4);
+    expect("tdc-run drift with given charge", given, "net_drift_v_per_s", (0.016 - 0.32 * 4e-3) / (80 * ns), 10);
+    Run unknown = run("tdc-run '" + regular + "' --vdd 1.8 --density 0.24 --periods 8");
+    report("tdc-run even without gain has no net drift", unknown.status == 0 &&
+           unknown.out.find("net_drift") == std::string::npos, unknown.out);
+    expect("tdc-run even at the exact mean", run("tdc-run '" + regular + "' --vdd 1.8 --density 0.25 --periods 8"),
+           "net_drift_v_per_s", 2e5, 10);
+    expect_failure("tdc-run event gain out of range",
+                   run("tdc-run '" + regular + "' --vdd 1.8 --density 0.24 --periods 8 --event-gain 2"));
+
+    TdcCase idle = base;
+    idle.entries = {};
+    Run none = run("tdc-run '" + write_tdc("tdc_run_idle.txt", idle) + "' --vdd 1.8 --density 0.15 --periods 8");
+    expect("tdc-run no edges", none, "edges", 0, 0);
+    report("tdc-run no edges has no step", none.out.find("step_ps") == std::string::npos, none.out);
+
+    expect_failure("tdc-run too few periods", run("tdc-run '" + path + "' --vdd 1.8 --density 0.15 --periods 10"),
+                   "rising edges");
+    TdcCase half = base;
+    half.with_pair_b = false;
+    expect_failure("tdc-run missing column", run("tdc-run '" + write_tdc("tdc_run_half.txt", half) +
+                                                 "' --vdd 1.8 --density 0.15 --periods 8"),
+                   "v(xconverter.sb)");
+    expect_failure("tdc-run other table", run("tdc-run " + in_cases("measure_tdc_step_best_first.txt") +
+                                              " --vdd 1.8 --density 0.15 --periods 8"));
+    expect_failure("tdc-run density out of range", run("tdc-run '" + path + "' --vdd 1.8 --density 0 --periods 8"));
+    expect_failure("tdc-run no periods", run("tdc-run '" + path + "' --vdd 1.8 --density 0.15"));
+}
+
+// mean vtdc over the window of eight periods from 12 to 92 ns: the start, the ramp's mean, every event
+// before the window and each event in it for the share of the window after it
+static double tdc_mean(const TdcCase& c)
+{
+    double events = 0;
+    for (size_t k = 0; k < c.counts.size(); ++k)
+        for (int n = 0; n < c.counts[k]; ++n) {
+            double t = 2 * ns + k * 10 * ns + (n == 0 ? 1 : 6) * ns;
+            events += t < 12 * ns ? 1 : t < 92 * ns ? (92 * ns - t) / (80 * ns) : 0;
+        }
+    return c.start + c.rate * 52 * ns + events * c.event_v;
+}
+
+static void test_tdc_settled()
+{
+    TdcCase low;
+    low.counts = std::vector<int>(10, 1);
+    low.start = 1.19;
+    low.rate = -3.8e5;
+    low.step = 110 * ps;
+    TdcCase high = low;
+    high.start = 1.21;
+    high.rate = -4.2e5;
+    high.step = 100 * ps;
+    std::string below = write_tdc("tdc_below.txt", low), above = write_tdc("tdc_above.txt", high);
+    double mean_low = tdc_mean(low), mean_high = tdc_mean(high);
+    double slope = -4e4 / (mean_high - mean_low);
+    std::string options = " --vdd 1.8 --density 0.25 --periods 8 --reach-mv 30";
+
+    Run result = run("tdc-settled '" + below + "' --other '" + above + "'" + options);
+    expect("tdc-settled level", result, "settled_v", (mean_low + mean_high) / 2, 1e-6);
+    expect("tdc-settled slope", result, "drift_slope_per_s", slope, 10);
+    expect("tdc-settled time", result, "settle_time_us", -1e6 / slope, 1e-3);
+    expect("tdc-settled step", result, "settled_step_ps", 1 / (0.5 / 110 + 0.5 / 100), 0.001);
+    expect("tdc-settled low run", result, "low_net_drift_v_per_s", 2e4, 10);
+    Run swapped = run("tdc-settled '" + above + "' --other '" + below + "'" + options);
+    expect("tdc-settled either order", swapped, "settled_v", (mean_low + mean_high) / 2, 1e-6);
+    expect("tdc-settled either order step", swapped, "settled_step_ps", 1 / (0.5 / 110 + 0.5 / 100), 0.001);
+
+    // both runs falling: the level lies below the low run by half their distance
+    TdcCase fall_low = low, fall_high = high;
+    fall_low.rate = -4.1e5;
+    fall_high.rate = -4.3e5;
+    std::string falling_low = write_tdc("tdc_falling_low.txt", fall_low);
+    std::string falling_high = write_tdc("tdc_falling_high.txt", fall_high);
+    double a = tdc_mean(fall_low), b = tdc_mean(fall_high);
+    expect("tdc-settled below both runs",
+           run("tdc-settled '" + falling_low + "' --other '" + falling_high + "'" + options), "settled_v",
+           a - (-1e4) * (b - a) / (-3e4 - (-1e4)), 1e-6);
+    expect_failure("tdc-settled beyond reach", run("tdc-settled '" + falling_low + "' --other '" + falling_high +
+                                                   "' --vdd 1.8 --density 0.25 --periods 8 --reach-mv 5"),
+                   "beyond the reach");
+    Run aside = run("tdc-settled '" + falling_low + "' --other '" + falling_high +
+                    "' --vdd 1.8 --density 0.25 --periods 8 --reach-mv 5 --event-gain 0.0068 --target-ps 105");
+    expect("tdc-settled target beside a level beyond reach", aside, "target_v", a + 10.0 / 21 * (b - a), 1e-5);
+    report("tdc-settled level beyond reach left out", aside.out.find("settled_v") == std::string::npos, aside.out);
+
+    // a drift that rises with vtdc holds nothing
+    TdcCase rise_low = low, rise_high = high;
+    rise_low.rate = -4.2e5;
+    rise_high.rate = -3.8e5;
+    expect_failure("tdc-settled rising drift", run("tdc-settled '" + write_tdc("tdc_rising_low.txt", rise_low) +
+                                                   "' --other '" + write_tdc("tdc_rising_high.txt", rise_high) +
+                                                   "'" + options),
+                   "holds no level");
+
+    TdcCase idle = low;
+    idle.entries = {};
+    expect_failure("tdc-settled run without edges",
+                   run("tdc-settled '" + below + "' --other '" + write_tdc("tdc_idle.txt", idle) + "'" + options),
+                   "no edge");
+    TdcCase off_low = low, off_high = high;
+    off_low.step = off_high.step = 100 * ps;
+    std::string uneven_low = write_tdc("tdc_uneven_low.txt", off_low), uneven_high = write_tdc("tdc_uneven_high.txt",
+                                                                                              off_high);
+    expect_failure("tdc-settled even periods off the mean",
+                   run("tdc-settled '" + uneven_low + "' --other '" + uneven_high +
+                       "' --vdd 1.8 --density 0.24 --periods 8 --reach-mv 30"),
+                   "--event-gain");
+    expect("tdc-settled even periods with a gain",
+           run("tdc-settled '" + uneven_low + "' --other '" + uneven_high +
+               "' --vdd 1.8 --density 0.24 --periods 8 --reach-mv 30 --event-gain 0.0068"),
+           "drift_slope_per_s", (-4e4 - 0.32 * 0.0068 * (mean_low - mean_high) / (80 * ns)) / (mean_high - mean_low),
+           10);
+    // with the events of the base case, 0.2 over the mean in both runs, a step of 105 ps lies at 10/21 of the
+    // way from the low run, where the net drift is 2e4 - 4e4 10/21 V/s
+    TdcCase target_low = TdcCase(), target_high = TdcCase();
+    target_low.start = 1.19;
+    target_low.rate = -2.2e5;
+    target_low.step = 110 * ps;
+    target_high.start = 1.21;
+    target_high.rate = -2.6e5;
+    std::string aim_low = write_tdc("tdc_aim_low.txt", target_low), aim_high = write_tdc("tdc_aim_high.txt",
+                                                                                          target_high);
+    std::string aim = "tdc-settled '" + aim_low + "' --other '" + aim_high +
+                      "' --vdd 1.8 --density 0.15 --periods 8 --reach-mv 30";
+    double share = 10.0 / 21;
+    Run aimed = run(aim + " --target-ps 105");
+    expect("tdc-settled target level", aimed, "target_v",
+           tdc_mean(target_low) + share * (tdc_mean(target_high) - tdc_mean(target_low)), 1e-5);
+    expect("tdc-settled target density", aimed, "target_density",
+           0.15 - (2e4 - 4e4 * share) * 10 * ns / (4 * 4e-3), 1e-6);
+    expect("tdc-settled target event", aimed, "target_event_mv", 4, 1e-3);
+    expect("tdc-settled level beside the target", aimed, "settled_v",
+           (tdc_mean(target_low) + tdc_mean(target_high)) / 2, 1e-5);
+    expect("tdc-settled shorter target", run(aim + " --target-ps 100"), "target_density",
+           0.15 - (-2e4) * 10 * ns / (4 * 4e-3), 1e-6);
+    expect_failure("tdc-settled target out of reach", run(aim + " --target-ps 200"), "beyond the reach");
+    expect_failure("tdc-settled target without event charge",
+                   run("tdc-settled '" + below + "' --other '" + above + "'" + options + " --target-ps 105"),
+                   "no charge");
+    expect_failure("tdc-settled one run", run("tdc-settled '" + below + "'" + options), "--other");
+    expect_failure("tdc-settled garbled",
+                   run("tdc-settled " + in_cases("measure_tdc_step_no_column.txt") + " --other '" + above + "'" +
+                       options));
+}
+
+static void test_tdc_hold()
+{
+    // net drift 2e4 V/s against a fall of 2e6 /s leads 10 mV up, where the step is 1.18% shorter
+    TdcCase held;
+    held.counts = std::vector<int>(10, 1);
+    held.rate = -3.8e5;
+    std::string path = write_tdc("tdc_held.txt", held);
+    std::string options = " --vdd 1.8 --density 0.25 --periods 8 --line-slope 0.0119";
+    double shift = 100 * (1 - 1 / (1 + 100 * 0.0119 * 0.01));
+    Run result = run("tdc-hold '" + path + "'" + options + " --slope -2e6 --tolerance-pct 2");
+    expect("tdc-hold offset", result, "offset_mv", 10, 1e-3);
+    expect("tdc-hold step shift", result, "step_shift_pct", shift, 1e-4);
+    expect("tdc-hold level", result, "settled_v", tdc_mean(held) + 0.01, 1e-6);
+    expect("tdc-hold step", result, "step_ps", 100, 0.01);
+    expect("tdc-hold steeper slope", run("tdc-hold '" + path + "'" + options + " --slope -4e6 --tolerance-pct 2"),
+           "offset_mv", 5, 1e-3);
+    expect_failure("tdc-hold beyond tolerance", run("tdc-hold '" + path + "'" + options +
+                                                    " --slope -2e6 --tolerance-pct 1"),
+                   "does not hold");
+    expect_failure("tdc-hold rising slope", run("tdc-hold '" + path + "'" + options + " --slope 2e6 --tolerance-pct 2"));
+    expect_failure("tdc-hold falling line", run("tdc-hold '" + path + "' --vdd 1.8 --density 0.25 --periods 8 "
+                                                "--line-slope -0.0119 --slope -2e6 --tolerance-pct 2"));
+    expect_failure("tdc-hold no tolerance", run("tdc-hold '" + path + "'" + options + " --slope -2e6"));
+}
+
 int main(int argc, char** argv)
 {
     if (!start_tests(argc, argv, "obeclk_measure"))
@@ -673,6 +975,9 @@ int main(int argc, char** argv)
     test_tdc_step();
     test_band_step();
     test_elapsed();
+    test_tdc_run();
+    test_tdc_settled();
+    test_tdc_hold();
 
     return finish_tests();
 }
