@@ -213,6 +213,25 @@ Toggle flop disturbed by its own master
    its input through a clocked inverter, the enable latches are dynamic to stay within 200 devices, and every
    start state switches at tt, ss and ff at both temperature ends.
 
+Step printed at the chain's own level
+   The TDC bench's best-density run started at the vtdc where the chain alone gave 100 ps and ran one period, so
+   its step was about 100 ps whatever the converter held. Run from the code's own settled level, the code that the
+   converter's drift model picks at ss and -40 C settles at 1.263 V, 33 mV above the 100 ps level, and holds
+   93.4 ps (6.6% off). The model's code is also 5.8% off at ff and 125 C and 2.4% off at ff and -40 C. The bench
+   now finds the settled level from the drift of two runs 10 mV either side of the 100 ps vtdc, corrects the code
+   from those drifts, prints the step of a run held at the corrected code, and fails when the held run's own drift
+   would move the step by more than 1% (``signoff sim signoff/obeclk.toml tdc``, schematic, 0.01 to 0.35% at the
+   six sign-off points).
+
+Event charge hidden at one event a period
+   At ss and 125 C the chosen code fired one event in each of the eight periods, so an event's charge could not be
+   told from the load's current in those runs. The bench then takes the charge from the drift model's fitted gain.
+
+Opening gate counted as an edge
+   At tt and 125 C the step rule searched cell 0 from a fixed time with no tap edge, counted the opening gate's
+   front as an edge and read 117 ps where every real edge gave 101 ps. Edges are now keyed to tap 0, as the source
+   deck's edge sums are.
+
 Counter
 -------
 
