@@ -498,11 +498,10 @@ Split closed loop
 
 Sign-off judges the loop by two runs in place of the whole deck. The loop bench measures its presets at its own
 corner (band, fine code, oscillator gain, band step, the vtdc of a 100 ps step and the supply code that holds it).
-Beside the presets it runs the TDC table on a vtdc source without the window scan (about 1.3 minutes at ff) and
-writes DITHER_WEIGHT with the least-squares slope of its dither shares against d, because the runs at 6.25 hold the
-weight at its preset. The model's TDC table with the window scan (about 12 minutes at ff) runs beside the presets
-and the runs, so it adds nothing to the bench's time. The settling run and the two ten-cycle runs start side by
-side once the presets are known:
+Beside the presets it runs the TDC table's sweep on a vtdc source, once, and writes DITHER_WEIGHT with the
+least-squares slope of its dither shares against d, because the runs at 6.25 hold the weight at its preset. The
+table's window scan then runs at the vtdc of the sweep's 100 ps step, beside the decks, for the model's comparison.
+The settling run and the two ten-cycle runs start side by side once the presets are known:
 
 - The settling run has the ring and counter behavioural, fitted to the corner's transistor ring with its buffers
   and counter connected, and the selector, TDC, converter, output buffers and reference buffer in transistors. It
