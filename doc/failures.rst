@@ -300,6 +300,25 @@ Settling run against the model at ff
    200 ps from the transistors' in both runs, and the old start hid part of it. It is not mended yet; the
    model's tap offsets and TDC window at ff, and the presets' settled vtdc there, are where to look.
 
+Settling run against the model at ss after the band trim
+   With the preset band at ss moved from 10 to 6, the settling run's agreement with the model read 119.5% against
+   its 20% limit (``signoff sim signoff/obeclk.toml loop --corner ss``, schematic and model), 17.0% before the
+   trim. The transistors started 504 ps late of their settled phase and the model 885 ps early, so the model locked
+   one ring period away. The ring start (1170 ps after the TDC's sampling edge on reference edge 1 in both), the 15
+   load edges and the start offset agreed with the run. The logic's alignment did not: the run's logged phase word
+   at the first predicting edge holds distance 13, the model's 0. On the decoded edge tap 0 rose 6 ps before the
+   sampling edge at the TDC, inside the chain's insertion delay (the ss window reaches its first cell at 444 ps),
+   so cells 5 to 7 still held the high half of the previous cycle. The model read its cells only from the last
+   rising edge and the one falling edge after it, so a start shorter than the insertion delay read no cell. Each
+   model cell now samples the tap at its own window time over the whole period, and the model reads distance 12. On
+   the saved waves the comparison alone gives agreement 5.1% at ss and 9.7% at ff (18.9% before), and
+   agreement_cycles 3.5% at ss (unchanged) and 2.4% at ff (10.0%). On the saved tt waves of the earlier
+   reference-clocked loader it gives 2.6% (5.3%) and 7.5% (10.0%). The model's figures on the tt parameter file of
+   the model bench are unchanged except lock_time, 15.99 against 16.02 us, and the jitter estimate at FCW 7.2, 6.55
+   against 6.51 ps. The aligned words of the ss and ff runs still read one code above the model's (13 against 12,
+   15 against 14), which a falling edge reaching the cells less than half a period after the rising one would
+   explain. That is not measured yet.
+
 Logic
 -----
 

@@ -1,6 +1,7 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <bitset>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -181,6 +182,26 @@ int Loop::window_count(double time, double step) const
     return count;
 }
 
+// Cell i samples the tap where the window scan first reads i + 1 cells. A tap edge that has not yet reached
+// a cell leaves it on the tap's level a period earlier, so a start shorter than the chain's insertion delay
+// reads the previous cycle's falling edge, as the transistor TDC does.
+uint8_t Loop::tdc_sample(double start, double period, double step) const
+{
+    uint8_t q = 0;
+    if (!std::isfinite(step) || !(period > 0))
+        return q;
+    for (int i = 0; i < 8; ++i) {
+        auto cell = std::find_if(p_.tdc_window.begin(), p_.tdc_window.end(),
+                                 [i](const auto& point) { return point.second >= i + 1; });
+        if (cell == p_.tdc_window.end())
+            break;
+        double since = (start - cell->first * step / 100) / period;
+        if (since - std::floor(since) < 0.5)
+            q |= 1u << i;
+    }
+    return q;
+}
+
 void Loop::advance(double to)
 {
     Conditions at = conditions(now_);
@@ -269,12 +290,9 @@ Edge Loop::step()
             start -= options_.dither_sign * p_.tdc_dither[out_.dither & 3] * step;
     }
     if (running_ && select >= 0 && !stalled) {
-        int rise = window_count(start, step);
-        int fall = window_count(start - period / 2, step);
-        for (int i = 0; i < 8; ++i)
-            if (i < rise && i >= fall)
-                q |= 1u << i;
-        count = rise + fall;
+        q = tdc_sample(start, period, step);
+        int ones = static_cast<int>(std::bitset<8>(q).count());
+        count = q & 0x80 ? 16 - ones : ones;
     }
 
     // counter samples on the reference retimed by tap 0 and by tap 4

@@ -57,7 +57,7 @@ struct Edge {
     double vtdc = 0;
     double step_ps = 0;
     double start_ps = 0; // start edge's time before the sampling edge
-    int count = 0;       // thermometer cells passed by the start edge
+    int count = 0;       // the logic's full-period decode of the cells
     int select = 0;
     int coarse = 0;
     int fine = 0;
@@ -97,6 +97,7 @@ public:
     double period_ps(int band, int fine, const Conditions& at) const;
     double step_ps(double vtdc) const;
     int window_count(double time_ps, double step) const;
+    uint8_t tdc_sample(double start_ps, double period_ps, double step) const;
 
 private:
     void advance(double to);

@@ -205,6 +205,17 @@ static void test_parameters()
     near("a window scan that ends on the falling edge keeps its peak", scanned.window_count(950, 100), 8, 0);
     near("tdc step at 1.15 V", loop.step_ps(1.15), 100, 0.01);
 
+    // cells from the ss window scan of the loop bench, 344 ps of insertion delay before the first cell
+    Parameters slow = p;
+    slow.tdc_window = {{-157.9, 0}, {443.7, 1}, {556.2, 2}, {656.2, 3}, {756.2, 4},
+                       {856.2, 5}, {953.1, 6}, {1056.2, 7}, {1153.1, 8}};
+    Loop delayed(slow, options);
+    near("cells passed by a start of 600 ps", delayed.tdc_sample(600, 1597, 100), 0x03, 0);
+    near("cells passed by a start of 1400 ps", delayed.tdc_sample(1400, 1597, 100), 0xFC, 0);
+    near("a start inside the insertion delay reads the last falling edge", delayed.tdc_sample(66, 1597, 100), 0xE0, 0);
+    near("the same start with a 50 ps step", delayed.tdc_sample(66, 1597, 50), 0x00, 0);
+    near("a stalled chain samples nothing", delayed.tdc_sample(600, 1597, tdc_step_ps(slow, 0.1)), 0, 0);
+
     // beyond the rows 1/step runs on linearly, where a straight line in the step would give 75 and 150 ps
     Parameters two_rows = p;
     two_rows.tdc_step = {{1.0, 125}, {1.1, 100}};

@@ -13,7 +13,7 @@ the quantiser.
 |---|---|
 | DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. New codes and the start signal reach the ring 0.7 ns after the rising edge. |
 | ring noise | White frequency noise is a timing random walk of L0 (1 MHz / 625 MHz)^2 a second. Flicker frequency noise comes from first-order processes at half-decade corners from 1 kHz. Both scale with absolute temperature and use fixed seeds. |
-| selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Each cell holds the tap's level one window step earlier, so an edge more than half a period old also shows its falling edge. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. Below the chain's threshold, where 1/step reaches zero, the chain stalls and the TDC reads 0. |
+| selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Cell i holds the tap's level at the time before the sampling edge where `tdc_window` first reaches i + 1, taken over the whole ring period, so an edge more than half a period old also shows its falling edge, and a start edge that has not yet reached a cell leaves it on the previous cycle. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. Below the chain's threshold, where 1/step reaches zero, the chain stalls and the TDC reads 0. |
 | counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
 | converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms`, plus `tdc_load_ms` while the ring runs. |
 | logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle. A trajectory given `--preload-edges N` instead releases reset before N edges of a load clock that take no time, as the loop bench's cosimulation wrapper does, so the writes after the first N - 5 fall on the reference edges from 0. The TDC result is presented before the falling edge and the counts before the next rising edge. |
@@ -46,7 +46,7 @@ program with a non-zero exit. A file for `trajectory` alone may leave out the se
 | `row tap_offset INDEX PS` | delay from ring node to selector output of each of the eight taps, relative to the mean |
 | `row tdc_step VTDC_V STEP_PS` | mean TDC step, falling as vtdc rises. Beyond the rows 1/step is taken linear in vtdc through the two end rows. |
 | `row tdc_dither CODE SHARE` | delay of dither codes 1 to 3 as a share of one step |
-| `row tdc_window TIME_PS CODE` | cells reached by the start edge (0 to 8, the first row 0) against its time before the sampling edge at a 100 ps step. It is read as a staircase of the running maximum, 0 before its first row, because the tap's falling edge is modelled apart. |
+| `row tdc_window TIME_PS CODE` | cells reached by the start edge (0 to 8, the first row 0) against its time before the sampling edge at a 100 ps step. It is read as a staircase of the running maximum, 0 before its first row, because the tap's falling edge, half a period after the rising one, is modelled apart. |
 | `scalar tdc_load_ms G` | chain load on vtdc |
 | `scalar conv_event_share S` | share of (vdd - vtdc) that one delivering event adds |
 | `scalar conv_bleed_ms G` | bleed and leakage on vtdc |
