@@ -133,10 +133,14 @@ load_edges() {
 
 # deck for one run in its own folder, since the cosimulation reads registers.hex from there
 write_deck() {
-  local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6
+  local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6 edges
   mkdir -p "$folder"
   bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$offset" \
     "$band_step_fine" "$dither_weight" > "$folder/registers.hex"
+  # a load pulse that ran into the first reference edge would merge with it and move every write by one edge
+  edges=$(load_edges "$folder/registers.hex")
+  awk -v n="$edges" -v r="$ref_delay_ns" 'BEGIN { exit !(0.4 + (n - 1) * 0.1 + 0.07 <= r - 0.1) }' \
+    || { echo "loop: $edges load edges end within 100 ps of the first reference edge" >&2; exit 1; }
   {
     echo "* obeclk closed loop, $kind run at $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"
@@ -159,15 +163,14 @@ write_deck() {
         ;;
     esac
     echo ".param ref_delay=${ref_delay_ns}n reset_release=$reset_release"
-    echo ".param load_start=0.4n load_period=100p load_edges=$(load_edges "$folder/registers.hex")"
+    echo ".param load_start=0.4n load_period=100p load_edges=$edges"
     echo ".include $root/benches/loop_loads.sp"
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
-    # KLU takes less matrix time than the default solver, and no deck here runs .noise, which KLU breaks. This
-    # ngspice leaves device bypass off, and with it on a device whose terminals moved by less than the tolerances
-    # keeps its last evaluation, which cuts the device time by about a third.
-    echo ".options method=trap xtrtol=7 klu bypass=1"
+    # KLU takes less matrix time than the default solver, and no deck here runs .noise, which KLU breaks. Device
+    # bypass stays off, because at ff it lifted vtdc by 4 to 5 mV before the first reference edge.
+    echo ".options method=trap xtrtol=7 klu"
     echo ".control"
     echo "set num_threads=1"
     echo "tran $step $stop 0 $step"
