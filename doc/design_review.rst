@@ -679,7 +679,7 @@ and 63 belong to the supply and temperature work that follows this revision and 
        45-minute limit and the loop bench at ff its 85-minute limit, with 12 to 14 simulators on 8 cores for the
        first hour, and the planted TDC fault reran the model bench at three corners after the check.
      - The loop rows come first in the limits. Registers are loaded before the first reference edge, the two
-       ten-cycle runs go beside the settling run, the closed-loop decks use KLU and device bypass, the TDC table's
+       ten-cycle runs go beside the settling run, the closed-loop decks use KLU, the TDC table's
        sweep is made once in each bench and its window scan runs in decks side by side, the model bench runs its
        ring, converter and TDC chains at once in three simulator slots, and ``signoff run -j`` is set from the
        simulators that the benches run.
@@ -728,8 +728,10 @@ and 63 belong to the supply and temperature work that follows this revision and 
      - high
      - Register loading and KLU alone leave the settling run near 51 CPU-minutes at the slowest corner, over the
        loop bench's 40, and the TDC fault would rerun any temperature-end tables placed in the model bench.
-     - The settling run's own cost falls by device bypass (about 20% of its CPU on a 300 ns trial) and by 103
-       cycles in place of 120. The drift rows move to a drift bench of their own.
+     - The settling run's own cost falls by KLU (4.5% on a 300 ns trial) and by 103 cycles in place of 120, 101 of
+       them with the ring running. Device bypass cut about 20% more but lifted vtdc at ff before the first edge, and
+       was taken out (Design failures, Closed loop). The ten-cycle runs take 233 in place of 324 CPU-seconds each,
+       side by side. The drift rows move to a drift bench of their own.
      - The bench minutes and the clean-clone CI's time.
    * - 62
      - medium

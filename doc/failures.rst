@@ -316,8 +316,17 @@ Settling run against the model at ff
    agreement reads 26.0%, over its 20% limit (``signoff sim signoff/obeclk.toml loop --corner ff`` at commit
    4ec02ee). On the reference-clocked loader the reset supply code first lifted vtdc to 1.105 V in both, and the
    same bench on the unchanged code gives 11.5% (592 against 489 ps). The model's lock point at ff lies about
-   200 ps from the transistors' in both runs, and the old start hid part of it. It is not mended yet; the
-   model's tap offsets and TDC window at ff, and the presets' settled vtdc there, are where to look.
+   200 ps from the transistors' in both runs, and the old start hid part of it. Most of that lock point came from
+   the model's TDC reading no cell when the start edge was still inside the chain's insertion delay (next entry).
+   On the saved ff waves of the trimmed band bank the mended model gives 9.7% in place of 18.9%. The presets'
+   supply code still leaves the transistors' vtdc drifting at ff; the TDC bench found the converter's drift model
+   2.4% off in step there.
+
+Device bypass lifted vtdc at ff
+   With ``.options bypass=1`` the ff settling deck's vtdc rose from 1.0508 to 1.0555 V by 2 ns, before any
+   reference edge, and kept a 4 to 5 mV offset over 300 ns, while the same deck with bypass off stayed at
+   1.0507 V. The output phase moved by 7 to 12 ps from reference edge 16 on. Bypass had cut the settling run's CPU
+   by about 20% on a 300 ns trial at tt. It is off in every closed-loop deck, and KLU stays.
 
 Settling run against the model at ss after the band trim
    With the preset band at ss moved from 10 to 6, the settling run's agreement with the model read 119.5% against
