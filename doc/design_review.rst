@@ -748,3 +748,53 @@ and 63 belong to the supply and temperature work that follows this revision and 
      - Mutual inductance of neighbouring bond wires and the shared package ground, and the largest phase difference
        within 50 ns for the event that moves the most charge.
      - Pending row supply_kick.
+
+Changes made for the signed loop's review
+-----------------------------------------
+
+The changes above (the load clock and first-edge check, the side-by-side runs with KLU and device bypass, the
+split TDC table, the trimmed band bank and band bench, and the TDC bench's settled-level run) were given to a
+reader who had no part in them, with the specification and the plan. The reader read the changes and the run
+folders of the helpers' bench runs, ran the project's tests and 300 ns cuts of the ff settling deck, and ran no
+whole bench. The settling run at ss and the model's TDC alignment were found in the same period from a loop bench
+run at ss, and are entered here too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 64
+     - high
+     - With the registers loaded before the first reference edge the loop bench printed agreement 26.0% at ff, and
+       after the band trim 119.5% at ss, against 20%, and neither stood in the pending list. At ss the model locked
+       one ring period from the transistors, because its TDC read no cell when the start edge was still inside the
+       chain's insertion delay, where the transistor cells still held the previous cycle.
+     - Each model cell samples the tap at its own window time over the whole ring period. On the saved waves the
+       comparison gives 5.1% at ss and 9.7% at ff.
+     - Row agreement in the sign-off run, and the model test of a start inside the insertion delay at the ss
+       window (code 13, where the old model read 0).
+   * - 65
+     - medium
+     - Device bypass lifted vtdc at ff by 4 to 5 mV before the first reference edge, and moved the output phase by
+       7 to 12 ps from edge 16 on, so the cut was not free of the figures.
+     - Bypass is off in the closed-loop decks. KLU stays.
+     - The loop bench's figures in the sign-off run.
+   * - 66
+     - low
+     - Nothing checked that the load clock ends before the first reference edge. Thirteen writes would give 17 load
+       edges, the last rising at 2.00 ns with the reference, and the enable write would fall one edge later than the
+       model's start.
+     - The loop bench fails when the last load pulse ends within 100 ps of the first reference edge.
+     - The check in the loop bench's deck writer. Its arithmetic was tried for 15 edges (passes) and 16 (fails); no
+       bench was run with a longer register file.
+   * - 67
+     - low
+     - A preset failure in the loop bench (a target outside the ring's range) exits while the presets' TDC chain and
+       converter decks and the bench's TDC sweep still run.
+     - Not mended.
+     - Pending item review_signed_loop.
