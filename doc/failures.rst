@@ -322,6 +322,13 @@ Settling run against the model at ff
    supply code still leaves the transistors' vtdc drifting at ff; the TDC bench found the converter's drift model
    2.4% off in step there.
 
+ngspice aborted at the start of a settling run
+   In a clean-clone run of ``.ci/run`` the tt settling run ended at the start of its transient with glibc's
+   "double free detected" and SIGABRT, just after the initial transient solution, while the ss and ff settling
+   runs, the ten-cycle runs and a copy of the same deck run again by hand went through. The cause is not found, so
+   the loop bench runs a deck once more from scratch when ngspice ends on a signal, prints that it did, and fails
+   when the second run ends the same way. The pending item ngspice_abort keeps it open.
+
 Device bypass lifted vtdc at ff
    With ``.options bypass=1`` the ff settling deck's vtdc rose from 1.0508 to 1.0555 V by 2 ns, before any
    reference edge, and kept a 4 to 5 mV offset over 300 ns, while the same deck with bypass off stayed at
