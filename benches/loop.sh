@@ -184,19 +184,9 @@ write_deck() {
   } > "$folder/deck.sp"
 }
 
-# ngspice 45 once aborted on a double free at the start of a settling run's transient, and the same deck then
-# ran through, so a run that ends on a signal is made once more from scratch, and the abort is printed.
 simulate() {
-  local folder=$1 status=0
-  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
-  if [ $status -gt 128 ]; then
-    echo "# ngspice ended on signal $((status - 128)) in $folder and was run once more"
-    mv "$folder/ngspice.log" "$folder/ngspice_signal.log"
-    rm -f "$folder/waves.txt" "$folder/prediction.txt"
-    status=0
-    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
-  fi
-  [ $status -eq 0 ] || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
+  local folder=$1
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
   if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/ngspice.log" | grep -qv '^Error: measure'; then
     echo "loop: ngspice reported an error, see $folder/ngspice.log" >&2
     return 1
