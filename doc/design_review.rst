@@ -679,7 +679,7 @@ and 63 belong to the supply and temperature work that follows this revision and 
        45-minute limit and the loop bench at ff its 85-minute limit, with 12 to 14 simulators on 8 cores for the
        first hour, and the planted TDC fault reran the model bench at three corners after the check.
      - The loop rows come first in the limits. Registers are loaded before the first reference edge, the two
-       ten-cycle runs go beside the settling run, the closed-loop decks use KLU, the TDC table's
+       ten-cycle runs go beside the settling run, the TDC table's
        sweep is made once in each bench and its window scan runs in decks side by side, the model bench runs its
        ring, converter and TDC chains at once in three simulator slots, and ``signoff run -j`` is set from the
        simulators that the benches run.
@@ -728,9 +728,9 @@ and 63 belong to the supply and temperature work that follows this revision and 
      - high
      - Register loading and KLU alone leave the settling run near 51 CPU-minutes at the slowest corner, over the
        loop bench's 40, and the TDC fault would rerun any temperature-end tables placed in the model bench.
-     - The settling run's own cost falls by KLU (4.5% on a 300 ns trial) and by 103 cycles in place of 120, 101 of
-       them with the ring running. Device bypass cut about 20% more but lifted vtdc at ff before the first edge, and
-       was taken out (Design failures, Closed loop). The ten-cycle runs take 233 in place of 324 CPU-seconds each,
+     - The settling run's own cost falls by 103 cycles in place of 120, 101 of them with the ring running. KLU
+       (4.5% on a 300 ns trial) aborted the tt settling run under sign-off's environment, and device bypass (about
+       20%) lifted vtdc at ff before the first edge, so both were taken out (Design failures, Closed loop). The ten-cycle runs take 233 in place of 324 CPU-seconds each,
        side by side. The drift rows move to a drift bench of their own.
      - The bench minutes and the clean-clone CI's time.
    * - 62
@@ -782,7 +782,7 @@ run at ss, and are entered here too.
      - medium
      - Device bypass lifted vtdc at ff by 4 to 5 mV before the first reference edge, and moved the output phase by
        7 to 12 ps from edge 16 on, so the cut was not free of the figures.
-     - Bypass is off in the closed-loop decks. KLU stays.
+     - Bypass is off in the closed-loop decks.
      - The loop bench's figures in the sign-off run.
    * - 66
      - low

@@ -322,12 +322,13 @@ Settling run against the model at ff
    supply code still leaves the transistors' vtdc drifting at ff; the TDC bench found the converter's drift model
    2.4% off in step there.
 
-ngspice aborted at the start of a settling run
-   In a clean-clone run of ``.ci/run`` the tt settling run ended at the start of its transient with glibc's
-   "double free detected" and SIGABRT, just after the initial transient solution, while the ss and ff settling
-   runs, the ten-cycle runs and a copy of the same deck run again by hand went through. The cause is not found, so
-   the loop bench runs a deck once more from scratch when ngspice ends on a signal, prints that it did, and fails
-   when the second run ends the same way. The pending item ngspice_abort keeps it open.
+KLU aborted the tt settling run
+   In clean-clone runs of ``.ci/run`` the tt settling run ended at the start of its transient with glibc's "double
+   free detected" and SIGABRT, just after the initial transient solution, twice, while the ss and ff settling runs
+   and the ten-cycle runs went through. The same deck run by hand went through, and aborted again when it was given
+   the environment of a sign-off simulator. With that environment the deck aborts with ``.options klu`` and runs
+   with the default solver, so the closed-loop decks use the default solver. KLU had saved about 4.5% of a 300 ns
+   settling trial and about half of the ten-cycle runs' matrix time.
 
 Device bypass lifted vtdc at ff
    With ``.options bypass=1`` the ff settling deck's vtdc rose from 1.0508 to 1.0555 V by 2 ns, before any
