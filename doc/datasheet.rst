@@ -541,7 +541,10 @@ let vtdc rise about 35 mV on the reset supply code, so its figures moved: wander
 drift 2.4 against -4.4 mV, and the ten-cycle residual 29.9 against 39.7% (see Design failures). KLU and bypass
 alone move the wander by about 3 ps and the residual by about 2 points. At ff the bench took 12.8 minutes and
 29.1 CPU-minutes (settling run 10.9, ten-cycle pair 3.7) against 21.1 and 46.4 for the unchanged code on the same
-machine, and the settling run's agreement with the model reads 26.0% against 11.5% (see Design failures).
+machine, and the settling run's agreement with the model reads 26.0% against 11.5% (see Design failures). KLU
+and device bypass were later taken out of the closed-loop decks (see Design failures), and the model's TDC was
+mended for a start edge inside the chain's insertion delay, so the figures of the clean-clone sign-off run in the
+README replace these.
 
 The bench then runs the loop model on the same presets. Once the two ten-cycle runs have finished, it measures
 the model's blocks near the preset code one deck at a time: the tap offsets at the preset code and the converter's

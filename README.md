@@ -83,7 +83,7 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 
 | command | what it does |
 |---|---|
-| `make` | builds the measurement tools, the loop model and the cosimulated logic, then runs the loop bench at tt (presets measured at the corner, the settling run beside the ten-cycle runs, then the model's comparison) and prints its figures; it takes about an hour |
+| `make` | builds the measurement tools, the loop model and the cosimulated logic, then runs the loop bench at tt (presets measured at the corner, the settling run beside the ten-cycle runs, then the model's comparison) and prints its figures; it takes about 20 minutes on a quiet machine |
 | `make check` | builds everything from source, runs the tests of the measurement code, the model and the logic, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 
 `make whole-loop` runs the 2 us loop with every block in transistors, which takes hours, and
