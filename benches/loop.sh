@@ -168,9 +168,14 @@ write_deck() {
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
-    # The default solver, because KLU aborted the tt settling run with a double free under sign-off's environment.
-    # Device bypass stays off, because at ff it lifted vtdc by 4 to 5 mV before the first reference edge.
-    echo ".options method=trap xtrtol=7"
+    # The whole deck takes KLU, without which the ss ten-cycle run's operating point failed gmin and source
+    # stepping. The others take the default solver, because KLU aborted the tt settling run with a double free
+    # under sign-off's environment. Device bypass stays off, because at ff it lifted vtdc by 4 to 5 mV before the
+    # first reference edge.
+    case $kind in
+      whole) echo ".options method=trap xtrtol=7 klu" ;;
+      *) echo ".options method=trap xtrtol=7" ;;
+    esac
     echo ".control"
     echo "set num_threads=1"
     echo "tran $step $stop 0 $step"

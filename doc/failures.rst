@@ -327,8 +327,12 @@ KLU aborted the tt settling run
    free detected" and SIGABRT, just after the initial transient solution, twice, while the ss and ff settling runs
    and the ten-cycle runs went through. The same deck run by hand went through, and aborted again when it was given
    the environment of a sign-off simulator. With that environment the deck aborts with ``.options klu`` and runs
-   with the default solver, so the closed-loop decks use the default solver. KLU had saved about 4.5% of a 300 ns
-   settling trial and about half of the ten-cycle runs' matrix time.
+   with the default solver, so the settling run uses the default solver. In the next clean-clone run the ss
+   ten-cycle runs, now on the default solver too, failed gmin and source stepping at their operating point and were
+   still in the pseudo-transient operating point after 30 minutes, where with KLU they had finished in 11 minutes.
+   The whole-deck runs (ten-cycle and whole loop) take KLU again. Both halves were seen to run in clean-clone runs
+   (the ten-cycle runs with KLU at tt, ss and ff, the settling runs with the default solver at tt, ss and ff), but
+   no whole clean-clone run was made with the two together.
 
 Device bypass lifted vtdc at ff
    With ``.options bypass=1`` the ff settling deck's vtdc rose from 1.0508 to 1.0555 V by 2 ns, before any
