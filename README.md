@@ -28,54 +28,59 @@ ref_clk ------>| counter |      |   tdc   |<----| phase_select |<---|   dco   | 
 
 Each figure names the run that made it and whether it comes from the schematic or the model. No block has been
 drawn yet, so nothing here is from an extracted layout. The ss corner is 1.71 V and 125 C with high resistance and
-capacitance, the ff corner 1.89 V and -40 C with low ones. Unless a row says otherwise, the figures come from `signoff sim signoff/obeclk.toml BENCH --corner C` runs of each bench on the schematic during the work that built this revision, and the sign-off run of `.ci/run` on a clean clone repeats them.
+capacitance, the ff corner 1.89 V and -40 C with low ones. Run A is a clean-clone run of `.ci/run` at commit
+8dc1195, stopped after 36 minutes with its specification check unfinished (the ss ten-cycle runs were still in
+their operating point, see below). Run B is the clean-clone run at commit e7fc8a1, stopped after 38 minutes when
+its tt settling run had aborted; its ss loop figures come from decks with KLU, as the ten-cycle runs have again.
+The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at temp=T` at commit e5b7b73.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band, fine full | at most 560 MHz | 333.8 MHz | met | met | schematic, DCO bench |
-| highest frequency, fastest band, fine zero | at least 720 MHz | 1059.7 MHz | 862 MHz | met | schematic, DCO bench |
-| least overlap of adjacent bands | at least 20% | 41.5% | met | met | schematic, DCO bench (9.1% at the crossing ss and -40 C, listed) |
-| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 24.8 ns | met | met | schematic, DCO bench |
-| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 0.83 ps | met | met | schematic, DCO bench |
-| tap-to-selector delay spread, counter and dummies connected | (plan: 2 ps) | 0.83 ps | 0.75 ps | 0.91 ps | schematic, DCO bench |
-| phase spacing error under mismatch, 30 samples | at most 10 ps | 5.77 ps | | | schematic, phases bench |
-| TDC step error, best skip density, -40 C | at most 8% | 0.10% | 0.49% | 0.12% | schematic, TDC and converter bench |
-| TDC step error, best skip density, 125 C | at most 8% | 0.44% | 0.31% | 0.80% | schematic, TDC and converter bench |
-| sub-step dither delay, codes 1, 2, 3 | (plan: 25, 50, 75% of a step within 25%) | 27, 55, 82% | 22, 45, 70% | 30, 60, 89% | schematic, TDC table script |
-| wander over the last 64 cycles of the settling run | at most 150 ps | 25.0 ps | 42.2 ps | 25.8 ps | schematic and fitted ring, loop bench (settling run) |
-| count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench (ten-cycle run), read on the counter's flop clocks |
-| residual of a 200 ps error after ten cycles | at most 75% | 39.7% | 48.7% | 44.3% | schematic, loop bench (ten-cycle run) |
-| power of the analog blocks in lock, buffers and converter included | at most 24 mW | 7.27 mW | 6.18 mW | 8.90 mW | schematic, loop bench (ten-cycle run) |
-| TDC supply spread at the last 64 reference edges (drift, ripple) | at most 10 mV (stretch) | 7.96 mV (-4.4, 4.0) | 5.12 mV (-3.4, 2.9) | 16.9 mV (-13.5, 6.1), stretch missed | schematic, loop bench (settling run) |
-| model against the settling run, RMS difference after the quarter-period step | at most 20% | 5.3% | 17.0% | 11.5% | model and schematic, loop bench (settling run) |
-| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 10.0% | 2.3% | 9.6% | model and schematic, loop bench (ten-cycle run) |
-| bandwidth | 1.5 to 3 MHz | 1.59 MHz | 1.81 MHz | 1.73 MHz | model, model bench |
-| peaking | at most 2 dB | 0.32 dB | 0.65 dB | 0.97 dB | model, model bench |
-| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.51 ps | 7.89 ps | 8.78 ps | model, estimate, model bench |
-| lock from reset over band placements | at most 20 us | 16.0 us | 15.6 us | 16.0 us | model, model bench |
-| calibration from the reset supply code | at most 200 us | 19.5 us | 39.7 us | 41.7 us | model, model bench |
-| drift excursion under the drift_hold ramps | at most 100 ps | 66.3 ps | 66.1 ps | 89.5 ps | model, model bench |
-| in-band phase noise spread over temperature | at most 1 dB (stretch) | 1.50 dB, stretch missed | 0.33 dB | 0.76 dB | model, estimate, model bench |
-| logic bench around the model | 0 failures, at least 8 cases | 0 of 14 | | | model with nominal tables, logic bench |
+| lowest frequency, slowest band, fine full | at most 560 MHz | 347.8 MHz | 244.8 MHz | 500.4 MHz | schematic, DCO bench, run A |
+| highest frequency, fastest band, fine zero | at least 720 MHz | 946.8 MHz | 761.4 MHz | 1186.9 MHz | schematic, DCO bench, run A |
+| least overlap of adjacent bands | at least 20% | 47.6% | 34.6% | 60.1% | schematic, DCO bench, run A (27.7% at ss and -40 C, `make crossings`) |
+| largest band step over the pairs that reach 560 to 720 MHz, -40 C / 125 C | at most 192 fine codes | 134.1 / 118.3 | 184.5 / 161.4 | 96.2 / 87.4 | schematic, band bench, run A (ff run B) |
+| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 23.8 ns | 33.7 ns | 14.7 ns | schematic, DCO bench, run A |
+| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 1.89 ps | 2.73 ps | 1.29 ps | schematic, DCO bench, run A |
+| phase spacing error under mismatch, 30 samples | at most 10 ps | not rerun | | | phases bench; 5.77 ps on the band bank before its trim, not run on this one |
+| TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench |
+| wander over the last 64 cycles of the settling run | at most 150 ps | 22.9 ps | 44.9 ps | 29.4 ps | schematic and fitted ring, loop bench, run A (ss run B) |
+| count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench, run A (ss run B) |
+| error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 200 ps | 199.6 ps | 199 ps | schematic, loop bench, run A (ss run B) |
+| residual of a 200 ps error after ten cycles | at most 75% | 55.1% | 52.6% | 40.0% | schematic, loop bench, run A (ss run B) |
+| power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.18 mW | 6.07 mW | 8.80 mW | schematic, loop bench, run A (ss run B) |
+| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.78 mV | 3.61 mV | 8.50 mV | schematic, loop bench, run A (ss run B) |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 8.55% | 5.07% | 9.42% | model and schematic, loop bench, run A (ss run B) |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 5.93% | 3.55% | 6.69% | model and schematic, loop bench, run A (ss run B) |
+| bandwidth | 1.5 to 3 MHz | 1.81 MHz | 1.85 MHz | 1.54 MHz | model, model bench, run A |
+| peaking | at most 2 dB | 1.01 dB | 0.82 dB | 0.81 dB | model, model bench, run A |
+| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.25 ps | 7.89 ps | 8.50 ps | model, estimate, model bench, run A |
+| lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.0 us | model, model bench, run A |
+| calibration from the reset supply code | at most 200 us | 19.8 us | 38.3 us | 42.3 us | model, model bench, run A |
 
-The loop and model figures above come from the sign-off run of `.ci/run` on a clean clone at commit 60bcbb5,
-which took 94 minutes and ended SIGNOFF FAIL. Its spec check failed on the listed flow rows and on three pending
-rows that its own figures had met (bandwidth, agreement_cycles and drift_hold, listed until a sign-off run printed
-them), which were taken off the list after it. Its faults check caught both faults in 19 minutes (the TDC dither
-width fault by jitter at tt, 12.6 ps, and ss, 14.3 ps, with ff at 11.8 ps). The loop bench took 56.8 minutes
-at tt, 53.5 at ss and 61.3 at ff (presets 8.8, 10.9 and 10.5, settling runs 47.9, 42.5 and 50.7, ten-cycle pairs
-40.7, 37.1 and 43.0), the model bench 34.1, 35.0 and 36.6 minutes, the DCO bench 7.6, 7.3 and 8.5, and the TDC
-bench 8.5 to 12.3 minutes a corner and temperature. The TDC's bit latches are buffered from their samplers, the
-supply code follows PRESET_SUPPLY until enable, and the band hop probes the next band before it hops.
+No whole clean-clone run of `.ci/run` finished on this revision, so its wall time is not known. In run A the
+loop bench took 30.7 minutes at tt and 31.6 at ff (presets 3.3, settling runs 27.4 and 28.2, ten-cycle pairs 15.3
+and 17.1), the model bench 9.6, 10.2 and 11.3 minutes, the DCO bench 6.4, 4.3 and 2.7, and the band bench 2.6 to
+3.2 at tt and ss, with up to about seventeen simulators on the eight cores in its first half hour. The first
+clean-clone run of the signed loop took 129 minutes and 630 CPU-minutes and failed. The cuts are the registers
+loaded on a bench-only load clock before the first reference edge, the ten-cycle runs beside the settling run, a
+settling run of 103 cycles in place of 120, the loop bench's presets side by side, the TDC table's sweep made once
+in each bench and its window scan in decks side by side, and the model bench's ring, converter and TDC chains at
+once in three simulator slots. KLU stays in the whole-deck runs only, and device bypass was taken out (see the
+design failure notes).
 
-The DCO figures moved after the output buffer's first stage was made four times wider for the phases' mismatch
-(the fastest band at tt fell from 1232 to 1060 MHz). Random jitter and in-band phase noise are estimates from the
-loop model with ring noise from impulse sensitivity and .noise and the TDC quantisation, never the jitter of a
-noiseless run. Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which
-`make check` prints at its end.
+On the unchanged code the loop bench at tt (`signoff sim signoff/obeclk.toml loop --corner tt` at commit
+7ccc1b7, schematic) gave a wander of 25.0 ps, a residual of 39.7%, 7.27 mW, a supply spread of 7.96 mV and
+agreements of 5.3% and 10.0%. Those runs started the loop on a vtdc that the reset supply code had lifted by about
+35 mV, and the band bank and the model's TDC alignment have changed since, so the figures above moved (see the
+failure notes). The drift rows wait for the drift bench, and the model bench no longer prints them. Random jitter
+and in-band phase noise are estimates from the loop model with ring noise from impulse sensitivity and .noise and
+the TDC quantisation, never the jitter of a noiseless run. Rows not met, and parts not built yet, are listed with
+their reasons in `signoff/pending`, which `make check` prints at its end.
 
-`doc/dco_tuning_corners.png` holds the tuning curves at tt, ss and ff, `doc/lock_transient_tt.png` the settling
-run's lock transient at tt, and `doc/phase_noise_tt.png` the estimated phase noise at tt by source.
+`doc/dco_tuning_corners.png` holds the tuning curves at tt, ss and ff of the trimmed band bank,
+`doc/lock_transient_tt.png` the settling run's lock transient at tt from an earlier revision, and
+`doc/phase_noise_tt.png` the estimated phase noise at tt by source.
 
 ## Use
 
