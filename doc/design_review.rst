@@ -729,8 +729,9 @@ and 63 belong to the supply and temperature work that follows this revision and 
      - Register loading and KLU alone leave the settling run near 51 CPU-minutes at the slowest corner, over the
        loop bench's 40, and the TDC fault would rerun any temperature-end tables placed in the model bench.
      - The settling run's own cost falls by 103 cycles in place of 120, 101 of them with the ring running. KLU
-       (4.5% on a 300 ns trial) aborted the tt settling run under sign-off's environment, and device bypass (about
-       20%) lifted vtdc at ff before the first edge, so both were taken out (Design failures, Closed loop). The ten-cycle runs take 233 in place of 324 CPU-seconds each,
+       (4.5% on a 300 ns trial) aborted the tt settling run under sign-off's environment, so only the whole-deck
+       runs keep it, and device bypass (about 20%) lifted vtdc at ff before the first edge and was taken out
+       (Design failures, Closed loop). The settling run's device count and rejected time points were not cut. The ten-cycle runs take 233 in place of 324 CPU-seconds each,
        side by side. The drift rows move to a drift bench of their own.
      - The bench minutes and the clean-clone CI's time.
    * - 62
