@@ -127,6 +127,8 @@ gain=$(awk -v k="$kdco_mhz" -v r=$fref_mhz 'BEGIN { printf "%d", 16 * r / k + 0.
 # The cosimulation's loader takes four clocks after reset release and one a write, so a load clock of four
 # edges more than the writes, inside the 2 ns before the first reference edge, leaves the last write (enable
 # and preset start) to the reference edge at 2 ns. The model's trajectory takes the same edges.
+load_start_ns=0.4
+load_period_ns=0.1
 load_edges() {
   echo $(( $(grep -c . "$1") + 4 ))
 }
@@ -139,7 +141,8 @@ write_deck() {
     "$band_step_fine" "$dither_weight" > "$folder/registers.hex"
   # a load pulse that ran into the first reference edge would merge with it and move every write by one edge
   edges=$(load_edges "$folder/registers.hex")
-  awk -v n="$edges" -v r="$ref_delay_ns" 'BEGIN { exit !(0.4 + (n - 1) * 0.1 + 0.07 <= r - 0.1) }' \
+  awk -v n="$edges" -v s="$load_start_ns" -v p="$load_period_ns" -v r="$ref_delay_ns" \
+    'BEGIN { exit !(s + (n - 1) * p + 0.07 <= r - 0.1) }' \
     || { echo "loop: $edges load edges end within 100 ps of the first reference edge" >&2; exit 1; }
   {
     echo "* obeclk closed loop, $kind run at $SIGNOFF_CORNER"
@@ -163,7 +166,7 @@ write_deck() {
         ;;
     esac
     echo ".param ref_delay=${ref_delay_ns}n reset_release=$reset_release"
-    echo ".param load_start=0.4n load_period=100p load_edges=$edges"
+    echo ".param load_start=${load_start_ns}n load_period=${load_period_ns}n load_edges=$edges"
     echo ".include $root/benches/loop_loads.sp"
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
