@@ -7,13 +7,14 @@ source "$root/benches/dco_deck.sh"
 dco_bench "phases bench"
 cd "$SIGNOFF_DIR"
 
-# Codes from the DCO bench at tt, where the mismatch samples run: band 21 at fine 80 is the 625 MHz code,
-# and band 1 at fine 128 has the largest systematic spacing error of bands 1, 2, 4, 63 and 21.
+# Codes from the DCO bench at tt on the trimmed band bank, where the mismatch samples run: band 19 at
+# fine 69 is the 625 MHz code (625.6 MHz), and band 1 at fine 128 (about 899 MHz) has the largest
+# systematic spacing error of bands 1, 2, 4, 63 and 19.
 # Each run checks its frequency, so a change of the ring that moves these codes fails here.
-bands=(21 1)
-fines=(80 128)
-low_mhz=(610 960)
-high_mhz=(640 1040)
+bands=(19 1)
+fines=(69 128)
+low_mhz=(610 860)
+high_mhz=(640 940)
 
 # the same window and step as the DCO bench: clk0 rises 4 to 6 from the start, 10 ps
 run_band() {
