@@ -7,6 +7,7 @@
 set -euo pipefail
 
 root=$(pwd)
+source "$root/benches/jobs.sh"
 measure=$root/build/bin/obeclk_measure
 model=$root/build/bin/obeclk_model
 cosim=$root/build/cosim/obeclk_cosim.so

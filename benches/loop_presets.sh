@@ -6,6 +6,7 @@ set -euo pipefail
 target_mhz=$1
 fit_file=$2
 root=$(pwd)
+source "$root/benches/jobs.sh"
 vdd=${SIGNOFF_VDD:?}
 work=${SIGNOFF_DIR:?}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"

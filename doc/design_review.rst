@@ -797,5 +797,9 @@ run at ss, and are entered here too.
      - low
      - A preset failure in the loop bench (a target outside the ring's range) exits while the presets' TDC chain and
        converter decks and the bench's TDC sweep still run.
-     - Not mended.
-     - Pending item review_signed_loop.
+     - loop.sh and loop_presets.sh source benches/jobs.sh, which on exit stops every background job of the bench
+       and the processes under it.
+     - A script that sources it, starts two background jobs and exits with 1 left none running (run by hand). Under
+       ``signoff sim`` with the loop bench's target moved out of the ring's range, the bench failed in its presets
+       after 10 s and no simulator ran on after it, with the change and without it, since signoff ends the
+       processes that a bench leaves; the failing case stands only for the bench run outside signoff.
