@@ -28,46 +28,54 @@ ref_clk ------>| counter |      |   tdc   |<----| phase_select |<---|   dco   | 
 
 Each figure names the run that made it and whether it comes from the schematic or the model. No block has been
 drawn yet, so nothing here is from an extracted layout. The ss corner is 1.71 V and 125 C with high resistance and
-capacitance, the ff corner 1.89 V and -40 C with low ones. Run A is a clean-clone run of `.ci/run` at commit
-8dc1195, stopped after 36 minutes with its specification check unfinished (the ss ten-cycle runs were still in
-their operating point, see below). Run B is the clean-clone run at commit e7fc8a1, stopped after 38 minutes when
-its tt settling run had aborted; its ss loop figures come from decks with KLU, as the ten-cycle runs have again.
-The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at temp=T` at commit e5b7b73.
+capacitance, the ff corner 1.89 V and -40 C with low ones. Run C is the clean-clone run of `.ci/run` at commit
+ee3e509 with an empty HOME, which ended `SIGNOFF OPEN` with every failure on the pending list. Every figure below
+comes from it.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band, fine full | at most 560 MHz | 347.8 MHz | 244.8 MHz | 500.4 MHz | schematic, DCO bench, run A |
-| highest frequency, fastest band, fine zero | at least 720 MHz | 946.8 MHz | 761.4 MHz | 1186.9 MHz | schematic, DCO bench, run A |
-| least overlap of adjacent bands | at least 20% | 47.6% | 34.6% | 60.1% | schematic, DCO bench, run A (27.7% at ss and -40 C, `make crossings`) |
-| largest band step over the pairs that reach 560 to 720 MHz, -40 C / 125 C | at most 192 fine codes | 134.1 / 118.3 | 184.5 / 161.4 | 96.2 / 87.4 | schematic, band bench, run A (ff run B) |
-| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 23.8 ns | 33.7 ns | 14.7 ns | schematic, DCO bench, run A |
-| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 1.89 ps | 2.73 ps | 1.29 ps | schematic, DCO bench, run A |
-| phase spacing error under mismatch, 30 samples | at most 10 ps | not rerun | | | phases bench; 5.77 ps on the band bank before its trim, not run on this one |
-| TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench |
-| wander over the last 64 cycles of the settling run | at most 150 ps | 22.9 ps | 44.9 ps | 29.4 ps | schematic and fitted ring, loop bench, run A (ss run B) |
-| count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench, run A (ss run B) |
-| error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 200 ps | 199.6 ps | 199 ps | schematic, loop bench, run A (ss run B) |
-| residual of a 200 ps error after ten cycles | at most 75% | 55.1% | 52.6% | 40.0% | schematic, loop bench, run A (ss run B) |
-| power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.18 mW | 6.07 mW | 8.80 mW | schematic, loop bench, run A (ss run B) |
-| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.78 mV | 3.61 mV | 8.50 mV | schematic, loop bench, run A (ss run B) |
-| model against the settling run, RMS difference after the quarter-period step | at most 20% | 8.55% | 5.07% | 9.42% | model and schematic, loop bench, run A (ss run B) |
-| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 5.93% | 3.55% | 6.69% | model and schematic, loop bench, run A (ss run B) |
-| bandwidth | 1.5 to 3 MHz | 1.81 MHz | 1.85 MHz | 1.54 MHz | model, model bench, run A |
-| peaking | at most 2 dB | 1.01 dB | 0.82 dB | 0.81 dB | model, model bench, run A |
-| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.25 ps | 7.89 ps | 8.50 ps | model, estimate, model bench, run A |
-| lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.0 us | model, model bench, run A |
-| calibration from the reset supply code | at most 200 us | 19.8 us | 38.3 us | 42.3 us | model, model bench, run A |
+| lowest frequency, slowest band, fine full | at most 560 MHz | 347.8 MHz | 244.8 MHz | 500.4 MHz | schematic, DCO bench, run C |
+| highest frequency, fastest band, fine zero | at least 720 MHz | 946.8 MHz | 761.4 MHz | 1186.9 MHz | schematic, DCO bench, run C |
+| least overlap of adjacent bands | at least 20% | 47.6% | 34.6% | 60.1% | schematic, DCO bench, run C (27.7% at ss and -40 C, `make crossings`) |
+| largest band step over the pairs that reach 560 to 720 MHz, -40 C / 125 C | at most 192 fine codes | 134.1 / 118.3 | 184.5 / 161.4 | 96.2 / 87.4 | schematic, band bench, run C |
+| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 23.8 ns | 33.7 ns | 14.7 ns | schematic, DCO bench, run C |
+| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 1.89 ps | 2.73 ps | 1.29 ps | schematic, DCO bench, run C |
+| phase spacing error under mismatch, 30 samples | at most 10 ps | 5.89 ps | | | schematic, phases bench (tt only), run C |
+| TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench, run C |
+| wander over the last 64 cycles of the settling run | at most 150 ps | 22.9 ps | 44.9 ps | 29.4 ps | schematic and fitted ring, loop bench, run C |
+| count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench, run C |
+| error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 200 ps | 199.6 ps | 199 ps | schematic, loop bench, run C |
+| residual of a 200 ps error after ten cycles | at most 75% | 55.1% | 52.6% | 40.0% | schematic, loop bench, run C |
+| power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.18 mW | 6.07 mW | 8.80 mW | schematic, loop bench, run C |
+| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.78 mV | 3.61 mV | 8.50 mV | schematic, loop bench, run C |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 8.55% | 5.07% | 9.42% | model and schematic, loop bench, run C |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 5.93% | 3.55% | 6.69% | model and schematic, loop bench, run C |
+| bandwidth | 1.5 to 3 MHz | 1.81 MHz | 1.85 MHz | 1.54 MHz | model, model bench, run C |
+| peaking | at most 2 dB | 1.01 dB | 0.82 dB | 0.81 dB | model, model bench, run C |
+| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.25 ps | 7.89 ps | 8.50 ps | model, estimate, model bench, run C |
+| lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.0 us | model, model bench, run C |
+| calibration from the reset supply code | at most 200 us | 19.8 us | 38.3 us | 42.3 us | model, model bench, run C |
 
-No whole clean-clone run of `.ci/run` finished on this revision, so its wall time is not known. In run A the
-loop bench took 30.7 minutes at tt and 31.6 at ff (presets 3.3, settling runs 27.4 and 28.2, ten-cycle pairs 15.3
-and 17.1), the model bench 9.6, 10.2 and 11.3 minutes, the DCO bench 6.4, 4.3 and 2.7, and the band bench 2.6 to
-3.2 at tt and ss, with up to about seventeen simulators on the eight cores in its first half hour. The first
-clean-clone run of the signed loop took 129 minutes and 630 CPU-minutes and failed. The cuts are the registers
-loaded on a bench-only load clock before the first reference edge, the ten-cycle runs beside the settling run, a
-settling run of 103 cycles in place of 120, the loop bench's presets side by side, the TDC table's sweep made once
-in each bench and its window scan in decks side by side, and the model bench's ring, converter and TDC chains at
-once in three simulator slots. KLU stays in the whole-deck runs only, and device bypass was taken out (see the
-design failure notes).
+Run C took 36.5 minutes of wall time and 218 CPU-minutes on the project's 8-core machine (build and tests about
+1 minute, the specification check 27.9 minutes, the faults check 7.6). Its benches took these wall minutes:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (presets, settling run, ten-cycle pair beside it) | 21.5 (2.0, 19.5, 6.7) | 19.4 (1.8, 17.6, 6.2) | 23.1 (2.0, 21.1, 7.6) |
+| model | 5.5 | 5.7 | 6.4 |
+| DCO | 3.8 | 2.4 | 2.4 |
+| band, -40 C / 125 C | 3.0 / 2.6 | 2.0 / 1.8 | 5.1 / 3.7 |
+| TDC and converter, -40 C / 125 C | 4.5 / 4.0 | 4.0 / 3.9 | 4.6 / 4.1 |
+| phases, each of 30 samples | 0.2 | | |
+
+`signoff run -j 5` runs five benches at once. Sampled every 10 s, 12 to 18 simulators ran in the first ten
+minutes, while the three loop benches made their presets beside the model benches, 4 to 7 from then until the
+loop benches ended, and 1 to 3 in the faults check. The first clean-clone run of the signed loop took 129 minutes
+and 630 CPU-minutes and failed. The cuts are the registers loaded on a bench-only load clock before the first
+reference edge, the ten-cycle runs beside the settling run, a settling run of 103 cycles in place of 120, the loop
+bench's presets side by side, the TDC table's sweep made once in each bench and its window scan in decks side by
+side, and the model bench's ring, converter and TDC chains at once in three simulator slots. KLU stays in the
+whole-deck runs only, and device bypass was taken out (see the design failure notes).
 
 On the unchanged code the loop bench at tt (`signoff sim signoff/obeclk.toml loop --corner tt` at commit
 7ccc1b7, schematic) gave a wander of 25.0 ps, a residual of 39.7%, 7.27 mW, a supply spread of 7.96 mV and
@@ -98,7 +106,7 @@ sign-off corners leave out, and takes about an hour and a half. The datasheet gi
 installs what it uses and calls `make check`.
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and
-`vlnggen`, Verilator 5, Icarus Verilog, g++ and GNU make, and the SKY130 PDK under `$PDK_ROOT`. The plots are made
+`vlnggen`, Verilator 5, Icarus Verilog, g++, GNU make, patch and `ps` (procps), and the SKY130 PDK under `$PDK_ROOT`. The plots are made
 with Python's matplotlib, which only the plotting scripts use.
 
 `signoff` is the judge of this design. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is
