@@ -584,6 +584,18 @@ noise (impulse sensitivity from 20 charge kicks and .noise of one stage) and the
 no periodic noise analysis and its devices are silent in transient. ``doc/phase_noise_tt.png`` gives the estimated
 phase noise at tt by source with the loop's transfer, from parameters fitted by the model bench at tt.
 
+The drift bench (``benches/drift.sh``) gives the rows drift_hold and inband_spread. It runs the model bench's
+block decks at -40 C, 125 C and one temperature between them at the corner's process and supply: the corner's own
+temperature, or 42.5 C at ss and ff, whose temperatures are the ends. Each temperature gets its own ring periods at
+fine codes 0 and 255 for every band that the drift ramps reach there or at the neighbouring temperatures, with one
+band of margin, and its own TDC step and dither table, chain load and converter share, bleed and capacitance. The
+model takes every one of these linearly in temperature between the two measured temperatures around it. The tap
+offsets, the TDC window, the ring noise and the supply sensitivity come from the corner's own temperature, and the
+runs 10 C either side of it remain as a check of the tables' slope. A middle temperature is needed because the
+ring's period is far from linear in temperature at ss: there the period at fine code 126 of band 6 is shorter at
+42.5 C than at -40 C or 125 C. The bench fails if the drift cases hold a band, or probe one beside it, that was
+not run at every temperature.
+
 The model quantises with the TDC window measured through the selector on the transistor TDC at the vtdc of a
 100 ps step. Each count's threshold is the time from the start edge to the reference edge, both at the TDC pins,
 from which that count is read. The scan halves each threshold to 3.125 ps, starting every sample with clear bit

@@ -9,22 +9,53 @@
 static const double pi = std::acos(-1.0);
 static const double ps = 1e-12;
 
-// every event moves the same share of (vdd - vtdc), and the load decays vtdc with tau = C / G
-static double decay_time_s(const Parameters& p)
+static double mix(double low, double high, double weight)
 {
-    return p.conv_decap_pf * 1e-12 / ((p.tdc_load_ms + p.conv_bleed_ms) * 1e-3);
+    return low + weight * (high - low);
+}
+
+Converter converter_at(const Parameters& p, double temp)
+{
+    if (p.temperatures.empty())
+        return {p.conv_event_share, p.conv_bleed_ms, p.conv_decap_pf, p.tdc_load_ms};
+    TemperatureWeight w = temperature_weight(p, temp);
+    return {mix(w.low->conv_event_share, w.high->conv_event_share, w.weight),
+            mix(w.low->conv_bleed_ms, w.high->conv_bleed_ms, w.weight),
+            mix(w.low->conv_decap_pf, w.high->conv_decap_pf, w.weight),
+            mix(w.low->tdc_load_ms, w.high->tdc_load_ms, w.weight)};
+}
+
+double dither_share(const Parameters& p, int code, double temp)
+{
+    if (p.temperatures.empty())
+        return p.tdc_dither[code];
+    TemperatureWeight w = temperature_weight(p, temp);
+    return mix(w.low->tdc_dither[code], w.high->tdc_dither[code], w.weight);
+}
+
+// every event moves the same share of (vdd - vtdc), and the load decays vtdc with tau = C / G
+static double decay_time_s(const Converter& c)
+{
+    return c.decap_pf * 1e-12 / ((c.load_ms + c.bleed_ms) * 1e-3);
 }
 
 double settled_vtdc(const Parameters& p, double density, double vdd)
 {
-    double delivery = 4 * density * p.conv_event_share / reference_period_s;
-    return delivery * vdd / (delivery + 1 / decay_time_s(p));
+    return settled_vtdc(p, density, vdd, p.temp);
+}
+
+double settled_vtdc(const Parameters& p, double density, double vdd, double temp)
+{
+    Converter c = converter_at(p, temp);
+    double delivery = 4 * density * c.event_share / reference_period_s;
+    return delivery * vdd / (delivery + 1 / decay_time_s(c));
 }
 
 // the same events driven by a first-order pattern, vtdc averaged at the rising edges after 25 time constants
 double event_settled_vtdc(const Parameters& p, double density, double vdd)
 {
-    double tau = decay_time_s(p), vtdc = 0, residue = 0, sum = 0;
+    Converter c = converter_at(p, p.temp);
+    double tau = decay_time_s(c), vtdc = 0, residue = 0, sum = 0;
     long cycles = static_cast<long>(25 * tau / reference_period_s) + 1000;
     const double offsets[4] = {1e-9, 2e-9, 6e-9, 7e-9};
     for (long cycle = 0; cycle < cycles; ++cycle) {
@@ -35,7 +66,7 @@ double event_settled_vtdc(const Parameters& p, double density, double vdd)
             residue += density;
             if (residue >= 1) {
                 residue -= 1;
-                vtdc += p.conv_event_share * (vdd - vtdc);
+                vtdc += c.event_share * (vdd - vtdc);
             }
         }
         vtdc *= std::exp(-(reference_period_s - t) / tau);
@@ -47,9 +78,15 @@ double event_settled_vtdc(const Parameters& p, double density, double vdd)
 
 double density_for_vtdc(const Parameters& p, double vtdc, double vdd)
 {
+    return density_for_vtdc(p, vtdc, vdd, p.temp);
+}
+
+double density_for_vtdc(const Parameters& p, double vtdc, double vdd, double temp)
+{
     if (!(vtdc > 0 && vtdc < vdd))
         throw std::runtime_error("vtdc of " + std::to_string(vtdc) + " V lies outside the converter's range");
-    return vtdc / (decay_time_s(p) * 4 * p.conv_event_share / reference_period_s * (vdd - vtdc));
+    Converter c = converter_at(p, temp);
+    return vtdc / (decay_time_s(c) * 4 * c.event_share / reference_period_s * (vdd - vtdc));
 }
 
 // Beyond its rows the table goes on with 1/step linear in vtdc through its two end rows, the law by which the TDC
@@ -65,9 +102,8 @@ static StepLine end_line(const Curve& table, bool top)
     return {a.first, 1 / a.second, (1 / b.second - 1 / a.second) / (b.first - a.first)};
 }
 
-double tdc_step_ps(const Parameters& p, double vtdc)
+static double table_step_ps(const Curve& table, double vtdc)
 {
-    const Curve& table = p.tdc_step;
     if (vtdc >= table.front().first && vtdc <= table.back().first)
         return interpolate(table, vtdc);
     StepLine line = end_line(table, vtdc > table.back().first);
@@ -78,11 +114,8 @@ double tdc_step_ps(const Parameters& p, double vtdc)
     return 1 / conductance;
 }
 
-double vtdc_for_step(const Parameters& p, double step)
+static double table_vtdc_for_step(const Curve& table, double step)
 {
-    const Curve& table = p.tdc_step;
-    if (!(step > 0))
-        throw std::runtime_error("a TDC step must be positive");
     if (step > table.front().second || step < table.back().second) {
         StepLine line = end_line(table, step < table.back().second);
         return line.vtdc + (1 / step - line.conductance) / line.slope;
@@ -92,6 +125,57 @@ double vtdc_for_step(const Parameters& p, double step)
         inverse.push_back({point.second, point.first});
     std::sort(inverse.begin(), inverse.end());
     return interpolate(inverse, step);
+}
+
+double tdc_step_ps(const Parameters& p, double vtdc)
+{
+    return tdc_step_ps(p, vtdc, p.temp);
+}
+
+// the step linear in temperature at this vtdc, stalled when either measured temperature stalls there
+double tdc_step_ps(const Parameters& p, double vtdc, double temp)
+{
+    if (p.temperatures.empty())
+        return table_step_ps(p.tdc_step, vtdc);
+    TemperatureWeight w = temperature_weight(p, temp);
+    double low = table_step_ps(w.low->tdc_step, vtdc), high = table_step_ps(w.high->tdc_step, vtdc);
+    double step = mix(low, high, w.weight);
+    if (!std::isfinite(low) || !std::isfinite(high) || !(step > 0))
+        return std::numeric_limits<double>::infinity();
+    return step;
+}
+
+double vtdc_for_step(const Parameters& p, double step)
+{
+    return vtdc_for_step(p, step, p.temp);
+}
+
+// Each measured temperature's own answer brackets the one between them, since both steps fall with vtdc; the
+// bracket is widened for a temperature beyond the ends, then halved.
+double vtdc_for_step(const Parameters& p, double step, double temp)
+{
+    if (!(step > 0))
+        throw std::runtime_error("a TDC step must be positive");
+    if (p.temperatures.empty())
+        return table_vtdc_for_step(p.tdc_step, step);
+    TemperatureWeight w = temperature_weight(p, temp);
+    double a = table_vtdc_for_step(w.low->tdc_step, step), b = table_vtdc_for_step(w.high->tdc_step, step);
+    double low = std::min(a, b), high = std::max(a, b);
+    for (int widen = 0; tdc_step_ps(p, low, temp) < step; ++widen) {
+        if (widen == 50)
+            throw std::runtime_error("no vtdc gives a TDC step of " + std::to_string(step) + " ps");
+        low -= 0.1;
+    }
+    for (int widen = 0; tdc_step_ps(p, high, temp) > step; ++widen) {
+        if (widen == 50)
+            throw std::runtime_error("no vtdc gives a TDC step of " + std::to_string(step) + " ps");
+        high += 0.1;
+    }
+    for (int halving = 0; halving < 60; ++halving) {
+        double middle = 0.5 * (low + high);
+        (tdc_step_ps(p, middle, temp) > step ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
 }
 
 // white FM gives L(f) = L0 (f0 / f)^2 at 625 MHz, so the timing error grows by L0 (f0 / 625 MHz)^2 a second.
@@ -144,15 +228,28 @@ void Loop::write(int address, int data)
     writes_.push_back({address & 0xF, data & 0xFFFF});
 }
 
+static double band_period_ps(const Parameters& p, const std::map<int, Curve>& table, int band, int fine)
+{
+    auto curve = table.find(band);
+    if (curve == table.end())
+        throw std::runtime_error("band " + std::to_string(band) + " lies outside the period table of " + p.path);
+    return interpolate(curve->second, fine);
+}
+
+// With tables at several temperatures the period is linear in temperature between them and only the supply is
+// taken from the sensitivity.
 double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale)
 {
-    auto curve = p.dco_period.find(band);
-    if (curve == p.dco_period.end())
-        throw std::runtime_error("band " + std::to_string(band) + " lies outside the period table of " + p.path);
-    double period = interpolate(curve->second, fine) * period_scale;
-    double shift = 1 + 1e-6 * (p.dco_supply_ppm_per_mv * 1e3 * (at.vdd - p.vdd) +
-                               p.dco_temp_ppm_per_c * (at.temp - p.temp));
-    return period / shift;
+    if (p.temperatures.empty()) {
+        double period = band_period_ps(p, p.dco_period, band, fine) * period_scale;
+        double shift = 1 + 1e-6 * (p.dco_supply_ppm_per_mv * 1e3 * (at.vdd - p.vdd) +
+                                   p.dco_temp_ppm_per_c * (at.temp - p.temp));
+        return period / shift;
+    }
+    TemperatureWeight w = temperature_weight(p, at.temp);
+    double period = mix(band_period_ps(p, w.low->dco_period, band, fine),
+                        band_period_ps(p, w.high->dco_period, band, fine), w.weight);
+    return period * period_scale / (1 + 1e-6 * p.dco_supply_ppm_per_mv * 1e3 * (at.vdd - p.vdd));
 }
 
 double Loop::period_ps(int band, int fine, const Conditions& at) const
@@ -163,6 +260,11 @@ double Loop::period_ps(int band, int fine, const Conditions& at) const
 double Loop::step_ps(double vtdc) const
 {
     return tdc_step_ps(p_, vtdc);
+}
+
+double Loop::step_ps(double vtdc, double temp) const
+{
+    return tdc_step_ps(p_, vtdc, temp);
 }
 
 // the measured window as a staircase, scaled from its 100 ps step to this one, and late before its first row.
@@ -205,19 +307,20 @@ uint8_t Loop::tdc_sample(double start, double period, double step) const
 void Loop::advance(double to)
 {
     Conditions at = conditions(now_);
+    Converter converter = converter_at(p_, at.temp);
 
     // converter events and decay. The chain draws its load only while the ring's edges pass the selector,
     // so a stopped ring leaves the bleed alone on vtdc.
     auto decay = [&](double from, double until) {
         double split = std::clamp(run_switch_time_, from, until);
-        double idle = p_.conv_bleed_ms * 1e-3 / (p_.conv_decap_pf * 1e-12), running = 1 / decay_time_s(p_);
+        double idle = converter.bleed_ms * 1e-3 / (converter.decap_pf * 1e-12), running = 1 / decay_time_s(converter);
         vtdc_ *= std::exp(-(split - from) * (running_ ? running : idle) - (until - split) * (next_running_ ? running : idle));
     };
     double t = now_;
     while (!events_.empty() && events_.front().first <= to) {
         decay(t, events_.front().first);
         if (events_.front().second)
-            vtdc_ += p_.conv_event_share * (at.vdd - vtdc_);
+            vtdc_ += converter.event_share * (at.vdd - vtdc_);
         t = events_.front().first;
         events_.pop_front();
     }
@@ -272,7 +375,7 @@ Edge Loop::step()
     Conditions at = conditions(t);
     // a stopped ring has no period, and its reset band need not be in a trajectory's table
     double period = running_ ? period_ps(coarse_, fine_, at) : 0;
-    double step = step_ps(vtdc_);
+    double step = step_ps(vtdc_, at.temp);
 
     // tdc: time from the selected tap's last rising edge, its falling edge half a period later
     int select = -1;
@@ -287,7 +390,7 @@ Edge Loop::step()
         double since = ring_phase_ - select / 8.0;
         start = (since - std::floor(since)) * period - p_.tap_offset_ps[select];
         if (!stalled)
-            start -= options_.dither_sign * p_.tdc_dither[out_.dither & 3] * step;
+            start -= options_.dither_sign * dither_share(p_, out_.dither & 3, at.temp) * step;
     }
     if (running_ && select >= 0 && !stalled) {
         q = tdc_sample(start, period, step);

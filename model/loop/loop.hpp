@@ -96,6 +96,7 @@ public:
 
     double period_ps(int band, int fine, const Conditions& at) const;
     double step_ps(double vtdc) const;
+    double step_ps(double vtdc, double temp) const;
     int window_count(double time_ps, double step) const;
     uint8_t tdc_sample(double start_ps, double period_ps, double step) const;
 
@@ -131,9 +132,24 @@ private:
 
 double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale);
 
+// Converter, tdc load and dither at a temperature, linear in temperature between the measured ones. Without a
+// temperature, or with the corner's alone, these are the corner's own.
+struct Converter {
+    double event_share;
+    double bleed_ms;
+    double decap_pf;
+    double load_ms;
+};
+Converter converter_at(const Parameters& p, double temp);
+double dither_share(const Parameters& p, int code, double temp);
+
 // converter and tdc relations used for presets
 double settled_vtdc(const Parameters& p, double density, double vdd);
+double settled_vtdc(const Parameters& p, double density, double vdd, double temp);
 double event_settled_vtdc(const Parameters& p, double density, double vdd);
 double density_for_vtdc(const Parameters& p, double vtdc, double vdd);
+double density_for_vtdc(const Parameters& p, double vtdc, double vdd, double temp);
 double tdc_step_ps(const Parameters& p, double vtdc);
+double tdc_step_ps(const Parameters& p, double vtdc, double temp);
 double vtdc_for_step(const Parameters& p, double step_ps);
+double vtdc_for_step(const Parameters& p, double step_ps, double temp);

@@ -1,6 +1,7 @@
 #include "lines.hpp"
 #include "runs.hpp"
 
+#include <atomic>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -8,6 +9,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <thread>
 
 static const char* usage =
     "usage: obeclk_model COMMAND --params FILE [--option value ...]\n"
@@ -16,7 +18,7 @@ static const char* usage =
     "             [--twin FILE --start-ps PS] [--preload-edges N]\n"
     "             (columns: cycle time_ns phase_ps reference_error_ps)\n"
     "  noise --params FILE   (columns: frequency_hz ring tdc fine sum model transfer_db, dBc/Hz)\n"
-    "  drift --params FILE [--trace FILE] [--every N]\n"
+    "  drift --params FILE [--trace FILE] [--every N] [--jobs N]\n"
     "  probe-jitter --params FILE\n";
 
 static const double pi = std::acos(-1.0);
@@ -290,9 +292,18 @@ static int noise(const Parameters& p)
     return 0;
 }
 
-// the drift row's cases alone, with a trace of the ramps: a line every N cycles and one at each band hop
-static int drift(const Parameters& p, const std::string& trace_path, long every)
+// The drift bench's figures, each case on a thread of its own up to the number of jobs. A trace holds a line every N
+// cycles of the ramps and one at each band hop, each case's lines kept apart and written in order.
+static int drift(const Parameters& p, const std::string& trace_path, long every, int jobs)
 {
+    for (double end : {-40.0, 125.0}) {
+        bool measured = false;
+        for (const TemperatureTables& tables : p.temperatures)
+            measured = measured || tables.temp == end;
+        if (!measured)
+            throw std::runtime_error(p.path + ": drift needs tables measured at -40 and 125 C, and has none at " +
+                                     word(end) + " C");
+    }
     FILE* trace = nullptr;
     if (!trace_path.empty()) {
         trace = std::fopen(trace_path.c_str(), "w");
@@ -301,43 +312,86 @@ static int drift(const Parameters& p, const std::string& trace_path, long every)
         std::fprintf(trace, "case kind cycle vdd temp coarse integral band_step fine_low fine_high error_low_ps "
                             "error_high_ps lock\n");
     }
-    double largest = 0;
-    int number = 0;
-    for (const DriftCase& drift : drift_case_list(p)) {
-        int fine_low = 255, fine_high = 0, coarse = -1;
-        double error_low = 1e9, error_high = -1e9;
-        auto line = [&](const char* kind, long n, const Edge& edge, const Conditions& at) {
-            std::fprintf(trace, "%d %s %ld %.5f %.3f %d %.3f %.3f %d %d %.1f %.1f %d\n", number, kind, n, at.vdd,
-                         at.temp, edge.band, edge.integral, edge.band_step, fine_low, fine_high, error_low,
-                         error_high, edge.lock ? 1 : 0);
-        };
-        DriftTrace record;
-        if (trace)
-            record = [&](long n, const Edge& edge, const Conditions& at, double error) {
-                fine_low = std::min(fine_low, edge.fine);
-                fine_high = std::max(fine_high, edge.fine);
-                error_low = std::min(error_low, error);
-                error_high = std::max(error_high, error);
-                bool hop = coarse >= 0 && edge.band != coarse;
-                coarse = edge.band;
-                if (hop || !edge.lock || (n + 1) % every == 0) {
-                    line(hop ? "hop" : edge.lock ? "span" : "lost", n, edge, at);
-                    fine_low = 255, fine_high = 0, error_low = 1e9, error_high = -1e9;
-                }
+
+    // the tables' own slope at the preset code over the span next to the corner, beside the 10 C runs'
+    Conditions corner{p.vdd, p.temp};
+    Presets presets = find_presets(p, 6.25, corner);
+    const TemperatureTables* nearest = nullptr;
+    for (const TemperatureTables& tables : p.temperatures)
+        if (tables.temp != p.temp && (!nearest || std::abs(tables.temp - p.temp) < std::abs(nearest->temp - p.temp)))
+            nearest = &tables;
+    Conditions other{p.vdd, nearest->temp};
+    double slope = (dco_period_ps(p, presets.band, presets.fine, corner, 1) /
+                        dco_period_ps(p, presets.band, presets.fine, other, 1) - 1) / (other.temp - p.temp) * 1e6;
+    std::printf("# frequency against temperature at band %d fine %d: %.1f ppm/C from the tables between %s and %s C, "
+                "%.1f ppm/C from the runs 10 C either side of %s C\n", presets.band, presets.fine, slope,
+                word(p.temp).c_str(), word(other.temp).c_str(), p.dco_temp_ppm_per_c, word(p.temp).c_str());
+    std::printf("drift.table_temp_ppm_per_c = %.4g\n", slope);
+
+    std::vector<DriftCase> cases = drift_case_list(p);
+    std::vector<double> excursions(cases.size(), 0);
+    std::vector<std::string> traces(cases.size()), errors(cases.size());
+    std::atomic<size_t> next{0};
+    auto worker = [&] {
+        for (size_t number; (number = next++) < cases.size();) {
+            const DriftCase& drift = cases[number];
+            std::string& lines = traces[number];
+            int fine_low = 255, fine_high = 0, coarse = -1;
+            double error_low = 1e9, error_high = -1e9;
+            auto line = [&](const char* kind, long n, const Edge& edge, const Conditions& at) {
+                char text[256];
+                std::snprintf(text, sizeof text, "%zu %s %ld %.5f %.3f %d %.3f %.3f %d %d %.1f %.1f %d\n", number,
+                              kind, n, at.vdd, at.temp, edge.band, edge.integral, edge.band_step, fine_low, fine_high,
+                              error_low, error_high, edge.lock ? 1 : 0);
+                lines += text;
             };
-        double excursion = drift_excursion_ps(p, drift.vdd_step, drift.seed, record);
-        largest = std::max(largest, excursion);
-        std::printf("# case %d: %s: %.1f ps\n", number, drift.name.c_str(), excursion);
-        std::fflush(stdout);
-        ++number;
+            DriftTrace record;
+            if (trace)
+                record = [&](long n, const Edge& edge, const Conditions& at, double error) {
+                    fine_low = std::min(fine_low, edge.fine);
+                    fine_high = std::max(fine_high, edge.fine);
+                    error_low = std::min(error_low, error);
+                    error_high = std::max(error_high, error);
+                    bool hop = coarse >= 0 && edge.band != coarse;
+                    coarse = edge.band;
+                    if (hop || !edge.lock || (n + 1) % every == 0) {
+                        line(hop ? "hop" : edge.lock ? "span" : "lost", n, edge, at);
+                        fine_low = 255, fine_high = 0, error_low = 1e9, error_high = -1e9;
+                    }
+                };
+            try {
+                excursions[number] = drift_excursion_ps(p, drift.vdd_step, drift.seed, record);
+            } catch (const std::exception& error) {
+                errors[number] = error.what();
+            }
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int j = 0; j < jobs; ++j)
+        threads.emplace_back(worker);
+    for (std::thread& thread : threads)
+        thread.join();
+
+    std::vector<std::pair<std::string, double>> results;
+    for (size_t number = 0; number < cases.size(); ++number) {
+        if (!errors[number].empty())
+            throw std::runtime_error(cases[number].name + ": " + errors[number]);
+        std::printf("# case %zu: %s: %.1f ps\n", number, cases[number].name.c_str(), excursions[number]);
+        results.push_back({cases[number].name, excursions[number]});
+        if (trace)
+            std::fputs(traces[number].c_str(), trace);
     }
-    std::printf("model.drift_excursion_ps = %.4g\n", largest);
     if (trace)
         std::fclose(trace);
+    auto largest = worst(results);
+    std::printf("# largest excursion in %s\n", largest.first.c_str());
+    std::printf("drift.excursion_ps = %.4g\n", largest.second);
+    std::fflush(stdout);
 
+    // each end on its own tables
     double cold = inband_dbc(p, -40), hot = inband_dbc(p, 125);
     std::printf("# in-band phase noise %.2f dBc/Hz at -40 C and %.2f dBc/Hz at 125 C\n", cold, hot);
-    std::printf("model.inband_spread_db = %.4g\n", std::abs(cold - hot));
+    std::printf("drift.inband_spread_db = %.4g\n", std::abs(cold - hot));
     return 0;
 }
 
@@ -389,9 +443,11 @@ int main(int argc, char** argv)
             return noise(read_parameters(values["--params"]));
         }
         if (command == "drift") {
-            auto values = options(argc, argv, {"--params"}, {"--trace", "--every"});
+            auto values = options(argc, argv, {"--params"}, {"--trace", "--every", "--jobs"});
             long every = values.count("--every") ? whole_number("--every", values["--every"], 1, 10000000) : 1000;
-            return drift(read_parameters(values["--params"]), values.count("--trace") ? values["--trace"] : "", every);
+            int jobs = values.count("--jobs") ? static_cast<int>(whole_number("--jobs", values["--jobs"], 1, 64)) : 1;
+            return drift(read_parameters(values["--params"]), values.count("--trace") ? values["--trace"] : "", every,
+                         jobs);
         }
         if (command == "probe-jitter") {
             auto values = options(argc, argv, {"--params"});

@@ -8,6 +8,18 @@
 
 using Curve = std::vector<std::pair<double, double>>;
 
+// the blocks that move with temperature, as measured at one temperature
+struct TemperatureTables {
+    double temp = 0;
+    std::map<int, Curve> dco_period;
+    Curve tdc_step;
+    std::array<double, 4> tdc_dither{};
+    double tdc_load_ms = 0;
+    double conv_event_share = 0;
+    double conv_bleed_ms = 0;
+    double conv_decap_pf = 0;
+};
+
 struct Parameters {
     std::string path;
 
@@ -32,7 +44,20 @@ struct Parameters {
 
     double ring_white_dbc = 0;
     double ring_flicker_corner_hz = 0;
+
+    // Every measured temperature, the corner's own among them, in rising order. Empty when the file holds the
+    // corner's temperature alone, and the ring then follows dco_temp_ppm_per_c on the corner's tables.
+    std::vector<TemperatureTables> temperatures;
 };
+
+// the two measured temperatures around temp, or the two nearest beyond the ends, and the upper one's weight
+struct TemperatureWeight {
+    const TemperatureTables* low;
+    const TemperatureTables* high;
+    double weight;
+};
+
+TemperatureWeight temperature_weight(const Parameters& p, double temp);
 
 // a trajectory needs only the blocks that a noiseless run at the corner's own supply and temperature uses
 enum class Use { figures, trajectory };

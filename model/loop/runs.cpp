@@ -22,9 +22,14 @@ double quantised_fcw(double fcw)
 // slope of the measured shares, in 1/4096 of a period (a step is 256) with eight fraction bits.
 int preset_weight(const Parameters& p)
 {
+    return preset_weight(p, p.temp);
+}
+
+int preset_weight(const Parameters& p, double temp)
+{
     double slope = 0;
     for (int code = 0; code < 4; ++code)
-        slope += (code - 1.5) * p.tdc_dither[code] / 5;
+        slope += (code - 1.5) * dither_share(p, code, temp) / 5;
     double weight = std::round(slope * 256 * 256);
     if (weight < reg::weight_min || weight > reg::weight_max)
         std::cerr << "model: dither weight " << weight / 256 << " from the TDC shares lies outside "
@@ -59,10 +64,10 @@ Presets find_presets(const Parameters& p, double fcw, const Conditions& at, doub
 
     double full_scale = 1 << reg::supply_bits;
     // a step that needs vtdc at or above vdd presets the code at its rail
-    double vtdc = vtdc_for_step(p, target / 16);
-    double density = vtdc < at.vdd ? density_for_vtdc(p, vtdc, at.vdd) : 1;
+    double vtdc = vtdc_for_step(p, target / 16, at.temp);
+    double density = vtdc < at.vdd ? density_for_vtdc(p, vtdc, at.vdd, at.temp) : 1;
     presets.supply = static_cast<int>(std::clamp(std::round(density * full_scale), 0.0, full_scale - 1));
-    presets.weight = preset_weight(p);
+    presets.weight = preset_weight(p, at.temp);
     return presets;
 }
 
@@ -186,7 +191,7 @@ std::vector<double> locked_phase_series(const Parameters& p, double fcw, double 
     LoopOptions options;
     options.seed = seed;
     options.ring_noise = ring_noise;
-    options.vtdc_start = settled_vtdc(p, presets.supply / double(1 << reg::supply_bits), p.vdd);
+    options.vtdc_start = settled_vtdc(p, presets.supply / double(1 << reg::supply_bits), at.vdd, at.temp);
     options.conditions = [=](double) { return at; };
     auto loop = start(p, options, start_writes(fcw, presets, full_control | reg::preset_start, 0, true));
 
@@ -318,7 +323,7 @@ double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed, c
     };
     Conditions first{vdd_start, temp_start};
     Presets presets = find_presets(p, fcw, first);
-    options.vtdc_start = settled_vtdc(p, presets.supply / double(1 << reg::supply_bits), vdd_start);
+    options.vtdc_start = settled_vtdc(p, presets.supply / double(1 << reg::supply_bits), vdd_start, temp_start);
     Loop loop(p, options);
     for (const auto& write : start_writes(fcw, presets, full_control, 0, true))
         loop.write(write.first, write.second);
@@ -353,18 +358,18 @@ double drift_excursion_ps(const Parameters& p, double vdd_step, uint64_t seed, c
     return excursion;
 }
 
-// the excursion swings by tens of ps with the noise and the hop timing, so three seeds are run for the worst.
-// A supply in the middle of its range has no nearer end, so it ramps both ways.
-// the supply ramps toward the far end from this corner's supply, both ways at the middle, three seeds each
+// The excursion swings by tens of ps with the noise and the hop timing, so twenty fixed seeds are run for the
+// worst. A supply in the middle of its range has no nearer end, so it ramps both ways.
 std::vector<DriftCase> drift_case_list(const Parameters& p)
 {
     const double middle = 1.8, ramp = 0.09;
+    const int seeds = 20;
     std::vector<double> steps = {p.vdd > middle ? -ramp : ramp};
     if (std::abs(p.vdd - middle) < 1e-3)
         steps = {-ramp, ramp};
     std::vector<DriftCase> cases;
     for (double step : steps)
-        for (uint64_t seed : {51, 52, 53})
+        for (uint64_t seed = 51; seed < 51 + seeds; ++seed)
             cases.push_back({step, seed,
                              std::string(step < 0 ? "supply falling" : "supply rising") + ", seed " + std::to_string(seed)});
     return cases;

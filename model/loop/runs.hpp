@@ -22,6 +22,7 @@ struct Presets {
 
 double quantised_fcw(double fcw);
 int preset_weight(const Parameters& p);
+int preset_weight(const Parameters& p, double temp);
 Presets find_presets(const Parameters& p, double fcw, const Conditions& at, double period_scale = 1);
 Writes start_writes(double fcw, const Presets& presets, int control, int start_offset, bool preset_supply);
 Writes read_register_file(const std::string& path);

@@ -10,6 +10,7 @@
 #include <fstream>
 #include <functional>
 #include <random>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -447,6 +448,81 @@ static void test_program()
     near("close to the logic's prediction at the end", reference_last, 0, 60);
 }
 
+// twenty fixed seeds for each way the supply ramps, toward the far end and both ways from the middle
+static void test_drift_cases()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    for (double vdd : {1.71, 1.8, 1.89}) {
+        p.vdd = vdd;
+        std::vector<DriftCase> list = drift_case_list(p);
+        int rising = 0, falling = 0;
+        std::set<std::pair<double, uint64_t>> distinct;
+        for (const DriftCase& drift : list) {
+            rising += drift.vdd_step == 0.09;
+            falling += drift.vdd_step == -0.09;
+            distinct.insert({drift.vdd_step, drift.seed});
+        }
+        bool middle = vdd == 1.8;
+        check("drift cases at " + std::to_string(vdd) + " V",
+              distinct.size() == list.size() && rising == (vdd < 1.8 || middle ? 20 : 0) &&
+                  falling == (vdd > 1.8 || middle ? 20 : 0),
+              std::to_string(rising) + " rising, " + std::to_string(falling) + " falling");
+    }
+}
+
+// tables at 27, -40 and 125 C with known answers halfway between the corner and either end
+static void test_temperature_tables()
+{
+    Parameters p = read_parameters(cases + "/model_temperatures.params", Use::trajectory);
+    check("three measured temperatures in rising order",
+          p.temperatures.size() == 3 && p.temperatures[0].temp == -40 && p.temperatures[1].temp == 27 &&
+              p.temperatures[2].temp == 125);
+
+    // 76 C lies halfway from 27 to 125 C, -6.5 C halfway from -40 to 27 C
+    near("period halfway to the hot end", dco_period_ps(p, 21, 0, {1.8, 76}, 1), 1638.315, 1e-6);
+    near("period halfway to the cold end", dco_period_ps(p, 21, 0, {1.8, -6.5}, 1), 1538.315, 1e-6);
+    near("period at the corner's own temperature", dco_period_ps(p, 21, 128, {1.8, 27}, 1), 1607.43, 1e-6);
+    near("period at the hot end, linear in fine", dco_period_ps(p, 21, 51, {1.8, 125}, 1), 1712, 1e-6);
+    near("period at 10 mV above the corner's supply", dco_period_ps(p, 21, 0, {1.81, 76}, 1), 1638.315 / 1.01, 1e-6);
+
+    near("step halfway to the hot end", tdc_step_ps(p, 1.05, 76), 123.75, 1e-9);
+    near("step at the cold end", tdc_step_ps(p, 1.05, -40), 90, 1e-9);
+    near("step at the corner's own temperature", tdc_step_ps(p, 1.05, 27), 112.5, 1e-9);
+    near("step beyond the rows halfway to the cold end", tdc_step_ps(p, 1.2, -6.5), 75, 1e-9);
+    near("vtdc of a 100 ps step halfway to the hot end", vtdc_for_step(p, 100, 76), 1.15, 1e-9);
+    near("vtdc of a 100 ps step at the cold end", vtdc_for_step(p, 100, -40), 1.0, 1e-9);
+    near("vtdc of a 100 ps step at the corner", vtdc_for_step(p, 100, 27), 1.1, 1e-9);
+
+    near("dither share halfway to the cold end", dither_share(p, 2, -6.5), 0.45, 1e-12);
+    near("dither share at the hot end", dither_share(p, 3, 125), 0.9, 1e-12);
+    near("dither weight at the hot end", preset_weight(p, 125), 19661, 0);
+    Converter hot = converter_at(p, 76);
+    near("event share halfway to the hot end", hot.event_share, 0.0069, 1e-12);
+    near("bleed halfway to the hot end", hot.bleed_ms, 0.0352, 1e-12);
+    near("capacitance halfway to the hot end", hot.decap_pf, 305, 1e-9);
+    near("chain load halfway to the hot end", hot.load_ms, 0.0615, 1e-12);
+    near("density for a vtdc, on the hot tables", density_for_vtdc(p, settled_vtdc(p, 0.3, 1.8, 125), 1.8, 125), 0.3,
+         1e-9);
+    check("settled vtdc moves with the tables",
+          std::abs(settled_vtdc(p, 0.3, 1.8, 125) - settled_vtdc(p, 0.3, 1.8, -40)) > 0.05);
+
+    // the loop reads the converter at its own temperature: a stopped ring at 125 C decays through that bleed
+    LoopOptions options;
+    options.vtdc_start = 1.2;
+    options.conditions = [](double) { return Conditions{1.8, 125}; };
+    Loop stopped(p, options);
+    stopped.step();
+    stopped.step();
+    near("vtdc in reset at 125 C decays through the hot bleed", stopped.step().vtdc,
+         1.2 * std::exp(-2 * reference_period_s * 0.05e-3 / 310e-12), 1e-9);
+
+    for (const char* name : {"model_temperatures_missing.params", "model_temperatures_garbled.params",
+                             "model_temperatures_repeated.params", "model_temperatures_tap.params"})
+        throws(std::string("parameter file ") + name, [&] { read_parameters(cases + "/" + name, Use::trajectory); });
+    Run alone = run("drift --params " + cases + "/model_nominal.params");
+    check("drift on the corner's temperature alone fails", alone.status != 0 && !has_figure(alone.out));
+}
+
 struct Series {
     std::string header;
     std::vector<double> cycle, phase, error;
@@ -604,6 +680,8 @@ int main(int argc, char** argv)
         test_preset_weight();
         test_program();
         test_trajectory_options();
+        test_temperature_tables();
+        test_drift_cases();
     } catch (const std::exception& error) {
         std::printf("FAIL unexpected error: %s\n", error.what());
         ++failed;

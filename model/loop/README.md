@@ -11,11 +11,12 @@ the quantiser.
 
 | Block | Model |
 |---|---|
-| DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. New codes and the start signal reach the ring 0.7 ns after the rising edge. |
+| DCO | The period comes from `dco_period`, linear in the fine code within a band, and is scaled by the supply and temperature sensitivities. With tables at several temperatures it is linear in temperature between them, and only the supply sensitivity scales it. New codes and the start signal reach the ring 0.7 ns after the rising edge. |
 | ring noise | White frequency noise is a timing random walk of L0 (1 MHz / 625 MHz)^2 a second. Flicker frequency noise comes from first-order processes at half-decade corners from 1 kHz. Both scale with absolute temperature and use fixed seeds. |
 | selector and TDC | The start edge is the selected tap's last rising edge, moved by its `tap_offset` and delayed by the dither share of one step. Cell i holds the tap's level at the time before the sampling edge where `tdc_window` first reaches i + 1, taken over the whole ring period, so an edge more than half a period old also shows its falling edge, and a start edge that has not yet reached a cell leaves it on the previous cycle. The step comes from `tdc_step` at vtdc on the sampling edge, and the window from `tdc_window` scaled from 100 ps to that step. Below the chain's threshold, where 1/step reaches zero, the chain stalls and the TDC reads 0. |
 | counter | `count_a` and `count_b` are the 5-bit counts of tap 0 edges at the reference retimed by tap 0 and by tap 4. An edge inside the retiming aperture (2 ps unless a case sets it) is taken or missed at random. |
 | converter | The enables are retimed on the falling edge. en0 and en1 deliver 1 and 2 ns after it, en2 and en3 1 and 2 ns after the next rising edge. Each delivering event adds `conv_event_share` of (vdd - vtdc), and vtdc decays with C / G between events, where G is `conv_bleed_ms`, plus `tdc_load_ms` while the ring runs. |
+| temperature | A file with tables at several temperatures gives the ring periods, the TDC step, the dither shares, the chain load and the converter's share, bleed and capacitance at every edge by linear interpolation in temperature between the two measured temperatures around it. The TDC step is interpolated at the edge's vtdc, each temperature's table extended beyond its rows as above. The tap offsets, the TDC window and the ring noise are the corner's at every temperature, the noise scaled with absolute temperature. |
 | logic | Reset is released at the third rising edge and the register writes follow from the eighth, one a cycle. A trajectory given `--preload-edges N` instead releases reset before N edges of a load clock that take no time, as the loop bench's cosimulation wrapper does, so the writes after the first N - 5 fall on the reference edges from 0. The TDC result is presented before the falling edge and the counts before the next rising edge. |
 
 The model's own start-up sequence writes FCW, the normaliser gain, the preset band, fine code, supply code, the
@@ -54,6 +55,13 @@ program with a non-zero exit. A file for `trajectory` alone may leave out the se
 | `row conv_settled DENSITY VTDC_V` | settled vtdc against skip density, a check of the event model |
 | `scalar ring_white_dbc L` | ring phase noise at 1 MHz from white device noise near 625 MHz |
 | `scalar ring_flicker_corner_hz F` | offset where the flicker part equals the white part |
+| `temperature C` | starts the tables of another temperature, which run to the next such line or the end of the file |
+
+The lines before the first `temperature` line hold the corner's own tables at `temp`. Each `temperature` section
+must hold `dco_period` for the same bands as the corner's, `tdc_step`, `tdc_dither`, `tdc_load_ms`,
+`conv_event_share`, `conv_bleed_ms` and `conv_decap_pf`, and nothing else. A temperature given twice, the corner's
+own among them, stops the program. With sections, `dco_temp_ppm_per_c` is no longer used by the ring and stays as
+the check that the drift bench prints beside the tables' own slope.
 
 `tests/cases/model_nominal.params` is a nominal set for tt written from the schematic DCO range and the first-cut
 TDC and converter figures. Its sensitivities, flicker corner and ideal window are assumed values, so figures from
@@ -65,7 +73,7 @@ it are nominal, not fitted.
 |---|---|
 | `obeclk_model figures --params FILE` | the figures below as `model.NAME = VALUE`, other lines start with `#` |
 | `obeclk_model trajectory --params FILE --registers FILE --cycles N` | columns `cycle time_ns phase_ps reference_error_ps` from the first edge with the ring running. `phase_ps` is the output phase at each rising reference edge less the phase at the last edge, output early positive as the measurement tool gives it. The second is the output phase less the logic's own prediction for that edge, wrapped to half a period, which holds once the loop tracks. |
-| `obeclk_model drift --params FILE [--trace FILE] [--every N]` | the `drift_excursion_ps` cases, one comment line a case and the figure, then `inband_spread_db`. The trace has a line every N cycles of the ramps (1000 unless given) with the conditions, held band, integral and band step in fine codes, the fine code's and the phase error's range over those cycles and the lock flag, and a line at each hop and each unlocked cycle. |
+| `obeclk_model drift --params FILE [--trace FILE] [--every N] [--jobs N]` | the drift bench's figures as `drift.NAME = VALUE`: the tables' own frequency slope against temperature at the preset code (`table_temp_ppm_per_c`), the `excursion_ps` cases on N threads (1 unless given), one comment line a case and the figure, then `inband_spread_db`. The file must hold tables at -40 and 125 C. The trace has a line every N cycles of the ramps (1000 unless given) with the case, the conditions, held band, integral and band step in fine codes, the fine code's and the phase error's range over those cycles and the lock flag, and a line at each hop and each unlocked cycle. |
 | `obeclk_model probe-jitter --params FILE` | integrated jitter from 10 kHz to 50 MHz at FCW 6.25 + 1/4096 over 16384 cycles that start at the first probe. The ring is scaled so that the preset fine code is 48, inside the outer quarter, with the band and gain of the corner's presets. |
 | `obeclk_model noise --params FILE` | phase noise at FCW 6.25 by source (ring, TDC quantisation, fine-step quantisation, their sum), the time-domain model and the closed-loop transfer |
 
@@ -97,17 +105,17 @@ another set).
 | `lock_us` | Reset start with the supply code preset at FCW 5.6, 6.25 and 7.2, with the period table stretched so that the target moves by eighths of a band step. The time runs from reset release to the rise of the lock flag that holds to the end of 6,000 cycles, and the figure is the longest. |
 | `calibration_us` | Preset start at FCW 6.25 with PRESET_SUPPLY at its reset value (768, read from the logic), and vtdc settled where the LMS accumulator's reset code (read as SUPPLY after reset, 768, since the accumulator follows PRESET_SUPPLY until enable) leaves it. The time runs from the control write to the first edge after which the step stays within 8% of a sixteenth of the period to the end of 1 ms. |
 
-The `figures` command prints the five figures above. The `drift` command prints the next two, which the model
-bench does not print, because their rows belong to the drift bench, which is not built yet.
+The `figures` command prints the five figures above. The `drift` command prints the next two for the drift bench
+(`benches/drift.sh`), whose parameter file holds tables at -40 and 125 C and at a temperature between them (the
+corner's own, or 42.5 C where the corner sits on an end).
 
 | Figure | Run |
 |---|---|
-| `drift_excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms (both ways at 1.8 V) and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops, over three noise seeds. |
-| `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
+| `excursion_ps` | Reset start at the corner's supply and the temperature end nearer the corner. After lock, 2,000 cycles give the mean phase, then the supply moves 0.09 V toward its other end in 1 ms (both ways at 1.8 V) and the temperature crosses the whole range in 10 ms. The figure is the largest departure from the mean, or a whole period if lock drops, over 20 noise seeds (51 to 70) for each way. |
+| `inband_spread_db` | Calibrated lock at FCW 6.25 at -40 and 125 C, each on the tables measured at that temperature. The figure is the difference of the mean L(f) from 100 kHz to 1 MHz. |
 
 Jitter and phase noise are estimates from ring noise (impulse sensitivity and device noise as fitted) and the
-quantised loop. The TDC step table is the corner's at every temperature, because the benches measure it at the
-corner only.
+quantised loop.
 
 ## Logic bench
 
