@@ -305,16 +305,24 @@ model_status=0
 model_figures=$("$model" drift --params "$params" --jobs "$simulators" --trace "$top/drift_trace.txt" \
     2> "$top/model_errors.txt") || model_status=$?
 
-# A band that the cases held, or probed beside the held one, must have been run at every point, because the
-# period table fills the others in linearly between grid bands.
+# A band that the cases held, or probed beside the held one, must have been run at the two points that the
+# model interpolates between at that temperature, because the period table fills the other bands in linearly
+# between grid bands. A band is held from its trace line to the case's next one, so both temperatures count.
 if [ -s "$top/drift_trace.txt" ]; then
-    for band in $(awk 'NR > 1 { print $6 - 1; print $6; print $6 + 1 }' "$top/drift_trace.txt" | sort -n -u); do
-        (( band < 0 || band > 63 )) && continue
-        for label in "${labels[@]}"; do
-            grep -q "^period $band 0 " "$top/temp_$label/periods.txt" ||
-                fail "the drift cases reached band $band, which was not run at ${temperature_of[$label]} C"
-        done
-    done
+    unmeasured=$(for label in "${labels[@]}"; do
+        awk -v t="${temperature_of[$label]}" '$3 == 0 { print "measured", t, $2 }' "$top/temp_$label/periods.txt"
+    done | awk '
+        $1 == "measured" { if (!($2 in seen)) { seen[$2] = 1; points[n++] = $2 + 0 } run[$2 + 0, $3] = 1; next }
+        FNR == 1 { for (i = 0; i < n; i++) for (j = i + 1; j < n; j++) if (points[j] < points[i]) { x = points[i]; points[i] = points[j]; points[j] = x } next }
+        function check(temp, band,    i, b) {
+            for (i = 1; i + 1 < n && points[i] < temp; i++);
+            for (b = band - 1; b <= band + 1; b++)
+                if (b >= 0 && b <= 63 && (!((points[i - 1], b) in run) || !((points[i], b) in run)))
+                    printf "band %d between %g and %g C\n", b, points[i - 1], points[i]
+        }
+        { check($5, $6); if ($1 in last) check(last[$1], $6); last[$1] = $5 }
+    ' - "$top/drift_trace.txt" | sort -u)
+    [ -z "$unmeasured" ] || fail "the drift cases reached bands that were not run: $(paste -s -d, <<< "$unmeasured")"
 fi
 grep '^#' <<< "$model_figures" || true
 grep -q '^drift\.' <<< "$model_figures" || fail "the loop model made no drift figure on $params: $(cat "$top/model_errors.txt")"
