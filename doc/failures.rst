@@ -744,3 +744,27 @@ Model figures at 6.25 moved by the dither weight preset
    resting points above). The preset is
    kept, since a weight held off the learned value is the error of findings 31 and 32. These runs used the
    samplers before their latches were buffered (see TDC and phase selector), which evens the ff cells.
+
+Ring period curved in temperature at ss
+   The drift bench first measured the ring, TDC and converter tables at -40 and 125 C alone at ss and ff and took
+   them linearly in temperature between the two. At ss the period of band 6 at fine code 126 is 1582.3 ps at
+   -40 C and 1600.1 ps at 125 C, -68 ppm/C on that line, while the runs 10 C either side of 125 C give -205 ppm/C,
+   and at 42.5 C it is 1579.9 ps. On the line the hop from band 9 to 10 came at 31 C, where the pair's step had
+   grown to about 168 fine codes against the 153.9 that the probes had learned at 125 C, and lock was lost in 8 of
+   the 20 seeds. The bench now adds a temperature between the ends (42.5 C at ss and ff). The hop then comes at
+   92 C and the figure is 106.3 ps. Five temperatures (-40, 1.25, 42.5, 83.75 and 125 C) gave 105.3 ps, so three
+   are kept.
+
+Band step moves with temperature
+   The model bench scales every ring period by one temperature factor, so its band step in fine codes is the same
+   at every temperature. Measured at each temperature the step falls from about 130 fine codes at -40 C to 123 at
+   27 C and 115 at 125 C at tt, and from about 175 to 162 and 151 at ss (-40, 42.5 and 125 C). The logic keeps
+   the step of each kind of pair and stops probing a pair after 511 reads, so a step learned at one temperature is
+   used at another. In the worst ss case (seed 59) the hop from band 9 to 10 at 92 C took 153.7 codes, learned near
+   125 C, against about 158 there, and the error reached 106.3 ps. At tt the worst case (seed 62, supply falling)
+   comes before the temperature moves: the hops from band 20 down to 17 at -40 C during the supply ramp took
+   141.4, 133.6 and 138.2 codes against 133.1, 127.7 and 130.0 measured, the probes' bias of 6 to 8 codes (see
+   Drift excursion over more noise seeds), and each was followed by an error of 111 to 121 ps. At ff the worst case
+   (seed 55, supply falling) is the hop from band 40 to 39 at -40 C during the supply ramp, which took 97.5 codes
+   against 87.3 measured for that pair, where the carry sets bank bit 3, and the error reached 103.0 ps. The drift
+   row stays listed. A hop step that follows temperature, and probes free of that bias, are the next step.

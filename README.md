@@ -33,6 +33,7 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Run A is a clean-clon
 their operating point, see below). Run B is the clean-clone run at commit e7fc8a1, stopped after 38 minutes when
 its tt settling run had aborted; its ss loop figures come from decks with KLU, as the ten-cycle runs have again.
 The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at temp=T` at commit e5b7b73.
+Run D is `signoff sim signoff/obeclk.toml drift --corner C` at commit 2931d74, one corner at a time.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -57,6 +58,8 @@ The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at t
 | integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.25 ps | 7.89 ps | 8.50 ps | model, estimate, model bench, run A |
 | lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.0 us | model, model bench, run A |
 | calibration from the reset supply code | at most 200 us | 19.8 us | 38.3 us | 42.3 us | model, model bench, run A |
+| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 121.3 ps | 106.3 ps | 103.0 ps | model on tables at -40 C, 125 C and a middle temperature, drift bench, run D |
+| spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 0.56 dB | 1.03 dB | 0.56 dB | model on tables at -40 C, 125 C and a middle temperature, drift bench, run D |
 
 No whole clean-clone run of `.ci/run` finished on this revision, so its wall time is not known. In run A the
 loop bench took 30.7 minutes at tt and 31.6 at ff (presets 3.3, settling runs 27.4 and 28.2, ten-cycle pairs 15.3
@@ -73,7 +76,10 @@ On the unchanged code the loop bench at tt (`signoff sim signoff/obeclk.toml loo
 7ccc1b7, schematic) gave a wander of 25.0 ps, a residual of 39.7%, 7.27 mW, a supply spread of 7.96 mV and
 agreements of 5.3% and 10.0%. Those runs started the loop on a vtdc that the reset supply code had lifted by about
 35 mV, and the band bank and the model's TDC alignment have changed since, so the figures above moved (see the
-failure notes). The drift rows wait for the drift bench, and the model bench no longer prints them. Random jitter
+failure notes). The drift rows come from the drift bench, which measures the ring, TDC and converter tables at
+-40 C, 125 C and a temperature between them, and the model bench no longer prints them. In run D the drift bench
+took 5.4, 5.5 and 7.6 minutes and 13.7, 12.0 and 17.3 CPU-minutes at tt, ss and ff on a machine with other
+runs beside it, up to three simulators at once and the drift cases on three threads. Random jitter
 and in-band phase noise are estimates from the loop model with ring noise from impulse sensitivity and .noise and
 the TDC quantisation, never the jitter of a noiseless run. Rows not met, and parts not built yet, are listed with
 their reasons in `signoff/pending`, which `make check` prints at its end.
