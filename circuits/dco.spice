@@ -52,7 +52,12 @@ xpt tap node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xnk node kick vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ holds p0 at 0.2 V against the 15 um pmos of its stage, 3 um let the ring crawl
 
 * coarse bits
-* an off switch leaves its plate floating, and the drain junction sets the plate's level
+* An off plate of bits 3 to 5 is pulled to vss through a resistor of 10 ns with its cells, slow against the ring's
+* period, so the plate still follows its node but sits lower than the drain junction alone would hold it, and turning
+* the bit on moves less charge onto the ring. At tt the pull-downs take the highest frequency from 946.8 to 940.4 MHz
+* and raise the fine step at 625 MHz from 0.088 to 0.089 MHz, and at ss and -40 C the least band overlap falls from
+* 27.7 to 24.5% (5 ns took it under 20%). Bits 0 to 2 would need 86 to 340 um of resistor, so their plates still
+* float.
 xm0 node b0 dco_cap1
 xs0 b0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width, the unit switch of one cell
 xm1 node b1 dco_cap2
@@ -61,10 +66,13 @@ xm2 node b2 dco_cap4
 xs2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=5.68 ps=5.68   $ 0.42 um a cell
 xm3 node b3 dco_cap8 width=1.255 length=1.255   $ cells 5 nm smaller, since with equal cells the carry into bit 3 read 0.1 band step heavy at ss and -40 C
 xs3 b3 c3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36   $ 0.42 um a cell
+xr3 b3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=42.8   $ 314 kOhm against 32 fF of cells
 xm4 node b4 dco_cap16 width=1.255 length=1.255   $ cells 5 nm smaller, the carry into bit 4 read 0.12 band step heavy
 xs4 b4 c4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=22.72 ps=22.72   $ 0.42 um a cell
+xr4 b4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=21.4   $ 157 kOhm against 64 fF
 xm5 node b5 dco_cap32 width=1.25 length=1.255   $ cells 10 and 5 nm smaller, the carry into bit 5 read 0.23 band step heavy
 xs5 b5 c5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=45.44 ps=45.44   $ 0.42 um a cell
+xr5 b5 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10.7   $ 79 kOhm against 126 fF
 
 * fine bits
 * bits 0 to 3 are pairs of nmos capacitors driven in opposite senses, so a bit adds the
