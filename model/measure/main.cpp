@@ -1,5 +1,6 @@
 #include "measure.hpp"
 #include "table.hpp"
+#include "probe.hpp"
 #include "tdc.hpp"
 
 #include <cstdio>
@@ -27,6 +28,8 @@ static const char* usage =
     "  tdc-step FILE --target-ps PS\n"
     "  band-step FILE --low-mhz F --high-mhz F --bands N   (a table: band fine mhz hz)\n"
     "  elapsed FILE   (an ngspice log with rusage elapsed)\n"
+    "  probe FILE --reference FILE --steady FILE --plan FILE --signal COL [--signal COL ...] --vdd V\n"
+    "        --fine-step-ps PS --name NAME   (the plan is a table: cycles start_ns)\n"
     "  tdc-run FILE --vdd V --density D --periods N [--event-gain K]\n"
     "  tdc-settled FILE --other FILE --vdd V --density D --periods N [--event-gain K] --reach-mv MV\n"
     "           [--target-ps PS]\n"
@@ -168,6 +171,13 @@ static Results run(int argc, char** argv)
     if (command == "elapsed") {
         Options options(argc, argv, {});
         return elapsed(path);
+    }
+    if (command == "probe") {
+        Options options(argc, argv,
+                        {"--reference", "--steady", "--plan", "--signal", "--vdd", "--fine-step-ps", "--name"});
+        return probe(read_table(path), read_table(options.text("--reference")), read_table(options.text("--steady")),
+                     read_probe_plan(read_table(options.text("--plan"))), options.all("--signal"),
+                     options.number("--vdd"), options.number("--fine-step-ps") * 1e-12, options.text("--name"));
     }
     if (command == "tdc-run") {
         Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain"});

@@ -653,6 +653,129 @@ static void test_elapsed()
     expect_failure("elapsed missing", run("elapsed " + in_cases("measure_elapsed_missing.txt")), "no elapsed");
 }
 
+// A ring whose phase runs at 1/th outside the probes and at 1/tp inside them, with each probe's extra lead spread
+// over the probe so that no edge is lost or doubled. Rising edges of p0 where the phase is whole, of p4 half a
+// period later.
+struct ProbeRing {
+    double th = 1600 * ps;
+    double tp = 1604 * ps;
+    std::vector<double> starts = {15.7 * ns, 55.7 * ns};
+    std::vector<int> cycles = {1, 2};
+    std::vector<double> leads = {3 * ps, -5 * ps};
+    bool probing = true;
+    double end = 96.5 * ns;
+};
+
+static std::vector<double> probe_ring_edges(const ProbeRing& ring, double offset, bool steady)
+{
+    std::vector<std::pair<double, double>> rates = {{0, 1 / (steady ? ring.tp : ring.th)}};
+    for (size_t i = 0; ring.probing && !steady && i < ring.starts.size(); ++i) {
+        double length = ring.cycles[i] * 10 * ns;
+        rates.push_back({ring.starts[i], 1 / ring.tp + ring.leads[i] / (ring.th * length)});
+        rates.push_back({ring.starts[i] + length, 1 / ring.th});
+    }
+    std::vector<double> edges;
+    double phase = 0;
+    for (size_t i = 0; i < rates.size(); ++i) {
+        double until = i + 1 < rates.size() ? rates[i + 1].first : ring.end;
+        double next = phase + (until - rates[i].first) * rates[i].second;
+        for (double k = std::ceil(phase - offset); k + offset < next; ++k)
+            if (k + offset >= phase)
+                edges.push_back(rates[i].first + (k + offset - phase) / rates[i].second);
+        phase = next;
+    }
+    return edges;
+}
+
+static std::string probe_ring_table(const std::string& name, const ProbeRing& ring, bool steady = false)
+{
+    std::vector<double> whole = probe_ring_edges(ring, 0, steady), half = probe_ring_edges(ring, 0.5, steady);
+    return write_table(name, {"v(p0)", "v(p4)"}, {from(clock(whole, half)), from(clock(half, whole))}, ring.end);
+}
+
+static void test_probe()
+{
+    ProbeRing ring;
+    ProbeRing unprobed = ring;
+    unprobed.probing = false;
+    std::string reference = probe_ring_table("probe_reference.txt", unprobed);
+    std::string steady = probe_ring_table("probe_steady.txt", ring, true);
+    std::string probed = probe_ring_table("probe_run.txt", ring);
+    std::string files = " --reference " + reference + " --steady " + steady + " --vdd 1.8 --fine-step-ps 0.25 --name faster";
+    std::string plan = " --plan " + in_cases("measure_probe_plan.txt");
+    std::string signals = " --signal 'v(p0)' --signal 'v(p4)'";
+
+    Run both = run("probe " + probed + files + plan + signals);
+    expect("probe one cycle lead", both, "faster_one_cycle_ps", 3, 0.01);
+    expect("probe two cycle lead", both, "faster_two_cycle_ps", -5, 0.01);
+    expect("probe one cycle lead in fine codes", both, "faster_one_cycle_codes", 3 * 1600 / (10e3 * 0.25), 0.01);
+    expect("probe two cycle lead in fine codes", both, "faster_two_cycle_codes", -5 * 1600 / (20e3 * 0.25), 0.01);
+    expect("probe one cycle table", both, "faster_one_cycle_table_ps", 10e3 * 4 / 1604, 0.01);
+    expect("probe two cycle table", both, "faster_two_cycle_table_ps", 20e3 * 4 / 1604, 0.01);
+    expect("probe held period", both, "faster_held_period_ps", 1600, 0.01);
+    expect("probe probe period", both, "faster_probe_period_ps", 1604, 0.01);
+    expect("probe p4 alone", run("probe " + probed + files + plan + " --signal 'v(p4)'"), "faster_two_cycle_ps", -5,
+           0.01);
+
+    // the unprobed run in place of the probed one reads the table's shift as a lead
+    Run swapped = run("probe " + reference + " --reference " + probed + " --steady " + steady +
+                      " --vdd 1.8 --fine-step-ps 0.25 --name faster" + plan + signals);
+    double swapped_lead = NAN;
+    std::istringstream swapped_lines(swapped.out);
+    for (std::string line; std::getline(swapped_lines, line);)
+        if (line.rfind("faster_one_cycle_ps = ", 0) == 0)
+            swapped_lead = std::atof(line.c_str() + 22);
+    report("probe runs swapped", swapped.status == 0 && swapped_lead > 20,
+           "faster_one_cycle_ps = " + std::to_string(swapped_lead) + ", expected over 20 ps");
+
+    ProbeRing slow = ring;
+    slow.th = 1604 * ps;
+    slow.tp = 1600 * ps;
+    slow.leads = {-0.4 * ps, 0.7 * ps};
+    ProbeRing slow_unprobed = slow;
+    slow_unprobed.probing = false;
+    Run slower = run("probe " + probe_ring_table("probe_slow_run.txt", slow) + " --reference " +
+                     probe_ring_table("probe_slow_reference.txt", slow_unprobed) + " --steady " +
+                     probe_ring_table("probe_slow_steady.txt", slow, true) + " --vdd 1.8 --fine-step-ps 0.25 --name slower" + plan +
+                     signals);
+    expect("probe toward a slower band", slower, "slower_one_cycle_ps", -0.4, 0.01);
+    expect("probe toward a slower band, two cycles", slower, "slower_two_cycle_ps", 0.7, 0.01);
+
+    ProbeRing short_run = ring;
+    short_run.end = 90 * ns;
+    ProbeRing short_unprobed = short_run;
+    short_unprobed.probing = false;
+    expect_failure("probe run ends before the read",
+                   run("probe " + probe_ring_table("probe_short_run.txt", short_run) + " --reference " +
+                       probe_ring_table("probe_short_reference.txt", short_unprobed) + " --steady " + steady +
+                       " --vdd 1.8 --fine-step-ps 0.25 --name faster" + plan + signals),
+                   "before the read");
+    expect_failure("probe of three cycles",
+                   run("probe " + probed + files + " --plan " + in_cases("measure_probe_plan_three_cycles.txt") +
+                       signals),
+                   "one or two cycles");
+    expect_failure("probe read overlaps the next probe",
+                   run("probe " + probed + files + " --plan " + in_cases("measure_probe_plan_close.txt") + signals),
+                   "before the previous one");
+    expect_failure("probe garbled plan",
+                   run("probe " + probed + files + " --plan " + in_cases("measure_probe_plan_garbled.txt") + signals),
+                   "not a number");
+    expect_failure("probe missing steady run",
+                   run("probe " + probed + " --reference " + reference + " --steady " + scratch +
+                       "/no_such.txt --vdd 1.8 --fine-step-ps 0.25 --name faster" + plan + signals),
+                   "cannot open");
+    expect_failure("probe missing column", run("probe " + probed + files + plan + " --signal 'v(p1)'"), "no column");
+    expect_failure("probe missing plan", run("probe " + probed + files + signals), "missing --plan");
+    expect_failure("probe without a fine step",
+                   run("probe " + probed + " --reference " + reference + " --steady " + steady +
+                       " --vdd 1.8 --name faster" + plan + signals),
+                   "missing --fine-step-ps");
+    expect_failure("probe garbled fine step",
+                   run("probe " + probed + " --reference " + reference + " --steady " + steady +
+                       " --vdd 1.8 --fine-step-ps 0.25ps --name faster" + plan + signals),
+                   "not a number");
+}
+
 // A tdc bench record: rising reference edges at 2 ns + k 10 ns, vtdc on a ramp with a step of event_v for
 // each event, and events at 1 ns (pair a) and 6 ns (pair b) after a rising edge. Tap 0 edges enter the chain
 // 600 ps after they come, at the given times after each rising edge, and cross one cell a step. A glitch
@@ -975,6 +1098,7 @@ int main(int argc, char** argv)
     test_tdc_step();
     test_band_step();
     test_elapsed();
+    test_probe();
     test_tdc_run();
     test_tdc_settled();
     test_tdc_hold();
