@@ -396,11 +396,30 @@ EOF
     [ "$(wc -l < settled.txt)" -eq 3 ] || fail "settled vtdc at $(wc -l < settled.txt) of 3 densities"
 }
 
+# the probe bench's deck at this corner, for the ring's lead over the period table after a probe
+probe_leads() {
+    {
+        echo "model bench probe leads"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        tail -n +2 "$root/benches/probe.sp" | sed "s|\$ROOT|$root|g"
+    } > probe.sp
+    run_deck probe
+    for side in faster slower; do
+        "$root/build/bin/obeclk_measure" probe "probe_$side.txt" --reference "probe_${side}_reference.txt" \
+            --steady "probe_${side}_steady.txt" --plan probe_plan.txt --signal 'v(p0)' --signal 'v(p4)' \
+            --vdd "$vdd" --fine-step-ps "$(cat probe_fine_step.txt)" --name "$side" \
+            || fail "the probe leads could not be measured, see $work/probe.log"
+    done > probe_figures.txt
+    awk '$1 ~ /_(one|two)_cycle_ps$/ { print "scalar probe_" $1, $3 }' probe_figures.txt > probe_leads.txt
+    [ "$(wc -l < probe_leads.txt)" -eq 4 ] || fail "$(wc -l < probe_leads.txt) of 4 probe leads measured"
+}
+
 # Three simulators at once, the most this bench runs. The tdc table (its sweep, its coarse window
 # pass, then up to eight window decks) starts with one slot of its own, while the ring runs (two
-# decks at once, the stage noise last) and the converter (admittance and share one at a time, then
-# six settling runs) share the other two. Once both are done, their two slots go to the table's
-# window decks. Each chain leaves its minutes in a file.
+# decks at once, the stage noise last), the converter (admittance and share one at a time, then
+# six settling runs) and the probe deck share the other two. Once all three are done, their two
+# slots go to the table's window decks. Each chain leaves its minutes in a file.
 open_slots 1
 tdc_slots=$SIMULATOR_SLOTS
 open_slots 2
@@ -410,16 +429,21 @@ tdc_pid=$!
 ring_pid=$!
 { began_converter=$(date +%s); converter_runs; minutes_since "$began_converter" > converter.minutes; } &
 converter_pid=$!
+{ began_probe=$(date +%s); probe_leads; minutes_since "$began_probe" > probe.minutes; } &
+probe_pid=$!
 tdc_status=0
 ring_status=0
 converter_status=0
+probe_status=0
 wait "$ring_pid" || ring_status=1
 wait "$converter_pid" || converter_status=1
+wait "$probe_pid" || probe_status=1
 add_slots "$tdc_slots" 2
 wait "$tdc_pid" || tdc_status=1
 [ "$tdc_status" -eq 0 ] || fail "the tdc tables failed"
 [ "$ring_status" -eq 0 ] || fail "the ring runs failed"
 [ "$converter_status" -eq 0 ] || fail "the converter runs failed"
+[ "$probe_status" -eq 0 ] || fail "the probe runs failed"
 
 read -r band625 fine625 period_nominal < preset.txt
 read -r bleed_ms decap_pf event_share share_load_ms < converter.txt
@@ -451,6 +475,7 @@ ring_corner=$(awk '$1 == "ring_flicker_corner_hz" { print $3 }' <<< "$ring_figur
     awk '{ print "row conv_settled", $1, $2 }' settled.txt
     echo "scalar ring_white_dbc $ring_white"
     echo "scalar ring_flicker_corner_hz $ring_corner"
+    cat probe_leads.txt
 } > "$params"
 
 # fitted values
@@ -467,7 +492,7 @@ done < settled.txt
 echo "conv_load_ms = $share_load_ms"
 awk '$1 != "ring_white_dbc" && $1 != "ring_flicker_corner_hz"' <<< "$ring_figures"
 
-for chain in tdc ring converter; do
+for chain in tdc ring converter probe; do
     echo "${chain}_minutes = $(cat "$chain.minutes")"
 done
 echo "fit_minutes = $(minutes_since "$began")"

@@ -127,9 +127,23 @@ double RingNoise::timing_s(double span)
     return y * span + std::sqrt(white_rate_ * span) * gauss_(random_);
 }
 
+double ProbeLead::after(int coarse, int band)
+{
+    if (coarse != band) {
+        faster_ = coarse < band;
+        ++cycles_;
+        return 0;
+    }
+    if (cycles_ == 0)
+        return 0;
+    double lead = lead_ps_[faster_][cycles_ > 1];
+    cycles_ = 0;
+    return lead;
+}
+
 Loop::Loop(const Parameters& parameters, const LoopOptions& options)
     : p_(parameters), options_(options), ring_noise_(parameters, conditions(0).temp, options.seed),
-      retime_random_(options.seed ^ 0x5bd1e995u)
+      retime_random_(options.seed ^ 0x5bd1e995u), probe_lead_(parameters)
 {
     vtdc_ = options_.vtdc_start;
 }
@@ -358,6 +372,9 @@ Edge Loop::step()
     next_coarse_ = out_.coarse;
     next_fine_ = out_.fine;
     switch_time_ = t + options_.logic_delay_ps * ps;
+    double lead = probe_lead_.after(out_.coarse, logic_.band());
+    if (running_ && lead != 0)
+        ring_phase_ += lead / period_ps(next_coarse_, next_fine_, at);
     if (out_.dco_start != next_running_) {
         bool starting = out_.dco_start && options_.ring_start_ps >= 0;
         run_switch_time_ = t + (starting ? options_.ring_start_ps : options_.logic_delay_ps) * ps;

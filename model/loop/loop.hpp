@@ -83,6 +83,20 @@ private:
     std::vector<double> flicker_corner_, flicker_sigma_, flicker_state_;
 };
 
+// Lead of the ring over the static table after a probe of the neighbouring band, from the probe bench. It is
+// taken in full when the coarse pins return to the held band, before the logic reads the probe.
+class ProbeLead {
+public:
+    explicit ProbeLead(const Parameters& p) : lead_ps_(p.probe_lead_ps) {}
+    // the codes after a rising edge: the lead in ps if a probe has just ended, otherwise 0
+    double after(int coarse, int band);
+
+private:
+    std::array<std::array<double, 2>, 2> lead_ps_;
+    int cycles_ = 0;
+    bool faster_ = false;
+};
+
 class Loop {
 public:
     Loop(const Parameters& parameters, const LoopOptions& options);
@@ -127,6 +141,7 @@ private:
 
     RingNoise ring_noise_;
     std::mt19937_64 retime_random_;
+    ProbeLead probe_lead_;
 };
 
 double dco_period_ps(const Parameters& p, int band, int fine, const Conditions& at, double period_scale);

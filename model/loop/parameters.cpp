@@ -47,7 +47,9 @@ Parameters read_parameters(const std::string& path, Use use)
 
     const std::set<std::string> scalars = {"vdd", "temp", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c",
                                            "tdc_load_ms", "conv_event_share", "conv_bleed_ms", "conv_decap_pf",
-                                           "ring_white_dbc", "ring_flicker_corner_hz"};
+                                           "ring_white_dbc", "ring_flicker_corner_hz", "probe_faster_one_cycle_ps",
+                                           "probe_faster_two_cycle_ps", "probe_slower_one_cycle_ps",
+                                           "probe_slower_two_cycle_ps"};
     const std::map<std::string, size_t> row_widths = {{"dco_period", 3}, {"tap_offset", 2}, {"tdc_step", 2},
                                                       {"tdc_dither", 2}, {"tdc_window", 2}, {"conv_settled", 2}};
 
@@ -126,9 +128,12 @@ Parameters read_parameters(const std::string& path, Use use)
         }
     }
 
-    // ring noise, drift and the converter check are left out of a trajectory's file
+    // Ring noise, drift, the converter check and the probe's lead are left out of a trajectory's file. The
+    // settling run's behavioural ring follows the static table, so a trajectory takes no lead.
     const std::set<std::string> figures_only = {"dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "ring_white_dbc",
-                                                "ring_flicker_corner_hz", "conv_settled"};
+                                                "ring_flicker_corner_hz", "conv_settled", "probe_faster_one_cycle_ps",
+                                                "probe_faster_two_cycle_ps", "probe_slower_one_cycle_ps",
+                                                "probe_slower_two_cycle_ps"};
     for (const std::string& name : scalars)
         if (!values.count(name) && (use == Use::figures || !figures_only.count(name)))
             throw std::runtime_error(path + ": missing scalar " + name);
@@ -147,10 +152,14 @@ Parameters read_parameters(const std::string& path, Use use)
     p.conv_decap_pf = value("conv_decap_pf");
     p.ring_white_dbc = value("ring_white_dbc");
     p.ring_flicker_corner_hz = value("ring_flicker_corner_hz");
+    p.probe_lead_ps = {{{value("probe_slower_one_cycle_ps"), value("probe_slower_two_cycle_ps")},
+                        {value("probe_faster_one_cycle_ps"), value("probe_faster_two_cycle_ps")}}};
 
     if (!(p.vdd > 0) || !(p.conv_decap_pf > 0) || p.tdc_load_ms < 0 || p.conv_bleed_ms < 0 ||
         p.tdc_load_ms + p.conv_bleed_ms <= 0 || !(p.conv_event_share > 0 && p.conv_event_share < 1) ||
-        p.ring_flicker_corner_hz < 0 || (values.count("ring_white_dbc") && p.ring_white_dbc > -40))
+        p.ring_flicker_corner_hz < 0 || (values.count("ring_white_dbc") && p.ring_white_dbc > -40) ||
+        std::any_of(p.probe_lead_ps.begin(), p.probe_lead_ps.end(),
+                    [](const auto& side) { return std::fabs(side[0]) > 100 || std::fabs(side[1]) > 100; }))
         throw std::runtime_error(path + ": a scalar is out of its range");
 
     if (use == Use::figures && p.dco_period.size() != 64)

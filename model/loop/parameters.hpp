@@ -32,6 +32,9 @@ struct Parameters {
 
     double ring_white_dbc = 0;
     double ring_flicker_corner_hz = 0;
+
+    // phase lead of the ring over the table after a probe, ps, [toward the faster band][two cycles]
+    std::array<std::array<double, 2>, 2> probe_lead_ps{};
 };
 
 // a trajectory needs only the blocks that a noiseless run at the corner's own supply and temperature uses

@@ -184,6 +184,34 @@ static void test_worst()
     throws("worst with a case that is not a number", [] { worst({{"a", 1}, {"b", std::nan("")}}); });
 }
 
+static void test_probe_lead()
+{
+    Parameters p = read_parameters(cases + "/model_nominal.params");
+    p.probe_lead_ps = {{{-0.4, 0.7}, {3, -5}}};
+    ProbeLead lead(p);
+    near("no probe, no lead", lead.after(20, 20), 0, 0);
+    near("no lead inside a probe toward the faster band", lead.after(19, 20), 0, 0);
+    near("lead at the end of a one-cycle probe toward the faster band", lead.after(20, 20), 3, 0);
+    near("no lead on the cycle after", lead.after(20, 20), 0, 0);
+    lead.after(19, 20);
+    lead.after(19, 20);
+    near("lead at the end of a two-cycle probe toward the faster band", lead.after(20, 20), -5, 0);
+    lead.after(21, 20);
+    near("lead at the end of a one-cycle probe toward the slower band", lead.after(20, 20), -0.4, 0);
+    lead.after(21, 20);
+    lead.after(21, 20);
+    near("lead at the end of a two-cycle probe toward the slower band", lead.after(20, 20), 0.7, 0);
+    near("a hop moves the pins with the held band and takes no lead", lead.after(21, 21), 0, 0);
+
+    Parameters read = read_parameters(cases + "/model_nominal.params");
+    check("the lead is read for each side and length",
+          read.probe_lead_ps[1][0] != read.probe_lead_ps[1][1] && read.probe_lead_ps[0][0] != read.probe_lead_ps[1][0]);
+    throws("a figure file without a probe lead", [] { read_parameters(cases + "/model_missing_probe.params"); });
+    throws("a probe lead out of range", [] { read_parameters(cases + "/model_probe_out_of_range.params"); });
+    Parameters trajectory = read_parameters(cases + "/model_trajectory.params", Use::trajectory);
+    check("a trajectory takes no lead", trajectory.probe_lead_ps[0][0] == 0 && trajectory.probe_lead_ps[1][1] == 0);
+}
+
 static void test_parameters()
 {
     Parameters p = read_parameters(cases + "/model_nominal.params");
@@ -597,6 +625,7 @@ int main(int argc, char** argv)
         test_lock_and_settling();
         test_worst();
         test_parameters();
+        test_probe_lead();
         test_ring_noise();
         test_locked_loop();
         test_stalled_chain();
