@@ -452,6 +452,113 @@ The spacing error comes from the fast bands, where most bits are off (band 63 gi
 spread at ss splits taps 0 to 3 from taps 4 to 7 by about 1.5 ps, as the ring's set start splits the nodes. Both
 follow the level at which each floating plate settles after the start.
 
+Off plates and the band probe
+-----------------------------
+
+An off cell of bits 3 to 5 is pulled to vss through a high-resistance poly resistor, 314, 157 and 79 kOhm on each
+node, or 10 ns with the bit's cells. The plate still follows its node at the ring's period, but its level is set
+by the resistor against the switch's drain junction, so turning the bit on moves less charge onto the ring. The
+plates of bits 0 to 2 float, since their resistors would be 86 to 340 um long.
+
+.. list-table:: DCO and band benches with the pull-downs, schematic (``signoff sim signoff/obeclk.toml dco`` and ``bands``, 21 December 2026), floating plates in parentheses
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss, -40 C
+   * - highest frequency (row range_high)
+     - 940.4 MHz (946.8)
+     - 755.2 MHz (761.4)
+     -
+   * - least overlap of adjacent bands (row band_overlap)
+     - 47.8% (47.6)
+     - 31.8% (34.6)
+     - 24.5% (27.7)
+   * - fine step in the 625 MHz band
+     - 0.089 MHz (0.088)
+     - 0.112 MHz (0.109)
+     -
+   * - systematic phase spacing error
+     - 1.33 ps (1.89)
+     - 1.98 ps (2.73)
+     -
+   * - ring power at 625 MHz
+     - 4.02 mW (3.95)
+     - 3.13 mW (3.03)
+     -
+   * - largest band step (row band_step_ends)
+     -
+     - 161.4 codes at 125 C (161.4)
+     - 184.6 codes (184.5)
+
+The lowest frequency and the start-up time did not move (348.0 MHz and 23.8 ns at tt).
+
+The probe bench (``benches/probe.sp``, one ngspice run) loads the ring as the band bench does and drives the codes
+through kit buffers, 0.7 ns after the reference edges at 10 and 50 ns. It finds by bisection the first band whose
+period at fine code 128 is 1.6 ns or longer, takes the nearest band that a carry into bit 3 or above sets, and
+times the pair to find its band step in fine codes. In the faster direction the upper band is held at fine code
+40 and the probe moves to the lower band with the step added to the fine code, as the logic does. In the slower
+direction the lower band is held at fine code 215 and the probe moves to the upper band with the step taken off.
+Each direction runs the held code alone, the held code with a one-cycle probe at 10.7 ns and a two-cycle probe at
+50.7 ns, and the probe code alone, all at one fixed step, so the first two runs share their time points.
+``obeclk_measure probe`` reads the mean shift of the rising edges of p0 and p4 against the held run over the
+reference cycle that ends four cycles after each probe began, where the logic reads it. The lead is the shift that
+the static periods give, n T (Tp - Th) / Tp after n cycles, less the shift measured. It is also given in the fine
+codes that would move the phase as far over the probe, n T s / Th for a fine step s of the period.
+
+.. list-table:: Probe bench figures (each for ``faster`` and ``slower``)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``faster_one_cycle_ps``, ``faster_two_cycle_ps``
+     - ring's phase lead over the static table after a probe of one or two cycles
+   * - ``faster_one_cycle_codes``, ``faster_two_cycle_codes``
+     - the same lead in fine codes over the probe
+   * - ``faster_one_cycle_table_ps``, ``faster_two_cycle_table_ps``
+     - the delay that the static periods give
+   * - ``faster_held_period_ps``, ``faster_probe_period_ps``
+     - periods of the held and the probe code, each from its own run
+   * - ``pair_band``, ``pair_step_codes``, ``pair_fine_step_ps``
+     - upper band of the pair, its band step in fine codes and the fine step of the period in the lower band
+
+.. list-table:: Probe bench on the schematic with the pull-downs (``signoff sim signoff/obeclk.toml probe --corner C``, 21 December 2026)
+   :header-rows: 1
+
+   * - Corner
+     - Pair
+     - Faster, one / two cycles
+     - Slower, one / two cycles
+     - Run (min)
+   * - tt
+     - 15 and 16
+     - 28.6 / 34.2 ps (19.1 / 11.4 codes)
+     - 41.1 / 26.5 ps (27.6 / 8.9 codes)
+     - 3.3
+   * - ss
+     - 7 and 8
+     - 10.3 / 3.2 ps (6.2 / 1.0 codes)
+     - 19.2 / 11.9 ps (11.6 / 3.6 codes)
+     - 2.7
+   * - ff
+     - 39 and 40
+     - -9.0 / -13.9 ps (-7.3 / -5.7 codes)
+     - -8.4 / -4.3 ps (-6.9 / -1.8 codes)
+     - 3.8
+
+At tt the floating plates gave 41 to 57 ps and plates tied to their node 131 to 142 ps (see the design failures).
+The runs took 2.7 to 3.8 minutes of wall time on a machine with five to eight other simulators running. The model
+bench runs the same deck at its corner and writes the four leads into the loop model's parameters
+(``probe_faster_one_cycle_ps`` and so on), and the model adds the lead to the ring's phase at the edge on which the
+coarse code returns to the held band. The locked jitter row never sees a probe, so only the probe-jitter run and
+the drift runs are moved by them. On the parameters of the model bench at tt (``signoff sim signoff/obeclk.toml
+model --corner tt``, leads of 26.5 to 41.1 ps) the jitter from the first probe on is 11.52 ps against 8.67 ps with
+the leads set to zero, and the drift excursion on the corner's own tables is 148.9 ps against 60.6 ps (model).
+The same model bench run gives bandwidth 1.621 MHz, peaking 0.65 dB, jitter 8.22 ps, lock 15.86 us and calibration
+21.19 us, against 1.811 MHz, 1.01 dB, 8.25 ps, 15.99 us and 19.81 us from the same bench on floating plates, so the
+pull-downs' change of the ring's table moved the bandwidth by 0.19 MHz.
+
 Closed-loop runs
 ----------------
 

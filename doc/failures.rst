@@ -64,6 +64,32 @@ Trial decks outside signoff read 1.5% off at -40 C
    frequency at -40 C moved by about 1.5%. A one-code deck run both ways showed it. Every figure of the DCO and
    band benches comes from signoff sim.
 
+Off plates tied to their node raised the probe's phase error
+   A PMOS on each gate line of coarse bits 3 to 5 tied an off plate to its node, so that no junction set its level.
+   In the probe bench at tt (``signoff sim signoff/obeclk.toml probe --corner tt``, schematic), a probe of one or two
+   cycles across the carry between bands 15 and 16 then left the ring 131 to 142 ps ahead of the static table,
+   against 41 to 57 ps with the plates floating, because turning a held bit off shorts its cells onto the node and
+   turning it on pulls a plate at the node's level to ground. The highest frequency at tt also fell from 946.8 to
+   922.4 MHz. The off plates of bits 3 to 5 are pulled to vss through resistors instead.
+
+Off-plate pull-downs of 5 ns took the band overlap under 20%
+   Pull-downs of 5 ns with their cells gave leads of 20 to 31 ps at tt, but the DCO bench at ss and -40 C (``signoff
+   sim signoff/obeclk.toml dco --corner ss --at temp=-40``) read a least overlap of 19.8% (bands 11 and 12), against
+   27.7% with floating plates. Pull-downs of 2 ns gave 9 to 19 ps and 37.9% at tt. The pull-downs are 10 ns, which
+   gives 24.5% there and leads of 26 to 41 ps at tt.
+
+Coarse changes still move the ring's phase by many fine codes
+   With the pull-downs, each edge of a probe across a carry moves the ring's phase by 60 to 95 ps at tt, and the two
+   edges do not cancel. After the probe the ring leads the static table by 26 to 41 ps at tt (9 to 28 fine codes), 3
+   to 19 ps at ss (1 to 12) and -4 to -14 ps at ff (-2 to -7), while the probe has to resolve about one fine code.
+   The plates of bits 0 to 2 still float, and the skew between the coarse and fine lines was not separated from the
+   plates' charge. This is not mended. The loop model takes the four leads of its corner as parameters and adds them
+   to the ring's phase when a probe ends. On the tt parameters of the model bench the jitter from the first probe on
+   (``obeclk_model probe-jitter``) rises from 8.67 to 11.52 ps with the leads, and the drift excursion
+   (``obeclk_model drift``) on the corner's own tables from 60.6 to 148.9 ps, over the 100 ps of row drift_hold. A
+   tracking hop changes the coarse code once, so it should move the phase by about one such edge, which the model
+   does not take yet.
+
 TDC and phase selector
 ----------------------
 
