@@ -557,11 +557,11 @@ model --corner tt``, leads of 26.5 to 41.1 ps) the jitter from the first probe o
 the leads set to zero, and the drift excursion on the corner's own tables is 148.9 ps against 60.6 ps (model).
 The same model bench run gives bandwidth 1.621 MHz, peaking 0.65 dB, jitter 8.22 ps, lock 15.86 us and calibration
 21.19 us, against 1.811 MHz, 1.01 dB, 8.25 ps, 15.99 us and 19.81 us from the same bench on floating plates, so the
-pull-downs' change of the ring's table moved the bandwidth by 0.19 MHz. At ff the model bench gives 1.522 MHz,
-0.54 dB, 8.72 ps, 15.99 us and 41.48 us (1.54 MHz, 0.81 dB, 8.50 ps, 16.0 us and 42.3 us on floating plates in the clean-clone run at ee3e509), the
-jitter from the first probe on 9.75 ps against 9.27 ps without the leads, and the drift excursion 91.3 ps against
-96.8 ps. With the pull-downs, two mismatch samples of the phases bench at tt gave 3.2 and 5.0 ps, with band 19 at fine
-code 69 at 622.4 to 623.8 MHz.
+pull-downs' change of the ring's table moved the bandwidth by 0.19 MHz. At ff the model bench gives 1.522 MHz, 0.54
+dB, 8.72 ps, 15.99 us and 41.48 us (1.54 MHz, 0.81 dB, 8.50 ps, 16.0 us and 42.3 us on floating plates in the
+clean-clone run at ee3e509), the jitter from the first probe on 9.75 ps against 9.27 ps without the leads, and the
+drift excursion 91.3 ps against 96.8 ps. With the pull-downs, two mismatch samples of the phases bench at tt gave
+3.2 and 5.0 ps, with band 19 at fine code 69 at 622.4 to 623.8 MHz.
 
 Closed-loop runs
 ----------------
