@@ -119,6 +119,9 @@ for label in "${labels[@]}"; do
     at_point "$label" grid_runs &
     grid_jobs+=("$!")
 done
+# the ring's lead after a probe, at the corner's own temperature alone
+at_point "$corner" probe_leads &
+chains+=("$!")
 wait_all "${grid_jobs[@]}" || { wait_all "${chains[@]}" || true; fail "a grid run failed"; }
 
 # Bands whose fine range holds 1600 ps at a supply within the ramps' span at one point, widened by
@@ -232,7 +235,7 @@ ring_minutes=$(minutes_since "$began_rings")
 chain_status=0
 wait_all "${chains[@]}" || chain_status=1
 [ "$ring_status" -eq 0 ] || fail "the ring runs failed"
-[ "$chain_status" -eq 0 ] || fail "a tdc or converter run failed"
+[ "$chain_status" -eq 0 ] || fail "a tdc, converter or probe run failed"
 tables_minutes=$(minutes_since "$began")
 
 read -r band625 fine625 period_nominal supply_ppm temp_ppm < "$top/preset.txt"
@@ -265,6 +268,7 @@ ring_corner=$(awk '$1 == "ring_flicker_corner_hz" { print $3 }' <<< "$ring_figur
     awk '{ print "row conv_settled", $1, $2 }' "$top/temp_$corner/settled.txt"
     echo "scalar ring_white_dbc $ring_white"
     echo "scalar ring_flicker_corner_hz $ring_corner"
+    cat "$top/temp_$corner/probe_leads.txt"
     for label in "${labels[@]}"; do
         [ "$label" != "$corner" ] || continue
         folder="$top/temp_$label"

@@ -525,3 +525,22 @@ EOF
         fail "vtdc did not settle near the event model, see $work/settle_*.log"
     [ "$(wc -l < settled.txt)" -eq $# ] || fail "settled vtdc at $(wc -l < settled.txt) of $# densities"
 }
+
+# the probe bench's deck at this corner, for the ring's lead over the period table after a probe
+probe_leads() {
+    {
+        echo "model bench probe leads"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        tail -n +2 "$root/benches/probe.sp" | sed "s|\$ROOT|$root|g"
+    } > probe.sp
+    run_deck probe
+    for side in faster slower; do
+        "$root/build/bin/obeclk_measure" probe "probe_$side.txt" --reference "probe_${side}_reference.txt" \
+            --steady "probe_${side}_steady.txt" --plan probe_plan.txt --signal 'v(p0)' --signal 'v(p4)' \
+            --vdd "$vdd" --fine-step-ps "$(cat probe_fine_step.txt)" --name "$side" \
+            || fail "the probe leads could not be measured, see $work/probe.log"
+    done > probe_figures.txt
+    awk '$1 ~ /_(one|two)_cycle_ps$/ { print "scalar probe_" $1, $3 }' probe_figures.txt > probe_leads.txt
+    [ "$(wc -l < probe_leads.txt)" -eq 4 ] || fail "$(wc -l < probe_leads.txt) of 4 probe leads measured"
+}

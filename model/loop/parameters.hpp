@@ -48,6 +48,9 @@ struct Parameters {
     // Every measured temperature, the corner's own among them, in rising order. Empty when the file holds the
     // corner's temperature alone, and the ring then follows dco_temp_ppm_per_c on the corner's tables.
     std::vector<TemperatureTables> temperatures;
+
+    // phase lead of the ring over the table after a probe, ps, [toward the faster band][two cycles]
+    std::array<std::array<double, 2>, 2> probe_lead_ps{};
 };
 
 // the two measured temperatures around temp, or the two nearest beyond the ends, and the upper one's weight
