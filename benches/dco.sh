@@ -39,8 +39,9 @@ estimate=$(period_estimate dco_ends.txt) || fail "the end codes were not all mea
 # Tuning sweep plan. Each run holds one fine code and bands whose periods lie within 30%, so a step of a
 # fiftieth of the fastest period serves the whole run, and the band steps up every one and a half periods
 # or so. A period is timed from the first crossing of p0, p5, p2 or p7 after a settling time, which is
-# longer when coarse bits turn off because their floating plates pump for a cycle.
-awk "$estimate"'
+# longer when coarse bits turn off because their floating plates pump for a cycle, and longest at the
+# start of a run, where the ring's supply filter settles.
+awk -v settle_ns="$settle_ns" "$estimate"'
     BEGIN {
         n = 0
         for (k = 0; k < 2; k++) {
@@ -55,7 +56,7 @@ awk "$estimate"'
                     run_fine[n] = fine
                     run_step[n] = p / 50
                 }
-                if (start == 0) settle = 1.25
+                if (start == 0) settle = 1.25 + settle_ns * 1e-9 / p
                 else if (b % 2 == 0) settle = 0.625
                 else settle = 0.25
                 span = (settle + 1.125) * 1.05 * p
@@ -218,8 +219,8 @@ prepare_spacing() {
         }' dco_tuning.txt) || fail "no band reaches 625 MHz"
 
     # Phase spacing at bands 1, 2, 4, 63 and band_625, each from its own start, with a fixed 10 ps step because
-    # the edge shape does not scale with the band. Rises 4 to 6 of clk0 are timed, which lies within 0.02 ps
-    # of rises 9 to 11 in band 1.
+    # the edge shape does not scale with the band. Rises 4 to 6 of clk0 after the supply filter's settling time
+    # are timed, which lies within 0.02 ps of rises 9 to 11 in band 1.
     # Each band takes the fine code nearest 625 MHz if its range holds it, otherwise 128.
     spacing_code() {
         awk -v band="$1" '
@@ -229,15 +230,15 @@ prepare_spacing() {
                 fine = 128
                 if (high >= 625 && low <= 625) fine = int(255 * (high - 625) / (high - low) + 0.5)
                 period = 1e-6 / high + (1e-6 / low - 1e-6 / high) * fine / 255
-                printf "%d %.4gn\n", fine, 6.6 * period * 1e9
-            }' dco_tuning.txt
+                printf "%d %.4gn\n", fine, 6.6 * period * 1e9 + settle
+            }' settle="$settle_ns" dco_tuning.txt
     }
 
     run_spacing() {
         local band=$1 fine=$2 stop=$3
         set_code "$band" "$fine"
         echo "tran 10p $stop 0 10p"
-        spacing_edges
+        spacing_edges "${settle_ns}n"
         cat <<EOF
 if vecmin(edges) > 0
   if vecmin(spacings) > 0

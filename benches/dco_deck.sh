@@ -7,6 +7,10 @@ dco_bench() {
     cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     vdd=$SIGNOFF_VDD
     half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+    # The ring's supply filter (10 ohm into 300 pF inside the dco) starts at vdd, because the held ring of an
+    # operating point draws nothing, and is within 0.5 mV of its running level after 15 ns, four time
+    # constants at ss.
+    settle_ns=15
 
     fail() {
         echo "$bench: $*" >&2
@@ -157,18 +161,18 @@ code_estimate_625() {
         }'
 }
 
-# Edges of clk0 at its rises 4 to 6, and of every other output at its first rise after each of the first
-# two, so the sixteen spacings in order span two periods. The tran before it sets the window.
+# Edges of clk0 at its rises 4 to 6 after DELAY (default 0), and of every other output at its first rise after
+# each of the first two, so the sixteen spacings in order span two periods. The tran before it sets the window.
 spacing_edges() {
-    local k
+    local k delay=${1:-0}
     cat <<EOF2
 let edges = vector(17)
 let first = -1
 let second = -1
 let third = -1
-meas tran first when v(clk0)=$half rise=4
-meas tran second when v(clk0)=$half rise=5
-meas tran third when v(clk0)=$half rise=6
+meas tran first when v(clk0)=$half rise=4 td=$delay
+meas tran second when v(clk0)=$half rise=5 td=$delay
+meas tran third when v(clk0)=$half rise=6 td=$delay
 let edges[0] = first
 let edges[8] = second
 let edges[16] = third

@@ -34,22 +34,22 @@ log="$SIGNOFF_DIR/dco_frequency_$$.log"
         # period guess from the typical tuning curve, run again three times longer when a slow corner outruns it
         guess=$(awk -v b="$band" -v f="$fine" 'BEGIN { print 0.83e-9 + 2.0e-9 * (b + f * 1.9 / 255) / 64.9 }')
         step=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t / 70 }')
-        stop=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t * 5.5 }')
-        long=$(awk -v t="$guess" 'BEGIN { printf "%.4g", t * 16 }')
+        stop=$(awk -v t="$guess" -v s="$settle_ns" 'BEGIN { printf "%.4g", t * 5.5 + s * 1e-9 }')
+        long=$(awk -v t="$guess" -v s="$settle_ns" 'BEGIN { printf "%.4g", t * 16 + s * 1e-9 }')
         cat <<EOF
 destroy all
 tran $step $stop 0 $step
 let ta = -1
 let tb = -1
-meas tran ta when v(p0)=$half rise=2
-meas tran tb when v(p0)=$half rise=4
+meas tran ta when v(p0)=$half rise=2 td=${settle_ns}n
+meas tran tb when v(p0)=$half rise=4 td=${settle_ns}n
 if tb < 0
   destroy all
   tran $step $long 0 $step
   let ta = -1
   let tb = -1
-  meas tran ta when v(p0)=$half rise=2
-  meas tran tb when v(p0)=$half rise=4
+  meas tran ta when v(p0)=$half rise=2 td=${settle_ns}n
+  meas tran tb when v(p0)=$half rise=4 td=${settle_ns}n
 end
 if ta > 0
   if tb > ta

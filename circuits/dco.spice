@@ -85,14 +85,49 @@ xf7 fn7 node fn7 vss sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=2.2272 as=2.2272 p
 cw node vss 2f   $ 15 um of wire to the buffer
 .ends dco_node
 
-.subckt dco_inv in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ static levels only
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt dco_inv in out vdd vss wn=0.42 wp=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn + 0.58} ps={2*wn + 0.58}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp + 0.58} ps={2*wp + 0.58}
 .ends dco_inv
 
 .subckt dco p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss
++ coarse_in0 coarse_in1 coarse_in2 coarse_in3 coarse_in4 coarse_in5
++ fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5 fine_in6 fine_in7 start vdd_pin vss
+
+* ring supply filter
+* everything below runs on vdd, the filtered ring supply. vss is the ring's own ground pin, not filtered.
+* the ring draws about 1.9 mA at 625 MHz, so the filter drops 19 mV (kick bench, tt), about 2% of frequency.
+* into the decoupling it makes a 3 ns time constant, which smooths the package ringing near 180 MHz that a
+* converter event couples into the ring's pins. more resistance costs drop and frequency at ss, less passes
+* more of the ringing
+xfilter vdd_pin vdd sky130_fd_pr__res_generic_po w=24 l=5   $ 10 ohm at tt, 8 to 12.5 over the corners, 2 mA in 24 um of poly
+xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF of thin-oxide nfet (198 fF a device at 1.8 V), 38000 um2 of gate in the deep n-well. the ring takes 3 pC a period at 625 MHz, which moves it by 10 mV at most
+
+* deep n-well under the ring and its decoupling, 240 um square, biased from the pin ahead of the filter
+* its junction to the substrate lies in the analog top, which holds the main ground
+xwell vss vdd_pin sky130_fd_pr__model__parasitic__diode_pw2dn area=57600 perim=960
+
+* code receivers
+* every code bit and the start line enter through an inverter on the ring's rails, so the switch gates,
+* the fine plates and the kick gate swing between the ring's own rails. with the logic's supply and vdd_pin
+* each within 5% of 1.8 V, a logic high lies at most 160 mV under vdd (the filter drop narrows the gap), so a receiving
+* pfet has less than half its threshold of gate drive and draws leakage alone, and a logic low held within
+* 50 mV of vss by the package keeps the nfet as far off
+xrc0 coarse_in0 coarsen0 vdd vss dco_inv
+xrc1 coarse_in1 coarsen1 vdd vss dco_inv
+xrc2 coarse_in2 coarsen2 vdd vss dco_inv
+xrc3 coarse_in3 coarsen3 vdd vss dco_inv wn=0.84 wp=2
+xrc4 coarse_in4 coarsen4 vdd vss dco_inv wn=1.68 wp=4
+xrc5 coarse_in5 coarsen5 vdd vss dco_inv wn=3.36 wp=8   $ a quarter of its driver
+
+* coarse drivers, each in proportion to its switch gates (0.42 um of switch a cell on each of eight nodes),
+* so every bit reaches its gates in about 0.1 ns and a carry hop makes no glitch of many band steps
+xdc0 coarsen0 coarse0 vdd vss dco_inv
+xdc1 coarsen1 coarse1 vdd vss dco_inv wn=0.84 wp=2
+xdc2 coarsen2 coarse2 vdd vss dco_inv wn=1.68 wp=4
+xdc3 coarsen3 coarse3 vdd vss dco_inv wn=3.36 wp=8
+xdc4 coarsen4 coarse4 vdd vss dco_inv wn=6.72 wp=16
+xdc5 coarsen5 coarse5 vdd vss dco_inv wn=13.44 wp=32   $ 190 fF of switch gates
 
 * ring p0 p5 p2 p7 p4 p1 p6 p3
 xsa p0 p4 p5 p1 vdd vss dco_stage
@@ -105,15 +140,19 @@ xsd p7 p3 p4 p0 vdd vss dco_stage
 * pull-up has to fight an nmos and the ring cannot rest in its common-mode state
 xik start kick vdd vss dco_inv
 
-* fine complements
-xif0 fine0 finen0 vdd vss dco_inv
-xif1 fine1 finen1 vdd vss dco_inv
-xif2 fine2 finen2 vdd vss dco_inv
-xif3 fine3 finen3 vdd vss dco_inv
-xif4 fine4 finen4 vdd vss dco_inv
-xif5 fine5 finen5 vdd vss dco_inv
-xif6 fine6 finen6 vdd vss dco_inv
-xif7 fine7 finen7 vdd vss dco_inv
+* fine complements, and the true sense of bits 0 to 3 for the partner plates
+xif0 fine_in0 finen0 vdd vss dco_inv
+xif1 fine_in1 finen1 vdd vss dco_inv
+xif2 fine_in2 finen2 vdd vss dco_inv
+xif3 fine_in3 finen3 vdd vss dco_inv
+xif4 fine_in4 finen4 vdd vss dco_inv
+xif5 fine_in5 finen5 vdd vss dco_inv
+xif6 fine_in6 finen6 vdd vss dco_inv
+xif7 fine_in7 finen7 vdd vss dco_inv
+xtf0 finen0 fine0 vdd vss dco_inv
+xtf1 finen1 fine1 vdd vss dco_inv
+xtf2 finen2 fine2 vdd vss dco_inv
+xtf3 finen3 fine3 vdd vss dco_inv
 
 * node loads, tap_k taken from the complement of p_k
 xl0 p0 tap4 kick coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 vdd vss dco_node

@@ -8,6 +8,9 @@ xrefn2 ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xrefp2 ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ring on its own supply pins, output buffers on the main supply
+* the ring's outputs swing to its filtered supply, at most 200 mV under vdd with each supply within 5% of
+* 1.8 V, so a main-domain pfet that they hold off has less than half its threshold of gate drive and the
+* buffers, the selector and the counter see full levels
 xdco p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd_dco vss_dco dco
 xbuf0 p0 clk0 vdd vss clock_buffer
 xbuf1 p1 clk1 vdd vss clock_buffer
@@ -29,6 +32,9 @@ xtap_load5 tap5 vdd vss counter_tap_load
 xtap_load6 tap6 vdd vss counter_tap_load
 xtap_load7 tap7 vdd vss counter_tap_load
 xconverter ref en0 en1 en2 en3 vtdc vdd vss converter
+
+* decoupling
+xdecoupling vdd vss vdd_dco supply_decoupling
 
 * wire loads
 cw_ref ref vss 30f      $ 200 um of reference wire to four blocks
@@ -90,3 +96,17 @@ cw_cb2 cb2 vss 40f
 cw_cb3 cb3 vss 40f
 cw_cb4 cb4 vss 40f
 .ends obeclk_analog
+
+* The vdd and vss bond wires with the 300 pF decoupling make a tank near 180 MHz with an impedance of about
+* 2.8 ohm. The damping branch holds its peak impedance to 4.6 ohm from 15 and ends its ringing within about
+* two cycles. A resistor in series with the whole decoupling damps as well, but lets the fast part of a
+* converter event through to the pins and the clock buffers.
+.subckt supply_decoupling vdd vss vdd_dco
+xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF of thin-oxide nfet (198 fF a device at 1.8 V), so the 2.3 pC that a converter event takes at the lowest vtdc sags vdd by 8 mV
+xdamping vdd damping sky130_fd_pr__res_generic_po w=80 l=5   $ 3 ohm, about the tank's impedance
+xdamping_cap vss damping vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF, as large as the decoupling, since a smaller branch damps less (7.8 ohm peak with 150 pF)
+
+* the ring's deep n-well to the substrate, about 5 pF, which is all that ties the ring's domain to the main
+* ground below the pins' inductance
+xsubstrate vss vdd_dco sky130_fd_pr__model__parasitic__diode_ps2dn area=57600 perim=960
+.ends supply_decoupling
