@@ -367,6 +367,41 @@ Settling run against the model at ss after the band trim
    15 against 14), which a falling edge reaching the cells less than half a period after the rising one would
    explain. That is not measured yet.
 
+Supplies
+--------
+
+Resistor in series with the main decoupling raised the kick
+   A 1 ohm poly resistor in series with the whole 300 pF of main decoupling damps the package tank, but the kick
+   bench at tt gave 0.81 ps at the ring and 1.23 ps at clk0 with it (schematic, 5 ps step, an early form of the
+   bench). The resistor passes the fast part of a converter event on to the pins, whose mutual inductance
+   couples it into the ring's pins, and onto the clock buffers' supply. The decoupling has no resistor now, and
+   a parallel branch of 3 ohm and 300 pF damps the tank.
+
+Whole analog top too slow for the kick bench
+   On the whole analog top one 72 ns run at a 5 ps step took 290 s, so the seven runs of the bench needed about
+   25 CPU-minutes. The selector, the TDC and the counter draw the same current in both runs of a pair and were
+   left out of the bench, with the counter's input inverter on every tap.
+
+Kick runs stopped with a time step too small
+   Runs of the kick bench stopped at 0.1 to 57 ns with a time step too small at the package's wires, at steps of
+   2.5, 5 and 10 ps, with trap and with Gear's second order alike, and most often at a corner of the reference
+   pulse. The ring's domain then met the main ground only through the pins' inductance, because the deep n-well
+   diode to the substrate was tied to the ring's own ground inside the dco. That diode now lies in the analog
+   top between vdd_dco and vss, and the bench's sources are smooth and set no breakpoints. A trap weight of 0.49
+   carried the runs through as well, but it shifted the ring's edges by up to 1.2 ps between two runs whose time
+   grids differed, so it is not used.
+
+Kick bench floor above its bound
+   The null run, which switches an isolated copy of the enable's buffer as en0 rises and has no event, differs
+   from the skipped run by 0.016 ps over the first 7 ns and by 0.66 ps by 48 ns (tt, 5 ps step, schematic), so
+   the floor over the 50 ns window is as large as the kick (0.55 ps in the same run). Once one edge has moved
+   the time grid, the two runs take different steps, and the ring's numerical phase error walks apart. Halving
+   the step moved the kick over the first 8 ns after the event by 0.19 ps. A tolerance of 1e-4 in place of
+   1e-3 raised the floor to 0.98 ps, a truncation tolerance of 100 did not hold the step fixed because Newton
+   failures still cut it, and Gear's second order at 10 ps let the two runs drift 37 ps apart. No fix was
+   found in the bench's time, so the bench prints its figures and fails on the floor and the step check, and
+   row supply_kick stays listed.
+
 Logic
 -----
 

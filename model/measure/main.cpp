@@ -27,6 +27,7 @@ static const char* usage =
     "  tdc-step FILE --target-ps PS\n"
     "  band-step FILE --low-mhz F --high-mhz F --bands N   (a table: band fine mhz hz)\n"
     "  elapsed FILE   (an ngspice log with rusage elapsed)\n"
+    "  kick FILE --other FILE --signal COL (--level V | --high COL --low COL) --from-ns NS --to-ns NS --name NAME\n"
     "  tdc-run FILE --vdd V --density D --periods N [--event-gain K]\n"
     "  tdc-settled FILE --other FILE --vdd V --density D --periods N [--event-gain K] --reach-mv MV\n"
     "           [--target-ps PS]\n"
@@ -168,6 +169,24 @@ static Results run(int argc, char** argv)
     if (command == "elapsed") {
         Options options(argc, argv, {});
         return elapsed(path);
+    }
+    if (command == "kick") {
+        Options options(argc, argv, {"--other", "--signal", "--level", "--high", "--low", "--from-ns", "--to-ns",
+                                     "--name"});
+        KickLevel level;
+        if (options.has("--level") == (options.has("--high") || options.has("--low")))
+            throw std::runtime_error("give either --level or --high and --low");
+        if (options.has("--level"))
+            level.value = options.number("--level");
+        else {
+            level.high = options.text("--high");
+            level.low = options.text("--low");
+        }
+        std::string name = options.text("--name");
+        if (name.empty() || name.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
+            throw std::runtime_error("--name must be a lower-case word");
+        return kick(read_table(path), read_table(options.text("--other")), options.text("--signal"), level,
+                    options.number("--from-ns"), options.number("--to-ns"), name);
     }
     if (command == "tdc-run") {
         Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain"});

@@ -690,3 +690,92 @@ Results agreement(const Table& first, const Table& second, double step_ps, int c
     }
     return {{"agreement_pct", std::sqrt(sum / count) / step_ps * 100}};
 }
+
+struct Crossing {
+    double time;
+    bool rising;
+};
+
+// crossings of a signal through a level, each counted once the signal has swung 30% of the half swing
+// past the level on the other side
+static std::vector<Crossing> level_crossings(const Table& table, const std::string& signal, const KickLevel& level)
+{
+    const std::vector<double>& time = time_column(table);
+    const std::vector<double>& value = table.column(signal);
+    const std::vector<double>* high = level.high.empty() ? nullptr : &table.column(level.high);
+    const std::vector<double>* low = level.low.empty() ? nullptr : &table.column(level.low);
+
+    std::vector<Crossing> found;
+    int side = 0;
+    double previous = 0;
+    for (size_t i = 0; i < time.size(); ++i) {
+        double middle = high ? 0.5 * ((*high)[i] + (*low)[i]) : level.value;
+        double half_swing = high ? 0.5 * ((*high)[i] - (*low)[i]) : level.value;
+        if (!(half_swing > 0))
+            throw std::runtime_error(table.path + ": no swing around the level at row " + std::to_string(i + 2));
+        double difference = value[i] - middle;
+        if (i > 0 && side < 0 && previous < 0 && difference >= 0) {
+            found.push_back({crossing(time[i - 1], time[i], previous, difference, 0), true});
+            side = 0;
+        }
+        if (i > 0 && side > 0 && previous > 0 && difference <= 0) {
+            found.push_back({crossing(time[i - 1], time[i], previous, difference, 0), false});
+            side = 0;
+        }
+        if (difference < -0.3 * half_swing)
+            side = -1;
+        if (difference > 0.3 * half_swing)
+            side = 1;
+        previous = difference;
+    }
+    return found;
+}
+
+// Both runs are the same until the event, so their crossings pair by count. Every crossing of the first
+// run from from_ns to to_ns is compared with its partner, and the second run must hold a crossing past to_ns.
+Results kick(const Table& event, const Table& skipped, const std::string& signal, const KickLevel& level,
+             double from_ns, double to_ns, const std::string& name)
+{
+    if (level.high.empty() != level.low.empty())
+        throw std::runtime_error("--high and --low go together");
+    if (level.high.empty())
+        check_positive(level.value, "--level");
+    if (!(to_ns > from_ns))
+        throw std::runtime_error("--to-ns must lie after --from-ns");
+    double from = from_ns * 1e-9, to = to_ns * 1e-9;
+
+    std::vector<Crossing> first = level_crossings(event, signal, level);
+    std::vector<Crossing> second = level_crossings(skipped, signal, level);
+    for (const auto* run : {&first, &second})
+        if (run->empty() || run->back().time <= to)
+            throw std::runtime_error((run == &first ? event.path : skipped.path) + ": " + signal +
+                                     " has no crossing after " + std::to_string(to_ns) + " ns");
+
+    double worst = 0, worst_time = 0;
+    int compared = 0;
+    for (size_t k = 0; k < first.size() && first[k].time <= to; ++k) {
+        if (first[k].time < from)
+            continue;
+        if (k + 1 >= second.size() || first[k].rising != second[k].rising)
+            throw std::runtime_error("crossing " + std::to_string(k + 1) + " of " + signal + " at " +
+                                     std::to_string(first[k].time * 1e9) + " ns has no partner in " + skipped.path);
+        double difference = first[k].time - second[k].time;
+        double spacing = std::min(first[k + 1].time - first[k].time, second[k + 1].time - second[k].time);
+        if (std::fabs(difference) > 0.25 * spacing)
+            throw std::runtime_error("crossing " + std::to_string(k + 1) + " of " + signal + " lies " +
+                                     std::to_string(difference * 1e12) + " ps from its partner, more than a "
+                                     "quarter of the spacing to the next");
+        if (std::fabs(difference) > std::fabs(worst)) {
+            worst = difference;
+            worst_time = first[k].time;
+        }
+        ++compared;
+    }
+    if (compared < 2)
+        throw std::runtime_error(event.path + ": " + std::to_string(compared) + " crossings of " + signal +
+                                 " from " + std::to_string(from_ns) + " to " + std::to_string(to_ns) + " ns");
+    return {{name + "_ps", std::fabs(worst) * 1e12},
+            {name + "_signed_ps", worst * 1e12},
+            {name + "_at_ns", worst_time * 1e9},
+            {name + "_crossings", static_cast<double>(compared)}};
+}

@@ -42,3 +42,12 @@ Results tuning(const Table& table);
 Results tdc_step(const Table& table, double target_ps);
 Results band_step(const Table& table, double low_mhz, double high_mhz, int bank);
 Results elapsed(const std::string& path);
+
+// a fixed level, or the middle of two columns
+struct KickLevel {
+    double value = 0;
+    std::string high, low;
+};
+
+Results kick(const Table& event, const Table& skipped, const std::string& signal, const KickLevel& level,
+             double from_ns, double to_ns, const std::string& name);

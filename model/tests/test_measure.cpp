@@ -955,6 +955,89 @@ static void test_tdc_hold()
     expect_failure("tdc-hold no tolerance", run("tdc-hold '" + path + "'" + options + " --slope -2e6"));
 }
 
+// ring node between moving rails, crossing their middle exactly at each edge
+static Waveform between_rails(const Points& unit, const Waveform& high, const Waveform& low)
+{
+    return [unit, high, low](double t) { return low(t) + (high(t) - low(t)) * linear(unit, t) / vdd; };
+}
+
+static Points ring(double end, const std::function<double(double)>& delay)
+{
+    std::vector<double> rises, falls;
+    for (double t = 1 * ns; t < end; t += 1.6 * ns) {
+        rises.push_back(t + delay(t));
+        falls.push_back(t + 0.8 * ns + delay(t + 0.8 * ns));
+    }
+    return clock(rises, falls, 40 * ps);
+}
+
+static void test_kick()
+{
+    double end = 80 * ns;
+    Waveform high = [](double t) { return 1.78 - 0.004 * std::sin(2 * pi * t / (6 * ns)); };
+    Waveform low = [](double t) { return 0.003 * std::sin(2 * pi * t / (5 * ns)); };
+
+    // edges after the event at 20 ns move by up to 0.9 ps late and 1.4 ps early (the fall at 37 ns), and by
+    // 5 ps beyond the window, which must not count
+    auto moved = [](double t) {
+        if (t < 20 * ns)
+            return 0.0;
+        if (t > 70 * ns)
+            return 5 * ps;
+        if (std::fabs(t - 37 * ns) < 0.1 * ns)
+            return -1.4 * ps;
+        return 0.9 * ps * std::exp(-(t - 20 * ns) / (15 * ns));
+    };
+    Points still = ring(end, [](double) { return 0.0; });
+    Points kicked = ring(end, moved);
+    std::string skipped = write_table("kick_skipped.txt", {"v(p0)", "v(rail)", "v(ground)"},
+                                      {between_rails(still, high, low), high, low}, end);
+    std::string event = write_table("kick_event.txt", {"v(p0)", "v(rail)", "v(ground)"},
+                                    {between_rails(kicked, high, low), high, low}, end);
+    std::string rails = " --signal 'v(p0)' --high 'v(rail)' --low 'v(ground)' --from-ns 15 --to-ns 70 --name phase";
+    Run result = run("kick '" + event + "' --other '" + skipped + "'" + rails);
+    expect("kick largest magnitude", result, "phase_ps", 1.4, 0.03);
+    expect("kick sign", result, "phase_signed_ps", -1.4, 0.03);
+    expect("kick time of the largest", result, "phase_at_ns", 37, 0.01);
+    expect("kick crossings in the window", result, "phase_crossings", 69, 0);
+    Run swapped = run("kick '" + skipped + "' --other '" + event + "'" + rails);
+    expect("kick runs swapped", swapped, "phase_ps", 1.4, 0.03);
+    expect("kick runs swapped sign", swapped, "phase_signed_ps", 1.4, 0.03);
+    expect("kick window to 60 ns", run("kick '" + event + "' --other '" + skipped + "' --signal 'v(p0)' --high "
+                                       "'v(rail)' --low 'v(ground)' --from-ns 40 --to-ns 60 --name phase"),
+           "phase_ps", 0.9 * std::exp(-20.2 / 15), 0.03);
+    expect("kick same run", run("kick '" + event + "' --other '" + event + "'" + rails), "phase_ps", 0, 1e-9);
+
+    // fixed level: the ring's own middle moves, so a fixed 0.89 V level reads the same edges later or earlier
+    Run fixed = run("kick '" + event + "' --other '" + skipped + "' --signal 'v(p0)' --level 0.89 --from-ns 15 "
+                    "--to-ns 70 --name output");
+    expect("kick fixed level", fixed, "output_ps", 1.4, 0.05);
+
+    // a glitch in the skipped run (a low pulse from 41.3 to 41.5 ns), and a run that ends inside the window
+    std::vector<double> rises = {41.5 * ns}, falls = {41.3 * ns};
+    for (double t = 1 * ns; t < end; t += 1.6 * ns) {
+        rises.push_back(t);
+        falls.push_back(t + 0.8 * ns);
+    }
+    Points glitch = clock(rises, falls, 40 * ps);
+    std::string slipped = write_table("kick_slipped.txt", {"v(p0)", "v(rail)", "v(ground)"},
+                                      {between_rails(glitch, high, low), high, low}, end);
+    expect_failure("kick edge slipped", run("kick '" + event + "' --other '" + slipped + "'" + rails), "quarter");
+    std::string short_run = write_table("kick_short.txt", {"v(p0)", "v(rail)", "v(ground)"},
+                                        {between_rails(still, high, low), high, low}, 60 * ns);
+    expect_failure("kick run too short", run("kick '" + event + "' --other '" + short_run + "'" + rails),
+                   "no crossing after");
+    expect_failure("kick missing column", run("kick '" + event + "' --other '" + skipped + "' --signal 'v(p1)' "
+                                              "--high 'v(rail)' --low 'v(ground)' --from-ns 15 --to-ns 70 --name phase"),
+                   "no column");
+    expect_failure("kick garbled", run("kick " + in_cases("measure_kick_garbled.txt") + " --other '" + skipped + "'" +
+                                       rails), "not a number");
+    expect_failure("kick both levels", run("kick '" + event + "' --other '" + skipped + "'" + rails + " --level 0.9"));
+    expect_failure("kick no level", run("kick '" + event + "' --other '" + skipped + "' --signal 'v(p0)' --from-ns 15 "
+                                        "--to-ns 70 --name phase"));
+    expect_failure("kick no other run", run("kick '" + event + "'" + rails), "missing --other");
+}
+
 int main(int argc, char** argv)
 {
     if (!start_tests(argc, argv, "obeclk_measure"))
@@ -978,6 +1061,7 @@ int main(int argc, char** argv)
     test_tdc_run();
     test_tdc_settled();
     test_tdc_hold();
+    test_kick();
 
     return finish_tests();
 }
