@@ -20,8 +20,8 @@ cd "$SIGNOFF_DIR"
 enable_from=3
 enable_to=13
 null_edge=3
-stop=60
-half_stop=16
+stop=62
+half_stop=19
 short_ns=8
 step=5p
 half_step=2.5p
