@@ -16,7 +16,7 @@ cd "$SIGNOFF_DIR"
 # 0.2 mV of its running level. vtdc starts at 0.37 vdd, the lowest level that the converter reaches (1/16
 # density at ss with low rc), so the recharged module takes the most charge.
 # The step is 5 ps, 320 a period, because runs at 10 ps took longer. The half-step pair runs to 8 ns after
-# the event, which holds the largest difference of every run at tt so far (4 to 6 ns after the event).
+# the event, which holds the largest difference at every corner (4.4 to 4.8 ns after the event).
 enable_from=3
 enable_to=13
 null_edge=3
@@ -27,15 +27,15 @@ step=5p
 half_step=2.5p
 vtdc_start=0.37
 
-# the 625 MHz code of the phases bench
+# the phases bench's 625 MHz code, which gives about 611 MHz at tt behind the ring's supply filter
 band=19
 fine=69
 
 # Run decks. Every deck holds the same sources, so the runs share their time grid up to the event: the event
-# run raises en0, and the null run switches an isolated copy of the enable's buffer as en0 rises, which moves the time grid and
-# nothing else. The sources are smooth and set no breakpoints, because runs with pulse sources stopped with a
-# time step too small at the package's wires, mostly at a corner of the reference, and a time point may take
-# 100 Newton iterations in place of 10.
+# run raises en0, and the null run switches an isolated copy of the enable's buffer as en0 rises, which may
+# move the time grid and nothing else. The sources are smooth and set no breakpoints, because runs with pulse
+# sources stopped with a time step too small at the package's wires, mostly at a corner of the reference, and
+# a time point may take 100 Newton iterations in place of 10.
 kick_deck() {
     local name=$1 event=$2 null=$3 pin_l=$4 step=$5 stop=$6 k
     cat <<EOF
@@ -76,7 +76,7 @@ EOF
     for k in 0 1 2 3 4 5 6 7; do echo "xload$k clk$k vdd_lane 0 lane_clock_load"; done
     cat <<EOF
 
-* reference and static codes, referred to the board ground as the logic's buffers are
+* reference (a sine squared by tanh) and static codes, referred to the board ground as the logic's buffers are
 bref ref_source 0 v = {vdd}/2*(1 + tanh(8*sin(2*pi*1e8*(time - 2.1e-9))))
 rref ref_source ref_pad 50
 vstart start 0 {vdd}

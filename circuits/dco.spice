@@ -104,8 +104,10 @@ xfilter vdd_pin vdd sky130_fd_pr__res_generic_po w=24 l=5   $ 10 ohm at tt, 8 to
 xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF of thin-oxide nfet (198 fF a device at 1.8 V), 38000 um2 of gate in the deep n-well. the ring takes 3 pC a period at 625 MHz, which moves it by 10 mV at most
 
 * deep n-well under the ring and its decoupling, 240 um square, biased from the pin ahead of the filter
-* its junction to the substrate lies in the analog top, which holds the main ground
-xwell vss vdd_pin sky130_fd_pr__model__parasitic__diode_pw2dn area=57600 perim=960
+* its junction to the p-well is a linear capacitor of the kit's pw2dn value at 1.8 V, because the kit's diode
+* of this area stopped kick runs with a time step too small and let two runs' edges walk 0.66 ps apart. its
+* junction to the substrate lies in the analog top, which holds the main ground
+cwell vss vdd_pin 14p   $ 22 pF at 0 V (0.38 fF/um2 and 0.37 fF/um of edge), 14 pF at 1.8 V
 
 * code receivers
 * every code bit and the start line enter through an inverter on the ring's rails, so the switch gates,

@@ -106,7 +106,7 @@ xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF of thin
 xdamping vdd damping sky130_fd_pr__res_generic_po w=80 l=5   $ 3 ohm, about the tank's impedance
 xdamping_cap vss damping vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF, as large as the decoupling, since a smaller branch damps less (7.8 ohm peak with 150 pF)
 
-* the ring's deep n-well to the substrate, about 5 pF, which is all that ties the ring's domain to the main
-* ground below the pins' inductance
-xsubstrate vss vdd_dco sky130_fd_pr__model__parasitic__diode_ps2dn area=57600 perim=960
+* the ring's deep n-well to the substrate, the only tie of the ring's domain to the main ground below the
+* pins' inductance, as a linear capacitor like its junction to the p-well in the dco
+csubstrate vss vdd_dco 3.5p   $ kit's dnw to substrate junction of 240 um square at 1.8 V (5.3 pF at 0 V)
 .ends supply_decoupling

@@ -384,23 +384,24 @@ Whole analog top too slow for the kick bench
 
 Kick runs stopped with a time step too small
    Runs of the kick bench stopped at 0.1 to 57 ns with a time step too small at the package's wires, at steps of
-   2.5, 5 and 10 ps, with trap and with Gear's second order alike, and most often at a corner of the reference
-   pulse. The ring's domain then met the main ground only through the pins' inductance, because the deep n-well
-   diode to the substrate was tied to the ring's own ground inside the dco. That diode now lies in the analog
-   top between vdd_dco and vss, and the bench's sources are smooth and set no breakpoints. A trap weight of 0.49
+   2.5, 5 and 10 ps, with trap and with Gear's second order alike, most often at a corner of the reference pulse.
+   The deep n-well's junction to the substrate, first tied to the ring's own ground inside the dco, now lies in
+   the analog top between vdd_dco and vss, so the ring's domain meets the main ground below the pins'
+   inductance, and the bench's sources are smooth and set no breakpoints. With both the ff skipped run still
+   stopped at 26 ns. The two junctions of the deep n-well, drawn as the kit's diodes of 240 um square, are now
+   linear capacitors of the kit's value at 1.8 V, and the 21 runs since have gone through. A trap weight of 0.49
    carried the runs through as well, but it shifted the ring's edges by up to 1.2 ps between two runs whose time
    grids differed, so it is not used.
 
 Kick bench floor above its bound
-   The null run, which switches an isolated copy of the enable's buffer as en0 rises and has no event, differs
-   from the skipped run by 0.016 ps over the first 7 ns and by 0.66 ps by 48 ns (tt, 5 ps step, schematic), so
-   the floor over the 50 ns window is as large as the kick (0.55 ps in the same run). Once one edge has moved
-   the time grid, the two runs take different steps, and the ring's numerical phase error walks apart. Halving
-   the step moved the kick over the first 8 ns after the event by 0.19 ps. A tolerance of 1e-4 in place of
-   1e-3 raised the floor to 0.98 ps, a truncation tolerance of 100 did not hold the step fixed because Newton
-   failures still cut it, and Gear's second order at 10 ps let the two runs drift 37 ps apart. No fix was
-   found in the bench's time, so the bench prints its figures and fails on the floor and the step check, and
-   row supply_kick stays listed.
+   With the kit's diodes for the deep n-well's junctions, the null run, which switches an isolated copy of the
+   enable's buffer as en0 rises and has no event, differed from the skipped run by 0.016 ps over the first 7 ns
+   and by 0.66 ps by 48 ns (tt, 5 ps step, schematic), as large as the kick (0.55 ps in the same run), and halving
+   the step moved the kick by 0.19 ps. A tolerance of 1e-4 in place of 1e-3 raised the floor to 0.98 ps, and a
+   truncation tolerance of 100 did not hold the step fixed because Newton failures still cut it. With linear
+   capacitors for the junctions (see above) the floor is below 0.001 ps at tt, ss and ff and halving the step
+   moves the kick by 0.001, 0.0002 and 0.004 ps (kick bench, schematic), so the large diodes' Newton error
+   made both.
 
 Logic
 -----
