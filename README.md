@@ -32,7 +32,9 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Run A is a clean-clon
 8dc1195, stopped after 36 minutes with its specification check unfinished (the ss ten-cycle runs were still in
 their operating point, see below). Run B is the clean-clone run at commit e7fc8a1, stopped after 38 minutes when
 its tt settling run had aborted; its ss loop figures come from decks with KLU, as the ten-cycle runs have again.
-The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at temp=T` at commit e5b7b73.
+The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at temp=T` at commit e5b7b73. Run K is
+`signoff sim signoff/obeclk.toml kick --corner C` at commit ce5b10f, with the ring on its filtered supply and
+every pin on the estimated package network.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -50,6 +52,7 @@ The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at t
 | residual of a 200 ps error after ten cycles | at most 75% | 55.1% | 52.6% | 40.0% | schematic, loop bench, run A (ss run B) |
 | power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.18 mW | 6.07 mW | 8.80 mW | schematic, loop bench, run A (ss run B) |
 | TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.78 mV | 3.61 mV | 8.50 mV | schematic, loop bench, run A (ss run B) |
+| ring phase kick of the event that moves the most charge, largest within 50 ns | at most 1 ps | 0.40 ps | 0.32 ps | 0.40 ps | schematic, kick bench, run K (at clk0 0.76, 1.28 and 0.65 ps, with 3 nH pins 0.49, 0.31 and 0.44 ps) |
 | model against the settling run, RMS difference after the quarter-period step | at most 20% | 8.55% | 5.07% | 9.42% | model and schematic, loop bench, run A (ss run B) |
 | model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 5.93% | 3.55% | 6.69% | model and schematic, loop bench, run A (ss run B) |
 | bandwidth | 1.5 to 3 MHz | 1.81 MHz | 1.85 MHz | 1.54 MHz | model, model bench, run A |
