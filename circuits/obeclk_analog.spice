@@ -97,10 +97,11 @@ cw_cb3 cb3 vss 40f
 cw_cb4 cb4 vss 40f
 .ends obeclk_analog
 
-* The vdd and vss bond wires with the 300 pF decoupling make a tank near 180 MHz with an impedance of about
-* 2.8 ohm. The damping branch holds its peak impedance to 4.6 ohm from 15 and ends its ringing within about
-* two cycles. A resistor in series with the whole decoupling damps as well, but lets the fast part of a
-* converter event through to the pins and the clock buffers.
+* main and ring-to-substrate decoupling
+* the vdd and vss bond wires with the 300 pF decoupling make a tank near 180 MHz with an impedance of about
+* 2.8 ohm. the damping branch holds its peak impedance to 4.6 ohm from 15 and ends its ringing within about
+* two cycles. a resistor in series with the whole decoupling damps as well, but lets the fast part of a
+* converter event through to the pins and the clock buffers
 .subckt supply_decoupling vdd vss vdd_dco
 xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF of thin-oxide nfet (198 fF a device at 1.8 V), so the 2.3 pC that a converter event takes at the lowest vtdc sags vdd by 8 mV
 xdamping vdd damping sky130_fd_pr__res_generic_po w=80 l=5   $ 3 ohm, about the tank's impedance
