@@ -1,5 +1,5 @@
 * obeclk analog top: the six blocks with the estimated wire loads between them
-.subckt obeclk_analog ref_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 en0 en1 en2 en3 start dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vtdc vdd vss
+.subckt obeclk_analog ref_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 en0 en1 en2 en3 start dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vtdc vdd vss vdd_dco vss_dco
 
 * reference input buffer
 xrefn1 ref_b ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage sized to the 50 Ohm source
@@ -7,8 +7,11 @@ xrefp1 ref_b ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xrefn2 ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ drives about 100 fF of reference wire and inputs in 60 ps
 xrefp2 ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ring, taps and output buffers
-xdco p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss dco
+* ring on its own supply pins, output buffers on the main supply
+* the ring's outputs swing to its filtered supply, at most 200 mV under vdd with each supply within 5% of
+* 1.8 V, so a main-domain pfet that they hold off has less than half its threshold of gate drive and the
+* buffers, the selector and the counter see full levels
+xdco p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd_dco vss_dco dco
 xbuf0 p0 clk0 vdd vss clock_buffer
 xbuf1 p1 clk1 vdd vss clock_buffer
 xbuf2 p2 clk2 vdd vss clock_buffer
@@ -29,6 +32,9 @@ xtap_load5 tap5 vdd vss counter_tap_load
 xtap_load6 tap6 vdd vss counter_tap_load
 xtap_load7 tap7 vdd vss counter_tap_load
 xconverter ref en0 en1 en2 en3 vtdc vdd vss converter
+
+* decoupling
+xdecoupling vdd vss vdd_dco supply_decoupling
 
 * wire loads
 cw_ref ref vss 30f      $ 200 um of reference wire to four blocks
@@ -90,3 +96,18 @@ cw_cb2 cb2 vss 40f
 cw_cb3 cb3 vss 40f
 cw_cb4 cb4 vss 40f
 .ends obeclk_analog
+
+* main and ring-to-substrate decoupling
+* the vdd and vss bond wires with the 300 pF decoupling make a tank near 180 MHz with an impedance of about
+* 2.8 ohm. the damping branch holds its peak impedance to 4.6 ohm from 15 and ends its ringing within about
+* two cycles. a resistor in series with the whole decoupling damps as well, but lets the fast part of a
+* converter event through to the pins and the clock buffers
+.subckt supply_decoupling vdd vss vdd_dco
+xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF of thin-oxide nfet (198 fF a device at 1.8 V), so the 2.3 pC that a converter event takes at the lowest vtdc sags vdd by 8 mV
+xdamping vdd damping sky130_fd_pr__res_generic_po w=80 l=5   $ 3 ohm, about the tank's impedance
+xdamping_cap vss damping vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1520   $ 300 pF, as large as the decoupling, since a smaller branch damps less (7.8 ohm peak with 150 pF)
+
+* the ring's deep n-well to the substrate, the only tie of the ring's domain to the main ground below the
+* pins' inductance, as a linear capacitor like its junction to the p-well in the dco
+csubstrate vss vdd_dco 3.5p   $ kit's dnw to substrate junction of 240 um square at 1.8 V (5.3 pF at 0 V)
+.ends supply_decoupling

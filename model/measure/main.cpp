@@ -30,6 +30,7 @@ static const char* usage =
     "  elapsed FILE   (an ngspice log with rusage elapsed)\n"
     "  probe FILE --reference FILE --steady FILE --plan FILE --signal COL [--signal COL ...] --vdd V\n"
     "        --fine-step-ps PS --name NAME   (the plan is a table: cycles start_ns)\n"
+    "  kick FILE --other FILE --signal COL (--level V | --high COL --low COL) --from-ns NS --to-ns NS --name NAME\n"
     "  tdc-run FILE --vdd V --density D --periods N [--event-gain K]\n"
     "  tdc-settled FILE --other FILE --vdd V --density D --periods N [--event-gain K] --reach-mv MV\n"
     "           [--target-ps PS]\n"
@@ -178,6 +179,24 @@ static Results run(int argc, char** argv)
         return probe(read_table(path), read_table(options.text("--reference")), read_table(options.text("--steady")),
                      read_probe_plan(read_table(options.text("--plan"))), options.all("--signal"),
                      options.number("--vdd"), options.number("--fine-step-ps") * 1e-12, options.text("--name"));
+    }
+    if (command == "kick") {
+        Options options(argc, argv, {"--other", "--signal", "--level", "--high", "--low", "--from-ns", "--to-ns",
+                                     "--name"});
+        KickLevel level;
+        if (options.has("--level") == (options.has("--high") || options.has("--low")))
+            throw std::runtime_error("give either --level or --high and --low");
+        if (options.has("--level"))
+            level.value = options.number("--level");
+        else {
+            level.high = options.text("--high");
+            level.low = options.text("--low");
+        }
+        std::string name = options.text("--name");
+        if (name.empty() || name.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
+            throw std::runtime_error("--name must be a lower-case word");
+        return kick(read_table(path), read_table(options.text("--other")), options.text("--signal"), level,
+                    options.number("--from-ns"), options.number("--to-ns"), name);
     }
     if (command == "tdc-run") {
         Options options(argc, argv, {"--vdd", "--density", "--periods", "--event-gain"});
