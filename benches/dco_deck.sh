@@ -14,14 +14,20 @@ dco_bench() {
     }
 }
 
+# a second argument "package" takes the fixture that feeds the ring and its buffers through the package
 preamble() {
     cat <<EOF2
 $1
 .include $SIGNOFF_HEADER
 .include $cells
 .include $SIGNOFF_NETLIST
-.include $root/benches/dco_fixture.sp
 EOF2
+    if [ "${2:-}" = package ]; then
+        echo ".include $root/benches/package.sp"
+        echo ".include $root/benches/dco_package_fixture.sp"
+    else
+        echo ".include $root/benches/dco_fixture.sp"
+    fi
 }
 
 level() {
@@ -56,8 +62,9 @@ select_sources() {
 # The counter's input inverter on every tap. Taps 0 and 4 take the dummy copy too, which is the
 # same device, to keep the ring runs small.
 tap_loads() {
-    local k
-    for k in 0 1 2 3 4 5 6 7; do echo "xtap_load$k tap$k vdd 0 counter_tap_load"; done
+    local k supply="vdd 0"
+    [ "${1:-}" != package ] || supply="vdd_main vss_main"
+    for k in 0 1 2 3 4 5 6 7; do echo "xtap_load$k tap$k $supply counter_tap_load"; done
 }
 
 # the counter itself on taps 0 and 4, its dummy inputs on the other six
@@ -70,6 +77,7 @@ counter_loads() {
 
 ring_start() {
     echo "vsupply vdd 0 {vdd}"
+    [ "${1:-}" != package ] || echo "vsupply_dco vdd_dco_board 0 {vdd}"
     echo "vstart start 0 {vdd}"
     echo ".ic v(p0)=0 v(p4)={vdd} v(p5)={vdd} v(p1)=0 v(p2)=0 v(p6)={vdd} v(p7)={vdd} v(p3)=0"
 }
@@ -80,13 +88,57 @@ control_start() {
     echo "set num_threads=1"
 }
 
-# the running ring from a set state, up to the start of the control block
+# The main domain's decoupling for the packaged fixture: every device of the analog top whose nodes are all vdd,
+# vss or nodes reached from them through resistors and inductors, moved onto the fixture's main pins.
+main_decoupling() {
+    awk '/^\+/ { joined = joined " " substr($0, 2); next }
+         { if (NR > 1) print joined; joined = $0 }
+         END { print joined }' "$root/circuits/obeclk_analog.spice" |
+    awk '{ sub(/[$].*/, "") }
+        tolower($1) == ".subckt" && $2 == "obeclk_analog" { inside = 1; found = 1; next }
+        tolower($1) == ".ends" { inside = 0 }
+        inside && NF {
+            type = tolower(substr($1, 1, 1))
+            if (type == "x") { for (last = 2; last <= NF && $last !~ /=/; last++) ; last -= 2 }
+            else if (type ~ /^[rcld]$/) last = 3
+            else if (type == "m") last = 5
+            else next
+            n++; count[n] = last - 1
+            for (i = 1; i <= NF; i++) field[n, i] = $i
+            fields[n] = NF
+            series[n] = type ~ /^[rl]$/ || (type == "x" && tolower($(last + 1)) ~ /res/)
+        }
+        END {
+            if (!found) exit 1
+            supply["vdd"]; supply["vss"]
+            do {
+                grown = 0
+                for (k = 1; k <= n; k++) if (series[k])
+                    for (j = 2; j <= 3; j++)
+                        if ((field[k, j] in supply) && !(field[k, 5 - j] in supply)) { supply[field[k, 5 - j]]; grown = 1 }
+            } while (grown)
+            for (k = 1; k <= n; k++) {
+                keep = 1
+                for (j = 2; j <= count[k] + 1; j++) if (!(field[k, j] in supply)) keep = 0
+                if (!keep) continue
+                line = field[k, 1] "_main"
+                for (j = 2; j <= fields[k]; j++) line = line " " field[k, j] (j <= count[k] + 1 ? "_main" : "")
+                print line
+            }
+        }'
+}
+
+# the running ring from a set state, up to the start of the control block, fed through the package when the
+# third argument is "package"
 running_ring() {
-    preamble "$1"
+    preamble "$1" "${3:-}"
     code_sources
     select_sources "${2:-6.25}"
-    tap_loads
-    ring_start
+    tap_loads "${3:-}"
+    if [ "${3:-}" = package ]; then
+        main_decoupling || fail "no analog top in $root/circuits/obeclk_analog.spice"
+    fi
+    ring_start "${3:-}"
     control_start
 }
 

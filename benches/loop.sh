@@ -134,6 +134,59 @@ load_edges() {
   echo $(( $(grep -c . "$1") + 4 ))
 }
 
+# The settling run's ring: the fitted ring inside the dco's own supply network, so that it sees its supply as the
+# transistor ring does. The network is every device of the dco whose nodes are all supply pins or nodes reached
+# from them through resistors and inductors (a supply filter, decoupling, wells). The fitted ring sits on the
+# nodes of each side that the rest of the dco uses most, and draws no supply current.
+settling_ring() {
+  awk '/^\+/ { joined = joined " " substr($0, 2); next }
+       { if (NR > 1) print joined; joined = $0 }
+       END { print joined }' "$1" |
+  awk '{ sub(/[$].*/, "") }
+    tolower($1) == ".subckt" && $2 == "dco" {
+      inside = 1
+      for (i = 3; i <= NF; i++) ports = ports " " $i
+      side[$(NF - 1)] = "high"; side[$NF] = "low"
+      next
+    }
+    inside && tolower($1) == ".ends" { inside = 0; found = 1; next }
+    inside && NF {
+      type = tolower(substr($1, 1, 1))
+      if (type == "x") { for (last = 2; last <= NF && $last !~ /=/; last++) ; last -= 2 }
+      else if (type ~ /^[rcld]$/) last = 3
+      else if (type == "m") last = 5
+      else next
+      n++; text[n] = $0; count[n] = last - 1
+      for (i = 2; i <= last; i++) node[n, i - 1] = $i
+      series[n] = type ~ /^[rl]$/ || (type == "x" && tolower($(last + 1)) ~ /res/)
+    }
+    END {
+      if (!found || split(ports, port, " ") != 33) exit 1
+      do {
+        grown = 0
+        for (k = 1; k <= n; k++) if (series[k])
+          for (j = 1; j <= 2; j++)
+            if ((node[k, j] in side) && !(node[k, 3 - j] in side)) { side[node[k, 3 - j]] = side[node[k, j]]; grown = 1 }
+      } while (grown)
+      print ".subckt dco_settling" ports
+      for (k = 1; k <= n; k++) {
+        keep = 1
+        for (j = 1; j <= count[k]; j++) if (!(node[k, j] in side)) keep = 0
+        if (keep) print text[k]
+        else for (j = 1; j <= count[k]; j++) used[node[k, j]]++
+      }
+      high = port[32]; low = port[33]
+      for (name in side) {
+        if (side[name] == "high" && used[name] > used[high]) high = name
+        if (side[name] == "low" && used[name] > used[low]) low = name
+      }
+      fitted = "xfitted"
+      for (i = 1; i <= 31; i++) fitted = fitted " " port[i]
+      print fitted " " high " " low " dco_fitted"
+      print ".ends dco_settling"
+    }'
+}
+
 # deck for one run in its own folder, since the cosimulation reads registers.hex from there
 write_deck() {
   local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6 edges
@@ -156,7 +209,8 @@ write_deck() {
       settling)
         echo ".include $root/benches/loop_behavioural_blocks.sp"
         echo ".include $run_dir/ring_fit.sp"
-        sed -E -e 's/ dco$/ dco_fitted/' -e 's/ counter$/ counter_behavioural/' "$root/circuits/obeclk_analog.spice"
+        settling_ring "$SIGNOFF_NETLIST" || { echo "loop: no dco of 33 ports in $SIGNOFF_NETLIST" >&2; exit 1; }
+        sed -E -e 's/ dco$/ dco_settling/' -e 's/ counter$/ counter_behavioural/' "$root/circuits/obeclk_analog.spice"
         ;;
       behavioural)
         echo ".include $root/benches/loop_behavioural_blocks.sp"
@@ -169,6 +223,7 @@ write_deck() {
     echo ".param ref_delay=${ref_delay_ns}n reset_release=$reset_release"
     echo ".param load_start=${load_start_ns}n load_period=${load_period_ns}n load_edges=$edges"
     echo ".include $root/benches/loop_loads.sp"
+    echo ".include $root/benches/package.sp"
     echo ".include $root/benches/loop.sp"
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
@@ -249,7 +304,7 @@ compare_model() {
 # 9 ns after the tenth edge beyond it, once its count sample is out.
 tracked_edge=6
 tencycle_stop=$(awk -v k=$((tracked_edge + 10)) 'BEGIN { printf "%gn", 2 + 10 * k + 9 }')
-loop_nets="v(ref_pad) v(clk0) v(vtdc) i(vana) v(start) v(lock)"
+loop_nets="v(ref_pad) v(clk0) v(vtdc) v(tdc_supply) i(vana) i(vana_dco) v(start) v(lock)"
 start_nets="v(xanalog.ref) v(xanalog.tap0)"
 # the retiming flops decide on their own clocks, which trail tap 0 and tap 4 by the counter's input buffers
 # (about 130 and 85 ps at tt), so the retiming edges are read there. clka has one edge for each tap 0 edge.
@@ -286,7 +341,7 @@ case $mode in
     # settling run
     settling=$run_dir/settling/waves.txt
     "$measure" wander "$settling" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
-    "$measure" spread "$settling" --ref 'v(ref_pad)' --signal 'v(vtdc)' --vdd "$vdd" --cycles 64
+    "$measure" spread "$settling" --ref 'v(ref_pad)' --signal 'v(tdc_supply)' --vdd "$vdd" --cycles 64
     "$measure" phase "$settling" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --settled 64 \
       > "$run_dir/settling_phase_error.txt"
     echo "settling_minutes = $(cat "$run_dir/settling/minutes")"
@@ -308,7 +363,7 @@ case $mode in
     "$measure" counts "$tencycle" --ref 'v(xanalog.ref)' --tap0 'v(xanalog.xcounter.clka)' --tap4 'v(xanalog.xcounter.clkb)' \
       --a 'v(ca0)' --a 'v(ca1)' --a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' \
       --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' --b 'v(cb3)' --b 'v(cb4)' --vdd "$vdd" --cycles 10 --aperture-ps 100
-    "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 8
+    "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --current 'i(vana_dco)' --vdd "$vdd" --cycles 8
     echo "tencycle_minutes = $(sort -n "$run_dir/tencycle/minutes" "$run_dir/tencycle_reference/minutes" | tail -1)"
     echo "model_minutes = $(cat "$run_dir/model/minutes")"
 
@@ -332,8 +387,8 @@ case $mode in
     echo "closed_loop_minutes = $(cat "$run_dir/closed_loop/minutes")"
     waves=$run_dir/closed_loop/waves.txt
     "$measure" wander "$waves" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --cycles 64
-    "$measure" power "$waves" --ref 'v(ref_pad)' --current 'i(vana)' --vdd "$vdd" --cycles 64
-    "$measure" spread "$waves" --ref 'v(ref_pad)' --signal 'v(vtdc)' --vdd "$vdd" --cycles 64
+    "$measure" power "$waves" --ref 'v(ref_pad)' --current 'i(vana)' --current 'i(vana_dco)' --vdd "$vdd" --cycles 64
+    "$measure" spread "$waves" --ref 'v(ref_pad)' --signal 'v(tdc_supply)' --vdd "$vdd" --cycles 64
     "$measure" phase "$waves" --ref 'v(ref_pad)' --out 'v(clk0)' --vdd "$vdd" --fcw $fcw --settled 64 \
       > "$run_dir/closed_loop_phase_error.txt"
     ;;

@@ -1,8 +1,15 @@
 * closed-loop harness: supplies, reference, logic in d_cosim, interface buffers and lane loads
 
-* supplies: the analog blocks alone on vana, so its current is their power
-vana vdd_a 0 {vdd}
+* supplies: the analog top through the package from its two board sources, whose currents are its power.
+* the logic, its interface buffers and the lane loads stay on vdig and the board ground, so the IP's own
+* ground bounce reaches their inputs.
+vana vdd_board 0 {vdd}
+vana_dco vdd_dco_board 0 {vdd}
+xpackage vdd_board vdd_dco_board vdd_a vss_a vdd_dco vss_dco package_network
 vdig vdd_d 0 {vdd}
+
+* TDC supply against the IP's own ground, for its spread
+etdc_supply tdc_supply 0 vtdc vss_a 1
 
 * reference: 200 ps edges through 50 Ohm
 vref ref_source 0 pulse(0 {vdd} {ref_delay} 200p 200p 4.8n 10n)
@@ -13,7 +20,7 @@ vreset reset_level 0 pwl(0 0 {reset_release} 0 {reset_release+0.2n} {vdd})
 * load clock for the register loader, its last pulse ending before the first reference edge
 vload load_clock 0 pulse(0 {vdd} {load_start} 20p 20p {load_period/2-20p} {load_period} {load_edges})
 
-xanalog ref_pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 en0 en1 en2 en3 start dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vtdc vdd_a 0 obeclk_analog
+xanalog ref_pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 en0 en1 en2 en3 start dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vtdc vdd_a vss_a vdd_dco vss_dco obeclk_analog
 
 * lane loads
 xload0 clk0 vdd_d 0 lane_clock_load

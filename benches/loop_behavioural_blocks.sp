@@ -11,13 +11,13 @@
 .subckt dco_behavioural p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss
 .param period_zero=833p band_step=30p fine_step=0.256p nominal=625meg
-bcode band vss v = u(v(coarse0)-0.9) + 2*u(v(coarse1)-0.9) + 4*u(v(coarse2)-0.9) + 8*u(v(coarse3)-0.9)
+bcode band 0 v = u(v(coarse0)-0.9) + 2*u(v(coarse1)-0.9) + 4*u(v(coarse2)-0.9) + 8*u(v(coarse3)-0.9)
 + + 16*u(v(coarse4)-0.9) + 32*u(v(coarse5)-0.9)
-bfine finecode vss v = u(v(fine0)-0.9) + 2*u(v(fine1)-0.9) + 4*u(v(fine2)-0.9) + 8*u(v(fine3)-0.9)
+bfine finecode 0 v = u(v(fine0)-0.9) + 2*u(v(fine1)-0.9) + 4*u(v(fine2)-0.9) + 8*u(v(fine3)-0.9)
 + + 16*u(v(fine4)-0.9) + 32*u(v(fine5)-0.9) + 64*u(v(fine6)-0.9) + 128*u(v(fine7)-0.9)
-bfreq offset vss i = -u(time - 1p) * (u(v(start)-0.9) / (period_zero + band_step*v(band) + fine_step*v(finecode)) - nominal)
-cphase offset vss 1 ic=0
-rphase offset vss 1e12
+bfreq offset 0 i = -u(time - 1p) * (u(v(start)-0.9) / (period_zero + band_step*v(band) + fine_step*v(finecode)) - nominal)
+cphase offset 0 1 ic=0
+rphase offset 0 1e12
 bp0 p0 vss v = 0.9*(1 + tanh(3*sin(6.28318531*(v(offset) + nominal*time - 0/8))))
 bp1 p1 vss v = 0.9*(1 + tanh(3*sin(6.28318531*(v(offset) + nominal*time - 1/8))))
 bp2 p2 vss v = 0.9*(1 + tanh(3*sin(6.28318531*(v(offset) + nominal*time - 2/8))))
@@ -109,42 +109,48 @@ aout [a0 a1 a2 a3 a4 c0 c1 c2 c3 c4] [ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4] b
 .ends
 
 * ring fitted at the bench's corner: period piecewise linear in fine code through five points of the
-* fitted band and linear in band beside it, every node and tap at its own measured phase and edge time
+* fitted band and linear in band beside it, scaled by the ring's own supply about the one it was fitted on,
+* every node and tap at its own measured phase and edge time
 .subckt dco_fitted p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd vss
 .param nominal={1/period_f128}
 .param tap_k_rise={1.386/(6.28318531*nominal*tap_rise)} tap_k_fall={1.386/(6.28318531*nominal*tap_fall)}
 .param node_k_rise={1.386/(6.28318531*nominal*node_rise)} node_k_fall={1.386/(6.28318531*nominal*node_fall)}
-bcode band vss v = u(v(coarse0)-0.5*v(vdd)) + 2*u(v(coarse1)-0.5*v(vdd)) + 4*u(v(coarse2)-0.5*v(vdd))
+bcode band 0 v = u(v(coarse0)-0.5*v(vdd)) + 2*u(v(coarse1)-0.5*v(vdd)) + 4*u(v(coarse2)-0.5*v(vdd))
 + + 8*u(v(coarse3)-0.5*v(vdd)) + 16*u(v(coarse4)-0.5*v(vdd)) + 32*u(v(coarse5)-0.5*v(vdd))
-bfine finecode vss v = u(v(fine0)-0.5*v(vdd)) + 2*u(v(fine1)-0.5*v(vdd)) + 4*u(v(fine2)-0.5*v(vdd))
+bfine finecode 0 v = u(v(fine0)-0.5*v(vdd)) + 2*u(v(fine1)-0.5*v(vdd)) + 4*u(v(fine2)-0.5*v(vdd))
 + + 8*u(v(fine3)-0.5*v(vdd)) + 16*u(v(fine4)-0.5*v(vdd)) + 32*u(v(fine5)-0.5*v(vdd))
 + + 64*u(v(fine6)-0.5*v(vdd)) + 128*u(v(fine7)-0.5*v(vdd))
-bperiod period vss v = pwl(v(finecode), 0, period_f0, 64, period_f64, 128, period_f128, 192, period_f192,
+bperiod period 0 v = pwl(v(finecode), 0, period_f0, 64, period_f64, 128, period_f128, 192, period_f192,
 + 255, period_f255) + (v(band) - fit_band)*(v(band) < fit_band ? band_step_down : band_step_up)
+bscaled scaled_period 0 v = v(period)*(1 - supply_sensitivity*(v(vdd, vss) - supply_fit))
 
-* phase kept against the nominal frequency for precision, and held while start is low
-bfreq offset vss i = -u(time - 1p)*(u(v(start) - 0.5*v(vdd))/v(period) - nominal)
-cphase offset vss 1 ic=0
-rphase offset vss 1e12
-bcycle cycle vss v = v(offset) + nominal*time
+* Phase kept against the nominal frequency for precision, and held while start is low. The codes, period and
+* phase are held against the board ground, since against vss they would take on the package's ground bounce.
+bfreq offset 0 i = -u(time - 1p)*(u(v(start) - 0.5*v(vdd))/v(scaled_period) - nominal)
+cphase offset 0 1 ic=0
+rphase offset 0 1e12
+bcycle cycle 0 v = v(offset) + nominal*time
 
-bp0 p0 vss v = edge(v(cycle) - phase_p0, node_k_rise, node_k_fall)*v(vdd, vss)
-bp1 p1 vss v = edge(v(cycle) - phase_p1, node_k_rise, node_k_fall)*v(vdd, vss)
-bp2 p2 vss v = edge(v(cycle) - phase_p2, node_k_rise, node_k_fall)*v(vdd, vss)
-bp3 p3 vss v = edge(v(cycle) - phase_p3, node_k_rise, node_k_fall)*v(vdd, vss)
-bp4 p4 vss v = edge(v(cycle) - phase_p4, node_k_rise, node_k_fall)*v(vdd, vss)
-bp5 p5 vss v = edge(v(cycle) - phase_p5, node_k_rise, node_k_fall)*v(vdd, vss)
-bp6 p6 vss v = edge(v(cycle) - phase_p6, node_k_rise, node_k_fall)*v(vdd, vss)
-bp7 p7 vss v = edge(v(cycle) - phase_p7, node_k_rise, node_k_fall)*v(vdd, vss)
-bt0 tap0_drive vss v = edge(v(cycle) - phase_tap0, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt1 tap1_drive vss v = edge(v(cycle) - phase_tap1, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt2 tap2_drive vss v = edge(v(cycle) - phase_tap2, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt3 tap3_drive vss v = edge(v(cycle) - phase_tap3, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt4 tap4_drive vss v = edge(v(cycle) - phase_tap4, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt5 tap5_drive vss v = edge(v(cycle) - phase_tap5, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt6 tap6_drive vss v = edge(v(cycle) - phase_tap6, tap_k_rise, tap_k_fall)*v(vdd, vss)
-bt7 tap7_drive vss v = edge(v(cycle) - phase_tap7, tap_k_rise, tap_k_fall)*v(vdd, vss)
+* Nodes and taps are driven against the board ground from vss, so the fitted ring draws no current through the
+* package's pins. Returned through vss_dco, a die node of a few fF, it lengthened the tt settling run from 49,600 to
+* 76,600 time points.
+bp0 p0 0 v = v(vss) + edge(v(cycle) - phase_p0, node_k_rise, node_k_fall)*v(vdd, vss)
+bp1 p1 0 v = v(vss) + edge(v(cycle) - phase_p1, node_k_rise, node_k_fall)*v(vdd, vss)
+bp2 p2 0 v = v(vss) + edge(v(cycle) - phase_p2, node_k_rise, node_k_fall)*v(vdd, vss)
+bp3 p3 0 v = v(vss) + edge(v(cycle) - phase_p3, node_k_rise, node_k_fall)*v(vdd, vss)
+bp4 p4 0 v = v(vss) + edge(v(cycle) - phase_p4, node_k_rise, node_k_fall)*v(vdd, vss)
+bp5 p5 0 v = v(vss) + edge(v(cycle) - phase_p5, node_k_rise, node_k_fall)*v(vdd, vss)
+bp6 p6 0 v = v(vss) + edge(v(cycle) - phase_p6, node_k_rise, node_k_fall)*v(vdd, vss)
+bp7 p7 0 v = v(vss) + edge(v(cycle) - phase_p7, node_k_rise, node_k_fall)*v(vdd, vss)
+bt0 tap0_drive 0 v = v(vss) + edge(v(cycle) - phase_tap0, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt1 tap1_drive 0 v = v(vss) + edge(v(cycle) - phase_tap1, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt2 tap2_drive 0 v = v(vss) + edge(v(cycle) - phase_tap2, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt3 tap3_drive 0 v = v(vss) + edge(v(cycle) - phase_tap3, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt4 tap4_drive 0 v = v(vss) + edge(v(cycle) - phase_tap4, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt5 tap5_drive 0 v = v(vss) + edge(v(cycle) - phase_tap5, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt6 tap6_drive 0 v = v(vss) + edge(v(cycle) - phase_tap6, tap_k_rise, tap_k_fall)*v(vdd, vss)
+bt7 tap7_drive 0 v = v(vss) + edge(v(cycle) - phase_tap7, tap_k_rise, tap_k_fall)*v(vdd, vss)
 rt0 tap0_drive tap0 1
 rt1 tap1_drive tap1 1
 rt2 tap2_drive tap2 1

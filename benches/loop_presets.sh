@@ -396,15 +396,65 @@ quit
 .end
 EOF
 } > "$work/loop_ring_edges.sp"
-simulate loop_ring_edges
+
+# Ring frequency at the preset code with its supply a step either side of the corner's, for the fitted ring's
+# supply sensitivity. Ten periods at the edges deck's step, side by side with it.
+supply_step=0.01
+supply_deck() {
+    local name=$1 level=$2
+    {
+        preamble "* loop presets: ring frequency at $level V" loop_ring.sp
+        code_sources
+        echo ".control"
+        echo "set num_threads=1"
+        set_code "$band" "$fine"
+        cat <<EOF
+alter vring dc=$level
+let start = -1
+let finish = -1
+tran 10p $(calc "16.5e-6 / $target_mhz") 0 10p
+meas tran start when v(p0)=$half rise=3
+meas tran finish when v(p0)=$half rise=13
+if start > 0
+  if finish > start
+    let f_mhz = 10/(finish - start)/1e6
+    echo "supply $level \$&f_mhz"
+  end
+end
+quit
+.endc
+.end
+EOF
+    } > "$work/$name.sp"
+}
+supply_deck loop_ring_supply_low "$(calc "$vdd - $supply_step")"
+supply_deck loop_ring_supply_high "$(calc "$vdd + $supply_step")"
+simulate loop_ring_supply_low &
+supply_low_job=$!
+simulate loop_ring_supply_high &
+supply_high_job=$!
+status=0
+simulate loop_ring_edges || status=1
+wait $supply_low_job || status=1
+wait $supply_high_job || status=1
+[ $status -eq 0 ] || fail "ring runs at the preset code failed at $SIGNOFF_CORNER"
 edges=$(grep '^edge ' "$work/loop_ring_edges.log" || true)
 [ "$(wc -l <<< "$edges")" -eq 16 ] || fail "edges missing, see $work/loop_ring_edges.log"
 preset_period=$(awk '/^preset_period / { print $2 }' "$work/loop_ring_edges.log")
 [ -n "$preset_period" ] || fail "no period at the preset code, see $work/loop_ring_edges.log"
 
+# fractional frequency change a volt of the ring's own supply, about the corner's supply
+supply_sensitivity=$(cat "$work/loop_ring_supply_low.log" "$work/loop_ring_supply_high.log" | awk -v v="$vdd" -v d="$supply_step" '
+    $1 == "supply" { if ($2 < v) low = $3; else high = $3; n++ }
+    END {
+        if (n != 2 || low <= 0 || high <= 0) exit 1
+        printf "%.6g\n", (high - low) / (high + low) / d
+    }') || fail "no ring frequency at $vdd V plus and minus $supply_step V, see $work/loop_ring_supply_*.log"
+
 # behavioural ring parameters
 awk -v band="$band" -v p0="$period_0" -v p1="$period_64" -v p2="$period_128" -v p3="$period_192" \
-    -v p4="$period_255" -v below="$period_below" -v above="$period_above" -v corner="$SIGNOFF_CORNER" '
+    -v p4="$period_255" -v below="$period_below" -v above="$period_above" -v corner="$SIGNOFF_CORNER" \
+    -v supply="$vdd" -v sensitivity="$supply_sensitivity" '
     /^edge / {
         name = $2; phase = $3 - int($3); if (phase > 0.5 && name == "p0") phase -= 1
         printf ".param phase_%s=%.6g\n", name, phase
@@ -416,7 +466,54 @@ awk -v band="$band" -v p0="$period_0" -v p1="$period_64" -v p2="$period_128" -v 
         printf ".param period_f0=%.6gp period_f64=%.6gp period_f128=%.6gp period_f192=%.6gp period_f255=%.6gp\n", p0, p1, p2, p3, p4
         printf ".param band_step_down=%.6gp band_step_up=%.6gp\n", p2 - below, above - p2
         printf ".param tap_rise=%.6gp tap_fall=%.6gp node_rise=%.6gp node_fall=%.6gp\n", tap_rise, tap_fall, node_rise, node_fall
+        printf "* periods taken on a ring supply of %g V, frequency change a volt of that supply\n", supply
+        printf ".param supply_fit=%g supply_sensitivity=%.6g\n", supply, sensitivity
     }' <<< "$edges" > "$fit_file"
+
+# the fitted ring at the preset code on its own supply and 1 mV above it, which must move its frequency by the
+# sensitivity of the transistor runs
+{
+    echo "* loop presets: fitted ring against a 1 mV supply step"
+    echo ".param vdd=$vdd"
+    echo ".include $root/benches/loop_behavioural_blocks.sp"
+    echo ".include $fit_file"
+    echo "vring vdd_ring 0 {vdd}"
+    echo "vstart start 0 {vdd}"
+    code_sources
+    echo "xdco p0 p1 p2 p3 p4 p5 p6 p7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 coarse0 coarse1 coarse2 coarse3"
+    echo "+ coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 start vdd_ring 0 dco_fitted"
+    for k in 0 1 2 3 4 5 6 7; do echo "ctap$k tap$k 0 10f"; done
+    echo ".control"
+    echo "set num_threads=1"
+    set_code "$band" "$fine"
+    for level in "$vdd" "$(calc "$vdd + 0.001")"; do
+        cat <<EOF
+destroy all
+alter vring dc=$level
+let start = -1
+let finish = -1
+tran 5p $(calc "46e-12 * $preset_period") 0 5p
+meas tran start when v(p0)=$half rise=3
+meas tran finish when v(p0)=$half rise=43
+if start > 0
+  if finish > start
+    let f_mhz = 40/(finish - start)/1e6
+    echo "fitted $level \$&f_mhz"
+  end
+end
+EOF
+    done
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > "$work/loop_ring_fitted_supply.sp"
+simulate loop_ring_fitted_supply
+fitted_sensitivity=$(awk -v v="$vdd" '
+    $1 == "fitted" { if ($2 == v) base = $3; else stepped = $3; n++ }
+    END { if (n != 2 || base <= 0 || stepped <= 0) exit 1; printf "%.6g\n", (stepped - base) / base / 0.001 }' \
+    "$work/loop_ring_fitted_supply.log") || fail "no fitted ring frequency, see $work/loop_ring_fitted_supply.log"
+awk -v s="$supply_sensitivity" -v f="$fitted_sensitivity" 'BEGIN { exit !(s > 0 && f > 0.98 * s && f < 1.02 * s) }' \
+    || fail "a 1 mV step moves the fitted ring by $fitted_sensitivity a volt against $supply_sensitivity from the transistor runs"
 
 wait $tdc_job || fail "tdc or converter runs failed at $SIGNOFF_CORNER"
 read -r vtdc step_at_target density code vtdc_settled < "$work/loop_tdc_presets.txt"
@@ -427,6 +524,8 @@ echo "preset_fine = $fine"
 echo "kdco_mhz = $kdco_mhz"
 echo "band_step_fine = $band_step_fine"
 echo "preset_period_ps = $preset_period"
+echo "ring_supply_ppm_mv = $(calc "1e3 * $supply_sensitivity")"
+echo "fitted_ring_supply_ppm_mv = $(calc "1e3 * $fitted_sensitivity")"
 echo "preset_vtdc_v = $vtdc"
 echo "preset_step_ps = $step_at_target"
 echo "preset_density = $density"

@@ -39,7 +39,7 @@ EOF
 }
 
 {
-    running_ring "phase spacing under mismatch"
+    running_ring "phase spacing under mismatch" 6.25 package
     for k in "${!bands[@]}"; do run_band "${bands[k]}" "${fines[k]}" "${low_mhz[k]}" "${high_mhz[k]}"; done
     echo "quit"
     echo ".endc"

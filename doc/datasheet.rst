@@ -514,6 +514,33 @@ The settling run and the two ten-cycle runs start side by side once the presets 
   for each reference edge against the two runs' outputs. The bench fails unless it lies within 25 ps of 200 ps, so
   that a loop of the wrong sign started from a small error cannot pass lock_correction.
 
+Every closed-loop deck (the settling run, the ten-cycle runs, the whole loop and the behavioural loop) feeds the
+analog top from two board sources, one for vdd and one for vdd_dco, through the package and bond network of
+``benches/package.sp``, and vss and vss_dco return through it to the board ground. The logic, its interface
+buffers and the lane loads stay on their own ideal supply and the board ground, so the IP's supply and ground
+movement reaches their inputs. The power is the sum of the power of the two board sources, and the TDC supply
+spread is read on vtdc against the IP's own vss. The phases bench has no analog top, so it places the ring on its
+own pins and the buffers, selector and tap loads on the main pins, with the main domain's decoupling of the analog
+top moved onto them.
+
+The settling run's fitted ring sits inside the dco's own supply network (any filter resistor, decoupling and
+wells of the dco) and scales its period with its own supply, vdd_dco against vss_dco, about the corner's vdd. The
+presets measure that sensitivity on the transistor ring at the preset code, over ten periods with its supply
+10 mV above and below vdd, and check that a 1 mV step moves the fitted ring by the same amount within 2%. The
+fitted ring draws no supply current, so the ring's own current reaches the pins in the ten-cycle runs alone.
+
+On the package network, before any on-chip decoupling, the loop bench (``signoff sim signoff/obeclk.toml loop``,
+schematic and fitted ring, on a machine shared with other runs) gave at tt a wander of 30.1 ps, a residual of
+44.9%, a first error of 200.2 ps, no count errors, 7.17 mW, a TDC supply spread of 5.81 mV and agreements of 8.91%
+and 2.82%, in 19.6 minutes (presets 1.9, settling run 17.6, ten-cycle pair 6.3). At ff it gave 26.7 ps, 42.1%,
+199.5 ps, no count errors, 8.81 mW, 6.53 mV, 9.88% and 4.77%, in 19.1 minutes. The ring's supply sensitivity read
+1100 ppm/mV at tt and 1059 ppm/mV at ff, and the fitted ring's was within 0.2% of it. The tt settling deck on one
+ideal supply gave a wander of 23.2 ps and a spread of 5.78 mV. Without decoupling the main ground moved by -156 to
++173 mV in the tt settling run and by -92 to +129 mV in the ten-cycle run, at the saved points. The phases bench
+at tt gave 2.57 to 7.06 ps over its first three mismatch samples on the package network, against 2.08 to 5.08 ps
+for the same samples on one ideal supply, with the ring's supply swinging from 1.73 to 1.86 V and the main supply
+from 1.61 to 1.97 V in a 40 ns run of the second sample at band 19.
+
 In every closed-loop run the cosimulation wrapper writes the registers through the logic's register port on a
 load clock of 100 ps period, between reset release at 0.1 ns and the first reference edge at 2 ns, so that the
 enable and preset start write falls on reference edge 0 and the loop tracks from edge 6. This load clock belongs to

@@ -367,6 +367,15 @@ Settling run against the model at ss after the band trim
    15 against 14), which a falling edge reaching the cells less than half a period after the rising one would
    explain. That is not measured yet.
 
+Fitted ring's current through the package lengthened the settling run
+   With the analog top fed through the package network, the fitted ring's node and tap sources returned the
+   buffers' and selector's gate current through vss_dco, a die node with almost no capacitance behind 2 nH of bond
+   wire, since the fitted ring has no supply capacitance of its own. The tt settling run took 76,601 accepted and
+   37,247 rejected time points and 23.2 minutes, against 49,617 and 20,262 points and 10.5 minutes for the same
+   deck on one ideal supply on the same machine. The fitted ring's sources now drive against the board ground at a
+   level taken from its own vss, so it follows its supply and draws nothing through the ring's pins, and the tt
+   settling run took 49,854 and 19,156 points.
+
 Logic
 -----
 
