@@ -187,9 +187,12 @@ settling_ring() {
     }'
 }
 
+# the analog top's pins tied to the board supplies
+board_pins='vtie_vdd vdd_board vdd_a 0\nvtie_vdd_dco vdd_dco_board vdd_dco 0\nvtie_vss vss_a 0 0\nvtie_vss_dco vss_dco 0 0'
+
 # deck for one run in its own folder, since the cosimulation reads registers.hex from there
 write_deck() {
-  local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6 edges
+  local folder=$1 kind=$2 offset=$3 stop=$4 step=$5 saved=$6 edges harness
   mkdir -p "$folder"
   bash "$root/benches/loop_registers.sh" "$fcw" "$band" "$fine" "$gain" "$supply_code" "$offset" \
     "$band_step_fine" "$dither_weight" > "$folder/registers.hex"
@@ -224,7 +227,16 @@ write_deck() {
     echo ".param load_start=${load_start_ns}n load_period=${load_period_ns}n load_edges=$edges"
     echo ".include $root/benches/loop_loads.sp"
     echo ".include $root/benches/package.sp"
-    echo ".include $root/benches/loop.sp"
+    # The behavioural loop keeps the IP's pins on the board supplies. Its stand-ins hold none of the blocks'
+    # capacitance, and on the package network its trials stopped on a timestep too small within 15 ns.
+    if [ "$kind" = behavioural ]; then
+      harness=$(sed -E "s/^xpackage vdd_board vdd_dco_board vdd_a vss_a vdd_dco vss_dco package_network\$/$board_pins/" \
+        "$root/benches/loop.sp")
+      grep -q '^vtie_vss_dco ' <<< "$harness" || { echo "loop: no package in $root/benches/loop.sp" >&2; exit 1; }
+      echo "$harness"
+    else
+      echo ".include $root/benches/loop.sp"
+    fi
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
     # The whole deck takes KLU, without which the ss ten-cycle run's operating point failed gmin and source

@@ -514,14 +514,15 @@ The settling run and the two ten-cycle runs start side by side once the presets 
   for each reference edge against the two runs' outputs. The bench fails unless it lies within 25 ps of 200 ps, so
   that a loop of the wrong sign started from a small error cannot pass lock_correction.
 
-Every closed-loop deck (the settling run, the ten-cycle runs, the whole loop and the behavioural loop) feeds the
-analog top from two board sources, one for vdd and one for vdd_dco, through the package and bond network of
-``benches/package.sp``, and vss and vss_dco return through it to the board ground. The logic, its interface
-buffers and the lane loads stay on their own ideal supply and the board ground, so the IP's supply and ground
-movement reaches their inputs. The power is the sum of the power of the two board sources, and the TDC supply
-spread is read on vtdc against the IP's own vss. The phases bench has no analog top, so it places the ring on its
-own pins and the buffers, selector and tap loads on the main pins, with the main domain's decoupling of the analog
-top moved onto them.
+The settling run, the ten-cycle runs and the whole loop feed the analog top from two board sources, one for vdd and
+one for vdd_dco, through the package and bond network of ``benches/package.sp``, and vss and vss_dco return through
+it to the board ground. The logic, its interface buffers and the lane loads stay on their own ideal supply and the
+board ground, so the IP's supply and ground movement reaches their inputs. The power is the sum of the power of the
+two board sources, and the TDC supply spread is read on vtdc against the IP's own vss. The phases bench has no
+analog top, so it places the ring on its own pins and the buffers, selector and tap loads on the main pins, with
+the main domain's decoupling of the analog top moved onto them. The behavioural loop ties the four pins to the
+board supplies, because its stand-ins hold none of the blocks' capacitance and its trials on the package network
+stopped on a timestep too small within 15 ns.
 
 The settling run's fitted ring sits inside the dco's own supply network (any filter resistor, decoupling and
 wells of the dco) and scales its period with its own supply, vdd_dco against vss_dco, about the corner's vdd. The

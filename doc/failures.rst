@@ -376,6 +376,16 @@ Fitted ring's current through the package lengthened the settling run
    level taken from its own vss, so it follows its supply and draws nothing through the ring's pins, and the tt
    settling run took 49,854 and 19,156 points.
 
+Behavioural loop stopped on the package network
+   Fed through the package network, the behavioural loop at tt stopped on a timestep too small within 15 ns of its
+   start in trials with the stand-ins' sources driven against vss as before, against the board ground from vss,
+   with each stand-in holding its block's capacitance from vdd to vss (0.04 to 3.96 pF, measured on the transistor
+   blocks at 100 MHz), and with the selector's thresholds made 20 mV wide. The main pins then carry the reference
+   buffer, the tap loads and the interface wires, but almost none of the blocks' capacitance, and in one trial the
+   main ground ran to -7 V before the run stopped. The one trial that did not stop (sources against vss, block
+   capacitance and wide thresholds) had not finished 200 ns after 4 minutes. The behavioural loop ties the IP's
+   pins to the board supplies, where 200 ns take 17 seconds.
+
 Logic
 -----
 
