@@ -59,13 +59,17 @@ calibrated code:
 
 When the integral path stays in the outer eighth of the fine range for 64 cycles in tracking, the sequencer hops one
 band toward the centre and moves the integrator by the band step in the same update, at most once in 256 cycles.
-The band step is refined from the integrator's settled move 191 to 254 cycles after each hop.
+The band step is refined from the integrator's settled move 191 to 254 cycles after each hop. For 128 cycles after a
+hop both loop gains are doubled, as in the acquisition gear, so the phase error that a step a few codes off leaves
+is taken out in about half the time.
 
 The step between neighbouring bands is not the same for every pair, because the binary band bank carries
 unevenly, so the band step is also measured on the pair that the next hop will cross. While the integral path lies
 in the outer quarter of the fine range, in lock and from 256 cycles after a hop, the ring runs in the band of the
-coming hop for a probe of one cycle, with the band step added to the fine code toward the centre. The phase error
+coming hop for a probe of two cycles, with the band step added to the fine code toward the centre. The phase error
 four cycles after the probe began, less the error when it began, times the normaliser gain corrects the band step.
+The quarter is held until the integral path is 16 codes back inside it, and the first probe after the integral path
+enters waits for the spacing of the table below, so that no probe follows the errors that carried it in.
 
 .. list-table::
    :header-rows: 1
@@ -76,15 +80,15 @@ four cycles after the probe began, less the error when it began, times the norma
      - Update gain
    * - 0 to 3
      - 64
-     - 1
+     - 2
      - 1/4
    * - 4 to 15
      - 16
-     - 1
+     - 2
      - 1/4 to 1/8
    * - 16 to 47
      - 8
-     - 1
+     - 2
      - 1/16 to 1/32
    * - 48 to 127
      - 8
@@ -96,15 +100,17 @@ four cycles after the probe began, less the error when it began, times the norma
      - 1/128 to 1/256
 
 The update gain halves each time the number of probes of the pair doubles from 8, to 1/256. After a preset start, a pair
-that starts from PRESET_BAND_STEP before the first hop, or from a step kept for its kind, is taken as close, so its probes
-last two cycles from the first and its gain is at most 1/32. The correction of one read is rounded and limited to
-4 fine codes, because a single read is one or two dithered quarter steps (16 to 62 fine codes at FCW 6.25) and at
-the first gain would walk a good step away. Each probe adds a random offset of -7 to 7 fine codes (-3 to 3 in a
-two-cycle probe), because at a word whose fraction is a multiple of 1/32 the edge parks at one place in a cell and
-a smaller phase change would read nothing. The offset has zero mean over the sequence. A phase change of more than
-320/4096 of a period is dropped. The step of each pair is kept by the lowest bank bit that its carry sets, and a pair
-of a kind probed before starts from that kind's step. Probing of a pair stops after 511 reads, so the probes do not
-go on while the integral path rests in an outer quarter.
+that starts from PRESET_BAND_STEP before the first hop, or from a step kept for its kind, is taken as close, so its gain
+is at most 1/32. The correction of one read is rounded and limited to 2 fine codes at the first gain and 1 code
+after it, because a single read is one or two dithered quarter steps and runs of them would walk a good step away.
+Each probe adds a random offset of -3 to 3 fine codes, because at a word whose fraction is a multiple of 1/32 the
+edge parks at one place in a cell and a smaller phase change would read nothing. The offset has zero mean over the
+sequence. A phase change of more than 320/4096 of a period is dropped. The step of each pair is kept by the lowest
+bank bit that its carry sets, and a pair of a kind probed before starts from that kind's step. A kept step is renewed
+by each read of its pair from the sixteenth on and by the settled move after a hop across a pair of its kind, and
+it is forgotten when neither has renewed it for 1.15 to 1.31 ms (the eighth tick of 16384 cycles), because the steps
+move with temperature. Probing of a pair stops after 511 reads, so the probes do not go on while the integral path
+rests in an outer quarter.
 
 No probe is made if the probed fine code would come within 24 codes of either end, which covers the largest offset
 and the proportional term, and a probe whose fine code still clamps at 0 or 255 is not read. No hop is taken while

@@ -26,9 +26,11 @@ module loop_filter (
 
   localparam int P = 20;
   localparam int I = 28;
+  localparam logic [7:0] HOP_GEAR = 8'd128;
   localparam logic signed [I-1:0] INTEGRAL_MAX = (I'(1) <<< 24) - 1;
 
   logic [15:0]         gear_count;
+  logic [7:0]          hop_gear_left;
   logic                gear;
   logic [24:0]         proportional_step_gain;
   logic [24:0]         integral_step_gain;
@@ -51,8 +53,9 @@ module loop_filter (
   logic [7:0]          fine_next;
   logic [9:0]          fine_probed;
 
-  // acquisition gear doubles both gains for the first gear_cycles cycles
-  assign gear = track && gear_count < gear_cycles;
+  // Acquisition gear doubles both gains for the first gear_cycles cycles, and again for 128 cycles after a band
+  // hop, which takes out the phase error of a band step a few fine codes off in about half the time.
+  assign gear = track && (gear_count < gear_cycles || hop_gear_left != 8'd0);
   assign proportional_step_gain = gear ? {proportional_gain, 1'b0} : {1'b0, proportional_gain};
   assign integral_step_gain     = gear ? {integral_gain, 1'b0}     : {1'b0, integral_gain};
 
@@ -66,12 +69,15 @@ module loop_filter (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gear_count        <= 16'd0;
+      hop_gear_left     <= 8'd0;
       proportional_base <= '0;
       proportional_step <= '0;
       proportional_wrap <= '0;
     end else begin
       if (!track)                      gear_count <= 16'd0;
       else if (gear_count != 16'hFFFF) gear_count <= gear_count + 16'd1;
+      if (hop)                         hop_gear_left <= HOP_GEAR;
+      else if (hop_gear_left != 8'd0)  hop_gear_left <= hop_gear_left - 8'd1;
       proportional_base <= P'(proportional_product >>> 20);
       proportional_step <= P'(proportional_step_gain >> 12);
       proportional_wrap <= P'(proportional_step_gain >> 8);

@@ -56,9 +56,10 @@ module sequencer (
   localparam logic [7:0] PROBE_LOW   = 8'd64;
   localparam logic [7:0] PROBE_HIGH  = 8'd191;
   localparam logic [7:0] PROBE_EDGE  = 8'd24;
+  localparam logic [7:0] PROBE_BAND  = 8'd16;
   localparam logic [2:0] PROBE_DELAY = 3'd4;
   localparam logic signed [12:0] PROBE_LIMIT = 13'sd320;
-  localparam logic signed [17:0] PROBE_CLIP  = 18'sd1024;
+  localparam logic signed [17:0] PROBE_CLIP  = 18'sd512;
 
   logic [4:0]  previous_a;
   logic [4:0]  previous_b;
@@ -140,7 +141,6 @@ module sequencer (
   logic        probe;
   logic        probe_low_now;
   logic        probe_again;
-  logic        probe_long;
   logic [4:0]  probe_shift;
   logic signed [9:0] probe_offset;
   logic [5:0]  pair_known;
@@ -152,6 +152,19 @@ module sequencer (
   logic        pair_trusted;
   logic        step_preset;
   logic        hop_ready;
+  logic        zone_low;
+  logic        zone_high;
+  logic        zone_low_next;
+  logic        zone_high_next;
+  logic        zone_entry;
+  logic [5:0]  hop_lower;
+  logic [2:0]  hop_carry;
+  logic [2:0]  hop_kind;
+  logic [13:0] age_timer;
+  logic [2:0]  pair_age [6];
+  logic [5:0]  pair_expired;
+  logic [5:0]  pair_kept;
+  logic signed [17:0] probe_clip;
 
   assign increment_a = count_a - previous_a;
   assign increment_b = count_b - previous_b;
@@ -213,41 +226,60 @@ module sequencer (
   assign settled_move = hop_was_faster ? settled - hop_start : hop_start - settled;
   assign step_error   = settled_move > band_step ? settled_move - band_step : band_step - settled_move;
 
-  // Neighbour probe. While the integral waits in an outer quarter, the ring runs one or two cycles in the band
-  // of the coming hop with the band step on the fine code, and the phase gained there corrects the step. Steps
-  // differ by up to a quarter where a carry crosses the binary bank, and a step 10 fine codes off costs over
-  // 150 ps at a hop but under 20 ps in a probe.
-  assign probe_low_now = integral_fine < PROBE_LOW;
+  // Neighbour probe. While the integral waits in an outer quarter, the ring runs two cycles in the band of the
+  // coming hop with the band step on the fine code, and the phase gained there corrects the step. Steps differ
+  // by up to a quarter where a carry crosses the binary bank, and a step 10 fine codes off costs over 150 ps at
+  // a hop but under 30 ps in a probe.
+  //
+  // A probe on the cycle that the integral crosses into the quarter reads errors that had pushed it there, and
+  // their return lengthened the step. The quarter is held until the integral is 16 codes back inside, and the
+  // first probe waits for the probe timer from the entry.
+  assign zone_low_next  = integral_fine < PROBE_LOW || (zone_low && integral_fine < PROBE_LOW + PROBE_BAND);
+  assign zone_high_next = integral_fine > PROBE_HIGH || (zone_high && integral_fine > PROBE_HIGH - PROBE_BAND);
+  assign zone_entry     = (zone_low_next && !zone_low) || (zone_high_next && !zone_high);
+  assign probe_low_now  = zone_low_next;
   // the edge covers the largest offset and the proportional term, and a probe that still clamps is not read
   assign probe_low     = probe_low_now && coarse != 6'd0
                       && {1'b0, integral_fine} + probe_code <= 9'd255 - {1'b0, PROBE_EDGE};
-  assign probe_high    = integral_fine > PROBE_HIGH && coarse != 6'd63
+  assign probe_high    = zone_high_next && !zone_low_next && coarse != 6'd63
                       && {1'b0, integral_fine} >= probe_code + {1'b0, PROBE_EDGE};
 
   // A hop waits for 16 reads of its pair while probes can run, because the first reads of a pair move the
   // step by several codes either way.
   assign hop_ready     = !(probe_low || probe_high) || (!probe_fresh && probe_count >= 9'd16);
   assign probe         = state == PLL && lock && !refining && hop_timer == 8'hFF && !hop && !probe_pending
-                      && probe_timer >= probe_spacing && (probe_low || probe_high)
+                      && !zone_entry && probe_timer >= probe_spacing && (probe_low || probe_high)
                       && (probe_fresh || probe_count != 9'h1FF);
   assign probe_pending = probing || probe_age != 3'd0;
 
-  // once the step is close a probe holds for two cycles, which doubles the phase read against the same
-  // quantisation
-  assign probe_again  = probing && probe_long && probe_age == 3'd1;
+  // One-cycle probes read the step 3 to 6 codes long at tt and -40 C where two-cycle probes read it within a
+  // code, so every probe holds for two cycles.
+  assign probe_again  = probing && probe_age == 3'd1;
   assign probe_fine   = probe || probe_again;
   assign probe_faster = probe ? probe_low_now : probe_band < coarse;
 
   // pair kind, the lowest bank bit that the carry sets
   assign probe_lower = probe_low_now ? coarse - 6'd1 : coarse;
+  assign hop_lower   = hop_faster ? coarse - 6'd1 : coarse;
   always_comb begin
     probe_carry = 3'd0;
     pair_carry  = 3'd0;
+    hop_carry   = 3'd0;
     for (int i = 5; i >= 0; i--) begin
       if (!probe_lower[i]) probe_carry = 3'(i);
       if (!pair_lower[i])  pair_carry  = 3'(i);
+      if (!hop_lower[i])   hop_carry   = 3'(i);
     end
   end
+
+  // The step of a pair moves by 15 to 25 fine codes over the temperature range, so a kept step is forgotten on
+  // the eighth tick of 16384 cycles (1.15 to 1.31 ms) without a read or a hop that renews it.
+  always_comb begin
+    pair_expired = 6'd0;
+    for (int i = 0; i < 6; i++)
+      if (age_timer == 14'h3FFF && pair_age[i] == 3'd7) pair_expired[i] = 1'b1;
+  end
+  assign pair_kept = pair_known & ~pair_expired;
 
   // a new pair starts from the last step of a pair of its kind, if one has been probed
   assign probe_fresh = !pair_valid || pair_lower != probe_lower;
@@ -256,12 +288,12 @@ module sequencer (
 
   // At a word whose fraction is a multiple of 1/32 the edge parks at one place in a cell, and a probe that
   // moves the phase by less than the dithered quarter step reads nothing, which left the step up to 8 fine
-  // codes off. A random offset of -7 to 7 fine codes (-3 to 3 in a two-cycle probe) spreads the probes over
-  // a whole cell. The most negative LFSR value is taken as zero, so the offset has zero mean over the
-  // sequence and the step does not settle half a code long.
+  // codes off. A random offset of -3 to 3 fine codes over the two cycles spreads the probes over a whole
+  // cell. The most negative LFSR value is taken as zero, so the offset has zero mean over the sequence and
+  // the step does not settle half a code long.
   always_comb begin
-    probe_dither = probe_long ? 4'($signed(probe_random[3:1])) : $signed(probe_random[3:0]);
-    if (probe_long ? probe_random[3:1] == 3'b100 : probe_random[3:0] == 4'b1000) probe_dither = 4'sd0;
+    probe_dither = 4'($signed(probe_random[3:1]));
+    if (probe_random[3:1] == 3'b100) probe_dither = 4'sd0;
   end
   assign probe_offset = $signed({1'b0, probe_code}) + 10'(probe_dither);
   assign probe_step   = probe_offset < 0 ? 8'd0 : probe_offset > 10'sd255 ? 8'd255 : 8'(probe_offset);
@@ -272,25 +304,26 @@ module sequencer (
   assign probe_spacing = probe_count < 9'd4 ? 6'd63 : probe_count < 9'd16 ? 6'd15
                        : probe_count < 9'd128 ? 6'd7 : 6'd15;
 
-  // Fine codes in Q8.8 from the phase change times the normaliser gain. The gain of the update falls from a
-  // quarter about as one over the number of probes, to 1/256, so the step follows the mean of the probes.
-  // A pair that starts from a remembered or preset step starts at 1/32 with two-cycle probes. A change over
-  // 320/4096 of a period is a slip or a wrapped error and is dropped.
+  // Fine codes in Q8.8 from the phase change over two cycles times the normaliser gain. The gain of the update
+  // falls from a quarter about as one over the number of probes, to 1/256, so the step follows the mean of the
+  // probes. A pair that starts from a remembered or preset step starts at 1/32. A change over 320/4096 of a
+  // period is a slip or a wrapped error and is dropped.
   assign probe_difference = 13'(error) - 13'(error_before);
   assign probe_product    = $signed({1'b0, active_gain}) * probe_difference;
   always_comb begin
-    probe_shift = 5'd10;
+    probe_shift = 5'd11;
     for (int i = 3; i < 9; i++)
-      if (probe_count >= 9'(1 << i)) probe_shift = 5'(8 + i);
-    if (pair_trusted && probe_shift < 5'd13) probe_shift = 5'd13;
-    if (probe_long) probe_shift = probe_shift + 5'd1;
+      if (probe_count >= 9'(1 << i)) probe_shift = 5'(9 + i);
+    if (pair_trusted && probe_shift < 5'd14) probe_shift = 5'd14;
   end
 
   // Round rather than floor, because the floor's half an LSB a read, taken with opposite signs on the two
-  // sides, set the step a code apart at the last gain. Each read moves the step by at most 4 fine codes, so
-  // single noisy reads at the first gain cannot walk a good step away.
+  // sides, set the step a code apart at the last gain. Each read moves the step by at most 2 fine codes at the
+  // first gain and 1 code after it, because runs of single reads at the first gain of one-cycle probes with a
+  // 4-code limit walked a new pair's step 10 to 20 codes away.
   assign probe_rounded    = 18'((probe_product + (30'sd1 <<< (probe_shift - 5'd1))) >>> probe_shift);
-  assign probe_correction = probe_rounded > PROBE_CLIP ? PROBE_CLIP : probe_rounded < -PROBE_CLIP ? -PROBE_CLIP
+  assign probe_clip       = probe_shift == 5'd11 ? PROBE_CLIP : PROBE_CLIP >>> 1;
+  assign probe_correction = probe_rounded > probe_clip ? probe_clip : probe_rounded < -probe_clip ? -probe_clip
                           : probe_rounded;
   assign step_probed      = probe_band > coarse ? $signed({2'd0, band_step}) + probe_correction
                                                 : $signed({2'd0, band_step}) - probe_correction;
@@ -340,17 +373,21 @@ module sequencer (
       probe_age       <= 3'd0;
       probe_count     <= 9'd0;
       probing         <= 1'b0;
-      probe_long      <= 1'b0;
       pair_lower      <= 6'd0;
       pair_valid      <= 1'b0;
       pair_known      <= 6'd0;
       probe_random    <= 7'h5B;
       for (int i = 0; i < 6; i++) pair_step[i] <= 16'd0;
+      for (int i = 0; i < 6; i++) pair_age[i] <= 3'd0;
+      age_timer       <= 14'd0;
+      hop_kind        <= 3'd0;
       probe_band      <= 6'd32;
       error_before    <= 12'sd0;
       probe_spoilt    <= 1'b0;
       pair_trusted    <= 1'b0;
       step_preset     <= 1'b0;
+      zone_low        <= 1'b0;
+      zone_high       <= 1'b0;
     end else begin
       previous_a    <= count_a;
       previous_b    <= count_b;
@@ -361,9 +398,15 @@ module sequencer (
       if (measuring) sum <= sum + 14'(increment_a) + 14'(increment_b);
       if (dividing == IDLE) timer <= timer + 10'd1;
 
-      probing <= probe || probe_again;
+      probing   <= probe || probe_again;
+      age_timer <= age_timer + 14'd1;
+      pair_known <= pair_kept;
+      if (age_timer == 14'h3FFF)
+        for (int i = 0; i < 6; i++)
+          if (pair_age[i] != 3'd7) pair_age[i] <= pair_age[i] + 3'd1;
+      zone_low  <= state == PLL && zone_low_next;
+      zone_high <= state == PLL && zone_high_next;
       if (probe) begin
-        probe_long   <= probe_fresh ? pair_known[probe_carry] || step_preset : pair_trusted || probe_count >= 9'd48;
         probe_band   <= probe_low_now ? coarse - 6'd1 : coarse + 6'd1;
         error_before <= error;
         probe_age    <= 3'd1;
@@ -376,7 +419,8 @@ module sequencer (
       end else begin
         if (probe_clamps) probe_spoilt <= 1'b1;
         if (probe_age != 3'd0) probe_age <= probe_age == PROBE_DELAY ? 3'd0 : probe_age + 3'd1;
-        if (state == PLL && probe_timer != 6'd63) probe_timer <= probe_timer + 6'd1;
+        if (zone_entry)                                probe_timer <= 6'd0;
+        else if (state == PLL && probe_timer != 6'd63) probe_timer <= probe_timer + 6'd1;
       end
 
       if (!enable) begin
@@ -550,6 +594,7 @@ module sequencer (
               hop_timer       <= 8'd0;
               refining        <= 1'b1;
               hop_start       <= integral_code;
+              hop_kind        <= hop_carry;
               hop_was_faster  <= hop_faster;
               step_preset     <= 1'b0;
               settled_sum     <= 22'd0;
@@ -563,7 +608,12 @@ module sequencer (
             // a move more than a quarter off the step is taken for a disturbance and dropped
             if (refining && hop_timer == 8'hFF) begin
               refining <= 1'b0;
-              if (lock && step_error < band_step >> 2) band_step <= settled_move;
+              if (lock && step_error < band_step >> 2) begin
+                band_step           <= settled_move;
+                pair_step[hop_kind] <= settled_move;
+                pair_known          <= pair_kept | (6'd1 << hop_kind);
+                pair_age[hop_kind]  <= 3'd0;
+              end
             end
 
             if (probe && probe_fresh) begin
@@ -575,7 +625,8 @@ module sequencer (
               band_step <= step_limited;
               if (probe_count >= 9'd16) begin
                 pair_step[pair_carry] <= step_limited;
-                pair_known            <= pair_known | (6'd1 << pair_carry);
+                pair_known            <= pair_kept | (6'd1 << pair_carry);
+                pair_age[pair_carry]  <= 3'd0;
               end
               if (probe_count != 9'h1FF) probe_count <= probe_count + 9'd1;
             end
