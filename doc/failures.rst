@@ -768,3 +768,32 @@ Band step moves with temperature
    (seed 55, supply falling) is the hop from band 40 to 39 at -40 C during the supply ramp, which took 97.5 codes
    against 87.3 measured for that pair, where the carry sets bank bit 3, and the error reached 103.0 ps. The drift
    row stays listed. A hop step that follows temperature, and probes free of that bias, are the next step.
+
+Drift hold, second attempt: hop gear, probe timing and kept steps
+   Changes to the logic were run with the loop model's drift command on the parameter files that run D wrote
+   (tables at -40 C, 125 C and a middle temperature). Doubling both loop gains for 128 cycles after each hop alone
+   gave 113.5 ps at tt, 68.5 ps at ss and 68.8 ps at ff. The worst tt case then moved to 105 C, where the pair from
+   band 12 to 11 started from the step kept for its kind at -40 C (138.8 fine codes against about 118 there), and
+   the early tt cases still showed the first reads of a new pair walking its step up by 10 to 20 codes. Probes
+   had been taken on the cycle that the integral crossed into the outer quarter, so they read errors that had just
+   pushed it there. The quarter is now held until the integral is 16 codes back inside and the first probe waits
+   for the spacing after the entry (111.5, 79.1 and 89.0 ps with the gear), and a kept step is renewed by the
+   settled move after a hop and forgotten after 1.15 to 1.31 ms without renewal (100.1, 72.5 and 89.0 ps). With
+   the 4-code limit of one read halved at each of the next two gains, the figures were 97.5, 74.3 and 70.7 ps, met
+   at tt by 2.5 ps only. The worst cases were still new pairs whose one-cycle reads walked the step up (114.6 to
+   131 codes against about 118 at tt, seed 62, supply rising, 98.8 C).
+
+Drift hold, third attempt: two-cycle probes
+   A fit of the probe reads against the probed step, with the logic of the second attempt on the tt falling cases of the pair from band 20 to 19 at
+   -40 C, put the zero of the one-cycle reads at 136.2 codes over the first 16 reads and 138.9 codes over reads 16
+   to 127, and that of the two-cycle reads at 134.0 and 133.1 codes, against settled moves of 132.3 to 133.1 after
+   the hop. The one-cycle reads carry the bias of 3 to 6 codes. Every probe now lasts two cycles, with the update
+   gains of the table unchanged and the read limit at 2 fine codes at the first gain and 1 code after it. On the
+   run D parameter files the loop model gives 82.0 ps at tt (seed 69, supply falling), 70.1 ps at ss and 72.0 ps
+   at ff, and the in-band spread is unchanged (0.56, 1.03 and 0.56 dB). With one change left out at a time, the
+   figures were 98.7, 102.8 and 92.6 ps without the hop gear, 93.6, 79.5 and 69.6 ps without the held quarter,
+   105.4, 78.0 and 63.7 ps without the renewal and forgetting of kept steps, and 88.6, 66.9 and 69.6 ps with the
+   4-code read limit. Two-cycle probes alone on the earlier logic gave 112.3, 109.4 and 101.9 ps. The drift bench
+   at tt on this logic (``signoff sim signoff/obeclk.toml drift --corner tt`` at commit eb1464f) wrote the same
+   parameter file as run D and gave 81.96 ps and 0.56 dB in 5.4 minutes. The bench has not been run at ss and ff
+   on this logic.

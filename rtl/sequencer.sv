@@ -252,8 +252,8 @@ module sequencer (
                       && (probe_fresh || probe_count != 9'h1FF);
   assign probe_pending = probing || probe_age != 3'd0;
 
-  // One-cycle probes read the step 3 to 6 codes long at tt and -40 C where two-cycle probes read it within a
-  // code, so every probe holds for two cycles.
+  // One-cycle probes read the step 3 to 6 codes long at tt and -40 C, where two-cycle probes read it within 2
+  // codes, so every probe holds for two cycles.
   assign probe_again  = probing && probe_age == 3'd1;
   assign probe_fine   = probe || probe_again;
   assign probe_faster = probe ? probe_low_now : probe_band < coarse;

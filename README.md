@@ -33,7 +33,9 @@ capacitance, the ff corner 1.89 V and -40 C with low ones. Run A is a clean-clon
 their operating point, see below). Run B is the clean-clone run at commit e7fc8a1, stopped after 38 minutes when
 its tt settling run had aborted; its ss loop figures come from decks with KLU, as the ten-cycle runs have again.
 The TDC figures come from `signoff sim signoff/obeclk.toml tdc --corner C --at temp=T` at commit e5b7b73.
-Run D is `signoff sim signoff/obeclk.toml drift --corner C` at commit 2931d74, one corner at a time.
+Run D is `signoff sim signoff/obeclk.toml drift --corner C` at commit 2931d74, one corner at a time. Run E is the
+same bench at tt at commit eb1464f, and the ss and ff drift figures of that logic come from the loop model's drift
+command on the parameter files that run D wrote.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -58,7 +60,7 @@ Run D is `signoff sim signoff/obeclk.toml drift --corner C` at commit 2931d74, o
 | integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.25 ps | 7.89 ps | 8.50 ps | model, estimate, model bench, run A |
 | lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.0 us | model, model bench, run A |
 | calibration from the reset supply code | at most 200 us | 19.8 us | 38.3 us | 42.3 us | model, model bench, run A |
-| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 121.3 ps | 106.3 ps | 103.0 ps | model on tables at -40 C, 125 C and a middle temperature, drift bench, run D |
+| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 82.0 ps | 70.1 ps | 72.0 ps | model on tables at -40 C, 125 C and a middle temperature, drift bench, run E at tt, run D's tables at ss and ff |
 | spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 0.56 dB | 1.03 dB | 0.56 dB | model on tables at -40 C, 125 C and a middle temperature, drift bench, run D |
 
 No whole clean-clone run of `.ci/run` finished on this revision, so its wall time is not known. In run A the
