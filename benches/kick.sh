@@ -27,9 +27,14 @@ step=5p
 half_step=2.5p
 vtdc_start=0.37
 
-# the phases bench's 625 MHz code, which gives about 611 MHz at tt behind the ring's supply filter
-band=19
-fine=69
+# The 625 MHz code of each corner, from the model bench's presets behind the ring's supply filter and the
+# off-plate pull-downs. The bench fails when the ring's frequency in the skipped run leaves 610 to 640 MHz.
+case $SIGNOFF_CORNER in
+    tt) band=17 fine=155 ;;
+    ss) band=SS_BAND fine=SS_FINE ;;
+    ff) band=FF_BAND fine=FF_FINE ;;
+    *) fail "no 625 MHz code for corner $SIGNOFF_CORNER" ;;
+esac
 
 # Run decks. Every deck holds the same sources, so the runs share their time grid up to the event: the event
 # run raises en0, and the null run switches an isolated copy of the enable's buffer as en0 rises, which may
@@ -200,7 +205,26 @@ drop_mv=$(awk -v from="$enable_from" -v to="$event_ns" '
 
 cat kick_phase.figures kick_floor.figures kick_output.figures kick_output_floor.figures kick_3nh.figures \
     kick_short.figures kick_half.figures
+# ring frequency over the skipped run's last 40 ns, from the rising edges of p0 at the ring's own mid-supply
+ring_mhz=$(awk -v from="$(( stop - 40 ))" '
+    NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+    {
+        level = ($column["v(xdco.vdd)"] + $column["v(vss_dco)"]) / 2
+        above = $column["v(p0)"] > level
+        if ($1 * 1e9 >= from && count_rows > 0 && above && !was_above) {
+            edge = last_t + (level - last_v) / ($column["v(p0)"] - last_v) * ($1 - last_t)
+            if (edges == 0) first = edge
+            last = edge; edges++
+        }
+        was_above = above; last_t = $1; last_v = $column["v(p0)"]; count_rows++
+    }
+    END { if (edges < 3) exit 1; printf "%.1f", (edges - 1) / (last - first) / 1e6 }' kick_skipped.txt) \
+    || fail "fewer than three ring edges in the skipped run's last 40 ns"
+awk -v f="$ring_mhz" 'BEGIN { exit !(f >= 610 && f <= 640) }' ||
+    fail "band $band fine $fine runs at $ring_mhz MHz, outside 610 to 640 MHz"
+
 echo "step_halving_ps = $halving"
+echo "ring_mhz = $ring_mhz"
 echo "ring_filter_drop_mv = $drop_mv"
 echo "event_ns = $event_ns"
 echo "band = $band"

@@ -7,12 +7,12 @@ source "$root/benches/dco_deck.sh"
 dco_bench "phases bench"
 cd "$SIGNOFF_DIR"
 
-# Codes from the DCO bench at tt on the trimmed band bank, where the mismatch samples run: band 19 at
-# fine 69 is the 625 MHz code (625.6 MHz), and band 1 at fine 128 (about 899 MHz) has the largest
-# systematic spacing error of bands 1, 2, 4, 63 and 19.
+# Codes at tt, where the mismatch samples run: band 17 at fine 155 is the 625 MHz code of the model bench's
+# presets behind the ring's supply filter (1600 ps), and band 1 at fine 128 (about 899 MHz before the filter)
+# has the largest systematic spacing error of bands 1, 2, 4, 63 and the 625 MHz band in the DCO bench.
 # Each run checks its frequency, so a change of the ring that moves these codes fails here.
-bands=(19 1)
-fines=(69 128)
+bands=(17 1)
+fines=(155 128)
 low_mhz=(610 860)
 high_mhz=(640 940)
 

@@ -161,7 +161,10 @@ Analog top (``obeclk_analog``)
      - TDC supply, for test
    * - ``vdd``, ``vss``
      - supply
-     - 1.8 V and ground
+     - 1.8 V and ground of every block but the ring
+   * - ``vdd_dco``, ``vss_dco``
+     - supply
+     - 1.8 V and ground of the ring, its code receivers and its tap inverters
 
 Logic (``obeclk_logic``)
 ------------------------
@@ -302,6 +305,84 @@ sixteenth of the period. A 1:1 converter with clock skipping gives 0.5 to 0.9 of
 The converter is clocked from the reference, not from a free-running clock. Its events fall about 1 and 2 ns after
 each reference edge, outside the TDC's sampling window, so the TDC supply at every sampling edge depends only on
 the recent enables and not on where the reference falls against an unrelated clock.
+
+Supplies
+--------
+
+The ring runs from its own pins, vdd_dco and vss_dco, so that the converter's events and the logic's edges do not
+reach its supply through a shared bond wire. Its stages, latches, tap inverters, fine-code inverters, start-up kick
+and code receivers sit in one deep n-well. Inside the dco, vdd_dco feeds the ring through a 10 Ohm poly resistor
+into 300 pF of thin-oxide MOS decoupling, a 3 ns filter that smooths the package ringing that an event couples into
+the ring's pins. The ring draws about 1.9 mA at 625 MHz, so the filter drops 19 mV at tt (18.8 mV at ss and 21.0 mV
+at ff, kick bench), about 2% of frequency, which the band search and the fine range absorb. Every other block stays
+on vdd and vss, with 300 pF of MOS decoupling and a damping branch of 3 Ohm and 300 pF, which holds the peak
+impedance of the package tank near 180 MHz to 4.6 Ohm from 15 Ohm.
+
+.. list-table:: Crossings between the domains
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - How its level holds
+   * - ``coarse0`` to ``coarse5``, ``fine0`` to ``fine7``, ``start``
+     - main to ring
+     - Each bit enters through an inverter on the ring's rails, and the coarse bits then through drivers sized to
+       their switch gates (190 fF for bit 5). With both supplies within 5% of 1.8 V and the filter's drop, a logic
+       high lies at most 160 mV under the ring's supply, less than half a threshold of gate drive on the
+       receiving pfet.
+   * - ``tap0`` to ``tap7``
+     - ring to main
+     - The tap inverters run on the ring's rails and drive the selector and counter inputs, whose switching
+       thresholds lie near mid-supply, at least 0.4 V from either rail against an offset of at most 200 mV
+       between the two grounds and supplies.
+
+The benches feed every supply and ground pin through the estimated package and bond network of
+``benches/package.sp``: 1.5 mm of bond wire (1.5 nH, 0.1 Ohm) and 0.5 nH and 0.1 Ohm of package lead a pin, in the
+order vdd_dco, vss_dco, vss, vdd along the die edge, with a coupling of 0.4 between neighbouring wires, 0.2 between
+second neighbours and 0.1 between the outer pair, and vss_dco and vss on one package ground of 0.3 nH and
+0.05 Ohm to the board. The logic's ground returns to the board on its own, not through the IP's package ground.
+
+The kick bench (row supply_kick) runs the ring, the output buffers, the converter, the reference buffer and the
+decoupling of the analog top on the package network at the corner's 625 MHz code, with vtdc started at 0.37 vdd,
+the lowest level that the converter reaches, so that the event recharges its module with the most charge. One
+event is run against the same run with that event skipped, both at a fixed 5 ps step with the same sources, and
+the figure is the largest difference of the ring's phase at any ring edge within 50 ns after the event. A null
+pair with no event in either must differ by less than 0.1 ps, and the pair rerun at half the step must agree
+within 0.1 ps over the first 8 ns. The bench also gives the kick at clk0 behind the clock buffers and the kick
+with 3 nH pins. The deep n-well's junctions are linear capacitors of the kit's value at 1.8 V (14 pF to the
+p-well and 3.5 pF to the substrate), because the kit's diodes of this area stopped the runs with a time step too
+small and let two runs' edges walk 0.66 ps apart.
+
+.. list-table:: Kick bench, schematic (``signoff sim signoff/obeclk.toml kick``, band 19 fine 69 before the off-plate pull-downs, commit ce5b10f)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring phase, 2 nH pins (row supply_kick, at most 1 ps)
+     - 0.40 ps
+     - 0.32 ps
+     - 0.40 ps
+   * - clk0
+     - 0.76 ps
+     - 1.28 ps
+     - 0.65 ps
+   * - ring phase, 3 nH pins
+     - 0.49 ps
+     - 0.31 ps
+     - 0.44 ps
+   * - null floor
+     - 0 ps
+     - 0.00002 ps
+     - 0.0002 ps
+   * - change at half the step
+     - 0.001 ps
+     - 0.0002 ps
+     - 0.004 ps
+
+The decoupling takes 0.114 mm2 of thin-oxide gate (three blocks of 300 pF, 38000 um2 each) and about 520 um2 of
+resistor, and the ring's deep n-well is 240 um square, before layout overhead.
 
 Band bank
 ---------
