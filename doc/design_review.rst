@@ -662,7 +662,7 @@ Review of the signed loop
 
 The loop signed at tt, ss and ff was read again, with the clean-clone run of its CI, by a reader who had no part in
 the design (findings 54 to 60), and the revised plan by a second reader (findings 61 to 63). Findings 55, 56, 57, 59
-and 63 belong to the supply and temperature work that follows this revision and stand in the pending list.
+and 63 were built with the supply split and the drift and probe benches, whose own review follows.
 
 .. list-table::
    :header-rows: 1
@@ -689,19 +689,21 @@ and 63 belong to the supply and temperature work that follows this revision and 
      - The ring and the converter share one ideal vdd, so a converter event that dips a real supply by several
        millivolts for a nanosecond, at about 1089 ppm/mV, moves the output phase by picoseconds unseen.
      - Ring supply pins of its own, a package and bond network in every closed-loop deck, and a kick bench.
-     - Pending row supply_kick.
+     - Row supply_kick in the kick bench, and the loop rows on the closed-loop decks with the network.
    * - 56
      - high
      - drift_hold used tables of one temperature stretched over 165 C and three seeds. On the signed run's tt and
        ss tables 24 seeds gave 86.3 and 89.9 ps against 66.3 and 66.1.
-     - A drift bench with ring, TDC and converter tables at both temperature ends, and at least 20 seeds.
-     - Pending row drift_hold and item drift. The model bench no longer prints the drift figures.
+     - A drift bench with ring, TDC and converter tables at both temperature ends and a temperature between
+       them, and at least 20 seeds. The hop and probe logic was changed after the bench showed hop steps 4 to 10
+       fine codes off (Design failures, Loop model).
+     - Row drift_hold in the drift bench. The model bench no longer prints the drift figures.
    * - 57
      - medium
      - inband_spread compared the two temperature ends on the same TDC and converter tables, so the TDC's part
        matched by construction.
      - Each temperature on its own tables, in the drift bench.
-     - Pending item drift (the row is a stretch row).
+     - Row inband_spread in the drift bench (a stretch row).
    * - 58
      - high
      - A tracking hop from integral 31 lands at 31 + S, which must stay at or below 223, so S may not exceed 192
@@ -715,8 +717,11 @@ and 63 belong to the supply and temperature work that follows this revision and 
      - medium
      - The band probe switches coarse bits for one or two cycles in lock, and an off MIM plate floats, so each
        switch dumps charge onto the ring that no bench simulates.
-     - Off plates held at a defined level, and a transistor bench that switches a carry pair as the probe does.
-     - Pending item probe_transient.
+     - Off plates of bits 3 to 5 pulled to vss through 10 ns resistors, a transistor bench that switches a carry
+       pair as the probe does, and the loop model adding the bench's leads when a probe ends. The leads are
+       not mended (26 to 41 ps at tt in the probe bench), and the plates of bits 0 to 2 still float.
+     - The probe bench's leads in the model bench's parameters and in the drift bench, and item
+       review_fourth_revision for the leads' effect on the jitter from the first probe.
    * - 60
      - medium
      - The TDC bench's best-density run started at the vtdc where the chain alone gave 100 ps and ran one period,
@@ -748,7 +753,7 @@ and 63 belong to the supply and temperature work that follows this revision and 
        zero crossing.
      - Mutual inductance of neighbouring bond wires and the shared package ground, and the largest phase difference
        within 50 ns for the event that moves the most charge.
-     - Pending row supply_kick.
+     - Row supply_kick in the kick bench, whose network is ``benches/package.sp``.
 
 Changes made for the signed loop's review
 -----------------------------------------
@@ -803,3 +808,90 @@ run at ss, and are entered here too.
        ``signoff sim`` with the loop bench's target moved out of the ring's range, the bench failed in its presets
        after 10 s and no simulator ran on after it, with the change and without it, since signoff ends the
        processes that a bench leaves; the failing case stands only for the bench run outside signoff.
+
+Review of the supply split
+--------------------------
+
+The supply split (the ring on its own pins, the crossings of codes, start line and taps, each domain's decoupling,
+the package and bond network of the benches and the kick bench) was written down before it was built and given to
+a reader who had no part in it, with the specification and the plan. The reader worked its cases by hand and with
+small numerical models of the network. Its figures below are estimates, not bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 68
+     - high
+     - The plan's kick estimate was about five times low. The worst event at ff moves about 1.89 pC, and vss_dco
+       moves by the pin's own and mutual inductance (about 0.9 nH) times di/dt, so the ring's phase moves by about
+       1.7 ps even with the supply tanks damped.
+     - A series resistor in the ring's supply ahead of the ring's own decoupling.
+     - Row supply_kick in the kick bench: 0.40, 0.32 and 0.40 ps at tt, ss and ff (schematic, commit ce5b10f), with
+       the ring's 10 Ohm filter and 300 pF decoupling.
+   * - 69
+     - high
+     - Damping the package tanks alone leaves the kick above 1 ps, because the first half-cycle of the tank carries
+       most of the phase.
+     - About 10 Ohm in series with the ring supply ahead of its decoupling (about 0.38 ps for about 22 mV of drop),
+       the two domains' tanks detuned, and the damping capacitors counted in the area.
+     - The filter and the main domain's damping branch of 3 Ohm and 300 pF in the analog top, and their area in the
+       datasheet's Supplies section. The two tanks were not detuned on purpose. A 1 Ohm resistor in series with the
+       main decoupling was tried and raised the kick (Design failures, Supplies).
+   * - 70
+     - medium
+     - 1.5 nH a pin is the low end of a bond wire and package trace. At 3 nH the same event gives about 2.44 ps.
+       The logic's ground was not on the IP's package ground in the pin table.
+     - The kick bench prints the kick at a higher pin inductance as well, and the pin table puts the logic's ground
+       on the shared package ground.
+     - ``kick.phase_3nh_ps`` in the kick bench (0.49, 0.31 and 0.44 ps at commit ce5b10f). The logic's ground is not
+       on the package ground: the closed-loop decks keep the logic on an ideal supply and the board ground, and item
+       logic_supply stands in the pending list.
+   * - 71
+     - medium
+     - The clock buffers stay on the main supply, so an event that moves vdd turns into 0.3 to 0.8 ps at the
+       buffered phases, which the ring's own phase does not show.
+     - The kick bench prints the kick at clk0 as well as at the ring.
+     - ``kick.output_ps`` in the kick bench, 0.76, 1.28 and 0.65 ps at clk0 (commit ce5b10f). No row limits it. Taken
+       as a peak in quadrature with the jitter row's 8.43 ps at tt it adds 0.03 ps, so the model does not add it event
+       by event.
+   * - 72
+     - medium
+     - The settling run's fitted ring has no supply sensitivity, so the package network cannot move its frequency
+       and the loop rows could not see the kick.
+     - The fitted ring takes the supply sensitivity of its corner's ring runs.
+     - The loop bench's presets measure the transistor ring's supply sensitivity at the preset code and fail unless
+       the fitted ring's is within 2% of it (1100 ppm/mV at tt, 1059 at ff).
+   * - 73
+     - medium
+     - Two runs at a fixed step still differ by integration noise if their breakpoints differ, which at 1 ps is the
+       size of the limit.
+     - Identical breakpoints in both runs, a null pair with no event in either whose floor must stay below 0.1 ps,
+       and a check at half the step.
+     - The kick bench fails when the null pair's floor or the change at half the step reaches 0.1 ps.
+   * - 74
+     - low
+     - MOS decoupling of the ring's domain in the common substrate couples the converter's ground bounce into the
+       ring.
+     - The ring's decoupling in a deep n-well, with the well's diodes in the netlist.
+     - The ring and its decoupling in a 240 um deep n-well in the dco, its junctions as linear capacitors (Design
+       failures, Supplies), and row supply_kick.
+   * - 75
+     - medium
+     - The event that moves the most charge is at the lowest vtdc, which is not where the loop rests at every
+       corner, and the kick has not been looked at in the crossings.
+     - The kick bench takes the lowest vtdc that the calibration can reach, and the crossings item keeps the kick.
+     - The kick bench starts vtdc at 0.37 vdd at every corner. The kick is not run at the crossings, which item
+       crossings says.
+   * - 76
+     - low
+     - The coarse switches' gates are driven from the main domain, so their edges at the band probe couple main
+       supply noise into the ring's capacitance.
+     - Code buffers on the ring's supply, sized to drive the coarse switches.
+     - Code receivers and coarse drivers on the ring's rails in the dco. The DCO and band benches' rows at tt (supply
+       branch, schematic) and in the sign-off run.
