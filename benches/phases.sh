@@ -8,13 +8,13 @@ dco_bench "phases bench"
 cd "$SIGNOFF_DIR"
 
 # Codes at tt, where the mismatch samples run: band 17 at fine 155 is the 625 MHz code of the model bench's
-# presets behind the ring's supply filter (1600 ps), and band 1 at fine 128 (about 899 MHz before the filter)
-# has the largest systematic spacing error of bands 1, 2, 4, 63 and the 625 MHz band in the DCO bench.
+# presets behind the ring's supply filter (620.6 MHz in this bench), and band 1 at fine 128 (841.7 MHz) has the
+# largest systematic spacing error of bands 1, 2, 4, 63 and the 625 MHz band in the DCO bench before the filter.
 # Each run checks its frequency, so a change of the ring that moves these codes fails here.
 bands=(17 1)
 fines=(155 128)
-low_mhz=(610 860)
-high_mhz=(640 940)
+low_mhz=(610 790)
+high_mhz=(640 890)
 
 # the same window and step as the DCO bench: clk0 rises 4 to 6 from the start, 10 ps
 run_band() {
