@@ -260,9 +260,19 @@ write_deck() {
   } > "$folder/deck.sp"
 }
 
+# ngspice 45 sometimes ends a closed-loop deck just after its initial transient solution with glibc's "double
+# free detected" and SIGABRT, and the same deck then runs through by hand. Such a run is made once more, its
+# log kept beside the new one, and counted in the bench's figures. Any other failure ends the bench.
 simulate() {
-  local folder=$1
-  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
+  local folder=$1 status=0
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
+  if [ "$status" -eq 134 ] && grep -q 'double free detected' "$folder/ngspice.log" && [ ! -e "$folder/aborted.log" ]; then
+    mv "$folder/ngspice.log" "$folder/aborted.log"
+    echo "loop: ngspice aborted on a double free in $folder, running it once more" >&2
+    status=0
+    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
+  fi
+  [ "$status" -eq 0 ] || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
   if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/ngspice.log" | grep -qv '^Error: measure'; then
     echo "loop: ngspice reported an error, see $folder/ngspice.log" >&2
     return 1
@@ -409,5 +419,6 @@ esac
 echo "preset_band = $band"
 echo "preset_fine = $fine"
 echo "preset_supply_code = $supply_code"
+echo "aborted_reruns = $(find "$run_dir" -name aborted.log | wc -l)"
 echo "run_minutes = $(minutes_since "$started")"
 [ -z "$start_failed" ] || exit 1

@@ -368,6 +368,14 @@ KLU aborted the tt settling run
    (the ten-cycle runs with KLU at tt, ss and ff, the settling runs with the default solver at tt, ss and ff), but
    no whole clean-clone run was made with the two together.
 
+Settling run aborted on the default solver too
+   On the merged supply split the tt settling run (``signoff sim signoff/obeclk.toml loop --corner tt``, schematic)
+   ended 4 s after its start with glibc's "double free detected" and SIGABRT, just after the initial transient
+   solution, on the default solver, while both ten-cycle runs went through. The same deck, run four times by hand
+   with the sign-off simulator's init file, and the next bench run went through. The loop bench now runs a deck that
+   aborts this way once more, keeps the aborted log beside the new one, and prints the count as
+   ``aborted_reruns``. A second abort of the same deck fails the bench.
+
 Device bypass lifted vtdc at ff
    With ``.options bypass=1`` the ff settling deck's vtdc rose from 1.0508 to 1.0555 V by 2 ns, before any
    reference edge, and kept a 4 to 5 mV offset over 300 ns, while the same deck with bypass off stayed at
