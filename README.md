@@ -21,7 +21,11 @@ reg port <-->| registers, sequencer (band search, KDCO, FLL, PLL, band hop), loc
 ref_clk ------>| counter |      |   tdc   |<----| phase_select |<---|   dco   |            | converter |<-- ref_clk
                +---------+      +---------+     +--------------+    +---------+            +-----------+
                  ^ tap0, tap4     ^ ref  ^ vtdc <----- taps ---------------|------------------------+
+                                                    vdd_dco, vss_dco ----->|  (10 Ohm filter, 300 pF)
                                                                            +--> 8 x clock_buffer --> clk_out[7:0]
+
+vdd, vss: every block but the ring, with 300 pF of decoupling and a damping branch
+vdd_dco, vss_dco: the ring, its code receivers and tap inverters, in a deep n-well
 ```
 
 ## Results
