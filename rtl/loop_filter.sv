@@ -76,7 +76,8 @@ module loop_filter (
     end else begin
       if (!track)                      gear_count <= 16'd0;
       else if (gear_count != 16'hFFFF) gear_count <= gear_count + 16'd1;
-      if (hop)                         hop_gear_left <= HOP_GEAR;
+      if (!track)                      hop_gear_left <= 8'd0;
+      else if (hop)                    hop_gear_left <= HOP_GEAR;
       else if (hop_gear_left != 8'd0)  hop_gear_left <= hop_gear_left - 8'd1;
       proportional_base <= P'(proportional_product >>> 20);
       proportional_step <= P'(proportional_step_gain >> 12);

@@ -5,7 +5,7 @@ NGSPICE  ?= ngspice
 BUILD := $(abspath ../build/tb)
 COSIM := $(abspath ../build/cosim)
 RTL   := $(abspath $(sort $(wildcard ../rtl/*.sv)))
-TESTS := test_decode test_dither test_preset test_fcw test_align test_lock test_slip test_calibration_fail test_start test_substep_dither test_selection_window test_supply_hold test_skip_density test_band_hop test_hop_direction test_band_probe test_probe_pairs test_probe_settling
+TESTS := test_decode test_dither test_preset test_fcw test_align test_lock test_slip test_calibration_fail test_start test_substep_dither test_selection_window test_supply_hold test_skip_density test_band_hop test_hop_direction test_band_probe test_probe_pairs test_probe_settling test_hop_gear_restart
 
 .PHONY: test reset cosim clean
 
