@@ -895,3 +895,70 @@ small numerical models of the network. Its figures below are estimates, not benc
      - Code buffers on the ring's supply, sized to drive the coarse switches.
      - Code receivers and coarse drivers on the ring's rails in the dco. The DCO and band benches' rows at tt (supply
        branch, schematic) and in the sign-off run.
+
+Review of the supply, drift and probe changes
+---------------------------------------------
+
+The band hop and probe logic of the drift work, the off-plate pull-downs with the probe bench and the model's
+probe leads, the closed-loop decks on the package network, and the drift bench were given to a reader who had no
+part in them, with the specification and the plan. The reader read the changes, ran the project's tests and the
+loop model's drift and probe-jitter commands on the parameter files of the model and drift bench runs, and ran no
+circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 77
+     - high
+     - The probe leads at tt changed sign when the ring's supply filter and code receivers came in (-31.5 and
+       -43.8 ps toward the faster band, -33.6 and -30.2 ps toward the slower, model bench at tt), while the
+       documents gave the leads of the netlist before them. With the new leads on the drift bench's tt tables
+       drift_hold reads 131.3 ps.
+     - The documents give the leads of the model bench runs of the sign-off run, and drift_hold is judged with
+       the leads of its corner.
+     - The drift bench takes the probe leads at its corner's temperature (118.5 ps at tt at commit 090f57e), and
+       row drift_hold stays in the pending list.
+   * - 78
+     - high
+     - The jitter row is taken after 20000 settling cycles, when probing has stopped, so it does not see the
+       probes. From the first probe on, at fine code 48 and FCW 6.25 + 1/4096, the jitter at tt is 13.74 ps with
+       the present leads, against 8.63 ps with no lead and the 12 ps of the row. Two-cycle probes carry most of
+       the excess (11.82 ps with the one-cycle leads in their place).
+     - Smaller leads (coarse and fine bits switched together, the plates of bits 0 to 2 held), one-cycle probes
+       for new pairs, or probes only in the outer eighth or less often.
+     - Not mended. Item review_fourth_revision in the pending list gives the figure.
+   * - 79
+     - medium
+     - The model adds a lead only when a probe ends, not at a band hop, though one coarse edge moves the ring by
+       8 to 15 ps at tt in the probe bench's waves.
+     - A single switch held for at least four cycles in the probe bench, each way, applied at every hop.
+     - Not mended. Item probe_model in the pending list.
+   * - 80
+     - medium
+     - The probe bench reads the two-cycle probe 40 ns after the one-cycle probe in the same run, while the
+       faster side still drifts by 0.28 ps/ns from the floating plates of bits 0 to 2, so about 11 ps of the
+       first probe is counted in the second. One pair's leads at the corner's temperature stand for every pair
+       at every temperature.
+     - Separate runs for the two probes, the lead fitted as a phase step and a frequency offset, and a lead for
+       each kind of carry.
+     - Not mended. Item probe_model in the pending list.
+   * - 81
+     - medium
+     - Ageing forgets a kept step, but a live pair that has had 511 reads is never probed again while the
+       integral stays in its quarter, so after a warm-up of 165 C at ss a hop can use a step about 24 codes long
+       (about 170 ps). The drift row's rates leave about 128 reads before the hop, so the row itself does not fail.
+     - When the age tick finds the live pair stale, its probe count goes back to 16 so that probing resumes.
+     - Not mended. Item probe_model in the pending list.
+   * - 82
+     - low
+     - The 128 cycles of gear after a hop were not cleared when tracking stopped, so a restart within them
+       doubled both gains for up to 127 cycles even with no acquisition gear.
+     - The gear after a hop is cleared whenever the loop is not tracking.
+     - The logic test ``test_hop_gear_restart``, which fails on the logic before the change (112 of 200 cycles
+       in gear).
