@@ -35,8 +35,8 @@ test: build
 
 check: test signoff
 
-# signoff counts a bench as one core. The loop benches run about two simulators each and the model bench three,
-# so five benches at a time keep about eight simulators running.
+# signoff counts a bench as one core. The loop benches run about two simulators each, the model and drift benches
+# three and the kick bench two, so five benches at a time keep about eight simulators running.
 SIGNOFF_JOBS ?= 5
 
 signoff: build

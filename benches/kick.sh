@@ -31,7 +31,7 @@ vtdc_start=0.37
 # off-plate pull-downs. The bench fails when the ring's frequency in the skipped run leaves 610 to 640 MHz.
 case $SIGNOFF_CORNER in
     tt) band=17 fine=155 ;;
-    ss) band=SS_BAND fine=SS_FINE ;;
+    ss) band=5 fine=135 ;;
     ff) band=FF_BAND fine=FF_FINE ;;
     *) fail "no 625 MHz code for corner $SIGNOFF_CORNER" ;;
 esac

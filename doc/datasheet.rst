@@ -610,7 +610,7 @@ codes that would move the phase as far over the probe, n T s / Th for a fine ste
    * - ``pair_band``, ``pair_step_codes``, ``pair_fine_step_ps``
      - upper band of the pair, its band step in fine codes and the fine step of the period in the lower band
 
-.. list-table:: Probe bench on the schematic with the pull-downs (``signoff sim signoff/obeclk.toml probe --corner C``, 21 December 2026)
+.. list-table:: Probe bench on the schematic with the pull-downs, before the ring's supply filter and code receivers (``signoff sim signoff/obeclk.toml probe --corner C``, commit 853635d)
    :header-rows: 1
 
    * - Corner
@@ -649,6 +649,14 @@ dB, 8.72 ps, 15.99 us and 41.48 us (1.54 MHz, 0.81 dB, 8.50 ps, 16.0 us and 42.3
 clean-clone run at ee3e509), the jitter from the first probe on 9.75 ps against 9.27 ps without the leads, and the
 drift excursion 91.3 ps against 96.8 ps. With the pull-downs, two mismatch samples of the phases bench at tt gave
 3.2 and 5.0 ps, with band 19 at fine code 69 at 622.4 to 623.8 MHz.
+
+The ring's supply filter and code receivers changed the leads' sign at tt. The model bench there (``signoff sim
+signoff/obeclk.toml model --corner tt`` at commit 551cb88, pair 15 and 16) gives -31.5 and -43.8 ps toward the
+faster band and -33.6 and -30.2 ps toward the slower, one and two cycles, so after a probe the ring now lags the
+table. Every probe lasts two cycles since the drift work, and on that run's parameters the jitter from the first
+probe on is 13.74 ps, against 8.63 ps with the leads at zero and the 12 ps of the jitter row (model, design
+review finding 78). The jitter row itself is taken after probing has stopped. The drift bench at tt with these
+leads gives an excursion of 118.5 ps (commit 090f57e, model on tables at three temperatures).
 
 Closed-loop runs
 ----------------
