@@ -27,12 +27,12 @@ step=5p
 half_step=2.5p
 vtdc_start=0.37
 
-# The 625 MHz code of each corner, from the model bench's presets behind the ring's supply filter and the
+# The 625 MHz code of each corner, from the drift bench's presets behind the ring's supply filter and the
 # off-plate pull-downs. The bench fails when the ring's frequency in the skipped run leaves 610 to 640 MHz.
 case $SIGNOFF_CORNER in
     tt) band=17 fine=155 ;;
     ss) band=5 fine=135 ;;
-    ff) band=FF_BAND fine=FF_FINE ;;
+    ff) band=40 fine=119 ;;
     *) fail "no 625 MHz code for corner $SIGNOFF_CORNER" ;;
 esac
 
