@@ -886,3 +886,13 @@ Drift hold, third attempt: two-cycle probes
    at tt on this logic (``signoff sim signoff/obeclk.toml drift --corner tt`` at commit eb1464f) wrote the same
    parameter file as run D and gave 81.96 ps and 0.56 dB in 5.4 minutes. The bench has not been run at ss and ff
    on this logic.
+
+Drift hold with the probe leads
+   The third attempt's figures were made with no probe lead. With the probe bench's leads of its corner, measured
+   behind the ring's supply filter and code receivers and added by the model when a probe ends, the drift bench
+   (``signoff sim signoff/obeclk.toml drift --corner C``, model on tables at three temperatures) gave 118.5 ps at
+   tt (commit 090f57e), 100.1 ps at ss and 100.8 ps at ff (commit 5a86455), against 100 ps, and in-band spreads of
+   1.87, 2.79 and 0.84 dB. Each two-cycle probe now moves the ring's phase by 30 to 44 ps at tt, so the probes
+   that hold the band step in tracking move the phase by about as much as the step error that they mend. The row
+   stays listed with these figures after three attempts. A smaller lead (coarse and fine codes switched together,
+   the plates of bits 0 to 2 held) is the next step (design review findings 78 to 81).
