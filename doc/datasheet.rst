@@ -736,17 +736,15 @@ presets measure that sensitivity on the transistor ring at the preset code, over
 10 mV above and below vdd, and check that a 1 mV step moves the fitted ring by the same amount within 2%. The
 fitted ring draws no supply current, so the ring's own current reaches the pins in the ten-cycle runs alone.
 
-On the package network, before any on-chip decoupling, the loop bench (``signoff sim signoff/obeclk.toml loop``,
-schematic and fitted ring, on a machine shared with other runs) gave at tt a wander of 30.1 ps, a residual of
-44.9%, a first error of 200.2 ps, no count errors, 7.17 mW, a TDC supply spread of 5.81 mV and agreements of 8.91%
-and 2.82%, in 19.6 minutes (presets 1.9, settling run 17.6, ten-cycle pair 6.3). At ff it gave 26.7 ps, 42.1%,
-199.5 ps, no count errors, 8.81 mW, 6.53 mV, 9.88% and 4.77%, in 19.1 minutes. The ring's supply sensitivity read
-1100 ppm/mV at tt and 1059 ppm/mV at ff, and the fitted ring's was within 0.2% of it. The tt settling deck on one
-ideal supply gave a wander of 23.2 ps and a spread of 5.78 mV. Without decoupling the main ground moved by -156 to
-+173 mV in the tt settling run and by -92 to +129 mV in the ten-cycle run, at the saved points. The phases bench
-at tt gave 2.57 to 7.06 ps over its first three mismatch samples on the package network, against 2.08 to 5.08 ps
-for the same samples on one ideal supply, with the ring's supply swinging from 1.73 to 1.86 V and the main supply
-from 1.61 to 1.97 V in a 40 ns run of the second sample at band 19.
+With the ring's supply filter, both domains' decoupling and the off-plate pull-downs, the loop bench at tt
+(``signoff sim signoff/obeclk.toml loop --corner tt`` at commit 7398fc5, schematic and fitted ring, on a machine
+shared with other runs) gave a wander of 43.95 ps, a residual of 41.6%, no count errors, 7.08 mW, a TDC supply
+spread of 5.15 mV and agreements of 5.76% and 4.02%, in 16.2 minutes (presets 1.2, settling run 15.0, ten-cycle
+pair 3.7). The preset code was band 17 at fine code 109, and the transistor ring's supply sensitivity read
+1099.8 ppm/mV against 1102.3 for the fitted ring. On the package network before any on-chip decoupling the same
+bench gave 30.1 ps, 44.9%, 7.17 mW, 5.81 mV, 8.91% and 2.82% at tt, and the main ground moved by -156 to +173 mV
+in the settling run. The phases bench at tt gave 6.41 to 6.54 ps over its first three mismatch samples at commit
+46a76eb, with band 17 at fine code 155 at 620.7 to 623.0 MHz.
 
 In every closed-loop run the cosimulation wrapper writes the registers through the logic's register port on a
 load clock of 100 ps period, between reset release at 0.1 ns and the first reference edge at 2 ns, so that the
