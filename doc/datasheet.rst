@@ -638,8 +638,9 @@ At tt the floating plates gave 41 to 57 ps and plates tied to their node 131 to 
 The runs took 2.7 to 3.8 minutes of wall time on a machine with five to eight other simulators running. The model
 bench runs the same deck at its corner and writes the four leads into the loop model's parameters
 (``probe_faster_one_cycle_ps`` and so on), and the model adds the lead to the ring's phase at the edge on which the
-coarse code returns to the held band. The locked jitter row never sees a probe, so only the probe-jitter run and
-the drift runs are moved by them. On the parameters of the model bench at tt (``signoff sim signoff/obeclk.toml
+coarse code returns to the held band. The locked jitter row never sees a probe. The lock runs do, but at tt the
+lock time is 16.07 us with the leads and with the leads at zero (model on the parameters of the model bench at
+commit 551cb88), so the probe-jitter run and the drift runs are the ones that the leads move. On the parameters of the model bench at tt (``signoff sim signoff/obeclk.toml
 model --corner tt``, leads of 26.5 to 41.1 ps) the jitter from the first probe on is 11.52 ps against 8.67 ps with
 the leads set to zero, and the drift excursion on the corner's own tables is 148.9 ps against 60.6 ps (model).
 The same model bench run gives bandwidth 1.621 MHz, peaking 0.65 dB, jitter 8.22 ps, lock 15.86 us and calibration
