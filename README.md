@@ -32,72 +32,70 @@ vdd_dco, vss_dco: the ring, its code receivers and tap inverters, in a deep n-we
 
 Each figure names the run that made it and whether it comes from the schematic or the model. No block has been
 drawn yet, so nothing here is from an extracted layout. The ss corner is 1.71 V and 125 C with high resistance and
-capacitance, the ff corner 1.89 V and -40 C with low ones. Run C is the clean-clone run of `.ci/run` at commit
-ee3e509 with an empty HOME, which ended `SIGNOFF OPEN` with every failure on the pending list. Every figure below
-comes from it, except the drift rows. Run D is `signoff sim signoff/obeclk.toml drift --corner C` at commit
-2931d74, one corner at a time.
+capacitance, the ff corner 1.89 V and -40 C with low ones. Run F is the clean-clone run of `.ci/run` at commit
+f2ed578 with an empty HOME, which ended `SIGNOFF OPEN` with every failure on the pending list. Every figure below
+comes from it. Its closed-loop decks, phases bench and kick bench feed every supply pin through the estimated
+package and bond network, with the ring on its own pins behind its supply filter.
 
-| Figure | Specification | tt | ss | ff | Source and run |
+| Figure | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band, fine full | at most 560 MHz | 347.8 MHz | 244.8 MHz | 500.4 MHz | schematic, DCO bench, run C |
-| highest frequency, fastest band, fine zero | at least 720 MHz | 946.8 MHz | 761.4 MHz | 1186.9 MHz | schematic, DCO bench, run C |
-| least overlap of adjacent bands | at least 20% | 47.6% | 34.6% | 60.1% | schematic, DCO bench, run C (27.7% at ss and -40 C, `make crossings`) |
-| largest band step over the pairs that reach 560 to 720 MHz, -40 C / 125 C | at most 192 fine codes | 134.1 / 118.3 | 184.5 / 161.4 | 96.2 / 87.4 | schematic, band bench, run C |
-| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 23.8 ns | 33.7 ns | 14.7 ns | schematic, DCO bench, run C |
-| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 1.89 ps | 2.73 ps | 1.29 ps | schematic, DCO bench, run C |
-| phase spacing error under mismatch, 30 samples | at most 10 ps | 5.89 ps | | | schematic, phases bench (tt only), run C |
-| TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench, run C |
-| wander over the last 64 cycles of the settling run | at most 150 ps | 22.9 ps | 44.9 ps | 29.4 ps | schematic and fitted ring, loop bench, run C |
-| count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench, run C |
-| error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 200 ps | 199.6 ps | 199 ps | schematic, loop bench, run C |
-| residual of a 200 ps error after ten cycles | at most 75% | 55.1% | 52.6% | 40.0% | schematic, loop bench, run C |
-| power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.18 mW | 6.07 mW | 8.80 mW | schematic, loop bench, run C |
-| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.78 mV | 3.61 mV | 8.50 mV | schematic, loop bench, run C |
-| model against the settling run, RMS difference after the quarter-period step | at most 20% | 8.55% | 5.07% | 9.42% | model and schematic, loop bench, run C |
-| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 5.93% | 3.55% | 6.69% | model and schematic, loop bench, run C |
-| bandwidth | 1.5 to 3 MHz | 1.81 MHz | 1.85 MHz | 1.54 MHz | model, model bench, run C |
-| peaking | at most 2 dB | 1.01 dB | 0.82 dB | 0.81 dB | model, model bench, run C |
-| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.25 ps | 7.89 ps | 8.50 ps | model, estimate, model bench, run C |
-| lock from reset over band placements | at most 20 us | 16.0 us | 16.0 us | 16.0 us | model, model bench, run C |
-| calibration from the reset supply code | at most 200 us | 19.8 us | 38.3 us | 42.3 us | model, model bench, run C |
-| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 121.3 ps | 106.3 ps | 103.0 ps | model on tables at -40 C, 125 C and a middle temperature, drift bench, run D |
-| spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 0.56 dB | 1.03 dB | 0.56 dB | model on tables at -40 C, 125 C and a middle temperature, drift bench, run D |
+| lowest frequency, slowest band, fine full | at most 560 MHz | 339.8 MHz | 239.4 MHz | 488.4 MHz | schematic, DCO bench |
+| highest frequency, fastest band, fine zero | at least 720 MHz | 910.3 MHz | 730.9 MHz | 1145.0 MHz | schematic, DCO bench |
+| least overlap of adjacent bands | at least 20% | 48.9% | 35.4% | 61.4% | schematic, DCO bench |
+| largest band step over the pairs that reach 560 to 720 MHz, -40 C / 125 C | at most 192 fine codes | 139.3 / 124.3 | 188.2 / 162.4 | 102.9 / 88.1 | schematic, band bench |
+| start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 21.7 ns | 34.8 ns | 15.2 ns | schematic, DCO bench |
+| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 0.49 ps | 0.22 ps | 0.34 ps | schematic, DCO bench |
+| phase spacing error under mismatch, 30 samples | at most 10 ps | 9.84 ps | | | schematic, phases bench (tt only) |
+| TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench |
+| ring phase moved by the largest converter event | at most 1 ps | 0.40 ps | 0.34 ps | 0.34 ps | schematic, kick bench |
+| the same at clk0, and at the ring with 3 nH pins | | 0.56 / 0.50 ps | 0.40 / 0.45 ps | 0.45 / 0.38 ps | schematic, kick bench |
+| wander over the last 64 cycles of the settling run | at most 150 ps | 44.0 ps | 37.4 ps | 30.0 ps | schematic and fitted ring, loop bench |
+| count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench |
+| error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 198.7 ps | 202.4 ps | 196.7 ps | schematic, loop bench |
+| residual of a 200 ps error after ten cycles | at most 75% | 41.6% | 31.2% | 45.8% | schematic, loop bench |
+| power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.08 mW | | | schematic, loop bench |
+| TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.15 mV | 4.06 mV | 6.14 mV | schematic, loop bench |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 5.76% | 5.09% | 3.90% | model and schematic, loop bench |
+| model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 4.02% | 11.10% | 4.80% | model and schematic, loop bench |
+| bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.91 MHz | 1.61 MHz | model, model bench |
+| peaking | at most 2 dB | 0.92 dB | 0.97 dB | 0.94 dB | model, model bench |
+| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.43 ps | 8.24 ps | 8.65 ps | model, estimate, model bench |
+| lock from reset over band placements | at most 20 us | 16.07 us | 16.04 us | 16.04 us | model, model bench |
+| calibration from the reset supply code | at most 200 us | 19.2 us | 36.6 us | 41.5 us | model, model bench |
+| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 118.5 ps | 100.1 ps | 100.8 ps | model on tables at three temperatures, drift bench (missed) |
+| spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 1.87 dB | 2.79 dB | 0.84 dB | model on tables at three temperatures, drift bench (missed) |
 
-Run C took 36.5 minutes of wall time and 218 CPU-minutes on the project's 8-core machine (build and tests about
-1 minute, the specification check 27.9 minutes, the faults check 7.6). Its benches took these wall minutes:
+Three rows are met with little margin since the ring's supply filter and the off-plate pull-downs came in: the
+phase spacing under mismatch (9.84 ps in sample 24, 5.89 ps in the clean-clone run before them), the band step at
+ss and -40 C (188.2 codes against 184.5) and the highest frequency at ss (730.9 MHz against 761.4). The drift row
+is missed because each two-cycle band probe now moves the ring's phase by 22 to 44 ps (the model bench's probe
+leads, -44 to -14 ps over the corners), which the model adds when a probe ends. With the leads at zero the same
+logic gave 82.0, 70.1 and 72.0 ps (see the design failure notes).
+
+Run F took 61.5 minutes of wall time and 432 CPU-minutes on the project's 8-core machine (the specification check
+51.6 minutes, the faults check 8.4), over the 60 minutes that CI is held to. Its benches took these wall minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (presets, settling run, ten-cycle pair beside it) | 21.5 (2.0, 19.5, 6.7) | 19.4 (1.8, 17.6, 6.2) | 23.1 (2.0, 21.1, 7.6) |
-| model | 5.5 | 5.7 | 6.4 |
-| DCO | 3.8 | 2.4 | 2.4 |
-| band, -40 C / 125 C | 3.0 / 2.6 | 2.0 / 1.8 | 5.1 / 3.7 |
-| TDC and converter, -40 C / 125 C | 4.5 / 4.0 | 4.0 / 3.9 | 4.6 / 4.1 |
+| loop (presets, settling run, ten-cycle pair beside it) | 36.5 (3.6, 32.9, 12.7) | 34.0 (4.0, 29.9, 12.5) | 40.1 (4.0, 36.1, 14.9) |
+| model | 16.3 | 16.3 | 9.4 |
+| drift | 12.4 | 7.8 | 10.6 |
+| kick | 5.7 | 6.2 | 6.0 |
+| DCO | 3.4 | 3.4 | 4.0 |
 | phases, each of 30 samples | 0.2 | | |
 
-`signoff run -j 5` runs five benches at once. Sampled every 10 s, 12 to 18 simulators ran in the first ten
-minutes, while the three loop benches made their presets beside the model benches, 4 to 7 from then until the
-loop benches ended, and 1 to 3 in the faults check. The first clean-clone run of the signed loop took 129 minutes
-and 630 CPU-minutes and failed. The cuts are the registers loaded on a bench-only load clock before the first
-reference edge, the ten-cycle runs beside the settling run, a settling run of 103 cycles in place of 120, the loop
-bench's presets side by side, the TDC table's sweep made once in each bench and its window scan in decks side by
-side, and the model bench's ring, converter and TDC chains at once in three simulator slots. KLU stays in the
-whole-deck runs only, and device bypass was taken out (see the design failure notes).
+`signoff run -j 5` runs five benches at once. Sampled every 10 s, 12 to 20 simulators ran from the second to the
+twentieth minute, while the three loop benches ran beside the model benches, 5 to 9 from then to the end of the
+specification check, and 2 to 6 in the faults check. On the same commits the
+loop bench at tt alone took 16.2 minutes (settling run 15.0, ten-cycle pair 3.7), so most of the growth from the
+36.5 minutes of run C at ee3e509 is the loop benches slowed by the drift, kick and model benches beside them, on top
+of the drift and kick benches' own CPU time (12 to 17 and about 7 CPU-minutes a corner in single runs). Random jitter and in-band phase noise are estimates from
+the loop model with ring noise from impulse sensitivity and .noise and the TDC quantisation, never the jitter of a
+noiseless run. Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which
+`make check` prints at its end.
 
-On the unchanged code the loop bench at tt (`signoff sim signoff/obeclk.toml loop --corner tt` at commit
-7ccc1b7, schematic) gave a wander of 25.0 ps, a residual of 39.7%, 7.27 mW, a supply spread of 7.96 mV and
-agreements of 5.3% and 10.0%. Those runs started the loop on a vtdc that the reset supply code had lifted by about
-35 mV, and the band bank and the model's TDC alignment have changed since, so the figures above moved (see the
-failure notes). The drift rows come from the drift bench, which measures the ring, TDC and converter tables at
--40 C, 125 C and a temperature between them, and the model bench no longer prints them. In run D the drift bench
-took 5.4, 5.5 and 7.6 minutes and 13.7, 12.0 and 17.3 CPU-minutes at tt, ss and ff on a machine with other
-runs beside it, up to three simulators at once and the drift cases on three threads. Random jitter
-and in-band phase noise are estimates from the loop model with ring noise from impulse sensitivity and .noise and
-the TDC quantisation, never the jitter of a noiseless run. Rows not met, and parts not built yet, are listed with
-their reasons in `signoff/pending`, which `make check` prints at its end.
-
-`doc/dco_tuning_corners.png` holds the tuning curves at tt, ss and ff of the trimmed band bank,
-`doc/lock_transient_tt.png` the settling run's lock transient at tt from an earlier revision, and
+`doc/dco_tuning_corners.png` holds the tuning curves at tt, ss and ff of the trimmed band bank before the supply
+filter, `doc/lock_transient_tt.png` the settling run's lock transient at tt from an earlier revision, and
 `doc/phase_noise_tt.png` the estimated phase noise at tt by source.
 
 ## Use
