@@ -353,7 +353,7 @@ with 3 nH pins. The deep n-well's junctions are linear capacitors of the kit's v
 p-well and 3.5 pF to the substrate), because the kit's diodes of this area stopped the runs with a time step too
 small and let two runs' edges walk 0.66 ps apart.
 
-.. list-table:: Kick bench, schematic (``signoff sim signoff/obeclk.toml kick``, band 19 fine 69 before the off-plate pull-downs, commit ce5b10f)
+.. list-table:: Kick bench, schematic (clean-clone sign-off run at commit f2ed578, band 17 fine 155 at tt, band 5 fine 135 at ss and band 40 fine 119 at ff, 617 to 622 MHz)
    :header-rows: 1
 
    * - Figure
@@ -362,24 +362,32 @@ small and let two runs' edges walk 0.66 ps apart.
      - ff
    * - ring phase, 2 nH pins (row supply_kick, at most 1 ps)
      - 0.40 ps
-     - 0.32 ps
-     - 0.40 ps
+     - 0.34 ps
+     - 0.34 ps
    * - clk0
-     - 0.76 ps
-     - 1.28 ps
-     - 0.65 ps
+     - 0.56 ps
+     - 0.40 ps
+     - 0.45 ps
    * - ring phase, 3 nH pins
-     - 0.49 ps
-     - 0.31 ps
-     - 0.44 ps
+     - 0.50 ps
+     - 0.45 ps
+     - 0.38 ps
    * - null floor
-     - 0 ps
      - 0.00002 ps
-     - 0.0002 ps
+     - 0.00006 ps
+     - 0.000001 ps
    * - change at half the step
      - 0.001 ps
-     - 0.0002 ps
-     - 0.004 ps
+     - 0.001 ps
+     - 0.036 ps
+   * - drop across the ring's filter
+     - 19.6 mV
+     - 19.5 mV
+     - 20.9 mV
+
+Before the off-plate pull-downs, at band 19 fine 69 at every corner (commit ce5b10f), the bench gave 0.40, 0.32
+and 0.40 ps at the ring and 0.76, 1.28 and 0.65 ps at clk0. Taken as a peak in quadrature with the jitter row's
+8.43 ps at tt, a kick of 0.56 ps at clk0 adds 0.02 ps, so the loop model does not add the kick event by event.
 
 The decoupling takes 0.114 mm2 of thin-oxide gate (three blocks of 300 pF, 38000 um2 each) and about 520 um2 of
 resistor, and the ring's deep n-well is 240 um square, before layout overhead.
