@@ -832,8 +832,8 @@ small numerical models of the network. Its figures below are estimates, not benc
        moves by the pin's own and mutual inductance (about 0.9 nH) times di/dt, so the ring's phase moves by about
        1.7 ps even with the supply tanks damped.
      - A series resistor in the ring's supply ahead of the ring's own decoupling.
-     - Row supply_kick in the kick bench: 0.40, 0.32 and 0.40 ps at tt, ss and ff (schematic, commit ce5b10f), with
-       the ring's 10 Ohm filter and 300 pF decoupling.
+     - Row supply_kick in the kick bench: 0.40, 0.34 and 0.34 ps at tt, ss and ff (schematic, clean-clone run at
+       commit f2ed578), with the ring's 10 Ohm filter and 300 pF decoupling.
    * - 69
      - high
      - Damping the package tanks alone leaves the kick above 1 ps, because the first half-cycle of the tank carries
