@@ -49,6 +49,8 @@ package and bond network, with the ring on its own pins behind its supply filter
 | TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench |
 | ring phase moved by the largest converter event | at most 1 ps | 0.40 ps | 0.34 ps | 0.34 ps | schematic, kick bench |
 | the same at clk0, and at the ring with 3 nH pins | | 0.56 / 0.50 ps | 0.40 / 0.45 ps | 0.45 / 0.38 ps | schematic, kick bench |
+| ring's phase against the static table after a band probe of one / two cycles, toward the faster band | | -31.5 / -43.8 ps | -37.8 / -35.4 ps | -18.2 / -22.0 ps | schematic, probe deck of the model bench |
+| the same toward the slower band | | -33.6 / -30.2 ps | -14.1 / -24.4 ps | -24.5 / -25.3 ps | schematic, probe deck of the model bench |
 | wander over the last 64 cycles of the settling run | at most 150 ps | 44.0 ps | 37.4 ps | 30.0 ps | schematic and fitted ring, loop bench |
 | count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench |
 | error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 198.7 ps | 202.4 ps | 196.7 ps | schematic, loop bench |
