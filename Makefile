@@ -35,9 +35,10 @@ test: build
 
 check: test signoff
 
-# signoff counts a bench as one core. The loop benches run about two simulators each, the model and drift benches
-# three and the kick bench two, so five benches at a time keep about eight simulators running.
-SIGNOFF_JOBS ?= 5
+# signoff counts a bench as one core. The loop benches run three or four simulators each while their ten-cycle
+# runs last and two after, the model and drift benches three and the kick bench two. Four benches at a time ran
+# 9 to 15 simulators for the first quarter hour and 3 to 10 after, and took 376 CPU-minutes against 432 with five.
+SIGNOFF_JOBS ?= 4
 
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \

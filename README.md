@@ -74,27 +74,29 @@ is missed because each two-cycle band probe now moves the ring's phase by 22 to 
 leads, -44 to -14 ps over the corners), which the model adds when a probe ends. With the leads at zero the same
 logic gave 82.0, 70.1 and 72.0 ps (see the design failure notes).
 
-Run F took 61.5 minutes of wall time and 432 CPU-minutes on the project's 8-core machine (the specification check
-51.6 minutes, the faults check 8.4), over the 60 minutes that CI is held to. Its benches took these wall minutes:
+Run F took 61.5 minutes of wall time and 432 CPU-minutes on the project's 8-core machine with `signoff run -j 5`
+(the specification check 51.6 minutes, the faults check 8.4), with 12 to 20 simulators from the second to the
+twentieth minute, while the three loop benches ran beside the model benches. Run G is a clean-clone run of
+commit 30a51d3 with `signoff run -j 4`, which CI now uses (empty HOME): it ended `SIGNOFF OPEN` with the
+same figures in 59.7 minutes and 376 CPU-minutes (specification check 49.75 minutes, faults check 8.5), with 9 to
+15 simulators for the first quarter hour and 3 to 10 after it. That is inside CI's 60 minutes by 18 seconds, so
+the drift and kick benches' CPU still has to be paid for by a cut. Run G's benches took these wall minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (presets, settling run, ten-cycle pair beside it) | 36.5 (3.6, 32.9, 12.7) | 34.0 (4.0, 29.9, 12.5) | 40.1 (4.0, 36.1, 14.9) |
-| model | 16.3 | 16.3 | 9.4 |
-| drift | 12.4 | 7.8 | 10.6 |
-| kick | 5.7 | 6.2 | 6.0 |
-| DCO | 3.4 | 3.4 | 4.0 |
+| loop (presets, settling run, ten-cycle pair beside it) | 25.7 (2.5, 23.2, 9.9) | 24.8 (2.1, 22.6, 9.7) | 29.2 (2.8, 26.3, 11.3) |
+| model | 11.2 | 5.8 | 5.3 |
+| drift | 7.7 | 6.7 | 10.2 |
+| kick | 5.6 | 5.6 | 6.0 |
+| DCO | 3.3 | 3.1 | 3.4 |
 | phases, each of 30 samples | 0.2 | | |
 
-`signoff run -j 5` runs five benches at once. Sampled every 10 s, 12 to 20 simulators ran from the second to the
-twentieth minute, while the three loop benches ran beside the model benches, 5 to 9 from then to the end of the
-specification check, and 2 to 6 in the faults check. On the same commits the
-loop bench at tt alone took 16.2 minutes (settling run 15.0, ten-cycle pair 3.7), so most of the growth from the
-36.5 minutes of run C at ee3e509 is the loop benches slowed by the drift, kick and model benches beside them, on top
-of the drift and kick benches' own CPU time (12 to 17 and about 7 CPU-minutes a corner in single runs). Random jitter and in-band phase noise are estimates from
-the loop model with ring noise from impulse sensitivity and .noise and the TDC quantisation, never the jitter of a
-noiseless run. Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which
-`make check` prints at its end.
+On the same code the loop bench at tt alone took 16.2 minutes (settling run 15.0, ten-cycle pair 3.7), so the
+growth from the 36.5 minutes of run C at ee3e509 is mostly the loop benches slowed by the benches beside them, on
+top of the drift and kick benches' own CPU time (12 to 17 and about 7 CPU-minutes a corner in single runs).
+Random jitter and in-band phase noise are estimates from the loop model with ring noise from impulse sensitivity and
+.noise and the TDC quantisation, never the jitter of a noiseless run. Rows not met, and parts not built yet, are
+listed with their reasons in `signoff/pending`, which `make check` prints at its end.
 
 `doc/dco_tuning_corners.png` holds the tuning curves at tt, ss and ff of the trimmed band bank before the supply
 filter, `doc/lock_transient_tt.png` the settling run's lock transient at tt from an earlier revision, and
