@@ -1020,6 +1020,39 @@ Before these runs the bench printed the step of a one-period run at code m start
 alone gave 100 ps, whatever level the converter held there, and counted edges from 5.5 ns after the rising edge
 without keying them to tap 0. Its errors were 0.10 to 0.80%.
 
+Phase selector and TDC floorplan
+--------------------------------
+
+The selector and the TDC are drawn as two cells, ``phase_select`` and ``tdc``, by one klayout.db script
+(``layout/phase_detector.py``) from the kit's devices. The selector abuts the TDC's entry end, so the selector's
+``out`` meets the TDC's ``start`` on a single first-metal wire under 5 um long.
+
+The TDC is three rows. Chain a lies in the top row and chain b in the bottom row, each with its entry cells, its
+keepers and its dither loads at the left end and cells 0 to 8 at one pitch to the right. The middle row holds the
+eight bits, bit k on the pitch of cell k, so its two inputs reach cells a(k) and b(k) over equal wires of about
+3 um. Chain b is chain a mirrored about the middle row's centre line, so every cell of either chain sees the same
+wire to its sampler and the same neighbours. The bits alternate their inputs (b, a for even bits and a, b for odd
+bits), which is drawn as a crossing of the two input wires in the even bits and none in the odd bits, with both
+wires the same length in both forms. The last cells a8 and b8 are loads that keep the end of each chain like its
+middle.
+
+Both chain rows sit in one n-well strip each at vtdc, which holds the cells' lvt PMOS, the keepers' PMOS and the
+dither loads' PMOS capacitors. The bits, the start splitter and the clock inverters sit in the vdd n-well of the
+middle row. vtdc enters at the left end on a second-metal strap of 2 um along each chain row over its sources, vdd
+on a second-metal strap along the middle row, and vss on first metal along each row's outer edge with substrate
+taps every 10 um. The two vtdc straps join at the left end, where the converter's output arrives.
+
+The start splitter and the first entry pair sit at the left end of the middle row, between the two chains. The two
+dither loads of each chain sit on the wire from entry pair 2 into cell 0 (a_in and b_in), the same two loads on
+both chains in the same place, so the dither adds the same delay to both inputs of every sampler. The sampling
+clock's two inverters sit at the left end of the middle row and drive a second-metal spine along the bits.
+
+The selector's eight legs lie in a row, tap0 to tap7 entering on second metal along the top edge and sel0 to sel7
+along the bottom edge. The common node is a first-metal bus along the legs into the restore inverter at the right
+end, followed by the output gate at the edge that abuts the TDC. The reference enters the selector's closing delay
+and the TDC's clock inverters on separate pins, which the analog top joins. Every port is labelled on metal in the
+top cell of its layout.
+
 Crossings
 ---------
 
