@@ -239,14 +239,9 @@ write_deck() {
     fi
     echo ".model logic_model d_cosim(simulation=\"$cosim\" delay=0.7n)"
     echo ".ic v(vtdc)=$vtdc_start"
-    # The whole deck takes KLU, without which the ss ten-cycle run's operating point failed gmin and source
-    # stepping. The others take the default solver, because KLU aborted the tt settling run with a double free
-    # under sign-off's environment. Device bypass stays off, because at ff it lifted vtdc by 4 to 5 mV before the
-    # first reference edge.
-    case $kind in
-      whole) echo ".options method=trap xtrtol=7 klu" ;;
-      *) echo ".options method=trap xtrtol=7" ;;
-    esac
+    # KLU, without which the ss ten-cycle run's operating point failed gmin and source stepping. Device bypass
+    # stays off, because at ff it lifted vtdc by 4 to 5 mV before the first reference edge.
+    echo ".options method=trap xtrtol=7 klu"
     echo ".control"
     echo "set num_threads=1"
     echo "tran $step $stop 0 $step"
@@ -260,18 +255,9 @@ write_deck() {
   } > "$folder/deck.sp"
 }
 
-# ngspice 45 sometimes ends a closed-loop deck just after its initial transient solution with glibc's "double
-# free detected" and SIGABRT, and the same deck then runs through by hand. Such a run is made once more, its
-# log kept beside the new one, and counted in the bench's figures. Any other failure ends the bench.
 simulate() {
   local folder=$1 status=0
   (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
-  if [ "$status" -eq 134 ] && grep -q 'double free detected' "$folder/ngspice.log" && [ ! -e "$folder/aborted.log" ]; then
-    mv "$folder/ngspice.log" "$folder/aborted.log"
-    echo "loop: ngspice aborted on a double free in $folder, running it once more" >&2
-    status=0
-    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
-  fi
   [ "$status" -eq 0 ] || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
   if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/ngspice.log" | grep -qv '^Error: measure'; then
     echo "loop: ngspice reported an error, see $folder/ngspice.log" >&2
@@ -343,18 +329,14 @@ case $mode in
     write_deck "$run_dir/tencycle" whole $spacing_offset "$tencycle_stop" 30p \
       "$loop_nets $start_nets $count_nets $logic_nets"
     write_deck "$run_dir/tencycle_reference" whole 0 "$tencycle_stop" 30p "$loop_nets $start_nets $logic_nets"
-    # Three simulators at once beside the TDC table that may still run: the settling run and both ten-cycle
-    # runs. The model's block runs, one deck at a time, follow the ten-cycle runs.
+    # The settling run beside one chain of the ten-cycle run, its twin and the model's block runs, with the TDC
+    # table's window scan beside that chain while it lasts: three simulators at most, two for most of the run.
     timed "$run_dir/settling" &
     settling_job=$!
-    timed "$run_dir/tencycle" &
-    tencycle_job=$!
-    timed "$run_dir/tencycle_reference" &
-    twin_job=$!
 
     status=0
-    wait $tencycle_job || status=1
-    wait $twin_job || status=1
+    timed "$run_dir/tencycle" || status=1
+    [ $status -ne 0 ] || timed "$run_dir/tencycle_reference" || status=1
     [ -z "$tdc_job" ] || wait $tdc_job || { echo "loop: the model's TDC table failed at $SIGNOFF_CORNER, see $run_dir/model/tdc" >&2; status=1; }
     [ $status -ne 0 ] || model_parameters || status=1
     wait $settling_job || status=1
@@ -386,7 +368,7 @@ case $mode in
       --a 'v(ca0)' --a 'v(ca1)' --a 'v(ca2)' --a 'v(ca3)' --a 'v(ca4)' \
       --b 'v(cb0)' --b 'v(cb1)' --b 'v(cb2)' --b 'v(cb3)' --b 'v(cb4)' --vdd "$vdd" --cycles 10 --aperture-ps 100
     "$measure" power "$tencycle" --ref 'v(ref_pad)' --current 'i(vana)' --current 'i(vana_dco)' --vdd "$vdd" --cycles 8
-    echo "tencycle_minutes = $(sort -n "$run_dir/tencycle/minutes" "$run_dir/tencycle_reference/minutes" | tail -1)"
+    echo "tencycle_minutes = $(awk '{ sum += $1 } END { printf "%.1f", sum }' "$run_dir/tencycle/minutes" "$run_dir/tencycle_reference/minutes")"
     echo "model_minutes = $(cat "$run_dir/model/minutes")"
 
     # model on the runs' own registers, start vtdc and ring start: the settling run over 1 us from the ring's
@@ -419,6 +401,5 @@ esac
 echo "preset_band = $band"
 echo "preset_fine = $fine"
 echo "preset_supply_code = $supply_code"
-echo "aborted_reruns = $(find "$run_dir" -name aborted.log | wc -l)"
 echo "run_minutes = $(minutes_since "$started")"
 [ -z "$start_failed" ] || exit 1

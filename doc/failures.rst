@@ -376,6 +376,19 @@ Settling run aborted on the default solver too
    aborts this way once more, keeps the aborted log beside the new one, and prints the count as
    ``aborted_reruns``. A second abort of the same deck fails the bench.
 
+Settling run at ss failed after its rerun
+   In a clean-clone run on another machine of the same kind, ngspice failed in the ss settling run even with
+   the rerun, which left every loop row at ss without a figure (only the bench's message was seen, not the
+   ngspice log). Valgrind on the first nanosecond of the ss settling deck found the cause: the shim that
+   ngspice's vlnggen links into the cosimulated logic keeps its VerilatedContext in a unique_ptr that is freed
+   when the setup function returns, while the model goes on using it (the first read was the context's mutex
+   in the logic's $fopen, in the initial block). The heap block was reused by ngspice, so whether a run
+   aborted depended on the allocation pattern and not on the solver. The logic is now linked with the
+   project's own shim (tb/cosim_shim.cpp), which keeps the context as long as the model, and valgrind on
+   the first nanosecond of the tt settling deck shows no invalid access with it. It still reports conditional
+   jumps on memory that the d_cosim code model itself reallocates without setting, inside ngspice's
+   digital.cm, which reads no freed memory. Every closed-loop deck takes KLU again and the rerun is gone.
+
 Device bypass lifted vtdc at ff
    With ``.options bypass=1`` the ff settling deck's vtdc rose from 1.0508 to 1.0555 V by 2 ns, before any
    reference edge, and kept a 4 to 5 mV offset over 300 ns, while the same deck with bypass off stayed at

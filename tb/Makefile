@@ -31,15 +31,26 @@ reset:
 	@$(VVP) -n $(BUILD)/reset_test.vvp | tee $(BUILD)/reset_test.log | grep -v 'finish called'
 	@grep -q '^reset_unknowns = 0$$' $(BUILD)/reset_test.log
 
-# vlnggen names the library after the first argument ending in .v, so the top is linked under that name
+# the logic for d_cosim, built here rather than by vlnggen, whose shim frees the model's context (tb/cosim_shim.cpp)
+VERILATOR   ?= verilator
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
+COSIM_MODEL := $(COSIM)/model
+
 cosim: $(COSIM)/obeclk_cosim.so
 
-$(COSIM)/obeclk_cosim.so: obeclk_cosim.sv $(RTL)
+$(COSIM)/obeclk_cosim.so: obeclk_cosim.sv cosim_shim.cpp $(RTL)
+	test -f $(NGSPICE_SRC)/ngspice/cosim.h
 	rm -rf $(COSIM)
 	mkdir -p $(COSIM)
-	ln -s $(abspath obeclk_cosim.sv) $(COSIM)/obeclk_cosim.v
-	cd $(COSIM) && $(NGSPICE) vlnggen -- -Wno-fatal --top-module obeclk_cosim $(COSIM)/obeclk_cosim.v $(RTL)
-	test -f $@
+	$(VERILATOR) -Wno-fatal --top-module obeclk_cosim --prefix Vlng --Mdir $(COSIM_MODEL) --cc --build -CFLAGS -fpic \
+	  obeclk_cosim.sv $(RTL) > $(COSIM)/verilator.log
+	inputs=$$(sed -n 's/.*VL_IN[0-9]*(&inputs,\([0-9]*\),0);.*/\1/p' $(COSIM_MODEL)/Vlng.h); \
+	outputs=$$(sed -n 's/.*VL_OUT[0-9]*(&outputs,\([0-9]*\),0);.*/\1/p' $(COSIM_MODEL)/Vlng.h); \
+	test -n "$$inputs" && test -n "$$outputs" && \
+	$(CXX) -O2 -fpic -c cosim_shim.cpp -o $(COSIM)/cosim_shim.o -I$(COSIM_MODEL) -I$(NGSPICE_SRC) \
+	  -I$$($(VERILATOR) --getenv VERILATOR_ROOT)/include -I$$($(VERILATOR) --getenv VERILATOR_ROOT)/include/vltstd \
+	  -DINPUT_BITS=$$((inputs + 1)) -DOUTPUT_BITS=$$((outputs + 1))
+	$(CXX) -shared -o $@ $(COSIM)/cosim_shim.o $(COSIM_MODEL)/Vlng__ALL.a $(COSIM_MODEL)/libverilated.a -pthread
 
 clean:
 	rm -rf $(BUILD) $(COSIM)
