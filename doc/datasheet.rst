@@ -716,7 +716,8 @@ corner (band, fine code, oscillator gain, band step, the vtdc of a 100 ps step a
 Beside the presets it runs the TDC table's sweep on a vtdc source, once, and writes DITHER_WEIGHT with the
 least-squares slope of its dither shares against d, because the runs at 6.25 hold the weight at its preset. The
 table's window scan then runs at the vtdc of the sweep's 100 ps step, beside the decks, for the model's comparison.
-The settling run and the two ten-cycle runs start side by side once the presets are known:
+Once the presets are known the settling run starts, beside one chain of the ten-cycle run, its twin and the
+model's block runs, so the bench runs two simulators for most of its time:
 
 - The settling run has the ring and counter behavioural, fitted to the corner's transistor ring with its buffers
   and counter connected, and the selector, TDC, converter, output buffers and reference buffer in transistors. It
@@ -749,7 +750,10 @@ With the ring's supply filter, both domains' decoupling and the off-plate pull-d
 (``signoff sim signoff/obeclk.toml loop --corner tt`` at commit 7398fc5, schematic and fitted ring, on a machine
 shared with other runs) gave a wander of 43.95 ps, a residual of 41.6%, no count errors, 7.08 mW, a TDC supply
 spread of 5.15 mV and agreements of 5.76% and 4.02%, in 16.2 minutes (presets 1.2, settling run 15.0, ten-cycle
-pair 3.7). The preset code was band 17 at fine code 109, and the transistor ring's supply sensitivity read
+pair 3.7). With the project's own cosimulation shim and KLU back in every closed-loop deck, the same bench at
+commit 575ca6d gave a wander of 43.78 ps, a residual of 41.6%, a first error of 198.7 ps, no count errors,
+7.08 mW, 5.15 mV and agreements of 5.57% and 4.02%, in 13.5 minutes (presets 1.3, settling run 12.2, the two
+ten-cycle runs one after the other 9.4) on a machine shared with other runs. The preset code was band 17 at fine code 109, and the transistor ring's supply sensitivity read
 1099.8 ppm/mV against 1102.3 for the fitted ring. On the package network before any on-chip decoupling the same
 bench gave 30.1 ps, 44.9%, 7.17 mW, 5.81 mV, 8.91% and 2.82% at tt, and the main ground moved by -156 to +173 mV
 in the settling run. The phases bench at tt gave 6.41 to 6.54 ps over its first three mismatch samples at commit
@@ -782,8 +786,8 @@ let vtdc rise about 35 mV on the reset supply code, so its figures moved: wander
 drift 2.4 against -4.4 mV, and the ten-cycle residual 29.9 against 39.7% (see Design failures). KLU and bypass
 alone move the wander by about 3 ps and the residual by about 2 points. At ff the bench took 12.8 minutes and
 29.1 CPU-minutes (settling run 10.9, ten-cycle pair 3.7) against 21.1 and 46.4 for the unchanged code on the same
-machine, and the settling run's agreement with the model reads 26.0% against 11.5% (see Design failures). KLU
-and device bypass were later taken out of the closed-loop decks (see Design failures), and the model's TDC was
+machine, and the settling run's agreement with the model reads 26.0% against 11.5% (see Design failures). Device
+bypass was later taken out of the closed-loop decks, and KLU for a time (see Design failures), and the model's TDC was
 mended for a start edge inside the chain's insertion delay, so the figures of the clean-clone sign-off run in the
 README replace these.
 
@@ -1027,31 +1031,37 @@ The selector and the TDC are drawn as two cells, ``phase_select`` and ``tdc``, b
 (``layout/phase_detector.py``) from the kit's devices. The selector abuts the TDC's entry end, so the selector's
 ``out`` meets the TDC's ``start`` on a single first-metal wire under 5 um long.
 
-The TDC is three rows. Chain a lies in the top row and chain b in the bottom row, each with its entry cells, its
-keepers and its dither loads at the left end and cells 0 to 8 at one pitch to the right. The middle row holds the
-eight bits, bit k on the pitch of cell k, so its two inputs reach cells a(k) and b(k) over equal wires of about
-3 um. Chain b is chain a mirrored about the middle row's centre line, so every cell of either chain sees the same
-wire to its sampler and the same neighbours. The bits alternate their inputs (b, a for even bits and a, b for odd
-bits), which is drawn as a crossing of the two input wires in the even bits and none in the odd bits, with both
-wires the same length in both forms. The last cells a8 and b8 are loads that keep the end of each chain like its
-middle.
+The TDC is three rows. Chain a lies in the top row and chain b in the bottom row, each with both of its entry
+cells, its keepers and its dither loads at the left end and cells 0 to 8 at one pitch to the right. The middle row
+holds the eight bits, bit k on the pitch of cell k. Each bit is a narrow column, with the latch and the output
+inverter above the sampler, so the pitch and with it the wire on every chain node stay as small as the bit allows.
+The sampler's input pair sits on the middle row's centre line, and its two inputs reach cells a(k) and b(k) in the
+same layer over wires of equal length and via count. The bits alternate their inputs (b, a for even bits and a, b
+for odd bits), which is drawn by mirroring the input pair in alternate bits, never by crossing the wires. Chain b is
+chain a mirrored about the centre line, and the clock spine and the vdd strap are clear of both input channels. The
+last cells a8 and b8 are loads that keep the end of each chain like its middle.
 
 Both chain rows sit in one n-well strip each at vtdc, which holds the cells' lvt PMOS, the keepers' PMOS and the
-dither loads' PMOS capacitors. The bits, the start splitter and the clock inverters sit in the vdd n-well of the
-middle row. vtdc enters at the left end on a second-metal strap of 2 um along each chain row over its sources, vdd
-on a second-metal strap along the middle row, and vss on first metal along each row's outer edge with substrate
-taps every 10 um. The two vtdc straps join at the left end, where the converter's output arrives.
+dither loads' PMOS capacitors, with an n-tap to the vtdc strap at every cell pitch. The bits and the start splitter
+sit in the vdd n-well of the middle row, with an n-tap at every bit. vtdc enters at the left end on a second-metal
+strap of 2 um along each chain row over its sources, vdd on a second-metal strap along the middle row, and vss on
+first metal along each chain row's outer edge and on a rail of its own in the middle row, with substrate taps at
+every pitch. The two vtdc straps join at the left end, where the converter's output arrives.
 
-The start splitter and the first entry pair sit at the left end of the middle row, between the two chains. The two
-dither loads of each chain sit on the wire from entry pair 2 into cell 0 (a_in and b_in), the same two loads on
-both chains in the same place, so the dither adds the same delay to both inputs of every sampler. The sampling
-clock's two inverters sit at the left end of the middle row and drive a second-metal spine along the bits.
+The start splitter sits at the left end of the middle row and drives the first entry pair in the chain rows over
+two wires of equal length. The keepers' cross wires, which take a_in and b_in across the middle row, run with vss
+beside them. Each chain carries its dither loads on the wire from entry pair 2 into cell 0 (a_in and b_in), the
+same loads on both chains in the same place, so the dither adds the same delay to both inputs of every sampler. The
+dither1 load is drawn as two copies of the dither0 unit with identical plate wiring, so that their ratio is set by
+count. The sampling clock's two inverters sit at the right end of the middle row, beyond cell 8, with the TDC's ref
+pin on its right edge, and drive a second-metal spine along the bits toward the entry end, so the spine's delay
+runs against the start edge and stretches every cell alike.
 
-The selector's eight legs lie in a row, tap0 to tap7 entering on second metal along the top edge and sel0 to sel7
-along the bottom edge. The common node is a first-metal bus along the legs into the restore inverter at the right
-end, followed by the output gate at the edge that abuts the TDC. The reference enters the selector's closing delay
-and the TDC's clock inverters on separate pins, which the analog top joins. Every port is labelled on metal in the
-top cell of its layout.
+The selector's eight legs lie in a row, with tap0 to tap7 entering at one pitch along the top edge in tap order and
+a vss wire between neighbouring tap pins, and sel0 to sel7 along the bottom edge. The common node is a first-metal
+bus along the legs into the restore inverter at the right end, followed by the output gate at the edge that abuts
+the TDC. The selector's closing delay takes its ref along the bottom edge, away from the tap pins. Every port is
+labelled on metal in the top cell of its layout.
 
 Crossings
 ---------
