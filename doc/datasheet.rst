@@ -1027,9 +1027,11 @@ without keying them to tap 0. Its errors were 0.10 to 0.80%.
 Phase selector and TDC floorplan
 --------------------------------
 
-The selector and the TDC are drawn as two cells, ``phase_select`` and ``tdc``, by one klayout.db script
-(``layout/phase_detector.py``) from the kit's devices. The selector abuts the TDC's entry end, so the selector's
-``out`` meets the TDC's ``start`` on a single first-metal wire under 5 um long.
+This is the floorplan of the selector and TDC as they are to be drawn, as two cells, ``phase_select`` and ``tdc``,
+by one klayout.db script from the kit's devices, after its review (Design review, Review of the phase selector and
+TDC floorplan). The drawing is not part of this revision, so every figure in this datasheet comes from the
+schematics with their estimated wire loads. The selector abuts the TDC's entry end, so the selector's ``out`` meets
+the TDC's ``start`` on a single first-metal wire under 5 um long.
 
 The TDC is three rows. Chain a lies in the top row and chain b in the bottom row, each with both of its entry
 cells, its keepers and its dither loads at the left end and cells 0 to 8 at one pitch to the right. The middle row

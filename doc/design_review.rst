@@ -962,3 +962,87 @@ circuit simulation.
      - The gear after a hop is cleared whenever the loop is not tracking.
      - The logic test ``test_hop_gear_restart``, which fails on the logic before the change (112 of 200 cycles
        in gear).
+
+Review of the phase selector and TDC floorplan
+----------------------------------------------
+
+The floorplan of the drawn selector and TDC (datasheet, Phase selector and TDC floorplan) was given before drawing
+to a reader who had no part in it, with the schematics, the specification and the plan, and was asked for faults
+with failing cases in the matching of the two chains, the selector's common node, the vtdc strap, the samplers'
+kickback, and the reference and tap wiring. The reader made first-order estimates and ran no simulation. The
+floorplan in the datasheet is the one after the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 83
+     - medium
+     - With the cell pitch set by a bit of 27 devices, each chain node carries 1.4 to 2.6 fF of wire against the
+       0.5 fF estimated, so the step at a given vtdc grows by 10 to 20% and the shortest step at ss and 125 C
+       (69.4 ps on the schematic) nears the 86.8 ps that 720 MHz needs.
+     - Each bit is a narrow column with the latch above the sampler, and the pitch is the smallest the bit allows.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
+   * - 84
+     - medium
+     - The middle row is not symmetric about its centre line, so a difference between the paths of a and b into
+       a sampler moves the crossing early in one parity and late in the other, and the crossing of the input
+       wires in the even bits adds load to even nodes alone: code widths alternating by 3 to 5% of a step.
+     - The sampler's input pair on the centre line, both inputs in one layer with the same via count, the swap made
+       by mirroring the input pair, and the clock spine and vdd strap clear of both channels.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
+   * - 85
+     - medium
+     - The first entry pair was placed in the middle row, whose n-well is at vdd, while its lvt PMOS have their
+       body at vtdc, and the middle row had no vss rail of its own.
+     - The first entry pair in the chain rows' vtdc wells, fed over equal wires from the splitter, and a vss rail
+       in the middle row.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
+   * - 86
+     - low
+     - The vtdc wells had no taps along the chains, so a far cell's well would bounce by 100 to 200 mV on each
+       edge and lengthen the far cells by a few percent, which an extraction with one ideal well node cannot show.
+     - An n-tap to the vtdc strap at every cell pitch, n-taps at every bit in the vdd well, substrate taps at every
+       pitch. The vtdc strap itself (5 to 10 Ohm, 1 to 4 mV at the far cells) needs no change.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
+   * - 87
+     - medium
+     - A sampler's kickback (0.4 to 0.5 fC) delays every threshold from bit 1 on by about 2 ps but not bit 0,
+       whose input node carries no sampler, and with no reset on p and n each sampler leans about 2 ps toward its
+       previous decision. The window scan starts every sample from cleared latches and cannot see either.
+     - A dummy sampler on a_in and b_in, and clocked precharge of p and n.
+     - Not mended: both are circuit changes left for the next revision. Item review_floorplan in the pending
+       list.
+   * - 88
+     - medium
+     - Tap pins spread over 30 to 40 um with unmatched routes from the ring give 8 to 14 ps between taps at tt,
+       while the analog top models every tap as the same 10 fF, so no bench can see it.
+     - Tap pins at one pitch in tap order with vss between them, and top-level tap routes matched within 5 um.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list). The top-level
+       routes are not drawn either (item review_floorplan in the pending list).
+   * - 89
+     - low
+     - The clock driver and the TDC's ref pin in the crowded entry corner couple 1.5 to 3 ps into bit 0's
+       threshold, and the top-level ref wire would cross the selector's tap pins.
+     - The clock inverters at the right end beyond cell 8 with ref entering there, the selector's ref along its
+       bottom edge, and vss beside the keepers' cross wires.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
+   * - 90
+     - low
+     - The plate wire of a dither load is the same for both widths, so dither1 gives about 1.9 times dither0 and
+       a weight preset from the schematic leaves 3 to 4 ps rms at the detector.
+     - dither1 drawn as two copies of the dither0 unit, and the weight preset and the dither shares taken from
+       the extracted TDC table.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
+   * - 91
+     - high
+     - The benches probe nodes inside the TDC (chain nodes, clock, latch nodes cleared by .ic) that a flat
+       extraction names differently, so a step bench would find no vector, and a window deck whose .ic names no
+       node would run with the latches not cleared.
+     - Benches address the extracted names, and a probed node that is missing fails the bench.
+     - Not covered in this revision, which holds no drawing (item layout in the pending list).
