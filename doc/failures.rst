@@ -919,7 +919,7 @@ Drawn TDC left the loop without one reset supply code
    bench met its rows at tt and ss. The wider chain draws 0.14 to 0.15 mS from vtdc against 0.053 mS, which
    flattens the converter's vtdc against skip density: the code of a 100 ps step spread from about 1000 at ff to
    3254 at ss, against 555 to 990 before. From a reset supply code of 768 the loop model at tt never locked (step
-   230 ps); from 1536 it calibrated at tt and ff but lost lock at ss, and the bandwidth at ff, taken at the reset
-   code, fell to 1.20 MHz (1.07 MHz from 2048). The drawing therefore stays out of this revision. Its fix is a
+   230 ps); from 1536 it calibrated at tt and ff but lost lock at ss, and the bandwidth at ff fell to 1.20 MHz
+   (1.07 MHz from 2048, with calibration at ss taking 304 us). The drawing therefore stays out of this revision. Its fix is a
    converter that holds vtdc against the heavier load, or a chain that draws less, before the drawn cells go back
    into the loop.
