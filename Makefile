@@ -35,9 +35,9 @@ test: build
 
 check: test signoff
 
-# signoff counts a bench as one core. The loop benches run three or four simulators each while their ten-cycle
-# runs last and two after, the model and drift benches three and the kick bench two. Four benches at a time ran
-# 9 to 15 simulators for the first quarter hour and 3 to 10 after, and took 376 CPU-minutes against 432 with five.
+# signoff counts a bench as one core. The loop benches run up to three simulators each and two for most of their
+# time, the model and drift benches three and the kick bench two. Four benches at a time ran 9 to 12 simulators for
+# most of the first half hour and 3 to 7 after it, and took 385 CPU-minutes.
 SIGNOFF_JOBS ?= 4
 
 signoff: build

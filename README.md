@@ -30,12 +30,13 @@ vdd_dco, vss_dco: the ring, its code receivers and tap inverters, in a deep n-we
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic or the model. No block has been
-drawn yet, so nothing here is from an extracted layout. The ss corner is 1.71 V and 125 C with high resistance and
-capacitance, the ff corner 1.89 V and -40 C with low ones. Run F is the clean-clone run of `.ci/run` at commit
-f2ed578 with an empty HOME, which ended `SIGNOFF OPEN` with every failure on the pending list. Every figure below
-comes from it. Its closed-loop decks, phases bench and kick bench feed every supply pin through the estimated
-package and bond network, with the ring on its own pins behind its supply filter.
+Each figure names the run that made it and whether it comes from the schematic or the model. The drawing of the
+phase selector and TDC is not part of this revision (see the pending list), so nothing here is from an extracted
+layout. The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V and -40 C with
+low ones. Run H is the clean-clone run of `.ci/run` at commit ee03cff with an empty HOME, which ended `SIGNOFF OPEN`
+with every failure on the pending list. Every figure below comes from it. Its closed-loop decks, phases bench and
+kick bench feed every supply pin through the estimated package and bond network, with the ring on its own pins
+behind its supply filter.
 
 | Figure | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -51,13 +52,13 @@ package and bond network, with the ring on its own pins behind its supply filter
 | the same at clk0, and at the ring with 3 nH pins | | 0.56 / 0.50 ps | 0.40 / 0.45 ps | 0.45 / 0.38 ps | schematic, kick bench |
 | ring's phase against the static table after a band probe of one / two cycles, toward the faster band | | -31.5 / -43.8 ps | -37.8 / -35.4 ps | -18.2 / -22.0 ps | schematic, probe deck of the model bench |
 | the same toward the slower band | | -33.6 / -30.2 ps | -14.1 / -24.4 ps | -24.5 / -25.3 ps | schematic, probe deck of the model bench |
-| wander over the last 64 cycles of the settling run | at most 150 ps | 44.0 ps | 37.4 ps | 30.0 ps | schematic and fitted ring, loop bench |
+| wander over the last 64 cycles of the settling run | at most 150 ps | 43.8 ps | 37.5 ps | 26.8 ps | schematic and fitted ring, loop bench |
 | count errors in the ten-cycle run | 0 | 0 | 0 | 0 | schematic, loop bench |
 | error at the first tracked edge of the ten-cycle run | (bench: within 25 ps of 200 ps) | 198.7 ps | 202.4 ps | 196.7 ps | schematic, loop bench |
 | residual of a 200 ps error after ten cycles | at most 75% | 41.6% | 31.2% | 45.8% | schematic, loop bench |
 | power of the analog blocks in lock, buffers and converter included | at most 24 mW (tt) | 7.08 mW | | | schematic, loop bench |
 | TDC supply spread at the last 64 reference edges | at most 10 mV (stretch) | 5.15 mV | 4.06 mV | 6.14 mV | schematic, loop bench |
-| model against the settling run, RMS difference after the quarter-period step | at most 20% | 5.76% | 5.09% | 3.90% | model and schematic, loop bench |
+| model against the settling run, RMS difference after the quarter-period step | at most 20% | 5.57% | 5.07% | 2.97% | model and schematic, loop bench |
 | model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 4.02% | 11.10% | 4.80% | model and schematic, loop bench |
 | bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.91 MHz | 1.61 MHz | model, model bench |
 | peaking | at most 2 dB | 0.92 dB | 0.97 dB | 0.94 dB | model, model bench |
@@ -74,26 +75,26 @@ is missed because each two-cycle band probe now moves the ring's phase by 22 to 
 leads, -44 to -14 ps over the corners), which the model adds when a probe ends. With the leads at zero the same
 logic gave 82.0, 70.1 and 72.0 ps (see the design failure notes).
 
-Run F took 61.5 minutes of wall time and 432 CPU-minutes on the project's 8-core machine with `signoff run -j 5`
-(the specification check 51.6 minutes, the faults check 8.4), with 12 to 20 simulators from the second to the
-twentieth minute, while the three loop benches ran beside the model benches. Run G is a clean-clone run of
-commit 30a51d3 with `signoff run -j 4`, which CI now uses (empty HOME): it ended `SIGNOFF OPEN` with the
-same figures in 59.7 minutes and 376 CPU-minutes (specification check 49.75 minutes, faults check 8.5), with 9 to
-15 simulators for the first quarter hour and 3 to 10 after it. That is inside CI's 60 minutes by 18 seconds, so
-the drift and kick benches' CPU still has to be paid for by a cut. Run G's benches took these wall minutes:
+Run H took 59.6 minutes of wall time and 385 CPU-minutes on the project's 8-core machine with `signoff run -j 4`
+(the specification check 47.9 minutes, the faults check 9.9), inside CI's 60 minutes by 26 seconds. Its loop
+benches took 22.6, 22.5 and 26.7 minutes at tt, ss and ff, against 25.7, 24.8 and 29.2 in run G before the logic's
+own cosimulation shim, KLU in the settling run and the ten-cycle runs one after the other. The simulators' CPU
+time by bench, sampled every 10 s, was:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop (presets, settling run, ten-cycle pair beside it) | 25.7 (2.5, 23.2, 9.9) | 24.8 (2.1, 22.6, 9.7) | 29.2 (2.8, 26.3, 11.3) |
-| model | 11.2 | 5.8 | 5.3 |
-| drift | 7.7 | 6.7 | 10.2 |
-| kick | 5.6 | 5.6 | 6.0 |
-| DCO | 3.3 | 3.1 | 3.4 |
-| phases, each of 30 samples | 0.2 | | |
+| Bench | CPU-minutes, three corners | Wall minutes, tt / ss / ff |
+|---|---|---|
+| loop (presets, settling run, ten-cycle pair) | 122 | 22.6 / 22.5 / 26.7 |
+| drift | 57 | 10.2 / 8.1 / 11.9 |
+| model | 46 | 9.4 / 6.3 / 7.4 |
+| planted TDC fault (model bench again) | 35 | |
+| kick | 24 | 4.8 / 4.9 / 4.9 |
+| TDC, at both temperature ends | 22 | |
+| DCO | 17 | 4.2 / 3.4 / 3.7 |
+| band step | 17 | |
+| phases, 30 samples at tt | 3 | |
 
-On the same code the loop bench at tt alone took 16.2 minutes (settling run 15.0, ten-cycle pair 3.7), so the
-growth from the 36.5 minutes of run C at ee3e509 is mostly the loop benches slowed by the benches beside them, on
-top of the drift and kick benches' own CPU time (12 to 17 and about 7 CPU-minutes a corner in single runs).
+With 26 seconds of margin, whatever CPU the drawn pair's extraction and the logic's flow add has to come with a
+cut of the same size.
 Random jitter and in-band phase noise are estimates from the loop model with ring noise from impulse sensitivity and
 .noise and the TDC quantisation, never the jitter of a noiseless run. Rows not met, and parts not built yet, are
 listed with their reasons in `signoff/pending`, which `make check` prints at its end.
