@@ -109,7 +109,7 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 
 | command | what it does |
 |---|---|
-| `make` | builds the measurement tools, the loop model and the cosimulated logic, then runs the loop bench at tt (presets measured at the corner, the settling run beside the ten-cycle runs, then the model's comparison) and prints its figures; it takes about 20 minutes on a quiet machine |
+| `make` | builds the measurement tools, the loop model and the cosimulated logic, then runs the loop bench at tt (presets measured at the corner, the settling run beside the two ten-cycle runs one after the other, then the model's comparison) and prints its figures; it takes about 20 minutes on a quiet machine |
 | `make check` | builds everything from source, runs the tests of the measurement code, the model and the logic, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 
 `make whole-loop` runs the 2 us loop with every block in transistors, which takes hours, and
@@ -118,8 +118,8 @@ counter, converter and TDC benches once at the four crossings of process, supply
 sign-off corners leave out, and takes about an hour and a half. The datasheet gives their figures. `.ci/run`
 installs what it uses and calls `make check`.
 
-The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and
-`vlnggen`, Verilator 5, Icarus Verilog, g++, GNU make, patch and `ps` (procps), and the SKY130 PDK under `$PDK_ROOT`. The plots are made
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and the
+cosimulation headers it installs beside its scripts, Verilator 5, Icarus Verilog, g++, GNU make, patch and `ps` (procps), and the SKY130 PDK under `$PDK_ROOT`. The plots are made
 with Python's matplotlib, which only the plotting scripts use.
 
 `signoff` is the judge of this design. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is
@@ -133,7 +133,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 | `rtl/` | the logic, one module a file, top `obeclk_logic` |
 | `benches/` | ngspice decks and the command scripts of the benches, named after their figures |
 | `model/` | the loop model around the Verilated logic (`loop/`), the fitting tool of the model bench (`fit/`), the measurement tool of the benches (`measure/`) and their tests |
-| `tb/` | the logic's Icarus tests, the reset test and the d_cosim wrapper (the self-checking bench around the model is `model/loop/logic_bench.cpp`) |
+| `tb/` | the logic's Icarus tests, the reset test, the d_cosim wrapper and its shim to ngspice (the self-checking bench around the model is `model/loop/logic_bench.cpp`) |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `doc/` | datasheet, design review, design failure notes and plots |
 | `tests/cases/` | test inputs written here |
