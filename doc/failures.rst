@@ -915,10 +915,10 @@ Drawn TDC left the loop without one reset supply code
    node against the 0.5 fF estimated, 61 fF on the sampling clock against 8 fF, and a sampler decision of 270 ps
    against 103 ps. At the first sizes the TDC bench at ss could not reach a 100 ps step at 125 C. With the chain
    cells, entry pairs, keepers and dither loads twice as wide, the second entry pair three times and the clock
-   inverters three times, tdc_step was met at ss, tdc_dnl read 4.7 to 5.1% on the extracted pair, and the loop
-   bench met its rows at tt and ss. The wider chain draws 0.14 to 0.15 mS from vtdc against 0.053 mS, which
-   flattens the converter's vtdc against skip density: the code of a 100 ps step spread from about 1000 at ff to
-   3254 at ss, against 555 to 990 before. From a reset supply code of 768 the loop model at tt never locked (step
+   inverters three times, tdc_step was met at ss, tdc_dnl read 4.9 to 5.3% on the extracted pair, and the loop
+   bench met its rows at ss (and at tt with the first sizes). The wider chain draws 0.14 to 0.15 mS from vtdc
+   against 0.053 mS, which flattens the converter's vtdc against skip density: the loop bench's preset code of a
+   100 ps step at ss rose to 3254, where the codes of the schematic ran from 555 at ff to 990 at ss. From a reset supply code of 768 the loop model at tt never locked (step
    230 ps); from 1536 it calibrated at tt and ff but lost lock at ss, and the bandwidth at ff fell to 1.20 MHz
    (1.07 MHz from 2048, with calibration at ss taking 304 us). The drawing therefore stays out of this revision. Its fix is a
    converter that holds vtdc against the heavier load, or a chain that draws less, before the drawn cells go back
