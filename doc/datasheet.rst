@@ -21,10 +21,20 @@ After reset the ring is held by its start-up kick (p0 low, p4 high). Setting ``e
    in the outer tenth of the fine range.
 5. The PLL state aligns the reference phase accumulator to the measured phase and then tracks.
 
+In normal operation CONTROL is written with bits 0, 2, 3 and 4 set (0x1D), or 0x1F for a preset start. CONTROL
+resets to 0, so both dither bits must be set by that write. Calibration needs the selection dither (bit 3). At a
+word whose fraction is a multiple of 1/8, such as 6.25, the remainder that the TDC measures, and with it the code
+that the logic expects, is otherwise the same on every cycle, so the LMS regressor (the expected code less its mean)
+is zero and the supply code does not move. The sub-step dither (bit 4) keeps the detector linear below one step, and
+the dither weight learns only while it is set. The loop model's figures for bandwidth, jitter, lock and calibration
+come from runs with bits 0, 2, 3 and 4 set.
+
 With ``preset_start`` set together with ``enable``, the band, fine code (integral), normaliser gain, band step,
 supply code and dither weight are loaded from their registers, the kick is released and the PLL state is entered
 one cycle after the write. A cold start loads the supply code and the dither weight from their registers too.
-The first tracked phase error is the register START_OFFSET. The closed-loop runs use this start.
+The first tracked phase error is the register START_OFFSET. The closed-loop runs use this start with CONTROL 0x13
+(enable, preset_start and the sub-step dither), so calibration is off there and the supply code stays at the
+preset.
 
 In tracking the selector takes the latest phase predicted at least 8/64 of a period before the reference edge, and
 the TDC measures the remainder in steps of a sixteenth of the period. A two-bit sub-step dither code d from an LFSR
@@ -183,7 +193,7 @@ rising edge, and a new fine code leaves the logic after the next rising edge.
    * - 0
      - any
      - CONTROL
-     - bit 0 enable, bit 1 preset_start, bit 2 calibration_enable, bit 3 selection dither, bit 4 sub-step dither, bit 7 page
+     - bit 0 enable, bit 1 preset_start, bit 2 calibration_enable, bit 3 selection dither (needed for calibration), bit 4 sub-step dither (needed for the detector's linearity), bit 7 page. Normal operation writes 0x1D, or 0x1F with preset_start.
      - 0
    * - 1
      - any
@@ -526,7 +536,7 @@ float, the systematic spacing error in the fast bands and the tap delay spread a
      - 23.8 ns (24.8)
      - 33.7 ns (34.8)
      - 14.7 ns (15.3)
-   * - systematic phase spacing error (row spacing_systematic, at most 10 ps)
+   * - systematic phase spacing error, ring and buffers on ideal supplies (row spacing_systematic, at most 10 ps)
      - 1.89 ps (0.83)
      - 2.73 ps (0.94)
      - 1.29 ps (0.64)
@@ -545,7 +555,9 @@ float, the systematic spacing error in the fast bands and the tap delay spread a
 
 The spacing error comes from the fast bands, where most bits are off (band 63 gives 0.11 ps at tt), and the tap
 spread at ss splits taps 0 to 3 from taps 4 to 7 by about 1.5 ps, as the ring's set start splits the nodes. Both
-follow the level at which each floating plate settles after the start.
+follow the level at which each floating plate settles after the start. Behind the package network with one
+selector leg held on, as at integer words, the selected tap's load adds a larger systematic error, which is not
+given here.
 
 Off plates and the band probe
 -----------------------------
@@ -574,7 +586,7 @@ plates of bits 0 to 2 float, since their resistors would be 86 to 340 um long.
      - 0.089 MHz (0.088)
      - 0.112 MHz (0.109)
      -
-   * - systematic phase spacing error
+   * - systematic phase spacing error, ring and buffers on ideal supplies
      - 1.33 ps (1.89)
      - 1.98 ps (2.73)
      -

@@ -34,9 +34,9 @@ Each figure names the run that made it and whether it comes from the schematic o
 phase selector and TDC is not part of this revision (see the pending list), so nothing here is from an extracted
 layout. The ss corner is 1.71 V and 125 C with high resistance and capacitance, the ff corner 1.89 V and -40 C with
 low ones. Run H is the clean-clone run of `.ci/run` at commit ee03cff with an empty HOME, which ended `SIGNOFF OPEN`
-with every failure on the pending list. Every figure below comes from it. Its closed-loop decks, phases bench and
-kick bench feed every supply pin through the estimated package and bond network, with the ring on its own pins
-behind its supply filter.
+with every failure on the pending list. Every figure in the table comes from it, except the jitter from the first
+band probe on, whose run its row names. Its closed-loop decks, phases bench and kick bench feed every supply pin
+through the estimated package and bond network, with the ring on its own pins behind its supply filter.
 
 | Figure | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ behind its supply filter.
 | least overlap of adjacent bands | at least 20% | 48.9% | 35.4% | 61.4% | schematic, DCO bench |
 | largest band step over the pairs that reach 560 to 720 MHz, -40 C / 125 C | at most 192 fine codes | 139.3 / 124.3 | 188.2 / 162.4 | 102.9 / 88.1 | schematic, band bench |
 | start-up from 0 V, eighth full cycle of p0 | at most 200 ns | 21.7 ns | 34.8 ns | 15.2 ns | schematic, DCO bench |
-| systematic phase spacing error, no mismatch | at most 10 ps (own row) | 0.49 ps | 0.22 ps | 0.34 ps | schematic, DCO bench |
+| systematic phase spacing error, no mismatch, ring and buffers on ideal supplies | at most 10 ps (own row) | 0.49 ps | 0.22 ps | 0.34 ps | schematic, DCO bench |
 | phase spacing error under mismatch, 30 samples | at most 10 ps | 9.84 ps | | | schematic, phases bench (tt only) |
 | TDC step error at the chosen code's own settled vtdc, -40 C / 125 C | at most 8% | 0.11 / 0.05% | 0.35 / 0.01% | 0.09 / 0.15% | schematic, TDC and converter bench |
 | ring phase moved by the largest converter event | at most 1 ps | 0.40 ps | 0.34 ps | 0.34 ps | schematic, kick bench |
@@ -62,11 +62,15 @@ behind its supply filter.
 | model against the ten-cycle run, RMS difference over its ten edges | at most 20% | 4.02% | 11.10% | 4.80% | model and schematic, loop bench |
 | bandwidth | 1.5 to 3 MHz | 1.69 MHz | 1.91 MHz | 1.61 MHz | model, model bench |
 | peaking | at most 2 dB | 0.92 dB | 0.97 dB | 0.94 dB | model, model bench |
-| integrated jitter, 10 kHz to 50 MHz, worst word | at most 12 ps | 8.43 ps | 8.24 ps | 8.65 ps | model, estimate, model bench |
+| integrated jitter, 10 kHz to 50 MHz, worst word, after the band probes stop | at most 12 ps | 8.43 ps | 8.24 ps | 8.65 ps | model, estimate, model bench |
+| the same from the first band probe on, FCW 6.25 + 1/4096, preset fine code 48 | at most 12 ps | 13.74 ps (missed, see the pending list) | | | model, estimate, `probe-jitter` on the model bench's parameters at commit 551cb88 (tt only) |
 | lock from reset over band placements | at most 20 us | 16.07 us | 16.04 us | 16.04 us | model, model bench |
 | calibration from the reset supply code | at most 200 us | 19.2 us | 36.6 us | 41.5 us | model, model bench |
 | largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 118.5 ps | 100.1 ps | 100.8 ps | model on tables at three temperatures, drift bench (missed) |
 | spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 1.87 dB | 2.79 dB | 0.84 dB | model on tables at three temperatures, drift bench (missed) |
+
+Behind the package network with one selector leg held on, as at integer words, the selected tap's load adds a
+larger systematic error to the phase spacing, which is not given here.
 
 Three rows are met with little margin since the ring's supply filter and the off-plate pull-downs came in: the
 phase spacing under mismatch (9.84 ps in sample 24, 5.89 ps in the clean-clone run before them), the band step at
