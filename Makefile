@@ -32,13 +32,16 @@ test: build
 	$(MAKE) -C model test
 	$(MAKE) -C model/fit test
 	$(MAKE) -C tb test
+	bash tests/simulator.sh
 
 check: test signoff
 
-# signoff counts a bench as one core. The loop benches run up to three simulators each and two for most of their
-# time, the model and drift benches three and the kick bench two. Four benches at a time ran 9 to 12 simulators for
-# most of the first half hour and 3 to 7 after it, and took 385 CPU-minutes.
-SIGNOFF_JOBS ?= 4
+# signoff counts a bench as one core, but most benches run two or three decks at once. Every bench starts ngspice
+# through benches/simulator.sh, which holds the whole machine to OBECLK_SIMULATORS simulators, and signoff runs as
+# many benches as that, so the simulators that run are the -j given here. Each of the two faults gets half of it,
+# so the planted TDC fault's model bench runs its three corners at once.
+SIGNOFF_JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+export OBECLK_SIMULATORS := $(SIGNOFF_JOBS)
 
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \

@@ -14,7 +14,7 @@ cd "$SIGNOFF_DIR"
 declare -A running
 finished=" "
 start_run() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 &
+    bash "$root/benches/simulator.sh" -b "$1.sp" > "$1.log" 2>&1 &
     running[$1]=$!
 }
 await_run() {
@@ -32,7 +32,7 @@ trap 'kill "${running[@]}" 2> /dev/null || true' EXIT
 
 # end codes, for run lengths and windows
 end_codes_deck > dco_ends.sp
-ngspice -b dco_ends.sp > dco_ends.log 2>&1 || fail "ngspice failed on the end codes, see $SIGNOFF_DIR/dco_ends.log"
+bash "$root/benches/simulator.sh" -b dco_ends.sp > dco_ends.log 2>&1 || fail "ngspice failed on the end codes, see $SIGNOFF_DIR/dco_ends.log"
 grep '^end ' dco_ends.log > dco_ends.txt || true
 estimate=$(period_estimate dco_ends.txt) || fail "the end codes were not all measured, see $SIGNOFF_DIR/dco_ends.log"
 

@@ -64,7 +64,7 @@ EOF
     echo ".end"
 } > "$deck"
 
-ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed, see $log"
+bash "$root/benches/simulator.sh" -b "$deck" > "$log" 2>&1 || fail "ngspice failed, see $log"
 results=$(grep '^code ' "$log" || true)
 for code in "${codes[@]}"; do
     grep -q "^code ${code%:*} ${code#*:} " <<< "$results" || fail "no frequency for code $code, see $log"

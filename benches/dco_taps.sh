@@ -16,14 +16,14 @@ if [ $# -eq 2 ]; then
 else
     [ $# -eq 0 ] || fail "$usage"
     end_codes_deck > dco_taps_ends.sp
-    ngspice -b dco_taps_ends.sp > dco_taps_ends.log 2>&1 || fail "ngspice failed on the end codes, see $SIGNOFF_DIR/dco_taps_ends.log"
+    bash "$root/benches/simulator.sh" -b dco_taps_ends.sp > dco_taps_ends.log 2>&1 || fail "ngspice failed on the end codes, see $SIGNOFF_DIR/dco_taps_ends.log"
     grep '^end ' dco_taps_ends.log > dco_taps_ends.txt || true
     read -r band fine period < <(code_estimate_625 dco_taps_ends.txt) \
         || fail "no code near 625 MHz from the end codes, see $SIGNOFF_DIR/dco_taps_ends.log"
 fi
 
 taps_deck "$band" "$fine" "$period" > dco_taps_run.sp
-ngspice -b dco_taps_run.sp > dco_taps_run.log 2>&1 || fail "ngspice failed on the tap delays, see $SIGNOFF_DIR/dco_taps_run.log"
+bash "$root/benches/simulator.sh" -b dco_taps_run.sp > dco_taps_run.log 2>&1 || fail "ngspice failed on the tap delays, see $SIGNOFF_DIR/dco_taps_run.log"
 grep '^tap ' dco_taps_run.log > dco_taps_run.txt || true
 [ "$(wc -l < dco_taps_run.txt)" -eq 8 ] || fail "$(wc -l < dco_taps_run.txt) of 8 tap delays measured, see $SIGNOFF_DIR/dco_taps_run.log"
 

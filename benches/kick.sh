@@ -135,7 +135,7 @@ kick_deck event_3nh 1 0 3n $step $stop > kick_event_3nh.sp
 kick_deck skipped_3nh 0 0 3n $step $stop > kick_skipped_3nh.sp
 
 simulate() {
-    ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "kick bench: ngspice failed on $1, see $SIGNOFF_DIR/$1.log" >&2; return 1; }
+    bash "$root/benches/simulator.sh" -b "$1.sp" > "$1.log" 2>&1 || { echo "kick bench: ngspice failed on $1, see $SIGNOFF_DIR/$1.log" >&2; return 1; }
     if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$1.log" | grep -qv '^Error: measure'; then
         echo "kick bench: ngspice reported an error on $1, see $SIGNOFF_DIR/$1.log" >&2
         return 1

@@ -257,7 +257,7 @@ write_deck() {
 
 simulate() {
   local folder=$1 status=0
-  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || status=$?
+  (cd "$folder" && bash "$root/benches/simulator.sh" -b deck.sp > ngspice.log 2>&1) || status=$?
   [ "$status" -eq 0 ] || { echo "loop: ngspice failed, see $folder/ngspice.log" >&2; return 1; }
   if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$folder/ngspice.log" | grep -qv '^Error: measure'; then
     echo "loop: ngspice reported an error, see $folder/ngspice.log" >&2

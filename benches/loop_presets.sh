@@ -31,7 +31,7 @@ preamble() {
 
 simulate() {
     local name=$1
-    (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || fail "ngspice failed, see $work/$name.log"
+    (cd "$work" && bash "$root/benches/simulator.sh" -b "$name.sp" > "$name.log" 2>&1) || fail "ngspice failed, see $work/$name.log"
     if grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$work/$name.log" | grep -qv '^Error: measure'; then
         fail "ngspice reported an error, see $work/$name.log"
     fi

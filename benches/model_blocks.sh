@@ -59,7 +59,7 @@ with_slot() {
 # ngspice's exit status alone is not trusted. A failed measure is left to the lines that read
 # it, since the ring runs expect some to fail.
 run_deck() {
-    with_slot ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
+    with_slot bash "$root/benches/simulator.sh" -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $1.sp, see $work/$1.log"
     if grep -i -E '^error|fatal|timestep too small' "$1.log" | grep -q -v -i '^error: measure'; then
         fail "ngspice reported an error in $1.sp, see $work/$1.log"
     fi

@@ -46,7 +46,7 @@ EOF
     echo ".end"
 } > phases.sp
 
-ngspice -b phases.sp > phases.log 2>&1 || fail "ngspice failed, see $SIGNOFF_DIR/phases.log"
+bash "$root/benches/simulator.sh" -b phases.sp > phases.log 2>&1 || fail "ngspice failed, see $SIGNOFF_DIR/phases.log"
 grep '^spacing ' phases.log > phases.txt || true
 [ "$(wc -l < phases.txt)" -eq "${#bands[@]}" ] \
     || fail "$(wc -l < phases.txt) of ${#bands[@]} bands measured in their frequency ranges, see $SIGNOFF_DIR/phases.log"

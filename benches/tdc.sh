@@ -27,7 +27,7 @@ calc() {
 # to correct that vtdc along the line.
 source_log="$work/tdc_source.log"
 source_deck 0 "" "$(calc "0.5*$vdd")" > "$work/tdc_source.sp"
-(cd "$work" && ngspice -b "$work/tdc_source.sp" > "$source_log" 2>&1) || fail "ngspice failed on $work/tdc_source.sp"
+(cd "$work" && bash "$root/benches/simulator.sh" -b "$work/tdc_source.sp" > "$source_log" 2>&1) || fail "ngspice failed on $work/tdc_source.sp"
 ! grep -q '^FAILED' "$source_log" || fail "$(grep '^FAILED' "$source_log" | head -n 1) in $source_log"
 read -r source_vtdc chain_ua nominal line_slope < <(awk '
     $1 == "LINE" { slope = $2 } $1 == "NOMINAL" { v = $2 } $1 == "CURRENT" { i = $2 }
@@ -60,7 +60,7 @@ launch() {
     local name pid jobs=() status=0
     [ $# -le 2 ] || fail "more than two simulators asked for at once: $*"
     for name in "$@"; do
-        (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) &
+        (cd "$work" && bash "$root/benches/simulator.sh" -b "$name.sp" > "$name.log" 2>&1) &
         jobs+=($!)
     done
     for pid in "${jobs[@]}"; do

@@ -40,7 +40,7 @@ fail() {
 simulate() {
     local name="$work/tdc_table_$1" status=0 token
     [ -z "${SIMULATOR_SLOTS:-}" ] || read -r -u "$SIMULATOR_SLOTS" token
-    (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || status=$?
+    (cd "$work" && bash "$root/benches/simulator.sh" -b "$name.sp" > "$name.log" 2>&1) || status=$?
     [ -z "${SIMULATOR_SLOTS:-}" ] || echo >&"$SIMULATOR_SLOTS"
     ! grep -q '^FAILED' "$name.log" || fail "$(grep '^FAILED' "$name.log" | head -n 1) in $name.log"
     [ "$status" -eq 0 ] || fail "ngspice failed on $name.sp, see $name.log"

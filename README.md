@@ -123,7 +123,7 @@ sign-off corners leave out, and takes about an hour and a half. The datasheet gi
 installs what it uses and calls `make check`.
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with d_cosim and the
-cosimulation headers it installs beside its scripts, Verilator 5, Icarus Verilog, g++, GNU make, patch and `ps` (procps), and the SKY130 PDK under `$PDK_ROOT`. The plots are made
+cosimulation headers it installs beside its scripts, Verilator 5, Icarus Verilog, g++, GNU make, patch, `ps` (procps), `flock` (util-linux) and `getconf`, and the SKY130 PDK under `$PDK_ROOT`. The plots are made
 with Python's matplotlib, which only the plotting scripts use.
 
 `signoff` is the judge of this design. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is
@@ -135,9 +135,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in the pendi
 |---|---|
 | `circuits/` | one block a file (`dco`, `clock_buffer`, `phase_select`, `tdc`, `counter`, `converter`) and `obeclk_analog.spice`, which joins them with the estimated wire loads |
 | `rtl/` | the logic, one module a file, top `obeclk_logic` |
-| `benches/` | ngspice decks and the command scripts of the benches, named after their figures |
+| `benches/` | ngspice decks and the command scripts of the benches, named after their figures, and `simulator.sh`, through which every bench starts ngspice so that the machine never runs more simulators than it has processors |
 | `model/` | the loop model around the Verilated logic (`loop/`), the fitting tool of the model bench (`fit/`), the measurement tool of the benches (`measure/`) and their tests |
 | `tb/` | the logic's Icarus tests, the reset test, the d_cosim wrapper and its shim to ngspice (the self-checking bench around the model is `model/loop/logic_bench.cpp`) |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `doc/` | datasheet, design review, design failure notes and plots |
-| `tests/cases/` | test inputs written here |
+| `tests/` | the test of the simulator slots (`simulator.sh`) and, in `cases/`, test inputs written here |
