@@ -8,6 +8,9 @@ set -euo pipefail
 
 root=$(pwd)
 source "$root/benches/jobs.sh"
+# The settling run is the longest chain of a sign-off run, so the loop bench's decks take the machine's free
+# simulator slots before those of other benches (benches/simulator.sh).
+export OBECLK_SIMULATOR_PRIORITY=first
 measure=$root/build/bin/obeclk_measure
 model=$root/build/bin/obeclk_model
 cosim=$root/build/cosim/obeclk_cosim.so

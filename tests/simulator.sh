@@ -30,6 +30,7 @@ flock "$lock"
 now=$(( $(cat "$count" 2>/dev/null || echo 0) + 1 ))
 echo "$now" > "$count"
 [ "$now" -le "$(cat "$STAND_IN/highest" 2>/dev/null || echo 0)" ] || echo "$now" > "$STAND_IN/highest"
+echo "${@: -2:1}" >> "$STAND_IN/order"
 flock -u "$lock"
 sleep 0.5
 flock "$lock"
@@ -65,6 +66,27 @@ OBECLK_SIMULATORS=1 bash "$root/benches/simulator.sh" -b deck.sp 3
 check "exit status of a failed run" "$?" 3
 OBECLK_SIMULATORS=1 timeout 10 bash "$root/benches/simulator.sh" -b deck.sp 0
 check "slot free after a failed run" "$?" 0
+
+# on one slot, a first run that waits takes the slot before a normal run that has waited longer
+rm -f "$work/order"
+OBECLK_SIMULATORS=1 bash "$root/benches/simulator.sh" -b held 0 &
+sleep 0.2
+OBECLK_SIMULATORS=1 bash "$root/benches/simulator.sh" -b normal 0 &
+sleep 0.2
+OBECLK_SIMULATORS=1 OBECLK_SIMULATOR_PRIORITY=first bash "$root/benches/simulator.sh" -b first 0 &
+wait
+check "order on one slot" "$(paste -s -d ' ' "$work/order")" "held first normal"
+
+# the mark of a first run that was stopped while it waited holds nobody back
+sleep 0 &
+dead=$!
+wait "$dead"
+mkdir -p "$work/tmp/obeclk_simulator_slots/first"
+: > "$work/tmp/obeclk_simulator_slots/first/$dead"
+OBECLK_SIMULATORS=1 timeout 10 bash "$root/benches/simulator.sh" -b deck.sp 0
+check "normal run past a stale mark" "$?" 0
+OBECLK_SIMULATOR_PRIORITY=last bash "$root/benches/simulator.sh" -b deck.sp 0 2> /dev/null
+check "unknown priority" "$?" 1
 
 # a count that is not one fails before any run
 rm -f "$work/runs"
