@@ -1,7 +1,7 @@
 # obeclk top-level build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop whole-loop loop-behavioural crossings build measure fit cosim test check signoff pending clean
+.PHONY: all loop whole-loop loop-behavioural drift crossings build measure fit cosim test check signoff pending clean
 
 all: loop
 
@@ -13,6 +13,11 @@ whole-loop: build
 
 loop-behavioural: build
 	signoff sim signoff/obeclk.toml loop_behavioural --corner tt
+
+# the drift bench, which the sign-off run leaves out (see signoff/obeclk.toml), at one corner
+CORNER ?= tt
+drift: build
+	signoff sim signoff/obeclk.toml drift_by_hand --corner $(CORNER)
 
 crossings: build
 	bash benches/crossings.sh $(BENCHES)

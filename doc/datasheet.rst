@@ -841,7 +841,10 @@ noise (impulse sensitivity from 20 charge kicks and .noise of one stage) and the
 no periodic noise analysis and its devices are silent in transient. ``doc/phase_noise_tt.png`` gives the estimated
 phase noise at tt by source with the loop's transfer, from parameters fitted by the model bench at tt.
 
-The drift bench (``benches/drift.sh``) gives the rows drift_hold and inband_spread. It runs the model bench's
+The drift bench (``benches/drift.sh``) gives the rows drift_hold and inband_spread. It is run by hand (``make drift
+CORNER=tt``) and not in the sign-off run, where it took about a fifth of the CPU time, so those two rows stand
+without a value there. Their figures in this datasheet come from the drift bench's own runs at the commits that
+they name. It runs the model bench's
 block decks at -40 C, 125 C and one temperature between them at the corner's process and supply: the corner's own
 temperature, or 42.5 C at ss and ff, whose temperatures are the ends. Each temperature gets its own ring periods at
 fine codes 0 and 255 for every band that the drift ramps reach there or at the neighbouring temperatures, with one

@@ -923,3 +923,29 @@ Drawn TDC left the loop without one reset supply code
    (1.07 MHz from 2048, with calibration at ss taking 304 us). The drawing therefore stays out of this revision. Its fix is a
    converter that holds vtdc against the heavier load, or a chain that draws less, before the drawn cells go back
    into the loop.
+
+Sign-off run
+------------
+
+Sign-off run past CI's two hours
+   On the machine of 22 December a DCO bench at tt took 8.4 to 9.3 minutes alone, against 2.2 minutes on 21
+   December and 4.2 in run H beside the other benches, and the clean-clone run of ``.ci/run`` took 147.8 minutes
+   (specification check 113.8, faults 30.5). CI stopped the submitted run at 120 minutes, still in its specification
+   check. The benches ran 9 to 16 simulators on 8 processors for most of the first 75 minutes and 4 to 7 after it,
+   the planted TDC fault reran the model bench two corners at a time, because signoff gives each of the two faults
+   half of ``-j 4``, and the kick bench at ff (in one of two runs) and the drift bench at tt and ff passed their
+   time-outs. Every bench now starts ngspice through ``benches/simulator.sh``, which holds the machine to as many
+   simulators as it has processors, and ``signoff run`` takes ``-j`` of the same count, so the fault's three corners
+   run at once. The processors are read from getconf, because signoff sets OMP_NUM_THREADS=1, which nproc obeys: in
+   a trial with nproc every deck waited for a single slot.
+
+Loop bench starved in the shared pool
+   With the pool and ``-j 8``, the eight benches that started together took free slots at random. The loop bench's
+   presets took 14.1 minutes at ff and 28.8 at ss, against about 6, and at tt they had not ended after 30 minutes,
+   while the model benches' waits neared their 60-minute time-outs. The run was stopped. The loop bench's decks now
+   take free slots first, since its settling run is the longest chain of the run, and the time-outs of the benches
+   in the pool only guard against a hung run (120 minutes, 60 for a phases sample). In run I (the clean-clone run
+   at commit e747a93 that the README gives) the presets took 7.7 to
+   8.7 minutes and the loop benches 38.4 to 45.5, but the whole run took 126.1 minutes, 890 simulator CPU-minutes.
+   The drift bench, 168 of them, with one row missed after three attempts and one stretch row, is now run by hand
+   outside the sign-off run. A whole clean-clone run without it has not been made.

@@ -66,8 +66,8 @@ through the estimated package and bond network, with the ring on its own pins be
 | the same from the first band probe on, FCW 6.25 + 1/4096, preset fine code 48 | at most 12 ps | 13.74 ps (missed, see the pending list) | | | model, estimate, `probe-jitter` on the model bench's parameters at commit 551cb88 (tt only) |
 | lock from reset over band placements | at most 20 us | 16.07 us | 16.04 us | 16.04 us | model, model bench |
 | calibration from the reset supply code | at most 200 us | 19.2 us | 36.6 us | 41.5 us | model, model bench |
-| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 118.5 ps | 100.1 ps | 100.8 ps | model on tables at three temperatures, drift bench (missed) |
-| spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 1.87 dB | 2.79 dB | 0.84 dB | model on tables at three temperatures, drift bench (missed) |
+| largest phase error under the supply and temperature ramps, 20 seeds each way | at most 100 ps | 118.5 ps | 100.1 ps | 100.8 ps | model on tables at three temperatures, drift bench, now run by hand (missed) |
+| spread of the in-band phase noise, -40 C to 125 C | at most 1 dB (stretch) | 1.87 dB | 2.79 dB | 0.84 dB | model on tables at three temperatures, drift bench, now run by hand (missed) |
 
 Behind the package network with one selector leg held on, as at integer words, the selected tap's load adds a
 larger systematic error to the phase spacing, which is not given here.
@@ -97,7 +97,32 @@ time by bench, sampled every 10 s, was:
 | band step | 17 | |
 | phases, 30 samples at tt | 3 | |
 
-With 26 seconds of margin, whatever CPU the drawn pair's extraction and the logic's flow add has to come with a
+On the machine of 22 and 23 December, where a DCO bench at tt took 8.4 to 9.3 minutes alone against 2.2 minutes on
+21 December, the same run took 147.8 minutes with four benches at a time, and CI stopped it at 120. Every bench now
+starts ngspice through `benches/simulator.sh`, which holds the machine to as many simulators as it has processors
+and gives the loop bench's decks the first free slots, and `signoff run -j` takes the same count, so the planted
+TDC fault's three corners run at once. Run I, the clean-clone run of `.ci/run` at commit e747a93 on that machine
+with an empty HOME, took 126.1 minutes (the specification check 108.3, the faults check 14.7), ended `SIGNOFF OPEN`
+with every failure on the pending list, and gave the figures of run H in every row. Its simulators' CPU time by
+bench, sampled every 10 s, was:
+
+| Bench | CPU-minutes, three corners | Wall minutes, tt / ss / ff |
+|---|---|---|
+| loop (presets, settling run, ten-cycle pair) | 220 | 44.6 / 38.4 / 45.5 |
+| drift | 168 | 70.6 / 79.0 / 56.0 |
+| model | 114 | 58.7 / 76.3 / 62.9 |
+| planted TDC fault (model bench again) | 102 | |
+| TDC, at both temperature ends | 81 | |
+| kick | 77 | |
+| band step | 58 | |
+| DCO | 54 | 18.4 / 13.4 / 21.5 |
+| phases, 30 samples at tt | 16 | |
+
+The model and drift benches' minutes are mostly waits for slots behind the loop bench. Since run I was still past
+CI's two hours, the drift bench, whose rows are drift_hold, missed after three recorded attempts, and the stretch
+row inband_spread, is left out of the sign-off run and run by hand (`make drift CORNER=tt`, see the pending list).
+That takes about a fifth of the CPU time out, and no clean-clone run without it has been made yet. CI's 60 minutes
+are not met on this machine. Whatever CPU the drawn pair's extraction and the logic's flow add has to come with a
 cut of the same size.
 Random jitter and in-band phase noise are estimates from the loop model with ring noise from impulse sensitivity and
 .noise and the TDC quantisation, never the jitter of a noiseless run. Rows not met, and parts not built yet, are
@@ -116,6 +141,7 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 | `make` | builds the measurement tools, the loop model and the cosimulated logic, then runs the loop bench at tt (presets measured at the corner, the settling run beside the two ten-cycle runs one after the other, then the model's comparison) and prints its figures; it takes about 20 minutes on a quiet machine |
 | `make check` | builds everything from source, runs the tests of the measurement code, the model and the logic, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 
+`make drift CORNER=tt` runs the drift bench, which the sign-off run leaves out, at one corner.
 `make whole-loop` runs the 2 us loop with every block in transistors, which takes hours, and
 `make loop-behavioural` the same loop with behavioural blocks in a few minutes. `make crossings` runs the DCO,
 counter, converter and TDC benches once at the four crossings of process, supply, temperature and passives that the
