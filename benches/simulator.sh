@@ -41,11 +41,11 @@ first_waiting() {
 
 [ "$priority" = normal ] || : > "$marks/$$"
 # Each waiting run tries the slots from a place of its own, so that waiting runs do not all knock on slot 0.
-first=$(( $$ % slots ))
+start=$(( $$ % slots ))
 while true; do
     if [ "$priority" = first ] || ! first_waiting; then
         for (( k = 0; k < slots; k++ )); do
-            slot=$(( (first + k) % slots ))
+            slot=$(( (start + k) % slots ))
             exec {lock}> "$folder/$slot"
             if flock -n "$lock"; then
                 rm -f "$marks/$$"
